@@ -1,0 +1,122 @@
+# ==============================================================================
+# Makefile - Tutrin build, benches and sign-off
+# ==============================================================================
+
+SHELL       := bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+VENV        := $(CURDIR)/.venv
+PYTHON      := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+export PIP_NO_CACHE_DIR := 1
+
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS       := bias regulator ring lvshift prescaler counter pfd cp lpf window buffer
+RUN_DECK    := $(PYTHON) bench/run_deck.py
+RECORD      := doc/runs
+
+.PHONY: all build venv lock test unit signoff pending clean \
+        tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+venv: $(VENV)/.stamp
+
+$(VENV)/.stamp: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build: venv
+	@for cell in $(CELLS); do test -s spice/tutrin_$$cell.spice || \
+	  { echo "missing spice/tutrin_$$cell.spice"; exit 1; }; done
+	@for config in $(CONFIGS); do signoff validate $$config; done
+	$(PYTHON) -m compileall -q tutrin bench
+	mkdir -p build
+
+# ------------------------------------------------------------------------------
+# Main job: the transistor loop at typical
+# ------------------------------------------------------------------------------
+
+lock: build
+	signoff sim signoff/tutrin.toml loop --corner tt | tee build/lock_tt.log
+	$(PYTHON) -m tutrin.plots lock build/signoff/tutrin.sim.loop/spec/loop/tt \
+	  doc/figures/lock_tt.png
+
+tuning: build
+	signoff sim signoff/tutrin.toml ring --corner tt | tee build/ring_tt.log
+	$(PYTHON) -m tutrin.plots tuning build/signoff/tutrin.sim.ring/spec/ring \
+	  doc/figures/tuning_tt.png
+
+# ------------------------------------------------------------------------------
+# Tests: unit tests, then every configuration whole
+# ------------------------------------------------------------------------------
+
+test: build unit signoff pending
+
+unit: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config 2>&1 | tee build/signoff-$$name.log || status=1; \
+	  $(PYTHON) -m tutrin.cputime build/signoff/$$name || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Recorded runs outside CI
+# ------------------------------------------------------------------------------
+
+runs: dr3 dr5 dr7 dr9 pfd window buffer bias
+
+dr3: build
+	mkdir -p $(RECORD)
+	for offset in 5 -5; do \
+	  out=build/runs/dr3_$$offset; rm -rf $$out; mkdir -p $$out; \
+	  TUTRIN_PRESET_OFFSET_MV=$$offset signoff sim signoff/tutrin.toml loop --corner ss \
+	    2>&1 | tee $$out.log || true; \
+	done
+	cat build/runs/dr3_*.log > $(RECORD)/dr3_preset_offset.txt
+
+dr5: build
+	mkdir -p $(RECORD)
+	{ for corner in tt ss ff; do echo "# cp.sp at $$corner"; \
+	  $(RUN_DECK) bench/cp.sp $$corner || echo "cp.sp failed at $$corner"; done; } \
+	  | tee $(RECORD)/dr5_charge_pump.txt
+
+dr7: build
+	mkdir -p $(RECORD)
+	{ echo "# preset.sp, ss 1.71 V -40 C"; \
+	  $(RUN_DECK) bench/preset.sp ss --temp -40 --vdd 1.71 || echo "preset.sp failed"; \
+	  echo "# preset.sp, ff 1.71 V 125 C"; \
+	  $(RUN_DECK) bench/preset.sp ff --temp 125 --vdd 1.71 || echo "preset.sp failed"; } \
+	  | tee $(RECORD)/dr7_preset.txt
+
+dr9: build
+	mkdir -p $(RECORD)
+	{ echo "# ring_start.sp, ss 1.71 V -40 C"; \
+	  $(RUN_DECK) bench/ring_start.sp ss --temp -40 --vdd 1.71 || echo "ring_start.sp failed"; \
+	  echo "# ring_start.sp, ff 1.71 V 125 C"; \
+	  $(RUN_DECK) bench/ring_start.sp ff --temp 125 --vdd 1.71 || echo "ring_start.sp failed"; } \
+	  | tee $(RECORD)/dr9_ring_start.txt
+
+pfd window buffer bias: build
+	mkdir -p $(RECORD)
+	deck=bench/$@.sp; [ $@ = bias ] && deck=bench/bias_start.sp; \
+	{ for corner in tt ss ff; do echo "# $$deck at $$corner"; \
+	  $(RUN_DECK) $$deck $$corner || echo "$$deck failed at $$corner"; done; } \
+	  | tee $(RECORD)/$@.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,96 @@
+=====================
+Tutrin design review
+=====================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before design work by reading and arithmetic alone, with
+no simulation. Each finding below was worked as a concrete failing case, and the
+plan was changed before any block was drawn. No limit was eased. The table gives
+each case, its severity, the fix and the run that covers it, with the state of
+that run in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - At ss and 1.71 V, band 31 reaches 500 MHz only with VREG near 1.4 V,
+       above the window. The tracker steps past band 31 and sets err_range
+       although every range row passes. The mirror case is ff at band 0.
+     - Fatal
+     - At band 0 and 31 the tracker holds the band and keeps lock while the
+       count holds. err_range needs a failing count too. Window taps moved to
+       0.60 and 0.74 of vdd.
+     - Window taps: built (tutrin_window, window testbench). Tracker cases in
+       cocotb: not built yet, they come with the control logic.
+   * - DR-2
+     - The jitter budget assumed a sharp high-pass at the loop bandwidth. The
+       real error transfer peaks near crossover, and the total reaches about
+       20 ps at ss, 125 C.
+     - Fatal
+     - Allocations through the loop's own error transfer at the lowest loop
+       gain. Ring -102 dBc/Hz at 1 MHz, rail noise 20 nV/rtHz.
+     - The model's jitter row by source and a unit test of the integrator: not
+       built yet, they come with the model.
+   * - DR-3
+     - A 4 us transistor loop run at ss does not settle (slow pole near 1.3 us).
+       The last 20 cycles still drift 53 ps and 66 ppm.
+     - Serious
+     - Both filter nodes preset to the predicted locked vctrl (within 2 mV), a
+       1 ns reference delay and a run of up to 6 us.
+     - The loop bench (lock and count rows). The recorded run at ss with the
+       preset moved by +5 and -5 mV is the make target ``dr3``.
+   * - DR-4
+     - A binary bank's largest step is its mean step times its range. A 2.5%
+       mean gives 3.7% at the fast end and 8.6 ns of phase error on a band step.
+     - Serious
+     - The bank is sized by its largest step, 3% or less at the fast end.
+     - The ring bench prints the step of every band at both temperature ends.
+   * - DR-5
+     - A pump current scaled with N adds the N dependence that it meant to
+       remove, since Kvco/N is already constant with a capacitor bank.
+     - Serious
+     - A fixed multiple of the rail-replica current. s[2:0] goes to the
+       counter alone.
+     - The charge-pump testbench (make target ``dr5``). The bandwidth at N = 16
+       and 20 within 5%: not built yet, it comes with the model.
+   * - DR-6
+     - A reference that no band can reach ends the search at band 31 with no
+       flag. With tracking off the logic waits forever.
+     - Serious
+     - Loss of lock armed only after lock. A window flag held at band 0 or 31
+       with a failing count sets a sticky err_range, stops the pump and holds
+       the preset.
+     - cocotb cases 8% beyond each end of the range: not built yet, they come
+       with the control logic.
+   * - DR-7
+     - A preset through the 18 kOhm filter resistor from C = 0 has a time
+       constant near 2 us. VREG sags during the first count and the search
+       ends on the wrong band.
+     - Serious
+     - Switches tie both vctrl and the R-C node to a buffered vmid of 3 kOhm or
+       less. The search starts 48 cycles after the regulator is enabled.
+     - The preset testbench from C = 0 at both crossings (make target ``dr7``).
+   * - DR-8
+     - Counting the divided clock over 16 cycles resolves 6.25%, coarser than
+       two band steps, so the search can end 9% low.
+     - Serious
+     - The prescaler output is counted (four edges a reference cycle), and a
+       bit is kept at or below the target plus half a step.
+     - A cocotb sweep of the target in tenths of a band: not built yet, it
+       comes with the control logic.
+   * - DR-9
+     - The pseudo-differential ring has a stable stopped state, which a weak
+       cross-coupling keeps at ss and 125 C.
+     - Serious
+     - The hold input pulls p0 low and n0 high during the preset. A count of
+       zero cycles the regulator once, then sets err_noclk.
+     - The ring started with no initial condition at both crossings (make
+       target ``dr9``). The dead-ring cocotb case: not built yet.

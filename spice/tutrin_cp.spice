@@ -1,0 +1,97 @@
+* ==============================================================================
+* tutrin_cp.spice - gain-normalised current-steering charge pump
+* ==============================================================================
+
+.subckt tutrin_cp vdd vss en up upb dn dnb vreg ibias vctrl
+
+* ------------------------------------------------------------------------------
+* Bias and enable
+* ------------------------------------------------------------------------------
+
+XMNib   ibias ibias vss   vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; 10 uA in, about 0.7 V
+XMPen   enb   en    vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; minimum inverter
+XMNen   enb   en    vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
+
+* ------------------------------------------------------------------------------
+* Rail replica
+* ------------------------------------------------------------------------------
+
+* Icp = (vreg - Vgs(XMNrep))/Rb, because the sinks copy the replica 1:1.
+XRb     vreg  rb    vss   sky130_fd_pr__res_high_po_0p69 l=110                                     ; about 51 kOhm, 11 uA at 1.2 V
+XMNsw   rb    en    nb    vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; series enable, 10 mV drop
+XMNrep  nb    nb    vss   vss sky130_fd_pr__nfet_01v8 w=6 l=1 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; Vgs near 0.6 V at 11 uA
+XMNoff  nb    enb   vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sinks off while en is low
+
+* ------------------------------------------------------------------------------
+* Current sources
+* ------------------------------------------------------------------------------
+
+XMNdn   sd    nb    vss   vss sky130_fd_pr__nfet_01v8 w=6 l=1 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; copies XMNrep
+XMPup   su    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; wide for 0.3 V headroom at ss
+
+* ------------------------------------------------------------------------------
+* Steering switches
+* ------------------------------------------------------------------------------
+
+XMSup   vctrl upb   su    vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; 20 mV drop at 15 uA
+XMSupd  dummy up    su    vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; matches XMSup
+XMSdn   vctrl dn    sd    vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; minimum charge injection
+XMSdnd  dummy dnb   sd    vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; matches XMSdn
+
+* ------------------------------------------------------------------------------
+* Matching replica, half scale
+* ------------------------------------------------------------------------------
+
+* The amplifier moves pb until the replica's midpoint sits at vctrl, so the up
+* source matches the sink at the operating point and not at its own Vgs.
+XMNrr   sdr   nb    vss   vss sky130_fd_pr__nfet_01v8 w=6 l=1 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; half of XMNdn
+XMSrn   mid   vdd   sdr   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half of XMSdn, always on
+XMSrp   mid   vss   sur   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; half of XMSup, always on
+XMPrr   sur   pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; half of XMPup
+XCmid   mid   vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                           ; 1 pF, dominant pole of the loop
+Cmid_bp mid   vss   0.1p                                                                           ; MIM bottom plate estimate
+
+* ------------------------------------------------------------------------------
+* Matching amplifier
+* ------------------------------------------------------------------------------
+
+XMPd    pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58      ; 1:4 with XMPup
+XMPoff  pb    en    vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; up source off while en is low
+XMA     pb    vctrl tm    vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; low gm keeps pb non-dominant
+XMB     vdd   mid   tm    vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; matches XMA
+XMTm    tm    ibias vss   vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; 10 uA tail
+
+* ------------------------------------------------------------------------------
+* Dummy-branch buffer
+* ------------------------------------------------------------------------------
+
+* Two stages, because a single-stage mirror load leaves no headroom for a
+* 1.4 V input at 1.71 V. The loads use minimum length, where the PMOS
+* threshold of this kit is lowest.
+XMB1    o1    dummy tb    vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; input pair, low gm
+XMB2    o2    vctrl tb    vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; input pair, low gm
+XMB3    o1    o1    vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; mirror load
+XMB4    o2    o1    vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; mirror load
+XMTb    tb    ibias vss   vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; 10 uA tail
+XMB5    dummy o2    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; 4x XMB4 for 20 uA
+XMB6    dummy ibias vss   vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; 20 uA, above the largest Icp
+XCc     o2    dummy sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                           ; 0.5 pF Miller
+Cc_bp   o2    vss   0.05p                                                                          ; MIM bottom plate estimate
+XCdum   dummy vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                           ; 1 pF holds dummy through a pulse
+Cdum_bp dummy vss   0.1p                                                                           ; MIM bottom plate estimate
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+Cw_su    su    vss 3f ; wire load
+Cw_sd    sd    vss 3f ; wire load
+Cw_pb    pb    vss 5f ; wire load
+Cw_nb    nb    vss 5f ; wire load
+Cw_dummy dummy vss 5f ; wire load
+Cw_o1    o1    vss 2f ; wire load
+Cw_o2    o2    vss 2f ; wire load
+Cw_tm    tm    vss 2f ; wire load
+Cw_tb    tb    vss 2f ; wire load
+
+.ends tutrin_cp

@@ -1,0 +1,128 @@
+* ==============================================================================
+* tutrin_ring.spice - four-stage pseudo-differential ring with band bank
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* One delay stage: two inverters and a cross-coupling latch
+* ------------------------------------------------------------------------------
+* The p-channel devices stay at minimum length because pfet_01v8 at L = 0.3 um
+* is nearly off at a 1.0 V rail (|Vt| near 0.9 V cold). The n-channel devices
+* are low-Vt at 0.25 um for flicker noise and a smaller gain per volt.
+
+.subckt tutrin_ring_stage vreg vss inp inn outp outn
+* forward inverters
+XMPP outp inp vreg vreg sky130_fd_pr__pfet_01v8     w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; ten times the pull-down, weak at a low rail
+XMNP outp inp vss  vss  sky130_fd_pr__nfet_01v8_lvt w=12  l=0.25 ad=3.48 as=3.48 pd=24.58  ps=24.58  ; sets the delay, 2x min L
+XMPN outn inn vreg vreg sky130_fd_pr__pfet_01v8     w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; as XMPP
+XMNN outn inn vss  vss  sky130_fd_pr__nfet_01v8_lvt w=12  l=0.25 ad=3.48 as=3.48 pd=24.58  ps=24.58  ; as XMNP
+
+* cross-coupling latch
+* At 0.5 of the forward pair the ring can rest at its symmetric operating
+* point at ss and -40 C, so the latch is 0.6 and the ring also starts without hold.
+XMLPP outp outn vreg vreg sky130_fd_pr__pfet_01v8     w=72  l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; 0.6 of the forward pair
+XMLNP outp outn vss  vss  sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98  ps=14.98  ; 0.6 of the forward pair
+XMLPN outn outp vreg vreg sky130_fd_pr__pfet_01v8     w=72  l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; as XMLPP
+XMLNN outn outp vss  vss  sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98  ps=14.98  ; as XMLNP
+
+* node loads
+XCFP outp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 128 fF fixed, bottom plate on vss
+XCFN outn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; as XCFP
+Cw_outp outp vss 10f ; wire load
+Cw_outn outn vss 10f ; wire load
+.ends tutrin_ring_stage
+
+* ------------------------------------------------------------------------------
+* Bank taps
+* ------------------------------------------------------------------------------
+* Every tap switches its capacitor to vss, so an ON switch always has its
+* source at vss and the full rail on its gate. A switch between the p and n
+* sides would leave its middle floating, and its weight then fell by half at
+* 125 C.
+
+.subckt tutrin_ring_tap p sel vss side=2.83 wsw=1.6
+XC p x sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+Cbottom_x x vss {0.2f*side*side} ; bottom-plate estimate, 10% of the MIM
+XMS x sel vss vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
+.ends tutrin_ring_tap
+
+* ------------------------------------------------------------------------------
+* Select inverter on the rail
+* ------------------------------------------------------------------------------
+* A 1.8 V input turns the p-channel device fully off, since its source is at vreg.
+
+.subckt tutrin_ring_inv vreg vss a y
+XMP y a vreg vreg sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 ; static load only
+XMN y a vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; static load only
+.ends tutrin_ring_inv
+
+* ------------------------------------------------------------------------------
+* Ring
+* ------------------------------------------------------------------------------
+
+.subckt tutrin_ring vreg vss hold b0 b1 b2 b3 b4 p0 n0 p1 n1 p2 n2 p3 n3
+
+* stages, crossed at the input of stage 0
+XS0 vreg vss n3 p3 p0 n0 tutrin_ring_stage
+XS1 vreg vss p0 n0 p1 n1 tutrin_ring_stage
+XS2 vreg vss p1 n1 p2 n2 tutrin_ring_stage
+XS3 vreg vss p2 n2 p3 n3 tutrin_ring_stage
+
+* hold
+* Both devices are n-channel with the 1.8 V hold on the gate, so they overpower
+* the forward inverters even at a cold 1.0 V rail. XMHN is a follower that lifts
+* n0 and the stage-0 latch finishes the swing.
+XMHP p0   hold vss vss sky130_fd_pr__nfet_01v8     w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; beats XMPP of stage 0
+XMHN vreg hold n0  vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; beats XMNN of stage 0
+
+* band select, a capacitor is in while its bit is low
+XI0 vreg vss b0 s0 tutrin_ring_inv
+XI1 vreg vss b1 s1 tutrin_ring_inv
+XI2 vreg vss b2 s2 tutrin_ring_inv
+XI3 vreg vss b3 s3 tutrin_ring_inv
+XI4 vreg vss b4 s4 tutrin_ring_inv
+
+* bank, unit 8 fF a phase (about 1.2% in frequency at band 31)
+* Bit 0 loads stages 0 and 2 only, twice over, to stay within the device budget.
+* The phases of stages 1 and 3 then move by about 0.3% of a period.
+XB0P0 p0 s0 vss tutrin_ring_tap side=2.83 wsw=1.6 ; 16 fF, 8 fF a phase on average
+XB0N0 n0 s0 vss tutrin_ring_tap side=2.83 wsw=1.6
+XB0P2 p2 s0 vss tutrin_ring_tap side=2.83 wsw=1.6
+XB0N2 n2 s0 vss tutrin_ring_tap side=2.83 wsw=1.6
+
+XB1P0 p0 s1 vss tutrin_ring_tap side=2.83 wsw=1.6 ; 16 fF, switch scaled with the capacitor
+XB1N0 n0 s1 vss tutrin_ring_tap side=2.83 wsw=1.6
+XB1P1 p1 s1 vss tutrin_ring_tap side=2.83 wsw=1.6
+XB1N1 n1 s1 vss tutrin_ring_tap side=2.83 wsw=1.6
+XB1P2 p2 s1 vss tutrin_ring_tap side=2.83 wsw=1.6
+XB1N2 n2 s1 vss tutrin_ring_tap side=2.83 wsw=1.6
+XB1P3 p3 s1 vss tutrin_ring_tap side=2.83 wsw=1.6
+XB1N3 n3 s1 vss tutrin_ring_tap side=2.83 wsw=1.6
+
+XB2P0 p0 s2 vss tutrin_ring_tap side=4.12 wsw=3.2 ; 34 fF, 6% over binary for the taps' own parasitics
+XB2N0 n0 s2 vss tutrin_ring_tap side=4.12 wsw=3.2
+XB2P1 p1 s2 vss tutrin_ring_tap side=4.12 wsw=3.2
+XB2N1 n1 s2 vss tutrin_ring_tap side=4.12 wsw=3.2
+XB2P2 p2 s2 vss tutrin_ring_tap side=4.12 wsw=3.2
+XB2N2 n2 s2 vss tutrin_ring_tap side=4.12 wsw=3.2
+XB2P3 p3 s2 vss tutrin_ring_tap side=4.12 wsw=3.2
+XB2N3 n3 s2 vss tutrin_ring_tap side=4.12 wsw=3.2
+
+XB3P0 p0 s3 vss tutrin_ring_tap side=5.83 wsw=6.4 ; 68 fF, as bit 2
+XB3N0 n0 s3 vss tutrin_ring_tap side=5.83 wsw=6.4
+XB3P1 p1 s3 vss tutrin_ring_tap side=5.83 wsw=6.4
+XB3N1 n1 s3 vss tutrin_ring_tap side=5.83 wsw=6.4
+XB3P2 p2 s3 vss tutrin_ring_tap side=5.83 wsw=6.4
+XB3N2 n2 s3 vss tutrin_ring_tap side=5.83 wsw=6.4
+XB3P3 p3 s3 vss tutrin_ring_tap side=5.83 wsw=6.4
+XB3N3 n3 s3 vss tutrin_ring_tap side=5.83 wsw=6.4
+
+XB4P0 p0 s4 vss tutrin_ring_tap side=8.24 wsw=12.8 ; 136 fF, as bit 2
+XB4N0 n0 s4 vss tutrin_ring_tap side=8.24 wsw=12.8
+XB4P1 p1 s4 vss tutrin_ring_tap side=8.24 wsw=12.8
+XB4N1 n1 s4 vss tutrin_ring_tap side=8.24 wsw=12.8
+XB4P2 p2 s4 vss tutrin_ring_tap side=8.24 wsw=12.8
+XB4N2 n2 s4 vss tutrin_ring_tap side=8.24 wsw=12.8
+XB4P3 p3 s4 vss tutrin_ring_tap side=8.24 wsw=12.8
+XB4N3 n3 s4 vss tutrin_ring_tap side=8.24 wsw=12.8
+
+.ends tutrin_ring

@@ -1,0 +1,161 @@
+# ==============================================================================
+# measure.py - edge, phase and power measurements on waveforms
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform files
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header or header[0] != "time":
+            raise MeasureError(f"{path}: no 'time' header line")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable data ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns "
+                           f"for {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not numbers")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column for {', '.join(missing)}")
+    return columns["time"], {name: columns[name.lower()] for name in names}
+
+
+def _check_trace(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be 1-D arrays of one length, 2 or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("trace holds values that are not numbers")
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasureError("time goes backwards")
+    if np.all(step == 0):
+        raise MeasureError("time does not increase")
+
+    # ngspice repeats a time point at breakpoints: keep the later sample
+    keep = np.append(step > 0, True)
+    return time[keep], value[keep]
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which the trace crosses level, linearly interpolated."""
+    time, value = _check_trace(time, value)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def window(edges, start, stop):
+    edges = np.asarray(edges, dtype=float)
+    return edges[(edges >= start) & (edges <= stop)]
+
+
+# ------------------------------------------------------------------------------
+# Divided phase error at the PFD
+# ------------------------------------------------------------------------------
+
+def phase_errors(ref_edges, div_edges, period):
+    """div edge minus nearest ref edge, for each ref edge; positive when div lags."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if ref_edges.size == 0 or div_edges.size == 0:
+        raise MeasureError("no reference or divider edges")
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    nearest = np.searchsorted(div_edges, ref_edges)
+    errors = []
+    for ref, index in zip(ref_edges, nearest):
+        candidates = div_edges[max(index - 1, 0):index + 1]
+        error = candidates[np.argmin(np.abs(candidates - ref))] - ref
+        if abs(error) > period / 2:
+            raise MeasureError(f"no divider edge within half a period of {ref:.4e} s")
+        errors.append(error)
+    return np.array(errors)
+
+
+def lock_figures(ref_edges, div_edges, period, cycles=20):
+    """pk-pk and mean divided phase error over the last cycles reference edges."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < cycles:
+        raise MeasureError(f"{ref_edges.size} reference edges, {cycles} needed")
+    errors = phase_errors(ref_edges[-cycles:], div_edges, period)
+    return {"pk_pk": float(errors.max() - errors.min()), "mean": float(errors.mean()),
+            "errors": errors}
+
+
+# ------------------------------------------------------------------------------
+# Output frequency
+# ------------------------------------------------------------------------------
+
+def mean_frequency(edges):
+    """Mean frequency over whole periods between the first and last edge."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} edges are too few for a frequency")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges are not in order")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def frequency_error_ppm(out_edges, ref_edges, ratio, cycles=20):
+    """Output frequency over the last cycles reference periods against ratio x f_ref."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < cycles + 1:
+        raise MeasureError(f"{ref_edges.size} reference edges, {cycles + 1} needed")
+    last = ref_edges[-(cycles + 1):]
+    f_ref = mean_frequency(last)
+    f_out = mean_frequency(window(out_edges, last[0], last[-1]))
+    return (f_out / (ratio * f_ref) - 1.0) * 1e6
+
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
+
+def mean_power(time, current, volts, start, stop):
+    """Mean power drawn from a supply over [start, stop]; current flows into the circuit."""
+    time, current = _check_trace(time, current)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("power window is outside the trace")
+    grid = np.linspace(start, stop, 20001)
+    charge = np.trapezoid(np.interp(grid, time, current), grid)
+    return volts * charge / (stop - start)
+
+
+def format_figure(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not a number")
+    return f"{name} = {value:.6g}"

@@ -1,0 +1,25 @@
+# Supply testbench by sine fit
+
+bench/supply.sp now fits the cycle-by-cycle period sequence of ring phase 0 instead of
+taking its largest deviation. The supply carries a 5 mV peak, 10 MHz sine from time zero,
+the ring is released at 80 ns and the fit runs over the edges from 420 to 720 ns, three
+ripple periods. A constant, a linear drift and a 10 MHz sine and cosine are fitted by
+least squares. The constant and drift are first projected out of the other terms, and
+the remaining 2 x 2 normal equations are solved directly. The figure is 100 times the
+fitted peak amplitude over the mean period, the worst of three runs.
+
+The three runs are listed in the table below.
+
+| Set point | Band |
+|---|---|
+| 1.0 V | 31 |
+| 1.2 V | 16 |
+| 1.4 V | 0 |
+
+The first version, fitted from 200 to 500 ns, read 5.3% at tt because the rail was
+still settling from start-up in the window, and its last two edge measures ran past the
+end of the run at 1.0 V. From 300 to 600 ns it read 0.138% at tt, and 0.157% with no
+ripple at all, because the period at 1.4 V still fell from 1986 to 1885 ps over the
+first 40 periods. After that the sequence was flat within 0.1 ps, so the time-step error
+is small against the figure. The window now starts at 420 ns, and the edge count stops
+three estimated periods short of the end. The time step is 30 ps.
