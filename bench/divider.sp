@@ -93,5 +93,6 @@ foreach freq 0.4 1.0
 end
 
 echo "ratio_errors = $&errors"
+rusage time
 .endc
 .end

@@ -103,5 +103,6 @@ end
 
 echo "rail_min_v = $&held_low"
 echo "rail_max_v = $&held_high"
+rusage time
 .endc
 .end

@@ -111,11 +111,13 @@ while r[0] < 2
   echo "probe period $&tslow at rail $&vprobe"
 
   * windows of six band-0 periods, steps fine enough for the fastest band
+  * The first window is 200 ns longer because the rail takes about 150 ns to
+  * settle after hold is released.
   let vset = 2*target[r[0]] - vprobe
   alter vctrl dc = $&vset
   let ww = 6*tslow
-  let ws = 8*tslow
-  let tm = tslow/75
+  let ws = 200n + 4*tslow
+  let tm = tslow/70
   let ts = ws + 32*ww
   let hi = 2*vhalf
   let d0 = ws + ww
@@ -175,6 +177,17 @@ while k < 32
   let k = k + 1
 end
 
+* tuning table for the datasheet plot: band, rail, MHz
+shell rm -f tuning.txt
+let k = 0
+while k < 32
+  let fa = freq[k]
+  let fb = freq[32+k]
+  echo "$&k 1.0 $&fa" >> tuning.txt
+  echo "$&k 1.4 $&fb" >> tuning.txt
+  let k = k + 1
+end
+
 * figures
 let f_low = freq[0]
 let f_high = freq[63]
@@ -220,5 +233,6 @@ echo "f_low_mhz = $&f_low"
 echo "f_high_mhz = $&f_high"
 echo "overlap_min_pct = $&overlap"
 echo "step_max_pct = $&stepmax"
+rusage time
 .endc
 .end

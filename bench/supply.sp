@@ -168,5 +168,6 @@ if failed eq 1
   let worst = 99
 end
 echo "period_dev_pct = $&worst"
+rusage time
 .endc
 .end

@@ -51,8 +51,8 @@ XMS x sel vss vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0
 * A 1.8 V input turns the p-channel device fully off, since its source is at vreg.
 
 .subckt tutrin_ring_inv vreg vss a y
-XMP y a vreg vreg sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 ; static load only
-XMN y a vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; static load only
+XMP y a vreg vreg sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 ; lifts 140 fF of switch gates in 10 ns at a cold 1.0 V rail
+XMN y a vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; a 1.8 V gate, so small is fast enough
 .ends tutrin_ring_inv
 
 * ------------------------------------------------------------------------------

@@ -28,12 +28,15 @@ def bench_times(spec):
                     seconds += float(found[-1])
                     reported += 1
                     continue
+            timed = False
             for log in run.rglob("*.log"):
+                # ngspice's figure is cumulative within one log
                 found = ANALYSIS.findall(log.read_text(errors="replace"))
                 if found:
-                    seconds += sum(float(value) for value in found)
-                    reported += 1
-                    break
+                    seconds += max(float(value) for value in found)
+                    timed = True
+            if timed:
+                reported += 1
         table[bench.name] = (len(runs), reported, seconds)
     return table
 

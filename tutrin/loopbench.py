@@ -34,7 +34,7 @@ T_VSETTLE = 70e-9       # regulator settling inside a vctrl step
 T_OPEN = 260e-9         # open-loop check run
 T_COUNT = 170e-9        # open-loop frequency counted from here
 REF_DELAY = 1e-9        # reference behind the divider at the start
-RUN_CYCLES = 105        # closed-loop reference cycles
+RUN_CYCLES = 100        # closed-loop reference cycles
 STEP = "40p"            # 50 steps a cycle at 500 MHz
 
 

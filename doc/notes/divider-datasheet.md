@@ -22,8 +22,8 @@ two-bit swallow counter, which then counts down to zero and holds there.
 mc = s2 or b1 or b0, so the first S prescaler cycles of a frame divide by 5
 and the rest by 4 (S = 4 keeps mc high through the frame). div is the upper
 Johnson bit through an inverter and rises once per frame. Because the swallow
-count is reloaded every frame, the divider settles to its ratio within one
-frame from any power-up state.
+count is reloaded every frame, the divider keeps its ratio from the second div
+period on, from any power-up state.
 
 ## 2. Ports
 
@@ -73,4 +73,6 @@ Other figures, from scratch runs at tt, 1.8 V and 27 C, are listed below.
 |---|---|
 | Supply current at 500 MHz in, N = 18 (prescaler, counter) | 18 uA, 11 uA |
 | div high time | 8 input cycles for N = 16 to 18, 9 for 19, 10 for 20 |
-| CPU time of bench/divider.sp, ngspice alone | 142 s |
+
+One run of bench/divider.sp through `signoff sim` took 154 s of CPU at tt,
+114 s at ss and 120 s at ff, on a shared machine.

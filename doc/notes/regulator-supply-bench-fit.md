@@ -23,3 +23,12 @@ ripple at all, because the period at 1.4 V still fell from 1986 to 1885 ps over 
 first 40 periods. After that the sequence was flat within 0.1 ps, so the time-step error
 is small against the figure. The window now starts at 420 ns, and the edge count stops
 three estimated periods short of the end. The time step is 30 ps.
+
+The method was checked at tt with scratch copies of the testbench that change only the
+ripple. The table below gives the fitted figure for each set point.
+
+| Ripple (peak) | 1.0 V | 1.2 V | 1.4 V |
+|---|---|---|---|
+| 0 | 0.0002% | 0.0004% | 0.0026% |
+| 5 mV | 0.0338% | 0.0243% | 0.0252% |
+| 10 mV | 0.0674% | 0.0487% | 0.0514% |

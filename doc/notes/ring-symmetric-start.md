@@ -18,7 +18,9 @@ something unbalances the two sides. At ss and -40 C nothing in the deck does.
 
 The latch was raised to 0.6 of the forward inverters, which made the operating
 point unstable in the sizing deck, and the fixed node capacitor was cut from
-190 to 128 fF to restore the frequency. In the full deck the ring still rests
-at the operating point at ss and -40 C, but a 1 fC kick into p0 starts it in
-the differential mode, so the point is unstable and noise will start it.
-Releasing hold starts it at both crossings, and hold stays the specified start.
+190 to 128 fF to restore the frequency. With an ideal rail the full deck still
+rested at the operating point at ss and -40 C, but a 1 fC kick into p0 started
+it in the differential mode, so the point is unstable and noise will start
+it. With tutrin_regulator in the deck the ring starts by itself at both
+crossings. The deck keeps the kicked start as a third case, and hold stays the
+specified start.
