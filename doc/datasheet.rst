@@ -161,3 +161,29 @@ The model's bandwidth, peaking and jitter figures, and the supply bench's
 figure, are the worst over every VREG that the tracker allows, 1.0 and 1.4 V
 included, where band 0 or 31 is held. Jitter is budgeted at the highest Kvco
 found over that range.
+
+5. Known limitations of the first cut
+=====================================
+
+The first cut of the loop was built to close and lock at typical. The points
+below are known and stay open for the next cuts of the blocks.
+
+- The ring's gain is 1.0 GHz/V at tt, 1.2 V and 0.73 to 1.33 GHz/V at the
+  corners' lock points (loop bench), above the 0.3 to 0.8 GHz/V that the loop was
+  planned for. The pump current was halved to keep the loop gain near the
+  plan's, so Icp is about 6 uA at 1.2 V.
+- The bank spans a factor of about 1.4 at a fixed rail, while the rail alone
+  moves the ring by more than 2. At ss and 125 C, 500 MHz needs VREG near
+  1.29 V at band 31, above the window's top tap, and at ff and -40 C, 400 MHz
+  needs VREG near 1.14 V at band 0. The tracker holds the band at both ends, as
+  planned, but the ramp rows will be judged on this when the model exists.
+- The regulator's phase margin falls below 55 deg at light loads and cold
+  corners in AC runs with resistive loads. Its output noise was close to
+  20 nV/rtHz at 125 C with a 240 um2 input pair. The pair was then cut to
+  20 um2 to keep the rail's ripple out of vctrl, which must raise its flicker
+  noise; the noise was not measured again after that change. The jitter row
+  will be judged on this when the model exists.
+- Releasing the ring steps the regulator's load by about 4 mA, because the held
+  ring draws more than the running one, and the rail overshoots by up to 90 mV
+  for about 100 ns.
+- The window comparator draws about 180 uA, mostly in its vmid buffer.

@@ -52,15 +52,19 @@ that run in this tree.
        mean gives 3.7% at the fast end and 8.6 ns of phase error on a band step.
      - Serious
      - The bank is sized by its largest step, 3% or less at the fast end.
-     - The ring bench prints the step of every band at both temperature ends.
+     - The ring bench prints the step of every band at both rail ends and both
+       temperature ends. Largest step 1.81% (ss, -40 C) in the signoff run of
+       this tree, schematic.
    * - DR-5
      - A pump current scaled with N adds the N dependence that it meant to
        remove, since Kvco/N is already constant with a capacitor bank.
      - Serious
      - A fixed multiple of the rail-replica current. s[2:0] goes to the
        counter alone.
-     - The charge-pump testbench (make target ``dr5``). The bandwidth at N = 16
-       and 20 within 5%: not built yet, it comes with the model.
+     - The charge-pump testbench (make target ``dr5``, recorded in
+       doc/runs/dr5_charge_pump.txt): Icp follows the rail replica, up/down
+       mismatch under 1% from 1.0 to 1.4 V. The bandwidth at N = 16 and 20
+       within 5%: not built yet, it comes with the model.
    * - DR-6
      - A reference that no band can reach ends the search at band 31 with no
        flag. With tracking off the logic waits forever.
@@ -77,7 +81,9 @@ that run in this tree.
      - Serious
      - Switches tie both vctrl and the R-C node to a buffered vmid of 3 kOhm or
        less. The search starts 48 cycles after the regulator is enabled.
-     - The preset testbench from C = 0 at both crossings (make target ``dr7``).
+     - The preset testbench from C = 0 at both crossings (make target ``dr7``,
+       recorded in doc/runs/dr7_preset.txt): both nodes within 0.8 mV of vmid
+       at 1.92 us at ss, 1.71 V, -40 C and at ff, 1.71 V, 125 C.
    * - DR-8
      - Counting the divided clock over 16 cycles resolves 6.25%, coarser than
        two band steps, so the search can end 9% low.
@@ -93,4 +99,66 @@ that run in this tree.
      - The hold input pulls p0 low and n0 high during the preset. A count of
        zero cycles the regulator once, then sets err_noclk.
      - The ring started with no initial condition at both crossings (make
-       target ``dr9``). The dead-ring cocotb case: not built yet.
+       target ``dr9``, recorded in doc/runs/dr9_ring_start.txt): it starts
+       from the DC operating point and from hold at ss, 1.71 V, -40 C and at
+       ff, 1.71 V, 125 C. The mismatch samples and the dead-ring cocotb case:
+       not built yet.
+
+2. Cases from a second review
+=============================
+
+A second review read the specification and the plan and worked four more
+cases, again without simulation. The table gives each case as it held for the
+plan, and what was done with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - Locked at N = 20 with tracking off, the rail reaches its limit and the
+       ring stays 1% low. A slip every 100 cycles moves a 16-cycle count by
+       about 0.6, never by 3, so lol is never set. A single slip can also fall
+       as 2 and 2 across two windows.
+     - Serious
+     - After lock, the count less 4 a reference cycle is accumulated across
+       windows, and a total of 3 either way sets lol.
+     - Rule in the datasheet, section 3.2. cocotb cases with a 1% and a 2%
+       lasting error and a split slip: not built yet, they come with the
+       control logic (pending case_lol_drift).
+   * - R2-2
+     - A shifter whose outputs are both high for 45% of the period gives equal
+       averages, so a differential corrector applies no trim, and both outputs
+       leave at about 45%.
+     - Serious
+     - Cross-coupled inverters between the two first-stage outputs of the
+       buffer make the outputs complementary. The corrector's bench reports
+       each output's duty cycle at half supply.
+     - The buffer testbench (make target ``buffer``) drives both inputs high
+       for 45%: both outputs come out within 0.7% of 50% at tt, ss and ff.
+       The duty rows wait for the corrector (pending tutrin_dcc).
+   * - R2-3
+     - Jitter, bandwidth and supply figures taken near vmid pass, while the
+       tracker lets VREG reach 1.0 or 1.4 V, where Kvco/f differs by 2 and the
+       jitter total reaches about 15.6 ps.
+     - Serious
+     - Each such figure is the worst over every VREG the tracker allows, and
+       jitter is budgeted at the highest Kvco found there.
+     - The supply bench reports the worst of 1.0, 1.2 and 1.4 V. The model's
+       rows: not built yet (pending case_vreg_range_rows).
+   * - R2-4
+     - At ss with tracking off, a 40 MHz reference cannot be reached. The
+       search ends at band 31, lock is never declared, so lol is not armed,
+       err_range belongs to tracking alone and pclk is not zero. The
+       sequencer waits forever with ERROR = 0.
+     - Serious
+     - A lock timeout in every mode sets err_range whatever the band, the
+       window flags or track_en.
+     - Rule in the datasheet, section 3.3. cocotb cases with the unreachable
+       reference, tracking on and off: not built yet (pending
+       case_unreachable_track_off).

@@ -125,6 +125,13 @@ def test_power_of_steady_and_half_duty_current():
     assert measure.mean_power(time, pulsed, 1.8, 0, 100e-9) == pytest.approx(3.6e-3, rel=2e-3)
 
 
+def test_mean_value_of_a_ramp_is_its_midpoint():
+    time = np.linspace(0, 100e-9, 1001)
+    ramp = 1.2 + 0.01 * time / 100e-9
+    assert measure.mean_value(time, ramp, 20e-9, 60e-9) == pytest.approx(1.204, abs=1e-9)
+    assert measure.mean_value(time, -ramp, 20e-9, 60e-9) == pytest.approx(-1.204, abs=1e-9)
+
+
 def test_power_fails_outside_the_trace():
     time = np.linspace(0, 100e-9, 101)
     with pytest.raises(MeasureError):

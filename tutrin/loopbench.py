@@ -31,9 +31,11 @@ T_SEGMENT = 100e-9      # one band step of the scan
 T_SETTLE = 50e-9        # settling inside a band step
 T_VSEGMENT = 120e-9     # one vctrl step of the scan
 T_VSETTLE = 70e-9       # regulator settling inside a vctrl step
+T_VLEAD = 100e-9        # rail recovery after the ring is released
 T_OPEN = 260e-9         # open-loop check run
 T_COUNT = 170e-9        # open-loop frequency counted from here
 REF_DELAY = 1e-9        # reference behind the divider at the start
+PRESET_TOLERANCE = 2e-3 # preset against the predicted locked vctrl
 RUN_CYCLES = 100        # closed-loop reference cycles
 STEP = "40p"            # 50 steps a cycle at 500 MHz
 
@@ -110,7 +112,11 @@ def deck(corner, vdd, ratio, stop, bands, vctrl, forced, ref_first=None, en_cp=N
     lines.append("Rref ref_src ref 200")
     lines.append("Cref ref 0 5f")
 
+    # The regulator's folded stage has a second, unstable DC solution with the
+    # rail near vdd, which a nodeset does not always avoid. The rail is held at
+    # its set point while the operating point is found, and released at t = 0.
     lines.append("")
+    lines.append(f".ic v(vreg)={vctrl[0][1]:.6f}")
     if forced:
         times = [t for t, _ in vctrl]
         values = [v for _, v in vctrl]
@@ -156,12 +162,12 @@ def simulate(folder, text):
 # Characterisation
 # ------------------------------------------------------------------------------
 
-def segment_frequencies(wave, vdd, count, length, settle):
+def segment_frequencies(wave, vdd, count, length, settle, lead=0.0):
     time, columns = wave
     edges = measure.crossings(time, columns["v(clk_p)"], vdd / 2, "rise")
     result = []
     for index in range(count):
-        start = T_HOLD + index * length
+        start = T_HOLD + lead + index * length
         result.append(measure.mean_frequency(
             measure.window(edges, start + settle, start + length)))
     return np.array(result)
@@ -176,11 +182,19 @@ def pick_band(bands, freqs, target):
 
 
 def solve_vctrl(volts, freqs, target):
-    """vctrl giving the target frequency, on the line through two steps, and its slope."""
-    (v0, v1), (f0, f1) = volts, freqs
-    kvco = (f1 - f0) / (v1 - v0)
-    if kvco <= 0:
+    """vctrl giving the target frequency, and the slope there.
+
+    Linear between the two steps that bracket the target, or beyond the
+    nearest pair where none does.
+    """
+    order = np.argsort(volts)
+    volts = np.asarray(volts, dtype=float)[order]
+    freqs = np.asarray(freqs, dtype=float)[order]
+    if np.any(np.diff(freqs) <= 0):
         raise BenchError("frequency does not rise with vctrl")
+    index = int(np.clip(np.searchsorted(freqs, target), 1, len(freqs) - 1))
+    (v0, v1), (f0, f1) = volts[index - 1:index + 1], freqs[index - 1:index + 1]
+    kvco = (f1 - f0) / (v1 - v0)
     return float(v0 + (target - f0) / kvco), float(kvco)
 
 
@@ -199,36 +213,42 @@ def run(work, corner, vdd, ratio, preset_offset, log):
     wave = simulate(work / "band_scan",
                     deck(corner, vdd, ratio, stop, bands, [(0.0, vmid)], forced=True))
     freqs = segment_frequencies(wave, vdd, len(scan), T_SEGMENT, T_SETTLE)
-    band, _ = pick_band(scan, freqs, target)
+    band, predicted = pick_band(scan, freqs, target)
     log(f"band scan at {vmid:.3f} V: " +
         ", ".join(f"{b}: {f / 1e6:.1f} MHz" for b, f in zip(scan, freqs)) + f"; band {band}")
 
-    # vctrl steps at that band
-    steps = [vmid - 0.05, vmid + 0.05]
-    stop = T_HOLD + len(steps) * T_VSEGMENT
-    vctrl = [(0.0, steps[0])] + [(T_HOLD + i * T_VSEGMENT, v) for i, v in enumerate(steps)][1:]
+    # vctrl steps around a first guess: frequency rises about 2x a volt
+    guess = float(np.clip(vmid + np.log(target / predicted[band]) / 2.0, 1.0, 1.42))
+    steps = [guess - 0.05, guess, guess + 0.05]
+    stop = T_HOLD + T_VLEAD + len(steps) * T_VSEGMENT
+    vctrl = [(0.0, steps[0])] + [(T_HOLD + T_VLEAD + i * T_VSEGMENT, v)
+                                 for i, v in enumerate(steps)][1:]
     wave = simulate(work / "vctrl_scan",
                     deck(corner, vdd, ratio, stop, [(0.0, band)], vctrl, forced=True))
-    freqs = segment_frequencies(wave, vdd, len(steps), T_VSEGMENT, T_VSETTLE)
+    freqs = segment_frequencies(wave, vdd, len(steps), T_VSEGMENT, T_VSETTLE, lead=T_VLEAD)
     preset, kvco = solve_vctrl(steps, freqs, target)
     log("vctrl scan: " + ", ".join(f"{v:.3f} V: {f / 1e6:.2f} MHz" for v, f in zip(steps, freqs))
         + f"; vctrl {preset:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
 
-    # open-loop check with the filter preset, which also times the divider
-    for attempt in range(3):
+    # Open-loop check with the filter preset, which also times the divider.
+    # Release disturbs vctrl by a few mV either way, so the locked vctrl is
+    # predicted from the frequency and the mean vctrl while it is counted.
+    for attempt in range(4):
         wave = simulate(work / f"open_{attempt}",
                         deck(corner, vdd, ratio, T_OPEN, [(0.0, band)], [(0.0, preset)],
                              forced=False))
         time_axis, columns = wave
         edges = measure.crossings(time_axis, columns["v(clk_p)"], vdd / 2, "rise")
         freq = measure.mean_frequency(measure.window(edges, T_COUNT, T_OPEN))
-        error_mv = (freq - target) / kvco * 1e3
-        log(f"open loop at {preset:.4f} V: {freq / 1e6:.3f} MHz, {error_mv:+.2f} mV off")
-        if abs(error_mv) <= 1.5:
+        counted = measure.mean_value(time_axis, columns["v(vctrl)"], T_COUNT, T_OPEN)
+        locked = counted + (target - freq) / kvco
+        log(f"open loop from {preset:.4f} V: {freq / 1e6:.3f} MHz at {counted:.4f} V, "
+            f"locked vctrl {locked:.4f} V")
+        if abs(locked - preset) <= PRESET_TOLERANCE:
             break
-        preset -= error_mv / 1e3
+        preset = locked
     else:
-        raise BenchError("open-loop frequency did not converge within 3 runs")
+        raise BenchError("the predicted locked vctrl did not settle within 4 runs")
 
     div_edges = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
     late = div_edges[div_edges > T_COUNT]
@@ -245,7 +265,7 @@ def run(work, corner, vdd, ratio, preset_offset, log):
                     deck(corner, vdd, ratio, stop, [(0.0, band)], [(0.0, started)],
                          forced=False, ref_first=ref_first, en_cp=en_cp))
     return {"band": band, "preset": preset, "started": started, "kvco": kvco, "wave": wave,
-            "ratio": ratio, "vdd": vdd, "en_cp": en_cp}
+            "ratio": ratio, "vdd": vdd, "en_cp": en_cp, "predicted": locked}
 
 
 def figures(result):
@@ -269,6 +289,7 @@ def figures(result):
         "ratio": ratio,
         "kvco_ghz_per_v": result["kvco"] / 1e9,
         "vctrl_preset_v": result["started"],
+        "vctrl_predicted_v": result["predicted"],
         "vctrl_end_v": vctrl_end,
         "preset_error_mv": (result["started"] - vctrl_end) * 1e3,
         "run_us": stop * 1e6,

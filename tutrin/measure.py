@@ -145,14 +145,18 @@ def frequency_error_ppm(out_edges, ref_edges, ratio, cycles=20):
 # Power
 # ------------------------------------------------------------------------------
 
+def mean_value(time, value, start, stop):
+    """Time average of a trace over [start, stop]."""
+    time, value = _check_trace(time, value)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("averaging window is outside the trace")
+    grid = np.linspace(start, stop, 20001)
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
 def mean_power(time, current, volts, start, stop):
     """Mean power drawn from a supply over [start, stop]; current flows into the circuit."""
-    time, current = _check_trace(time, current)
-    if not (time[0] <= start < stop <= time[-1]):
-        raise MeasureError("power window is outside the trace")
-    grid = np.linspace(start, stop, 20001)
-    charge = np.trapezoid(np.interp(grid, time, current), grid)
-    return volts * charge / (stop - start)
+    return volts * mean_value(time, current, start, stop)
 
 
 def format_figure(name, value):

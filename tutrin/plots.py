@@ -73,8 +73,9 @@ def tuning(folder, out):
         for rail, style in ((1.0, "v-"), (1.4, "^-")):
             rows = data[np.isclose(data[:, 1], rail)]
             if rows.size:
+                corner = run.name.replace("_temp_", ", ") + " C"
                 axis.plot(rows[:, 0], rows[:, 2], style, markersize=3,
-                          label=f"{run.name}, {rail:.1f} V rail")
+                          label=f"{corner}, {rail:.1f} V rail")
                 found = True
     if not found:
         raise SystemExit(f"plots: no tuning.txt under {folder}")

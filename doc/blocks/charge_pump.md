@@ -9,7 +9,7 @@ rst is the AND of both outputs, and an 8 kOhm resistor in its pull-up sets part 
 reset pulse. The up and dn outputs take one slow inverter, and upb and dnb two fast ones.
 
 The charge pump (tutrin_cp, 28 MOSFETs) takes its current from a rail replica. A resistor
-Rb (res_high_po, about 51 kOhm) from vreg into a diode NMOS sets Iref = (vreg - Vgs)/Rb, and
+Rb (res_high_po, about 103 kOhm) from vreg into a diode NMOS sets Iref = (vreg - Vgs)/Rb, and
 the down sink copies it 1:1. A half-scale replica branch (source, always-on switches, sink)
 and a simple amplifier move the PMOS gate until the branch midpoint sits at vctrl, so the
 up source matches the sink at the operating point. The currents are steered between vctrl
@@ -19,26 +19,30 @@ from vreg.
 
 ## 2. Current law
 
-The current was measured with bench/cp.sp (vreg swept, vctrl at 1.2 V). A straight line
-through the 1.0 V and 1.4 V points gives Icp = S (vreg - V0), with the values below.
+The current was measured with bench/cp.sp (make target dr5, recorded in
+doc/runs/dr5_charge_pump.txt) after Rb was doubled for the measured ring gain. A
+straight line through the 1.0 V and 1.4 V points gives Icp = S (vreg - V0), with
+the values below.
 
 | Corner | S (uA/V) | V0 (V) | Icp at 1.0 / 1.2 / 1.4 V (uA) |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | 17.3 | 0.543 | 7.9 / 11.4 / 14.9 |
-| ss, 1.71 V, 125 C | 14.3 | 0.483 | 7.4 / 10.2 / 13.1 |
-| ff, 1.89 V, -40 C | 21.0 | 0.582 | 8.8 / 12.9 / 17.2 |
+| tt, 1.8 V, 27 C | 9.0 | 0.516 | 4.36 / 6.16 / 8.01 |
+| ss, 1.71 V, 125 C | 7.4 | 0.450 | 4.10 / 5.59 / 7.19 |
+| ff, 1.89 V, -40 C | 10.9 | 0.558 | 4.79 / 6.99 / 9.21 |
 
 ## 3. Results
 
-The table lists the figures from bench/cp.sp and bench/pfd.sp at each corner.
+The table lists the figures from bench/cp.sp (with Rb of about 103 kOhm, make target dr5)
+and bench/pfd.sp at each corner. The PFD rows (reset delay to recovery) come from runs made
+before Rb was doubled, which does not touch the PFD.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| mismatch_max_pct (vctrl 1.0 to 1.4 V) | 0.25 | 0.47 | 0.14 |
-| icp_ratio_1p4_1p0 | 1.88 | 1.78 | 1.97 |
+| mismatch_max_pct (vctrl 1.0 to 1.4 V) | 0.58 | 1.82 | 0.45 |
+| icp_ratio_1p4_1p0 | 1.84 | 1.75 | 1.92 |
 | leak_idle_na | 0.001 | 0.005 | 0.001 |
 | leak_off_na (en low) | 0.008 | 0.14 | 0.006 |
-| lock_offset_ps_max | 24.7 | 15.0 | 23.7 |
+| lock_offset_ps_max | 60.5 | 56.2 | 58.6 |
 | reset_delay_ps | 270 | 365 | 212 |
 | skew_max_ps | 16 | 26 | 15 |
 | pd_gain_zero_pct | 107 | 101 | 107 |
