@@ -162,3 +162,81 @@ plan, and what was done with it.
      - Rule in the datasheet, section 3.3. cocotb cases with the unreachable
        reference, tracking on and off: not built yet (pending
        case_unreachable_track_off).
+
+3. Review of the changed plan
+=============================
+
+The first transistor cut changed the plan's loop values: the ring's gain is
+about twice the planned one, the pump current was halved to match, the bank's
+range is narrower, the rail capacitor was doubled and the regulator's input pair
+was made small. The specification and the changed plan were given to a fresh
+reviewer, who worked cases through them by arithmetic with a linear loop model
+(no circuit simulation). The findings and what was done with them are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - At ff, -40 C and N = 16 the band is pinned at 0 and the rail near
+       1.14 V, where Kvco/f is 3.3 per volt. G reaches about 535 A.Hz/V and
+       the closed-loop bandwidth 2.63 MHz against 2.5 MHz.
+     - Serious
+     - Not fixed yet. A pump trim taken from the band code, or a filter with
+       R lowered and both capacitors scaled up, brings G below 440. The choice
+       waits for the model, which will sweep every N and corner.
+     - The model's bandwidth rows (pending). The transistor loop at ff, N = 16
+       locks (loop bench, 99 ps pk-pk).
+   * - R3-2
+     - At ss, 125 C the measured Kvco of 0.72 GHz/V raises the rail and
+       resistor terms, and with the ring term counted as 2 L(f) the jitter
+       reaches 15 to 16 ps at 500 MHz and 17 to 19 ps at 400 MHz.
+     - Serious
+     - Not fixed yet. Budget at N = 16 with 2 L(f), measure the rail noise of
+       the small input pair, and lower R with C, C2 and Icp scaled if needed.
+     - The model's jitter row by source (pending).
+   * - R3-3
+     - The supply sensitivity at the ff lock point (band 0, 1.14 V) is
+       0.33% a mV, so -26 dB leaves 1.6 dB of margin to 0.1%.
+     - Minor
+     - Not fixed yet. The supply bench takes the worst of 1.0, 1.2 and 1.4 V,
+       which does not include the ff lock point.
+     - supply_rejection row, 0.049% at ff in this tree.
+   * - R3-4
+     - The start-up sequence alone takes about 11.5 us, over the 10 us
+       stretch row, before the pinned rail has slewed.
+     - Minor
+     - The sequence timing is set with the logic; the stretch row gates
+       nothing.
+     - cold_start (pending, stretch).
+   * - R3-5
+     - At 1.89 V the window's top tap is 1.399 V and trips at up to 1.417 V,
+       beyond the 1.0 to 1.4 V over which the regulator and pump are held.
+     - Minor
+     - Not fixed yet. The regulator holds to 1.48 V in this tree
+       (rail_max_v); the pump's mismatch has been run only to 1.4 V.
+     - Regulator bench (rail_max_v 1.48 V at every corner).
+   * - R3-6
+     - The held ring draws 7 to 8 mA, beyond the 0.5 to 5 mA over which the
+       regulator's loop was characterised, and the measured 17 MHz, 44 deg
+       miss the regulator's 20 MHz, 55 deg budget.
+     - Minor
+     - Not fixed yet: listed with the regulator's open items in the
+       datasheet, section 5.
+     - None yet.
+   * - R3-7
+     - With tracking off, an unreachable reference ends with no flag.
+     - Minor
+     - Already handled as R2-4: a lock timeout in every mode sets err_range.
+     - Datasheet, section 3.3 (logic not built yet).
+
+Cases the reviewer worked and found to pass include tt at every N (G = 344,
+1.7 MHz, 1.1 dB), ss at every N (about 1.04 MHz, 1.3 dB), the band-step phase
+error (3.9 ns at ss), the tracker bursts, the range rows, the preset settling
+and the reference spur estimate.

@@ -1,0 +1,18 @@
+# Recorded runs
+
+The files in this folder are generated: each one is written by the make target
+of the same name from the decks in bench/ (for example `make dr7` writes
+dr7_preset.txt), and holds the figures that the decks printed at each corner.
+They are the recorded results of runs made outside CI, failures included. The
+whole set is remade by `make runs`.
+
+| File | Target | Deck | Corners |
+|---|---|---|---|
+| dr3_preset_offset.txt | dr3 | loop bench with the preset moved by +5 and -5 mV | ss |
+| dr5_charge_pump.txt | dr5 | bench/cp.sp | tt, ss, ff |
+| dr7_preset.txt | dr7 | bench/preset.sp | ss 1.71 V -40 C, ff 1.71 V 125 C |
+| dr9_ring_start.txt | dr9 | bench/ring_start.sp | ss 1.71 V -40 C, ff 1.71 V 125 C |
+| pfd.txt | pfd | bench/pfd.sp | tt, ss, ff |
+| window.txt | window | bench/window.sp | tt, ss, ff |
+| buffer.txt | buffer | bench/buffer.sp | tt, ss, ff |
+| bias.txt | bias | bench/bias_start.sp | tt, ss, ff |
