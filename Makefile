@@ -81,13 +81,15 @@ pending:
 runs: dr3 dr5 dr7 dr9 pfd window buffer bias
 
 dr3: build
-	mkdir -p $(RECORD)
+	mkdir -p $(RECORD) build/runs
 	for offset in 5 -5; do \
-	  out=build/runs/dr3_$$offset; rm -rf $$out; mkdir -p $$out; \
 	  TUTRIN_PRESET_OFFSET_MV=$$offset signoff sim signoff/tutrin.toml loop --corner ss \
-	    2>&1 | tee $$out.log || true; \
-	done
-	cat build/runs/dr3_*.log > $(RECORD)/dr3_preset_offset.txt
+	    --out build/runs/dr3_$$offset > build/runs/dr3_$$offset.log 2>&1 & \
+	done; wait
+	for offset in 5 -5; do echo "# loop bench at ss, preset moved by $$offset mV"; \
+	  grep -E "^loop ss:" build/runs/dr3_$$offset.log \
+	    || echo "no figures: see build/runs/dr3_$$offset.log"; \
+	done | tee $(RECORD)/dr3_preset_offset.txt
 
 dr5: build
 	mkdir -p $(RECORD)
@@ -95,21 +97,20 @@ dr5: build
 	  $(RUN_DECK) bench/cp.sp $$corner || echo "cp.sp failed at $$corner"; done; } \
 	  | tee $(RECORD)/dr5_charge_pump.txt
 
-dr7: build
-	mkdir -p $(RECORD)
-	{ echo "# preset.sp, ss 1.71 V -40 C"; \
-	  $(RUN_DECK) bench/preset.sp ss --temp -40 --vdd 1.71 || echo "preset.sp failed"; \
-	  echo "# preset.sp, ff 1.71 V 125 C"; \
-	  $(RUN_DECK) bench/preset.sp ff --temp 125 --vdd 1.71 || echo "preset.sp failed"; } \
-	  | tee $(RECORD)/dr7_preset.txt
+# both crossings of the ranges: slow and cold, fast and hot at low supply
+dr7_deck := preset
+dr9_deck := ring_start
+dr7_name := dr7_preset
+dr9_name := dr9_ring_start
 
-dr9: build
+dr7 dr9: build
 	mkdir -p $(RECORD)
-	{ echo "# ring_start.sp, ss 1.71 V -40 C"; \
-	  $(RUN_DECK) bench/ring_start.sp ss --temp -40 --vdd 1.71 || echo "ring_start.sp failed"; \
-	  echo "# ring_start.sp, ff 1.71 V 125 C"; \
-	  $(RUN_DECK) bench/ring_start.sp ff --temp 125 --vdd 1.71 || echo "ring_start.sp failed"; } \
-	  | tee $(RECORD)/dr9_ring_start.txt
+	deck=bench/$($@_deck).sp; \
+	{ echo "# $$deck, ss 1.71 V -40 C"; \
+	  $(RUN_DECK) $$deck ss --temp -40 --vdd 1.71 || echo "$$deck failed"; \
+	  echo "# $$deck, ff 1.71 V 125 C"; \
+	  $(RUN_DECK) $$deck ff --temp 125 --vdd 1.71 || echo "$$deck failed"; } \
+	  | tee $(RECORD)/$($@_name).txt
 
 pfd window buffer bias: build
 	mkdir -p $(RECORD)

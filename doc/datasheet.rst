@@ -162,7 +162,79 @@ figure, are the worst over every VREG that the tracker allows, 1.0 and 1.4 V
 included, where band 0 or 31 is held. Jitter is budgeted at the highest Kvco
 found over that range.
 
-5. Known limitations of the first cut
+5. Closed loop on transistors
+=============================
+
+The loop bench runs the whole top level, every block as transistors with
+junction areas and estimated wire loads, at each corner. It first finds the
+band and the vctrl that give N x 25 MHz with the loop open, presets both
+loop-filter nodes there, delays the reference by 1 ns and closes the loop for
+100 reference cycles. The figures are taken over the last 20 cycles. The table
+gives the result of each corner's run of this tree (loop bench through
+``signoff sim``, schematic). The static phase error is a stretch row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Note
+   * - N, band
+     - 20, 25
+     - 20, 31
+     - 16, 0
+     -
+     - band from the loop bench's own scan
+   * - Kvco at the lock point (GHz/V)
+     - 1.00
+     - 0.72
+     - 1.33
+     -
+     - open-loop vctrl steps
+   * - Locked vctrl (V)
+     - 1.204
+     - 1.291
+     - 1.138
+     -
+     - preset within 1.8 mV of it
+   * - Divided phase error pk-pk (ps)
+     - 33.6
+     - 74.8
+     - 98.8
+     - 100
+     - lock_typical, lock_corners
+   * - Frequency error (ppm)
+     - 0.2
+     - 61.7
+     - 29.6
+     - 100
+     - count_typical, count_corners
+   * - Static phase error (ps)
+     - 101
+     - 60
+     - 9
+     - 100
+     - stretch row
+   * - Supply power (mW)
+     - 11.6
+     - 12.3
+     - 10.6
+     - 30 at tt
+     - no corrector yet
+
+The lock transient at tt is shown in doc/figures/lock_tt.png and the ring's
+tuning at both temperature ends in doc/figures/tuning_tt.png. The residual
+phase error after settling wanders by about 40 ps around its mean with a
+period near 1 us, so the pk-pk figure over 20 cycles depends on where the
+window falls (77 to 109 ps for windows ending 10 to 30 cycles earlier at tt,
+and close to the limit at ff). This margin is thin and is the first item for
+the next cut.
+
+6. Known limitations of the first cut
 =====================================
 
 The first cut of the loop was built to close and lock at typical. The points

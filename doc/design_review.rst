@@ -45,8 +45,12 @@ that run in this tree.
      - Serious
      - Both filter nodes preset to the predicted locked vctrl (within 2 mV), a
        1 ns reference delay and a run of up to 6 us.
-     - The loop bench (lock and count rows). The recorded run at ss with the
-       preset moved by +5 and -5 mV is the make target ``dr3``.
+     - The loop bench (lock and count rows, met at tt, ss and ff with 100
+       closed-loop cycles). The run at ss with the preset moved by +5 and
+       -5 mV (make target ``dr3``, recorded in
+       doc/runs/dr3_preset_offset.txt) fails: 148 and 261 ps, 184 and
+       337 ppm, because the run is 4.1 us rather than 6 us (listed on
+       signoff/pending).
    * - DR-4
      - A binary bank's largest step is its mean step times its range. A 2.5%
        mean gives 3.7% at the fast end and 8.6 ns of phase error on a band step.
@@ -99,10 +103,12 @@ that run in this tree.
      - The hold input pulls p0 low and n0 high during the preset. A count of
        zero cycles the regulator once, then sets err_noclk.
      - The ring started with no initial condition at both crossings (make
-       target ``dr9``, recorded in doc/runs/dr9_ring_start.txt): it starts
-       from the DC operating point and from hold at ss, 1.71 V, -40 C and at
-       ff, 1.71 V, 125 C. The mismatch samples and the dead-ring cocotb case:
-       not built yet.
+       target ``dr9``, recorded in doc/runs/dr9_ring_start.txt). From hold it
+       starts at ss, 1.71 V, -40 C and at ff, 1.71 V, 125 C. From the DC
+       operating point it starts at ff but not within the counting window at
+       ss, -40 C, where the rail was still at 1.14 V (listed on
+       signoff/pending). The mismatch samples and the dead-ring
+       cocotb case: not built yet.
 
 2. Cases from a second review
 =============================

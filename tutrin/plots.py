@@ -38,7 +38,7 @@ def lock(folder, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
     top.plot(ref * 1e6, errors * 1e12, ".-", markersize=3)
     top.set_ylabel("divided phase error (ps)")
-    top.set_ylim(max(errors.min() * 1e12, -1200) - 50, min(errors.max() * 1e12, 1200) + 50)
+    top.set_ylim(errors.min() * 1e12 - 80, errors.max() * 1e12 + 80)
     top.axvspan(ref[-20] * 1e6, ref[-1] * 1e6, color="0.9")
     top.grid(True, alpha=0.4)
     step = max(1, time.size // 20000)
@@ -51,7 +51,7 @@ def lock(folder, out):
     bottom.set_ylabel("mV")
     bottom.legend(loc="upper right", fontsize=8)
     bottom.grid(True, alpha=0.4)
-    top.set_title(f"Transistor loop lock, {folder.name} (schematic); shaded: last 20 cycles",
+    top.set_title(f"Transistor loop at {folder.name}, loop bench, schematic; shaded: last 20 cycles",
                   fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)

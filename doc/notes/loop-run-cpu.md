@@ -11,3 +11,18 @@ blocks that sit still, and a closed-loop run of 100 reference cycles after the
 first reference edge (about 4.2 us in all). The characterisation steps were
 shortened to 100 to 120 ns. KLU, a looser abstol and trtol = 10 gave no clear
 gain in a 150 ns comparison and were not taken.
+
+The table gives the CPU time of the whole loop bench at each corner (the
+bench's own cpu_s figure, ngspice children included) from the runs made with
+the cells of this tree, with six to ten single-thread simulations sharing the
+8-core machine. The closed-loop run alone took 1603 s at tt.
+
+| Corner | N | CPU s | CPU minutes |
+|---|---|---|---|
+| tt | 20 | 2085 | 34.7 |
+| ss | 20 | 2030 | 33.8 |
+| ff | 16 | 2243 | 37.4 |
+
+Every corner is over the 30 minutes past which the specification allows its
+two-run form. That form is not built, so the whole transistor loop is run at
+every corner, and the item stays on the pending list.
