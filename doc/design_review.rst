@@ -57,7 +57,7 @@ that run in this tree.
      - Serious
      - The bank is sized by its largest step, 3% or less at the fast end.
      - The ring bench prints the step of every band at both rail ends and both
-       temperature ends. Largest step 1.81% (ss, -40 C) in the signoff run of
+       temperature ends. Largest step 2.07% (ss, 125 C) in the signoff run of
        this tree, schematic.
    * - DR-5
      - A pump current scaled with N adds the N dependence that it meant to
