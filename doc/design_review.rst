@@ -213,7 +213,7 @@ below.
      - Minor
      - Not fixed yet. The supply bench takes the worst of 1.0, 1.2 and 1.4 V,
        which does not include the ff lock point.
-     - supply_rejection row, 0.049% at ff in this tree.
+     - supply_rejection row, 0.065% at ff in this tree.
    * - R3-4
      - The start-up sequence alone takes about 11.5 us, over the 10 us
        stretch row, before the pinned rail has slewed.
