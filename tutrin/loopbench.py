@@ -1,13 +1,7 @@
 # ==============================================================================
 # loopbench.py - whole transistor loop, preset and locked
 # ==============================================================================
-"""Signoff command bench `loop`.
-
-At the corner in $SIGNOFF_HEADER it characterises the ring inside the whole
-top level, picks the band for N x 25 MHz, presets both loop-filter nodes to the
-vctrl that gives that frequency, delays the reference by 1 ns and runs the
-closed transistor loop. Figures go to stdout as `name = number`.
-"""
+"""Signoff command bench `loop`: the whole transistor loop at one corner."""
 
 import argparse
 import os
