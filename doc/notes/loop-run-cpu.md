@@ -17,12 +17,14 @@ bench's own cpu_s figure, ngspice children included) from the runs made with
 the cells of this tree, with six to ten single-thread simulations sharing the
 8-core machine. The closed-loop run alone took 1603 s at tt.
 
-| Corner | N | CPU s | CPU minutes |
+| Corner | N | CPU s, design runs | CPU s, clean-clone .ci/run |
 |---|---|---|---|
-| tt | 20 | 2085 | 34.7 |
-| ss | 20 | 2030 | 33.8 |
-| ff | 16 | 2243 | 37.4 |
+| tt | 20 | 2085 | 1984 |
+| ss | 20 | 2030 | 1858 |
+| ff | 16 | 2243 | 2077 |
 
-Every corner is over the 30 minutes past which the specification allows its
-two-run form. That form is not built, so the whole transistor loop is run at
+The clean-clone run is the one whose figures the README gives; its whole
+`make test` took about 47 minutes and 153 CPU-minutes. Every corner is at or
+over the 30 minutes (1800 s) past which the specification allows its two-run
+form. That form is not built, so the whole transistor loop is run at
 every corner, and the item stays on the pending list.
