@@ -6,13 +6,14 @@ reference for a half-rate serializer at 0.8 to 1.0 Gb/s per lane. A five-bit
 capacitor bank places the ring in one of 32 bands, the loop holds it on a
 regulated rail of 1.0 to 1.4 V, and the charge pump's current follows a replica
 of that rail so that the loop gain stays nearly constant over corners, bands and
-N. Band calibration, temperature tracking and a duty-cycle corrector complete
-the design. The design is described in the datasheet (doc/datasheet.rst).
+N. The analog loop is built as transistor schematics and locks at every corner.
+The control logic (band calibration, lock detection and temperature tracking),
+the edge model, the ring layout and the duty-cycle corrector are not built yet.
+The design is described in the datasheet (doc/datasheet.rst).
 
 ## 1. Block diagram
 
 ```
-                   +------------------------------------------------------------+
  ref ---> PFD ==> CP ---> vctrl ---> REGULATOR ---> vreg ---> RING + BANK ==> LVSHIFT ==> BUFFER ==> clk_p, clk_n
            ^       ^ vreg   |            ^                 |      ^ b[4:0]      |
            |                LPF (preset to vmid)           |      | hold        |
