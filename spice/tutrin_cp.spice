@@ -19,7 +19,7 @@ XMNen   enb   en    vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 * Icp = (vreg - Vgs(XMNrep))/Rb, because the sinks copy the replica 1:1.
 XRb     vreg  rb    vss   sky130_fd_pr__res_high_po_0p69 l=220                                     ; about 103 kOhm, 6 uA at 1.2 V for the measured Kvco
 XMNsw   rb    en    nb    vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; series enable, 10 mV drop
-XMNrep  nb    nb    vss   vss sky130_fd_pr__nfet_01v8 w=6 l=1 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; Vgs near 0.6 V at 11 uA
+XMNrep  nb    nb    vss   vss sky130_fd_pr__nfet_01v8 w=6 l=1 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; Vgs near 0.55 V at 6 uA
 XMNoff  nb    enb   vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sinks off while en is low
 
 * ------------------------------------------------------------------------------
