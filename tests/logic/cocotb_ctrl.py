@@ -163,10 +163,11 @@ async def lasting_frequency_error_sets_lol(dut, error_pct):
     bench, _ = await pinned_lock(dut, model, 1.42)
     ceiling = ring_hz(model, 31, model.rail_max_v, ROOM_C)
     bench.set_reference(ceiling * (1 + error_pct / 100) / 20)
+    change = bench.cycles
     at = await bench.run(400, until=lambda pins: pins["flags"] & ERROR_LOL)
     if at is None:
         raise BenchError(f"a lasting {error_pct}% error did not set lol in 400 cycles")
-    log(dut, f"{error_pct}% error: lol after {at - bench.cycles + 1 + 400} cycles")
+    log(dut, f"{error_pct}% error: lol {at - change} cycles after the change")
     bench.check_twin()
 
 
@@ -284,11 +285,14 @@ async def manual_band_skips_the_search(dut):
     band = bench.pins["band"]
     bench.write(CTRL, CTRL_ENABLE | CTRL_MANUAL)
     bench.write(BAND, band)
+    await bench.run(3)
+    if locked(bench.pins) or not bench.pins["preset"]:
+        raise BenchError("entering manual mode did not restart the sequence")
     seen_search = False
     for _ in range(LOCK_WITHIN):
         pins = await bench.step()
         seen_search |= searching(pins)
-        if locked(pins) and bench.cycles > 10:
+        if locked(pins):
             break
     if seen_search or not locked(bench.pins) or bench.pins["band"] != band:
         raise BenchError(f"manual band: search {seen_search}, locked {bench.pins['locked']}")
@@ -331,8 +335,8 @@ async def reset_during_tracking(dut):
     model = load_plant("example")
     bench, _ = await lock_from_cold(dut, model, 20)
     band = bench.pins["band"]
-    for cycle in range(4000):
-        bench.temp_c = ROOM_C + 98.0 * min(cycle / 1500, 1.0)
+    for cycle in range(3000):
+        bench.temp_c = ROOM_C + 98.0 * min(cycle / 3000, 1.0)
         await bench.step()
         if bench.pins["band"] != band:
             break
@@ -352,7 +356,9 @@ async def reset_during_tracking(dut):
 async def copy_equals_rtl_on_temperature_ramp(dut):
     model = load_plant("example")
     bench, _ = await lock_from_cold(dut, model, 20)
-    legs = ((ROOM_C, 125.0, 1500), (125.0, -40.0, 2500), (-40.0, ROOM_C, 1000))
+    # Slow enough for one band step in each hold-off: about 8 mV of rail in
+    # 132 cycles, against a step near 12 mV.
+    legs = ((ROOM_C, 125.0, 3100), (125.0, -40.0, 5200), (-40.0, ROOM_C, 2100))
     steps_up = steps_down = 0
     for start, stop, cycles in legs:
         for cycle in range(cycles):

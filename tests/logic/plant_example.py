@@ -4,8 +4,8 @@
 """Writes tests/cases/plant_example.json: python3 -m tests.logic.plant_example
 
 Plausible block figures, not a characterised corner. The ring is linear in
-VREG above a threshold that falls with temperature, Kvco/f is 2 per volt at
-1.2 V and 27 C, and its 32 bands run from 300 to 650 MHz at 1.2 V in steps of
+VREG above a threshold that falls by 1.9 mV/K, Kvco/f is 2 per volt at 1.2 V
+and 27 C, and its 32 bands run from 300 to 650 MHz at 1.2 V in steps of
 2.5%. The pump follows the rail replica, 10 uA at 1.2 V.
 """
 
@@ -21,7 +21,7 @@ OUTPUT = ROOT / "tests" / "cases" / "plant_example.json"
 VDD = 1.8
 F_LOW, F_HIGH = 300e6, 650e6
 THRESHOLD_V = 0.70          # at 27 C
-THRESHOLD_TC = -0.8e-3      # V/K
+THRESHOLD_TC = -1.9e-3      # V/K
 ICP = 10e-6
 
 
