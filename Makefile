@@ -15,9 +15,10 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS       := bias regulator ring lvshift prescaler counter pfd cp lpf window buffer
 RUN_DECK    := $(PYTHON) bench/run_deck.py
 RECORD      := doc/runs
+RTL         := $(wildcard rtl/*.sv)
 
 .PHONY: all build venv lock test unit signoff pending clean \
-        tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias
+        tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias synth logic
 
 all: build
 
@@ -52,6 +53,21 @@ tuning: build
 	signoff sim signoff/tutrin.toml ring --corner tt | tee build/ring_tt.log
 	$(PYTHON) -m tutrin.plots tuning build/signoff/tutrin.sim.ring/spec/ring \
 	  doc/figures/tuning_tt.png
+
+# ------------------------------------------------------------------------------
+# Control logic
+# ------------------------------------------------------------------------------
+
+# Any Yosys warning fails the target, and so does a latch.
+synth:
+	mkdir -p build
+	yosys -q -e '.*' -l build/synth.log -p "read_slang $(RTL) --top tutrin_ctrl; \
+	  synth -top tutrin_ctrl; check -assert; \
+	  select -assert-none t:\$$dlatch t:\$$_DLATCH_*; tee -o build/synth_stat.txt stat"
+	grep -E "^ +[0-9]+ +cells$$" build/synth_stat.txt
+
+logic: venv
+	$(PYTHON) -m tutrin.logicbench
 
 # ------------------------------------------------------------------------------
 # Tests: unit tests, then every configuration whole
