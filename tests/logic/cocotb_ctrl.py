@@ -143,6 +143,25 @@ async def unreachable_reference_sets_err_range(dut, end, tracking):
     bench.check_twin()
 
 
+@cocotb.test()
+async def timeout_in_manual_mode_until_n_is_written(dut):
+    model = load_plant("example")
+    target = ring_hz(model, 31, model.rail_max_v, ROOM_C) * 1.08
+    bench = await cold_start(dut, model, 20, f_ref=target / 20,
+                             control=CTRL_ENABLE | CTRL_MANUAL, band=31)
+    at = await bench.run(TIMEOUT_WITHIN, until=lambda pins: pins["flags"] & ERROR_RANGE)
+    if at is None or bench.pins["band"] != 31 or bench.register("searched", "sequencer"):
+        raise BenchError(f"manual band 31: no err_range within {TIMEOUT_WITHIN} cycles")
+    await bench.run(100)
+    if bench.pins["en_cp"] or not bench.pins["preset"]:
+        raise BenchError("the loop moved after err_range in manual mode")
+    bench.write(DIVN, 20)
+    released = await bench.run(60, until=lambda pins: pins["en_cp"] == 1)
+    if released is None or bench.pins["flags"] != ERROR_RANGE:
+        raise BenchError("writing N did not start the sequence again")
+    bench.check_twin()
+
+
 # ------------------------------------------------------------------------------
 # Loss of lock
 # ------------------------------------------------------------------------------
