@@ -3,8 +3,8 @@
 ## What was seen
 
 In the first run of the cocotb cases, the cold start at N = 16 kept every
-search bit and ended at band 31 with no lock, while N = 17 to 20 locked. Only
-the first case of the run failed, whichever N it used.
+search bit and ended at band 31 with no lock, while N = 17 to 20 locked. N = 16
+was the first case of the run.
 
 ## Cause
 

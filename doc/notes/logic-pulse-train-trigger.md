@@ -2,9 +2,8 @@
 
 ## What was seen
 
-With the first harness, each cold start counted about half the prescaler edges
-that the model produced. The search ran to band 31, and the later cases ended
-in err_noclk.
+With the first harness, the first cold start ran the search to band 31 and
+never locked, and the later cases ended in err_noclk.
 
 ## Cause
 

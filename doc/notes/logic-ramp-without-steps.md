@@ -2,10 +2,10 @@
 
 ## What was seen
 
-The first example plant shifted the ring's threshold by 0.8 mV/K. On a ramp
-from 27 to 125 and down to -40 C the rail moved from 1.12 to 1.25 V, inside
-the window (1.08 to 1.33 V), so the tracker made no step and the ramp cases
-had nothing to compare.
+The first example plant shifted the ring's threshold by 0.8 mV/K. Its lock
+point at band 20 then lies between 1.12 V (125 C) and 1.25 V (-40 C), inside
+the window (1.08 to 1.33 V), so the tracker made no step on the ramp and both
+ramp cases failed.
 
 ## Fix
 
