@@ -179,7 +179,8 @@ async def pinned_lock(dut, model, rail):
 @cocotb.parametrize(error_pct=(1, 2))
 async def lasting_frequency_error_sets_lol(dut, error_pct):
     model = load_plant("example")
-    bench, _ = await pinned_lock(dut, model, 1.42)
+    # locked 10 mV below the regulator's limit, so the error lasts from the change
+    bench, _ = await pinned_lock(dut, model, model.rail_max_v - 0.010)
     ceiling = ring_hz(model, 31, model.rail_max_v, ROOM_C)
     bench.set_reference(ceiling * (1 + error_pct / 100) / 20)
     change = bench.cycles
