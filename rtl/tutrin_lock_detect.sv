@@ -31,7 +31,7 @@ module tutrin_lock_detect (
     wire               window_end = tick == 5'(WINDOW - 1);
     wire               good       = sum >= 10'(IN_BAND - SLACK) && sum <= 10'(IN_BAND + SLACK);
     wire signed [6:0]  drift_next = drift + $signed({2'b00, pulses}) - 7'sd4;
-    wire               drifted    = drift_next >= 7'sd3 || drift_next <= -7'sd3;
+    wire               drifted    = drift_next >= 7'(DRIFT_MAX) || drift_next <= -7'(DRIFT_MAX);
 
     // -------------------------------------------------------------------------
     // Acquisition windows, then the running total

@@ -205,8 +205,10 @@ class Controller:
             return self.band
         if addr == STATUS:
             high, low = self.window
-            return (self.locked | self.tracking << 1 | self.searched << 2
-                    | high << 3 | low << 4)
+            return ((STATUS_LOCKED if self.locked else 0)
+                    | (STATUS_TRACKING if self.tracking else 0)
+                    | (STATUS_SEARCHED if self.searched else 0)
+                    | (STATUS_HIGH if high else 0) | (STATUS_LOW if low else 0))
         if addr == ERROR:
             return self.errors
         return 0

@@ -4,7 +4,7 @@
 
 import cocotb
 
-from harness import BenchError, ClosedLoop, load_plant, rail_for, ring_hz, step_volts
+from harness import BenchError, ClosedLoop, load_plant, ring_hz, step_volts
 from tutrin.control import (BAND, CTRL, CTRL_ENABLE, CTRL_MANUAL, CTRL_TRACK, DIVN, ERROR,
                             ERROR_LOL, ERROR_N, ERROR_NOCLK, ERROR_RANGE)
 

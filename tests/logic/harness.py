@@ -8,7 +8,7 @@ from types import SimpleNamespace
 
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
-from tutrin.control import Controller, Outputs, ERROR
+from tutrin.control import Controller, ERROR
 from tutrin.model import Loop
 from tutrin.plant import Plant
 
@@ -18,7 +18,6 @@ CASES = ROOT / "tests" / "cases"
 EDGES = 32
 FIELD_BITS = 20
 PULSE_PS = 1000
-HIGH_PS = 5000
 PINS = ("en_bias", "en_reg", "en_cp", "en_win", "hold", "preset", "band", "swallow",
         "locked", "tracking", "flags")
 
@@ -94,7 +93,6 @@ class ClosedLoop:
         self.cycles = 0
         self.pins = None
         self.period = None
-        self.trace = []
         self.mismatches = []
 
     # --------------------------------------------------------------------------
@@ -208,7 +206,6 @@ class ClosedLoop:
         self.window = (int(period.win_hi), int(period.win_lo))
         dut.win_hi.value, dut.win_lo.value = self.window
         self.pins, self.period = pins, period
-        self.trace.append(dict(pins, vreg=period.vreg, count=len(edges)))
         self.cycles += 1
         return pins
 
