@@ -7,6 +7,7 @@ import math
 import numpy as np
 import pytest
 
+from standin import StandInController
 from tutrin import model
 from tutrin.plant import Plant, PlantError
 
@@ -26,13 +27,16 @@ def band_hz(band):
 
 
 def synthetic_plant(kvco=KVCO, icp=ICP, up=None, down=None, pole=200e6, offset=0.0,
-                    **changes):
-    """Ring linear in VREG with the same gain in every band, flat pump currents."""
+                    band_ratio=BAND_RATIO, drift_hz_c=0.0, **changes):
+    """Ring linear in VREG with the same gain in every band, flat pump currents.
+
+    drift_hz_c moves every band by the same frequency per degree from 27 C.
+    """
     temps = np.array([-40.0, 125.0])
     bands = np.arange(32.0)
     rails = np.round(np.arange(0.90, 1.5001, 0.05), 3)
-    ring = band_hz(bands)[None, :, None] + kvco * (rails[None, None, :] - 1.2) \
-        + 0 * temps[:, None, None]
+    ring = BASE_HZ * band_ratio ** bands[None, :, None] + kvco * (rails[None, None, :] - 1.2) \
+        - drift_hz_c * (temps[:, None, None] - 27)
     arguments = dict(
         corner="tt", vdd=1.71, temps=temps, bands=bands, rails=rails, ring_hz=ring,
         pump_v=np.array([0.9, 1.5]),
@@ -201,3 +205,337 @@ def test_plant_with_a_nan_or_a_missing_field_is_refused():
         arguments = dict(synthetic_plant().__dict__)
         del arguments["c2_f"]
         Plant(**arguments)
+
+
+# ------------------------------------------------------------------------------
+# Loops of known shape
+# ------------------------------------------------------------------------------
+
+def first_order_plant(icp, **changes):
+    """C so large and C2 and the regulator's lag so small that L = G R / s."""
+    return synthetic_plant(icp=icp, c_f=1.0, c2_f=1e-18, pole=1e13, **changes)
+
+
+def second_order_plant(icp, r_ohm, c_f, **changes):
+    """C2 and the regulator's lag so small that L = G (R + 1/sC) / s."""
+    return synthetic_plant(icp=icp, r_ohm=r_ohm, c_f=c_f, c2_f=1e-15, pole=1e11, **changes)
+
+
+def test_step_response_of_a_first_order_loop_is_geometric():
+    # G R T = 0.25: each pump pulse takes a quarter of the error away
+    icp = 0.25 / (18e3 / F_REF) * 20 / KVCO
+    plant = first_order_plant(icp)
+    series = model.step_response(plant, 20, 27, 18, lock_vctrl(20, 18), 20e-12, 12)
+    assert series == pytest.approx(-20e-12 * 0.75 ** np.arange(12), rel=2e-3, abs=1e-16)
+    doubled = model.step_response(first_order_plant(2 * icp), 20, 27, 18, lock_vctrl(20, 18),
+                                  20e-12, 4)
+    assert doubled == pytest.approx(-20e-12 * 0.5 ** np.arange(4), rel=2e-3, abs=1e-16)
+    late = model.step_response(plant, 20, 27, 18, lock_vctrl(20, 18), -20e-12, 3)
+    assert late == pytest.approx(20e-12 * 0.75 ** np.arange(3), rel=2e-3)
+
+
+def test_step_response_refuses_bad_input():
+    plant = first_order_plant(5e-6)
+    with pytest.raises(model.ModelError):
+        model.step_response(plant, 20, 27, 18, lock_vctrl(20, 18), math.nan, 10)
+    with pytest.raises(model.ModelError):
+        model.step_response(plant, 20, 27, 18, lock_vctrl(20, 18), 20e-12, 0)
+
+
+def test_model_err_pct_known_answers():
+    transistor = -np.exp(-np.arange(40) / 8.0)
+    assert model.model_err_pct(transistor, transistor) == 0
+    assert model.model_err_pct(transistor + 0.1, transistor) == pytest.approx(10.0)
+    rms = math.sqrt(np.mean(transistor ** 2))
+    assert model.model_err_pct(1.2 * transistor, transistor) == pytest.approx(20 * rms)
+    assert model.model_err_pct(-transistor, transistor) == pytest.approx(200 * rms)
+    assert model.model_err_pct(transistor[:30], transistor) == pytest.approx(0.0)
+    half = model.model_err_pct(transistor + 0.1, 2 * transistor)
+    assert half == pytest.approx(100 * math.sqrt(np.mean((transistor - 0.1) ** 2)) / 2)
+
+
+def test_model_err_pct_refuses_bad_input():
+    series = -np.exp(-np.arange(40) / 8.0)
+    with pytest.raises(model.ModelError):
+        model.model_err_pct(series, np.zeros(40))
+    with pytest.raises(model.ModelError):
+        model.model_err_pct(series[:5], series)
+    with pytest.raises(model.ModelError):
+        model.model_err_pct(series, series, cycles=50)
+    garbled = series.copy()
+    garbled[3] = math.nan
+    with pytest.raises(model.ModelError):
+        model.model_err_pct(series, garbled)
+    with pytest.raises(model.ModelError):
+        model.model_err_pct(series.reshape(4, 10), series.reshape(4, 10))
+
+
+def test_bandwidth_peaking_of_a_known_second_order_response():
+    freqs = np.geomspace(1e4, 1e8, 4000)
+    natural = 1e6
+    for damping in (0.3, 1 / math.sqrt(2), 1.0):
+        s = 1j * freqs / natural
+        response = 1 / (s ** 2 + 2 * damping * s + 1)
+        bandwidth, peaking = model.bandwidth_peaking(freqs, response)
+        expected = natural * math.sqrt(1 - 2 * damping ** 2
+                                       + math.sqrt(4 * damping ** 4 - 4 * damping ** 2 + 2))
+        assert bandwidth == pytest.approx(expected, rel=1e-3)
+        if damping < 1 / math.sqrt(2):
+            assert peaking == pytest.approx(
+                -20 * math.log10(2 * damping * math.sqrt(1 - damping ** 2)), abs=0.01)
+        else:
+            assert peaking == pytest.approx(0.0, abs=1e-6)
+
+
+def test_bandwidth_peaking_refuses_bad_input():
+    freqs = np.geomspace(1e4, 1e7, 100)
+    response = 1 / (1 + 1j * freqs / 1e6)
+    with pytest.raises(model.ModelError):
+        model.bandwidth_peaking(freqs[::-1], response[::-1])
+    with pytest.raises(model.ModelError):
+        model.bandwidth_peaking(freqs, 2 * response)
+    with pytest.raises(model.ModelError):
+        model.bandwidth_peaking(freqs[:50], response[:50] * 0 + 1)
+    garbled = response.copy()
+    garbled[10] = math.nan
+    with pytest.raises(model.ModelError):
+        model.bandwidth_peaking(freqs, garbled)
+
+
+def test_model_bandwidth_agrees_with_the_linear_loop():
+    # near 1 MHz, a twenty-fifth of the reference, where sampling adds little
+    plant = synthetic_plant(icp=5e-6)
+    point = model.operating_point(plant, 20, 27, 18)
+    case = model.loop_case(plant, point)
+    assert case["g"] == pytest.approx(5e-6 * KVCO / 20)
+    assert case["bw_mhz"] == pytest.approx(case["linear_bw_mhz"], rel=0.04)
+    assert case["peaking_db"] == pytest.approx(case["linear_peaking_db"], abs=0.1)
+    assert 0.9 < case["bw_mhz"] < 1.1
+
+    # twice the pump current moves it as the formula does
+    doubled = model.loop_case(synthetic_plant(icp=10e-6), point.__class__(
+        **{**point.__dict__, "icp_a": 10e-6}))
+    assert doubled["bw_mhz"] / case["bw_mhz"] == pytest.approx(
+        doubled["linear_bw_mhz"] / case["linear_bw_mhz"], rel=0.04)
+    assert doubled["bw_mhz"] > 1.8 * case["bw_mhz"]
+
+
+def test_operating_point_finds_the_lock_rail_and_gain():
+    plant = synthetic_plant(offset=0.01)
+    point = model.operating_point(plant, 19, 27, 12)
+    assert point.vreg == pytest.approx(lock_vctrl(19, 12), abs=1e-9)
+    assert point.vctrl == pytest.approx(point.vreg - 0.01)
+    assert point.kvco_hz_v == pytest.approx(KVCO)
+    assert point.g == pytest.approx(ICP * KVCO / 19)
+    with pytest.raises(model.ModelError):
+        model.operating_point(synthetic_plant(kvco=0.2e9), 20, 27, 0)
+
+
+# ------------------------------------------------------------------------------
+# Jitter against closed forms
+# ------------------------------------------------------------------------------
+
+def noisy(plant, noise, ring_pn):
+    arguments = dict(plant.__dict__)
+    arguments["noise"] = {name: np.full(plant.noise_f_hz.size, value)
+                          for name, value in noise.items()}
+    arguments["ring_pn"] = ring_pn
+    return Plant(**arguments)
+
+
+def first_order_jitter(area_scale, corner_hz, divn=20):
+    """rms seconds of a / (f^2 + fc^2) over the jitter band."""
+    low, high = model.JITTER_BAND_HZ
+    area = area_scale / corner_hz * (math.atan(high / corner_hz) - math.atan(low / corner_hz))
+    return math.sqrt(area) / (2 * math.pi * divn * F_REF)
+
+
+def test_jitter_of_each_source_through_a_first_order_loop():
+    rail, resistor, pump, bias, white = 1e-16, 4e-16, 1e-22, 3e-23, 2e3
+    plant = noisy(first_order_plant(8e-6),
+                  {"rail": rail, "resistor": resistor, "pump": pump, "bias": bias},
+                  {"white": white, "flicker": 0.0})
+    point = model.operating_point(plant, 20, 27, 18)
+    corner = point.g * plant.r_ohm / (2 * math.pi)
+    on_time = 0.5e-9
+    result = model.jitter_by_source(plant, point, on_time)
+    kvco, r = point.kvco_hz_v, plant.r_ohm
+    expected = {"ring": white, "rail": kvco ** 2 * rail, "resistor": kvco ** 2 * resistor,
+                "pump": (kvco * r) ** 2 * pump * on_time * F_REF,
+                "bias": (kvco * r) ** 2 * bias}
+    for name, scale in expected.items():
+        assert result[name] == pytest.approx(first_order_jitter(scale, corner), rel=1e-3), name
+    total = math.sqrt(sum(first_order_jitter(scale, corner) ** 2 for scale in expected.values()))
+    assert result["total"] == pytest.approx(total, rel=1e-3)
+
+
+def test_resistor_jitter_defaults_to_thermal_noise():
+    plant = noisy(first_order_plant(8e-6), {"rail": 0.0, "pump": 0.0},
+                  {"white": 0.0, "flicker": 0.0})
+    point = model.operating_point(plant, 20, 125, 18)
+    corner = point.g * plant.r_ohm / (2 * math.pi)
+    thermal = 4 * 1.380649e-23 * 398.15 * plant.r_ohm
+    result = model.jitter_by_source(plant, point, 0.3e-9)
+    assert result["resistor"] == pytest.approx(
+        first_order_jitter(point.kvco_hz_v ** 2 * thermal, corner), rel=1e-3)
+    assert result["total"] == pytest.approx(result["resistor"])
+
+
+def test_ring_jitter_through_a_second_order_loop():
+    white = 5e3
+    plant = noisy(second_order_plant(8e-6, 8e3, 70e-12), {"rail": 0.0, "pump": 0.0},
+                  {"white": white, "flicker": 0.0, "f_hz": 250e6})
+    point = model.operating_point(plant, 20, 27, 18)
+    natural = math.sqrt(point.g / plant.c_f) / (2 * math.pi)
+    damping = point.g * plant.r_ohm / (2 * 2 * math.pi * natural)
+    # whole-axis integral less the tail above the band, where |1 - H| is 1
+    scaled = white * 4
+    area = scaled / natural * math.pi / (4 * damping) - scaled / model.JITTER_BAND_HZ[1]
+    expected = math.sqrt(area) / (2 * math.pi * 500e6)
+    result = model.jitter_by_source(plant, point, 0.3e-9)
+    assert result["ring"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_jitter_refuses_missing_or_bad_noise():
+    base = first_order_plant(8e-6)
+    point = model.operating_point(base, 20, 27, 18)
+    good = {"rail": 1e-16, "pump": 1e-22}
+    with pytest.raises(model.ModelError):
+        model.jitter_by_source(noisy(base, good, {"white": 1.0}), point, 1e-10)
+    with pytest.raises(model.ModelError):
+        model.jitter_by_source(noisy(base, {"rail": 1e-16}, {"white": 1.0, "flicker": 0.0}),
+                               point, 1e-10)
+    with pytest.raises(model.ModelError):
+        model.jitter_by_source(noisy(base, {**good, "divider": 1e-22},
+                                     {"white": 1.0, "flicker": 0.0}), point, 1e-10)
+    with pytest.raises(model.ModelError):
+        model.jitter_by_source(noisy(base, good, {"white": math.nan, "flicker": 0.0}),
+                               point, 1e-10)
+    with pytest.raises(model.ModelError):
+        model.jitter_by_source(noisy(base, good, {"white": 1.0, "flicker": 0.0}), point, 0.0)
+    narrow = noisy(synthetic_plant(noise_f_hz=np.array([1e5, 1e6, 1e7, 1e8, 1e9, 1e10])),
+                   good, {"white": 1.0, "flicker": 0.0})
+    with pytest.raises(model.ModelError):
+        model.jitter_by_source(narrow, point, 1e-10)
+
+
+# ------------------------------------------------------------------------------
+# Temperature ramp and cold start
+# ------------------------------------------------------------------------------
+
+def ramp_plant(band_ratio=BAND_RATIO):
+    """Bands drift 0.9 MHz/C, so the tracker must step through the ramp."""
+    return second_order_plant(5e-6, 8e3, 70e-12, kvco=0.5e9, band_ratio=band_ratio,
+                              drift_hz_c=0.9e6)
+
+
+def standin_factory(plant):
+    return lambda divn: StandInController(divn, model.search_band(plant, divn, -40.0))
+
+
+def test_ramp_peak_matches_the_band_step_response():
+    plant = ramp_plant()
+    result = model.temperature_ramp(plant, 20, standin_factory(plant), ramp_s=0.5e-3)
+    assert result["slips"] == 0 and result["unlocked_cycles"] == 0
+    assert result["band_steps"] >= 10
+
+    # a band step is a frequency step delta: e(t) = delta/wd exp(-zeta wn t) sin(wd t)
+    point = model.operating_point(plant, 20, 27, 18)
+    natural = math.sqrt(point.g / plant.c_f)
+    damping = point.g * plant.r_ohm / (2 * natural)
+    damped = natural * math.sqrt(1 - damping ** 2)
+    when = math.atan(damped / (damping * natural)) / damped
+    shape = math.exp(-damping * natural * when) * math.sin(damped * when) / damped
+    bands = result["bands"]
+    delta = max(BASE_HZ * abs(BAND_RATIO ** new - BAND_RATIO ** old)
+                for old, new in zip(bands, bands[1:])) / (20 * F_REF)
+    assert result["phase_s"] == pytest.approx(delta * shape, rel=0.1)
+
+
+def test_ramp_counts_slips_of_too_large_a_band_step():
+    plant = ramp_plant(band_ratio=1.25)
+    result = model.temperature_ramp(plant, 20, standin_factory(plant), ramp_s=0.1e-3)
+    assert result["band_steps"] >= 1
+    assert result["slips"] > 0
+    assert result["phase_s"] > 0.5 / F_REF
+
+
+def test_cold_start_counts_cycles_to_the_lock_flag():
+    plant = synthetic_plant()
+    factory = lambda divn: StandInController(divn, 18, lock_after=100)
+    assert model.cold_start(plant, 20, 27, factory) == pytest.approx(100 / F_REF)
+    never = lambda divn: StandInController(divn, 18, lock_after=10 ** 9)
+    with pytest.raises(model.ModelError):
+        model.cold_start(plant, 20, 27, never, limit=300)
+
+
+def test_cold_start_with_a_swapped_pump_never_locks():
+    plant = synthetic_plant(up=-ICP, down=-ICP)
+    with pytest.raises(model.ModelError):
+        model.cold_start(plant, 20, 27, standin_factory(plant), limit=600)
+
+
+# ------------------------------------------------------------------------------
+# Figures: choice of cases and of the worst
+# ------------------------------------------------------------------------------
+
+def test_tracker_cases_span_the_window():
+    plant = synthetic_plant()
+    cases = model.tracker_cases(plant, 18, 27)
+    floor, top = plant.window_v[0], plant.window_v[2]
+    assert floor <= cases["floor"].vreg < floor + 0.02 * 500e6 / KVCO
+    assert top - 0.02 * 500e6 / KVCO < cases["top"].vreg <= top
+    assert abs(cases["search"].vreg - plant.window_v[1]) < 0.01 * 500e6 / KVCO
+    assert cases["floor"].band > cases["search"].band > cases["top"].band
+
+
+def test_tracker_cases_hold_the_end_bands_beyond_the_window():
+    # every band too fast: band 0 is held below the window's floor
+    plant = synthetic_plant(kvco=0.5e9, drift_hz_c=-1.68e6)
+    cases = model.tracker_cases(plant, 16, 125)
+    assert cases["floor"].band == cases["top"].band == 0
+    assert plant.rail_min_v < cases["floor"].vreg < plant.window_v[0]
+    with pytest.raises(model.ModelError):
+        model.tracker_cases(synthetic_plant(kvco=0.5e9, drift_hz_c=-1.68e6, rail_min_v=1.0),
+                            16, 125)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_pick_the_worst_in_either_order(monkeypatch, order):
+    plant = noisy(synthetic_plant(corner_temp_c=125.0), {"rail": 1e-16, "pump": 1e-22},
+                  {"white": 1.0, "flicker": 0.0})
+    values = iter(np.arange(1, 31)[::order])
+
+    def fake_case(plant, point, label=""):
+        value = float(next(values))
+        return {"bw_mhz": 1.5 + value / 100, "peaking_db": 1 + value / 100, "divn": point.divn}
+
+    def fake_jitter(plant, point, on_time_s):
+        total = 10.0 + order * (point.divn - 18)
+        return {"ring": total * 0.6e-12, "rail": total * 0.8e-12, "total": total * 1e-12}
+
+    def fake_ramp(plant, divn, factory):
+        return {"phase_s": (5 + order * (divn - 18)) * 1e-9, "slips": int(divn == 18 + 2 * order)}
+
+    monkeypatch.setattr(model, "loop_case", fake_case)
+    monkeypatch.setattr(model, "jitter_by_source", fake_jitter)
+    monkeypatch.setattr(model, "pump_on_time", lambda plant, point: 1e-10)
+    monkeypatch.setattr(model, "temperature_ramp", fake_ramp)
+    monkeypatch.setattr(model, "cold_start",
+                        lambda plant, divn, temp, factory: (3 + order * (divn - 18)) * 1e-6)
+    result = model.figures(plant, None)
+    assert len(result["cases"]) == 30
+    assert result["bw_min_mhz"] == pytest.approx(1.51)
+    assert result["bw_max_mhz"] == pytest.approx(1.8)
+    assert result["peaking_db"] == pytest.approx(1.3)
+    assert result["jitter_ps"] == pytest.approx(12.0)
+    assert result["jitter_ring_ps"] == pytest.approx(7.2)
+    assert result["jitter_rail_ps"] == pytest.approx(9.6)
+    assert result["ramp_phase_ns"] == pytest.approx(7.0)
+    assert result["ramp_slips"] == 1
+    assert result["cold_start_us"] == pytest.approx(5.0)
+
+
+def test_figures_need_the_corner_temperature():
+    with pytest.raises(model.ModelError):
+        model.figures(synthetic_plant(), None)

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 from numba import njit
 
-from tutrin.plant import Plant, PlantError
+from tutrin.plant import Plant
 
 PRESCALER = 4
 MAX_EDGES = 256         # pclk edges kept from one reference period
@@ -44,9 +44,14 @@ WIN_HI = 15
 WIN_LO = 16
 STATE_SIZE = 17
 
-# parameters
+# parameters at the head of the blob
 P_R, P_C, P_C2, P_RESET, P_DELAY, P_RAIL_MIN, P_RAIL_MAX, P_VMID, \
     P_WIN_LO, P_WIN_HI, P_HYST, P_WHITE = range(12)
+N_PARAMS = 12
+
+# integer inputs
+I_TEMPS, I_BANDS, I_RAILS, I_PUMP, I_BAND, I_DIVN, I_HOLD, I_PRESET, I_EN_CP, \
+    I_REG_ON = range(10)
 
 
 @njit(cache=True)
@@ -64,19 +69,40 @@ def _interp(x, xs, ys):
 
 
 @njit(cache=True)
-def _temperature_row(table, temps, temp, out):
-    """Row of a table over temperature, linear between rows, held at the ends."""
+def _temperature_row(table, first, stride, temps, temp, out):
+    """Row of a flat table over temperature, linear between rows, held at the ends.
+
+    Row i starts at table[first + i stride] and holds out.size values.
+    """
     last = temps.size - 1
-    if temp <= temps[0]:
-        out[:] = table[0]
-    elif temp >= temps[last]:
-        out[:] = table[last]
-    else:
-        index = 1
-        while temps[index] < temp:
-            index += 1
-        weight = (temp - temps[index - 1]) / (temps[index] - temps[index - 1])
-        out[:] = table[index - 1] + weight * (table[index] - table[index - 1])
+    lower, upper, weight = 0, 0, 0.0
+    if temp >= temps[last]:
+        lower = upper = last
+    elif temp > temps[0]:
+        upper = 1
+        while temps[upper] < temp:
+            upper += 1
+        lower = upper - 1
+        weight = (temp - temps[lower]) / (temps[upper] - temps[lower])
+    for index in range(out.size):
+        low = table[first + lower * stride + index]
+        high = table[first + upper * stride + index]
+        out[index] = low + weight * (high - low)
+
+
+@njit(cache=True)
+def _ring_slope(vreg, rails, curve):
+    if vreg <= 0.0:
+        return 0.0
+    if vreg < rails[0]:
+        return curve[0] / rails[0]
+    last = rails.size - 1
+    if vreg >= rails[last]:
+        return 0.0
+    index = 1
+    while rails[index] < vreg:
+        index += 1
+    return (curve[index] - curve[index - 1]) / (rails[index] - rails[index - 1])
 
 
 @njit(cache=True)
@@ -96,7 +122,10 @@ def _ring_frequency(vreg, rails, curve):
 
 @njit(cache=True)
 def _advance_filter(state, dt, current, p, pole, offset, reg_on):
-    """Exact response of R, C, C2 and the regulator's pole to a constant current."""
+    """Exact response of R, C, C2 and the regulator's pole to a constant current.
+
+    Returns the integral of VREG over the interval.
+    """
     r, c, c2 = p[P_R], p[P_C], p[P_C2]
     total = c + c2
     tau = r * c * c2 / total
@@ -127,8 +156,10 @@ def _advance_filter(state, dt, current, p, pole, offset, reg_on):
     gain = omega / (omega - 1.0 / tau)
     start = level - slope / omega + swing * gain
     free = state[VREG] - start
-    state[VREG] = (level + slope * dt - slope / omega + swing * gain * decay
-                   + free * math.exp(-omega * dt))
+    settle = math.exp(-omega * dt)
+    state[VREG] = level + slope * dt - slope / omega + swing * gain * decay + free * settle
+    return ((level - slope / omega) * dt + slope * dt * dt / 2
+            + swing * gain * tau * (1.0 - decay) + free * (1.0 - settle) / omega)
 
 
 # ------------------------------------------------------------------------------
@@ -148,23 +179,44 @@ def _pfd_edge(state, which, when, p):
 
 
 @njit(cache=True)
-def _period(state, t_end, p, temp, band_index, temps, rails, ring_hz, pump_v, pump_up,
-            pump_dn, reg_pole, reg_offset, divn, hold, preset, en_cp, reg_on, normals,
-            pclk, errors):
+def _period(state, t_end, temp, blob, ints, normals, out):
     """Advance from the reference edge at state[TIME] to t_end.
 
-    Returns the number of pclk edges, of completed PFD pairs and of ignored
-    PFD edges. pclk holds edge times from the period's start, errors the
-    divider-minus-reference time of each completed pair.
+    blob holds the parameters, then the plant's tables one after another,
+    with their sizes in ints. Returns the number of pclk edges, of completed
+    PFD pairs and of ignored PFD edges. out holds the pclk edge times from
+    the period's start, then the divider-minus-reference time of each
+    completed pair.
     """
-    curve = np.empty(rails.size)
-    _temperature_row(ring_hz[:, band_index, :], temps, temp, curve)
-    up_curve = np.empty(pump_v.size)
-    dn_curve = np.empty(pump_v.size)
-    _temperature_row(pump_up, temps, temp, up_curve)
-    _temperature_row(pump_dn, temps, temp, dn_curve)
-    pole = _interp(temp, temps, reg_pole)
-    offset = _interp(temp, temps, reg_offset)
+    n_temps, n_bands, n_rails, n_pump = ints[I_TEMPS], ints[I_BANDS], ints[I_RAILS], ints[I_PUMP]
+    band_index, divn = ints[I_BAND], ints[I_DIVN]
+    hold, preset, en_cp, reg_on = ints[I_HOLD], ints[I_PRESET], ints[I_EN_CP], ints[I_REG_ON]
+    pclk = out[:MAX_EDGES]
+    errors = out[MAX_EDGES:]
+
+    # tables at this temperature
+    p = blob[:N_PARAMS]
+    at = N_PARAMS
+    temps = blob[at:at + n_temps]
+    at += n_temps
+    rails = blob[at:at + n_rails]
+    at += n_rails
+    curve = np.empty(n_rails)
+    _temperature_row(blob, at + band_index * n_rails, n_bands * n_rails, temps, temp,
+                     curve)
+    at += n_temps * n_bands * n_rails
+    pump_v = blob[at:at + n_pump]
+    at += n_pump
+    up_curve = np.empty(n_pump)
+    _temperature_row(blob, at, n_pump, temps, temp, up_curve)
+    at += n_temps * n_pump
+    dn_curve = np.empty(n_pump)
+    _temperature_row(blob, at, n_pump, temps, temp, dn_curve)
+    at += n_temps * n_pump
+    pole = _interp(temp, temps, blob[at:at + n_temps])
+    at += n_temps
+    offset = _interp(temp, temps, blob[at:at + n_temps])
+
     swallow = divn - PRESCALER * PRESCALER
     start = state[TIME]
     n_pclk = 0
@@ -196,17 +248,46 @@ def _period(state, t_end, p, temp, band_index, temps, rails, ring_hz, pump_v, pu
         if state[FREQ] > 0.0:
             t_ring = t + (1.0 - state[PHASE]) / state[FREQ]
         t_next = min(t_ring, state[T_DIV], state[T_RESET], t_end)
+        step = t_next - t
 
-        # pump and filter up to the event
+        # pump, filter and ring phase up to the event
         current = 0.0
         if en_cp and not preset:
             if state[UP] > 0.5:
                 current += _interp(state[VCTRL], pump_v, up_curve)
             if state[DOWN] > 0.5:
                 current -= _interp(state[VCTRL], pump_v, dn_curve)
-        _advance_filter(state, t_next - t, current, p, pole, offset, reg_on)
-        state[PHASE] += state[FREQ] * (t_next - t)
+        rail = state[VREG]
+        area = _advance_filter(state, step, current, p, pole, offset, reg_on)
+        if state[FREQ] > 0.0:
+            state[PHASE] += state[FREQ] * step \
+                + _ring_slope(rail, rails, curve) * (area - rail * step)
         state[TIME] = t_next
+        if state[RUNNING] > 0.5:
+            state[FREQ] = _ring_frequency(state[VREG], rails, curve)
+
+        # ring edge, placed back to where the phase crossed a whole cycle
+        if state[FREQ] > 0.0 and state[PHASE] >= 1.0 - 1e-9:
+            t_edge = t_next - (state[PHASE] - 1.0) / state[FREQ]
+            state[PHASE] -= 1.0
+            if normals.size > 0:
+                frequency = state[FREQ]
+                sigma = math.sqrt(p[P_WHITE] / (2.0 * frequency ** 3))
+                state[PHASE] -= sigma * frequency * normals[n_noise % normals.size]
+                n_noise += 1
+            count = int(state[COUNT]) + 1
+            if count <= 5 * swallow:
+                edge = count % 5 == 0
+            else:
+                edge = (count - 5 * swallow) % PRESCALER == 0
+            if edge:
+                if n_pclk < pclk.size:
+                    pclk[n_pclk] = t_edge - start
+                n_pclk += 1
+            if count >= divn:
+                count = 0
+                state[T_DIV] = t_edge + p[P_DELAY]
+            state[COUNT] = count
 
         if t_next == t_end:
             break
@@ -220,30 +301,6 @@ def _period(state, t_end, p, temp, band_index, temps, rails, ring_hz, pump_v, pu
         elif t_next == state[T_DIV]:
             state[T_DIV] = np.inf
             ignored += _pfd_edge(state, DOWN, t_next, p)
-        else:
-            # ring edge, with the white part of its period noise
-            state[PHASE] = 0.0
-            if normals.size > 0:
-                frequency = state[FREQ]
-                sigma = math.sqrt(p[P_WHITE] / (2.0 * frequency ** 3))
-                state[PHASE] = -sigma * frequency * normals[n_noise % normals.size]
-                n_noise += 1
-            count = int(state[COUNT]) + 1
-            if count <= 5 * swallow:
-                edge = count % 5 == 0
-            else:
-                edge = (count - 5 * swallow) % PRESCALER == 0
-            if edge:
-                if n_pclk < pclk.size:
-                    pclk[n_pclk] = t_next - start
-                n_pclk += 1
-            if count >= divn:
-                count = 0
-                state[T_DIV] = t_next + p[P_DELAY]
-            state[COUNT] = count
-
-        if state[RUNNING] > 0.5:
-            state[FREQ] = _ring_frequency(state[VREG], rails, curve)
 
     # window comparator on the rail
     if state[VREG] > p[P_WIN_HI]:
@@ -309,15 +366,19 @@ class Loop:
             raise ModelError("ring_pn white must be a non-negative number")
         self._noise = white > 0
         self._empty = np.empty(0)
-        self._pclk = np.empty(MAX_EDGES)
-        self._errors = np.empty(MAX_PAIRS)
+        self._out = np.empty(MAX_EDGES + MAX_PAIRS)
+
+        # one flat array of parameters and tables keeps the kernel's call short
         window = plant.window_v
-        self.params = np.array([plant.r_ohm, plant.c_f, plant.c2_f, plant.pfd_reset_s,
-                                plant.div_delay_s, plant.rail_min_v, plant.rail_max_v,
-                                window[1], window[0], window[2], plant.window_hyst_v, white])
-        self._tables = (plant.temps, plant.rails, plant.ring_hz, plant.pump_v,
-                        plant.pump_up_a, plant.pump_dn_a, plant.reg_pole_hz,
-                        plant.reg_offset_v)
+        params = [plant.r_ohm, plant.c_f, plant.c2_f, plant.pfd_reset_s, plant.div_delay_s,
+                  plant.rail_min_v, plant.rail_max_v, window[1], window[0], window[2],
+                  plant.window_hyst_v, white]
+        tables = (plant.temps, plant.rails, plant.ring_hz, plant.pump_v, plant.pump_up_a,
+                  plant.pump_dn_a, plant.reg_pole_hz, plant.reg_offset_v)
+        self._blob = np.concatenate([params] + [table.ravel() for table in tables])
+        self._ints = np.zeros(10, dtype=np.int64)
+        self._ints[:4] = (plant.temps.size, plant.bands.size, plant.rails.size,
+                          plant.pump_v.size)
 
         # start in step with the reference
         vctrl = self._check_number("vctrl", vctrl)
@@ -370,9 +431,7 @@ class Loop:
     # --------------------------------------------------------------------------
 
     def ring_frequency(self, band_index, vreg):
-        curve = np.empty(self.plant.rails.size)
-        _temperature_row(self.plant.ring_hz[:, band_index, :], self.plant.temps,
-                         self.temp_c, curve)
+        curve = ring_curve(self.plant, self.temp_c, int(self.plant.bands[band_index]))
         return float(_ring_frequency(vreg, self.plant.rails, curve))
 
     def cycle(self, controls, temp_c=None, ref_phase_s=0.0):
@@ -387,18 +446,23 @@ class Loop:
             raise ModelError("reference edge before the last one; the phase moved by a period")
         normals = self._rng.standard_normal(64) if self._noise else self._empty
 
-        n_pclk, n_pairs, slips = _period(
-            self.state, t_end, self.params, self.temp_c, self._index(controls.band),
-            *self._tables, self.divn, bool(controls.hold), bool(controls.preset),
-            bool(controls.en_cp) and bias, bool(controls.en_reg) and bias, normals,
-            self._pclk, self._errors)
+        ints = self._ints
+        ints[I_BAND] = self._index(controls.band)
+        ints[I_DIVN] = self.divn
+        ints[I_HOLD] = bool(controls.hold)
+        ints[I_PRESET] = bool(controls.preset)
+        ints[I_EN_CP] = bool(controls.en_cp) and bias
+        ints[I_REG_ON] = bool(controls.en_reg) and bias
+
+        n_pclk, n_pairs, slips = _period(self.state, t_end, self.temp_c, self._blob, ints,
+                                         normals, self._out)
         self.cycles += 1
 
         if n_pclk > MAX_EDGES or n_pairs > MAX_PAIRS:
             raise ModelError("more edges in one reference period than the model keeps")
-        errors = self._errors[:n_pairs].copy()
+        errors = self._out[MAX_EDGES:MAX_EDGES + n_pairs].copy()
         window = bool(getattr(controls, "en_win", True))
-        return Period(pclk_edges_s=self._pclk[:n_pclk].copy(), pclk_count=n_pclk,
+        return Period(pclk_edges_s=self._out[:n_pclk].copy(), pclk_count=n_pclk,
                       phase_error_s=float(errors[-1]) if n_pairs else math.nan,
                       phase_errors_s=errors, slips=slips, vctrl=float(self.state[VCTRL]),
                       vreg=float(self.state[VREG]),
@@ -410,6 +474,501 @@ class Loop:
         twin.__dict__.update(self.__dict__)
         twin.state = self.state.copy()
         twin._rng = copy.deepcopy(self._rng)
-        twin._pclk = np.empty(MAX_EDGES)
-        twin._errors = np.empty(MAX_PAIRS)
+        twin._ints = self._ints.copy()
+        twin._out = np.empty(MAX_EDGES + MAX_PAIRS)
         return twin
+
+
+# ------------------------------------------------------------------------------
+# Operating point and linear loop
+# ------------------------------------------------------------------------------
+
+@dataclass
+class OperatingPoint:
+    divn:       int
+    temp_c:     float
+    band:       int
+    vreg:       float
+    vctrl:      float
+    icp_a:      float
+    kvco_hz_v:  float
+    pole_hz:    float
+    f_ref:      float
+
+    @property
+    def g(self):
+        """Loop gain Icp Kvco / N, in A Hz/V."""
+        return self.icp_a * self.kvco_hz_v / self.divn
+
+
+def ring_curve(plant, temp_c, band):
+    """Ring frequency over plant.rails for one band and temperature."""
+    index = np.nonzero(plant.bands == band)[0]
+    if index.size == 0:
+        raise ModelError(f"band {band} was not characterised")
+    curve = np.empty(plant.rails.size)
+    _temperature_row(plant.ring_hz.ravel(), index[0] * plant.rails.size,
+                     plant.bands.size * plant.rails.size, plant.temps, float(temp_c), curve)
+    return curve
+
+
+def lock_rail(plant, divn, temp_c, band, f_ref=None):
+    """VREG at which the band runs at N f_ref, or None outside the rails."""
+    target = divn * (plant.f_ref if f_ref is None else f_ref)
+    curve = ring_curve(plant, temp_c, band)
+    if np.any(np.diff(curve) <= 0):
+        raise ModelError(f"ring frequency does not rise with VREG in band {band}")
+    if not curve[0] <= target <= curve[-1]:
+        return None
+    return float(np.interp(target, curve, plant.rails))
+
+
+def operating_point(plant, divn, temp_c, band, vreg=None):
+    """Small-signal loop quantities of the band locked at N f_ref, or at vreg."""
+    if vreg is None:
+        vreg = lock_rail(plant, divn, temp_c, band)
+        if vreg is None:
+            raise ModelError(f"band {band} cannot reach N = {divn} at {temp_c} C")
+    curve = ring_curve(plant, temp_c, band)
+    span = 1e-3
+    kvco = (np.interp(vreg + span, plant.rails, curve)
+            - np.interp(vreg - span, plant.rails, curve)) / (2 * span)
+    offset = float(np.interp(temp_c, plant.temps, plant.reg_offset_v))
+    vctrl = vreg - offset
+    up = np.interp(vctrl, plant.pump_v, _row(plant.pump_up_a, plant, temp_c))
+    down = np.interp(vctrl, plant.pump_v, _row(plant.pump_dn_a, plant, temp_c))
+    point = OperatingPoint(divn=int(divn), temp_c=float(temp_c), band=int(band),
+                           vreg=float(vreg), vctrl=float(vctrl), icp_a=float(up + down) / 2,
+                           kvco_hz_v=float(kvco),
+                           pole_hz=float(np.interp(temp_c, plant.temps, plant.reg_pole_hz)),
+                           f_ref=plant.f_ref)
+    if not point.icp_a > 0 or not point.kvco_hz_v > 0:
+        raise ModelError(f"no loop gain at band {band}, {temp_c} C: Icp {point.icp_a:.3g} A, "
+                         f"Kvco {point.kvco_hz_v:.3g} Hz/V")
+    return point
+
+
+def _row(table, plant, temp_c):
+    out = np.empty(table.shape[1])
+    _temperature_row(table.ravel(), 0, table.shape[1], plant.temps, float(temp_c), out)
+    return out
+
+
+def filter_impedance(plant, s):
+    """Impedance of R in series with C, all across C2."""
+    series = plant.r_ohm + 1 / (s * plant.c_f)
+    return series / (1 + s * plant.c2_f * series)
+
+
+def open_loop(plant, point, freqs_hz):
+    """Open-loop gain L(j 2 pi f) = G Z(s) P(s) / s, divided phase in and out."""
+    s = 2j * np.pi * np.asarray(freqs_hz, dtype=float)
+    regulator = 1 / (1 + s / (2 * np.pi * point.pole_hz))
+    return point.g * filter_impedance(plant, s) * regulator / s
+
+
+def linear_response(plant, point, freqs_hz):
+    loop_gain = open_loop(plant, point, freqs_hz)
+    return loop_gain / (1 + loop_gain)
+
+
+# ------------------------------------------------------------------------------
+# Bandwidth and peaking
+# ------------------------------------------------------------------------------
+
+def bandwidth_peaking(freqs_hz, response):
+    """-3 dB frequency above the peak, in Hz, and peaking in dB of |H| over 1."""
+    freqs_hz = np.asarray(freqs_hz, dtype=float)
+    gain = np.abs(np.asarray(response))
+    if freqs_hz.ndim != 1 or gain.shape != freqs_hz.shape or freqs_hz.size < 3:
+        raise ModelError("response must be one value a frequency")
+    if not (np.all(np.isfinite(gain)) and np.all(np.isfinite(freqs_hz))):
+        raise ModelError("response holds values that are not finite")
+    if np.any(np.diff(freqs_hz) <= 0):
+        raise ModelError("frequencies must rise")
+    if abs(gain[0] - 1) > 0.05:
+        raise ModelError(f"|H| is {gain[0]:.3f} at {freqs_hz[0]:.3g} Hz, not 1")
+    top = int(np.argmax(gain))
+    peaking = max(0.0, 20 * math.log10(gain[top]))
+    below = np.nonzero(gain[top:] < 1 / math.sqrt(2))[0]
+    if below.size == 0:
+        raise ModelError("|H| does not fall by 3 dB within the frequencies given")
+    index = top + int(below[0])
+    level = 20 * np.log10(gain[index - 1:index + 1]) + 10 * math.log10(2)
+    logs = np.log(freqs_hz[index - 1:index + 1])
+    crossing = logs[0] + (logs[1] - logs[0]) * level[0] / (level[0] - level[1])
+    return float(math.exp(crossing)), peaking
+
+
+def response_frequencies(f_ref, points=600):
+    return np.geomspace(1e4, f_ref / 2, points)
+
+
+# ------------------------------------------------------------------------------
+# Response of the model to a reference phase step
+# ------------------------------------------------------------------------------
+
+def _settled_loop(plant, divn, temp_c, band, vctrl, settle):
+    loop = Loop(plant, divn, temp_c, band, vctrl, noise=False)
+    controls = Controls(band=band)
+    for _ in range(settle):
+        loop.cycle(controls)
+    return loop, controls
+
+
+def _paired_errors(loop, controls, cycles, step_s):
+    errors = np.empty(cycles)
+    for index in range(cycles):
+        period = loop.cycle(controls, ref_phase_s=step_s)
+        if period.phase_errors_s.size != 1 or period.slips:
+            raise ModelError(f"loop out of lock {index} cycles after a {step_s:.3g} s step")
+        errors[index] = period.phase_error_s
+    return errors
+
+
+def step_response(plant, divn, temp_c, band, vctrl, step_s, cycles, settle=400):
+    """Divided phase error after a reference phase step, less its value before.
+
+    Element k belongs to the k-th reference edge after the step, element 0
+    to the first edge that the step delays. A positive step delays the
+    reference, so the error starts near -step_s.
+    """
+    step_s = Loop._check_number("step_s", step_s)
+    if int(cycles) < 1:
+        raise ModelError("cycles must be 1 or more")
+    loop, controls = _settled_loop(plant, divn, temp_c, band, vctrl, settle)
+    before = loop.cycle(controls).phase_error_s
+    if not math.isfinite(before):
+        raise ModelError("loop not in lock before the step")
+    loop.cycle(controls, ref_phase_s=step_s)
+    return _paired_errors(loop, controls, int(cycles), step_s) - before
+
+
+def model_err_pct(model_series, transistor_series, cycles=None):
+    """Disagreement of two step responses, in percent.
+
+    The rms difference over the first cycles reference cycles after the
+    step (all that both series hold, when not given), as a percentage of the
+    transistor series' largest magnitude. Both series are divided phase
+    error less its value before the step, element 0 at the first delayed
+    reference edge.
+    """
+    series = []
+    for name, values in (("model", model_series), ("transistor", transistor_series)):
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1:
+            raise ModelError(f"{name} series must be one value a cycle")
+        if not np.all(np.isfinite(values)):
+            raise ModelError(f"{name} series holds values that are not finite")
+        series.append(values)
+    length = min(series[0].size, series[1].size) if cycles is None else int(cycles)
+    if length < 8 or series[0].size < length or series[1].size < length:
+        raise ModelError(f"step responses of {series[0].size} and {series[1].size} cycles "
+                         f"cannot be compared over {length}")
+    model, transistor = (values[:length] for values in series)
+    peak = float(np.max(np.abs(transistor)))
+    if peak == 0:
+        raise ModelError("transistor series holds no response")
+    return 100 * math.sqrt(float(np.mean((model - transistor) ** 2))) / peak
+
+
+def model_response(plant, point, step_s=5e-12, cycles=512, settle=200, freqs_hz=None):
+    """Closed-loop divided-phase response H(f) measured on the model.
+
+    A stepped and an unstepped copy of one settled loop are run, so that
+    what is left of the settling cancels, and their difference is turned
+    into H by its impulse response.
+    """
+    loop, controls = _settled_loop(plant, point.divn, point.temp_c, point.band, point.vctrl,
+                                   settle)
+    twin = loop.copy()
+    stepped = _paired_errors(loop, controls, cycles, step_s)
+    still = _paired_errors(twin, controls, cycles, 0.0)
+    moved = np.ones(cycles)
+    moved[0] = 0.0
+    divider = (stepped - still) / step_s + moved
+    if abs(divider[-1] - 1) > 1e-3:
+        raise ModelError(f"step response not settled after {cycles} cycles "
+                         f"({divider[-1]:.4f} of the step)")
+    impulse = np.diff(divider, prepend=0.0)
+    if freqs_hz is None:
+        freqs_hz = response_frequencies(point.f_ref)
+    omega = 2 * np.pi * np.asarray(freqs_hz) / point.f_ref
+    response = np.exp(-1j * np.outer(omega, np.arange(cycles))) @ impulse
+    return np.asarray(freqs_hz), response
+
+
+# ------------------------------------------------------------------------------
+# Jitter by source
+# ------------------------------------------------------------------------------
+
+JITTER_BAND_HZ = (1e4, 1e8)
+NOISE_SOURCES = ("rail", "resistor", "pump", "bias")
+
+
+def _noise_on(plant, name, freqs_hz):
+    """PSD of one source on freqs_hz, power law between points, held above the top."""
+    grid = plant.noise_f_hz
+    if freqs_hz[0] < grid[0] * (1 - 1e-9):
+        raise ModelError(f"noise is characterised from {grid[0]:.3g} Hz, "
+                         f"above {freqs_hz[0]:.3g} Hz")
+    values = np.maximum(plant.noise[name], 1e-300)
+    return np.exp(np.interp(np.log(freqs_hz), np.log(grid), np.log(values)))
+
+
+def _ring_noise(plant, point, freqs_hz):
+    pn = plant.ring_pn
+    for key in ("white", "flicker"):
+        if key not in pn:
+            raise ModelError(f"ring_pn has no {key!r} term")
+    terms = {key: Loop._check_number(f"ring_pn {key}", pn[key]) for key in pn}
+    if terms["white"] < 0 or terms["flicker"] < 0:
+        raise ModelError("ring_pn terms must not be negative")
+    scale = 1.0
+    if "f_hz" in terms:
+        scale = (point.divn * point.f_ref / terms["f_hz"]) ** 2
+    return scale * (terms["white"] / freqs_hz ** 2 + terms["flicker"] / freqs_hz ** 3)
+
+
+def jitter_by_source(plant, point, on_time_s, points=4000):
+    """rms output jitter in seconds from each noise source, and their total.
+
+    Each source's phase PSD at the output is integrated over the jitter
+    band through the linear loop at the operating point. on_time_s is how
+    long the pump conducts in each reference period when locked.
+    """
+    unknown = set(plant.noise) - set(NOISE_SOURCES)
+    if unknown:
+        raise ModelError(f"unknown noise sources {sorted(unknown)}")
+    for name in ("rail", "pump"):
+        if name not in plant.noise:
+            raise ModelError(f"no {name} noise in the plant")
+    on_time_s = Loop._check_number("on_time_s", on_time_s)
+    if not 0 < on_time_s < 1 / point.f_ref:
+        raise ModelError(f"pump on-time {on_time_s:.3g} s is outside one reference period")
+
+    freqs = np.geomspace(*JITTER_BAND_HZ, points)
+    s = 2j * np.pi * freqs
+    error = 1 / (1 + open_loop(plant, point, freqs))
+    regulator = 1 / (1 + s / (2 * np.pi * point.pole_hz))
+    to_phase = np.abs(point.kvco_hz_v / freqs * error) ** 2
+    to_rail = to_phase * np.abs(regulator) ** 2
+
+    # vctrl per volt in series with R, and per ampere into vctrl
+    series = plant.r_ohm + 1 / (s * plant.c_f)
+    from_resistor = np.abs(1 / (1 + s * plant.c2_f * series)) ** 2
+    from_current = np.abs(filter_impedance(plant, s)) ** 2
+
+    if "resistor" in plant.noise:
+        resistor = _noise_on(plant, "resistor", freqs)
+    else:
+        resistor = np.full(freqs.size, 4 * BOLTZMANN * (point.temp_c + 273.15) * plant.r_ohm)
+    spectra = {
+        "ring": _ring_noise(plant, point, freqs) * np.abs(error) ** 2,
+        "rail": _noise_on(plant, "rail", freqs) * to_phase,
+        "resistor": resistor * from_resistor * to_rail,
+        "pump": _noise_on(plant, "pump", freqs) * on_time_s * point.f_ref
+        * from_current * to_rail,
+    }
+    if "bias" in plant.noise:
+        spectra["bias"] = _noise_on(plant, "bias", freqs) * from_current * to_rail
+
+    radians = 2 * np.pi * point.divn * point.f_ref
+    result = {}
+    for name, spectrum in spectra.items():
+        area = float(np.sum((spectrum[1:] + spectrum[:-1]) * np.diff(freqs)) / 2)
+        result[name] = math.sqrt(area) / radians
+    result["total"] = math.sqrt(sum(value ** 2 for value in result.values()))
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Operating points the tracker allows
+# ------------------------------------------------------------------------------
+
+def search_band(plant, divn, temp_c):
+    """Band whose frequency at vmid is nearest N f_ref, as the search ends."""
+    vmid = plant.window_v[1]
+    errors = [abs(ring_curve_at(plant, temp_c, band, vmid) - divn * plant.f_ref)
+              for band in plant.bands]
+    return int(plant.bands[int(np.argmin(errors))])
+
+
+def ring_curve_at(plant, temp_c, band, vreg):
+    return float(np.interp(vreg, plant.rails, ring_curve(plant, temp_c, band)))
+
+
+def allowed_points(plant, divn, temp_c):
+    """Lock points of every band the tracker can hold at N and temp_c.
+
+    A band is held while its locked VREG lies in the window. The slowest and
+    fastest bands are also held beyond it, out to the regulator's limits.
+    """
+    floor, top = plant.window_v[0], plant.window_v[2]
+    slowest, fastest = int(plant.bands[0]), int(plant.bands[-1])
+    points = {}
+    for band in plant.bands.astype(int):
+        vreg = lock_rail(plant, divn, temp_c, band)
+        if vreg is None:
+            continue
+        inside = floor <= vreg <= top
+        low_end = band == slowest and plant.rail_min_v <= vreg < floor
+        high_end = band == fastest and top < vreg <= plant.rail_max_v
+        if inside or low_end or high_end:
+            points[int(band)] = vreg
+    if not points:
+        raise ModelError(f"no band locks N = {divn} at {temp_c} C within the tracker's range")
+    return points
+
+
+def tracker_cases(plant, divn, temp_c):
+    """The lowest, the searched and the highest VREG the tracker allows."""
+    points = allowed_points(plant, divn, temp_c)
+    lowest = min(points, key=points.get)
+    highest = max(points, key=points.get)
+    searched = search_band(plant, divn, temp_c)
+    if searched not in points:
+        raise ModelError(f"the search's band {searched} does not hold N = {divn} "
+                         f"at {temp_c} C")
+    cases = {"floor": lowest, "search": searched, "top": highest}
+    return {label: operating_point(plant, divn, temp_c, band, points[band])
+            for label, band in cases.items()}
+
+
+def loop_case(plant, point, label=""):
+    """Bandwidth and peaking of one operating point, from the model and the formula."""
+    freqs, response = model_response(plant, point)
+    bandwidth, peaking = bandwidth_peaking(freqs, response)
+    linear_bw, linear_peaking = bandwidth_peaking(freqs, linear_response(plant, point, freqs))
+    return {"case": label, "divn": point.divn, "temp_c": point.temp_c, "band": point.band,
+            "vreg_v": point.vreg, "icp_ua": point.icp_a * 1e6,
+            "kvco_ghz_v": point.kvco_hz_v * 1e-9, "g": point.g,
+            "bw_mhz": bandwidth * 1e-6, "peaking_db": peaking,
+            "linear_bw_mhz": linear_bw * 1e-6, "linear_peaking_db": linear_peaking}
+
+
+def pump_on_time(plant, point, settle=400):
+    """Time the pump conducts each reference period once settled in lock."""
+    loop, controls = _settled_loop(plant, point.divn, point.temp_c, point.band, point.vctrl,
+                                   settle)
+    error = loop.cycle(controls).phase_error_s
+    if not math.isfinite(error):
+        raise ModelError("loop not in lock at the jitter's operating point")
+    return plant.pfd_reset_s + abs(error)
+
+
+# ------------------------------------------------------------------------------
+# Controller-driven runs: cold start and temperature ramp
+# ------------------------------------------------------------------------------
+
+def _reset_controls(plant):
+    return Controls(band=int(plant.bands[-1]), hold=True, preset=True, en_cp=False,
+                    en_reg=False)
+
+
+def _start(plant, divn, temp_c, controller_factory):
+    controller = controller_factory(divn)
+    loop = Loop(plant, divn, temp_c, int(plant.bands[-1]), plant.window_v[1], vreg=0.0)
+    return loop, controller, _reset_controls(plant)
+
+
+def _run_to_lock(loop, controller, controls, limit):
+    for index in range(limit):
+        period = loop.cycle(controls)
+        controls = controller.cycle(period.pclk_count, period.win_hi, period.win_lo)
+        if controls.locked:
+            return index + 1, controls
+    raise ModelError(f"no lock within {limit} reference cycles of reset")
+
+
+def cold_start(plant, divn, temp_c, controller_factory, limit=5000):
+    """Time from reset to the end of the cycle in which lock is first declared, in s."""
+    loop, controller, controls = _start(plant, divn, temp_c, controller_factory)
+    cycles, _ = _run_to_lock(loop, controller, controls, limit)
+    return cycles / loop.f_ref
+
+
+def temperature_ramp(plant, divn, controller_factory, cold_c=-40.0, hot_c=125.0,
+                     ramp_s=2e-3, settle=256, limit=5000):
+    """Peak divided phase error and cycle slips from cold to hot and back, in lock.
+
+    The loop starts from reset at cold_c with the controller, is let settle
+    for settle cycles after lock, then ramps linearly each way in ramp_s.
+    """
+    loop, controller, controls = _start(plant, divn, cold_c, controller_factory)
+    _, controls = _run_to_lock(loop, controller, controls, limit)
+    for _ in range(settle):
+        period = loop.cycle(controls)
+        controls = controller.cycle(period.pclk_count, period.win_hi, period.win_lo)
+
+    steps = int(round(ramp_s * loop.f_ref))
+    up = np.linspace(cold_c, hot_c, steps + 1)[1:]
+    temps = np.concatenate([up, up[::-1][1:], [cold_c]])
+    peak = 0.0
+    slips = 0
+    unlocked = 0
+    missing = 0
+    bands = [int(controls.band)]
+    for temp in temps:
+        period = loop.cycle(controls, temp_c=temp)
+        if period.phase_errors_s.size:
+            peak = max(peak, float(np.max(np.abs(period.phase_errors_s))))
+        else:
+            missing += 1
+        slips += period.slips
+        controls = controller.cycle(period.pclk_count, period.win_hi, period.win_lo)
+        unlocked += not controls.locked
+        if int(controls.band) != bands[-1]:
+            bands.append(int(controls.band))
+    return {"phase_s": peak, "slips": slips, "unpaired_cycles": missing,
+            "unlocked_cycles": unlocked, "band_steps": len(bands) - 1, "bands": bands}
+
+
+# ------------------------------------------------------------------------------
+# Model bench figures
+# ------------------------------------------------------------------------------
+
+BANDWIDTH_DIVN = (16, 17, 18, 19, 20)
+JITTER_DIVN = (16, 20)
+RAMP_DIVN = (16, 20)
+TEMPERATURE_ENDS = (-40.0, 125.0)
+
+
+def figures(plant, controller_factory):
+    """Printed figures of the model bench, and the loop cases behind them.
+
+    controller_factory(divn) returns a controller out of reset with N set,
+    enabled and tracking on.
+    """
+    temp_c = Loop._check_number("plant corner_temp_c", plant.corner_temp_c)
+    result = {}
+
+    # bandwidth and peaking
+    cases = []
+    for temp in TEMPERATURE_ENDS:
+        for divn in BANDWIDTH_DIVN:
+            for label, point in tracker_cases(plant, divn, temp).items():
+                cases.append(loop_case(plant, point, label))
+    result["bw_min_mhz"] = min(case["bw_mhz"] for case in cases)
+    result["bw_max_mhz"] = max(case["bw_mhz"] for case in cases)
+    result["peaking_db"] = max(case["peaking_db"] for case in cases)
+
+    # jitter at the window's floor
+    worst = None
+    for divn in JITTER_DIVN:
+        point = tracker_cases(plant, divn, temp_c)["floor"]
+        sources = jitter_by_source(plant, point, pump_on_time(plant, point))
+        if worst is None or sources["total"] > worst["total"]:
+            worst = sources
+    result["jitter_ps"] = worst.pop("total") * 1e12
+    for name, value in worst.items():
+        result[f"jitter_{name}_ps"] = value * 1e12
+
+    # temperature ramp and cold start
+    ramps = [temperature_ramp(plant, divn, controller_factory) for divn in RAMP_DIVN]
+    result["ramp_phase_ns"] = max(ramp["phase_s"] for ramp in ramps) * 1e9
+    result["ramp_slips"] = max(ramp["slips"] for ramp in ramps)
+    result["cold_start_us"] = max(cold_start(plant, divn, temp_c, controller_factory)
+                                  for divn in RAMP_DIVN) * 1e6
+    result["cases"] = cases
+    return result
