@@ -9,6 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 from numba import njit
 
+from tutrin import control
 from tutrin.plant import Plant
 
 PRESCALER = 4
@@ -466,8 +467,8 @@ class Loop:
                       phase_error_s=float(errors[-1]) if n_pairs else math.nan,
                       phase_errors_s=errors, slips=slips, vctrl=float(self.state[VCTRL]),
                       vreg=float(self.state[VREG]),
-                      win_hi=window and self.state[WIN_HI] > 0.5,
-                      win_lo=window and self.state[WIN_LO] > 0.5)
+                      win_hi=window and bool(self.state[WIN_HI] > 0.5),
+                      win_lo=window and bool(self.state[WIN_LO] > 0.5))
 
     def copy(self):
         twin = object.__new__(Loop)
@@ -861,6 +862,13 @@ def pump_on_time(plant, point, settle=400):
 # Controller-driven runs: cold start and temperature ramp
 # ------------------------------------------------------------------------------
 
+def logic_controller(divn):
+    """The control logic's Python copy out of reset, with N written."""
+    controller = control.Controller()
+    controller.write(control.DIVN, int(divn))
+    return controller
+
+
 def _reset_controls(plant):
     return Controls(band=int(plant.bands[-1]), hold=True, preset=True, en_cp=False,
                     en_reg=False)
@@ -909,10 +917,10 @@ def temperature_ramp(plant, divn, controller_factory, cold_c=-40.0, hot_c=125.0,
     unlocked = 0
     missing = 0
     bands = [int(controls.band)]
-    for temp in temps:
+    for temp in temps.tolist():
         period = loop.cycle(controls, temp_c=temp)
         if period.phase_errors_s.size:
-            peak = max(peak, float(np.max(np.abs(period.phase_errors_s))))
+            peak = max(peak, *(abs(error) for error in period.phase_errors_s.tolist()))
         else:
             missing += 1
         slips += period.slips
