@@ -539,3 +539,59 @@ def test_figures_pick_the_worst_in_either_order(monkeypatch, order):
 def test_figures_need_the_corner_temperature():
     with pytest.raises(model.ModelError):
         model.figures(synthetic_plant(), None)
+
+
+# ------------------------------------------------------------------------------
+# With the control logic's Python copy
+# ------------------------------------------------------------------------------
+
+def test_logic_cold_start_locks_on_the_searched_band():
+    plant = synthetic_plant()
+    seconds = model.cold_start(plant, 18, 27, model.logic_controller)
+    assert 6e-6 < seconds < 12e-6
+
+    controller = model.logic_controller(18)
+    loop = model.Loop(plant, 20, 27, 31, plant.window_v[1], vreg=0.0)
+    controls = model._reset_controls(plant)
+    for _ in range(int(seconds * F_REF) + 200):
+        period = loop.cycle(controls)
+        controls = controller.cycle(period.pclk_count, period.win_hi, period.win_lo)
+    assert controls.locked and controls.swallow == 2
+    assert abs(controls.band - model.search_band(plant, 18, 27)) <= 1
+    assert loop.divn == 18 and period.pclk_count == 4
+    assert abs(period.phase_error_s) < 1e-9
+
+
+def test_logic_ramp_matches_the_stand_in_tracker():
+    plant = ramp_plant()
+    logic = model.temperature_ramp(plant, 20, model.logic_controller, ramp_s=0.5e-3)
+    standin = model.temperature_ramp(plant, 20, standin_factory(plant), ramp_s=0.5e-3)
+    assert logic["slips"] == 0 and logic["unlocked_cycles"] == 0
+    assert logic["band_steps"] >= 10
+    assert logic["phase_s"] == pytest.approx(standin["phase_s"], rel=0.1)
+
+
+
+def test_bandwidth_at_a_given_rail_away_from_the_lock_point():
+    # the ring's gain doubles above 1.2 V, and so does the bandwidth's G
+    base = synthetic_plant(icp=5e-6)
+    ring = base.ring_hz + KVCO * np.clip(base.rails - 1.2, 0, None)[None, None, :]
+    plant = Plant(**{**base.__dict__, "ring_hz": ring})
+    low = model.operating_point(plant, 20, 27, 18, vreg=1.1)
+    high = model.operating_point(plant, 20, 27, 18, vreg=1.35)
+    assert high.kvco_hz_v == pytest.approx(2 * low.kvco_hz_v)
+    assert high.f_ref == pytest.approx((band_hz(18) + 0.3e9) / 20)
+    slow, fast = model.loop_case(plant, low), model.loop_case(plant, high)
+    assert slow["bw_mhz"] == pytest.approx(slow["linear_bw_mhz"], rel=0.04)
+    assert fast["bw_mhz"] == pytest.approx(fast["linear_bw_mhz"], rel=0.05)
+    assert fast["bw_mhz"] > 1.8 * slow["bw_mhz"]
+
+
+@pytest.mark.parametrize("offset", [-0.02, 0.02])
+def test_first_divider_edge_meets_the_second_reference_edge(offset):
+    plant = synthetic_plant()
+    loop = model.Loop(plant, 20, 27, 18, lock_vctrl(20, 18) + offset)
+    first = loop.cycle(model.Controls(band=18, en_cp=False))
+    second = loop.cycle(model.Controls(band=18, en_cp=False))
+    assert first.phase_errors_s.size == 0 and first.slips == 0
+    assert abs(second.phase_error_s) < 1e-15

@@ -397,7 +397,7 @@ class Loop:
             lead = self.period_s - plant.div_delay_s
             edges = max(1, min(self.divn, math.ceil(lead * frequency)))
             first = lead - (edges - 1) / frequency
-            state[PHASE] = min(max(1.0 - first * frequency, 0.0), 1.0)
+            state[PHASE] = 1.0 - first * frequency
             state[COUNT] = self.divn - edges
         self.state = state
 
@@ -525,7 +525,10 @@ def lock_rail(plant, divn, temp_c, band, f_ref=None):
 
 
 def operating_point(plant, divn, temp_c, band, vreg=None):
-    """Small-signal loop quantities of the band locked at N f_ref, or at vreg."""
+    """Small-signal loop quantities of the band locked at N f_ref, or at vreg.
+
+    The point's f_ref is the reference at which the loop locks there.
+    """
     if vreg is None:
         vreg = lock_rail(plant, divn, temp_c, band)
         if vreg is None:
@@ -538,11 +541,13 @@ def operating_point(plant, divn, temp_c, band, vreg=None):
     vctrl = vreg - offset
     up = np.interp(vctrl, plant.pump_v, _row(plant.pump_up_a, plant, temp_c))
     down = np.interp(vctrl, plant.pump_v, _row(plant.pump_dn_a, plant, temp_c))
+    # a VREG away from the lock point is reached by moving the reference
+    f_ref = float(np.interp(vreg, plant.rails, curve)) / divn
     point = OperatingPoint(divn=int(divn), temp_c=float(temp_c), band=int(band),
                            vreg=float(vreg), vctrl=float(vctrl), icp_a=float(up + down) / 2,
                            kvco_hz_v=float(kvco),
                            pole_hz=float(np.interp(temp_c, plant.temps, plant.reg_pole_hz)),
-                           f_ref=plant.f_ref)
+                           f_ref=f_ref)
     if not point.icp_a > 0 or not point.kvco_hz_v > 0:
         raise ModelError(f"no loop gain at band {band}, {temp_c} C: Icp {point.icp_a:.3g} A, "
                          f"Kvco {point.kvco_hz_v:.3g} Hz/V")
@@ -609,8 +614,8 @@ def response_frequencies(f_ref, points=600):
 # Response of the model to a reference phase step
 # ------------------------------------------------------------------------------
 
-def _settled_loop(plant, divn, temp_c, band, vctrl, settle):
-    loop = Loop(plant, divn, temp_c, band, vctrl, noise=False)
+def _settled_loop(plant, divn, temp_c, band, vctrl, settle, f_ref=None):
+    loop = Loop(plant, divn, temp_c, band, vctrl, noise=False, f_ref=f_ref)
     controls = Controls(band=band)
     for _ in range(settle):
         loop.cycle(controls)
@@ -681,7 +686,7 @@ def model_response(plant, point, step_s=5e-12, cycles=512, settle=200, freqs_hz=
     into H by its impulse response.
     """
     loop, controls = _settled_loop(plant, point.divn, point.temp_c, point.band, point.vctrl,
-                                   settle)
+                                   settle, point.f_ref)
     twin = loop.copy()
     stepped = _paired_errors(loop, controls, cycles, step_s)
     still = _paired_errors(twin, controls, cycles, 0.0)
@@ -851,7 +856,7 @@ def loop_case(plant, point, label=""):
 def pump_on_time(plant, point, settle=400):
     """Time the pump conducts each reference period once settled in lock."""
     loop, controls = _settled_loop(plant, point.divn, point.temp_c, point.band, point.vctrl,
-                                   settle)
+                                   settle, point.f_ref)
     error = loop.cycle(controls).phase_error_s
     if not math.isfinite(error):
         raise ModelError("loop not in lock at the jitter's operating point")
