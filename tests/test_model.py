@@ -595,3 +595,25 @@ def test_first_divider_edge_meets_the_second_reference_edge(offset):
     second = loop.cycle(model.Controls(band=18, en_cp=False))
     assert first.phase_errors_s.size == 0 and first.slips == 0
     assert abs(second.phase_error_s) < 1e-15
+
+
+def test_ring_white_noise_gives_its_period_jitter():
+    # sigma^2 = white / (2 f^3) a ring cycle, 1 ps at 500 MHz for white = 250
+    plant = noisy(synthetic_plant(), {"rail": 0.0, "pump": 0.0}, {"white": 250.0, "flicker": 0.0})
+    vctrl = lock_vctrl(20, 18)
+
+    def intervals(seed):
+        loop = model.Loop(plant, 20, 27, 18, vctrl, seed=seed)
+        edges = []
+        for index in range(2000):
+            period = loop.cycle(model.Controls(band=18, en_cp=False))
+            edges.extend(period.pclk_edges_s + index / F_REF)
+        return np.diff(edges)
+
+    gaps = intervals(1)
+    assert gaps.mean() == pytest.approx(5 / 500e6, rel=1e-4)
+    assert gaps.std() == pytest.approx(math.sqrt(5) * 1e-12, rel=0.05)
+    assert np.array_equal(gaps, intervals(1))
+    assert not np.array_equal(gaps, intervals(2))
+    quiet = model.Loop(plant, 20, 27, 18, vctrl, noise=False)
+    assert quiet.cycle(model.Controls(band=18, en_cp=False)).pclk_count == 4
