@@ -186,6 +186,12 @@ def test_loop_refuses_bad_input():
     with pytest.raises(model.ModelError):
         model.Loop(plant, 21, 27, 18, 1.2)
     with pytest.raises(model.ModelError):
+        model.Loop(plant, "20", 27, 18, 1.2)
+    with pytest.raises(model.ModelError):
+        model.Loop(plant, 18.5, 27, 18, 1.2)
+    with pytest.raises(model.ModelError):
+        model.Loop(noisy(plant, {}, {"white": "loud"}), 20, 27, 18, 1.2)
+    with pytest.raises(model.ModelError):
         model.Loop(plant, 20, None, 18, 1.2)
     with pytest.raises(model.ModelError):
         model.Loop(plant, 20, 27, 40, 1.2)

@@ -362,9 +362,10 @@ class Loop:
         self.cycles = 0
         self._band_index = {int(band): index for index, band in enumerate(plant.bands)}
         self._rng = np.random.default_rng(seed)
-        white = float(plant.ring_pn.get("white", 0.0)) if noise else 0.0
-        if not math.isfinite(white) or white < 0:
-            raise ModelError("ring_pn white must be a non-negative number")
+        white = self._check_number("ring_pn white", plant.ring_pn.get("white", 0.0)) \
+            if noise else 0.0
+        if white < 0:
+            raise ModelError("ring_pn white must not be negative")
         self._noise = white > 0
         self._empty = np.empty(0)
         self._out = np.empty(MAX_EDGES + MAX_PAIRS)
@@ -417,8 +418,12 @@ class Loop:
 
     @staticmethod
     def _check_divn(divn):
-        if int(divn) != divn or not 16 <= divn <= 20:
-            raise ModelError(f"N must be an integer from 16 to 20, got {divn}")
+        try:
+            whole = int(divn) == divn and 16 <= divn <= 20
+        except (TypeError, ValueError):
+            whole = False
+        if not whole:
+            raise ModelError(f"N must be an integer from 16 to 20, got {divn!r}")
         return int(divn)
 
     def _index(self, band):
