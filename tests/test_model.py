@@ -514,7 +514,8 @@ def test_figures_pick_the_worst_in_either_order(monkeypatch, order):
 
     def fake_case(plant, point, label=""):
         value = float(next(values))
-        return {"bw_mhz": 1.5 + value / 100, "peaking_db": 1 + value / 100, "divn": point.divn}
+        return {"bw_mhz": 1.5 + value / 100, "peaking_db": 1 + value / 100, "divn": point.divn,
+                "temp_c": point.temp_c, "case": label}
 
     def fake_jitter(plant, point, on_time_s):
         total = 10.0 + order * (point.divn - 18)
@@ -534,6 +535,7 @@ def test_figures_pick_the_worst_in_either_order(monkeypatch, order):
     assert result["bw_min_mhz"] == pytest.approx(1.51)
     assert result["bw_max_mhz"] == pytest.approx(1.8)
     assert result["peaking_db"] == pytest.approx(1.3)
+    assert result["bw_n_spread_pct"] == pytest.approx(100 * 0.12 / 1.51)
     assert result["jitter_ps"] == pytest.approx(12.0)
     assert result["jitter_ring_ps"] == pytest.approx(7.2)
     assert result["jitter_rail_ps"] == pytest.approx(9.6)
@@ -623,3 +625,14 @@ def test_ring_white_noise_gives_its_period_jitter():
     assert not np.array_equal(gaps, intervals(2))
     quiet = model.Loop(plant, 20, 27, 18, vctrl, noise=False)
     assert quiet.cycle(model.Controls(band=18, en_cp=False)).pclk_count == 4
+
+
+@pytest.mark.parametrize("low, high", [(1.0, 1.1), (1.1, 1.0)])
+def test_n_spread_is_taken_over_the_smaller_in_either_order(low, high):
+    cases = [{"temp_c": temp, "case": "floor", "divn": divn, "bw_mhz": bw}
+             for temp in (-40.0, 125.0) for divn, bw in ((16, low), (18, 5.0), (20, high))]
+    cases[0]["bw_mhz"] = 1.0
+    cases[2]["bw_mhz"] = 1.02
+    assert model.n_spread(cases) == pytest.approx(10.0)
+    with pytest.raises(model.ModelError):
+        model.n_spread([case for case in cases if case["divn"] != 20])

@@ -952,6 +952,18 @@ RAMP_DIVN = (16, 20)
 TEMPERATURE_ENDS = (-40.0, 125.0)
 
 
+def n_spread(cases):
+    """Largest bandwidth difference between N = 16 and N = 20 at one temperature
+    and case, in percent of the smaller."""
+    by_key = {(case["temp_c"], case["case"], case["divn"]): case["bw_mhz"] for case in cases}
+    spreads = [100 * abs(low - by_key[temp, label, 20]) / min(low, by_key[temp, label, 20])
+               for (temp, label, divn), low in by_key.items()
+               if divn == 16 and (temp, label, 20) in by_key]
+    if not spreads:
+        raise ModelError("no case at both N = 16 and N = 20")
+    return max(spreads)
+
+
 def figures(plant, controller_factory):
     """Printed figures of the model bench, and the loop cases behind them.
 
@@ -970,6 +982,7 @@ def figures(plant, controller_factory):
     result["bw_min_mhz"] = min(case["bw_mhz"] for case in cases)
     result["bw_max_mhz"] = max(case["bw_mhz"] for case in cases)
     result["peaking_db"] = max(case["peaking_db"] for case in cases)
+    result["bw_n_spread_pct"] = n_spread(cases)
 
     # jitter at the window's floor
     worst = None
