@@ -515,7 +515,8 @@ def test_figures_pick_the_worst_in_either_order(monkeypatch, order):
     def fake_case(plant, point, label=""):
         value = float(next(values))
         return {"bw_mhz": 1.5 + value / 100, "peaking_db": 1 + value / 100, "divn": point.divn,
-                "temp_c": point.temp_c, "case": label}
+                "temp_c": point.temp_c, "case": label,
+                "linear_bw_mhz": (1.5 + value / 100) / (1 + value / 1000)}
 
     def fake_jitter(plant, point, on_time_s):
         total = 10.0 + order * (point.divn - 18)
@@ -536,6 +537,7 @@ def test_figures_pick_the_worst_in_either_order(monkeypatch, order):
     assert result["bw_max_mhz"] == pytest.approx(1.8)
     assert result["peaking_db"] == pytest.approx(1.3)
     assert result["bw_n_spread_pct"] == pytest.approx(100 * 0.12 / 1.51)
+    assert result["bw_linear_dev_pct"] == pytest.approx(3.0)
     assert result["jitter_ps"] == pytest.approx(12.0)
     assert result["jitter_ring_ps"] == pytest.approx(7.2)
     assert result["jitter_rail_ps"] == pytest.approx(9.6)

@@ -983,6 +983,8 @@ def figures(plant, controller_factory):
     result["bw_max_mhz"] = max(case["bw_mhz"] for case in cases)
     result["peaking_db"] = max(case["peaking_db"] for case in cases)
     result["bw_n_spread_pct"] = n_spread(cases)
+    result["bw_linear_dev_pct"] = max(100 * abs(case["bw_mhz"] / case["linear_bw_mhz"] - 1)
+                                      for case in cases)
 
     # jitter at the window's floor
     worst = None
