@@ -73,7 +73,7 @@ logic: venv
 # Tests: unit tests, then every configuration whole
 # ------------------------------------------------------------------------------
 
-test: build unit signoff pending
+test: build synth unit signoff pending
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
