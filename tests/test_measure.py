@@ -2,6 +2,8 @@
 # test_measure.py - known answers for the waveform measurements
 # ==============================================================================
 
+import math
+
 import numpy as np
 import pytest
 
@@ -17,6 +19,54 @@ def sine_clock(freq, stop, delay=1e-9, points=200):
     return time, 0.9 + 0.9 * np.sin(2 * np.pi * freq * (time - delay))
 
 
+def clock_edges(freq, start, stop):
+    count = int((stop - start) * freq) + 1
+    return start + np.arange(count) / freq
+
+
+# ------------------------------------------------------------------------------
+# Waveform files
+# ------------------------------------------------------------------------------
+
+def test_read_wrdata_returns_each_named_column(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(ref) v(div) v(clk_p)\n"
+                    " 0     0.1 1.1 2.1\n"
+                    " 1e-9  0.2 1.2 2.2\n"
+                    " 2e-9  0.3 1.3 2.3\n")
+    time, columns = measure.read_wrdata(path, ["v(div)", "V(REF)", "v(clk_p)"])
+    assert np.allclose(time, [0, 1e-9, 2e-9])
+    assert np.allclose(columns["V(REF)"], [0.1, 0.2, 0.3])
+    assert np.allclose(columns["v(div)"], [1.1, 1.2, 1.3])
+    assert np.allclose(columns["v(clk_p)"], [2.1, 2.2, 2.3])
+
+
+def test_read_wrdata_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no waveform file"):
+        measure.read_wrdata(tmp_path / "none.txt", ["v(ref)"])
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "no 'time' header"),
+    (" 0 0\n 1e-9 1\n", "no 'time' header"),
+    (" v(ref) time\n 0 0\n 1e-9 1\n", "no 'time' header"),
+    (" time v(ref)\n 0 0\n 1e-9 abc\n", "unreadable"),
+    (" time v(ref)\n 0 0\n 1e-9 1 2\n", "unreadable"),
+    (" time v(ref)\n 0 0\n", "rows"),
+    (" time v(ref)\n", "rows"),
+    (" time v(ref) v(div)\n 0 0\n 1e-9 1\n", "columns"),
+    (" time v(ref)\n 0 0 0 5\n 1e-9 1 1e-9 6\n", "columns"),
+    (" time v(ref)\n 0 0\n 1e-9 nan\n", "not numbers"),
+    (" time v(ref)\n 0 0\n 1e-9 inf\n", "not numbers"),
+    (" time v(div)\n 0 0\n 1e-9 1\n", "no column for v\\(ref\\)"),
+])
+def test_read_wrdata_fails_on_garbled_files(tmp_path, text, reason):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=reason):
+        measure.read_wrdata(path, ["v(ref)"])
+
+
 # ------------------------------------------------------------------------------
 # Edges
 # ------------------------------------------------------------------------------
@@ -24,31 +74,58 @@ def sine_clock(freq, stop, delay=1e-9, points=200):
 def test_rising_crossings_of_sine_are_at_whole_periods():
     time, value = sine_clock(100e6, 50e-9)
     edges = measure.crossings(time, value, 0.9, "rise")
-    assert np.allclose(edges, np.arange(0, 5) * 10e-9 + 1e-9, atol=1e-12)
+    assert np.allclose(edges, np.arange(0, 5) * 10e-9 + 1e-9, rtol=0, atol=1e-12)
 
 
 def test_falling_crossings_are_half_a_period_later():
     time, value = sine_clock(100e6, 50e-9)
     edges = measure.crossings(time, value, 0.9, "fall")
-    assert np.allclose(edges, np.arange(0, 5) * 10e-9 + 6e-9, atol=1e-12)
+    assert np.allclose(edges, np.arange(0, 5) * 10e-9 + 6e-9, rtol=0, atol=1e-12)
 
 
-def test_repeated_time_points_are_merged():
-    edges = measure.crossings([0.0, 1.0, 1.0, 2.0], [0.0, 0.2, 0.2, 1.0], 0.6)
-    assert np.allclose(edges, [1.5])
+def test_crossings_interpolate_between_coarse_samples():
+    time = [0.0, 1.0, 2.0, 3.0]
+    value = [0.0, 1.0, 1.0, 0.0]
+    assert np.allclose(measure.crossings(time, value, 0.25, "rise"), [0.25])
+    assert np.allclose(measure.crossings(time, value, 0.75, "rise"), [0.75])
+    assert np.allclose(measure.crossings(time, value, 0.25, "fall"), [2.75])
+    assert np.allclose(measure.crossings(time, value, 0.75, "fall"), [2.25])
 
 
-def test_crossings_refuse_garbled_input():
+def test_crossings_of_a_flat_trace_are_none():
+    assert measure.crossings([0.0, 1.0, 2.0], [0.2, 0.2, 0.2], 0.5).size == 0
+
+
+def test_repeated_time_point_keeps_the_later_sample():
+    edges = measure.crossings([0.0, 1.0, 1.0, 2.0], [0.0, 0.2, 0.8, 1.0], 0.5)
+    assert np.allclose(edges, [0.625])
+
+
+@pytest.mark.parametrize("time, value", [
+    ([0.0, 1.0, 0.5], [0.0, 1.0, 2.0]),
+    ([0.0, 1.0], [0.0, float("nan")]),
+    ([0.0, float("nan")], [0.0, 1.0]),
+    ([0.0, 1.0], [0.0, float("inf")]),
+    ([1.0, 1.0], [0.0, 1.0]),
+    ([0.0, 1.0], [0.0, 1.0, 2.0]),
+    ([0.0], [0.0]),
+    ([[0.0, 1.0]], [[0.0, 1.0]]),
+])
+def test_crossings_refuse_garbled_traces(time, value):
     with pytest.raises(MeasureError):
-        measure.crossings([0.0, 1.0, 0.5], [0.0, 1.0, 2.0], 0.5)
-    with pytest.raises(MeasureError):
-        measure.crossings([0.0, 1.0], [0.0, float("nan")], 0.5)
-    with pytest.raises(MeasureError):
-        measure.crossings([1.0, 1.0], [0.0, 1.0], 0.5)
-    with pytest.raises(MeasureError):
-        measure.crossings([0.0, 1.0], [0.0, 1.0, 2.0], 0.5)
+        measure.crossings(time, value, 0.5)
+
+
+def test_crossings_refuse_an_unknown_edge():
     with pytest.raises(MeasureError):
         measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, edge="both")
+
+
+def test_window_keeps_edges_inside_its_bounds():
+    edges = [1.0, 2.0, 3.0, 4.0, 5.0]
+    assert np.array_equal(measure.window(edges, 2.0, 4.0), [2.0, 3.0, 4.0])
+    assert np.array_equal(measure.window(edges, 2.5, 3.5), [3.0])
+    assert measure.window(edges, 6.0, 7.0).size == 0
 
 
 # ------------------------------------------------------------------------------
@@ -57,8 +134,39 @@ def test_crossings_refuse_garbled_input():
 
 def test_phase_error_is_positive_when_divider_lags():
     ref = np.arange(30) * T_REF
-    assert np.allclose(measure.phase_errors(ref, ref + 300e-12, T_REF), 300e-12)
-    assert np.allclose(measure.phase_errors(ref, ref - 300e-12, T_REF), -300e-12)
+    assert np.allclose(measure.phase_errors(ref, ref + 300e-12, T_REF), 300e-12,
+                       rtol=0, atol=1e-18)
+    assert np.allclose(measure.phase_errors(ref, ref - 300e-12, T_REF), -300e-12,
+                       rtol=0, atol=1e-18)
+
+
+def test_phase_error_takes_the_nearer_divider_edge_in_either_order():
+    ref = np.array([100e-9])
+    lagging_nearer = np.array([100e-9 - 15e-9, 100e-9 + 5e-9])
+    leading_nearer = np.array([100e-9 - 5e-9, 100e-9 + 15e-9])
+    assert measure.phase_errors(ref, lagging_nearer, T_REF) == pytest.approx([5e-9])
+    assert measure.phase_errors(ref, leading_nearer, T_REF) == pytest.approx([-5e-9])
+
+
+def test_phase_error_uses_every_reference_edge():
+    ref = np.arange(5) * T_REF + 10e-9
+    offsets = np.array([1e-12, -2e-12, 3e-12, -4e-12, 5e-12])
+    div = np.concatenate([[0.5e-9], ref + offsets, [300e-9]])
+    assert measure.phase_errors(ref, div, T_REF) == pytest.approx(offsets, abs=1e-18)
+
+
+def test_phase_error_fails_on_missing_edges_or_period():
+    ref = np.arange(10) * T_REF
+    with pytest.raises(MeasureError):
+        measure.phase_errors(ref, [], T_REF)
+    with pytest.raises(MeasureError):
+        measure.phase_errors([], ref, T_REF)
+    with pytest.raises(MeasureError):
+        measure.phase_errors(ref, ref + 25e-9, T_REF)
+    with pytest.raises(MeasureError):
+        measure.phase_errors(ref, ref, 0.0)
+    with pytest.raises(MeasureError):
+        measure.phase_errors(ref, ref, -T_REF)
 
 
 def test_lock_figures_pick_peak_to_peak_in_either_order():
@@ -69,6 +177,17 @@ def test_lock_figures_pick_peak_to_peak_in_either_order():
         last = order[-20:]
         assert result["pk_pk"] == pytest.approx(last.max() - last.min(), rel=1e-9)
         assert result["mean"] == pytest.approx(last.mean(), rel=1e-9)
+        assert result["errors"] == pytest.approx(last, abs=1e-18)
+
+
+def test_lock_figures_of_a_lagging_offset():
+    ref = np.arange(30) * T_REF
+    div = ref + 60e-12
+    div[-3] += 20e-12
+    div[-7] -= 10e-12
+    result = measure.lock_figures(ref, div, T_REF, cycles=20)
+    assert result["pk_pk"] == pytest.approx(30e-12, rel=1e-6)
+    assert result["mean"] == pytest.approx(60.5e-12, rel=1e-6)
 
 
 def test_lock_figures_use_only_the_last_cycles():
@@ -76,21 +195,38 @@ def test_lock_figures_use_only_the_last_cycles():
     div = ref.copy()
     div[:20] += 2e-9
     div[25] += 40e-12
-    assert measure.lock_figures(ref, div, T_REF)["pk_pk"] == pytest.approx(40e-12)
+    result = measure.lock_figures(ref, div, T_REF)
+    assert result["pk_pk"] == pytest.approx(40e-12)
+    assert result["mean"] == pytest.approx(2e-12)
+    assert len(result["errors"]) == 20
 
 
 def test_lock_figures_fail_without_enough_edges():
     with pytest.raises(MeasureError):
         measure.lock_figures(np.arange(10) * T_REF, np.arange(10) * T_REF, T_REF)
-    with pytest.raises(MeasureError):
-        measure.phase_errors(np.arange(10) * T_REF, [], T_REF)
-    with pytest.raises(MeasureError):
-        measure.phase_errors(np.arange(10) * T_REF, np.arange(10) * T_REF + 25e-9, T_REF)
 
 
 # ------------------------------------------------------------------------------
 # Output frequency
 # ------------------------------------------------------------------------------
+
+def test_mean_frequency_of_a_known_clock():
+    edges = clock_edges(500e6, 3e-9, 203e-9)
+    assert measure.mean_frequency(edges) == pytest.approx(500e6, rel=1e-9)
+    assert measure.mean_frequency([0.0, 2.5e-9, 5e-9]) == pytest.approx(400e6, rel=1e-12)
+
+
+def test_mean_frequency_spans_whole_periods_only():
+    edges = [0.0, 1e-9, 3e-9, 4e-9]
+    assert measure.mean_frequency(edges) == pytest.approx(0.75e9, rel=1e-12)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9], [1e-9, 2e-9], [0.0, 2e-9, 1e-9, 3e-9],
+                                   [0.0, 1e-9, 1e-9, 2e-9]])
+def test_mean_frequency_fails_on_too_few_or_unordered_edges(edges):
+    with pytest.raises(MeasureError):
+        measure.mean_frequency(edges)
+
 
 @pytest.mark.parametrize("ppm", [100.0, -100.0, 37.0])
 def test_frequency_error_has_sign_and_size(ppm):
@@ -104,6 +240,15 @@ def test_frequency_error_sees_the_wrong_ratio():
     ref = np.arange(60) * T_REF
     out = np.arange(0, 1300) * (T_REF / 20)
     assert measure.frequency_error_ppm(out, ref, 19) == pytest.approx(1e6 / 19, rel=1e-3)
+    assert measure.frequency_error_ppm(out, ref, 16) == pytest.approx(0.25e6, rel=1e-3)
+
+
+def test_frequency_error_uses_only_the_last_cycles():
+    ref = np.arange(60) * T_REF
+    early = clock_edges(20 / T_REF * 1.01, 0.0, 30 * T_REF)
+    late = clock_edges(20 / T_REF * (1 + 50e-6), 31 * T_REF + 0.1e-9, ref[-1])
+    out = np.concatenate([early, late])
+    assert measure.frequency_error_ppm(out, ref, 20, cycles=20) == pytest.approx(50.0, abs=1.0)
 
 
 def test_frequency_error_fails_on_too_few_edges():
@@ -111,6 +256,8 @@ def test_frequency_error_fails_on_too_few_edges():
         measure.frequency_error_ppm(np.arange(5) * 2e-9, np.arange(10) * T_REF, 20)
     with pytest.raises(MeasureError):
         measure.frequency_error_ppm([1e-9, 2e-9], np.arange(60) * T_REF, 20)
+    with pytest.raises(MeasureError):
+        measure.frequency_error_ppm([], np.arange(60) * T_REF, 20)
 
 
 # ------------------------------------------------------------------------------
@@ -125,6 +272,13 @@ def test_power_of_steady_and_half_duty_current():
     assert measure.mean_power(time, pulsed, 1.8, 0, 100e-9) == pytest.approx(3.6e-3, rel=2e-3)
 
 
+def test_power_keeps_the_sign_of_the_current():
+    time = np.linspace(0, 100e-9, 101)
+    drawn = np.full_like(time, 5e-3)
+    assert measure.mean_power(time, drawn, 1.8, 0, 50e-9) == pytest.approx(9e-3, rel=1e-9)
+    assert measure.mean_power(time, -drawn, 1.8, 0, 50e-9) == pytest.approx(-9e-3, rel=1e-9)
+
+
 def test_mean_value_of_a_ramp_is_its_midpoint():
     time = np.linspace(0, 100e-9, 1001)
     ramp = 1.2 + 0.01 * time / 100e-9
@@ -132,42 +286,43 @@ def test_mean_value_of_a_ramp_is_its_midpoint():
     assert measure.mean_value(time, -ramp, 20e-9, 60e-9) == pytest.approx(-1.204, abs=1e-9)
 
 
-def test_power_fails_outside_the_trace():
+def test_mean_value_averages_only_its_window():
+    time = np.linspace(0, 100e-9, 1001)
+    step = np.where(time > 10.05e-9, 1.0, 0.0)
+    assert measure.mean_value(time, step, 0, 20e-9) == pytest.approx(0.4975, abs=1e-4)
+    assert measure.mean_value(time, step, 50e-9, 100e-9) == pytest.approx(1.0, abs=1e-12)
+    assert measure.mean_value(time, step, 0, 100e-9) == pytest.approx(0.8995, abs=1e-4)
+
+
+@pytest.mark.parametrize("start, stop", [(50e-9, 150e-9), (-1e-9, 50e-9), (60e-9, 40e-9),
+                                         (50e-9, 50e-9)])
+def test_power_fails_outside_the_trace(start, stop):
     time = np.linspace(0, 100e-9, 101)
     with pytest.raises(MeasureError):
-        measure.mean_power(time, np.ones_like(time), 1.8, 50e-9, 150e-9)
+        measure.mean_power(time, np.ones_like(time), 1.8, start, stop)
+
+
+def test_power_fails_on_a_garbled_current():
+    time = np.linspace(0, 100e-9, 101)
+    current = np.ones_like(time)
+    current[40] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.mean_power(time, current, 1.8, 0, 100e-9)
+    with pytest.raises(MeasureError):
+        measure.mean_power(time, current[:50], 1.8, 0, 40e-9)
 
 
 # ------------------------------------------------------------------------------
-# Waveform files
+# Figures
 # ------------------------------------------------------------------------------
 
-def test_read_wrdata_returns_named_columns(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text(" time v(ref) v(div)\n 0 0 1\n 1e-9 1.8 0\n 2e-9 0 1\n")
-    time, columns = measure.read_wrdata(path, ["v(ref)", "v(div)"])
-    assert np.allclose(time, [0, 1e-9, 2e-9])
-    assert np.allclose(columns["v(div)"], [1, 0, 1])
-
-
-def test_read_wrdata_fails_on_missing_or_garbled_files(tmp_path):
-    with pytest.raises(MeasureError):
-        measure.read_wrdata(tmp_path / "none.txt", ["v(ref)"])
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text(" time v(ref)\n 0 0\n 1e-9 abc\n")
-    with pytest.raises(MeasureError):
-        measure.read_wrdata(garbled, ["v(ref)"])
-    short = tmp_path / "short.txt"
-    short.write_text(" time v(ref)\n 0 0\n 1e-9 1\n")
-    with pytest.raises(MeasureError):
-        measure.read_wrdata(short, ["v(div)"])
-    headless = tmp_path / "headless.txt"
-    headless.write_text(" 0 0\n 1e-9 1\n")
-    with pytest.raises(MeasureError):
-        measure.read_wrdata(headless, ["v(ref)"])
-
-
-def test_format_figure_refuses_nan():
+def test_format_figure_prints_name_and_value():
     assert measure.format_figure("lock_pp_ps", 12.345678) == "lock_pp_ps = 12.3457"
+    assert measure.format_figure("freq_err_ppm", -61.69) == "freq_err_ppm = -61.69"
+    assert measure.format_figure("power_mw", 1.163e-2) == "power_mw = 0.01163"
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_format_figure_refuses_a_value_that_is_not_a_number(value):
     with pytest.raises(MeasureError):
-        measure.format_figure("lock_pp_ps", float("nan"))
+        measure.format_figure("lock_pp_ps", value)

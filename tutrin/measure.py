@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -26,7 +27,10 @@ def read_wrdata(path, names):
         if not header or header[0] != "time":
             raise MeasureError(f"{path}: no 'time' header line")
         try:
-            data = np.loadtxt(handle, ndmin=2)
+            # an empty body is caught by the row count below
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore", UserWarning)
+                data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise MeasureError(f"{path}: unreadable data ({error})") from None
     if data.shape[0] < 2 or data.shape[1] != len(header):
