@@ -61,6 +61,13 @@ def test_totals_a_bench_and_the_whole_run(run):
     assert whole == pytest.approx(257.5 + 12.0 + 300.25 + 1984.0)
 
 
+def test_the_last_cpu_s_figure_counts(tmp_path):
+    folder = tmp_path / "spec" / "loop" / "ff"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("cpu_s = 150.5\nlock_pp_ps = 98.78\ncpu_s = 2077\n")
+    assert cputime.run_seconds(folder) == (pytest.approx(2077.0), "cpu_s figure")
+
+
 def test_command_figure_wins_over_its_ngspice_logs(tmp_path):
     folder = tmp_path / "spec" / "loop" / "ss"
     command_run(folder, 1858.0)
@@ -145,3 +152,13 @@ def test_a_folder_without_bench_runs_fails(tmp_path, capsys):
     assert cputime.main([str(tmp_path)]) == 1
     (tmp_path / "spec").mkdir()
     assert cputime.main([str(tmp_path)]) == 1
+
+
+def test_a_file_system_without_creation_times_fails(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 3.0\n")
+
+    class Unknown:
+        stdout = "0\n"
+    monkeypatch.setattr(cputime.subprocess, "run", lambda *args, **kwargs: Unknown())
+    with pytest.raises(CpuTimeError, match="keeps no creation time"):
+        cputime.run_seconds(tmp_path)
