@@ -73,7 +73,7 @@ def test_negative_values_keep_signoffs_verdict(run, config):
     assert rows["lock_corners"]["verdict"] == "failed (not measured)"
 
 
-def test_the_verdict_follows_signoff_not_the_value(run, config):
+def test_the_verdict_follows_signoff_not_the_value(run, config, tmp_path):
     def swap(report):
         for item in spec_items(report):
             if item["name"] == "lock_typical":
@@ -81,7 +81,8 @@ def test_the_verdict_follows_signoff_not_the_value(run, config):
             if item["name"] == "setup_slack":
                 item["status"] = "pass"
     edit_report(run, swap)
-    rows = rows_of(run, config)
+    rows = {entry["row"]: entry for entry in
+            results.results(run, config, tmp_path / "no_pending")[1]}
     assert rows["lock_typical"]["verdict"] == "failed (met)"
     assert rows["setup_slack"]["verdict"] == "met"
 
@@ -92,10 +93,43 @@ def test_a_pending_row_is_open_with_its_reason(run, config):
         "are not built yet")
 
 
-def test_a_stretch_row_takes_its_note(run, config):
-    row = rows_of(run, config)["static_phase (stretch)"]
+def test_a_stretch_row_takes_its_note(run, config, tmp_path):
+    rows = {entry["row"]: entry for entry in
+            results.results(run, config, tmp_path / "no_pending")[1]}
+    row = rows["static_phase (stretch)"]
     assert row["verdict"] == "stretch, missed"
     assert row["worst"] == "101.4" and row["where"] == "tt"
+
+
+def test_own_pending_rows_open_their_row(run, config):
+    rows = rows_of(run, config)
+    assert rows["static_phase (stretch)"]["verdict"] == (
+        "open (stretch, missed): stretch row, missed at tt: 101 ps against 100 ps")
+    assert rows["logic_bench"]["verdict"] == (
+        "open (met): the cocotb bench covers five of its eight cases")
+    assert rows["range_high"]["verdict"] == "met"
+
+
+def test_the_pending_list_is_read_from_beside_the_configuration(run, config, tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# none of ours\n#\n\ntutrin:spec:jitter  not built\nrange_high  the ring "
+                       "bench reads the rail inside its overshoot\n")
+    rows = {entry["row"]: entry for entry in results.results(run, config, pending)[1]}
+    assert rows["range_high"]["verdict"] == (
+        "open (met): the ring bench reads the rail inside its overshoot")
+    assert rows["logic_bench"]["verdict"] == "met"
+    assert results.read_pending(tmp_path / "none") == {}
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("power\n", "without a reason"),
+    ("power  corrector not built\npower  again\n", "listed twice"),
+])
+def test_a_garbled_pending_list_fails(run, config, tmp_path, text, reason):
+    pending = tmp_path / "pending"
+    pending.write_text(text)
+    with pytest.raises(ResultsError, match=reason):
+        results.results(run, config, pending)
 
 
 def test_an_error_item_could_not_run(run, config):

@@ -5,7 +5,8 @@
 
 RUN is the output folder of a whole `signoff run` (build/signoff/tutrin), and
 CONFIG the configuration it ran (default signoff/tutrin.toml). The part of
-README between the results markers is replaced.
+README between the results markers is replaced. A row of the pending list
+beside CONFIG whose key is a row's bare name marks that row open.
 """
 
 import csv
@@ -134,6 +135,27 @@ def read_netlists(run):
     return netlists
 
 
+def read_pending(path):
+    """{key: reason} of the project's own pending rows, the keys without a colon."""
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    own = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise ResultsError(f"{path}:{number}: a pending row without a reason")
+        key, reason = parts
+        if ":" not in key:
+            if key in own:
+                raise ResultsError(f"{path}:{number}: {key} is listed twice")
+            own[key] = reason.strip()
+    return own
+
+
 # ------------------------------------------------------------------------------
 # Rows of the README table
 # ------------------------------------------------------------------------------
@@ -186,12 +208,13 @@ def source(row, netlists):
     return found.pop()
 
 
-def results(run, config):
+def results(run, config, pending=None):
     """One dict a specification row: row, limit, worst, unit, where, verdict, source, run."""
     report = read_report(run)
     table = read_table(run)
     netlists = read_netlists(run)
     rows = spec_rows(config)
+    own = read_pending(Path(config).parent / "pending" if pending is None else pending)
     if len(table) != len(rows):
         raise ResultsError(f"{len(table)} table lines for {len(rows)} specification rows")
     found = []
@@ -200,21 +223,24 @@ def results(run, config):
             raise ResultsError(f"table line {line['Row']!r} is not the row {row['name']}")
         status = status_word(line["Status"])
         bench = row["figure"].split(".")[0]
+        judged = verdict(row, report, status)
+        if row["name"] in own:
+            judged = f"open ({judged}): {own[row['name']]}"
         found.append({
             "row": row["name"] + " (stretch)" * bool(row.get("stretch")),
             "limit": line["Limit"],
             "worst": line["Worst"],
             "unit": line["Unit"],
             "where": line["Where"],
-            "verdict": verdict(row, report, status),
+            "verdict": judged,
             "source": source(row, netlists),
             "run": f"signoff run, bench {bench}",
         })
     return report, found
 
 
-def table(run, config):
-    report, found = results(run, config)
+def table(run, config, pending=None):
+    report, found = results(run, config, pending)
     if report.get("verdict") not in RUN_VERDICTS or not report.get("version"):
         raise ResultsError(f"report has verdict {report.get('verdict')!r} and version "
                            f"{report.get('version')!r}")
