@@ -4,9 +4,9 @@
 # ==============================================================================
 """Usage: run_deck.py DECK CORNER [--temp T] [--vdd V] [--out DIR]
 
-Writes DIR/run.sp (corner models, temperature, supply, then the deck with its
-relative includes made absolute) and runs ngspice on one thread. Exits with
-ngspice's status, and non-zero when the log reports an error.
+The recorded decks are not benches of signoff/tutrin.toml, and `signoff sim`
+runs only the benches that a configuration names, so this copy of signoff's
+corner header stays for them.
 """
 
 import argparse
@@ -86,6 +86,7 @@ def main():
     text = title + "\n".join(header(args.corner, temp, vdd)) + "\n" + rest
     (out / "run.sp").write_text(text)
 
+    (out / ".spiceinit").write_text("set num_threads=1\n")
     env = dict(os.environ, ROOT=str(deck.parent.parent))
     with open(out / "run.log", "w") as log:
         status = subprocess.call(["ngspice", "-b", "run.sp"], cwd=out, stdout=log,

@@ -18,7 +18,8 @@ The pull-up of every node was nearly off.
 
 The p-channel devices of the stage, the latch and the select inverters are at
 L = 0.15 um and about ten times the width of the pull-down. The n-channel
-devices are nfet_01v8_lvt at L = 0.25 um, so the longer length for flicker
-noise is kept where it costs little speed. The gain per volt of the ring
+devices are nfet_01v8_lvt at L = 0.25 um, 1.67 times the minimum of 0.15 um
+rather than twice it, so a longer length for flicker noise is kept where it
+costs little speed. The gain per volt of the ring
 stays high (about 0.9 GHz/V at 1.2 V) because both device types work close to
 threshold over the 1.0 to 1.4 V rail.

@@ -1,14 +1,18 @@
 # Recorded runs
 
-The files in this folder are generated: each one is written by the make target
-of the same name from the decks in bench/ (for example `make dr7` writes
-dr7_preset.txt), and holds the figures that the decks printed at each corner.
-They are the recorded results of runs made outside CI, failures included. The
-whole set is remade by `make runs`.
+The files in this folder hold what the decks in bench/ printed in runs made
+outside CI, failures included. Each file is written by the make target named in
+its first line, and `make runs` remakes the whole set. bench/run_deck.py runs a
+deck at one corner with signoff's corner header and one ngspice thread, and the
+dr3 target runs the loop bench through `signoff sim`. Every figure comes from
+the schematics with junction areas and estimated wire loads. No layout is
+extracted yet.
 
-| File | Target | Deck | Corners |
+The table lists each file with its target, deck and conditions.
+
+| File | Target | Deck | Conditions |
 |---|---|---|---|
-| dr3_preset_offset.txt | dr3 | loop bench with the preset moved by +5 and -5 mV | ss |
+| dr3_preset_offset.txt | dr3 | loop bench with both presets moved by +5 and -5 mV | ss |
 | dr5_charge_pump.txt | dr5 | bench/cp.sp | tt, ss, ff |
 | dr7_preset.txt | dr7 | bench/preset.sp | ss 1.71 V -40 C, ff 1.71 V 125 C |
 | dr9_ring_start.txt | dr9 | bench/ring_start.sp | ss 1.71 V -40 C, ff 1.71 V 125 C |
@@ -16,3 +20,10 @@ whole set is remade by `make runs`.
 | window.txt | window | bench/window.sp | tt, ss, ff |
 | buffer.txt | buffer | bench/buffer.sp | tt, ss, ff |
 | bias.txt | bias | bench/bias_start.sp | tt, ss, ff |
+| lvshift.txt | lvshift | bench/lvshift_static.sp | tt, ss, ff |
+
+A corner named alone runs at its own supply and temperature (tt 1.8 V 27 C,
+ss 1.71 V 125 C, ff 1.89 V -40 C). The pump, phase detector and window decks
+take their bias from an ideal 10 uA source, not from tutrin_bias. dr3 takes
+about 32 CPU-minutes a run, so its two runs were not repeated with the other
+files, and its record keeps the figures of the earlier run.
