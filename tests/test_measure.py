@@ -128,6 +128,18 @@ def test_window_keeps_edges_inside_its_bounds():
     assert measure.window(edges, 6.0, 7.0).size == 0
 
 
+@pytest.mark.parametrize("edges, start, stop", [
+    ([1.0, float("nan"), 3.0], 0.0, 4.0),
+    ([1.0, 3.0, 2.0], 0.0, 4.0),
+    ([[1.0, 2.0]], 0.0, 4.0),
+    ([1.0, 2.0], 3.0, 1.0),
+    ([1.0, 2.0], float("nan"), 4.0),
+])
+def test_window_refuses_garbled_edges_or_bounds(edges, start, stop):
+    with pytest.raises(MeasureError):
+        measure.window(edges, start, stop)
+
+
 # ------------------------------------------------------------------------------
 # Divided phase error
 # ------------------------------------------------------------------------------
@@ -167,6 +179,22 @@ def test_phase_error_fails_on_missing_edges_or_period():
         measure.phase_errors(ref, ref, 0.0)
     with pytest.raises(MeasureError):
         measure.phase_errors(ref, ref, -T_REF)
+    with pytest.raises(MeasureError):
+        measure.phase_errors(ref, ref, float("nan"))
+
+
+@pytest.mark.parametrize("which", ["ref", "div"])
+@pytest.mark.parametrize("damage", ["nan", "order"])
+def test_phase_error_refuses_garbled_edges(which, damage):
+    ref = np.arange(10) * T_REF
+    div = ref + 50e-12
+    target = ref if which == "ref" else div
+    if damage == "nan":
+        target[4] = float("nan")
+    else:
+        target[[3, 6]] = target[[6, 3]]
+    with pytest.raises(MeasureError):
+        measure.phase_errors(ref, div, T_REF)
 
 
 def test_lock_figures_pick_peak_to_peak_in_either_order():
@@ -206,6 +234,24 @@ def test_lock_figures_fail_without_enough_edges():
         measure.lock_figures(np.arange(10) * T_REF, np.arange(10) * T_REF, T_REF)
 
 
+def test_lock_and_count_refuse_a_garbled_early_reference_edge():
+    ref = np.arange(60) * T_REF
+    div = ref + 50e-12
+    out = np.arange(0, 1200) * (T_REF / 20)
+    ref[3] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.lock_figures(ref, div, T_REF)
+    with pytest.raises(MeasureError):
+        measure.frequency_error_ppm(out, ref, 20)
+
+
+@pytest.mark.parametrize("cycles", [0, 1, -20, 2.5, True])
+def test_lock_figures_refuse_a_bad_cycle_count(cycles):
+    ref = np.arange(40) * T_REF
+    with pytest.raises(MeasureError):
+        measure.lock_figures(ref, ref, T_REF, cycles=cycles)
+
+
 # ------------------------------------------------------------------------------
 # Output frequency
 # ------------------------------------------------------------------------------
@@ -222,7 +268,8 @@ def test_mean_frequency_spans_whole_periods_only():
 
 
 @pytest.mark.parametrize("edges", [[], [1e-9], [1e-9, 2e-9], [0.0, 2e-9, 1e-9, 3e-9],
-                                   [0.0, 1e-9, 1e-9, 2e-9]])
+                                   [0.0, 1e-9, 1e-9, 2e-9], [0.0, float("nan"), 2e-9],
+                                   [0.0, 1e-9, float("inf")]])
 def test_mean_frequency_fails_on_too_few_or_unordered_edges(edges):
     with pytest.raises(MeasureError):
         measure.mean_frequency(edges)
@@ -258,6 +305,15 @@ def test_frequency_error_fails_on_too_few_edges():
         measure.frequency_error_ppm([1e-9, 2e-9], np.arange(60) * T_REF, 20)
     with pytest.raises(MeasureError):
         measure.frequency_error_ppm([], np.arange(60) * T_REF, 20)
+
+
+@pytest.mark.parametrize("ratio, cycles", [(0, 20), (-20, 20), (float("nan"), 20), (20, 0),
+                                           (20, -5), (20, 1.5)])
+def test_frequency_error_refuses_a_bad_ratio_or_cycle_count(ratio, cycles):
+    ref = np.arange(60) * T_REF
+    out = np.arange(0, 1200) * (T_REF / 20)
+    with pytest.raises(MeasureError):
+        measure.frequency_error_ppm(out, ref, ratio, cycles=cycles)
 
 
 # ------------------------------------------------------------------------------
@@ -310,6 +366,8 @@ def test_power_fails_on_a_garbled_current():
         measure.mean_power(time, current, 1.8, 0, 100e-9)
     with pytest.raises(MeasureError):
         measure.mean_power(time, current[:50], 1.8, 0, 40e-9)
+    with pytest.raises(MeasureError):
+        measure.mean_power(time, np.ones_like(time), float("nan"), 0, 40e-9)
 
 
 # ------------------------------------------------------------------------------

@@ -63,6 +63,22 @@ def _check_trace(time, value):
     return time[keep], value[keep]
 
 
+def _check_edges(edges, what):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise MeasureError(f"{what} edges must be a 1-D array")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{what} edges hold values that are not numbers")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{what} edges are not in order")
+    return edges
+
+
+def _check_cycles(cycles):
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 2:
+        raise MeasureError(f"cycles must be a whole number of 2 or more, not {cycles!r}")
+
+
 # ------------------------------------------------------------------------------
 # Edges
 # ------------------------------------------------------------------------------
@@ -83,7 +99,9 @@ def crossings(time, value, level, edge="rise"):
 
 
 def window(edges, start, stop):
-    edges = np.asarray(edges, dtype=float)
+    edges = _check_edges(edges, "windowed")
+    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+        raise MeasureError(f"window from {start!r} to {stop!r} is empty or not a number")
     return edges[(edges >= start) & (edges <= stop)]
 
 
@@ -92,12 +110,12 @@ def window(edges, start, stop):
 # ------------------------------------------------------------------------------
 
 def phase_errors(ref_edges, div_edges, period):
-    """div edge minus nearest ref edge, for each ref edge; positive when div lags."""
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    div_edges = np.asarray(div_edges, dtype=float)
+    """Nearest divider edge less each reference edge, positive when div lags."""
+    ref_edges = _check_edges(ref_edges, "reference")
+    div_edges = _check_edges(div_edges, "divider")
     if ref_edges.size == 0 or div_edges.size == 0:
         raise MeasureError("no reference or divider edges")
-    if period <= 0:
+    if not (math.isfinite(period) and period > 0):
         raise MeasureError("period must be positive")
     nearest = np.searchsorted(div_edges, ref_edges)
     errors = []
@@ -112,7 +130,8 @@ def phase_errors(ref_edges, div_edges, period):
 
 def lock_figures(ref_edges, div_edges, period, cycles=20):
     """pk-pk and mean divided phase error over the last cycles reference edges."""
-    ref_edges = np.asarray(ref_edges, dtype=float)
+    _check_cycles(cycles)
+    ref_edges = _check_edges(ref_edges, "reference")
     if ref_edges.size < cycles:
         raise MeasureError(f"{ref_edges.size} reference edges, {cycles} needed")
     errors = phase_errors(ref_edges[-cycles:], div_edges, period)
@@ -126,17 +145,18 @@ def lock_figures(ref_edges, div_edges, period, cycles=20):
 
 def mean_frequency(edges):
     """Mean frequency over whole periods between the first and last edge."""
-    edges = np.asarray(edges, dtype=float)
+    edges = _check_edges(edges, "clock")
     if edges.size < 3:
         raise MeasureError(f"{edges.size} edges are too few for a frequency")
-    if np.any(np.diff(edges) <= 0):
-        raise MeasureError("edges are not in order")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
 def frequency_error_ppm(out_edges, ref_edges, ratio, cycles=20):
     """Output frequency over the last cycles reference periods against ratio x f_ref."""
-    ref_edges = np.asarray(ref_edges, dtype=float)
+    _check_cycles(cycles)
+    if not (math.isfinite(ratio) and ratio > 0):
+        raise MeasureError(f"ratio must be positive, not {ratio!r}")
+    ref_edges = _check_edges(ref_edges, "reference")
     if ref_edges.size < cycles + 1:
         raise MeasureError(f"{ref_edges.size} reference edges, {cycles + 1} needed")
     last = ref_edges[-(cycles + 1):]
@@ -159,7 +179,9 @@ def mean_value(time, value, start, stop):
 
 
 def mean_power(time, current, volts, start, stop):
-    """Mean power drawn from a supply over [start, stop]; current flows into the circuit."""
+    """Mean power drawn from a supply over [start, stop], current flowing into the circuit."""
+    if not math.isfinite(volts):
+        raise MeasureError(f"supply of {volts!r} V is not a number")
     return volts * mean_value(time, current, start, stop)
 
 

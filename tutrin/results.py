@@ -25,8 +25,8 @@ ITEM_VERDICTS = {"pass": "met", "fail": "failed", "error": "could not run"}
 STATUS_WORDS = ("met", "missed", "not measured", "measured")
 RUN_VERDICTS = ("PASS", "OPEN", "FAIL", "PARTIAL")
 
-# The model and logic benches judge no netlist; every other bench simulates
-# transistors, from the schematic unless the cell has a configured layout.
+# Model, logic and flow figures come from no transistor netlist. Every other
+# bench simulates transistors, from the schematic unless its cells have a layout.
 BENCH_SOURCE = {"model": "model", "logic": "RTL", "flow": "routed logic"}
 TRANSISTOR_BENCHES = ("ring", "regulator", "supply", "divider", "dcc", "loop", "ring_alone")
 NETLIST_SOURCE = {"schematic": "schematic", "configured": "extracted layout",
