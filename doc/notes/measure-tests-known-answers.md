@@ -18,7 +18,7 @@ instead of taking signoff's verdict.
 
 Every function of tutrin/measure.py has a test on a synthetic waveform with a
 known answer, in both orders where it picks a nearest or extreme value, and
-with missing and garbled input that must raise. Each of 42 bugs planted one at
+with missing and garbled input that must raise. Each of 55 bugs planted one at
 a time in a copy was caught. The table now takes the limit, worst value, corner
 and verdict from signoff's report.json and spec/table.md, and fails on any
 verdict, row or file that it cannot read.
