@@ -4,8 +4,8 @@ The whole transistor loop bench runs tutrin_top with every block as
 transistors: the open-loop band and vctrl scans, then 100 closed-loop reference
 cycles (about 4.1 us) with a 40 ps step limit. It prints its own CPU time as
 cpu_s, the bench process and its ngspice runs together. The loop deck of these
-runs set device bypass, and six to ten single-thread simulations shared the
-8-core machine.
+runs set device bypass, and other single-thread simulations shared the 8-core
+machine with each of them.
 
 The table gives the cpu_s figures that were kept. The clean-clone column is the
 run whose figures the README gives. The dr3 column is `make dr3`, recorded in
@@ -24,7 +24,7 @@ about 47 minutes and 153 CPU-minutes in all, as `times` in .ci/run printed it.
 Device bypass bought none of this time. Over the same 250 ns with the pump
 off, the loop deck took the same CPU time with bypass on and off, and vctrl
 wandered by 0.45 to 0.49 mV with it on against 5 to 9 uV with it off, so it is
-being taken out of the deck. The two-run form (a settling run with a behavioural oscillator and
-dividers fitted at the corner, and ten reference cycles on transistors started
-in lock) is being built. Until it lands, the whole transistor loop runs at
+being taken out of the deck. The two-run form (a settling run with a
+behavioural oscillator and dividers fitted at the corner, and ten reference
+cycles on transistors started in lock) is being built. Until it lands, the whole transistor loop runs at
 every corner, and the item stays on the pending list.
