@@ -86,7 +86,10 @@ def main():
     text = title + "\n".join(header(args.corner, temp, vdd)) + "\n" + rest
     (out / "run.sp").write_text(text)
 
-    (out / ".spiceinit").write_text("set num_threads=1\n")
+    # Write signoff's own start-up settings. Without them the phase detector
+    # deck read pd_linearity_ps 8% off the signoff run at ss and -40 C.
+    (out / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                    "set numdgt=10\nset ngbehavior=hsa\n")
     env = dict(os.environ, ROOT=str(deck.parent.parent))
     with open(out / "run.log", "w") as log:
         status = subprocess.call(["ngspice", "-b", "run.sp"], cwd=out, stdout=log,

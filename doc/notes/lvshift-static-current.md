@@ -13,7 +13,7 @@ outn. It reads the supply current from operating points at ring levels of 1.0,
 |---|---|---|---|
 | tt, 1.8 V, 27 C | 94 | 130 | 142 |
 | ss, 1.71 V, 125 C | 70 | 100 | 111 |
-| ff, 1.89 V, -40 C | 123 | 154 | 163 |
+| ff, 1.89 V, -40 C | 126 | 161 | 171 |
 
 ## Cause
 

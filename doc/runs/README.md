@@ -3,8 +3,8 @@
 The files in this folder hold what the decks in bench/ printed in runs made
 outside CI, failures included. Each file is written by the make target named in
 its first line, and `make runs` remakes the whole set. bench/run_deck.py runs a
-deck at one corner with signoff's corner header and one ngspice thread, and the
-dr3 target runs the loop bench through `signoff sim`. Every figure comes from
+deck at one corner with signoff's corner header, start-up settings and one
+ngspice thread, and the dr3 target runs the loop bench through `signoff sim`. Every figure comes from
 the schematics with junction areas and estimated wire loads. No layout is
 extracted yet.
 
