@@ -18,6 +18,8 @@ recorded decks ran with ngspice's defaults.
 
 run_deck.py writes the same settings into each run folder, and the same run
 then gave signoff's figures to the last digit. Every record but dr3 was made
-again. The figures at tt moved by 0.4% or less, and those at ss and ff by up
-to 5% (the shifter's current at ff, 154 to 161 uA). The pump's mismatch at ss
-went from 1.82 to 1.86%.
+again. The figures at tt moved by 0.4% or less. At the other corners most
+moved by a few percent, the shifter's current at ff from 154 to 161 uA and the
+pump's mismatch at ss from 1.82 to 1.86%. Small differences moved more, such as
+start_free_diff_ratio at ss and -40 C (0.23 to 0.27), whose start still
+fails.
