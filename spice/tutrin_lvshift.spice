@@ -10,7 +10,7 @@
 * Each output is pulled up through a 1:5 mirror by one input and pulled down
 * directly by the other, so both edges come from a low-Vt input device and the
 * duty cycle holds without a latch or output inverters. The mirror draws a
-* static current while its input is high (about 40 uA at a 1.2 V rail).
+* static current while its input is high (about 130 uA at a 1.2 V rail, tt).
 * vreg is not used inside; it stays in the port list for the layout.
 
 * outp, high while inp is high

@@ -12,7 +12,7 @@
 .subckt tutrin_ring_stage vreg vss inp inn outp outn
 * forward inverters
 XMPP outp inp vreg vreg sky130_fd_pr__pfet_01v8     w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; ten times the pull-down, weak at a low rail
-XMNP outp inp vss  vss  sky130_fd_pr__nfet_01v8_lvt w=12  l=0.25 ad=3.48 as=3.48 pd=24.58  ps=24.58  ; sets the delay, 2x min L
+XMNP outp inp vss  vss  sky130_fd_pr__nfet_01v8_lvt w=12  l=0.25 ad=3.48 as=3.48 pd=24.58  ps=24.58  ; sets the delay, 1.67x min L
 XMPN outn inn vreg vreg sky130_fd_pr__pfet_01v8     w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; as XMPP
 XMNN outn inn vss  vss  sky130_fd_pr__nfet_01v8_lvt w=12  l=0.25 ad=3.48 as=3.48 pd=24.58  ps=24.58  ; as XMNP
 
