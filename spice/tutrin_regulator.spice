@@ -20,13 +20,11 @@ XMPC  vbc   vbc   vdd  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 m=1 ad=0.435 as=0.4
 * ------------------------------------------------------------------------------
 
 * vreg drives the side whose fold feeds out1, so out1 rises with vctrl - vreg.
-* The pair is kept small although its flicker noise sets the rail noise: its
-* gate capacitance couples the rail's ring ripple into vctrl, which has only
-* C2 to ground, and a 240 um2 pair moved vctrl by 3 mV within 200 ns.
-* The pair drains sit a saturation voltage below vdd, which keeps the pair out
-* of triode up to a 1.45 V rail at 1.71 V in.
-XMN1  fr    vreg  tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 20 um2, small Cgs from the rail into vctrl
-XMN2  fl    vctrl tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; matches XMN1
+* The pair is large because its flicker noise sets the rail noise. The pair
+* drains sit a saturation voltage below vdd, which keeps the pair out of
+* triode up to a 1.45 V rail at 1.71 V in.
+XMN1  fr    vreg  tail vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 240 um2 for flicker, weak inversion at 60 uA
+XMN2  fl    vctrl tail vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches XMN1
 XMP3  fl    vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 80 uA, 60 for the pair and 20 folded
 XMP4  fr    vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches XMP3
 XMP5  ml    vbc   fl   fl  sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; body on the source for headroom
