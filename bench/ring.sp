@@ -8,6 +8,7 @@ Tutrin ring bench: band range, overlap and steps through the regulator
 .include ../spice/tutrin_ring.spice
 .include ../spice/tutrin_lvshift.spice
 .include ../spice/tutrin_prescaler.spice
+.include ../spice/tutrin_lpf.spice
 
 * ------------------------------------------------------------------------------
 * Supply, bias and regulator
@@ -22,7 +23,17 @@ XMDcp  ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 XMDwin ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDdcc ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-Vctrl vctrl 0 1.0
+* The set point reaches vctrl through the loop filter's preset, from 1 kOhm
+* like the window's vmid buffer, so the regulator input sees the filter.
+Vset  vset_s 0 1.0
+Rset  vset_s vmid 1k
+Vpre  pre_s  0 {vdd}
+Rpre  pre_s  preset 1k
+Vpreb preb_s 0 0
+Rpreb preb_s presetb 1k
+xlpf  0 vctrl preset presetb vmid tutrin_lpf
+Cw_vctrl vctrl 0 10f ; wire load
+Cw_vmid  vmid  0 10f ; wire load
 xreg  vdd 0 en vctrl ib_reg vreg tutrin_regulator
 
 * ------------------------------------------------------------------------------
@@ -79,128 +90,219 @@ set hv = "$&vhalf"
 setplot const
 let freq = vector(64)
 let rail = vector(64)
-let target = vector(2)
-let target[0] = 1.0
-let target[1] = 1.4
+let drift = vector(64)
+let short_freq = vector(8)
+let short_rail = vector(8)
+let short_band = vector(4)
+let short_band[0] = 0
+let short_band[1] = 15
+let short_band[2] = 16
+let short_band[3] = 31
+let target = vector(4)
+let target[0] = 1.05
+let target[1] = 1.0
+let target[2] = 1.35
+let target[3] = 1.4
 let dead = vector(2)
 let dead[0] = 0
+let unsettled = vector(2)
+let unsettled[0] = 0
 let r = vector(2)
 let r[0] = 0
 let saved = vector(4)
+let window_count = vector(2)
 
-while r[0] < 2
+* Every band is measured at 1.0 and 1.4 V, and bands 0, 15, 16 and 31 also at
+* 1.05 and 1.35 V. The figures at exactly 1.0 and 1.4 V come from each band's
+* measured rail along the local slope, interpolated between those four bands.
+while r[0] < 4
   let vset = target[r[0]]
-  alter vctrl dc = $&vset
+  alter vset dc = $&vset
   alter @vb0[pulse] = [ 0 0 1 100p 100p 1 2 ]
   alter @vb1[pulse] = [ 0 0 1 100p 100p 1 2 ]
   alter @vb2[pulse] = [ 0 0 1 100p 100p 1 2 ]
   alter @vb3[pulse] = [ 0 0 1 100p 100p 1 2 ]
   alter @vb4[pulse] = [ 0 0 1 100p 100p 1 2 ]
 
-  * probe on band 0 for the rail offset and the slowest period
-  tran 100p 160n 0 100p
-  let vprobe = -1
-  let tp = -1
-  meas tran vprobe avg v(vreg) from=60n to=160n
-  meas tran tp trig v(clk) val=$hv td=80n rise=1 targ v(clk) val=$hv td=80n rise=3
-  if tp <= 0
-    let dead[0] = 1
-    let tp = 40n
+  * band-0 period for the window length, at 1.05 and 1.35 V
+  * The 1.05 V period also sizes the 1.0 V windows, with 15% to spare.
+  if r[0] = 0 or r[0] = 2
+    tran 100p 90n 0 100p
+    let tp = -1
+    meas tran tp trig v(clk) val=$hv td=50n rise=1 targ v(clk) val=$hv td=50n rise=3
+    if tp <= 0
+      let dead[0] = 1
+      let tp = 40n
+    end
+    let saved[3] = tp/2
+    let tprobe = saved[3]
+    echo "probe period $&tprobe"
   end
-  let tslow = tp/2
-  echo "probe period $&tslow at rail $&vprobe"
+  let tslow = saved[3]
+  if r[0] = 1
+    let tslow = 1.15*saved[3]
+  end
 
-  * windows of six band-0 periods, steps fine enough for the fastest band
+  * windows of 5.2 band-0 periods, steps fine enough for the fastest band
   * The first window is 200 ns longer because the rail takes about 150 ns to
   * settle after hold is released.
-  let vset = 2*target[r[0]] - vprobe
-  alter vctrl dc = $&vset
-  let ww = 6*tslow
+  let ww = 5.2*tslow
   let ws = 200n + 4*tslow
   let tm = tslow/70
-  let ts = ws + 32*ww
   let hi = 2*vhalf
-  let d0 = ws + ww
-  let d1 = ws + 2*ww
-  let d2 = ws + 4*ww
-  let d3 = ws + 8*ww
-  let d4 = ws + 16*ww
-  let w0 = ww - 100p
-  let w1 = 2*ww - 100p
-  let w2 = 4*ww - 100p
-  let w3 = 8*ww - 100p
-  let w4 = 16*ww - 100p
-  let p0 = 2*ww
-  let p1 = 4*ww
-  let p2 = 8*ww
-  let p3 = 16*ww
-  let p4 = 32*ww
-  alter @vb0[pulse] = [ 0 $&hi $&d0 100p 100p $&w0 $&p0 ]
-  alter @vb1[pulse] = [ 0 $&hi $&d1 100p 100p $&w1 $&p1 ]
-  alter @vb2[pulse] = [ 0 $&hi $&d2 100p 100p $&w2 $&p2 ]
-  alter @vb3[pulse] = [ 0 $&hi $&d3 100p 100p $&w3 $&p3 ]
-  alter @vb4[pulse] = [ 0 $&hi $&d4 100p 100p $&w4 $&p4 ]
+  let count = 32
+  if r[0] = 0 or r[0] = 2
+    let count = 4
+    let d0 = ws + ww
+    let w0 = ww - 100p
+    let p0 = 2*ww
+    let d4 = ws + 2*ww
+    let w4 = 4*ww
+    let p4 = 8*ww
+    alter @vb0[pulse] = [ 0 $&hi $&d0 100p 100p $&w0 $&p0 ]
+    alter @vb1[pulse] = [ 0 $&hi $&d0 100p 100p $&w0 $&p0 ]
+    alter @vb2[pulse] = [ 0 $&hi $&d0 100p 100p $&w0 $&p0 ]
+    alter @vb3[pulse] = [ 0 $&hi $&d0 100p 100p $&w0 $&p0 ]
+    alter @vb4[pulse] = [ 0 $&hi $&d4 100p 100p $&w4 $&p4 ]
+  else
+    let d0 = ws + ww
+    let d1 = ws + 2*ww
+    let d2 = ws + 4*ww
+    let d3 = ws + 8*ww
+    let d4 = ws + 16*ww
+    let w0 = ww - 100p
+    let w1 = 2*ww - 100p
+    let w2 = 4*ww - 100p
+    let w3 = 8*ww - 100p
+    let w4 = 16*ww - 100p
+    let p0 = 2*ww
+    let p1 = 4*ww
+    let p2 = 8*ww
+    let p3 = 16*ww
+    let p4 = 32*ww
+    alter @vb0[pulse] = [ 0 $&hi $&d0 100p 100p $&w0 $&p0 ]
+    alter @vb1[pulse] = [ 0 $&hi $&d1 100p 100p $&w1 $&p1 ]
+    alter @vb2[pulse] = [ 0 $&hi $&d2 100p 100p $&w2 $&p2 ]
+    alter @vb3[pulse] = [ 0 $&hi $&d3 100p 100p $&w3 $&p3 ]
+    alter @vb4[pulse] = [ 0 $&hi $&d4 100p 100p $&w4 $&p4 ]
+  end
+  let ts = ws + count*ww
   let saved[0] = tslow
   let saved[1] = ww
   let saved[2] = ws
+  let window_count[0] = count
   tran 50p $&ts 0 $&tm
   let tslow = saved[0]
   let ww = saved[1]
   let ws = saved[2]
+  let vt = target[r[0]]
 
+  * two periods from two band-0 periods into each window
+  * The rail is averaged over whole periods. Its two periods must agree within
+  * 1 mV and its mean lie within 20 mV of the set point, or the window is taken
+  * as unsettled.
   let k = 0
-  while k < 32
+  while k < window_count[0]
     let ta = ws + k*ww + 2*tslow
-    let tb = ta + 3.5*tslow
-    let per = -1
-    let vmean = -1
-    meas tran per trig v(clk) val=$hv td=$&ta rise=1 targ v(clk) val=$hv td=$&ta rise=4
-    meas tran vmean avg v(vreg) from=$&ta to=$&tb
-    if per <= 0
+    let t1 = -1
+    let t2 = -1
+    let t3 = -1
+    meas tran t1 when v(clk)=$hv rise=1 td=$&ta
+    meas tran t2 when v(clk)=$hv rise=2 td=$&ta
+    meas tran t3 when v(clk)=$hv rise=3 td=$&ta
+    let f_window = 1
+    let v_window = vt
+    if t1 > 0 and t2 > t1 and t3 > t2 and t3 < ta + ww - 2*tslow
+      let vmean = -1
+      let vfirst = -1
+      let vlast = -1
+      meas tran vmean avg v(vreg) from=$&t1 to=$&t3
+      meas tran vfirst avg v(vreg) from=$&t1 to=$&t2
+      meas tran vlast avg v(vreg) from=$&t2 to=$&t3
+      let f_window = 2/(t3 - t1)/1e6
+      let v_window = vmean
+      let dv = 1e3*(vlast - vfirst)
+      let idx = k
+      if window_count[0] = 32
+        let idx = 32*(r[0] - 1)/2 + k
+        let drift[idx] = dv
+      end
+      if abs(dv) > 1 or abs(vmean - vt) > 0.02
+        let unsettled[0] = 1
+        echo "window $&k at $&vt V unsettled: rail $&vmean, drift $&dv mV"
+      end
+    else
       let dead[0] = 1
-      let per = 1
     end
-    let idx = 32*r[0] + k
-    let freq[idx] = 3/per/1e6
-    let rail[idx] = vmean
+    if window_count[0] = 32
+      let idx = 32*(r[0] - 1)/2 + k
+      let freq[idx] = f_window
+      let rail[idx] = v_window
+    else
+      let idx = 4*r[0]/2 + k
+      let short_freq[idx] = f_window
+      let short_rail[idx] = v_window
+    end
     let k = k + 1
   end
   let r[0] = r[0] + 1
 end
 
-* move every band to exactly 1.0 and 1.4 V along its own slope
+* local slopes at bands 0, 15, 16 and 31, at the low and the high end
+let slope = vector(8)
+let j = 0
+while j < 4
+  let band = short_band[j]
+  let slope[j] = ln(freq[band]/short_freq[j])/(rail[band] - short_rail[j])
+  let slope[4+j] = ln(freq[32+band]/short_freq[4+j])/(rail[32+band] - short_rail[4+j])
+  let j = j + 1
+end
+
+* every band moved to exactly 1.0 and 1.4 V
+let f_one = vector(32)
+let f_four = vector(32)
 let k = 0
 while k < 32
-  let slope = ln(freq[32+k]/freq[k])/(rail[32+k] - rail[k])
-  let freq[k] = freq[k]*exp(slope*(target[0] - rail[k]))
-  let freq[32+k] = freq[32+k]*exp(slope*(target[1] - rail[32+k]))
+  if k < 16
+    let s_low = slope[0] + (slope[1] - slope[0])*k/15
+    let s_high = slope[4] + (slope[5] - slope[4])*k/15
+  else
+    let s_low = slope[2] + (slope[3] - slope[2])*(k - 16)/15
+    let s_high = slope[6] + (slope[7] - slope[6])*(k - 16)/15
+  end
+  let f_one[k] = freq[k]*exp(s_low*(1.0 - rail[k]))
+  let f_four[k] = freq[32+k]*exp(s_high*(1.4 - rail[32+k]))
   let k = k + 1
 end
+let s_one = slope[0]
+let s_four = slope[7]
+echo "kvco_per_f_b00_1v0 = $&s_one"
+echo "kvco_per_f_b31_1v4 = $&s_four"
 
 * tuning table for the datasheet plot: band, rail, MHz
 shell rm -f tuning.txt
 let k = 0
 while k < 32
-  let fa = freq[k]
-  let fb = freq[32+k]
+  let fa = f_one[k]
+  let fb = f_four[k]
   echo "$&k 1.0 $&fa" >> tuning.txt
   echo "$&k 1.4 $&fb" >> tuning.txt
   let k = k + 1
 end
 
 * figures
-let f_low = freq[0]
-let f_high = freq[63]
+let f_low = f_one[0]
+let f_high = f_four[31]
 let overlap = 1e3
 let stepmax = 0
 let k = 0
 while k < 31
-  let ov = 100*(freq[32+k]/freq[k+1] - 1)
+  let ov = 100*(f_four[k]/f_one[k+1] - 1)
   if ov < overlap
     let overlap = ov
   end
-  let slo = 100*(freq[k+1]/freq[k] - 1)
-  let shi = 100*(freq[33+k]/freq[32+k] - 1)
+  let slo = 100*(f_one[k+1]/f_one[k] - 1)
+  let shi = 100*(f_four[k+1]/f_four[k] - 1)
   if slo > stepmax
     let stepmax = slo
   end
@@ -217,8 +319,14 @@ while k < 31
   end
   let k = k + 1
 end
+let drift_max = vecmax(abs(drift))
 if dead[0] > 0
-  echo "ring stopped in at least one window"
+  echo "ring stopped or slower than its window in at least one window"
+end
+if unsettled[0] > 0
+  echo "rail not settled in at least one window"
+end
+if dead[0] > 0 or unsettled[0] > 0
   let f_low = 1e4
   let f_high = 0
   let overlap = -100
@@ -226,9 +334,9 @@ if dead[0] > 0
 end
 let rail_lo = rail[0]
 let rail_hi = rail[63]
-let f_mid = freq[15]
 echo "rail_lo_v = $&rail_lo"
 echo "rail_hi_v = $&rail_hi"
+echo "rail_drift_max_mv = $&drift_max"
 echo "f_low_mhz = $&f_low"
 echo "f_high_mhz = $&f_high"
 echo "overlap_min_pct = $&overlap"
