@@ -9,10 +9,10 @@
 * ------------------------------------------------------------------------------
 
 XMNB  ibias ibias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA diode, same size as the bias cell
-XMNT  tail  ibias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 120 uA tail
+XMNT  tail  ibias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 240 uA tail, the pair's thermal noise
 XMNS  vbp   ibias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 40 uA into XMPS
 XMNC  vbc   ibias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA into XMPC
-XMPS  vbp   vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; half of XMP3, same density
+XMPS  vbp   vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; same density as XMP3
 XMPC  vbc   vbc   vdd  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 m=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; narrow, so vbc sits low enough to leave XMP3 and XMP4 about 0.15 V of margin
 
 * ------------------------------------------------------------------------------
@@ -23,10 +23,10 @@ XMPC  vbc   vbc   vdd  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 m=1 ad=0.435 as=0.4
 * The pair is large because its flicker noise sets the rail noise. The pair
 * drains sit a saturation voltage below vdd, which keeps the pair out of
 * triode up to a 1.45 V rail at 1.71 V in.
-XMN1  fr    vreg  tail vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 240 um2 for flicker, weak inversion at 60 uA
-XMN2  fl    vctrl tail vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches XMN1
-XMP3  fl    vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 80 uA, 60 for the pair and 20 folded
-XMP4  fr    vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches XMP3
+XMN1  fr    vreg  tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 240 um2 for flicker, weak inversion at 120 uA
+XMN2  fl    vctrl tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches XMN1
+XMP3  fl    vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=14 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 140 uA, 120 for the pair and 20 folded
+XMP4  fr    vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=14 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches XMP3
 XMP5  ml    vbc   fl   fl  sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; body on the source for headroom
 XMP6  out1  vbc   fr   fr  sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches XMP5
 XMN7  ml    ml    vss  vss sky130_fd_pr__nfet_01v8 w=3 l=3 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 um long for flicker, mirror pole near 100 MHz
@@ -36,9 +36,9 @@ XMN8  out1  ml    vss  vss sky130_fd_pr__nfet_01v8 w=3 l=3 m=1 ad=0.87 as=0.87 p
 * Compensation
 * ------------------------------------------------------------------------------
 
-XRZ   out1  zc    vss  sky130_fd_pr__res_high_po_1p41 l=6 ; about 1.4 kOhm, sets the crossover
-XCC   vss   zc    sky130_fd_pr__cap_mim_m3_1 w=55 l=55 m=2 ; 12 pF, zero near 9 MHz, bottom plate on zc
-Cbp_cc zc   vss   1.2p ; bottom-plate estimate, 10% of XCC
+XRZ   out1  zc    vss  sky130_fd_pr__res_high_po_1p41 l=2.3 ; about 0.53 kOhm, sets the crossover with the pair's gm
+XCC   vss   zc    sky130_fd_pr__cap_mim_m3_1 w=55 l=55 m=4 ; 24 pF, zero near 9 MHz, bottom plate on zc
+Cbp_cc zc   vss   2.4p ; bottom-plate estimate, 10% of XCC
 
 * ------------------------------------------------------------------------------
 * Output stage referred to vdd
