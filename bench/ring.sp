@@ -99,8 +99,8 @@ let short_band[1] = 15
 let short_band[2] = 16
 let short_band[3] = 31
 let target = vector(4)
-let target[0] = 1.05
-let target[1] = 1.0
+let target[0] = 1.0
+let target[1] = 1.05
 let target[2] = 1.35
 let target[3] = 1.4
 let dead = vector(2)
@@ -124,24 +124,23 @@ while r[0] < 4
   alter @vb3[pulse] = [ 0 0 1 100p 100p 1 2 ]
   alter @vb4[pulse] = [ 0 0 1 100p 100p 1 2 ]
 
-  * band-0 period for the window length, at 1.05 and 1.35 V
-  * The 1.05 V period also sizes the 1.0 V windows, with 15% to spare.
+  * band-0 period for the window length, at 1.0 and 1.35 V
+  * Each also sizes the windows of the next rail up, which runs faster. The
+  * period is taken after the release overshoot, which at ss and -40 C makes
+  * band 0 run 25% fast at a 1.0 V rail, and 10% is added.
   if r[0] = 0 or r[0] = 2
-    tran 100p 90n 0 100p
+    tran 100p 230n 0 100p
     let tp = -1
-    meas tran tp trig v(clk) val=$hv td=50n rise=1 targ v(clk) val=$hv td=50n rise=3
+    meas tran tp trig v(clk) val=$hv td=150n rise=1 targ v(clk) val=$hv td=150n rise=3
     if tp <= 0
       let dead[0] = 1
       let tp = 40n
     end
-    let saved[3] = tp/2
+    let saved[3] = 1.1*tp/2
     let tprobe = saved[3]
     echo "probe period $&tprobe"
   end
   let tslow = saved[3]
-  if r[0] = 1
-    let tslow = 1.15*saved[3]
-  end
 
   * windows of 5.2 band-0 periods, steps fine enough for the fastest band
   * The first window is 200 ns longer because the rail takes about 150 ns to
@@ -151,7 +150,7 @@ while r[0] < 4
   let tm = tslow/70
   let hi = 2*vhalf
   let count = 32
-  if r[0] = 0 or r[0] = 2
+  if r[0] = 1 or r[0] = 2
     let count = 4
     let d0 = ws + ww
     let w0 = ww - 100p
@@ -224,7 +223,7 @@ while r[0] < 4
       let dv = 1e3*(vlast - vfirst)
       let idx = k
       if window_count[0] = 32
-        let idx = 32*(r[0] - 1)/2 + k
+        let idx = 32*r[0]/3 + k
         let drift[idx] = dv
       end
       if abs(dv) > 1 or abs(vmean - vt) > 0.02
@@ -235,11 +234,11 @@ while r[0] < 4
       let dead[0] = 1
     end
     if window_count[0] = 32
-      let idx = 32*(r[0] - 1)/2 + k
+      let idx = 32*r[0]/3 + k
       let freq[idx] = f_window
       let rail[idx] = v_window
     else
-      let idx = 4*r[0]/2 + k
+      let idx = 4*(r[0] - 1) + k
       let short_freq[idx] = f_window
       let short_rail[idx] = v_window
     end

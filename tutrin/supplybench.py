@@ -1,0 +1,317 @@
+# ==============================================================================
+# supplybench.py - ring period under supply ripple at the lock points
+# ==============================================================================
+"""Signoff command bench `supply`: period_dev_pct at one corner."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from tutrin import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+F_REF = 25e6
+RATIOS = (16, 20)
+RIPPLE = 5e-3           # peak, 10 mV pk-pk
+RIPPLE_HZ = 10e6
+VMID = 0.667            # search rail, share of vdd
+FLOOR = 0.60            # window floor, share of vdd
+RAIL_MIN = 0.92         # regulator's own limits
+RAIL_MAX = 1.48
+
+T_RELEASE = 40e-9       # hold released
+T_SWEEP_START = 200e-9  # first band window of the sweep
+T_SWEEP_WINDOW = 18e-9  # one band of the sweep
+T_SWEEP_SKIP = 8e-9     # band change settling inside a window
+T_FIT = 200e-9          # ripple fit starts
+T_STOP = 400e-9         # two ripple periods
+STEP = "40p"            # 50 steps a cycle at 500 MHz
+SWEEP_STEP = "50p"
+LOCK_TOLERANCE = 0.005  # lock point frequency against N x f_ref
+SETTLE_MV = 1.0         # rail drift allowed between the fit's two halves
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def ripple_fit(edges, omega=2 * np.pi * RIPPLE_HZ):
+    """Peak period change at omega, in % of the mean period.
+
+    A constant, a linear drift and a sine and cosine at omega are fitted to the
+    period sequence by least squares, so that slow settling does not enter.
+    Returns (peak %, drift over the window in % of the period).
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 8:
+        raise measure.MeasureError(f"{edges.size} edges are too few for a ripple fit")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("edges are not finite and in order")
+    period = np.diff(edges)
+    middle = (edges[1:] + edges[:-1]) / 2
+    span = middle[-1] - middle[0]
+    if span * omega < 2 * np.pi:
+        raise measure.MeasureError("the edges span less than one ripple period")
+    scaled = (middle - middle.mean()) / span
+    basis = np.column_stack([np.ones_like(middle), scaled,
+                             np.sin(omega * middle), np.cos(omega * middle)])
+    solution, *_ = np.linalg.lstsq(basis, period, rcond=None)
+    mean_period = period.mean()
+    peak = np.hypot(solution[2], solution[3])
+    return 100 * peak / mean_period, 100 * solution[1] / mean_period
+
+
+def search_band(frequencies, target):
+    """Band left by the binary search from b4 down.
+
+    A bit is kept while the band it gives counts at or below the target plus
+    half a count: 64 prescaler edges in 16 reference cycles at the target.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != (32,) or not np.all(np.isfinite(frequencies)) \
+            or np.any(frequencies <= 0):
+        raise measure.MeasureError("the search needs 32 positive band frequencies")
+    if target <= 0:
+        raise measure.MeasureError("target must be positive")
+    band = 0
+    for bit in range(4, -1, -1):
+        trial = band | (1 << bit)
+        if 64 * frequencies[trial] / target <= 64.5:
+            band = trial
+    return band
+
+
+def solve_rail(points, target):
+    """Set point that gives the target, by log-linear interpolation of two points."""
+    (v0, f0), (v1, f1) = points
+    if min(f0, f1) <= 0 or v0 == v1:
+        raise measure.MeasureError("two distinct points with positive frequencies needed")
+    slope = np.log(f1 / f0) / (v1 - v0)
+    if slope <= 0:
+        raise measure.MeasureError("frequency does not rise with the rail")
+    return v1 + np.log(target / f1) / slope
+
+
+def worst_point(results):
+    """Name and value of the largest deviation."""
+    if not results:
+        raise measure.MeasureError("no points")
+    for name, value in results.items():
+        if not np.isfinite(value):
+            raise measure.MeasureError(f"{name} is not a number")
+    name = max(results, key=results.get)
+    return name, results[name]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def deck(vdd, bands, vset, ripple, stop, step=STEP):
+    """Bias, regulator, filter preset, ring and shifters at one set point.
+
+    bands is a list of (time, band) steps.
+    """
+    lines = [
+        "* tutrin supply bench run",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        "",
+        f"Vdd vdd 0 sin({vdd} {ripple:.6g} {RIPPLE_HZ:.6g} 0 0)",
+        f"Ven en_src 0 {vdd}",
+        "Ren en_src en 1k",
+        f"Vhold hold_src 0 pwl(0 {vdd} {T_RELEASE:.4g} {vdd} {T_RELEASE + 0.1e-9:.4g} 0)",
+        "Rhold hold_src hold 1k",
+        "",
+        "* set point through the filter's preset, 1 kOhm like the vmid buffer",
+        f"Vset vset_src 0 {vset:.6f}",
+        "Rset vset_src vmid 1k",
+        f"Vpre pre_src 0 {vdd}",
+        "Rpre pre_src preset 1k",
+        "Vpreb preb_src 0 0",
+        "Rpreb preb_src presetb 1k",
+        "Xlpf 0 vctrl preset presetb vmid tutrin_lpf",
+        # The folded stage has a second DC solution with the rail near vdd.
+        # The rail is held at the set point while the operating point is
+        # found, and released at t = 0.
+        f".ic v(vreg)={vset:.6f}",
+        "Cw_vctrl vctrl 0 10f",
+        "Cw_vmid vmid 0 10f",
+        "",
+        "Xbias vdd 0 en ib_reg ib_cp ib_win ib_dcc tutrin_bias",
+        "XDCP  ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "XDWIN ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "XDDCC ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Xreg vdd 0 en vctrl ib_reg vreg tutrin_regulator",
+        "Xring vreg 0 hold b0 b1 b2 b3 b4 p0 n0 p1 n1 p2 n2 p3 n3 tutrin_ring",
+        "Xls0 vdd 0 vreg p0 n0 clk clkb tutrin_lvshift",
+        "Xls1 vdd 0 vreg p1 n1 d1p d1n tutrin_lvshift",
+        "Xls2 vdd 0 vreg p2 n2 bufp bufn tutrin_lvshift",
+        "Xls3 vdd 0 vreg p3 n3 d3p d3n tutrin_lvshift",
+        "Xpre vdd 0 clk mc pclk tutrin_prescaler",
+        "Vmc mc_src 0 0",
+        "Rmc mc_src mc 1k",
+        "Cw_clk clk 0 4f",
+        "Cw_pclk pclk 0 5f",
+        "Cw_clkb clkb 0 6f",
+        "Cbufp bufp 0 15f",
+        "Cbufn bufn 0 15f",
+        "Cw_d1p d1p 0 6f",
+        "Cw_d1n d1n 0 6f",
+        "Cw_d3p d3p 0 6f",
+        "Cw_d3n d3n 0 6f",
+        "",
+    ]
+    times = [t for t, _ in bands]
+    for bit in range(5):
+        levels = [vdd if (band >> bit) & 1 else 0.0 for _, band in bands]
+        points = [f"0 {levels[0]:.4g}"]
+        for when, old, new in zip(times[1:], levels[:-1], levels[1:]):
+            points.append(f"{when:.6g} {old:.4g} {when + 100e-12:.6g} {new:.4g}")
+        lines.append(f"Vb{bit} b{bit}_src 0 pwl({' '.join(points)})")
+        lines.append(f"Rb{bit} b{bit}_src b{bit} 1k")
+    lines += [
+        "",
+        ".options method=trap",
+        ".save v(p0) v(n0) v(vreg)",
+        f".tran {step} {stop:.6g} 0 {step}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "let ring = v(p0) - v(n0)",
+        "wrdata wave.txt ring v(vreg)",
+        "rusage time",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.call(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                 stderr=subprocess.STDOUT)
+    log_text = (folder / "run.log").read_text(errors="replace")
+    if status != 0 or re.search(r"^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted",
+                                log_text, re.M):
+        raise BenchError(f"ngspice failed in {folder}; see run.log")
+    return measure.read_wrdata(folder / "wave.txt", ["ring", "v(vreg)"])
+
+
+# ------------------------------------------------------------------------------
+# Steps
+# ------------------------------------------------------------------------------
+
+def sweep(work, vdd):
+    """Frequency and rail of every band at the search rail."""
+    vset = VMID * vdd
+    bands = [(0.0, 0)] + [(T_SWEEP_START + band * T_SWEEP_WINDOW, band) for band in range(1, 32)]
+    stop = T_SWEEP_START + 32 * T_SWEEP_WINDOW
+    time_axis, columns = simulate(work / "sweep", deck(vdd, bands, vset, 0.0, stop, SWEEP_STEP))
+    edges = measure.crossings(time_axis, columns["ring"], 0.0, "rise")
+    frequencies, rails = [], []
+    for band in range(32):
+        start = T_SWEEP_START + band * T_SWEEP_WINDOW + T_SWEEP_SKIP
+        stop = T_SWEEP_START + (band + 1) * T_SWEEP_WINDOW
+        inside = measure.window(edges, start, stop)
+        frequencies.append(measure.mean_frequency(inside))
+        rails.append(measure.mean_value(time_axis, columns["v(vreg)"], inside[0], inside[-1]))
+    return vset, np.array(frequencies), np.array(rails)
+
+
+def ripple_point(work, name, vdd, band, vset):
+    """Ripple figure, mean frequency and rail at one band and set point."""
+    time_axis, columns = simulate(work / name, deck(vdd, [(0.0, band)], vset, RIPPLE, T_STOP))
+    edges = measure.window(measure.crossings(time_axis, columns["ring"], 0.0, "rise"),
+                           T_FIT, T_STOP)
+    deviation, drift = ripple_fit(edges)
+    half = (T_FIT + T_STOP) / 2
+    rail_first = measure.mean_value(time_axis, columns["v(vreg)"], T_FIT, half)
+    rail_last = measure.mean_value(time_axis, columns["v(vreg)"], half, T_STOP)
+    if abs(rail_last - rail_first) > SETTLE_MV * 1e-3:
+        raise BenchError(f"{name}: rail moved {1e3 * (rail_last - rail_first):.2f} mV "
+                         "between the halves of the fit; not settled")
+    return {"dev_pct": deviation, "drift_pct": drift, "mhz": measure.mean_frequency(edges) / 1e6,
+            "rail_v": (rail_first + rail_last) / 2, "band": band, "vset_v": vset}
+
+
+def lock_point(work, vdd, ratio, vset0, frequencies):
+    """Ripple run at the band and set point the loop holds for N = ratio."""
+    target = ratio * F_REF
+    band = search_band(frequencies, target)
+    points = [(vset0, frequencies[band])]
+    # first guess from a Kvco/f of 3 per volt, then one secant step if needed
+    vset = vset0 + np.log(target / frequencies[band]) / 3.0
+    for attempt in range(3):
+        vset = float(np.clip(vset, RAIL_MIN, RAIL_MAX))
+        result = ripple_point(work, f"n{ratio}_{attempt}", vdd, band, vset)
+        if abs(result["mhz"] * 1e6 / target - 1) <= LOCK_TOLERANCE:
+            return result
+        if vset in (RAIL_MIN, RAIL_MAX) and (vset == RAIL_MIN) == (result["mhz"] * 1e6 > target):
+            return result
+        points = [points[-1], (vset, result["mhz"] * 1e6)]
+        vset = solve_rail(points, target)
+    raise BenchError(f"N = {ratio}: no set point within {LOCK_TOLERANCE:.1%} of the target")
+
+
+def run(work, vdd, log):
+    vset0, frequencies, rails = sweep(work, vdd)
+    for band in range(32):
+        log(f"sweep band {band:2d}: {frequencies[band] / 1e6:8.2f} MHz, rail {rails[band]:.4f} V")
+    points = {}
+    for ratio in RATIOS:
+        points[f"n{ratio}"] = lock_point(work, vdd, ratio, vset0, frequencies)
+    points["band0_1v0"] = ripple_point(work, "band0_1v0", vdd, 0, 1.0)
+    points["band31_1v4"] = ripple_point(work, "band31_1v4", vdd, 31, 1.4)
+    points["band31_floor"] = ripple_point(work, "band31_floor", vdd, 31, FLOOR * vdd)
+    return points
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not os.environ.get(name):
+            sys.stderr.write(f"supplybench: {name} is not set\n")
+            return 2
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    work = Path(os.environ["SIGNOFF_DIR"])
+    started = time.process_time()
+    try:
+        points = run(work, vdd, print)
+        for name, result in points.items():
+            print(f"{name}: band {result['band']}, set {result['vset_v']:.4f} V, "
+                  f"rail {result['rail_v']:.4f} V, {result['mhz']:.2f} MHz, "
+                  f"ripple {result['dev_pct']:.4f} %, drift {result['drift_pct']:.4f} %")
+            print(measure.format_figure(f"dev_{name}_pct", result["dev_pct"]))
+            print(measure.format_figure(f"rail_{name}_v", result["rail_v"]))
+            print(measure.format_figure(f"mhz_{name}", result["mhz"]))
+        worst_name, worst = worst_point({name: r["dev_pct"] for name, r in points.items()})
+        print(f"worst point: {worst_name}")
+        print(measure.format_figure("period_dev_pct", worst))
+    except (BenchError, measure.MeasureError) as error:
+        sys.stderr.write(f"supplybench: {error}\n")
+        return 1
+    print(measure.format_figure("cpu_s", time.process_time() - started + child_cpu()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
