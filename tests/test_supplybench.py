@@ -117,3 +117,34 @@ def test_worst_point_refuses_nothing_or_nan():
         supplybench.worst_point({})
     with pytest.raises(MeasureError):
         supplybench.worst_point({"a": float("nan"), "b": 0.01})
+
+
+# ------------------------------------------------------------------------------
+# Rail ripple
+# ------------------------------------------------------------------------------
+
+def rail(peak, points=3000):
+    time = np.linspace(0, 400e-9, points)
+    return time, 1.03 + peak * np.sin(OMEGA * time + 1.1) + 0.02 * time / 400e-9
+
+
+def test_rail_ripple_amplitude_with_drift():
+    time, value = rail(0.1e-3)
+    assert supplybench.sine_amplitude(time, value, 200e-9, 400e-9) == pytest.approx(0.1e-3, rel=0.01)
+
+
+def test_rail_ripple_scales_with_amplitude():
+    small = supplybench.sine_amplitude(*rail(0.1e-3), 200e-9, 400e-9)
+    large = supplybench.sine_amplitude(*rail(0.2e-3), 200e-9, 400e-9)
+    assert large / small == pytest.approx(2.0, rel=0.01)
+
+
+def test_rail_ripple_refuses_a_short_or_garbled_trace():
+    time, value = rail(0.1e-3)
+    with pytest.raises(MeasureError):
+        supplybench.sine_amplitude(time, value, 200e-9, 250e-9)
+    with pytest.raises(MeasureError):
+        supplybench.sine_amplitude(time, value, 200e-9, 500e-9)
+    value[10] = np.nan
+    with pytest.raises(MeasureError):
+        supplybench.sine_amplitude(time, value, 200e-9, 400e-9)

@@ -71,6 +71,27 @@ def ripple_fit(edges, omega=2 * np.pi * RIPPLE_HZ):
     return 100 * peak / mean_period, 100 * solution[1] / mean_period
 
 
+def sine_amplitude(time, value, start, stop, omega=2 * np.pi * RIPPLE_HZ):
+    """Peak amplitude at omega of a trace over [start, stop], on a uniform grid.
+
+    A constant and a linear drift are fitted with the sine and cosine.
+    """
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 8:
+        raise measure.MeasureError("trace too short for a sine fit")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise measure.MeasureError("trace holds values that are not numbers")
+    if not (time[0] <= start < stop <= time[-1]) or (stop - start) * omega < 2 * np.pi:
+        raise measure.MeasureError("fit window outside the trace or under one period")
+    grid = np.linspace(start, stop, 4001)
+    sample = np.interp(grid, time, value)
+    scaled = (grid - grid.mean()) / (stop - start)
+    basis = np.column_stack([np.ones_like(grid), scaled, np.sin(omega * grid),
+                             np.cos(omega * grid)])
+    solution, *_ = np.linalg.lstsq(basis, sample, rcond=None)
+    return float(np.hypot(solution[2], solution[3]))
+
+
 def search_band(frequencies, target):
     """Band left by the binary search from b4 down.
 
@@ -245,7 +266,9 @@ def ripple_point(work, name, vdd, band, vset):
     if abs(rail_last - rail_first) > SETTLE_MV * 1e-3:
         raise BenchError(f"{name}: rail moved {1e3 * (rail_last - rail_first):.2f} mV "
                          "between the halves of the fit; not settled")
+    ripple = sine_amplitude(time_axis, columns["v(vreg)"], T_FIT, T_STOP)
     return {"dev_pct": deviation, "drift_pct": drift, "mhz": measure.mean_frequency(edges) / 1e6,
+            "rail_ripple_mv": 1e3 * ripple,
             "rail_v": (rail_first + rail_last) / 2, "band": band, "vset_v": vset}
 
 
@@ -299,7 +322,9 @@ def main():
         for name, result in points.items():
             print(f"{name}: band {result['band']}, set {result['vset_v']:.4f} V, "
                   f"rail {result['rail_v']:.4f} V, {result['mhz']:.2f} MHz, "
-                  f"ripple {result['dev_pct']:.4f} %, drift {result['drift_pct']:.4f} %")
+                  f"ripple {result['dev_pct']:.4f} %, drift {result['drift_pct']:.4f} %, "
+                  f"rail ripple {result['rail_ripple_mv']:.4f} mV peak")
+            print(measure.format_figure(f"rail_ripple_{name}_mv", result["rail_ripple_mv"]))
             print(measure.format_figure(f"dev_{name}_pct", result["dev_pct"]))
             print(measure.format_figure(f"rail_{name}_v", result["rail_v"]))
             print(measure.format_figure(f"mhz_{name}", result["mhz"]))
