@@ -3,6 +3,7 @@ tutrin_pfd bench: reset delay, gain near zero phase and power-up recovery
 * pfd.sp - phase detector timing and linearity through the pump
 * ==============================================================================
 
+.include ../spice/tutrin_bias.spice
 .include ../spice/tutrin_pfd.spice
 .include ../spice/tutrin_cp.spice
 
@@ -11,7 +12,12 @@ tutrin_pfd bench: reset delay, gain near zero phase and power-up recovery
 * ------------------------------------------------------------------------------
 
 Vdd   vdd   0     {vdd}
-Ib    vdd   ib    10u
+Ven   en_s  0     {vdd}
+Ren   en_s  en    1k
+xbias vdd   0     en ib_reg ib ib_win ib_dcc tutrin_bias
+XDREG ib_reg ib_reg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDWIN ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDDCC ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Rhi   vdd   hi    1k
 Vc    vc    0     1.2
 Vm    vc    vcp   0

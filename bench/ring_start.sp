@@ -8,6 +8,7 @@ Tutrin ring start-up from the operating point and from hold
 .include ../spice/tutrin_ring.spice
 .include ../spice/tutrin_lvshift.spice
 .include ../spice/tutrin_prescaler.spice
+.include ../spice/tutrin_lpf.spice
 
 * ------------------------------------------------------------------------------
 * Supply, bias and regulator
@@ -22,7 +23,16 @@ XMDcp  ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 XMDwin ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDdcc ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-Vctrl vctrl 0 1.2
+* 1.2 V reaches vctrl through the loop filter's preset, from 1 kOhm
+Vset  vset_s 0 1.2
+Rset  vset_s vmid 1k
+Vpre  pre_s  0 {vdd}
+Rpre  pre_s  preset 1k
+Vpreb preb_s 0 0
+Rpreb preb_s presetb 1k
+xlpf  0 vctrl preset presetb vmid tutrin_lpf
+Cw_vctrl vctrl 0 10f ; wire load
+Cw_vmid  vmid  0 10f ; wire load
 xreg  vdd 0 en vctrl ib_reg vreg tutrin_regulator
 
 * ------------------------------------------------------------------------------

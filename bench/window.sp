@@ -3,6 +3,7 @@ Tutrin window comparator bench
 * window.sp - window comparator taps, thresholds and vmid buffer
 * ==============================================================================
 
+.include ../spice/tutrin_bias.spice
 .include ../spice/tutrin_window.spice
 
 * ------------------------------------------------------------------------------
@@ -11,7 +12,10 @@ Tutrin window comparator bench
 Vdd vdd 0 {vdd}
 Ven enp 0 {vdd}
 Ren enp en 1k
-Ibias vdd ibias 10u
+Xbias vdd 0 en ib_reg ib_cp ibias ib_dcc tutrin_bias
+XDREG ib_reg ib_reg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDCP  ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDDCC ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Slow ramps through each threshold, 4.5 mV/us, up then down
 Vreg vreg 0 pwl(

@@ -27,7 +27,7 @@ RAIL_MAX = 1.48
 
 T_RELEASE = 40e-9       # hold released
 T_SWEEP_START = 200e-9  # first band window of the sweep
-T_SWEEP_WINDOW = 18e-9  # one band of the sweep
+T_SWEEP_WINDOW = 26e-9  # one band of the sweep, 4 periods at 220 MHz
 T_SWEEP_SKIP = 8e-9     # band change settling inside a window
 T_FIT = 200e-9          # ripple fit starts
 T_STOP = 400e-9         # two ripple periods

@@ -15,3 +15,11 @@ but settled too slowly on the ring (regulator-ring-load-settling.md). The runnin
 draws at least 1.5 mA at 8.7 mS (tt, 1.0 V), well above the lightest case. This is not
 fixed. A bleed on the rail or an output stage whose gain does not follow the load
 current would be needed.
+
+The running ring is the regulator's only load in the loop. bench/ring_load.sp
+measured it on a fixed rail at 0.66 to 7.7 mA and 6.4 to 17.8 mS over tt, ss
+and ff at -40 and 125 C, at 1.03 and 1.43 V. With that load as a conductance
+carrying its mean current, the loop gain broken at the rail input of the pair
+(bench/regulator_loop.py stability) has at least 60.2 degrees of margin
+(doc/runs/regulator_stability.txt). Loads lighter than the running ring were
+not run again.

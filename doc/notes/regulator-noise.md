@@ -12,3 +12,7 @@ at tt, but moved the mirror pole low enough to drop the phase margin below 50 de
 ff and -40 C. The 20 nV/rtHz target is not met. Meeting it needs a larger and quieter
 first stage (about four times the tail current with long-channel mirrors) with the mirror
 pole kept above the crossover, which the folded input stage would also allow.
+
+These figures were taken with a pair smaller than the present one and at
+another rail. The recorded run at the window's floor and the changes that
+followed it are in regulator-noise-window-floor.md.

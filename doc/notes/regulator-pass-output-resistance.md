@@ -11,3 +11,7 @@ to keep the gate pole high, and the loop crosses over at 60 MHz. The supply gain
 10 MHz is -25 dB at tt and -28.6 dB at ff with a 1.0 V rail, but only -15 dB at ss,
 125 C and a 1.4 V rail, where 0.31 V of drop puts the pass device at the edge of triode.
 The -26 dB target is not met at tt or at the top of the rail range.
+
+The pass device is now 2000 um at L = 0.35 um behind a 1:5 mirror. The supply
+gain was not run again as an AC figure. The supply testbench fits the rail's
+10 MHz ripple at each of its points instead (regulator-supply-lock-points.md).

@@ -14,3 +14,7 @@ of a step that passes through the integrator settles with the slow RC time const
 The compensation capacitor was cut to 12 pF and the resistor lengthened to 1.4 kOhm,
 and the loop was checked with loads whose small-signal conductance is four times I/V.
 The bench now starts its staircase at 400 ns.
+
+The compensation is now 24 pF and 0.53 kOhm, for the larger first stage of
+regulator-noise-window-floor.md. bench/regulator.sp runs each set point from
+its own operating point (regulator-bench-filter-lag.md).

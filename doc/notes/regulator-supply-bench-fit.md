@@ -32,3 +32,7 @@ ripple. The table below gives the fitted figure for each set point.
 | 0 | 0.0002% | 0.0004% | 0.0026% |
 | 5 mV | 0.0338% | 0.0243% | 0.0252% |
 | 10 mV | 0.0674% | 0.0487% | 0.0514% |
+
+bench/supply.sp has since been replaced by the command bench
+tutrin/supplybench.py, which runs at the loop's lock points
+(regulator-supply-lock-points.md). The sine fit is kept there.

@@ -14,3 +14,7 @@ of ripple periods, which rejects the random part of the floor, and to start the 
 a preset rail so that the settling segment can be shortened. Neither change has been made.
 
 Both changes have since been made, and regulator-supply-bench-fit.md describes the fit.
+
+bench/supply.sp has since been replaced by the command bench
+tutrin/supplybench.py, which runs at the loop's lock points
+(regulator-supply-lock-points.md). The sine fit is kept there.
