@@ -85,6 +85,7 @@ Cw_d3n  d3n  0 6f   ; wire load
 .control
 set num_threads=1
 set hv = "$&vhalf"
+save v(clk) v(vreg)
 
 * persistent values live in the constants plot and change only by index
 setplot const
@@ -139,6 +140,7 @@ while r[0] < 4
     let saved[3] = 1.1*tp/2
     let tprobe = saved[3]
     echo "probe period $&tprobe"
+    destroy all
   end
   let tslow = saved[3]
 
@@ -244,6 +246,7 @@ while r[0] < 4
     end
     let k = k + 1
   end
+  destroy all
   let r[0] = r[0] + 1
 end
 

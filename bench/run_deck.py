@@ -2,7 +2,7 @@
 # ==============================================================================
 # run_deck.py - run a plain bench deck at one corner
 # ==============================================================================
-"""Usage: run_deck.py DECK CORNER [--temp T] [--vdd V] [--out DIR]
+"""Usage: run_deck.py DECK CORNER [--temp T] [--vdd V] [--passives low|typical|high] [--out DIR]
 
 Writes DIR/run.sp (corner models, temperature, supply, then the deck with its
 relative includes made absolute) and runs ngspice on one thread. Exits with
@@ -27,8 +27,14 @@ CORNERS = {
 }
 
 
-def header(corner, temp, vdd):
-    c = CORNERS[corner]
+PASSIVES = {"low": ("low", "low", "low"), "typical": ("nom", "nom", "typical"),
+            "high": ("high", "high", "high")}
+
+
+def header(corner, temp, vdd, passives=None):
+    c = dict(CORNERS[corner])
+    if passives is not None:
+        c["res"], c["cap"], c["rescap"] = PASSIVES[passives]
     p, rc = c["process"], c["rescap"]
     lines = [
         f"* {corner} at {temp} C, {vdd} V",
@@ -70,6 +76,7 @@ def main():
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--passives", choices=sorted(PASSIVES))
     parser.add_argument("--out")
     args = parser.parse_args()
 
@@ -77,13 +84,14 @@ def main():
     corner = CORNERS[args.corner]
     temp = corner["temp"] if args.temp is None else args.temp
     vdd = corner["vdd"] if args.vdd is None else args.vdd
-    out = Path(args.out or f"build/runs/{deck.stem}/{args.corner}_{temp:g}C_{vdd:g}V").resolve()
+    tag = f"_{args.passives}" if args.passives else ""
+    out = Path(args.out or f"build/runs/{deck.stem}/{args.corner}{tag}_{temp:g}C_{vdd:g}V").resolve()
     out.mkdir(parents=True, exist_ok=True)
 
     body = deck.read_text().splitlines(keepends=True)
     title, rest = body[0], "".join(body[1:])
     rest = absolute_includes(rest, deck.parent)
-    text = title + "\n".join(header(args.corner, temp, vdd)) + "\n" + rest
+    text = title + "\n".join(header(args.corner, temp, vdd, args.passives)) + "\n" + rest
     (out / "run.sp").write_text(text)
 
     env = dict(os.environ, ROOT=str(deck.parent.parent))

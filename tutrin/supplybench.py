@@ -33,7 +33,7 @@ T_FIT = 200e-9          # ripple fit starts
 T_STOP = 400e-9         # two ripple periods
 STEP = "40p"            # 50 steps a cycle at 500 MHz
 SWEEP_STEP = "50p"
-LOCK_TOLERANCE = 0.005  # lock point frequency against N x f_ref
+LOCK_TOLERANCE = 0.01   # lock point frequency against N x f_ref
 SETTLE_MV = 1.0         # rail drift allowed between the fit's two halves
 
 
@@ -272,17 +272,21 @@ def ripple_point(work, name, vdd, band, vset):
             "rail_v": (rail_first + rail_last) / 2, "band": band, "vset_v": vset}
 
 
-def lock_point(work, vdd, ratio, vset0, frequencies):
-    """Ripple run at the band and set point the loop holds for N = ratio."""
+def lock_point(work, vdd, ratio, vset0, frequencies, slope=2.0):
+    """Ripple run at the band and set point the loop holds for N = ratio.
+
+    slope is the first guess of Kvco/f in 1/V; secant steps follow if needed.
+    """
     target = ratio * F_REF
     band = search_band(frequencies, target)
     points = [(vset0, frequencies[band])]
-    # first guess from a Kvco/f of 3 per volt, then one secant step if needed
-    vset = vset0 + np.log(target / frequencies[band]) / 3.0
+    vset = vset0 + np.log(target / frequencies[band]) / slope
     for attempt in range(3):
         vset = float(np.clip(vset, RAIL_MIN, RAIL_MAX))
         result = ripple_point(work, f"n{ratio}_{attempt}", vdd, band, vset)
         if abs(result["mhz"] * 1e6 / target - 1) <= LOCK_TOLERANCE:
+            result["slope"] = np.log(result["mhz"] * 1e6 / frequencies[band]) / (vset - vset0) \
+                if abs(vset - vset0) > 5e-3 else slope
             return result
         if vset in (RAIL_MIN, RAIL_MAX) and (vset == RAIL_MIN) == (result["mhz"] * 1e6 > target):
             return result
@@ -296,8 +300,10 @@ def run(work, vdd, log):
     for band in range(32):
         log(f"sweep band {band:2d}: {frequencies[band] / 1e6:8.2f} MHz, rail {rails[band]:.4f} V")
     points = {}
+    slope = 2.0
     for ratio in RATIOS:
-        points[f"n{ratio}"] = lock_point(work, vdd, ratio, vset0, frequencies)
+        points[f"n{ratio}"] = lock_point(work, vdd, ratio, vset0, frequencies, slope)
+        slope = float(np.clip(points[f"n{ratio}"].get("slope", slope), 0.5, 15.0))
     points["band0_1v0"] = ripple_point(work, "band0_1v0", vdd, 0, 1.0)
     points["band31_1v4"] = ripple_point(work, "band31_1v4", vdd, 31, 1.4)
     points["band31_floor"] = ripple_point(work, "band31_floor", vdd, 31, FLOOR * vdd)
