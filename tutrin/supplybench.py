@@ -281,7 +281,7 @@ def lock_point(work, vdd, ratio, vset0, frequencies, slope=2.0):
     band = search_band(frequencies, target)
     points = [(vset0, frequencies[band])]
     vset = vset0 + np.log(target / frequencies[band]) / slope
-    for attempt in range(3):
+    for attempt in range(5):
         vset = float(np.clip(vset, RAIL_MIN, RAIL_MAX))
         result = ripple_point(work, f"n{ratio}_{attempt}", vdd, band, vset)
         if abs(result["mhz"] * 1e6 / target - 1) <= LOCK_TOLERANCE:
