@@ -31,6 +31,7 @@ T_SWEEP_WINDOW = 26e-9  # one band of the sweep, 4 periods at 220 MHz
 T_SWEEP_SKIP = 8e-9     # band change settling inside a window
 T_FIT = 200e-9          # ripple fit starts
 T_STOP = 400e-9         # two ripple periods
+LATE = 200e-9           # later fit window for a rail still settling
 STEP = "40p"            # 50 steps a cycle at 500 MHz
 SWEEP_STEP = "50p"
 LOCK_TOLERANCE = 0.01   # lock point frequency against N x f_ref
@@ -255,18 +256,30 @@ def sweep(work, vdd):
 
 
 def ripple_point(work, name, vdd, band, vset):
-    """Ripple figure, mean frequency and rail at one band and set point."""
-    time_axis, columns = simulate(work / name, deck(vdd, [(0.0, band)], vset, RIPPLE, T_STOP))
-    edges = measure.window(measure.crossings(time_axis, columns["ring"], 0.0, "rise"),
-                           T_FIT, T_STOP)
-    deviation, drift = ripple_fit(edges)
-    half = (T_FIT + T_STOP) / 2
-    rail_first = measure.mean_value(time_axis, columns["v(vreg)"], T_FIT, half)
-    rail_last = measure.mean_value(time_axis, columns["v(vreg)"], half, T_STOP)
-    if abs(rail_last - rail_first) > SETTLE_MV * 1e-3:
-        raise BenchError(f"{name}: rail moved {1e3 * (rail_last - rail_first):.2f} mV "
-                         "between the halves of the fit; not settled")
-    ripple = sine_amplitude(time_axis, columns["v(vreg)"], T_FIT, T_STOP)
+    """Ripple figure, mean frequency and rail at one band and set point.
+
+    A point whose rail still moves in the fit window is run once more with
+    the window 200 ns later. Near the top of the rail at ss and -40 C the pass
+    device has little drive left and the rail takes about 280 ns to recover
+    from the ring's release.
+    """
+    for delay in (0.0, LATE):
+        fit, stop = T_FIT + delay, T_STOP + delay
+        folder = work / (name if delay == 0 else f"{name}_late")
+        time_axis, columns = simulate(folder, deck(vdd, [(0.0, band)], vset, RIPPLE, stop))
+        edges = measure.window(measure.crossings(time_axis, columns["ring"], 0.0, "rise"),
+                               fit, stop)
+        deviation, drift = ripple_fit(edges)
+        half = (fit + stop) / 2
+        rail_first = measure.mean_value(time_axis, columns["v(vreg)"], fit, half)
+        rail_last = measure.mean_value(time_axis, columns["v(vreg)"], half, stop)
+        if abs(rail_last - rail_first) <= SETTLE_MV * 1e-3:
+            break
+        print(f"{name}: rail moved {1e3 * (rail_last - rail_first):.2f} mV between the "
+              f"halves of the fit from {fit * 1e9:.0f} ns")
+    else:
+        raise BenchError(f"{name}: rail not settled")
+    ripple = sine_amplitude(time_axis, columns["v(vreg)"], fit, stop)
     return {"dev_pct": deviation, "drift_pct": drift, "mhz": measure.mean_frequency(edges) / 1e6,
             "rail_ripple_mv": 1e3 * ripple,
             "rail_v": (rail_first + rail_last) / 2, "band": band, "vset_v": vset}
