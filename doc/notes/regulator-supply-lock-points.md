@@ -4,8 +4,8 @@
 
 bench/supply.sp ran band 31 at a 1.0 V rail, band 16 at 1.2 V and band 0 at
 1.4 V, which at ff are 289 and 692 MHz, and fitted the ripple from 420 ns on a
-rail that had not settled. At ss and -40 C it read 0.125% where a settled run
-gives 0.048%. vctrl came from an ideal source, and the cold window floor, where
+rail that had not settled. The design review (case R4-6) found that at ss and
+-40 C it read 0.125% where a settled run gives 0.048%. vctrl came from an ideal source, and the cold window floor, where
 the ring's Kvco/f is largest, was not run at all.
 
 ## Cause
