@@ -21,9 +21,11 @@ The table lists each file with its target, deck and conditions.
 | buffer.txt | buffer | bench/buffer.sp | tt, ss, ff |
 | bias.txt | bias | bench/bias_start.sp | tt, ss, ff |
 | lvshift.txt | lvshift | bench/lvshift_static.sp | tt, ss, ff |
+| regulator_stability.txt | regulator-stability | bench/regulator_loop.py stability, with bench/ring_load.sp | tt, ss, ff at -40 and 125 C, 1.71 V |
+| regulator_noise.txt | regulator-noise | bench/regulator_loop.py noise, with bench/ring_load.sp | ss 125 C 1.71 V, vctrl at 0.60 of vdd |
+| crossings.txt | crossings | regulator bench, bench/bias_start.sp, ring_start.sp, window.sp, pfd.sp | ss 1.71 V -40 C, ff 1.71 V 125 C, ss with low passives, ff with high passives |
 
 A corner named alone runs at its own supply and temperature (tt 1.8 V 27 C,
-ss 1.71 V 125 C, ff 1.89 V -40 C). The pump, phase detector and window decks
-take their bias from an ideal 10 uA source, not from tutrin_bias. dr3 takes
-about 32 CPU-minutes a run, so its two runs were not repeated with the other
-files, and its record keeps the figures of the earlier run.
+ss 1.71 V 125 C, ff 1.89 V -40 C). dr3 takes about 32 CPU-minutes a run, so
+its two runs were not repeated with the other files, and its record keeps the
+figures of the earlier run.
