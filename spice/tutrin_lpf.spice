@@ -9,9 +9,9 @@
 * ------------------------------------------------------------------------------
 * MIM plates c1 (metal 3) sit on vss, so their bottom-plate capacitance, about
 * 10% of each, lies across vss and loads neither node.
-XR   vctrl rc vss sky130_fd_pr__res_high_po_1p41 l=77 ; 18 kOhm, 230 ohm/um plus ends
-XC   rc    vss sky130_fd_pr__cap_mim_m3_1 w=66 l=66 m=8 ; 70 pF
-XC2  vctrl vss sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2 ; 2.8 pF
+XR   vctrl rc vss sky130_fd_pr__res_high_po_1p41 l=40       ; 9.5 kOhm, crossover for G of 510 to 800 A.Hz/V
+XC   rc    vss sky130_fd_pr__cap_mim_m3_1 w=67.5 l=67.5 m=12 ; 110 pF, zero near 150 kHz, peaking 1.4 dB or less
+XC2  vctrl vss sky130_fd_pr__cap_mim_m3_1 w=37.2 l=37.2        ; 2.8 pF, pole near 6 MHz
 Cw_vctrl vctrl vss 10f ; wire load
 Cw_rc    rc    vss 10f ; wire load
 
