@@ -19,7 +19,7 @@ RTL         := $(wildcard rtl/*.sv)
 
 .PHONY: all build venv lock test unit signoff pending clean \
         tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias lvshift synth logic \
-        regulator-stability regulator-noise crossings
+        regulator-stability regulator-noise crossings crossings-io
 
 all: build
 
@@ -164,6 +164,28 @@ crossings: build
 	    echo "# bench/$$deck.sp, ff devices with high passives"; \
 	    $(RUN_DECK) bench/$$deck.sp ff --passives high || echo "$$deck failed"; \
 	  done; } | tee $(RECORD)/crossings.txt
+
+# divider, output buffer, level shifter and charge pump at the same crossings
+IO_DECKS := buffer lvshift_static lvshift_duty cp
+
+crossings-io: build
+	mkdir -p $(RECORD) build/runs
+	TIMEFORMAT='# CPU %U s'; \
+	{ $(generated); \
+	  for at in "ss --at temp=-40" "ff --at temp=125 --at vdd=1.71"; do set -- $$at; \
+	    echo "# divider bench, $$*"; \
+	    { time signoff sim signoff/tutrin.toml divider --corner $$* -j 1 \
+	        --out build/runs/cross_divider_$$1 2>&1 | grep -E "^divider|^row" \
+	        || echo "divider bench failed at $$*"; } 2>&1; \
+	  done; \
+	  for deck in divider $(IO_DECKS); do \
+	    for at in "ss --temp -40 --vdd 1.71" "ff --temp 125 --vdd 1.71" \
+	              "ss --passives low" "ff --passives high"; do set -- $$at; \
+	      [ $$deck = divider ] && [ $$2 != --passives ] && continue; \
+	      echo "# bench/$$deck.sp, $$*"; \
+	      { time $(RUN_DECK) bench/$$deck.sp $$* || echo "$$deck failed at $$*"; } 2>&1; \
+	    done; \
+	  done; } | tee $(RECORD)/crossings_divider_buffer.txt
 
 regulator-stability regulator-noise: build
 	mkdir -p $(RECORD)

@@ -3,6 +3,10 @@ Tutrin divider bench: division ratio over N = 16 to 20 at 0.4 and 1.0 GHz in
 * divider.sp - shifter, prescaler and counter from a ring-level clock
 * ==============================================================================
 
+.include ../spice/tutrin_lvshift.spice
+.include ../spice/tutrin_prescaler.spice
+.include ../spice/tutrin_counter.spice
+
 .param per=2.5n edge=100p vring=1.2 sv0=0 sv1=0 sv2=0
 
 Vdd vdd 0 {vdd}
