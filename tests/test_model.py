@@ -539,6 +539,7 @@ def test_figures_pick_the_worst_in_either_order(monkeypatch, order):
     assert result["bw_n_spread_pct"] == pytest.approx(100 * 0.12 / 1.51)
     assert result["bw_linear_dev_pct"] == pytest.approx(3.0)
     assert result["jitter_ps"] == pytest.approx(12.0)
+    assert result["jitter_divn"] == 18 + 2 * order
     assert result["jitter_ring_ps"] == pytest.approx(7.2)
     assert result["jitter_rail_ps"] == pytest.approx(9.6)
     assert result["ramp_phase_ns"] == pytest.approx(7.0)

@@ -964,11 +964,11 @@ def n_spread(cases):
     return max(spreads)
 
 
-def figures(plant, controller_factory):
-    """Printed figures of the model bench, and the loop cases behind them.
+def figures(plant, controller_factory=logic_controller):
+    """Figures of the model bench, and under "cases" the loop cases behind them.
 
     controller_factory(divn) returns a controller out of reset with N set,
-    enabled and tracking on.
+    enabled and tracking on. Every entry but "cases" is a number to print.
     """
     temp_c = Loop._check_number("plant corner_temp_c", plant.corner_temp_c)
     result = {}
@@ -992,7 +992,8 @@ def figures(plant, controller_factory):
         point = tracker_cases(plant, divn, temp_c)["floor"]
         sources = jitter_by_source(plant, point, pump_on_time(plant, point))
         if worst is None or sources["total"] > worst["total"]:
-            worst = sources
+            worst = dict(sources, divn=divn)
+    result["jitter_divn"] = worst.pop("divn")
     result["jitter_ps"] = worst.pop("total") * 1e12
     for name, value in worst.items():
         result[f"jitter_{name}_ps"] = value * 1e12
@@ -1000,7 +1001,7 @@ def figures(plant, controller_factory):
     # temperature ramp and cold start
     ramps = [temperature_ramp(plant, divn, controller_factory) for divn in RAMP_DIVN]
     result["ramp_phase_ns"] = max(ramp["phase_s"] for ramp in ramps) * 1e9
-    result["ramp_slips"] = max(ramp["slips"] for ramp in ramps)
+    result["ramp_slips"] = sum(ramp["slips"] for ramp in ramps)
     result["cold_start_us"] = max(cold_start(plant, divn, temp_c, controller_factory)
                                   for divn in RAMP_DIVN) * 1e6
     result["cases"] = cases
