@@ -522,7 +522,7 @@ def test_figures_pick_the_worst_in_either_order(monkeypatch, order):
         total = 10.0 + order * (point.divn - 18)
         return {"ring": total * 0.6e-12, "rail": total * 0.8e-12, "total": total * 1e-12}
 
-    def fake_ramp(plant, divn, factory):
+    def fake_ramp(plant, divn, factory, ramp_s):
         return {"phase_s": (5 + order * (divn - 18)) * 1e-9, "slips": int(divn == 18 + 2 * order)}
 
     monkeypatch.setattr(model, "loop_case", fake_case)
@@ -639,3 +639,23 @@ def test_n_spread_is_taken_over_the_smaller_in_either_order(low, high):
     assert model.n_spread(cases) == pytest.approx(10.0)
     with pytest.raises(model.ModelError):
         model.n_spread([case for case in cases if case["divn"] != 20])
+
+
+def test_figures_of_a_whole_synthetic_corner(monkeypatch):
+    monkeypatch.setattr(model, "BANDWIDTH_DIVN", (16, 20))
+    monkeypatch.setattr(model, "RAMP_S", 0.2e-3)
+    plant = noisy(ramp_plant(), {"rail": 1e-16, "pump": 1e-22},
+                  {"white": 100.0, "flicker": 1e8})
+    plant = Plant(**{**plant.__dict__, "corner_temp_c": 125.0})
+    result = model.figures(plant)
+    cases = result.pop("cases")
+    assert len(cases) == 12
+    assert all(math.isfinite(value) for value in result.values())
+    assert result["bw_min_mhz"] == min(case["bw_mhz"] for case in cases)
+    assert 0.3 < result["bw_min_mhz"] <= result["bw_max_mhz"] < 1.0
+    assert result["bw_linear_dev_pct"] < 4
+    assert result["jitter_ps"] ** 2 == pytest.approx(sum(
+        value ** 2 for name, value in result.items()
+        if name.startswith("jitter_") and name.endswith("_ps") and name != "jitter_ps"))
+    assert result["ramp_slips"] == 0 and 1 < result["ramp_phase_ns"] < 20
+    assert 5 < result["cold_start_us"] < 15

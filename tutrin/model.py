@@ -949,6 +949,7 @@ def temperature_ramp(plant, divn, controller_factory, cold_c=-40.0, hot_c=125.0,
 BANDWIDTH_DIVN = (16, 17, 18, 19, 20)
 JITTER_DIVN = (16, 20)
 RAMP_DIVN = (16, 20)
+RAMP_S = 2e-3
 TEMPERATURE_ENDS = (-40.0, 125.0)
 
 
@@ -999,7 +1000,8 @@ def figures(plant, controller_factory=logic_controller):
         result[f"jitter_{name}_ps"] = value * 1e12
 
     # temperature ramp and cold start
-    ramps = [temperature_ramp(plant, divn, controller_factory) for divn in RAMP_DIVN]
+    ramps = [temperature_ramp(plant, divn, controller_factory, ramp_s=RAMP_S)
+             for divn in RAMP_DIVN]
     result["ramp_phase_ns"] = max(ramp["phase_s"] for ramp in ramps) * 1e9
     result["ramp_slips"] = sum(ramp["slips"] for ramp in ramps)
     result["cold_start_us"] = max(cold_start(plant, divn, temp_c, controller_factory)
