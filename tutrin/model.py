@@ -15,6 +15,8 @@ from tutrin.plant import Plant
 PRESCALER = 4
 MAX_EDGES = 256         # pclk edges kept from one reference period
 MAX_PAIRS = 16          # PFD pairs kept from one reference period
+NORMALS = 64            # ring noise draws a reference period, reused beyond
+NORMALS_BLOCK = 1 << 16
 BOLTZMANN = 1.380649e-23
 
 
@@ -368,6 +370,8 @@ class Loop:
             raise ModelError("ring_pn white must not be negative")
         self._noise = white > 0
         self._empty = np.empty(0)
+        self._normals = self._empty
+        self._drawn = 0
         self._out = np.empty(MAX_EDGES + MAX_PAIRS)
 
         # one flat array of parameters and tables keeps the kernel's call short
@@ -450,7 +454,13 @@ class Loop:
         t_end = (self.cycles + 1) * self.period_s + ref_phase_s
         if not t_end > self.state[TIME]:
             raise ModelError("reference edge before the last one; the phase moved by a period")
-        normals = self._rng.standard_normal(64) if self._noise else self._empty
+        normals = self._empty
+        if self._noise:
+            if self._drawn + NORMALS > self._normals.size:
+                self._normals = self._rng.standard_normal(NORMALS_BLOCK)
+                self._drawn = 0
+            normals = self._normals[self._drawn:self._drawn + NORMALS]
+            self._drawn += NORMALS
 
         ints = self._ints
         ints[I_BAND] = self._index(controls.band)
