@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass
 
+from tutrin.control import DIVN
+
 
 @dataclass
 class Outputs:
@@ -29,8 +31,8 @@ class StandInController:
     FLAG_RUN = 4
     HOLD_OFF = 128
 
-    def __init__(self, divn, band, lock_after=None):
-        self.swallow = divn - 16
+    def __init__(self, band, lock_after=None):
+        self.swallow = 4
         self.band = band
         self.lock_after = lock_after
         self.cycles = 0
@@ -40,7 +42,8 @@ class StandInController:
         self.wait = 0
 
     def write(self, address, data):
-        pass
+        if address == DIVN:
+            self.swallow = data - 16
 
     def read(self, address):
         return 0

@@ -9,6 +9,7 @@ import pytest
 
 from standin import StandInController
 from tutrin import model
+from tutrin.control import DIVN, Controller
 from tutrin.plant import Plant, PlantError
 
 F_REF = 25e6
@@ -368,7 +369,7 @@ def test_jitter_of_each_source_through_a_first_order_loop():
     kvco, r = point.kvco_hz_v, plant.r_ohm
     expected = {"ring": white, "rail": kvco ** 2 * rail, "resistor": kvco ** 2 * resistor,
                 "pump": (kvco * r) ** 2 * pump * on_time * F_REF,
-                "bias": (kvco * r) ** 2 * bias}
+                "bias": (kvco * r) ** 2 * bias * on_time * F_REF}
     for name, scale in expected.items():
         assert result[name] == pytest.approx(first_order_jitter(scale, corner), rel=1e-3), name
     total = math.sqrt(sum(first_order_jitter(scale, corner) ** 2 for scale in expected.values()))
@@ -435,13 +436,13 @@ def ramp_plant(band_ratio=BAND_RATIO):
                               drift_hz_c=0.9e6)
 
 
-def standin_factory(plant):
-    return lambda divn: StandInController(divn, model.search_band(plant, divn, -40.0))
+def standin_factory(plant, divn):
+    return lambda: StandInController(model.search_band(plant, divn, -40.0))
 
 
 def test_ramp_peak_matches_the_band_step_response():
     plant = ramp_plant()
-    result = model.temperature_ramp(plant, 20, standin_factory(plant), ramp_s=0.5e-3)
+    result = model.temperature_ramp(plant, 20, standin_factory(plant, 20), ramp_s=0.5e-3)
     assert result["slips"] == 0 and result["unlocked_cycles"] == 0
     assert result["band_steps"] >= 10
 
@@ -460,7 +461,7 @@ def test_ramp_peak_matches_the_band_step_response():
 
 def test_ramp_counts_slips_of_too_large_a_band_step():
     plant = ramp_plant(band_ratio=1.25)
-    result = model.temperature_ramp(plant, 20, standin_factory(plant), ramp_s=0.1e-3)
+    result = model.temperature_ramp(plant, 20, standin_factory(plant, 20), ramp_s=0.1e-3)
     assert result["band_steps"] >= 1
     assert result["slips"] > 0
     assert result["phase_s"] > 0.5 / F_REF
@@ -468,9 +469,9 @@ def test_ramp_counts_slips_of_too_large_a_band_step():
 
 def test_cold_start_counts_cycles_to_the_lock_flag():
     plant = synthetic_plant()
-    factory = lambda divn: StandInController(divn, 18, lock_after=100)
+    factory = lambda: StandInController(18, lock_after=100)
     assert model.cold_start(plant, 20, 27, factory) == pytest.approx(100 / F_REF)
-    never = lambda divn: StandInController(divn, 18, lock_after=10 ** 9)
+    never = lambda: StandInController(18, lock_after=10 ** 9)
     with pytest.raises(model.ModelError):
         model.cold_start(plant, 20, 27, never, limit=300)
 
@@ -478,7 +479,7 @@ def test_cold_start_counts_cycles_to_the_lock_flag():
 def test_cold_start_with_a_swapped_pump_never_locks():
     plant = synthetic_plant(up=-ICP, down=-ICP)
     with pytest.raises(model.ModelError):
-        model.cold_start(plant, 20, 27, standin_factory(plant), limit=600)
+        model.cold_start(plant, 20, 27, standin_factory(plant, 20), limit=600)
 
 
 # ------------------------------------------------------------------------------
@@ -508,8 +509,8 @@ def test_tracker_cases_hold_the_end_bands_beyond_the_window():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_pick_the_worst_in_either_order(monkeypatch, order):
-    plant = noisy(synthetic_plant(corner_temp_c=125.0), {"rail": 1e-16, "pump": 1e-22},
-                  {"white": 1.0, "flicker": 0.0})
+    plant = noisy(synthetic_plant(), {"rail": 1e-16, "pump": 1e-22},
+                  {"white": 1.0, "flicker": 0.0, "temp_c": 125.0})
     values = iter(np.arange(1, 31)[::order])
 
     def fake_case(plant, point, label=""):
@@ -550,6 +551,8 @@ def test_figures_pick_the_worst_in_either_order(monkeypatch, order):
 def test_figures_need_the_corner_temperature():
     with pytest.raises(model.ModelError):
         model.figures(synthetic_plant(), None)
+    with pytest.raises(model.ModelError):
+        model.figures(synthetic_plant(), None, temp_c=math.nan)
 
 
 # ------------------------------------------------------------------------------
@@ -558,10 +561,11 @@ def test_figures_need_the_corner_temperature():
 
 def test_logic_cold_start_locks_on_the_searched_band():
     plant = synthetic_plant()
-    seconds = model.cold_start(plant, 18, 27, model.logic_controller)
+    seconds = model.cold_start(plant, 18, 27, Controller)
     assert 6e-6 < seconds < 12e-6
 
-    controller = model.logic_controller(18)
+    controller = Controller()
+    controller.write(DIVN, 18)
     loop = model.Loop(plant, 20, 27, 31, plant.window_v[1], vreg=0.0)
     controls = model._reset_controls(plant)
     for _ in range(int(seconds * F_REF) + 200):
@@ -575,8 +579,8 @@ def test_logic_cold_start_locks_on_the_searched_band():
 
 def test_logic_ramp_matches_the_stand_in_tracker():
     plant = ramp_plant()
-    logic = model.temperature_ramp(plant, 20, model.logic_controller, ramp_s=0.5e-3)
-    standin = model.temperature_ramp(plant, 20, standin_factory(plant), ramp_s=0.5e-3)
+    logic = model.temperature_ramp(plant, 20, Controller, ramp_s=0.5e-3)
+    standin = model.temperature_ramp(plant, 20, standin_factory(plant, 20), ramp_s=0.5e-3)
     assert logic["slips"] == 0 and logic["unlocked_cycles"] == 0
     assert logic["band_steps"] >= 10
     assert logic["phase_s"] == pytest.approx(standin["phase_s"], rel=0.1)
@@ -629,6 +633,16 @@ def test_ring_white_noise_gives_its_period_jitter():
     quiet = model.Loop(plant, 20, 27, 18, vctrl, noise=False)
     assert quiet.cycle(model.Controls(band=18, en_cp=False)).pclk_count == 4
 
+    # taken at 250 MHz, the same white term is four times larger at 500 MHz
+    lower = noisy(synthetic_plant(), {"rail": 0.0, "pump": 0.0},
+                  {"white": 62.5, "flicker": 0.0, "f_hz": 250e6})
+    loop = model.Loop(lower, 20, 27, 18, vctrl, seed=1)
+    edges = []
+    for index in range(2000):
+        period = loop.cycle(model.Controls(band=18, en_cp=False))
+        edges.extend(period.pclk_edges_s + index / F_REF)
+    assert np.diff(edges).std() == pytest.approx(gaps.std(), rel=1e-9)
+
 
 @pytest.mark.parametrize("low, high", [(1.0, 1.1), (1.1, 1.0)])
 def test_n_spread_is_taken_over_the_smaller_in_either_order(low, high):
@@ -645,8 +659,7 @@ def test_figures_of_a_whole_synthetic_corner(monkeypatch):
     monkeypatch.setattr(model, "BANDWIDTH_DIVN", (16, 20))
     monkeypatch.setattr(model, "RAMP_S", 0.2e-3)
     plant = noisy(ramp_plant(), {"rail": 1e-16, "pump": 1e-22},
-                  {"white": 100.0, "flicker": 1e8})
-    plant = Plant(**{**plant.__dict__, "corner_temp_c": 125.0})
+                  {"white": 100.0, "flicker": 1e8, "temp_c": 125.0})
     result = model.figures(plant)
     cases = result.pop("cases")
     assert len(cases) == 12

@@ -49,7 +49,7 @@ STATE_SIZE = 17
 
 # parameters at the head of the blob
 P_R, P_C, P_C2, P_RESET, P_DELAY, P_RAIL_MIN, P_RAIL_MAX, P_VMID, \
-    P_WIN_LO, P_WIN_HI, P_HYST, P_WHITE = range(12)
+    P_WIN_LO, P_WIN_HI, P_HYST, P_WHITE = range(12)   # P_WHITE is per Hz^2
 N_PARAMS = 12
 
 # integer inputs
@@ -275,7 +275,7 @@ def _period(state, t_end, temp, blob, ints, normals, out):
             state[PHASE] -= 1.0
             if normals.size > 0:
                 frequency = state[FREQ]
-                sigma = math.sqrt(p[P_WHITE] / (2.0 * frequency ** 3))
+                sigma = math.sqrt(p[P_WHITE] / (2.0 * frequency))
                 state[PHASE] -= sigma * frequency * normals[n_noise % normals.size]
                 n_noise += 1
             count = int(state[COUNT]) + 1
@@ -369,6 +369,11 @@ class Loop:
         if white < 0:
             raise ModelError("ring_pn white must not be negative")
         self._noise = white > 0
+
+        # white FM noise a ring cycle: sigma^2 = white / (2 f^3), with white
+        # growing as f^2 from the frequency it was taken at
+        taken_at = plant.ring_pn.get("f_hz", self.divn * self.f_ref) if noise else 1.0
+        white /= self._check_number("ring_pn f_hz", taken_at) ** 2
         self._empty = np.empty(0)
         self._normals = self._empty
         self._drawn = 0
@@ -756,7 +761,9 @@ def jitter_by_source(plant, point, on_time_s, points=4000):
 
     Each source's phase PSD at the output is integrated over the jitter
     band through the linear loop at the operating point. on_time_s is how
-    long the pump conducts in each reference period when locked.
+    long the pump conducts in each reference period when locked. The pump's
+    and the bias's densities are taken with the pump on, so both are scaled
+    by that share of the period.
     """
     unknown = set(plant.noise) - set(NOISE_SOURCES)
     if unknown:
@@ -792,7 +799,8 @@ def jitter_by_source(plant, point, on_time_s, points=4000):
         * from_current * to_rail,
     }
     if "bias" in plant.noise:
-        spectra["bias"] = _noise_on(plant, "bias", freqs) * from_current * to_rail
+        spectra["bias"] = _noise_on(plant, "bias", freqs) * on_time_s * point.f_ref \
+            * from_current * to_rail
 
     radians = 2 * np.pi * point.divn * point.f_ref
     result = {}
@@ -882,20 +890,14 @@ def pump_on_time(plant, point, settle=400):
 # Controller-driven runs: cold start and temperature ramp
 # ------------------------------------------------------------------------------
 
-def logic_controller(divn):
-    """The control logic's Python copy out of reset, with N written."""
-    controller = control.Controller()
-    controller.write(control.DIVN, int(divn))
-    return controller
-
-
 def _reset_controls(plant):
     return Controls(band=int(plant.bands[-1]), hold=True, preset=True, en_cp=False,
                     en_reg=False)
 
 
 def _start(plant, divn, temp_c, controller_factory):
-    controller = controller_factory(divn)
+    controller = controller_factory()
+    controller.write(control.DIVN, int(divn))
     loop = Loop(plant, divn, temp_c, int(plant.bands[-1]), plant.window_v[1], vreg=0.0)
     return loop, controller, _reset_controls(plant)
 
@@ -975,13 +977,19 @@ def n_spread(cases):
     return max(spreads)
 
 
-def figures(plant, controller_factory=logic_controller):
+def figures(plant, controller_factory=control.Controller, temp_c=None):
     """Figures of the model bench, and under "cases" the loop cases behind them.
 
-    controller_factory(divn) returns a controller out of reset with N set,
-    enabled and tracking on. Every entry but "cases" is a number to print.
+    controller_factory() returns a controller out of reset, enabled and
+    tracking, whose N is then written through its register port. Jitter and
+    cold start are taken at temp_c, by default the temperature at which the
+    ring's noise was characterised. Every entry but "cases" is a number.
     """
-    temp_c = Loop._check_number("plant corner_temp_c", plant.corner_temp_c)
+    if temp_c is None:
+        if "temp_c" not in plant.ring_pn:
+            raise ModelError("no temperature given and none in ring_pn")
+        temp_c = plant.ring_pn["temp_c"]
+    temp_c = Loop._check_number("temp_c", temp_c)
     result = {}
 
     # bandwidth and peaking

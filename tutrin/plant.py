@@ -37,11 +37,8 @@ class Plant:
     to vctrl. The regulator is one pole from vctrl to vreg plus an offset.
     noise maps a source name to its PSD on noise_f_hz (pump and bias in
     A^2/Hz at vctrl, rail and resistor in V^2/Hz). ring_pn holds the free
-    ring's phase noise as S(f) = white / f^2 + flicker / f^3 in rad^2/Hz,
-    single-sided, and may give f_hz, the ring frequency it was taken at.
-    source names the run that measured each group. corner_temp_c is the
-    corner's own temperature, at which the model's jitter and cold start are
-    taken.
+    ring's phase noise as S(f) = white / f^2 + flicker / f^3 in rad^2/Hz.
+    source names the run that measured each group.
     """
 
     corner:         str
@@ -69,7 +66,6 @@ class Plant:
     ring_pn:        dict = field(default_factory=dict)
     f_ref:          float = 25e6
     source:         dict = field(default_factory=dict)
-    corner_temp_c:  float = float("nan")
 
     def __post_init__(self):
         for name in SHAPES:
