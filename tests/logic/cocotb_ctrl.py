@@ -4,7 +4,7 @@
 
 import cocotb
 
-from harness import BenchError, ClosedLoop, load_plant, rail_for, ring_hz, step_volts
+from harness import BenchError, ClosedLoop, load_plant, ring_hz, step_volts
 from tutrin.control import (BAND, CTRL, CTRL_ENABLE, CTRL_MANUAL, CTRL_TRACK, DIVN, ERROR,
                             ERROR_LOL, ERROR_N, ERROR_NOCLK, ERROR_RANGE)
 
@@ -143,6 +143,25 @@ async def unreachable_reference_sets_err_range(dut, end, tracking):
     bench.check_twin()
 
 
+@cocotb.test()
+async def timeout_in_manual_mode_until_n_is_written(dut):
+    model = load_plant("example")
+    target = ring_hz(model, 31, model.rail_max_v, ROOM_C) * 1.08
+    bench = await cold_start(dut, model, 20, f_ref=target / 20,
+                             control=CTRL_ENABLE | CTRL_MANUAL, band=31)
+    at = await bench.run(TIMEOUT_WITHIN, until=lambda pins: pins["flags"] & ERROR_RANGE)
+    if at is None or bench.pins["band"] != 31 or bench.register("searched", "sequencer"):
+        raise BenchError(f"manual band 31: no err_range within {TIMEOUT_WITHIN} cycles")
+    await bench.run(100)
+    if bench.pins["en_cp"] or not bench.pins["preset"]:
+        raise BenchError("the loop moved after err_range in manual mode")
+    bench.write(DIVN, 20)
+    released = await bench.run(60, until=lambda pins: pins["en_cp"] == 1)
+    if released is None or bench.pins["flags"] != ERROR_RANGE:
+        raise BenchError("writing N did not start the sequence again")
+    bench.check_twin()
+
+
 # ------------------------------------------------------------------------------
 # Loss of lock
 # ------------------------------------------------------------------------------
@@ -160,7 +179,8 @@ async def pinned_lock(dut, model, rail):
 @cocotb.parametrize(error_pct=(1, 2))
 async def lasting_frequency_error_sets_lol(dut, error_pct):
     model = load_plant("example")
-    bench, _ = await pinned_lock(dut, model, 1.42)
+    # locked 10 mV below the regulator's limit, so the error lasts from the change
+    bench, _ = await pinned_lock(dut, model, model.rail_max_v - 0.010)
     ceiling = ring_hz(model, 31, model.rail_max_v, ROOM_C)
     bench.set_reference(ceiling * (1 + error_pct / 100) / 20)
     change = bench.cycles
