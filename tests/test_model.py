@@ -524,7 +524,8 @@ def test_figures_pick_the_worst_in_either_order(monkeypatch, order):
         return {"ring": total * 0.6e-12, "rail": total * 0.8e-12, "total": total * 1e-12}
 
     def fake_ramp(plant, divn, factory, ramp_s):
-        return {"phase_s": (5 + order * (divn - 18)) * 1e-9, "slips": int(divn == 18 + 2 * order)}
+        return {"phase_s": (5 + order * (divn - 18)) * 1e-9, "slips": int(divn == 18 + 2 * order),
+                "band_steps": divn - 15}
 
     monkeypatch.setattr(model, "loop_case", fake_case)
     monkeypatch.setattr(model, "jitter_by_source", fake_jitter)
@@ -545,6 +546,7 @@ def test_figures_pick_the_worst_in_either_order(monkeypatch, order):
     assert result["jitter_rail_ps"] == pytest.approx(9.6)
     assert result["ramp_phase_ns"] == pytest.approx(7.0)
     assert result["ramp_slips"] == 1
+    assert result["ramp_band_steps"] == 6
     assert result["cold_start_us"] == pytest.approx(5.0)
 
 
@@ -671,4 +673,5 @@ def test_figures_of_a_whole_synthetic_corner(monkeypatch):
         value ** 2 for name, value in result.items()
         if name.startswith("jitter_") and name.endswith("_ps") and name != "jitter_ps"))
     assert result["ramp_slips"] == 0 and 1 < result["ramp_phase_ns"] < 20
+    assert result["ramp_band_steps"] >= 10
     assert 5 < result["cold_start_us"] < 15

@@ -1022,6 +1022,7 @@ def figures(plant, controller_factory=control.Controller, temp_c=None):
              for divn in RAMP_DIVN]
     result["ramp_phase_ns"] = max(ramp["phase_s"] for ramp in ramps) * 1e9
     result["ramp_slips"] = sum(ramp["slips"] for ramp in ramps)
+    result["ramp_band_steps"] = sum(ramp["band_steps"] for ramp in ramps)
     result["cold_start_us"] = max(cold_start(plant, divn, temp_c, controller_factory)
                                   for divn in RAMP_DIVN) * 1e6
     result["cases"] = cases
