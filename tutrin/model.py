@@ -57,7 +57,7 @@ I_TEMPS, I_BANDS, I_RAILS, I_PUMP, I_BAND, I_DIVN, I_HOLD, I_PRESET, I_EN_CP, \
     I_REG_ON = range(10)
 
 
-@njit(cache=True)
+@njit
 def _interp(x, xs, ys):
     if x <= xs[0]:
         return ys[0]
@@ -71,7 +71,7 @@ def _interp(x, xs, ys):
     return ys[index - 1] + weight * (ys[index] - ys[index - 1])
 
 
-@njit(cache=True)
+@njit
 def _temperature_row(table, first, stride, temps, temp, out):
     """Row of a flat table over temperature, linear between rows, held at the ends.
 
@@ -93,7 +93,7 @@ def _temperature_row(table, first, stride, temps, temp, out):
         out[index] = low + weight * (high - low)
 
 
-@njit(cache=True)
+@njit
 def _ring_slope(vreg, rails, curve):
     if vreg <= 0.0:
         return 0.0
@@ -108,7 +108,7 @@ def _ring_slope(vreg, rails, curve):
     return (curve[index] - curve[index - 1]) / (rails[index] - rails[index - 1])
 
 
-@njit(cache=True)
+@njit
 def _ring_frequency(vreg, rails, curve):
     # Below the lowest characterised rail the ring slows in proportion to the
     # rail. Only the regulator's start and a stopped regulator reach there.
@@ -123,7 +123,7 @@ def _ring_frequency(vreg, rails, curve):
 # Filter and regulator over one interval
 # ------------------------------------------------------------------------------
 
-@njit(cache=True)
+@njit
 def _advance_filter(state, dt, current, p, pole, offset, reg_on):
     """Exact response of R, C, C2 and the regulator's pole to a constant current.
 
@@ -169,7 +169,7 @@ def _advance_filter(state, dt, current, p, pole, offset, reg_on):
 # One reference period
 # ------------------------------------------------------------------------------
 
-@njit(cache=True)
+@njit
 def _pfd_edge(state, which, when, p):
     """Reference (which = UP) or divider (DOWN) edge into the PFD; 1 if ignored."""
     if state[which] > 0.5:
@@ -181,7 +181,7 @@ def _pfd_edge(state, which, when, p):
     return 0
 
 
-@njit(cache=True)
+@njit
 def _period(state, t_end, temp, blob, ints, normals, out):
     """Advance from the reference edge at state[TIME] to t_end.
 
