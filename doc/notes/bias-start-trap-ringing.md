@@ -9,4 +9,5 @@ the ringing.
 
 The testbench now holds a 0.1 ns maximum step and places a 20 fF wire load on every port.
 Start-up is taken as the last time any port is more than 5% from its final current,
-which is 40 to 57 ns at every corner and crossing.
+which is 42 to 56 ns at tt, ss and ff (doc/runs/bias.txt). The crossings are
+recorded in doc/runs/crossings.txt.

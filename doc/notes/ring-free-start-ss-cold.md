@@ -14,3 +14,9 @@ cause was not traced further in this cut; the regulator's second DC solution
 seen in the loop bench is one candidate. The case stays on the pending list.
 The sequencer releases the ring from hold with the regulator already settled,
 which is the case that passes at both crossings.
+
+With the input pair back at 240 um2 and the 240 uA tail, bench/ring_start.sp
+at ss, 1.71 V, -40 C (make crossings) counts 62 cycles from the free start and
+from the kicked start, and 69 from hold, with the rail at 1.201 to 1.204 V.
+vctrl now reaches the regulator through the loop filter's preset in that deck.
+The free start therefore passes at this crossing again.
