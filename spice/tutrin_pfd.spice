@@ -36,7 +36,7 @@ XMN3d  set_d  ad     vss    vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * ------------------------------------------------------------------------------
 
 * up and dn take one slow inverter and upb and dnb two fast ones. The sizes set
-* the complementary edges within 16 ps of each other at tt and ff and 26 ps at
+* the complementary edges within 17 ps of each other at tt and ff and 26 ps at
 * ss.
 XMP5u  xu     bu     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; also drives the reset gate
 XMN5u  xu     bu     vss    vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; also drives the reset gate
