@@ -18,4 +18,5 @@ whole set is remade by `make runs`.
 | bias.txt | bias | bench/bias_start.sp | tt, ss, ff |
 | regulator_stability.txt | regulator-stability | bench/regulator_loop.py stability, with bench/ring_load.sp | tt, ss, ff at -40 and 125 C, 1.71 V |
 | regulator_noise.txt | regulator-noise | bench/regulator_loop.py noise, with bench/ring_load.sp | ss 125 C 1.71 V, vctrl at 0.60 of vdd |
+| supply_cold.txt | supply-cold | supply bench (tutrin/supplybench.py) | ss 1.71 V -40 C |
 | crossings.txt | crossings | regulator bench, bench/bias_start.sp, ring_start.sp, window.sp, pfd.sp | ss 1.71 V -40 C, ff 1.71 V 125 C, ss with low passives, ff with high passives |
