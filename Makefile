@@ -17,7 +17,7 @@ RUN_DECK    := $(PYTHON) bench/run_deck.py
 RECORD      := doc/runs
 
 .PHONY: all build venv lock test unit signoff pending clean \
-        tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias
+        tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias loopgain
 
 all: build
 
@@ -78,7 +78,7 @@ pending:
 # Recorded runs outside CI
 # ------------------------------------------------------------------------------
 
-runs: dr3 dr5 dr7 dr9 pfd window buffer bias
+runs: dr3 dr5 dr7 dr9 pfd window buffer bias loopgain
 
 dr3: build
 	mkdir -p $(RECORD) build/runs
@@ -96,6 +96,18 @@ dr5: build
 	{ for corner in tt ss ff; do echo "# cp.sp at $$corner"; \
 	  $(RUN_DECK) bench/cp.sp $$corner || echo "cp.sp failed at $$corner"; done; } \
 	  | tee $(RECORD)/dr5_charge_pump.txt
+
+# ring gain and pump current at both temperature ends of every corner
+loopgain: build
+	mkdir -p $(RECORD) build/runs/loopgain
+	for corner in tt ss ff; do for temp in -40 125; do \
+	  $(RUN_DECK) bench/ring_gain.sp $$corner --temp $$temp --out build/runs/ring_gain/$${corner}_$$temp \
+	    > build/runs/loopgain/ring_$${corner}_$$temp.txt; \
+	  $(RUN_DECK) bench/cp.sp $$corner --temp $$temp --out build/runs/cp/$${corner}_$$temp \
+	    > build/runs/loopgain/cp_$${corner}_$$temp.txt; \
+	done; done
+	{ echo "# loop gain at the tracker's lock points, written by make loopgain (python -m tutrin.loopgain)"; \
+	  $(PYTHON) -m tutrin.loopgain build/runs/loopgain; } | tee $(RECORD)/loop_gain.txt
 
 # both crossings of the ranges: slow and cold, fast and hot at low supply
 dr7_deck := preset

@@ -53,6 +53,10 @@ xfdn  0 f_dn  hi lo m_dn  tutrin_lpf
 xfidl 0 f_idl hi lo m_idl tutrin_lpf
 xfoff 0 f_off hi lo m_off tutrin_lpf
 
+* The filter resistor alone, for the loop gain G R
+Vrf   rf    0     1
+XRf   rf    0     0 sky130_fd_pr__res_high_po_1p41 l=40 ; as XR of tutrin_lpf
+
 * The ring is a resistive load of its mean current here.
 xrup  vdd 0 en f_up  ib5 r_up  tutrin_regulator
 xrdn  vdd 0 en f_dn  ib6 r_dn  tutrin_regulator
@@ -173,21 +177,25 @@ while k < npt
   let k = k + 1
 end
 echo "icp_max_ua = $&icp_max"
+let rf_ohm = 1/abs(i(Vrf)[0])
+echo "r_filter_ohm = $&rf_ohm"
 
 * ------------------------------------------------------------------------------
 * Charge per cycle in lock
 * ------------------------------------------------------------------------------
+* The last two of seven cycles are compared to show that the pump, filter and
+* regulator have settled after the preset release.
 
-tran 10p 170n 40n
-meas tran qa10 integ i(Vml10) from=84n to=124n
-meas tran qa12 integ i(Vml12) from=84n to=124n
-meas tran qa14 integ i(Vml14) from=84n to=124n
-meas tran qb10 integ i(Vml10) from=124n to=164n
-meas tran qb12 integ i(Vml12) from=124n to=164n
-meas tran qb14 integ i(Vml14) from=124n to=164n
-meas tran vk10 avg v(k10) from=124n to=164n
-meas tran vk12 avg v(k12) from=124n to=164n
-meas tran vk14 avg v(k14) from=124n to=164n
+tran 10p 290n 40n
+meas tran qa10 integ i(Vml10) from=204n to=244n
+meas tran qa12 integ i(Vml12) from=204n to=244n
+meas tran qa14 integ i(Vml14) from=204n to=244n
+meas tran qb10 integ i(Vml10) from=244n to=284n
+meas tran qb12 integ i(Vml12) from=244n to=284n
+meas tran qb14 integ i(Vml14) from=244n to=284n
+meas tran vk10 avg v(k10) from=244n to=284n
+meas tran vk12 avg v(k12) from=244n to=284n
+meas tran vk14 avg v(k14) from=244n to=284n
 let q10_fc = qb10*1e15
 let q12_fc = qb12*1e15
 let q14_fc = qb14*1e15

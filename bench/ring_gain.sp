@@ -94,7 +94,8 @@ tran 20p 2.91u 0 40p
 * ------------------------------------------------------------------------------
 * Six periods and the mean rail, late in each step
 * ------------------------------------------------------------------------------
-* A stopped ring prints 0 MHz, which the reader drops.
+* A stopped ring prints 0 MHz, which the reader drops. The period is measured
+* only where the clock swings, so that a stopped ring raises no measure error.
 
 let k = 0
 while k < 18
@@ -105,12 +106,18 @@ while k < 18
   let tb = ta + 60n
   let per = -1
   let rail = -1
-  meas tran per trig v(clk) val=$hv td=$&ta rise=1 targ v(clk) val=$hv td=$&ta rise=7
+  let high = 0
+  let low = 0
   meas tran rail avg v(vreg) from=$&ta to=$&tb
+  meas tran high max v(clk) from=$&ta to=$&tb
+  meas tran low min v(clk) from=$&ta to=$&tb
   let freq = 0
-  if per > 0
-    if per < 60n
-      let freq = 6/per/1e6
+  if high - low > vhalf
+    meas tran per trig v(clk) val=$hv td=$&ta rise=1 targ v(clk) val=$hv td=$&ta rise=7
+    if per > 0
+      if per < 60n
+        let freq = 6/per/1e6
+      end
     end
   end
   set kk = "$&k"

@@ -43,11 +43,6 @@ XMSupd  dummy up    su    vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 XMSdn   vctrl dn    sd    vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; minimum charge injection
 XMSdnd  dummy dnb   sd    vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; matches XMSdn
 
-* Half-size devices on vctrl, driven in antiphase, return the switches' channel
-* charge and gate feedthrough.
-XMCup   vctrl up    vctrl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; half of XMSup
-XMCdn   vctrl dnb   vctrl vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half of XMSdn
-
 * ------------------------------------------------------------------------------
 * Matching replica, half scale
 * ------------------------------------------------------------------------------
@@ -79,13 +74,15 @@ XMTm    tm    nb    vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 m=2 ad=1.74 as
 
 * Two stages, because a single-stage mirror load leaves no headroom for a
 * 1.4 V input at 1.71 V. The loads use minimum length, where the PMOS
-* threshold of this kit is lowest.
+* threshold of this kit is lowest. XMB5 is 2.4 times the width that balances
+* the mirror, which cancels the buffer's low-gain offset: the idle source and sink
+* drains then sit at vctrl and share no charge with it when they are steered.
 XMB1    o1    dummy tb    vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; input pair, low gm
 XMB2    o2    vctrl tb    vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; input pair, low gm
 XMB3    o1    o1    vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; mirror load
 XMB4    o2    o1    vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; mirror load
 XMTb    tb    ibias vss   vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; 10 uA tail
-XMB5    dummy o2    vdd   vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 12x XMB4, sources 50 uA plus Icp
+XMB5    dummy o2    vdd   vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; idle dummy within 6 mV of vctrl at tt
 XMB6    dummy ibias vss   vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58     ; 50 uA, above the largest Icp
 XCc     o2    dummy sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                           ; 0.5 pF Miller
 Cc_bp   o2    vss   0.05p                                                                          ; MIM bottom plate estimate

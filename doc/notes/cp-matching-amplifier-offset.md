@@ -1,0 +1,11 @@
+# cp: matching amplifier left its replica 146 mV off vctrl
+
+The matching amplifier's pair had a fixed 10 uA tail while its diode side carried only the
+quarter of Icp that the up source needs (1 to 2 uA). The pair therefore sat far from balance,
+and at ss and 125 C its Vgs difference put the replica midpoint 146 mV above vctrl. A 20 mV
+vctrl step moved the up current by 16% for about 100 ns.
+
+The tail is now a copy of half of Icp from the sink reference, so the pair carries Icp/4 on
+each side exactly when the up source matches the sink, and the systematic offset is gone.
+bench/cp.sp gives up/down mismatch of 0.46% (tt) and 0.64% (ss) over vctrl 1.0 to 1.4 V,
+compared at equal vctrl with vreg following vctrl (schematic).
