@@ -106,7 +106,8 @@ loopgain: build
 	  $(RUN_DECK) bench/cp.sp $$corner --temp $$temp --out build/runs/cp/$${corner}_$$temp \
 	    > build/runs/loopgain/cp_$${corner}_$$temp.txt; \
 	done; done
-	{ echo "# loop gain at the tracker's lock points, written by make loopgain (python -m tutrin.loopgain)"; \
+	{ echo "# loop gain at the tracker's lock points: python -m tutrin.loopgain on the figures of"; \
+	  echo "# bench/ring_gain.sp and bench/cp.sp at each crossing (make loopgain), schematic"; \
 	  $(PYTHON) -m tutrin.loopgain build/runs/loopgain; } | tee $(RECORD)/loop_gain.txt
 
 # both crossings of the ranges: slow and cold, fast and hot at low supply

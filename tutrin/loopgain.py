@@ -93,11 +93,9 @@ def pump_law(figures):
 # ------------------------------------------------------------------------------
 
 def _log_frequency(curve, rail):
-    """ln f and its slope at rail, from a quadratic through the three nearest steps."""
+    """ln f and its slope at rail, from a quadratic centred on the nearest step."""
     rails, freqs = curve
-    start = int(np.clip(np.searchsorted(rails, rail) - 2, 0, len(rails) - 3))
-    if rail - rails[start] < 0 and start > 0:
-        start -= 1
+    start = int(np.clip(np.argmin(np.abs(rails - rail)) - 1, 0, len(rails) - 3))
     fit = np.polyfit(rails[start:start + 3], np.log(freqs[start:start + 3]), 2)
     return np.polyval(fit, rail), np.polyval(np.polyder(fit), rail)
 

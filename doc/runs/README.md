@@ -10,6 +10,7 @@ whole set is remade by `make runs`.
 |---|---|---|---|
 | dr3_preset_offset.txt | dr3 | loop bench with the preset moved by +5 and -5 mV | ss |
 | dr5_charge_pump.txt | dr5 | bench/cp.sp | tt, ss, ff |
+| loop_gain.txt | loopgain | bench/ring_gain.sp and bench/cp.sp, then tutrin.loopgain | tt, ss, ff at -40 and 125 C |
 | dr7_preset.txt | dr7 | bench/preset.sp | ss 1.71 V -40 C, ff 1.71 V 125 C |
 | dr9_ring_start.txt | dr9 | bench/ring_start.sp | ss 1.71 V -40 C, ff 1.71 V 125 C |
 | pfd.txt | pfd | bench/pfd.sp | tt, ss, ff |
