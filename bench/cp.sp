@@ -129,6 +129,7 @@ let iup  = i(Vmup)*1e6
 let idn  = -i(Vmdn)*1e6
 let npt  = length(iup)
 let mis_max = 0
+let compared = 0
 let k = 0
 while k < npt
   if vup[k] >= 1.0
@@ -144,12 +145,16 @@ while k < npt
       let frac = (vup[k] - vdn[j])/(vdn[j + 1] - vdn[j])
       let idn_at = idn[j] + frac*(idn[j + 1] - idn[j])
       let mis = 200*abs(iup[k] - idn_at)/(iup[k] + idn_at)
+      let compared = compared + 1
       if mis > mis_max
         let mis_max = mis
       end
     end
   end
   let k = k + 1
+end
+if compared < 5
+  echo "Error: up and down currents compared at fewer than 5 points"
 end
 let leak = vecmax(abs(i(Vmidl)))*1e9
 let off = vecmax(abs(i(Vmoff)))*1e9

@@ -18,11 +18,11 @@ XMNen   enb   en    vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 
 * The diode is the ring's pull-up device at its length, so Rb sees vreg less
 * the threshold that limits the ring and Icp = (vreg - Vsg)/(2 Rb). It runs at
-* 3 to 15 uA/um, where its Vsg follows the ring's intercept over temperature;
-* wider devices at lower density left G R spread by 1.7 to 2.0.
+* 3 to 15 uA/um, where its Vsg follows the ring's intercept over temperature.
+* Wider devices at lower density left G R spread by 1.7 to 2.0.
 XMPrep  x     x     vreg  vreg sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; high density, see above
 XRb     x     rb    vss   sky130_fd_pr__res_high_po_0p69 l=23                                      ; about 11 kOhm, filter resistor's material
-XMNsw   rb    en    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; series enable, 10 mV drop
+XMNsw   rb    en    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; series enable, about 10 mV drop
 XMPcp   nb    x     vreg  vreg sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half of XMPrep
 XMNrep  nb    nb    vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; sink reference, low Vt for headroom
 XMNoff  nb    enb   vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sinks off while en is low
@@ -32,7 +32,7 @@ XMNoff  nb    enb   vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 * ------------------------------------------------------------------------------
 
 XMNdn   sd    nb    vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; copies XMNrep
-XMPup   su    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 0.25 V headroom at 30 uA, ss
+XMPup   su    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 1:4 with XMPd, wide for headroom at ss
 
 * ------------------------------------------------------------------------------
 * Steering switches
@@ -61,7 +61,8 @@ Cmid_bp mid   vss   0.1p                                                        
 * ------------------------------------------------------------------------------
 
 * The tail is half of Icp, so the pair sits balanced when XMPd carries the
-* quarter of Icp that the up source needs, and leaves no systematic offset.
+* quarter of Icp that the up source needs. The midpoint still sits 20 to 50 mV
+* below vctrl through the loop's finite gain, which costs under 1% of matching.
 XMPd    pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 1:4 with XMPup
 XMPoff  pb    en    vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; up source off while en is low
 XMA     pb    vctrl tm    vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; low gm keeps pb non-dominant
@@ -75,8 +76,8 @@ XMTm    tm    nb    vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 m=2 ad=1.74 as
 * Two stages, because a single-stage mirror load leaves no headroom for a
 * 1.4 V input at 1.71 V. The loads use minimum length, where the PMOS
 * threshold of this kit is lowest. XMB5 is 2.4 times the width that balances
-* the mirror, which cancels the buffer's low-gain offset: the idle source and sink
-* drains then sit at vctrl and share no charge with it when they are steered.
+* the mirror, which cancels the buffer's low-gain offset. The idle source and
+* sink drains then sit at vctrl and share little charge with it when steered.
 XMB1    o1    dummy tb    vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; input pair, low gm
 XMB2    o2    vctrl tb    vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; input pair, low gm
 XMB3    o1    o1    vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; mirror load
