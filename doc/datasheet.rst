@@ -78,76 +78,147 @@ dividers inside the top level.
 3. Control logic
 ================
 
-The control logic is not built yet. It will be SystemVerilog clocked by the
-reference and will obey the rules below, which its cocotb bench must check.
+The control logic is synthesisable SystemVerilog in ``rtl/``, one module a
+file, clocked by the reference. The top module is tutrin_ctrl. It drives the
+analog pins of the top level (en_bias, en_reg, en_cp, en_win, hold, preset,
+presetb, b[4:0], s[2:0]) and reads pclk, win_hi and win_lo. pclk is counted in
+a 5-bit Gray counter in its own domain, read through a two-flop synchroniser
+and differenced, so a reference cycle's count reaches the logic three edges
+after that cycle starts. win_hi and win_lo pass two-flop synchronisers. Reset
+is asynchronous and active high. Yosys (read_slang) maps the logic to 833
+generic cells, 130 of them flip-flops, with no latch (``make synth``).
+
+``tutrin/control.py`` is a copy of the logic in Python, exact at reference
+cycle granularity. The edge model uses it for the temperature ramp and the
+cold start, and the logic testbench compares it with the RTL on every output
+at every cycle of every case.
 
 3.1 Start-up and search
 -----------------------
 
 From reset the preset is asserted: both loop-filter nodes sit at vmid, the
-pump is off and the ring is held. The sequencer enables the bias and then the
-regulator, and waits 48 reference cycles before it releases the ring. The band
-is searched from b4 down. Each bit is set, 4 cycles settle and 16 cycles count
-the prescaler output (four edges a reference cycle in lock). A bit is kept when
-the count is at or below the target plus half a step. The preset is then
-released and the pump enabled. Lock is declared when two consecutive 64-cycle
-windows count 256 +/- 1.
+pump is off and the ring is held. The table below gives the sequence in
+reference cycles from the release of reset, at 25 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 56 22 22
+
+   * - Event
+     - Cycle
+     - Time
+   * - en_bias and en_win asserted
+     - 1
+     - 0.04 us
+   * - en_reg asserted
+     - 14
+     - 0.56 us
+   * - hold released, search starts from b4
+     - 49
+     - 1.96 us
+   * - one search bit (settling, count latency, count)
+     - 12 or 20 cycles
+     - 0.48 or 0.8 us
+   * - preset released and pump enabled
+     - 110 to 150
+     - 4.4 to 6.0 us
+   * - lock declared
+     - 65 or more after the pump is enabled
+     -
+
+Each bit is set, settles for 2 cycles and is then counted for 8 cycles (32
+edges of pclk in band). A count of 30 or less keeps the bit and a count of 34
+or more drops it. Any other count goes on to 16 cycles, where the bit is kept
+at 64 or less (the target plus half a step). The short count decides only
+where the long count would decide the same way, so the search is as exact as
+a 16-cycle count. Lock is declared when two consecutive 32-cycle windows each
+count 128 +/- 1.
 
 3.2 Loss of lock
 ----------------
 
-Loss of lock is armed once lock has been declared. From then on the count of
-every reference cycle, less 4, is accumulated without being cleared at window
-boundaries. A total of 3 or more either way sets the sticky lol flag and
-restarts the sequence from the preset. A lasting frequency error of 1 to 2%
-(one slip in 100 cycles) and a single slip whose counts fall into two windows
-must both set lol.
+After lock the count of every reference cycle, less 4, is accumulated without
+being cleared at window boundaries. A total of 3 either way sets the sticky lol
+flag and restarts from the preset (hold and preset for 35 cycles, then a new
+search). A lasting frequency error of 1% sets lol about 77 cycles after it
+starts and an error of 2% about 41 cycles after, and a slip whose counts fall
+into two windows sets it too.
 
 3.3 Tracking and errors
 -----------------------
 
-With tracking enabled, win_hi or win_lo held for 4 cycles steps the band by one,
-and the tracker then waits 128 cycles. At band 0 or 31 the band is held and lock
-is kept while the count holds.
+The tracker acts only while the loop is locked and track_en is set. win_hi held
+for 4 cycles raises the band by one and win_lo held for 4 cycles lowers it. The
+tracker then waits 128 cycles. At band 31 with win_hi, or band 0 with win_lo,
+the band is held and lock is kept while the count holds.
 
-A lock timeout runs in every mode (tracking on or off, manual or searched band).
-If lock has not been declared within a fixed number of reference cycles after
-the preset is released, err_range is set whatever the band, the window flags or
-track_en, the pump is turned off and the preset is held until N is written or
-reset is applied. An unreachable reference must end in err_range with tracking
-on and with tracking off. A count of zero in any window means the ring has
-stopped: the regulator is cycled once, and a second zero sets err_noclk.
+A lock timeout of 512 cycles (20.5 us) from the release of the ring runs in
+every mode. Without lock by then, err_range is set, the pump is turned off and
+the preset and hold are asserted with the band kept. This lasts until a valid N
+is written, enable is raised again, manual is changed or reset is applied. A
+reference lost after lock sets lol first, and err_range at the timeout of the
+restart.
+
+A count of zero in the first 8-cycle count of the search, or in a 32-cycle lock
+window, means the ring has stopped. The regulator is switched off for 8 cycles
+with hold and preset asserted, and the sequence starts again after the 35-cycle
+wait. A second zero before lock sets err_noclk and holds the ring.
 
 3.4 Registers
 -------------
 
 The register port is synchronous to the reference (reg_addr[2:0],
-reg_wdata[7:0], reg_we, reg_rdata[7:0]). Sticky flags clear when a 1 is written
-to them. Writing N restarts the sequence. An N outside 16 to 20 is refused, the
-old N is kept and err_n is set.
+reg_wdata[7:0], reg_we, reg_rdata[7:0]), and read data follow reg_addr. Unused
+bits and addresses 5 to 7 read 0. The registers are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 14 76
+   :widths: 8 10 44 8 30
 
    * - Address
      - Register
-     - Fields
+     - Bits
+     - Reset
+     - Access
    * - 0
      - CTRL
-     - enable, track_en, manual (skip the search and use BAND)
+     - 0 enable, 1 track_en, 2 manual (skip the search and use BAND)
+     - 0x03
+     - Read and write. Raising enable or changing manual restarts.
    * - 1
      - DIVN
-     - N, 16 to 20
+     - 4:0 N
+     - 20
+     - Read and write. 16 to 20 restarts with s = N - 16. Other values are
+       refused, the old N is kept and err_n is set.
    * - 2
      - BAND
-     - band in use, written in manual mode
+     - 4:0 band in use
+     - 0
+     - Read. A write takes effect at once in manual mode only.
    * - 3
      - STATUS
-     - locked, tracking, search_done, win_hi, win_lo
+     - 0 locked, 1 tracking, 2 search_done, 3 win_hi, 4 win_lo (synchronised)
+     - 0
+     - Read
    * - 4
      - ERROR
-     - lol, err_range, err_noclk, err_n
+     - 0 lol, 1 err_range, 2 err_noclk, 3 err_n
+     - 0
+     - Read. Writing 1 clears a flag; a flag set in the same cycle wins.
+
+3.5 Logic testbench
+-------------------
+
+The logic bench (``make logic``, signoff bench logic) runs cocotb on Icarus
+with the edge model as plant, driven once a reference period, and an Icarus
+reset test that counts every output still unknown after reset. Its cases are
+lock at N = 16 to 20, a sweep of the target in tenths of a band, lock held at
+band 0 and band 31 with the window flag set, references 8% beyond what band 0
+and band 31 reach at the regulator's rail limits with tracking on and off, a
+lasting 1% and 2% error and a slip split over two windows, a dead ring, N out
+of range and N written while locked, reset during the search and during
+tracking, and the RTL against its Python copy on a temperature ramp.
 
 4. Rules for later parts
 ========================
