@@ -14,6 +14,7 @@ The table lists each file with its target, deck and conditions.
 |---|---|---|---|
 | dr3_preset_offset.txt | dr3 | loop bench with both presets moved by +5 and -5 mV | ss |
 | dr5_charge_pump.txt | dr5 | bench/cp.sp | tt, ss, ff |
+| loop_gain.txt | loopgain | bench/ring_gain.sp and bench/cp.sp, then tutrin.loopgain | tt, ss, ff at -40 and 125 C |
 | dr7_preset.txt | dr7 | bench/preset.sp | ss 1.71 V -40 C, ff 1.71 V 125 C |
 | dr9_ring_start.txt | dr9 | bench/ring_start.sp | ss 1.71 V -40 C, ff 1.71 V 125 C |
 | pfd.txt | pfd | bench/pfd.sp | tt, ss, ff |
@@ -23,6 +24,7 @@ The table lists each file with its target, deck and conditions.
 | lvshift.txt | lvshift | bench/lvshift_static.sp | tt, ss, ff |
 | regulator_stability.txt | regulator-stability | bench/regulator_loop.py stability, with bench/ring_load.sp | tt, ss, ff at -40 and 125 C, 1.71 V |
 | regulator_noise.txt | regulator-noise | bench/regulator_loop.py noise, with bench/ring_load.sp | ss 125 C 1.71 V, vctrl at 0.60 of vdd |
+| supply_cold.txt | supply-cold | supply bench (tutrin/supplybench.py) | ss 1.71 V -40 C |
 | crossings.txt | crossings | regulator bench, bench/bias_start.sp, ring_start.sp, window.sp, pfd.sp | ss 1.71 V -40 C, ff 1.71 V 125 C, ss with low passives, ff with high passives |
 
 A corner named alone runs at its own supply and temperature (tt 1.8 V 27 C,
