@@ -26,6 +26,7 @@ The table lists each file with its target, deck and conditions.
 | regulator_noise.txt | regulator-noise | bench/regulator_loop.py noise, with bench/ring_load.sp | ss 125 C 1.71 V, vctrl at 0.60 of vdd |
 | supply_cold.txt | supply-cold | supply bench (tutrin/supplybench.py) | ss 1.71 V -40 C |
 | crossings.txt | crossings | regulator bench, bench/bias_start.sp, ring_start.sp, window.sp, pfd.sp | ss 1.71 V -40 C, ff 1.71 V 125 C, ss with low passives, ff with high passives |
+| crossings_divider_buffer.txt | crossings-io | divider bench, bench/buffer.sp, lvshift_static.sp, lvshift_duty.sp, cp.sp | ss 1.71 V -40 C, ff 1.71 V 125 C, ss with low passives, ff with high passives |
 
 A corner named alone runs at its own supply and temperature (tt 1.8 V 27 C,
 ss 1.71 V 125 C, ff 1.89 V -40 C). dr3 takes about 32 CPU-minutes a run, so
