@@ -17,7 +17,7 @@ RUN_DECK    := $(PYTHON) bench/run_deck.py
 RECORD      := doc/runs
 
 .PHONY: all build venv lock test unit signoff pending clean \
-        tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias
+        tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias plants
 
 all: build
 
@@ -118,6 +118,25 @@ pfd window buffer bias: build
 	{ for corner in tt ss ff; do echo "# $$deck at $$corner"; \
 	  $(RUN_DECK) $$deck $$corner || echo "$$deck failed at $$corner"; done; } \
 	  | tee $(RECORD)/$@.txt
+
+# ------------------------------------------------------------------------------
+# Characterised plants for the logic bench, and their recorded figures
+# ------------------------------------------------------------------------------
+
+# The model bench writes each plant before it runs the model, so a model
+# failure still leaves a plant; a missing plant fails the target.
+plants: build
+	mkdir -p tests/cases build/plants $(RECORD)
+	for corner in tt ss ff; do \
+	  start=$$(date +%s); \
+	  TUTRIN_PLANT_DIR=tests/cases signoff sim signoff/tutrin.toml model --corner $$corner \
+	    > build/plants/$$corner.log 2>&1 || true; \
+	  test -s tests/cases/plant_$$corner.json || \
+	    { echo "no plant at $$corner: see build/plants/$$corner.log"; exit 1; }; \
+	  echo "# model bench at $$corner, $$(( $$(date +%s) - start )) s wall"; \
+	  grep -E "^modelbench: |^[a-z_0-9]+ = " \
+	    build/signoff/tutrin.sim.model/spec/model/$$corner/command.log; \
+	done | tee $(RECORD)/characterisation.txt
 
 clean:
 	rm -rf build

@@ -1,0 +1,470 @@
+# ==============================================================================
+# test_characterise.py - known answers for the characterisation measurements
+# ==============================================================================
+
+import math
+import os
+import stat
+
+import numpy as np
+import pytest
+
+from tutrin import characterise as ch
+from tutrin.measure import MeasureError
+
+FAILS = (ch.CharacteriseError, MeasureError)
+
+
+# ------------------------------------------------------------------------------
+# Frequency, rails and bank
+# ------------------------------------------------------------------------------
+
+def test_window_frequency_known_answer():
+    edges = 1e-9 + np.arange(40) / 450e6
+    assert ch.window_frequency(edges, 5e-9, 60e-9) == pytest.approx(450e6, rel=1e-9)
+
+
+def test_window_frequency_too_few_edges_fails():
+    with pytest.raises(FAILS):
+        ch.window_frequency(np.array([1e-9, 3e-9]), 0, 10e-9)
+
+
+def test_period_samples_pair_each_period_with_its_rail():
+    time = np.linspace(0, 100e-9, 20001)
+    rail = 1.0 + 1e6 * time                      # 1 mV/ns
+    edges = 5e-9 + np.arange(40) * 2.2e-9
+    levels, freqs, changes = ch.period_samples(edges, time, rail, 20e-9, 60e-9)
+    assert freqs == pytest.approx(np.full(freqs.size, 1 / 2.2e-9))
+    first = edges[edges >= 20e-9][0]
+    assert levels[0] == pytest.approx(1.0 + 1e6 * (first + 1.1e-9), abs=1e-6)
+    assert changes == pytest.approx(np.full(changes.size, 2.2e-3), rel=1e-3)
+
+
+def ring_curve(volts):
+    return 400e6 * (np.maximum(volts - 0.62, 0.01) / 0.58) ** 1.6
+
+
+def test_fit_rails_follows_a_near_threshold_curve():
+    rng = np.random.default_rng(1)
+    volts = np.sort(rng.uniform(0.90, 1.50, 300))
+    freqs = ring_curve(volts)
+    table, residual, slope = ch.fit_rails(volts, freqs, ch.RAILS)
+    assert table == pytest.approx(ring_curve(ch.RAILS), rel=2e-3)
+    assert slope == pytest.approx(1.6 / (ch.RAILS - 0.62), rel=0.02)
+    assert residual < 1e-3
+
+
+@pytest.mark.parametrize("low, high", [(1.00, 1.50), (0.90, 1.40)])
+def test_fit_rails_short_coverage_fails(low, high):
+    volts = np.linspace(low, high, 200)
+    with pytest.raises(FAILS):
+        ch.fit_rails(volts, ring_curve(volts), ch.RAILS)
+
+
+def test_fit_rails_garbled_input_fails():
+    volts = np.linspace(0.9, 1.5, 200)
+    freqs = ring_curve(volts)
+    freqs[7] = np.nan
+    with pytest.raises(FAILS):
+        ch.fit_rails(volts, freqs, ch.RAILS)
+
+
+def periods_of(codes, base=2.0e-9, weights=(11e-12, 23e-12, 47e-12, 95e-12, 190e-12)):
+    return np.array([base + sum(w for bit, w in enumerate(weights) if not (c >> bit) & 1)
+                     for c in codes])
+
+
+def test_bank_fractions_recover_every_band():
+    fractions, residual = ch.bank_fractions(ch.WEIGHT_CODES, periods_of(ch.WEIGHT_CODES))
+    expected = (periods_of(ch.BANDS) - periods_of([31])[0]) / \
+        (periods_of([0])[0] - periods_of([31])[0])
+    assert fractions == pytest.approx(expected, abs=1e-9)
+    assert residual < 1e-9
+
+
+def test_bank_fractions_residual_reports_a_misfit():
+    periods = periods_of(ch.WEIGHT_CODES)
+    periods[3] += 20e-12
+    _, residual = ch.bank_fractions(ch.WEIGHT_CODES, periods)
+    assert 1e-3 < residual < 20e-12 / periods.max()
+
+
+def test_bank_fractions_need_bands_zero_and_every_bit():
+    with pytest.raises(FAILS):
+        ch.bank_fractions([31, 30, 29, 27, 23, 15], periods_of([31, 30, 29, 27, 23, 15]))
+    with pytest.raises(FAILS):
+        ch.bank_fractions([31, 30, 29, 27, 0], periods_of([31, 30, 29, 27, 0]))
+
+
+def test_ring_table_ends_are_the_measured_bands():
+    fractions, _ = ch.bank_fractions(ch.WEIGHT_CODES, periods_of(ch.WEIGHT_CODES))
+    table = ch.ring_table([1.6e-9, 1.4e-9], [3.0e-9, 2.6e-9], fractions)
+    assert table[31] == pytest.approx([1 / 1.6e-9, 1 / 1.4e-9])
+    assert table[0] == pytest.approx([1 / 3.0e-9, 1 / 2.6e-9])
+    assert np.all(np.diff(table[:, 0]) > 0)
+
+
+# ------------------------------------------------------------------------------
+# Regulator pole and held range
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pole", [18e6, 40e6])
+def test_pole_from_response_known_answer(pole):
+    freqs = np.logspace(5, 9.3, 87)
+    response = 0.998 / (1 + 1j * freqs / pole)
+    gain, found = ch.pole_from_response(freqs, response)
+    assert gain == pytest.approx(0.998, rel=1e-3)
+    assert found == pytest.approx(pole, rel=0.01)
+
+
+def test_pole_from_response_without_a_pole_fails():
+    freqs = np.logspace(5, 7, 41)
+    with pytest.raises(FAILS):
+        ch.pole_from_response(freqs, 1 / (1 + 1j * freqs / 1e9))
+    response = 1 / (1 + 1j * freqs / 1e6)
+    response[3] = np.nan
+    with pytest.raises(FAILS):
+        ch.pole_from_response(freqs, response)
+
+
+def test_held_range_known_answer():
+    vctrl = np.arange(0.86, 1.56, 0.005)
+    vreg = np.clip(vctrl, 0.915, 1.478) - 0.002
+    low, high = ch.held_range(vctrl, vreg, 0.01)
+    assert low == pytest.approx(0.905, abs=0.003)
+    assert high == pytest.approx(1.485, abs=0.003)
+
+
+def test_held_range_never_held_fails():
+    vctrl = np.arange(0.86, 1.56, 0.005)
+    with pytest.raises(FAILS):
+        ch.held_range(vctrl, vctrl + 0.2, 0.01)
+
+
+# ------------------------------------------------------------------------------
+# Phase detector, divider and window
+# ------------------------------------------------------------------------------
+
+def pulses(time, starts, width):
+    value = np.zeros_like(time)
+    for start in starts:
+        value += np.clip((time - start) / 50e-12, 0, 1) - np.clip((time - start - width) / 50e-12, 0, 1)
+    return 1.8 * value
+
+
+@pytest.mark.parametrize("up, down", [(270e-12, 290e-12), (290e-12, 270e-12)])
+def test_reset_delay_known_answer(up, down):
+    time = np.arange(0, 90e-9, 5e-12)
+    value = ch.reset_delay(time, pulses(time, [5e-9, 45e-9], up),
+                           pulses(time, [5e-9, 45e-9], down), 0.9)
+    assert value == pytest.approx(280e-12, abs=2e-12)
+
+
+def test_reset_delay_fails_on_missing_or_lopsided_pulses():
+    time = np.arange(0, 90e-9, 5e-12)
+    with pytest.raises(FAILS):
+        ch.reset_delay(time, pulses(time, [5e-9], 280e-12), pulses(time, [5e-9], 280e-12), 0.9)
+    with pytest.raises(FAILS):
+        ch.reset_delay(time, pulses(time, [5e-9, 45e-9], 280e-12),
+                       pulses(time, [5e-9, 45e-9], 900e-12), 0.9)
+
+
+def divided(period, delay, count=80, ratio=16, start=0.0):
+    clock = start + np.arange(count) * period
+    out = clock[ratio // 2::ratio] + delay
+    return clock, out
+
+
+@pytest.mark.parametrize("delay", [0.62e-9, 2.7e-9])
+def test_edge_delay_resolves_whole_periods(delay):
+    clock_a, out_a = divided(2.5e-9, delay)
+    clock_b, out_b = divided(2.0e-9, delay, start=300e-9)
+    found = ch.edge_delay([clock_a, clock_b], [out_a, out_b], [2.5e-9, 2.0e-9])
+    assert found == pytest.approx(delay, abs=1e-12)
+
+
+def test_edge_delay_fails_without_two_periods_or_with_drift():
+    clock, out = divided(2.5e-9, 0.6e-9)
+    with pytest.raises(FAILS):
+        ch.edge_delay([clock, clock], [out, out], [2.5e-9, 2.5e-9])
+    clock_b, out_b = divided(2.0e-9, 0.6e-9, start=300e-9)
+    out_b = out_b + np.linspace(0, 0.8e-9, out_b.size)
+    with pytest.raises(FAILS):
+        ch.edge_delay([clock, clock_b], [out, out_b], [2.5e-9, 2.0e-9])
+
+
+def comparator(sweep, set_at, clear_at, rising_sweep, active_high=True):
+    """Output of a comparator with hysteresis along a one-way sweep."""
+    state = not rising_sweep if not active_high else False
+    values = []
+    for v in sweep:
+        if active_high:
+            if v >= set_at:
+                state = True
+            elif v <= clear_at:
+                state = False
+        else:
+            if v <= set_at:
+                state = True
+            elif v >= clear_at:
+                state = False
+        values.append(1.8 if state else 0.0)
+    return np.array(values)
+
+
+def test_window_levels_known_answer():
+    rising = np.arange(0.9, 1.5, 0.25e-3)
+    falling = rising[::-1]
+    up = {"v(win_hi)": comparator(rising, 1.3322, 1.3178, True),
+          "v(win_lo)": comparator(rising, 1.0803, 1.0963, True, active_high=False),
+          "v(vmid)": np.full_like(rising, 1.2)}
+    down = {"v(win_hi)": comparator(falling, 1.3322, 1.3178, False),
+            "v(win_lo)": comparator(falling, 1.0803, 1.0963, False, active_high=False),
+            "v(vmid)": np.full_like(rising, 1.2)}
+    levels, hysteresis = ch.window_levels(rising, up, falling, down, 1.8)
+    assert levels == pytest.approx([1.0803, 1.2, 1.3322], abs=0.3e-3)
+    assert hysteresis == pytest.approx(0.0152, abs=0.4e-3)
+
+
+def test_window_levels_swapped_sweeps_fail():
+    rising = np.arange(0.9, 1.5, 0.25e-3)
+    falling = rising[::-1]
+    up = {"v(win_hi)": comparator(rising, 1.3322, 1.3178, True),
+          "v(win_lo)": comparator(rising, 1.0803, 1.0963, True, active_high=False),
+          "v(vmid)": np.full_like(rising, 1.2)}
+    down = {"v(win_hi)": comparator(falling, 1.3322, 1.3178, False),
+            "v(win_lo)": comparator(falling, 1.0803, 1.0963, False, active_high=False),
+            "v(vmid)": np.full_like(rising, 1.2)}
+    with pytest.raises(FAILS):
+        ch.window_levels(rising, down, falling, up, 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Loop filter and noise
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("r, c, c2", [(18e3, 70e-12, 2.8e-12), (9e3, 140e-12, 5.6e-12)])
+def test_fit_filter_known_answer(r, c, c2):
+    freqs = np.logspace(4, 8.5, 46)
+    omega = 2 * math.pi * freqs
+    admittance = 1j * omega * c2 + 1 / (r + 1 / (1j * omega * c))
+    found = ch.fit_filter(freqs, admittance)
+    assert found == pytest.approx((r, c, c2), rel=1e-3)
+
+
+def test_fit_filter_garbled_input_fails():
+    freqs = np.logspace(4, 8.5, 46)
+    omega = 2 * math.pi * freqs
+    admittance = 1j * omega * 2.8e-12 + 1 / (18e3 + 1 / (1j * omega * 70e-12))
+    admittance[10] = np.nan
+    with pytest.raises(FAILS):
+        ch.fit_filter(freqs, admittance)
+
+
+def test_fit_white_flicker_known_answer():
+    freqs = np.logspace(3, 9, 25)
+    white, flicker = ch.fit_white_flicker(freqs, 4e-24 + 2e-17 / freqs)
+    assert white == pytest.approx(4e-24, rel=1e-3)
+    assert flicker == pytest.approx(2e-17, rel=1e-3)
+
+
+def test_fit_white_flicker_bad_density_fails():
+    with pytest.raises(FAILS):
+        ch.fit_white_flicker([1e3, 1e4, 1e5], [1e-20, -1e-21, 1e-22])
+
+
+def test_on_noise_grid_keeps_a_power_law():
+    freqs = np.logspace(3, 9, 25)
+    assert ch.on_noise_grid(freqs, 1e-16 / freqs) == pytest.approx(1e-16 / ch.NOISE_F, rel=1e-6)
+    with pytest.raises(FAILS):
+        ch.on_noise_grid(freqs[3:], 1e-16 / freqs[3:])
+
+
+# ------------------------------------------------------------------------------
+# Ring phase noise
+# ------------------------------------------------------------------------------
+
+def kicked_edges(period, kicks, shifts, drift=0.0):
+    count = np.arange(400)
+    edges = 10e-9 + count * period + drift * count ** 2
+    for kick, shift in zip(kicks, shifts):
+        edges = edges + np.where(edges > kick, shift, 0.0)
+    return edges
+
+
+@pytest.mark.parametrize("gain", [3e11, -2e11])
+def test_kick_sensitivity_known_answer_with_drift(gain):
+    period, charge = 2e-9, 20e-15
+    kicks = 10e-9 + (20 + 6 * np.arange(10) + np.arange(10) / 10 + 0.05) * period
+    charges = charge * np.where(np.arange(10) % 2 == 0, 1, -1)
+    shifts = -gain * charges * period / (2 * math.pi)
+    edges = kicked_edges(period, kicks, shifts, drift=0.2e-15)
+    phases, gains = ch.kick_sensitivity(edges, kicks, charges, period)
+    assert gains == pytest.approx(np.full(10, gain), rel=0.02)
+    assert phases == pytest.approx(np.arange(10) / 10 + 0.05, abs=3e-3)
+
+
+def test_kick_sensitivity_fails_without_edges():
+    with pytest.raises(FAILS):
+        ch.kick_sensitivity(np.arange(5) * 2e-9, [3e-9], [20e-15], 2e-9)
+
+
+def test_ring_phase_noise_known_answer():
+    gain = np.full(24, 2e11)
+    white, flicker = ch.ring_phase_noise(gain, np.full(24, 1e-23), np.full((2, 24), 1e-18))
+    scale = 8 / (2 * math.pi) ** 2
+    assert white == pytest.approx(scale * 4e22 * 1e-23)
+    assert flicker == pytest.approx(scale * 2 * 4e22 * 1e-18)
+
+
+def test_ring_phase_noise_flicker_needs_a_mean_sensitivity():
+    gain = 2e11 * np.where(np.arange(24) % 2 == 0, 1.0, -1.0)
+    white, flicker = ch.ring_phase_noise(gain, np.full(24, 1e-23), np.full((1, 24), 1e-18))
+    assert white > 0
+    assert flicker == pytest.approx(0.0, abs=1e-30)
+    with pytest.raises(FAILS):
+        ch.ring_phase_noise(gain, np.full(20, 1e-23), np.full((1, 24), 1e-18))
+
+
+def test_periodic_interp_wraps():
+    values = ch.periodic_interp([0.1, 0.6], [1.0, 3.0], [0.85, 0.35])
+    assert values == pytest.approx([2.0, 2.0])
+
+
+# ------------------------------------------------------------------------------
+# ngspice files
+# ------------------------------------------------------------------------------
+
+RAW = """Title: * test
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise.m.xcp.xm1.msky130_fd_pr__nfet_01v8\tvoltage-density
+\t2\tonoise.m.xcp.xm1.msky130_fd_pr__nfet_01v8.id\tvoltage-density
+\t3\tonoise_r.xbias.xrs.x0.rbody\tvoltage-density
+\t4\tonoise_r.xbias.xrs.x0.rbody_thermal\tvoltage-density
+Values:
+ 0\t1e3
+\t3e-9
+\t2e-9
+\t4e-9
+\t4e-9
+ 1\t1e4
+\t1e-9
+\t1e-9
+\t2e-9
+\t2e-9
+"""
+
+
+def test_read_raw_and_device_noise(tmp_path):
+    path = tmp_path / "n.raw"
+    path.write_text(RAW)
+    data = ch.read_raw(path)
+    assert data["frequency"] == pytest.approx([1e3, 1e4])
+    groups = ch.device_noise(data)
+    assert set(groups) == {"xcp", "xbias"}
+    assert groups["xcp"] == pytest.approx([9e-18, 1e-18])
+    assert groups["xbias"] == pytest.approx([16e-18, 4e-18])
+
+
+def test_read_raw_complex(tmp_path):
+    text = RAW.replace("Flags: real", "Flags: complex").replace("No. Variables: 5",
+                                                                "No. Variables: 2")
+    lines = text.split("Variables:\n")[0] + "Variables:\n\t0\tfrequency\tfrequency\n" \
+        "\t1\tv(vctrl)\tvoltage\nValues:\n 0\t1e3,0\n\t1.5,-2\n 1\t1e4,0\n\t0.5,0.25\n"
+    path = tmp_path / "ac.raw"
+    path.write_text(lines)
+    data = ch.read_raw(path)
+    assert data["v(vctrl)"] == pytest.approx([1.5 - 2j, 0.5 + 0.25j])
+
+
+def test_read_raw_garbled_or_missing_fails(tmp_path):
+    path = tmp_path / "n.raw"
+    path.write_text(RAW.replace("No. Points: 2", "No. Points: 3"))
+    with pytest.raises(FAILS):
+        ch.read_raw(path)
+    with pytest.raises(FAILS):
+        ch.read_raw(tmp_path / "absent.raw")
+    path.write_text(RAW.replace("\t3e-9", "\tthree"))
+    with pytest.raises(FAILS):
+        ch.read_raw(path)
+
+
+def test_log_values_garbled_fails():
+    assert ch.log_values("held_a = 1.5e-3\n") == {"held_a": 1.5e-3}
+    with pytest.raises(FAILS):
+        ch.log_values("held_a = nonsense\n")
+
+
+# ------------------------------------------------------------------------------
+# Charge pump
+# ------------------------------------------------------------------------------
+
+def sweep(current, follow=0.0):
+    volts = np.linspace(0.88, 1.52, 33)
+    return {"v(vctrl)": volts, "v(vreg)": volts + follow, "i(vvmid)": current(volts)}
+
+
+def test_pump_currents_known_answer():
+    sweeps = {"up": sweep(lambda v: 10e-6 * (v - 0.5) + 1e-9),
+              "dn": sweep(lambda v: -9e-6 * (v - 0.5) + 1e-9),
+              "off": sweep(lambda v: 1e-9 + 0 * v)}
+    up, down = ch.pump_currents(sweeps, ch.PUMP_V)
+    assert up == pytest.approx(10e-6 * (ch.PUMP_V - 0.5), rel=1e-6)
+    assert down == pytest.approx(9e-6 * (ch.PUMP_V - 0.5), rel=1e-6)
+
+
+@pytest.mark.parametrize("change", ["swapped", "not_following", "short"])
+def test_pump_currents_bad_sweeps_fail(change):
+    sweeps = {"up": sweep(lambda v: 10e-6 * (v - 0.5)),
+              "dn": sweep(lambda v: -9e-6 * (v - 0.5)),
+              "off": sweep(lambda v: 0 * v)}
+    if change == "swapped":
+        sweeps["up"], sweeps["dn"] = sweeps["dn"], sweeps["up"]
+    elif change == "not_following":
+        sweeps["up"] = sweep(lambda v: 10e-6 * (v - 0.5), follow=0.2)
+    else:
+        for key in sweeps:
+            sweeps[key] = {name: values[5:-5] for name, values in sweeps[key].items()}
+    with pytest.raises(FAILS):
+        ch.pump_currents(sweeps, ch.PUMP_V)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def fake_ngspice(folder, text):
+    tool = folder / "ngspice"
+    tool.write_text("#!/bin/sh\n" + text)
+    tool.chmod(tool.stat().st_mode | stat.S_IEXEC)
+
+
+def bench_in(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    return ch.Bench("tt", 1.8, 27.0, header, header, tmp_path / "work")
+
+
+def test_simulate_fails_on_the_wrong_temperature(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, "echo 'Doing analysis at TEMP = 27.000000 and TNOM = 27.0'\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    bench = bench_in(tmp_path)
+    with pytest.raises(FAILS):
+        bench.simulate("deck", -40.0, "", "op")
+    bench.simulate("deck", 27.0, "", "op")
+
+
+def test_simulate_fails_on_an_error_or_a_missing_tool(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, "echo 'Doing analysis at TEMP = 27.0'\necho 'Error: no such vector x'\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    with pytest.raises(FAILS):
+        bench_in(tmp_path).simulate("deck", 27.0, "", "op")
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(FAILS):
+        bench_in(tmp_path).simulate("deck", 27.0, "", "op")

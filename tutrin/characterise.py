@@ -1,0 +1,1335 @@
+# ==============================================================================
+# characterise.py - block characterisation for the edge model
+# ==============================================================================
+"""Measures every block of one corner through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST and returns a Plant.
+
+    python3 -m tutrin.characterise CORNER OUT.json [--work DIR]
+
+runs outside signoff with the header and netlist that signoff left in
+build/signoff (or $SIGNOFF_HEADER and $SIGNOFF_NETLIST when set).
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from tutrin import measure
+from tutrin.plant import Plant
+
+BOLTZMANN = 1.380649e-23
+
+# ------------------------------------------------------------------------------
+# Grids and bench settings
+# ------------------------------------------------------------------------------
+
+RAILS       = np.round(np.arange(0.92, 1.4801, 0.02), 3)   # 0.92 to 1.48 V
+PUMP_V      = np.round(np.arange(0.92, 1.4801, 0.04), 3)
+NOISE_F     = np.logspace(3, 9, 25)
+BANDS       = np.arange(32)
+WEIGHT_CODES = (31, 30, 29, 27, 23, 15, 0)
+TEMP_ENDS   = (-40.0, 125.0)
+
+T_RELEASE   = 1e-9                  # hold released
+T_START     = 60e-9                 # ring start and rail recovery before any window
+T_BAND      = 20e-9                 # one band window
+T_BAND_SETTLE = 6e-9                # switch gates settle inside a window
+RAMP_FROM   = 0.86                  # vmid source at the operating point
+RAMP_TO     = 1.64
+RAMP_RATE   = 1.5e6                 # V/s of the vmid source
+RAMP_LAG    = 80e-9                 # the filter's lag of vctrl behind the source
+PLATEAU     = 7                     # windows of the bank run, source held
+SLEW_MAX    = 20e-3                 # rail change across one ring period
+SETTLE_MAX  = 4e-3                  # first period against the window's fit
+FIT_RMS_MAX = 2e-3                  # ln f residual of a band's rail fit
+REACH_MAX   = 30e-3                 # extrapolation beyond the rails reached
+HELD_ERROR  = 10e-3                 # rail within this of vctrl counts as held
+STEP_RING   = 40e-12                # 50 steps a 500 MHz period
+STEP_ISF    = 20e-12
+
+ISF_SETTLE  = 150e-9                # ring start and rail recovery before the kicks
+ISF_KICKS   = 30
+ISF_SPACING = 6                     # ring periods from kick to kick
+ISF_CHARGE  = 20e-15
+ISF_TARGET  = 500e6                 # band of the ISF run: nearest this at the floor
+SNAPSHOTS   = 24
+HOLD_OHMS   = 10.0                  # noiseless holds of the ring nodes in the noise run
+
+F_REF       = 25e6
+RING_NODES  = ("p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3")
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform and spectrum measurements
+# ------------------------------------------------------------------------------
+
+def window_frequency(edges, start, stop, least=3):
+    """Mean frequency from the edges inside [start, stop]."""
+    inside = measure.window(edges, start, stop)
+    if inside.size < least:
+        raise CharacteriseError(f"{inside.size} edges in {start * 1e9:.1f} to "
+                                f"{stop * 1e9:.1f} ns, {least} needed")
+    return measure.mean_frequency(inside)
+
+
+def time_average(time, value, start, stop):
+    return measure.mean_value(time, value, start, stop)
+
+
+def period_samples(edges, time, rail, start, stop):
+    """(rail, frequency, rail change) of every whole period inside [start, stop].
+
+    Each period is paired with the mean rail over it, so a rail that moves
+    slowly and steadily costs only the curvature of f over one period.
+    """
+    edges = measure.window(edges, start, stop)
+    if edges.size < 2:
+        return np.zeros(0), np.zeros(0), np.zeros(0)
+    levels, changes = [], []
+    for first, last in zip(edges[:-1], edges[1:]):
+        levels.append(measure.mean_value(time, rail, first, last))
+        changes.append(float(np.interp(last, time, rail) - np.interp(first, time, rail)))
+    return np.array(levels), 1.0 / np.diff(edges), np.array(changes)
+
+
+def local_fit(volts, values, at, width):
+    """Value and slope at each point of a quadratic fitted to the samples
+    within width of it, weighted by a tricube of the distance."""
+    results, slopes = [], []
+    for point in np.atleast_1d(at):
+        distance = np.abs(volts - point)
+        reach = max(width, np.sort(distance)[min(8, distance.size - 1)] * 1.01)
+        weight = np.clip(1 - (distance / reach) ** 3, 0, None) ** 3
+        used = weight > 0
+        if used.sum() < 4:
+            raise CharacteriseError(f"too few samples near {point:.3f} V for a local fit")
+        offset = volts[used] - point
+        root = np.sqrt(weight[used])
+        design = np.column_stack([np.ones_like(offset), offset, offset ** 2]) * root[:, None]
+        solution, *_ = np.linalg.lstsq(design, values[used] * root, rcond=None)
+        results.append(solution[0])
+        slopes.append(solution[1])
+    return np.array(results), np.array(slopes)
+
+
+def fit_rails(volts, freqs, rails, width=0.08):
+    """Frequencies on the grid rails from samples along a rail ramp.
+
+    ln f is fitted locally by a weighted quadratic, since the ring's pull-ups
+    work near threshold and no low-order polynomial holds over the whole
+    span. The grid may reach REACH_MAX beyond the samples at either end.
+    Returns (frequencies, rms residual of ln f, ln-slope at each grid rail).
+    """
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    rails = np.asarray(rails, dtype=float)
+    if volts.size < 12 or volts.shape != freqs.shape:
+        raise CharacteriseError(f"{volts.size} samples are too few for a rail fit")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))) or np.any(freqs <= 0):
+        raise CharacteriseError("rail fit samples must be finite and frequencies positive")
+    if volts.min() > rails[0] + REACH_MAX or volts.max() < rails[-1] - REACH_MAX:
+        raise CharacteriseError(f"samples cover {volts.min():.3f} to {volts.max():.3f} V, "
+                                f"not {rails[0]:.2f} to {rails[-1]:.2f} V")
+    logs = np.log(freqs)
+    values, slope = local_fit(volts, logs, rails, width)
+    at_samples, _ = local_fit(volts, logs, volts, width)
+    residual = float(np.sqrt(np.mean((at_samples - logs) ** 2)))
+    return np.exp(values), residual, slope
+
+
+def bank_fractions(codes, periods):
+    """Period of every band as a fraction of the bank's span, from a few bands.
+
+    The period is taken as linear in the switched-in capacitance: T(code) =
+    T31 + sum of w_i over the bits that are low. Returns the fraction
+    (T(code) - T31)/(T0 - T31) for codes 0 to 31 and the largest residual of
+    the fit as a fraction of the band-0 period.
+    """
+    codes = np.asarray(codes, dtype=int)
+    periods = np.asarray(periods, dtype=float)
+    if codes.size != periods.size or 31 not in codes or 0 not in codes:
+        raise CharacteriseError("bank fit needs bands 0 and 31 among its codes")
+    low = np.array([[0.0 if (code >> bit) & 1 else 1.0 for bit in range(5)] for code in codes])
+    design = np.hstack([np.ones((codes.size, 1)), low])
+    if np.linalg.matrix_rank(design) < 6:
+        raise CharacteriseError("bank fit needs every bit cleared alone at least once")
+    solution, *_ = np.linalg.lstsq(design, periods, rcond=None)
+    residual = float(np.max(np.abs(design @ solution - periods)) / np.max(periods))
+    every = np.array([[0.0 if (code >> bit) & 1 else 1.0 for bit in range(5)] for code in BANDS])
+    model = solution[0] + every @ solution[1:]
+    span = model[0] - model[31]
+    if span <= 0:
+        raise CharacteriseError("band 0 is not slower than band 31")
+    return (model - model[31]) / span, residual
+
+
+def ring_table(p31, p0, fractions):
+    """Frequencies (bands, rails) from the band-31 and band-0 periods at each rail."""
+    p31 = np.asarray(p31, dtype=float)
+    p0 = np.asarray(p0, dtype=float)
+    periods = p31[None, :] + np.asarray(fractions)[:, None] * (p0 - p31)[None, :]
+    return 1.0 / periods
+
+
+def pole_from_response(freqs, response):
+    """Low-frequency gain and -3 dB frequency of a transfer, interpolated in log f."""
+    freqs = np.asarray(freqs, dtype=float)
+    magnitude = np.abs(np.asarray(response, dtype=complex))
+    if freqs.size < 3 or magnitude.shape != freqs.shape or not np.all(np.isfinite(magnitude)):
+        raise CharacteriseError("pole fit needs three or more finite response points")
+    gain = magnitude[0]
+    below = np.nonzero(magnitude < gain / math.sqrt(2))[0]
+    if gain <= 0 or below.size == 0 or below[0] == 0:
+        raise CharacteriseError("the response does not fall through -3 dB inside the sweep")
+    k = below[0]
+    level = gain / math.sqrt(2)
+    fraction = (magnitude[k - 1] - level) / (magnitude[k - 1] - magnitude[k])
+    pole = math.exp(math.log(freqs[k - 1]) + fraction * (math.log(freqs[k]) - math.log(freqs[k - 1])))
+    return gain, pole
+
+
+def held_range(vctrl, vreg, error):
+    """First unbroken run of sweep points with the rail within error of vctrl."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    held = np.abs(np.asarray(vreg, dtype=float) - vctrl) <= error
+    if not held.any():
+        raise CharacteriseError("the rail is not held anywhere along the sweep")
+    first = int(np.argmax(held))
+    last = first
+    while last + 1 < held.size and held[last + 1]:
+        last += 1
+    return float(vctrl[first]), float(vctrl[last])
+
+
+def pulse_widths(time, value, level):
+    """(rise, width) of every whole high pulse of a trace."""
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    widths = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size:
+            widths.append((rise, after[0] - rise))
+    return widths
+
+
+def edge_delay(clock_edges, out_edges, periods):
+    """Delay from a clock edge to each output edge, one value for all.
+
+    An output edge may come more than a clock period after the edge that
+    caused it, so each window, at its own clock period, gives the delay
+    modulo that period. The delay that brings every window together is
+    taken. clock_edges and out_edges are lists, one array per window.
+    """
+    if len(clock_edges) != len(out_edges) or len(clock_edges) != len(periods):
+        raise CharacteriseError("edge delay needs clock edges, output edges and a period a window")
+    remainders, used = [], []
+    for clock, out, period in zip(clock_edges, out_edges, periods):
+        clock = np.asarray(clock, dtype=float)
+        for edge in np.asarray(out, dtype=float):
+            before = clock[clock < edge]
+            if before.size:
+                remainders.append(edge - before[-1])
+                used.append(period)
+    if len(remainders) < 3:
+        raise CharacteriseError(f"{len(remainders)} output edges with a clock edge before them, "
+                                f"3 needed")
+    remainders, used = np.array(remainders), np.array(used)
+    if used.max() < 1.2 * used.min():
+        raise CharacteriseError("edge delay needs windows whose periods differ by 20% or more")
+    grid = np.arange(0.0, 4 * used.max(), 1e-12)
+    counts = np.round((grid[:, None] - remainders[None, :]) / used[None, :])
+    counts = np.maximum(counts, 0)
+    cost = np.abs(remainders[None, :] + counts * used[None, :] - grid[:, None])
+    worst = cost.max(axis=1)
+    best = int(np.argmin(worst))
+    if worst[best] > 0.05 * used.min():
+        raise CharacteriseError("output edges do not keep one delay from the clock")
+    return float(np.mean(remainders + counts[best] * used))
+
+
+def thresholds(sweep, output, level, edge):
+    """Input values where output crosses level, in the direction given."""
+    return measure.crossings(sweep, output, level, edge) if np.all(np.diff(sweep) > 0) \
+        else -measure.crossings(-np.asarray(sweep), output, level, edge)
+
+
+def fit_filter(freqs, admittance):
+    """R, C and C2 of a series R-C with a shunt C2 from its admittance."""
+    freqs = np.asarray(freqs, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if freqs.size < 4 or admittance.shape != freqs.shape or not np.all(np.isfinite(admittance)):
+        raise CharacteriseError("filter fit needs four or more finite admittance points")
+    omega = 2 * math.pi * freqs
+
+    def solve(c2):
+        branch = 1.0 / (admittance - 1j * omega * c2)
+        resistance = float(np.median(branch.real))
+        elastance = float(np.median(-branch.imag * omega))
+        model = 1j * omega * c2 + 1.0 / (resistance + 1.0 / (1j * omega / elastance))
+        error = float(np.sum(np.abs(model / admittance - 1) ** 2))
+        return error, resistance, elastance
+
+    top = float(admittance[-1].imag / omega[-1])
+    if not top > 0:
+        raise CharacteriseError("filter admittance is not capacitive at the top frequency")
+    low, high = 0.5 * top, 1.5 * top
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(100):
+        left = high - golden * (high - low)
+        right = low + golden * (high - low)
+        if solve(left)[0] < solve(right)[0]:
+            high = right
+        else:
+            low = left
+    c2 = (low + high) / 2
+    error, resistance, elastance = solve(c2)
+    if resistance <= 0 or elastance <= 0 or c2 <= 0:
+        raise CharacteriseError("filter admittance does not fit a series R-C with shunt C2")
+    if error / freqs.size > 1e-3:
+        raise CharacteriseError(f"filter fit leaves {math.sqrt(error / freqs.size):.2%} rms")
+    return resistance, 1.0 / elastance, c2
+
+
+def fit_white_flicker(freqs, psd):
+    """(white, flicker) of psd = white + flicker/f, fitted in relative error."""
+    freqs = np.asarray(freqs, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if freqs.size < 3 or psd.shape != freqs.shape or np.any(psd <= 0) \
+            or not np.all(np.isfinite(psd)):
+        raise CharacteriseError("white and flicker fit needs three or more positive points")
+    design = np.column_stack([np.ones_like(freqs), 1.0 / freqs]) / psd[:, None]
+    solution, *_ = np.linalg.lstsq(design, np.ones_like(freqs), rcond=None)
+    return max(float(solution[0]), 0.0), max(float(solution[1]), 0.0)
+
+
+def kick_sensitivity(edges, kicks, charges, period):
+    """Phase moved per unit charge of each kick, and the kick's phase.
+
+    edges are the ring's rising edges, kicks the kick times. The edges of
+    the 4 periods before a kick and of 1.5 to 5 periods after it are fitted
+    together by a quadratic in the edge count plus a step at the kick, so a
+    slow drift of the rail does not read as a phase step. Returns (phase of
+    each kick as a fraction of a period after the last edge, rad/C of each).
+    """
+    edges = np.asarray(edges, dtype=float)
+    if period <= 0 or len(kicks) != len(charges) or len(kicks) == 0:
+        raise CharacteriseError("kick fit needs a period and one charge a kick")
+    phases, gains = [], []
+    for kick, charge in zip(kicks, charges):
+        if charge == 0:
+            raise CharacteriseError("a kick of zero charge")
+        before = edges[(edges > kick - 4.2 * period) & (edges < kick)]
+        after = edges[(edges > kick + 1.5 * period) & (edges < kick + 5.2 * period)]
+        if before.size < 3 or after.size < 2:
+            raise CharacteriseError(f"too few ring edges around the kick at {kick * 1e9:.2f} ns")
+        count_before = np.arange(before.size, dtype=float)
+        skipped = int(round((after[0] - before[-1]) / period)) - 1
+        count_after = before.size + skipped + np.arange(after.size, dtype=float)
+        count = np.concatenate([count_before, count_after])
+        step = np.concatenate([np.zeros(before.size), np.ones(after.size)])
+        design = np.column_stack([np.ones_like(count), count, count ** 2, step])
+        solution, *_ = np.linalg.lstsq(design, np.concatenate([before, after]), rcond=None)
+        shift = solution[3]
+        phases.append(((kick - before[-1]) / period) % 1.0)
+        gains.append(-2 * math.pi * shift / period / charge)
+    return np.array(phases), np.array(gains)
+
+
+def periodic_interp(phases, values, at):
+    order = np.argsort(phases)
+    phases = np.asarray(phases)[order]
+    values = np.asarray(values)[order]
+    wrapped_phase = np.concatenate([phases - 1, phases, phases + 1])
+    wrapped_value = np.concatenate([values, values, values])
+    return np.interp(np.asarray(at) % 1.0, wrapped_phase, wrapped_value)
+
+
+def ring_phase_noise(sensitivity, white, flicker, nodes=8):
+    """White and flicker coefficients of the ring's one-sided phase noise.
+
+    sensitivity (rad/C) and white (A^2/Hz) are sampled at equal phases over
+    one period; flicker holds one row a device of flicker numerators (A^2,
+    density flicker/f) at the same phases. Each of the nodes is taken to see
+    the same sources shifted in phase. S(f) = white/f^2 + flicker/f^3.
+    """
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    white = np.asarray(white, dtype=float)
+    flicker = np.atleast_2d(np.asarray(flicker, dtype=float))
+    if sensitivity.ndim != 1 or white.shape != sensitivity.shape \
+            or flicker.shape[1] != sensitivity.size:
+        raise CharacteriseError("sensitivity and noise must share one phase grid")
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise CharacteriseError("noise densities must not be negative")
+    scale = nodes / (2 * math.pi) ** 2
+    white_term = scale * float(np.mean(sensitivity ** 2 * white))
+    flicker_term = scale * float(np.sum(np.mean(sensitivity[None, :] * np.sqrt(flicker),
+                                                axis=1) ** 2))
+    return white_term, flicker_term
+
+
+# ------------------------------------------------------------------------------
+# ngspice files
+# ------------------------------------------------------------------------------
+
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file, real or complex, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"no raw file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        flags = next(l for l in lines if l.startswith("Flags:")).split(":")[1]
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise CharacteriseError(f"{path}: not an ngspice ASCII raw file ({error})") from None
+    names = [lines[start + k].split()[1] for k in range(count)]
+    words = " ".join(lines[values_at:]).split()
+    is_complex = "complex" in flags
+    per_point = count + 1
+    if len(words) != points * per_point:
+        raise CharacteriseError(f"{path}: {len(words)} values for {points} points of {count}")
+    data = {}
+    table = np.array(words, dtype=object).reshape(points, per_point)[:, 1:]
+    for column, name in enumerate(names):
+        cells = table[:, column]
+        try:
+            if is_complex:
+                pairs = [cell.split(",") for cell in cells]
+                data[name] = np.array([complex(float(a), float(b)) for a, b in pairs])
+            else:
+                data[name] = np.array([float(cell) for cell in cells])
+        except ValueError:
+            raise CharacteriseError(f"{path}: unreadable value in {name}") from None
+    return data
+
+
+def device_noise(data):
+    """Output noise density squared (V^2/Hz) of every device, by top instance."""
+    names = [name for name in data if re.match(r"onoise[._][a-z]\.", name)]
+    totals = [name for name in names
+              if not any(name != other and name.startswith(other)
+                         and name[len(other)] in "._" for other in names)]
+    groups = {}
+    for name in totals:
+        instance = re.match(r"onoise[._][a-z]\.([^.]+)", name).group(1)
+        groups[instance] = groups.get(instance, 0.0) + data[name].real ** 2
+    if not groups:
+        raise CharacteriseError("noise run holds no device contributions")
+    return groups
+
+
+def log_values(text):
+    values = {}
+    for name, value in re.findall(r"^([A-Za-z_]\w*) = (\S+)\s*$", text, re.M):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise CharacteriseError(f"unreadable value '{value}' for {name}") from None
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Bench:
+    corner:  str
+    vdd:     float
+    temp:    float
+    header:  Path
+    netlist: Path
+    work:    Path
+    log:     list = field(default_factory=list)
+    runs:    list = field(default_factory=list)
+
+    def deck(self, title, temp, body, control):
+        return "\n".join([
+            f"* tutrin characterisation: {title}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".temp {temp:g}",
+            f".param vdd={self.vdd:g}",
+            "",
+            body,
+            "",
+            ".options method=trap",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "set filetype=ascii",
+            control,
+            "quit",
+            ".endc",
+            ".end",
+            "",
+        ])
+
+    def simulate(self, name, temp, body, control):
+        folder = self.work / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for old in folder.iterdir():
+            if old.is_file():
+                old.unlink()
+        (folder / "run.sp").write_text(self.deck(name, temp, body, control))
+        started = os.times()
+        environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+        try:
+            with open(folder / "run.log", "w") as log:
+                status = subprocess.call(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                         stderr=subprocess.STDOUT, env=environment)
+        except OSError as error:
+            raise CharacteriseError(f"cannot run ngspice: {error}") from None
+        ended = os.times()
+        cpu = (ended.children_user - started.children_user) + \
+              (ended.children_system - started.children_system)
+        self.runs.append((name, cpu))
+        text = (folder / "run.log").read_text(errors="replace")
+        if status != 0 or re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|"
+                                    r"simulation\(s\) aborted|no such vector|"
+                                    r"Undefined parameter|Unable to open", text, re.M):
+            raise CharacteriseError(f"ngspice failed in {folder}; see run.log")
+        used = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+        if not used:
+            raise CharacteriseError(f"{folder}: ngspice ran no analysis")
+        if any(abs(value - temp) > 0.01 for value in used):
+            raise CharacteriseError(f"{folder}: ran at {sorted(used)} C, not {temp:g} C")
+        return folder, text
+
+    def note(self, text):
+        self.log.append(text)
+
+
+def pin(name, level, ohms="1k"):
+    return f"V{name} {name}_src 0 {level}\nR{name} {name}_src {name} {ohms}"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def steps(times, values, edge=100e-12):
+    points = [(0.0, values[0])]
+    for when, old, new in zip(times[1:], values[:-1], values[1:]):
+        points += [(when, old), (when + edge, new)]
+    return pwl(points)
+
+
+def bias_block(vdd, used):
+    """tutrin_bias with every output not in used into its receiving diode."""
+    lines = [pin("en", f"{vdd:g}"),
+             "xbias vdd 0 en ib_reg ib_cp ib_win ib_dcc tutrin_bias"]
+    for port in ("ib_reg", "ib_cp", "ib_win", "ib_dcc"):
+        if port not in used:
+            lines.append(f"XMD{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 "
+                         f"ad=1.16 as=1.16 pd=8.58 ps=8.58 ; receiver diode")
+    return "\n".join(lines)
+
+
+def ring_block(vdd, band, hold, band_source=None, shifters=True, divider=False):
+    """Ring on vreg with its shifters and the prescaler as load.
+
+    A held ring in a DC or noise run needs no shifters: they load only its
+    switching nodes.
+    """
+    lines = []
+    if band_source is None:
+        for bit in range(5):
+            lines.append(pin(f"b{bit}", f"{vdd if (band >> bit) & 1 else 0:g}"))
+    else:
+        lines.append(band_source)
+    lines += [
+        pin("hold", hold),
+        "xring vreg 0 hold b0 b1 b2 b3 b4 p0 n0 p1 n1 p2 n2 p3 n3 tutrin_ring",
+    ]
+    if not shifters:
+        return "\n".join(lines)
+    lines += [
+        "xls0 vdd 0 vreg p0 n0 div_clk div_clkb tutrin_lvshift",
+        "xls1 vdd 0 vreg p1 n1 dum1_p dum1_n tutrin_lvshift",
+        "xls2 vdd 0 vreg p2 n2 buf_inp buf_inn tutrin_lvshift",
+        "xls3 vdd 0 vreg p3 n3 dum3_p dum3_n tutrin_lvshift",
+        "xpre vdd 0 div_clk mc pclk tutrin_prescaler",
+        "Cw_div_clk div_clk 0 4f",
+        "Cw_pclk pclk 0 5f",
+        "Cw_div_clkb div_clkb 0 6f",
+        "Cbuf_inp buf_inp 0 15f",
+        "Cbuf_inn buf_inn 0 15f",
+        "Cw_dum1_p dum1_p 0 6f",
+        "Cw_dum1_n dum1_n 0 6f",
+        "Cw_dum3_p dum3_p 0 6f",
+        "Cw_dum3_n dum3_n 0 6f",
+    ]
+    if not divider:
+        return "\n".join(lines + [pin("mc", "0")])
+    lines += [
+        pin("s0", "0"), pin("s1", "0"), pin("s2", "0"),
+        "xcnt vdd 0 pclk s0 s1 s2 mc div tutrin_counter",
+        "Cw_mc mc 0 3f",
+        "Cw_div div 0 8f",
+        pin("ref", "0"),
+        "xpfd vdd 0 ref div up upb dn dnb tutrin_pfd",
+        "Cw_up up 0 3f\nCw_upb upb 0 3f\nCw_dn dn 0 3f\nCw_dnb dnb 0 3f",
+    ]
+    return "\n".join(lines)
+
+
+def rail_block(vdd, vmid_source):
+    """Regulator fed through the loop filter, preset to a bench vmid."""
+    return "\n".join([
+        f"Vvmid vmid_src 0 {vmid_source}",
+        "Rvmid vmid_src vmid 1k noisy=0",
+        pin("preset", f"{vdd:g}"),
+        pin("presetb", "0"),
+        "xlpf 0 vctrl preset presetb vmid tutrin_lpf",
+        pin("en_reg", f"{vdd:g}"),
+        "xreg vdd 0 en_reg vctrl ib_reg vreg_out tutrin_regulator",
+        "Vload vreg_out vreg 0 ; meter of the ring current",
+    ])
+
+
+# ------------------------------------------------------------------------------
+# Ring over band and rail
+# ------------------------------------------------------------------------------
+
+def ring_schedule(plateau):
+    """vmid source points, band windows [(start, code, in plateau)] and stop time.
+
+    The source ramps the rail through the loop filter while the bands
+    alternate between 31 and 0. With plateau, the ramp pauses for the bank's
+    bands near the middle of the range. vctrl lags the ramped source by
+    about RAMP_LAG, so the source steps back by that much for the pause and
+    vctrl stays nearly still.
+    """
+    ramp_start = T_RELEASE + 20e-9
+    first = T_RELEASE + T_START
+    middle = (RAMP_FROM + RAMP_TO) / 2
+    lag = RAMP_RATE * RAMP_LAG
+    windows, points = [], [(0.0, RAMP_FROM), (ramp_start, RAMP_FROM)]
+    now, index = first, 0
+    level = RAMP_FROM + RAMP_RATE * (first - ramp_start)
+    points.append((first, level))
+    paused = not plateau
+    while level < RAMP_TO:
+        if not paused and level >= middle:
+            points.append((now + 1e-9, level - lag))
+            for code in WEIGHT_CODES:
+                windows.append((now, code, True))
+                now += T_BAND
+            points += [(now, level - lag), (now + 1e-9, level)]
+            paused = True
+            continue
+        windows.append((now, 31 if index % 2 == 0 else 0, False))
+        index += 1
+        now += T_BAND
+        level += RAMP_RATE * T_BAND
+        points.append((now, level))
+    return points, windows, now + 1e-9
+
+
+def run_ring(bench, temp, fractions=None, divider=False):
+    plateau = fractions is None
+    points, windows, stop = ring_schedule(plateau)
+    times = [0.0] + [start for start, _, _ in windows]
+    codes = [windows[0][1]] + [code for _, code, _ in windows]
+    band_lines = []
+    for bit in range(5):
+        levels = [bench.vdd if (code >> bit) & 1 else 0.0 for code in codes]
+        band_lines.append(f"Vb{bit} b{bit}_src 0 {steps(times, levels)}\n"
+                          f"Rb{bit} b{bit}_src b{bit} 1k")
+    hold = pwl([(0, bench.vdd), (T_RELEASE, bench.vdd), (T_RELEASE + 100e-12, 0)])
+    body = "\n".join([
+        f"Vdd vdd 0 {bench.vdd:g}",
+        bias_block(bench.vdd, {"ib_reg"}),
+        rail_block(bench.vdd, pwl(points)),
+        ring_block(bench.vdd, windows[0][1], hold, "\n".join(band_lines), divider=divider),
+    ])
+    saved = "v(vreg) v(vctrl) v(p0) v(n0) i(vload)" + (" v(div)" if divider else "")
+    control = "\n".join([
+        f"tran {STEP_RING:.4g} {stop:.6g} 0 {STEP_RING:.4g}",
+        f"wrdata wave.txt {saved}",
+    ])
+    folder, _ = bench.simulate(f"ring_{temp:g}", temp, body, control)
+    time, columns = measure.read_wrdata(folder / "wave.txt", saved.split())
+    result = analyse_ring(bench, temp, windows, time, columns, fractions)
+    if divider:
+        result["div_delay"] = divider_delay(bench, windows, time, columns)
+    return result
+
+
+def analyse_ring(bench, temp, windows, time, columns, fractions=None):
+    vreg = columns["v(vreg)"]
+    edges = measure.crossings(time, columns["v(p0)"] - columns["v(n0)"], 0.0, "rise")
+    samples = {}
+    currents = []
+    for start, code, in_plateau in windows:
+        begin, end = start + T_BAND_SETTLE, start + T_BAND
+        levels, freqs, changes = period_samples(edges, time, vreg, begin, end)
+        if levels.size == 0:
+            continue
+        worst = float(np.max(np.abs(changes)))
+        if worst > SLEW_MAX:
+            raise CharacteriseError(f"{temp:g} C: rail moved {worst * 1e3:.1f} mV in one period "
+                                    f"of band {code} near {levels[0]:.3f} V")
+        samples.setdefault((code, in_plateau), []).append((levels, freqs))
+        if code in (0, 31) and not in_plateau:
+            currents.append((float(np.mean(levels)),
+                             time_average(time, columns["i(vload)"], begin, end)))
+
+    curves, slopes = {}, {}
+    for code in (31, 0):
+        pieces = samples.get((code, False), []) + samples.get((code, True), [])
+        volts = np.concatenate([v for v, _ in pieces])
+        freqs = np.concatenate([f for _, f in pieces])
+        table, residual, slope = fit_rails(volts, freqs, RAILS)
+        if residual > FIT_RMS_MAX:
+            raise CharacteriseError(f"{temp:g} C: band {code} leaves {residual:.2%} rms about "
+                                    f"its rail fit")
+        curves[code], slopes[code] = table, slope
+        volts_all, logs_all = volts, np.log(freqs)
+        for levels, freqs in pieces:
+            expected, _ = local_fit(volts_all, logs_all, levels[:1], 0.08)
+            first = math.log(freqs[0]) - float(expected[0])
+            if abs(first) > SETTLE_MAX:
+                raise CharacteriseError(f"{temp:g} C: band {code} at {levels[0]:.3f} V is "
+                                        f"{first:.2%} from its fit in the first period of a window")
+
+    if fractions is None:
+        fractions, residual_bank = plateau_fractions(samples, curves, slopes)
+        bench.note(f"ring {temp:g} C: bank fit residual {residual_bank:.2%}")
+    frequencies = ring_table(1.0 / curves[31], 1.0 / curves[0], fractions)
+    volts, amps = np.array(currents).T
+    order = np.argsort(volts)
+    bench.note(f"ring {temp:g} C: band 0 {curves[0][0] / 1e6:.1f} to {curves[0][-1] / 1e6:.1f} MHz, "
+               f"band 31 {curves[31][0] / 1e6:.1f} to {curves[31][-1] / 1e6:.1f} MHz over "
+               f"{RAILS[0]:.2f} to {RAILS[-1]:.2f} V")
+    return {"ring_hz": frequencies, "fractions": fractions,
+            "current": (volts[order], amps[order])}
+
+
+def plateau_fractions(samples, curves, slopes):
+    """Bank fractions from the plateau windows, each moved to one rail.
+
+    Each band is moved along a ln-slope between those of bands 31 and 0 in
+    proportion to its own fraction, which two passes settle.
+    """
+    found = {}
+    for code in WEIGHT_CODES:
+        pieces = samples.get((code, True))
+        if not pieces:
+            raise CharacteriseError(f"no ring periods in the band {code} window of the bank run")
+        levels = np.concatenate([v for v, _ in pieces])
+        freqs = np.concatenate([f for _, f in pieces])
+        found[code] = (float(np.mean(levels)), float(np.mean(np.log(freqs))))
+    reference = float(np.mean([level for level, _ in found.values()]))
+    slope31 = float(np.interp(reference, RAILS, slopes[31]))
+    slope0 = float(np.interp(reference, RAILS, slopes[0]))
+    fractions = 1.0 - BANDS / 31.0
+    for _ in range(2):
+        periods = []
+        for code in WEIGHT_CODES:
+            level, log_freq = found[code]
+            slope = slope31 + fractions[code] * (slope0 - slope31)
+            periods.append(math.exp(-(log_freq + slope * (reference - level))))
+        fractions, residual = bank_fractions(WEIGHT_CODES, periods)
+    return fractions, residual
+
+
+def divider_delay(bench, windows, time, columns):
+    """Ring edge to div edge over the windows near the middle of the rails."""
+    clock = measure.crossings(time, columns["v(p0)"] - columns["v(n0)"], 0.0, "rise")
+    div = measure.crossings(time, columns["v(div)"], bench.vdd / 2, "rise")
+    middle = 0.667 * bench.vdd
+    clocks, outs, periods = [], [], []
+    for start, _, _ in windows:
+        begin, end = start + T_BAND_SETTLE, start + T_BAND
+        if abs(time_average(time, columns["v(vreg)"], begin, end) - middle) > 0.06:
+            continue
+        clocks.append(measure.window(clock, begin - 20e-9, end))
+        outs.append(measure.window(div, begin, end))
+        periods.append(1.0 / window_frequency(clock, begin, end))
+    return edge_delay(clocks, outs, periods)
+
+
+# ------------------------------------------------------------------------------
+# Regulator with the ring's mean current
+# ------------------------------------------------------------------------------
+
+def load_lines(vdd, band, vctrl, guess_ohms):
+    """Regulator on a held ring plus a kit resistor for the running ring's current."""
+    length = max(1.0, guess_ohms / 320.0 * 5.73)
+    return "\n".join([
+        f".param load_length={length:.4f}",
+        f"Vdd vdd 0 {vdd:g}",
+        rail_block(vdd, f"dc {vctrl:.4f} ac 1"),
+        ring_block(vdd, band, f"{vdd:g}", shifters=False),
+        "Vmres vreg rload 0 ; meter of the load resistor",
+        "XRload rload 0 0 sky130_fd_pr__res_high_po_5p73 l={load_length} ; running ring's mean current",
+    ]), length
+
+
+def load_passes(length, target):
+    """Control lines that set the resistor so that the rail carries target amps."""
+    lines = [f"let length = {length:.4f}"]
+    for _ in range(3):
+        lines += [
+            "op",
+            "let held = i(vload) - i(vmres)",
+            f"let length = length * i(vmres) / ({target:.6g} - held)",
+            "alterparam load_length = $&length",
+            "reset",
+        ]
+    lines += ["op", "let load_a = i(vload)", "let vreg_v = v(vreg)", "let vctrl_v = v(vctrl)",
+              "echo \"load_a = $&load_a\"", "echo \"vreg_v = $&vreg_v\"",
+              "echo \"vctrl_v = $&vctrl_v\""]
+    return lines
+
+
+def checked_load(text, target):
+    values = log_values(text)
+    for name in ("load_a", "vreg_v", "vctrl_v"):
+        if name not in values:
+            raise CharacteriseError(f"load run printed no {name}")
+    if abs(values["load_a"] - target) > 0.05 * target:
+        raise CharacteriseError(f"load {values['load_a'] * 1e3:.2f} mA against "
+                                f"{target * 1e3:.2f} mA of the running ring")
+    return values
+
+
+def run_rail(bench, temp, vctrl, current):
+    """Offset, pole and held range of the regulator with the ring's mean current."""
+    body, length = load_lines(bench.vdd, 15, vctrl, vctrl / current)
+    body = bias_block(bench.vdd, {"ib_reg"}) + "\n" + body
+    control = load_passes(length, current) + [
+        "ac dec 20 100k 2G",
+        "let transfer_re = real(v(vreg)/v(vctrl))",
+        "let transfer_im = imag(v(vreg)/v(vctrl))",
+        "wrdata transfer.txt transfer_re transfer_im",
+        f"dc Vvmid {RAILS[0] - 0.06:.3f} {RAILS[-1] + 0.08:.3f} 0.005",
+        "wrdata held.txt v(vctrl) v(vreg)",
+    ]
+    folder, text = bench.simulate(f"rail_{temp:g}", temp, body, "\n".join(control))
+    values = checked_load(text, current)
+    freqs, columns = read_sweep(folder / "transfer.txt", ["transfer_re", "transfer_im"])
+    response = columns["transfer_re"] + 1j * columns["transfer_im"]
+    gain, pole = pole_from_response(freqs, response)
+    _, sweep = read_sweep(folder / "held.txt", ["v(vctrl)", "v(vreg)"])
+    low, high = held_range(sweep["v(vctrl)"], sweep["v(vreg)"], HELD_ERROR)
+    offset = values["vreg_v"] - values["vctrl_v"]
+    bench.note(f"regulator {temp:g} C: offset {offset * 1e3:.1f} mV, pole {pole / 1e6:.1f} MHz, "
+               f"gain {gain:.3f}, held {low:.3f} to {high:.3f} V, "
+               f"{current * 1e3:.2f} mA at {vctrl:.3f} V")
+    return {"offset": offset, "pole": pole, "held": (low, high)}
+
+
+# ------------------------------------------------------------------------------
+# Charge pump over vctrl
+# ------------------------------------------------------------------------------
+
+def run_pump(bench, temp):
+    states = {"up": (bench.vdd, 0, 0, bench.vdd), "dn": (0, bench.vdd, bench.vdd, 0),
+              "off": (0, bench.vdd, 0, bench.vdd)}
+    body = "\n".join([
+        f"Vdd vdd 0 {bench.vdd:g}",
+        bias_block(bench.vdd, {"ib_reg", "ib_cp"}),
+        rail_block(bench.vdd, "1.2"),
+        ring_block(bench.vdd, 31, f"{bench.vdd:g}", shifters=False),
+        pin("en_cp", f"{bench.vdd:g}"),
+        "Vup up_src 0 0\nRup up_src up 1k",
+        "Vupb upb_src 0 0\nRupb upb_src upb 1k",
+        "Vdn dn_src 0 0\nRdn dn_src dn 1k",
+        "Vdnb dnb_src 0 0\nRdnb dnb_src dnb 1k",
+        "xcp vdd 0 en_cp up upb dn dnb vreg ib_cp vctrl tutrin_cp",
+    ])
+    control = []
+    for state, levels in states.items():
+        for source, level in zip(("Vup", "Vupb", "Vdn", "Vdnb"), levels):
+            control.append(f"alter {source} dc = {level:g}")
+        control += ["dc Vvmid 0.86 1.54 0.02",
+                    f"wrdata {state}.txt v(vctrl) v(vreg) i(Vvmid)"]
+    folder, _ = bench.simulate(f"pump_{temp:g}", temp, body, "\n".join(control))
+    sweeps = {}
+    for state in states:
+        sweep, columns = read_sweep(folder / f"{state}.txt", ["v(vctrl)", "v(vreg)", "i(vvmid)"])
+        sweeps[state] = columns
+    return pump_currents(sweeps, PUMP_V)
+
+
+def read_sweep(path, names):
+    """Columns of a wrdata file of a DC sweep (first column is the sweep)."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"no sweep file {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise CharacteriseError(f"{path} is empty")
+    header = lines[0].split()
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise CharacteriseError(f"{path}: unreadable data ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise CharacteriseError(f"{path}: {data.shape} values for {len(header)} names")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise CharacteriseError(f"{path}: no column for {', '.join(missing)}")
+    return data[:, 0], {name.lower(): columns[name.lower()] for name in names}
+
+
+def pump_currents(sweeps, grid):
+    """Up and down currents on the vctrl grid, the idle current taken out.
+
+    The current into the bench source is what the pump delivers, so up is
+    positive and down negative there; both are returned as magnitudes.
+    """
+    def on_grid(columns):
+        volts = columns["v(vctrl)"]
+        if np.any(np.diff(volts) <= 0):
+            raise CharacteriseError("vctrl does not rise along the pump sweep")
+        if volts[0] > grid[0] or volts[-1] < grid[-1]:
+            raise CharacteriseError(f"pump sweep covers {volts[0]:.3f} to {volts[-1]:.3f} V, "
+                                    f"not {grid[0]:.2f} to {grid[-1]:.2f} V")
+        return np.interp(grid, volts, columns["i(vvmid)"])
+
+    for state, columns in sweeps.items():
+        follow = np.interp(grid, columns["v(vctrl)"], columns["v(vreg)"] - columns["v(vctrl)"])
+        if np.max(np.abs(follow)) > 0.05:
+            raise CharacteriseError(f"pump sweep ({state}): vreg is {np.max(np.abs(follow)) * 1e3:.0f} "
+                                    f"mV from vctrl, so the regulator is not following")
+    idle = on_grid(sweeps["off"])
+    up = on_grid(sweeps["up"]) - idle
+    down = on_grid(sweeps["dn"]) - idle
+    if np.any(up <= 0) or np.any(down >= 0):
+        raise CharacteriseError("pump currents have the wrong sign: up must source into vctrl "
+                                "and down must sink")
+    return up, -down
+
+
+# ------------------------------------------------------------------------------
+# Phase detector, divider, window, filter
+# ------------------------------------------------------------------------------
+
+def run_pfd(bench, vmid):
+    period = 1 / F_REF
+    clock = f"pulse(0 {bench.vdd:g} 5n 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})"
+    body = "\n".join([
+        f"Vdd vdd 0 {bench.vdd:g}",
+        bias_block(bench.vdd, {"ib_reg", "ib_cp"}),
+        rail_block(bench.vdd, f"{vmid:.4f}"),
+        ring_block(bench.vdd, 15, f"{bench.vdd:g}", shifters=False),
+        pin("en_cp", f"{bench.vdd:g}"),
+        f"Vref ref_src 0 {clock}\nRref ref_src ref 200",
+        f"Vdiv div_src 0 {clock}\nRdiv div_src div 200",
+        "Cw_ref ref 0 5f",
+        "Cw_div div 0 8f",
+        "xpfd vdd 0 ref div up upb dn dnb tutrin_pfd",
+        "xcp vdd 0 en_cp up upb dn dnb vreg ib_cp vctrl tutrin_cp",
+    ])
+    stop = 5e-9 + period + 2e-9
+    control = f"tran 10p {stop:.6g} 0 25p\nwrdata pfd.txt v(up) v(dn) v(ref)"
+    folder, _ = bench.simulate("pfd", bench.temp, body, control)
+    time, columns = measure.read_wrdata(folder / "pfd.txt", ["v(up)", "v(dn)", "v(ref)"])
+    return reset_delay(time, columns["v(up)"], columns["v(dn)"], bench.vdd / 2)
+
+
+def reset_delay(time, up, down, level):
+    """Mean width of the last up and down pulses for aligned inputs."""
+    ups = pulse_widths(time, up, level)
+    downs = pulse_widths(time, down, level)
+    if len(ups) < 2 or len(downs) < 2:
+        raise CharacteriseError(f"{len(ups)} up and {len(downs)} down pulses, two of each needed")
+    up_width, down_width = ups[-1][1], downs[-1][1]
+    if abs(up_width - down_width) > 0.5 * max(up_width, down_width):
+        raise CharacteriseError(f"aligned inputs gave up {up_width * 1e12:.0f} ps and down "
+                                f"{down_width * 1e12:.0f} ps")
+    return (up_width + down_width) / 2
+
+
+def run_window(bench):
+    body = "\n".join([
+        f"Vdd vdd 0 {bench.vdd:g}",
+        bias_block(bench.vdd, {"ib_win"}),
+        pin("en_win", f"{bench.vdd:g}"),
+        "Vrail rail_src 0 1.2\nRrail rail_src vreg 1k",
+        "xwin vdd 0 en_win ib_win vreg win_hi win_lo vmid tutrin_window",
+        "Cw_hi win_hi 0 5f\nCw_lo win_lo 0 5f",
+        pin("preset", f"{bench.vdd:g}"),
+        pin("presetb", "0"),
+        "xlpf 0 vctrl preset presetb vmid tutrin_lpf",
+    ])
+    low, high = 0.50 * bench.vdd, 0.85 * bench.vdd
+    control = "\n".join([
+        f"dc Vrail {low:.4f} {high:.4f} 0.25m",
+        "wrdata up.txt v(win_hi) v(win_lo) v(vmid)",
+        f"dc Vrail {high:.4f} {low:.4f} -0.25m",
+        "wrdata down.txt v(win_hi) v(win_lo) v(vmid)",
+    ])
+    folder, _ = bench.simulate("window", bench.temp, body, control)
+    rising, up = read_sweep(folder / "up.txt", ["v(win_hi)", "v(win_lo)", "v(vmid)"])
+    falling, down = read_sweep(folder / "down.txt", ["v(win_hi)", "v(win_lo)", "v(vmid)"])
+    return window_levels(rising, up, falling, down, bench.vdd)
+
+
+def window_levels(rising, up, falling, down, vdd):
+    """[low assert, vmid, high assert] and the mean hysteresis."""
+    def single(values, what):
+        if len(values) != 1:
+            raise CharacteriseError(f"{what} crossed {len(values)} times, once expected")
+        return float(values[0])
+
+    level = vdd / 2
+    high_set = single(thresholds(rising, up["v(win_hi)"], level, "rise"), "win_hi rising")
+    low_clear = single(thresholds(rising, up["v(win_lo)"], level, "fall"), "win_lo rising")
+    high_clear = single(thresholds(falling, down["v(win_hi)"], level, "fall"), "win_hi falling")
+    low_set = single(thresholds(falling, down["v(win_lo)"], level, "rise"), "win_lo falling")
+    hysteresis = ((high_set - high_clear) + (low_clear - low_set)) / 2
+    if high_set <= high_clear or low_clear <= low_set:
+        raise CharacteriseError("window thresholds show no hysteresis or the wrong sign")
+    vmid = float(np.median(up["v(vmid)"]))
+    if not low_set < vmid < high_set:
+        raise CharacteriseError("vmid lies outside the window")
+    return np.array([low_set, vmid, high_set]), hysteresis
+
+
+def run_filter(bench, vmid):
+    body = "\n".join([
+        pin("preset", "0"),
+        pin("presetb", f"{bench.vdd:g}"),
+        f"Vvmid vmid_src 0 {vmid:.4f}",
+        "Rvmid vmid_src vmid 1k noisy=0",
+        "Rdc vctrl vmid_src 1G noisy=0 ; DC path only",
+        "Iinj 0 vctrl dc 0 ac 1",
+        "xlpf 0 vctrl preset presetb vmid tutrin_lpf",
+    ])
+    control = "\n".join([
+        "ac dec 10 10k 300Meg",
+        "write filter_ac.raw v(vctrl)",
+        f"noise v(vctrl) Iinj dec 4 {NOISE_F[0]:.6g} {NOISE_F[-1]:.6g} 1",
+        "setplot noise1",
+        "write filter_noise.raw",
+    ])
+    folder, _ = bench.simulate("filter", bench.temp, body, control)
+    ac = read_raw(folder / "filter_ac.raw")
+    freqs = ac["frequency"].real
+    resistance, capacitance, shunt = fit_filter(freqs, 1.0 / ac["v(vctrl)"])
+    noise = read_raw(folder / "filter_noise.raw")
+    groups = device_noise(noise)
+    if "xlpf" not in groups:
+        raise CharacteriseError("the filter's noise run holds no tutrin_lpf device")
+    omega = 2 * math.pi * noise["frequency"].real
+    shunt_z = 1 / (1j * omega * shunt)
+    transfer = np.abs(shunt_z / (shunt_z + resistance + 1 / (1j * omega * capacitance)))
+    series = groups["xlpf"] / transfer ** 2
+    return resistance, capacitance, shunt, on_noise_grid(noise["frequency"].real, series)
+
+
+def on_noise_grid(freqs, psd):
+    freqs = np.asarray(freqs, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if freqs[0] > NOISE_F[0] * 1.001 or freqs[-1] < NOISE_F[-1] * 0.999:
+        raise CharacteriseError("noise run does not span the noise grid")
+    return np.exp(np.interp(np.log(NOISE_F), np.log(freqs), np.log(np.maximum(psd, 1e-60))))
+
+
+# ------------------------------------------------------------------------------
+# Noise of pump, bias and rail at the window floor
+# ------------------------------------------------------------------------------
+
+def run_noise(bench, floor, band, current):
+    """Pump and bias current noise at vctrl, rail noise at vreg, at the window floor.
+
+    The pump has both switches on, as it has in lock during the reset pulse.
+    """
+    body, length = load_lines(bench.vdd, band, floor, floor / current)
+    body = "\n".join([
+        bias_block(bench.vdd, {"ib_reg", "ib_cp"}),
+        body,
+        pin("en_cp", f"{bench.vdd:g}"),
+        pin("up", f"{bench.vdd:g}"), pin("upb", "0"),
+        pin("dn", f"{bench.vdd:g}"), pin("dnb", "0"),
+        "xcp vdd 0 en_cp up upb dn dnb vreg ib_cp vctrl tutrin_cp",
+        "Iinj 0 vctrl dc 0 ac 1",
+    ])
+    control = load_passes(length, current) + [
+        f"noise v(vctrl) Iinj dec 4 {NOISE_F[0]:.6g} {NOISE_F[-1]:.6g} 1",
+        "setplot noise1",
+        "write vctrl_noise.raw",
+        f"noise v(vreg) Iinj dec 4 {NOISE_F[0]:.6g} {NOISE_F[-1]:.6g} 1",
+        "setplot noise3",
+        "write vreg_noise.raw",
+    ]
+    folder, text = bench.simulate("noise", bench.temp, body, "\n".join(control))
+    values = checked_load(text, current)
+    at_vctrl = read_raw(folder / "vctrl_noise.raw")
+    at_vreg = read_raw(folder / "vreg_noise.raw")
+    freqs = at_vctrl["frequency"].real
+    transimpedance = (at_vctrl["onoise_spectrum"].real / at_vctrl["inoise_spectrum"].real) ** 2
+    groups = device_noise(at_vctrl)
+    rail = device_noise(at_vreg)
+    for needed, found in (("xcp", groups), ("xbias", groups), ("xreg", rail)):
+        if needed not in found:
+            raise CharacteriseError(f"noise run holds no {needed} device")
+    bench.note(f"noise at a {values['vreg_v']:.3f} V rail with {values['load_a'] * 1e3:.2f} mA")
+    return {
+        "pump": on_noise_grid(freqs, groups["xcp"] / transimpedance),
+        "bias": on_noise_grid(freqs, groups["xbias"] / transimpedance),
+        "rail": on_noise_grid(at_vreg["frequency"].real, rail["xreg"] + rail.get("xbias", 0.0)),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Ring phase noise: ISF from kicks, device noise at the cycle's bias points
+# ------------------------------------------------------------------------------
+
+def run_isf(bench, floor, band, period, step):
+    start = T_RELEASE + ISF_SETTLE
+    kicks = [start + k * ISF_SPACING * period + (k / ISF_KICKS) * period
+             for k in range(ISF_KICKS)]
+    charges = [ISF_CHARGE * (1 if k % 2 == 0 else -1) for k in range(ISF_KICKS)]
+    points = [(0.0, 0.0)]
+    for when, charge in zip(kicks, charges):
+        peak = charge / 10e-12
+        points += [(when, 0.0), (when + 10e-12, peak), (when + 20e-12, 0.0)]
+    stop = kicks[-1] + 6 * period
+    hold = pwl([(0, bench.vdd), (T_RELEASE, bench.vdd), (T_RELEASE + 100e-12, 0)])
+    body = "\n".join([
+        f"Vdd vdd 0 {bench.vdd:g}",
+        bias_block(bench.vdd, {"ib_reg"}),
+        rail_block(bench.vdd, f"{floor:.4f}"),
+        ring_block(bench.vdd, band, hold),
+        f"Ikick 0 p0 {pwl(points)} ; charge kicks",
+    ])
+    saved = " ".join(f"v({node})" for node in RING_NODES)
+    control = "\n".join([
+        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        f"wrdata isf.txt v(vreg) i(vload) {saved}",
+    ])
+    folder, _ = bench.simulate("isf", bench.temp, body, control)
+    names = ["v(vreg)", "i(vload)"] + [f"v({node})" for node in RING_NODES]
+    time, columns = measure.read_wrdata(folder / "isf.txt", names)
+    edges = measure.crossings(time, columns["v(p0)"] - columns["v(n0)"], 0.0, "rise")
+    clean = measure.window(edges, start - 30 * period, kicks[0] - 0.2 * period)
+    if clean.size < 6:
+        raise CharacteriseError("too few ring edges before the first kick")
+    measured_period = float(np.mean(np.diff(clean[-5:])))
+    phases, gains = kick_sensitivity(edges, kicks, charges, measured_period)
+
+    # the bias points of one clean cycle, averaged over three
+    snapshots = []
+    for j in range(SNAPSHOTS):
+        values = {}
+        for node in ("vreg",) + RING_NODES:
+            trace = columns[f"v({node})"]
+            samples = [np.interp(clean[-1 - c] + j / SNAPSHOTS * measured_period, time, trace)
+                       for c in range(1, 4)]
+            values[node] = float(np.mean(samples))
+        snapshots.append(values)
+    current = time_average(time, columns["i(vload)"], clean[0], clean[-1])
+    return {"phases": phases, "gains": gains, "snapshots": snapshots, "period": measured_period,
+            "current": current, "charges": np.array(charges)}
+
+
+def run_ring_noise(bench, band, snapshots):
+    body = [f"Vdd vdd 0 {bench.vdd:g}",
+            f"Vvreg vreg_src 0 {snapshots[0]['vreg']:.5f}",
+            "Rvreg vreg_src vreg 1 noisy=0"]
+    for node in RING_NODES:
+        body.append(f"V{node} {node}_src 0 {snapshots[0][node]:.5f}")
+        body.append(f"Rh{node} {node}_src {node} {HOLD_OHMS:g} noisy=0")
+    body.append(ring_block(bench.vdd, band, "0"))
+    body.append("Iinj 0 p0 dc 0 ac 1")
+    control = []
+    for index, values in enumerate(snapshots):
+        control.append(f"alter Vvreg dc = {values['vreg']:.5f}")
+        for node in RING_NODES:
+            control.append(f"alter V{node} dc = {values[node]:.5f}")
+        control += [f"noise v(p0) Iinj dec 4 {NOISE_F[0]:.6g} {NOISE_F[-1]:.6g} 1",
+                    f"setplot noise{2 * index + 1}",
+                    f"write snap_{index}.raw"]
+    folder, _ = bench.simulate("ring_noise", bench.temp, "\n".join(body), "\n".join(control))
+    white, flicker = [], {}
+    for index in range(len(snapshots)):
+        data = read_raw(folder / f"snap_{index}.raw")
+        freqs = data["frequency"].real
+        transimpedance = (data["onoise_spectrum"].real / data["inoise_spectrum"].real) ** 2
+        devices = ring_devices(data)
+        total = sum(devices.values()) / transimpedance
+        white.append(fit_white_flicker(freqs, total)[0])
+        for name, psd in devices.items():
+            flicker.setdefault(name, []).append(fit_white_flicker(freqs, psd / transimpedance)[1])
+    return np.array(white), np.array(list(flicker.values()))
+
+
+def ring_devices(data):
+    """Per-device densities squared of the ring's own devices."""
+    names = [name for name in data if re.match(r"onoise[._][a-z]\.xring\.", name)]
+    totals = [name for name in names
+              if not any(name != other and name.startswith(other)
+                         and name[len(other)] in "._" for other in names)]
+    if not totals:
+        raise CharacteriseError("ring noise run holds no ring device")
+    return {name: data[name].real ** 2 for name in totals}
+
+
+# ------------------------------------------------------------------------------
+# Whole corner
+# ------------------------------------------------------------------------------
+
+def characterise(corner, vdd, temps, header, netlist, work, log=None):
+    """Plant of one corner; temps must hold the corner's temperature first."""
+    started = time.time()
+    temps = [float(t) for t in temps]
+    corner_temp = temps[0]
+    bench = Bench(corner, float(vdd), corner_temp, Path(header).resolve(),
+                  Path(netlist).resolve(), Path(work).resolve())
+    for path in (bench.header, bench.netlist):
+        if not path.is_file():
+            raise CharacteriseError(f"no file {path}")
+    bench.work.mkdir(parents=True, exist_ok=True)
+    say = log or (lambda text: None)
+
+    window_v, hysteresis = run_window(bench)
+    floor, vmid = float(window_v[0]), float(window_v[1])
+    say(f"window {window_v[0]:.4f} / {window_v[1]:.4f} / {window_v[2]:.4f} V, "
+        f"hysteresis {hysteresis * 1e3:.1f} mV")
+
+    resistance, capacitance, shunt, resistor_noise = run_filter(bench, vmid)
+    say(f"filter R {resistance / 1e3:.2f} kOhm, C {capacitance * 1e12:.2f} pF, "
+        f"C2 {shunt * 1e12:.3f} pF")
+
+    # the corner's own temperature first: its bank run serves the others
+    ordered = sorted(set(temps))
+    rings, pumps, rails = {}, {}, {}
+    for temp in [corner_temp] + [t for t in ordered if t != corner_temp]:
+        pumps[temp] = run_pump(bench, temp)
+        fractions = None if temp == corner_temp else rings[corner_temp]["fractions"]
+        rings[temp] = run_ring(bench, temp, fractions, divider=(temp == corner_temp))
+        volts, amps = rings[temp]["current"]
+        rails[temp] = run_rail(bench, temp, vmid, float(np.interp(vmid, volts, amps)))
+        say(" / ".join(bench.log[-3:]))
+
+    here = rings[corner_temp]
+    at_floor = np.array([np.interp(floor, RAILS, here["ring_hz"][b]) for b in BANDS])
+    band = int(np.argmin(np.abs(at_floor - ISF_TARGET)))
+    isf = run_isf(bench, floor, band, 1 / at_floor[band], STEP_ISF)
+    say(f"ISF at band {band}, {1 / isf['period'] / 1e6:.1f} MHz, {floor:.3f} V: "
+        f"peak {np.max(np.abs(isf['gains'])):.3g} rad/C over {isf['gains'].size} kicks")
+
+    noise = run_noise(bench, floor, band, isf["current"])
+    noise["resistor"] = resistor_noise
+    say(bench.log[-1])
+
+    white_a, flicker_a = run_ring_noise(bench, band, isf["snapshots"])
+    grid = np.arange(SNAPSHOTS) / SNAPSHOTS
+    sensitivity = periodic_interp(isf["phases"], isf["gains"], grid)
+    white, flicker = ring_phase_noise(sensitivity, white_a, flicker_a)
+    say(f"ring phase noise white {white:.3g} rad^2 Hz, flicker {flicker:.3g} rad^2 Hz^2 "
+        f"({10 * math.log10((white / 1e12 + flicker / 1e18) / 2):.1f} dBc/Hz at 1 MHz)")
+
+    reset = run_pfd(bench, vmid)
+    delay = here["div_delay"]
+    say(f"PFD reset {reset * 1e12:.0f} ps, divider delay {delay * 1e12:.0f} ps")
+
+    temps_axis = np.array(ordered)
+    plant = Plant(
+        corner=corner, vdd=float(vdd), temps=temps_axis, bands=BANDS, rails=RAILS,
+        ring_hz=np.array([rings[t]["ring_hz"] for t in ordered]),
+        pump_v=PUMP_V,
+        pump_up_a=np.array([pumps[t][0] for t in ordered]),
+        pump_dn_a=np.array([pumps[t][1] for t in ordered]),
+        reg_pole_hz=np.array([rails[t]["pole"] for t in ordered]),
+        reg_offset_v=np.array([rails[t]["offset"] for t in ordered]),
+        rail_min_v=max(rails[t]["held"][0] for t in ordered),
+        rail_max_v=min(rails[t]["held"][1] for t in ordered),
+        pfd_reset_s=reset, div_delay_s=delay,
+        r_ohm=resistance, c_f=capacitance, c2_f=shunt,
+        window_v=window_v, window_hyst_v=hysteresis,
+        noise_f_hz=NOISE_F, noise=noise,
+        ring_pn={"white": white, "flicker": flicker, "band": band, "vreg_v": floor,
+                 "f_hz": 1 / isf["period"], "temp_c": corner_temp},
+        source=sources(bench, ordered),
+    )
+    cpu = sum(seconds for _, seconds in bench.runs)
+    say(f"{len(bench.runs)} ngspice runs, {cpu:.0f} CPU s, {time.time() - started:.0f} s wall: " +
+        ", ".join(f"{name} {seconds:.0f}" for name, seconds in bench.runs))
+    plant.source["cpu_s"] = f"{cpu:.0f}"
+    return plant
+
+
+def sources(bench, temps):
+    where = "transistor netlist of this run ($SIGNOFF_NETLIST)"
+    listed = ", ".join(f"{t:g}" for t in temps)
+    return {
+        "ring_hz": f"ring_T transients at {listed} C, rail ramped through tutrin_lpf and "
+                   f"tutrin_regulator, bands 0 and 31 fitted along the rail, bank fractions "
+                   f"from a pause of the ramp at {bench.temp:g} C; {where}",
+        "pump": f"pump_T DC sweeps at {listed} C, vreg from tutrin_regulator; {where}",
+        "regulator": f"rail_T operating point, AC and DC sweep at {listed} C, held ring plus a "
+                     f"kit resistor drawing the running ring's mean current; {where}",
+        "pfd_reset_s": f"pfd transient, aligned inputs, pump as load; {where}",
+        "div_delay_s": f"ring_T run at {bench.temp:g} C, ring edge to div edge in the "
+                       f"windows within 60 mV of vmid, N = 16; {where}",
+        "filter": f"filter AC run at {bench.temp:g} C; {where}",
+        "window": f"window DC sweeps up and down at {bench.temp:g} C; {where}",
+        "noise": ".noise at the window floor (pump both on, rail with the ring's mean load, "
+                 "filter series source); an estimate from device noise",
+        "ring_pn": f"ISF from {ISF_KICKS} kicks of {ISF_CHARGE * 1e15:g} fC and .noise at "
+                   f"{SNAPSHOTS} bias points of one cycle; an estimate from simulated "
+                   f"sensitivities and device noise",
+    }
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+CORNER_TEMPS = {"tt": (27.0, 1.8), "ss": (125.0, 1.71), "ff": (-40.0, 1.89)}
+
+
+def corner_temps(temp):
+    return [float(temp)] + [t for t in TEMP_ENDS if abs(t - float(temp)) > 0.01]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise one corner into a Plant file.")
+    parser.add_argument("corner", choices=sorted(CORNER_TEMPS))
+    parser.add_argument("out")
+    parser.add_argument("--work", default=None)
+    parser.add_argument("--generator", default=None)
+    args = parser.parse_args(argv)
+    temp, vdd = CORNER_TEMPS[args.corner]
+    folder = Path(f"build/signoff/tutrin.sim.model/spec/model/{args.corner}")
+    header = os.environ.get("SIGNOFF_HEADER") or folder / "header.spice"
+    netlist = os.environ.get("SIGNOFF_NETLIST") or folder / "cells.spice"
+    work = Path(args.work or f"build/charac/{args.corner}")
+    try:
+        plant = characterise(args.corner, vdd, corner_temps(temp), header, netlist, work,
+                             log=lambda text: print(f"characterise: {text}", flush=True))
+    except (CharacteriseError, measure.MeasureError) as error:
+        sys.stderr.write(f"characterise: {error}\n")
+        return 1
+    plant.to_json(args.out, generator=args.generator or
+                  f"python3 -m tutrin.characterise {args.corner} {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
