@@ -43,8 +43,8 @@ T_START     = 60e-9                 # ring start and rail recovery before any wi
 T_BAND      = 20e-9                 # one band window
 T_BAND_SETTLE = 6e-9                # switch gates settle inside a window
 RAMP_FROM   = 0.86                  # vmid source at the operating point
-RAMP_TO     = 1.64
-RAMP_RATE   = 1.5e6                 # V/s of the vmid source
+RAMP_TOP    = 1.52                  # rail at the turn of the ramp
+RAMP_RATE   = 2.0e6                 # V/s of the vmid source
 RAMP_LAG    = 80e-9                 # the filter's lag of vctrl behind the source
 PLATEAU     = 7                     # windows of the bank run, source held
 SLEW_MAX    = 20e-3                 # rail change across one ring period
@@ -610,45 +610,52 @@ def rail_block(vdd, vmid_source):
 # ------------------------------------------------------------------------------
 
 def ring_schedule(plateau):
-    """vmid source points, band windows [(start, code, in plateau)] and stop time.
+    """vmid source points, measured spans [(start, stop, code, in plateau)] and stop time.
 
-    The source ramps the rail through the loop filter while the bands
-    alternate between 31 and 0. With plateau, the ramp pauses for the bank's
-    bands near the middle of the range. vctrl lags the ramped source by
-    about RAMP_LAG, so the source steps back by that much for the pause and
-    vctrl stays nearly still.
+    The rail ramps up through the loop filter with band 0, which the
+    operating point already holds, and down with band 31, so the bank
+    switches only once, at the top. vctrl lags the ramped source by about
+    RAMP_LAG, so the source steps by twice that at the turn and by that
+    much for the pause of the bank run (plateau), which keeps vctrl moving
+    on or standing still. The pause sits in the middle of the down ramp.
     """
+    lag = RAMP_RATE * RAMP_LAG
     ramp_start = T_RELEASE + 20e-9
     first = T_RELEASE + T_START
-    middle = (RAMP_FROM + RAMP_TO) / 2
-    lag = RAMP_RATE * RAMP_LAG
-    windows, points = [], [(0.0, RAMP_FROM), (ramp_start, RAMP_FROM)]
-    now, index = first, 0
-    level = RAMP_FROM + RAMP_RATE * (first - ramp_start)
-    points.append((first, level))
-    paused = not plateau
-    while level < RAMP_TO:
-        if not paused and level >= middle:
-            points.append((now + 1e-9, level - lag))
-            for code in WEIGHT_CODES:
-                windows.append((now, code, True))
-                now += T_BAND
-            points += [(now, level - lag), (now + 1e-9, level)]
-            paused = True
-            continue
-        windows.append((now, 31 if index % 2 == 0 else 0, False))
-        index += 1
-        now += T_BAND
-        level += RAMP_RATE * T_BAND
-        points.append((now, level))
-    return points, windows, now + 1e-9
+    climb = (RAMP_TOP + lag - RAMP_FROM) / RAMP_RATE
+    turn = ramp_start + climb
+    points = [(0.0, RAMP_FROM), (ramp_start, RAMP_FROM), (turn, RAMP_TOP + lag),
+              (turn + 1e-9, RAMP_TOP - lag)]
+    spans = [(first, turn, 0, False)]
+    fall = (RAMP_TOP - RAMP_FROM) / RAMP_RATE
+    now, level = turn + 1e-9, RAMP_TOP - lag
+    if plateau:
+        half = fall / 2
+        now += half
+        level -= RAMP_RATE * half
+        spans.append((turn, now, 31, False))
+        points += [(now, level), (now + 1e-9, level + lag)]
+        for code in WEIGHT_CODES:
+            spans.append((now, now + T_BAND, code, True))
+            now += T_BAND
+        points += [(now, level + lag), (now + 1e-9, level)]
+        start = now
+        now += fall - half
+        level -= RAMP_RATE * (fall - half)
+        spans.append((start, now, 31, False))
+    else:
+        spans.append((turn, turn + fall, 31, False))
+        now += fall
+        level -= RAMP_RATE * fall
+    points.append((now, level))
+    return points, spans, now + 1e-9
 
 
 def run_ring(bench, temp, fractions=None, divider=False):
     plateau = fractions is None
     points, windows, stop = ring_schedule(plateau)
-    times = [0.0] + [start for start, _, _ in windows]
-    codes = [windows[0][1]] + [code for _, code, _ in windows]
+    times = [0.0] + [start for start, _, _, _ in windows]
+    codes = [windows[0][2]] + [code for _, _, code, _ in windows]
     band_lines = []
     for bit in range(5):
         levels = [bench.vdd if (code >> bit) & 1 else 0.0 for code in codes]
@@ -659,7 +666,7 @@ def run_ring(bench, temp, fractions=None, divider=False):
         f"Vdd vdd 0 {bench.vdd:g}",
         bias_block(bench.vdd, {"ib_reg"}),
         rail_block(bench.vdd, pwl(points)),
-        ring_block(bench.vdd, windows[0][1], hold, "\n".join(band_lines), divider=divider),
+        ring_block(bench.vdd, windows[0][2], hold, "\n".join(band_lines), divider=divider),
     ])
     saved = "v(vreg) v(vctrl) v(p0) v(n0) i(vload)" + (" v(div)" if divider else "")
     control = "\n".join([
@@ -679,19 +686,24 @@ def analyse_ring(bench, temp, windows, time, columns, fractions=None):
     edges = measure.crossings(time, columns["v(p0)"] - columns["v(n0)"], 0.0, "rise")
     samples = {}
     currents = []
-    for start, code, in_plateau in windows:
-        begin, end = start + T_BAND_SETTLE, start + T_BAND
-        levels, freqs, changes = period_samples(edges, time, vreg, begin, end)
+    previous = None
+    for start, stop, code, in_plateau in windows:
+        begin = start + (T_BAND_SETTLE if code != previous else 0.0)
+        previous = code
+        levels, freqs, changes = period_samples(edges, time, vreg, begin, stop)
         if levels.size == 0:
-            continue
+            raise CharacteriseError(f"{temp:g} C: no ring period in band {code} from "
+                                    f"{begin * 1e9:.0f} to {stop * 1e9:.0f} ns")
         worst = float(np.max(np.abs(changes)))
         if worst > SLEW_MAX:
             raise CharacteriseError(f"{temp:g} C: rail moved {worst * 1e3:.1f} mV in one period "
                                     f"of band {code} near {levels[0]:.3f} V")
         samples.setdefault((code, in_plateau), []).append((levels, freqs))
-        if code in (0, 31) and not in_plateau:
-            currents.append((float(np.mean(levels)),
-                             time_average(time, columns["i(vload)"], begin, end)))
+        if not in_plateau:
+            for left, right in zip(np.arange(begin, stop - 10e-9, 10e-9),
+                                   np.arange(begin + 10e-9, stop, 10e-9)):
+                currents.append((time_average(time, vreg, left, right),
+                                 time_average(time, columns["i(vload)"], left, right)))
 
     curves, slopes = {}, {}
     for code in (31, 0):
@@ -703,13 +715,15 @@ def analyse_ring(bench, temp, windows, time, columns, fractions=None):
             raise CharacteriseError(f"{temp:g} C: band {code} leaves {residual:.2%} rms about "
                                     f"its rail fit")
         curves[code], slopes[code] = table, slope
-        volts_all, logs_all = volts, np.log(freqs)
-        for levels, freqs in pieces:
-            expected, _ = local_fit(volts_all, logs_all, levels[:1], 0.08)
-            first = math.log(freqs[0]) - float(expected[0])
+
+        # the first periods after the band changed must already sit on the fit
+        logs = np.log(freqs)
+        for levels, span in pieces:
+            expected, _ = local_fit(volts, logs, levels[:1], 0.08)
+            first = math.log(span[0]) - float(expected[0])
             if abs(first) > SETTLE_MAX:
                 raise CharacteriseError(f"{temp:g} C: band {code} at {levels[0]:.3f} V is "
-                                        f"{first:.2%} from its fit in the first period of a window")
+                                        f"{first:.2%} from its fit in its first period")
 
     if fractions is None:
         fractions, residual_bank = plateau_fractions(samples, curves, slopes)
@@ -753,18 +767,17 @@ def plateau_fractions(samples, curves, slopes):
 
 
 def divider_delay(bench, windows, time, columns):
-    """Ring edge to div edge over the windows near the middle of the rails."""
+    """Ring edge to div edge over the bank run's bands."""
     clock = measure.crossings(time, columns["v(p0)"] - columns["v(n0)"], 0.0, "rise")
     div = measure.crossings(time, columns["v(div)"], bench.vdd / 2, "rise")
-    middle = 0.667 * bench.vdd
     clocks, outs, periods = [], [], []
-    for start, _, _ in windows:
-        begin, end = start + T_BAND_SETTLE, start + T_BAND
-        if abs(time_average(time, columns["v(vreg)"], begin, end) - middle) > 0.06:
+    for start, stop, _, in_plateau in windows:
+        if not in_plateau:
             continue
-        clocks.append(measure.window(clock, begin - 20e-9, end))
-        outs.append(measure.window(div, begin, end))
-        periods.append(1.0 / window_frequency(clock, begin, end))
+        begin = start + T_BAND_SETTLE
+        clocks.append(measure.window(clock, begin - 20e-9, stop))
+        outs.append(measure.window(div, begin, stop))
+        periods.append(1.0 / window_frequency(clock, begin, stop))
     return edge_delay(clocks, outs, periods)
 
 
