@@ -307,10 +307,13 @@ def fit_white_flicker(freqs, psd):
     """(white, flicker) of psd = white + flicker/f, fitted in relative error."""
     freqs = np.asarray(freqs, dtype=float)
     psd = np.asarray(psd, dtype=float)
-    if freqs.size < 3 or psd.shape != freqs.shape or np.any(psd <= 0) \
+    if freqs.size < 3 or psd.shape != freqs.shape or np.any(psd < 0) \
             or not np.all(np.isfinite(psd)):
-        raise CharacteriseError("white and flicker fit needs three or more positive points")
-    design = np.column_stack([np.ones_like(freqs), 1.0 / freqs]) / psd[:, None]
+        raise CharacteriseError("white and flicker fit needs three or more points, none negative")
+    if not np.any(psd > 0):
+        return 0.0, 0.0
+    design = np.column_stack([np.ones_like(freqs), 1.0 / freqs]) / \
+        np.maximum(psd, 1e-12 * psd.max())[:, None]
     solution, *_ = np.linalg.lstsq(design, np.ones_like(freqs), rcond=None)
     return max(float(solution[0]), 0.0), max(float(solution[1]), 0.0)
 
@@ -785,16 +788,21 @@ def divider_delay(bench, windows, time, columns):
 # Regulator with the ring's mean current
 # ------------------------------------------------------------------------------
 
-def load_lines(vdd, band, vctrl, guess_ohms):
-    """Regulator on a held ring plus a kit resistor for the running ring's current."""
-    length = max(1.0, guess_ohms / 320.0 * 5.73)
+def load_lines(vdd, vctrl, guess_ohms):
+    """Regulator loaded by kit resistors that draw the running ring's mean current.
+
+    A held ring cannot stand in: its hold devices fight the latches and draw
+    about twice the running ring's current (7.3 mA against 3.5 mA at tt and
+    1.2 V), and a ring left at its DC point draws its crowbar current.
+    """
+    length = max(5.0, 10 * guess_ohms / 320.0 * 5.73)
     return "\n".join([
         f".param load_length={length:.4f}",
         f"Vdd vdd 0 {vdd:g}",
         rail_block(vdd, f"dc {vctrl:.4f} ac 1"),
-        ring_block(vdd, band, f"{vdd:g}", shifters=False),
-        "Vmres vreg rload 0 ; meter of the load resistor",
-        "XRload rload 0 0 sky130_fd_pr__res_high_po_5p73 l={load_length} ; running ring's mean current",
+        "Vmres vreg rload 0 ; meter of the load",
+        "XRload rload 0 0 sky130_fd_pr__res_high_po_5p73 l={load_length} mult=10 ; ring's mean current",
+        "Cring vreg 0 2p ; the ring's own rail capacitance, estimate",
     ]), length
 
 
@@ -828,7 +836,7 @@ def checked_load(text, target):
 
 def run_rail(bench, temp, vctrl, current):
     """Offset, pole and held range of the regulator with the ring's mean current."""
-    body, length = load_lines(bench.vdd, 15, vctrl, vctrl / current)
+    body, length = load_lines(bench.vdd, vctrl, vctrl / current)
     body = bias_block(bench.vdd, {"ib_reg"}) + "\n" + body
     control = load_passes(length, current) + [
         "ac dec 20 100k 2G",
@@ -1071,7 +1079,7 @@ def run_noise(bench, floor, band, current):
 
     The pump has both switches on, as it has in lock during the reset pulse.
     """
-    body, length = load_lines(bench.vdd, band, floor, floor / current)
+    body, length = load_lines(bench.vdd, floor, floor / current)
     body = "\n".join([
         bias_block(bench.vdd, {"ib_reg", "ib_cp"}),
         body,
@@ -1270,8 +1278,8 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None):
         pump_dn_a=np.array([pumps[t][1] for t in ordered]),
         reg_pole_hz=np.array([rails[t]["pole"] for t in ordered]),
         reg_offset_v=np.array([rails[t]["offset"] for t in ordered]),
-        rail_min_v=max(rails[t]["held"][0] for t in ordered),
-        rail_max_v=min(rails[t]["held"][1] for t in ordered),
+        rail_min_v=max([RAILS[0]] + [rails[t]["held"][0] for t in ordered]),
+        rail_max_v=min([RAILS[-1]] + [rails[t]["held"][1] for t in ordered]),
         pfd_reset_s=reset, div_delay_s=delay,
         r_ohm=resistance, c_f=capacitance, c2_f=shunt,
         window_v=window_v, window_hyst_v=hysteresis,
@@ -1295,8 +1303,9 @@ def sources(bench, temps):
                    f"tutrin_regulator, bands 0 and 31 fitted along the rail, bank fractions "
                    f"from a pause of the ramp at {bench.temp:g} C; {where}",
         "pump": f"pump_T DC sweeps at {listed} C, vreg from tutrin_regulator; {where}",
-        "regulator": f"rail_T operating point, AC and DC sweep at {listed} C, held ring plus a "
-                     f"kit resistor drawing the running ring's mean current; {where}",
+        "regulator": f"rail_T operating point, AC run and DC sweep at {listed} C, loaded by "
+                     f"kit resistors drawing the running ring's mean current at vmid; the held "
+                     f"span is clipped to the ring table's rails; {where}",
         "pfd_reset_s": f"pfd transient, aligned inputs, pump as load; {where}",
         "div_delay_s": f"ring_T run at {bench.temp:g} C, ring edge to div edge in the "
                        f"windows within 60 mV of vmid, N = 16; {where}",
