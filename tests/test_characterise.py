@@ -29,15 +29,21 @@ def test_window_frequency_too_few_edges_fails():
         ch.window_frequency(np.array([1e-9, 3e-9]), 0, 10e-9)
 
 
-def test_period_samples_pair_each_period_with_its_rail():
+def test_period_samples_pair_each_half_period_with_its_rail():
     time = np.linspace(0, 100e-9, 20001)
     rail = 1.0 + 1e6 * time                      # 1 mV/ns
-    edges = 5e-9 + np.arange(40) * 2.2e-9
+    rises = 5e-9 + np.arange(40) * 2.2e-9
+    edges = np.concatenate([rises + 1.1e-9, rises])
     levels, freqs, changes = ch.period_samples(edges, time, rail, 20e-9, 60e-9)
     assert freqs == pytest.approx(np.full(freqs.size, 1 / 2.2e-9))
-    first = edges[edges >= 20e-9][0]
-    assert levels[0] == pytest.approx(1.0 + 1e6 * (first + 1.1e-9), abs=1e-6)
-    assert changes == pytest.approx(np.full(changes.size, 2.2e-3), rel=1e-3)
+    first = np.sort(edges)[np.sort(edges) >= 20e-9][0]
+    assert levels[0] == pytest.approx(1.0 + 1e6 * (first + 0.55e-9), abs=1e-6)
+    assert changes == pytest.approx(np.full(changes.size, 1.1e-3), rel=1e-3)
+
+
+def test_pairing_error_known_answer():
+    assert ch.pairing_error([0.01, -0.02], [5.0, 5.0], [-10.0, -10.0]) == \
+        pytest.approx(0.02 ** 2 * 15 / 24)
 
 
 def ring_curve(volts):

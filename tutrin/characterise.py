@@ -47,7 +47,7 @@ RAMP_TOP    = 1.52                  # rail at the turn of the ramp
 RAMP_RATE   = 2.0e6                 # V/s of the vmid source
 RAMP_LAG    = 80e-9                 # the filter's lag of vctrl behind the source
 PLATEAU     = 7                     # windows of the bank run, source held
-SLEW_MAX    = 20e-3                 # rail change across one ring period
+PAIRING_MAX = 5e-3                  # estimated error of pairing a half period with its mean rail
 SETTLE_MAX  = 4e-3                  # first period against the window's fit
 FIT_RMS_MAX = 2e-3                  # ln f residual of a band's rail fit
 REACH_MAX   = 30e-3                 # extrapolation beyond the rails reached
@@ -89,25 +89,38 @@ def time_average(time, value, start, stop):
 
 
 def period_samples(edges, time, rail, start, stop):
-    """(rail, frequency, rail change) of every whole period inside [start, stop].
+    """(rail, frequency, rail change) of every half period inside [start, stop].
 
-    Each period is paired with the mean rail over it, so a rail that moves
-    slowly and steadily costs only the curvature of f over one period.
+    edges holds the rising and falling zero crossings of a differential
+    phase, whose halves are equal. Each half period is paired with the mean
+    rail over it, so a rail that moves slowly and steadily costs only the
+    curvature of f over that half period.
     """
-    edges = measure.window(edges, start, stop)
+    edges = measure.window(np.sort(edges), start, stop)
     if edges.size < 2:
         return np.zeros(0), np.zeros(0), np.zeros(0)
     levels, changes = [], []
     for first, last in zip(edges[:-1], edges[1:]):
         levels.append(measure.mean_value(time, rail, first, last))
         changes.append(float(np.interp(last, time, rail) - np.interp(first, time, rail)))
-    return np.array(levels), 1.0 / np.diff(edges), np.array(changes)
+    return np.array(levels), 0.5 / np.diff(edges), np.array(changes)
 
 
-def local_fit(volts, values, at, width):
-    """Value and slope at each point of a quadratic fitted to the samples
-    within width of it, weighted by a tricube of the distance."""
-    results, slopes = [], []
+def pairing_error(changes, slope, curvature):
+    """Largest relative error of pairing a half period with its mean rail.
+
+    Over a half period in which the rail moves by dV, the frequency read is
+    the mean of f over time, which differs from f at the mean rail by about
+    dV^2 (slope^2 + curvature)/24, slope and curvature being those of ln f.
+    """
+    changes, slope, curvature = (np.asarray(v, dtype=float) for v in (changes, slope, curvature))
+    return float(np.max(np.abs(changes ** 2 * (slope ** 2 + curvature) / 24)))
+
+
+def local_fit(volts, values, at, width, curvature=False):
+    """Value and slope (and curvature) at each point of a quadratic fitted to
+    the samples within width of it, weighted by a tricube of the distance."""
+    results, slopes, bends = [], [], []
     for point in np.atleast_1d(at):
         distance = np.abs(volts - point)
         reach = max(width, np.sort(distance)[min(8, distance.size - 1)] * 1.01)
@@ -121,6 +134,9 @@ def local_fit(volts, values, at, width):
         solution, *_ = np.linalg.lstsq(design, values[used] * root, rcond=None)
         results.append(solution[0])
         slopes.append(solution[1])
+        bends.append(2 * solution[2])
+    if curvature:
+        return np.array(results), np.array(slopes), np.array(bends)
     return np.array(results), np.array(slopes)
 
 
@@ -686,7 +702,9 @@ def run_ring(bench, temp, fractions=None, divider=False):
 
 def analyse_ring(bench, temp, windows, time, columns, fractions=None):
     vreg = columns["v(vreg)"]
-    edges = measure.crossings(time, columns["v(p0)"] - columns["v(n0)"], 0.0, "rise")
+    difference = columns["v(p0)"] - columns["v(n0)"]
+    edges = np.sort(np.concatenate([measure.crossings(time, difference, 0.0, "rise"),
+                                    measure.crossings(time, difference, 0.0, "fall")]))
     samples = {}
     currents = []
     previous = None
@@ -697,11 +715,7 @@ def analyse_ring(bench, temp, windows, time, columns, fractions=None):
         if levels.size == 0:
             raise CharacteriseError(f"{temp:g} C: no ring period in band {code} from "
                                     f"{begin * 1e9:.0f} to {stop * 1e9:.0f} ns")
-        worst = float(np.max(np.abs(changes)))
-        if worst > SLEW_MAX:
-            raise CharacteriseError(f"{temp:g} C: rail moved {worst * 1e3:.1f} mV in one period "
-                                    f"of band {code} near {levels[0]:.3f} V")
-        samples.setdefault((code, in_plateau), []).append((levels, freqs))
+        samples.setdefault((code, in_plateau), []).append((levels, freqs, changes))
         if not in_plateau:
             for left, right in zip(np.arange(begin, stop - 10e-9, 10e-9),
                                    np.arange(begin + 10e-9, stop, 10e-9)):
@@ -711,17 +725,27 @@ def analyse_ring(bench, temp, windows, time, columns, fractions=None):
     curves, slopes = {}, {}
     for code in (31, 0):
         pieces = samples.get((code, False), []) + samples.get((code, True), [])
-        volts = np.concatenate([v for v, _ in pieces])
-        freqs = np.concatenate([f for _, f in pieces])
+        volts = np.concatenate([v for v, _, _ in pieces])
+        freqs = np.concatenate([f for _, f, _ in pieces])
+        changes = np.concatenate([c for _, _, c in pieces])
         table, residual, slope = fit_rails(volts, freqs, RAILS)
         if residual > FIT_RMS_MAX:
             raise CharacteriseError(f"{temp:g} C: band {code} leaves {residual:.2%} rms about "
                                     f"its rail fit")
         curves[code], slopes[code] = table, slope
 
-        # the first periods after the band changed must already sit on the fit
+        # the rail must move slowly enough for each half period to read its own rail
         logs = np.log(freqs)
-        for levels, span in pieces:
+        _, local_slope, bend = local_fit(volts, logs, volts, 0.08, curvature=True)
+        error = pairing_error(changes, local_slope, bend)
+        if error > PAIRING_MAX:
+            raise CharacteriseError(f"{temp:g} C: band {code} moves its rail too fast for its "
+                                    f"half periods ({error:.2%})")
+        bench.note(f"ring {temp:g} C: band {code} pairing error up to {error:.2%}, fit "
+                   f"residual {residual:.3%} rms")
+
+        # the first periods after the band changed must already sit on the fit
+        for levels, span, _ in pieces:
             expected, _ = local_fit(volts, logs, levels[:1], 0.08)
             first = math.log(span[0]) - float(expected[0])
             if abs(first) > SETTLE_MAX:
@@ -752,8 +776,8 @@ def plateau_fractions(samples, curves, slopes):
         pieces = samples.get((code, True))
         if not pieces:
             raise CharacteriseError(f"no ring periods in the band {code} window of the bank run")
-        levels = np.concatenate([v for v, _ in pieces])
-        freqs = np.concatenate([f for _, f in pieces])
+        levels = np.concatenate([v for v, _, _ in pieces])
+        freqs = np.concatenate([f for _, f, _ in pieces])
         found[code] = (float(np.mean(levels)), float(np.mean(np.log(freqs))))
     reference = float(np.mean([level for level, _ in found.values()]))
     slope31 = float(np.interp(reference, RAILS, slopes[31]))
