@@ -301,18 +301,32 @@ def kicked_edges(period, kicks, shifts, drift=0.0):
 @pytest.mark.parametrize("gain", [3e11, -2e11])
 def test_kick_sensitivity_known_answer_with_drift(gain):
     period, charge = 2e-9, 20e-15
-    kicks = 10e-9 + (20 + 6 * np.arange(10) + np.arange(10) / 10 + 0.05) * period
+    kicks = 10e-9 + (20 + 5 * np.arange(10) + np.arange(10) / 10 + 0.05) * period
     charges = charge * np.where(np.arange(10) % 2 == 0, 1, -1)
     shifts = -gain * charges * period / (2 * math.pi)
     edges = kicked_edges(period, kicks, shifts, drift=0.2e-15)
-    phases, gains = ch.kick_sensitivity(edges, kicks, charges, period)
+    gains = ch.kick_sensitivity(edges, kicks, charges, period)
     assert gains == pytest.approx(np.full(10, gain), rel=0.02)
-    assert phases == pytest.approx(np.arange(10) / 10 + 0.05, abs=3e-3)
+    assert ch.kick_phases(edges, kicks) == pytest.approx(np.arange(10) / 10 + 0.05, abs=3e-3)
+
+
+def test_kick_sensitivity_on_half_periods():
+    period, charge, gain = 2e-9, 20e-15, 2.5e11
+    kicks = 10e-9 + (20 + 5 * np.arange(6) + 0.3) * period
+    charges = np.full(6, charge)
+    shifts = -gain * charges * period / (2 * math.pi)
+    rising = kicked_edges(period, kicks, shifts)
+    both = np.sort(np.concatenate([rising, rising + period / 2]))
+    gains = ch.kick_sensitivity(both, kicks, charges, period / 2, before=6.4,
+                                after=(3.0, 9.6)) / 2
+    assert gains == pytest.approx(np.full(6, gain), rel=0.02)
 
 
 def test_kick_sensitivity_fails_without_edges():
     with pytest.raises(FAILS):
         ch.kick_sensitivity(np.arange(5) * 2e-9, [3e-9], [20e-15], 2e-9)
+    with pytest.raises(FAILS):
+        ch.kick_phases(np.arange(5) * 2e-9, [30e-9])
 
 
 def test_ring_phase_noise_known_answer():

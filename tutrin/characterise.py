@@ -53,11 +53,11 @@ FIT_RMS_MAX = 2e-3                  # ln f residual of a band's rail fit
 REACH_MAX   = 30e-3                 # extrapolation beyond the rails reached
 HELD_ERROR  = 10e-3                 # rail within this of vctrl counts as held
 STEP_RING   = 40e-12                # 50 steps a 500 MHz period
-STEP_ISF    = 20e-12
+STEP_ISF    = 25e-12
 
-ISF_SETTLE  = 150e-9                # ring start and rail recovery before the kicks
-ISF_KICKS   = 30
-ISF_SPACING = 6                     # ring periods from kick to kick
+ISF_SETTLE  = 100e-9                # ring start and rail recovery before the kicks
+ISF_KICKS   = 24
+ISF_SPACING = 5                     # ring periods from kick to kick
 ISF_CHARGE  = 20e-15
 ISF_TARGET  = 500e6                 # band of the ISF run: nearest this at the floor
 SNAPSHOTS   = 24
@@ -334,37 +334,48 @@ def fit_white_flicker(freqs, psd):
     return max(float(solution[0]), 0.0), max(float(solution[1]), 0.0)
 
 
-def kick_sensitivity(edges, kicks, charges, period):
-    """Phase moved per unit charge of each kick, and the kick's phase.
+def kick_sensitivity(edges, kicks, charges, period, before=3.2, after=(1.5, 4.8)):
+    """Phase moved per unit charge of each kick.
 
-    edges are the ring's rising edges, kicks the kick times. The edges of
-    the 4 periods before a kick and of 1.5 to 5 periods after it are fitted
-    together by a quadratic in the edge count plus a step at the kick, so a
-    slow drift of the rail does not read as a phase step. Returns (phase of
-    each kick as a fraction of a period after the last edge, rad/C of each).
+    edges are the ring's zero crossings, spaced by period (a half period
+    when both directions are given), and kicks the kick times. The edges
+    within before periods ahead of a kick and from after[0] to after[1]
+    periods behind it are fitted together by a quadratic in the edge count
+    plus a step at the kick, so a slow drift of the rail does not read as a
+    phase step. Returns rad/C of each kick, for a phase of 2 pi a period.
     """
     edges = np.asarray(edges, dtype=float)
     if period <= 0 or len(kicks) != len(charges) or len(kicks) == 0:
         raise CharacteriseError("kick fit needs a period and one charge a kick")
-    phases, gains = [], []
+    gains = []
     for kick, charge in zip(kicks, charges):
         if charge == 0:
             raise CharacteriseError("a kick of zero charge")
-        before = edges[(edges > kick - 4.2 * period) & (edges < kick)]
-        after = edges[(edges > kick + 1.5 * period) & (edges < kick + 5.2 * period)]
-        if before.size < 3 or after.size < 2:
+        ahead = edges[(edges > kick - before * period) & (edges < kick)]
+        behind = edges[(edges > kick + after[0] * period) & (edges < kick + after[1] * period)]
+        if ahead.size < 3 or behind.size < 2:
             raise CharacteriseError(f"too few ring edges around the kick at {kick * 1e9:.2f} ns")
-        count_before = np.arange(before.size, dtype=float)
-        skipped = int(round((after[0] - before[-1]) / period)) - 1
-        count_after = before.size + skipped + np.arange(after.size, dtype=float)
-        count = np.concatenate([count_before, count_after])
-        step = np.concatenate([np.zeros(before.size), np.ones(after.size)])
+        count_ahead = np.arange(ahead.size, dtype=float)
+        skipped = int(round((behind[0] - ahead[-1]) / period)) - 1
+        count_behind = ahead.size + skipped + np.arange(behind.size, dtype=float)
+        count = np.concatenate([count_ahead, count_behind])
+        step = np.concatenate([np.zeros(ahead.size), np.ones(behind.size)])
         design = np.column_stack([np.ones_like(count), count, count ** 2, step])
-        solution, *_ = np.linalg.lstsq(design, np.concatenate([before, after]), rcond=None)
-        shift = solution[3]
-        phases.append(((kick - before[-1]) / period) % 1.0)
-        gains.append(-2 * math.pi * shift / period / charge)
-    return np.array(phases), np.array(gains)
+        solution, *_ = np.linalg.lstsq(design, np.concatenate([ahead, behind]), rcond=None)
+        gains.append(-2 * math.pi * solution[3] / period / charge)
+    return np.array(gains)
+
+
+def kick_phases(rising, kicks):
+    """Phase of each kick as a fraction of the period after the last rising edge."""
+    rising = np.asarray(rising, dtype=float)
+    phases = []
+    for kick in kicks:
+        index = np.searchsorted(rising, kick)
+        if index == 0 or index >= rising.size:
+            raise CharacteriseError(f"no ring period around the kick at {kick * 1e9:.2f} ns")
+        phases.append((kick - rising[index - 1]) / (rising[index] - rising[index - 1]))
+    return np.array(phases)
 
 
 def periodic_interp(phases, values, at):
@@ -1153,7 +1164,7 @@ def run_isf(bench, floor, band, period, step):
     for when, charge in zip(kicks, charges):
         peak = charge / 10e-12
         points += [(when, 0.0), (when + 10e-12, peak), (when + 20e-12, 0.0)]
-    stop = kicks[-1] + 6 * period
+    stop = kicks[-1] + (ISF_SPACING + 0.5) * period
     hold = pwl([(0, bench.vdd), (T_RELEASE, bench.vdd), (T_RELEASE + 100e-12, 0)])
     body = "\n".join([
         f"Vdd vdd 0 {bench.vdd:g}",
@@ -1170,12 +1181,18 @@ def run_isf(bench, floor, band, period, step):
     folder, _ = bench.simulate("isf", bench.temp, body, control)
     names = ["v(vreg)", "i(vload)"] + [f"v({node})" for node in RING_NODES]
     time, columns = measure.read_wrdata(folder / "isf.txt", names)
-    edges = measure.crossings(time, columns["v(p0)"] - columns["v(n0)"], 0.0, "rise")
+    difference = columns["v(p0)"] - columns["v(n0)"]
+    edges = measure.crossings(time, difference, 0.0, "rise")
+    both = np.sort(np.concatenate([edges, measure.crossings(time, difference, 0.0, "fall")]))
     clean = measure.window(edges, start - 30 * period, kicks[0] - 0.2 * period)
     if clean.size < 6:
         raise CharacteriseError("too few ring edges before the first kick")
     measured_period = float(np.mean(np.diff(clean[-5:])))
-    phases, gains = kick_sensitivity(edges, kicks, charges, measured_period)
+
+    # both crossings of the differential phase, half a period apart
+    gains = kick_sensitivity(both, kicks, charges, measured_period / 2,
+                             before=6.4, after=(3.0, 9.6)) / 2
+    phases = kick_phases(edges, kicks)
 
     # the bias points of one clean cycle, averaged over three
     snapshots = []
