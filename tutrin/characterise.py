@@ -869,65 +869,6 @@ def checked_load(text, target):
     return values
 
 
-def run_rail(bench, temp, vctrl, current):
-    """Offset, pole and held range of the regulator with the ring's mean current."""
-    body, length = load_lines(bench.vdd, vctrl, vctrl / current)
-    body = bias_block(bench.vdd, {"ib_reg"}) + "\n" + body
-    control = load_passes(length, current) + [
-        "ac dec 20 100k 2G",
-        "let transfer_re = real(v(vreg)/v(vctrl))",
-        "let transfer_im = imag(v(vreg)/v(vctrl))",
-        "wrdata transfer.txt transfer_re transfer_im",
-        f"dc Vvmid {RAILS[0] - 0.06:.3f} {RAILS[-1] + 0.08:.3f} 0.005",
-        "wrdata held.txt v(vctrl) v(vreg)",
-    ]
-    folder, text = bench.simulate(f"rail_{temp:g}", temp, body, "\n".join(control))
-    values = checked_load(text, current)
-    freqs, columns = read_sweep(folder / "transfer.txt", ["transfer_re", "transfer_im"])
-    response = columns["transfer_re"] + 1j * columns["transfer_im"]
-    gain, pole = pole_from_response(freqs, response)
-    _, sweep = read_sweep(folder / "held.txt", ["v(vctrl)", "v(vreg)"])
-    low, high = held_range(sweep["v(vctrl)"], sweep["v(vreg)"], HELD_ERROR)
-    offset = values["vreg_v"] - values["vctrl_v"]
-    bench.note(f"regulator {temp:g} C: offset {offset * 1e3:.1f} mV, pole {pole / 1e6:.1f} MHz, "
-               f"gain {gain:.3f}, held {low:.3f} to {high:.3f} V, "
-               f"{current * 1e3:.2f} mA at {vctrl:.3f} V")
-    return {"offset": offset, "pole": pole, "held": (low, high)}
-
-
-# ------------------------------------------------------------------------------
-# Charge pump over vctrl
-# ------------------------------------------------------------------------------
-
-def run_pump(bench, temp):
-    states = {"up": (bench.vdd, 0, 0, bench.vdd), "dn": (0, bench.vdd, bench.vdd, 0),
-              "off": (0, bench.vdd, 0, bench.vdd)}
-    body = "\n".join([
-        f"Vdd vdd 0 {bench.vdd:g}",
-        bias_block(bench.vdd, {"ib_reg", "ib_cp"}),
-        rail_block(bench.vdd, "1.2"),
-        ring_block(bench.vdd, 31, f"{bench.vdd:g}", shifters=False),
-        pin("en_cp", f"{bench.vdd:g}"),
-        "Vup up_src 0 0\nRup up_src up 1k",
-        "Vupb upb_src 0 0\nRupb upb_src upb 1k",
-        "Vdn dn_src 0 0\nRdn dn_src dn 1k",
-        "Vdnb dnb_src 0 0\nRdnb dnb_src dnb 1k",
-        "xcp vdd 0 en_cp up upb dn dnb vreg ib_cp vctrl tutrin_cp",
-    ])
-    control = []
-    for state, levels in states.items():
-        for source, level in zip(("Vup", "Vupb", "Vdn", "Vdnb"), levels):
-            control.append(f"alter {source} dc = {level:g}")
-        control += ["dc Vvmid 0.86 1.54 0.02",
-                    f"wrdata {state}.txt v(vctrl) v(vreg) i(Vvmid)"]
-    folder, _ = bench.simulate(f"pump_{temp:g}", temp, body, "\n".join(control))
-    sweeps = {}
-    for state in states:
-        sweep, columns = read_sweep(folder / f"{state}.txt", ["v(vctrl)", "v(vreg)", "i(vvmid)"])
-        sweeps[state] = columns
-    return pump_currents(sweeps, PUMP_V)
-
-
 def read_sweep(path, names):
     """Columns of a wrdata file of a DC sweep (first column is the sweep)."""
     path = Path(path)
@@ -979,18 +920,61 @@ def pump_currents(sweeps, grid):
     return up, -down
 
 
-# ------------------------------------------------------------------------------
-# Phase detector, divider, window, filter
-# ------------------------------------------------------------------------------
+PUMP_STATES = {"up": (1, 0, 0, 1), "dn": (0, 1, 1, 0), "off": (0, 1, 0, 1)}   # up upb dn dnb
 
-def run_pfd(bench, vmid):
+
+def pump_lines(vdd, state):
+    """Charge pump on vctrl and vreg, its switches held through 1 kOhm."""
+    lines = [pin("en_cp", f"{vdd:g}"),
+             "xcp vdd 0 en_cp up upb dn dnb vreg ib_cp vctrl tutrin_cp"]
+    for name, level in zip(("up", "upb", "dn", "dnb"), PUMP_STATES[state]):
+        lines.append(pin(name, f"{vdd * level:g}"))
+    return "\n".join(lines)
+
+
+def run_rail(bench, temp, vctrl, current):
+    """Regulator offset, pole and held span with the ring's mean current, and
+    the pump's currents over vctrl with vreg from that regulator."""
+    body, length = load_lines(bench.vdd, vctrl, vctrl / current)
+    body = "\n".join([bias_block(bench.vdd, {"ib_reg", "ib_cp"}), body,
+                      pump_lines(bench.vdd, "off"),
+                      f".nodeset v(vreg)={vctrl:.4f} v(vctrl)={vctrl:.4f}"])
+    sweep = f"dc Vvmid {RAILS[0] - 0.06:.3f} {RAILS[-1] + 0.08:.3f} 0.01"
+    control = load_passes(length, current) + [
+        "ac dec 20 100k 2G",
+        "let transfer_re = real(v(vreg)/v(vctrl))",
+        "let transfer_im = imag(v(vreg)/v(vctrl))",
+        "wrdata transfer.txt transfer_re transfer_im",
+    ]
+    for state, levels in PUMP_STATES.items():
+        for name, level in zip(("up", "upb", "dn", "dnb"), levels):
+            control.append(f"alter V{name} dc = {bench.vdd * level:g}")
+        control += [sweep, f"wrdata {state}.txt v(vctrl) v(vreg) i(Vvmid)"]
+    folder, text = bench.simulate(f"rail_{temp:g}", temp, body, "\n".join(control))
+    values = checked_load(text, current)
+    freqs, columns = read_sweep(folder / "transfer.txt", ["transfer_re", "transfer_im"])
+    response = columns["transfer_re"] + 1j * columns["transfer_im"]
+    gain, pole = pole_from_response(freqs, response)
+    sweeps = {state: read_sweep(folder / f"{state}.txt", ["v(vctrl)", "v(vreg)", "i(vvmid)"])[1]
+              for state in PUMP_STATES}
+    low, high = held_range(sweeps["off"]["v(vctrl)"], sweeps["off"]["v(vreg)"], HELD_ERROR)
+    up, down = pump_currents(sweeps, PUMP_V)
+    offset = values["vreg_v"] - values["vctrl_v"]
+    bench.note(f"regulator {temp:g} C: offset {offset * 1e3:.1f} mV, pole {pole / 1e6:.1f} MHz, "
+               f"gain {gain:.3f}, held {low:.3f} to {high:.3f} V, "
+               f"{current * 1e3:.2f} mA at {vctrl:.3f} V; pump up {up[7] * 1e6:.2f} uA, "
+               f"down {down[7] * 1e6:.2f} uA at {PUMP_V[7]:.2f} V")
+    return {"offset": offset, "pole": pole, "held": (low, high), "pump": (up, down)}
+
+
+def run_pfd(bench, vmid, current):
     period = 1 / F_REF
     clock = f"pulse(0 {bench.vdd:g} 5n 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})"
+    load, length = load_lines(bench.vdd, vmid, vmid / current)
     body = "\n".join([
-        f"Vdd vdd 0 {bench.vdd:g}",
         bias_block(bench.vdd, {"ib_reg", "ib_cp"}),
-        rail_block(bench.vdd, f"{vmid:.4f}"),
-        ring_block(bench.vdd, 15, f"{bench.vdd:g}", shifters=False),
+        load,
+        f".nodeset v(vreg)={vmid:.4f} v(vctrl)={vmid:.4f}",
         pin("en_cp", f"{bench.vdd:g}"),
         f"Vref ref_src 0 {clock}\nRref ref_src ref 200",
         f"Vdiv div_src 0 {clock}\nRdiv div_src div 200",
@@ -1000,7 +984,8 @@ def run_pfd(bench, vmid):
         "xcp vdd 0 en_cp up upb dn dnb vreg ib_cp vctrl tutrin_cp",
     ])
     stop = 5e-9 + period + 2e-9
-    control = f"tran 10p {stop:.6g} 0 25p\nwrdata pfd.txt v(up) v(dn) v(ref)"
+    control = "\n".join(load_passes(length, current) +
+                        [f"tran 10p {stop:.6g} 0 25p", "wrdata pfd.txt v(up) v(dn) v(ref)"])
     folder, _ = bench.simulate("pfd", bench.temp, body, control)
     time, columns = measure.read_wrdata(folder / "pfd.txt", ["v(up)", "v(dn)", "v(ref)"])
     return reset_delay(time, columns["v(up)"], columns["v(dn)"], bench.vdd / 2)
@@ -1123,6 +1108,7 @@ def run_noise(bench, floor, band, current):
         pin("dn", f"{bench.vdd:g}"), pin("dnb", "0"),
         "xcp vdd 0 en_cp up upb dn dnb vreg ib_cp vctrl tutrin_cp",
         "Iinj 0 vctrl dc 0 ac 1",
+        f".nodeset v(vreg)={floor:.4f} v(vctrl)={floor:.4f}",
     ])
     control = load_passes(length, current) + [
         f"noise v(vctrl) Iinj dec 4 {NOISE_F[0]:.6g} {NOISE_F[-1]:.6g} 1",
@@ -1279,14 +1265,14 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None):
 
     # the corner's own temperature first: its bank run serves the others
     ordered = sorted(set(temps))
-    rings, pumps, rails = {}, {}, {}
+    rings, rails, currents = {}, {}, {}
     for temp in [corner_temp] + [t for t in ordered if t != corner_temp]:
-        pumps[temp] = run_pump(bench, temp)
         fractions = None if temp == corner_temp else rings[corner_temp]["fractions"]
         rings[temp] = run_ring(bench, temp, fractions, divider=(temp == corner_temp))
         volts, amps = rings[temp]["current"]
-        rails[temp] = run_rail(bench, temp, vmid, float(np.interp(vmid, volts, amps)))
-        say(" / ".join(bench.log[-3:]))
+        currents[temp] = float(np.interp(vmid, volts, amps))
+        rails[temp] = run_rail(bench, temp, vmid, currents[temp])
+        say(" / ".join(bench.log[-4:]))
 
     here = rings[corner_temp]
     at_floor = np.array([np.interp(floor, RAILS, here["ring_hz"][b]) for b in BANDS])
@@ -1306,7 +1292,7 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None):
     say(f"ring phase noise white {white:.3g} rad^2 Hz, flicker {flicker:.3g} rad^2 Hz^2 "
         f"({10 * math.log10((white / 1e12 + flicker / 1e18) / 2):.1f} dBc/Hz at 1 MHz)")
 
-    reset = run_pfd(bench, vmid)
+    reset = run_pfd(bench, vmid, currents[corner_temp])
     delay = here["div_delay"]
     say(f"PFD reset {reset * 1e12:.0f} ps, divider delay {delay * 1e12:.0f} ps")
 
@@ -1315,8 +1301,8 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None):
         corner=corner, vdd=float(vdd), temps=temps_axis, bands=BANDS, rails=RAILS,
         ring_hz=np.array([rings[t]["ring_hz"] for t in ordered]),
         pump_v=PUMP_V,
-        pump_up_a=np.array([pumps[t][0] for t in ordered]),
-        pump_dn_a=np.array([pumps[t][1] for t in ordered]),
+        pump_up_a=np.array([rails[t]["pump"][0] for t in ordered]),
+        pump_dn_a=np.array([rails[t]["pump"][1] for t in ordered]),
         reg_pole_hz=np.array([rails[t]["pole"] for t in ordered]),
         reg_offset_v=np.array([rails[t]["offset"] for t in ordered]),
         rail_min_v=max([RAILS[0]] + [rails[t]["held"][0] for t in ordered]),
@@ -1343,7 +1329,8 @@ def sources(bench, temps):
         "ring_hz": f"ring_T transients at {listed} C, rail ramped through tutrin_lpf and "
                    f"tutrin_regulator, bands 0 and 31 fitted along the rail, bank fractions "
                    f"from a pause of the ramp at {bench.temp:g} C; {where}",
-        "pump": f"pump_T DC sweeps at {listed} C, vreg from tutrin_regulator; {where}",
+        "pump": f"rail_T DC sweeps of up, down and idle current at {listed} C, vreg from "
+                f"tutrin_regulator; {where}",
         "regulator": f"rail_T operating point, AC run and DC sweep at {listed} C, loaded by "
                      f"kit resistors drawing the running ring's mean current at vmid; the held "
                      f"span is clipped to the ring table's rails; {where}",
