@@ -1064,7 +1064,7 @@ def run_filter(bench, vmid):
         "ac dec 10 10k 300Meg",
         "write filter_ac.raw v(vctrl)",
         f"noise v(vctrl) Iinj dec 4 {NOISE_F[0]:.6g} {NOISE_F[-1]:.6g} 1",
-        "setplot noise1",
+        "setplot previous",
         "write filter_noise.raw",
     ])
     folder, _ = bench.simulate("filter", bench.temp, body, control)
@@ -1112,10 +1112,10 @@ def run_noise(bench, floor, band, current):
     ])
     control = load_passes(length, current) + [
         f"noise v(vctrl) Iinj dec 4 {NOISE_F[0]:.6g} {NOISE_F[-1]:.6g} 1",
-        "setplot noise1",
+        "setplot previous",
         "write vctrl_noise.raw",
         f"noise v(vreg) Iinj dec 4 {NOISE_F[0]:.6g} {NOISE_F[-1]:.6g} 1",
-        "setplot noise3",
+        "setplot previous",
         "write vreg_noise.raw",
     ]
     folder, text = bench.simulate("noise", bench.temp, body, "\n".join(control))
@@ -1210,7 +1210,7 @@ def run_ring_noise(bench, band, snapshots):
         for node in RING_NODES:
             control.append(f"alter V{node} dc = {values[node]:.5f}")
         control += [f"noise v(p0) Iinj dec 4 {NOISE_F[0]:.6g} {NOISE_F[-1]:.6g} 1",
-                    f"setplot noise{2 * index + 1}",
+                    "setplot previous",
                     f"write snap_{index}.raw"]
     folder, _ = bench.simulate("ring_noise", bench.temp, "\n".join(body), "\n".join(control))
     white, flicker = [], {}
