@@ -18,7 +18,7 @@ RECORD      := doc/runs
 RTL         := $(wildcard rtl/*.sv)
 
 .PHONY: all build venv lock test unit signoff pending clean \
-        tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias synth logic plants
+        tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias synth logic plants $(addprefix plant-,tt ss ff)
 
 all: build
 
@@ -140,19 +140,27 @@ pfd window buffer bias: build
 # ------------------------------------------------------------------------------
 
 # The model bench writes each plant before it runs the model, so a model
-# failure still leaves a plant; a missing plant fails the target.
-plants: build
-	mkdir -p tests/cases build/plants $(RECORD)
-	for corner in tt ss ff; do \
-	  start=$$(date +%s); \
-	  TUTRIN_PLANT_DIR=tests/cases signoff sim signoff/tutrin.toml model --corner $$corner \
-	    > build/plants/$$corner.log 2>&1 || true; \
-	  test -s tests/cases/plant_$$corner.json || \
-	    { echo "no plant at $$corner: see build/plants/$$corner.log"; exit 1; }; \
-	  echo "# model bench at $$corner, $$(( $$(date +%s) - start )) s wall"; \
-	  grep -E "^modelbench: |^[a-z_0-9]+ = " \
-	    build/signoff/tutrin.sim.model/spec/model/$$corner/command.log; \
-	done | tee $(RECORD)/characterisation.txt
+# failure still leaves a plant; a missing plant fails the target. Corners may
+# run two at a time (make -j2 plants), each in its own folder.
+PLANT_CORNERS := tt ss ff
+
+plants: $(addprefix plant-,$(PLANT_CORNERS))
+	mkdir -p $(RECORD)
+	cat $(foreach corner,$(PLANT_CORNERS),build/plants/$(corner).record) \
+	  > $(RECORD)/characterisation.txt
+
+$(addprefix plant-,$(PLANT_CORNERS)): plant-%: build
+	mkdir -p tests/cases build/plants
+	rm -f tests/cases/plant_$*.json
+	start=$$(date +%s); \
+	TUTRIN_PLANT_DIR=tests/cases signoff sim signoff/tutrin.toml model --corner $* -j 1 \
+	  --out build/plants/$* > build/plants/$*.log 2>&1 || true; \
+	test -s tests/cases/plant_$*.json || \
+	  { echo "no plant at $*: see build/plants/$*.log"; exit 1; }; \
+	{ echo "# model bench at $*, $$(( $$(date +%s) - start )) s wall"; \
+	  grep -E "^modelbench: |^info: |^[a-z_0-9]+ = " build/plants/$*/spec/model/$*/command.log; \
+	  grep -E "^row " build/plants/$*.log || true; } > build/plants/$*.record
+	cat build/plants/$*.record
 
 clean:
 	rm -rf build
