@@ -1358,13 +1358,39 @@ def corner_temps(temp):
     return [float(temp)] + [t for t in TEMP_ENDS if abs(t - float(temp)) > 0.01]
 
 
+def rail_noise_table(path):
+    """Lines of the rail, resistor, pump and bias noise of a plant file."""
+    plant = Plant.from_json(path)
+    lines = [f"# noise of {Path(path).name}: corner {plant.corner}, {plant.ring_pn.get('temp_c')} C, "
+             f"rail at the window floor ({plant.window_v[0]:.3f} V)",
+             f"# {plant.source.get('noise', '')}",
+             f"{'f_hz':>10} {'rail_nv':>9} {'resistor_nv':>12} {'pump_on_pa':>11} {'bias_on_pa':>11}"]
+    for index, freq in enumerate(plant.noise_f_hz):
+        lines.append(f"{freq:10.3g} {math.sqrt(plant.noise['rail'][index]) * 1e9:9.2f} "
+                     f"{math.sqrt(plant.noise['resistor'][index]) * 1e9:12.2f} "
+                     f"{math.sqrt(plant.noise['pump'][index]) * 1e12:11.2f} "
+                     f"{math.sqrt(plant.noise['bias'][index]) * 1e12:11.3f}")
+    return lines
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Characterise one corner into a Plant file.")
-    parser.add_argument("corner", choices=sorted(CORNER_TEMPS))
-    parser.add_argument("out")
+    parser = argparse.ArgumentParser(description="Characterise one corner into a Plant file, "
+                                                 "or print the noise of a plant file.")
+    parser.add_argument("corner", help="tt, ss or ff, or 'noise' to print a plant's noise")
+    parser.add_argument("out", help="the plant file to write (or to read, with 'noise')")
     parser.add_argument("--work", default=None)
     parser.add_argument("--generator", default=None)
     args = parser.parse_args(argv)
+    if args.corner == "noise":
+        try:
+            print("\n".join(rail_noise_table(args.out)))
+        except (ValueError, KeyError) as error:
+            sys.stderr.write(f"characterise: {error}\n")
+            return 1
+        return 0
+    if args.corner not in CORNER_TEMPS:
+        sys.stderr.write(f"characterise: unknown corner {args.corner}\n")
+        return 2
     temp, vdd = CORNER_TEMPS[args.corner]
     folder = Path(f"build/signoff/tutrin.sim.model/spec/model/{args.corner}")
     header = os.environ.get("SIGNOFF_HEADER") or folder / "header.spice"

@@ -16,3 +16,5 @@ whole set is remade by `make runs`.
 | window.txt | window | bench/window.sp | tt, ss, ff |
 | buffer.txt | buffer | bench/buffer.sp | tt, ss, ff |
 | bias.txt | bias | bench/bias_start.sp | tt, ss, ff |
+| characterisation.txt | plants | model bench (tutrin/modelbench.py) through signoff sim | tt, ss, ff |
+| noise_ss.txt | plants | noise of tests/cases/plant_ss.json, rail at the window floor | ss |
