@@ -199,50 +199,39 @@ def test_edge_delay_fails_without_two_periods_or_with_drift():
         ch.edge_delay([clock, clock_b], [out, out_b], [2.5e-9, 2.0e-9])
 
 
-def comparator(sweep, set_at, clear_at, rising_sweep, active_high=True):
-    """Output of a comparator with hysteresis along a one-way sweep."""
-    state = not rising_sweep if not active_high else False
-    values = []
-    for v in sweep:
-        if active_high:
-            if v >= set_at:
-                state = True
-            elif v <= clear_at:
-                state = False
-        else:
-            if v <= set_at:
-                state = True
-            elif v >= clear_at:
-                state = False
-        values.append(1.8 if state else 0.0)
-    return np.array(values)
+def comparator_run(high_set, high_clear, low_set, low_clear, vdd=1.8):
+    points, ramps, stop = ch.window_schedule(vdd)
+    time = np.arange(0, stop, 5e-9)
+    rail = np.interp(time, *np.array(points).T)
+    high, low = np.zeros_like(time), np.zeros_like(time)
+    state_high, state_low = False, False
+    for k, v in enumerate(rail):
+        state_high = v >= high_set or (state_high and v > high_clear)
+        state_low = v <= low_set or (state_low and v < low_clear)
+        high[k], low[k] = 1.8 * state_high, 1.8 * state_low
+    return time, rail, high, low, ramps
 
 
 def test_window_levels_known_answer():
-    rising = np.arange(0.9, 1.5, 0.25e-3)
-    falling = rising[::-1]
-    up = {"v(win_hi)": comparator(rising, 1.3322, 1.3178, True),
-          "v(win_lo)": comparator(rising, 1.0803, 1.0963, True, active_high=False),
-          "v(vmid)": np.full_like(rising, 1.2)}
-    down = {"v(win_hi)": comparator(falling, 1.3322, 1.3178, False),
-            "v(win_lo)": comparator(falling, 1.0803, 1.0963, False, active_high=False),
-            "v(vmid)": np.full_like(rising, 1.2)}
-    levels, hysteresis = ch.window_levels(rising, up, falling, down, 1.8)
-    assert levels == pytest.approx([1.0803, 1.2, 1.3322], abs=0.3e-3)
-    assert hysteresis == pytest.approx(0.0152, abs=0.4e-3)
+    time, rail, high, low, ramps = comparator_run(1.3322, 1.3178, 1.0803, 1.0963)
+    levels, hysteresis = ch.window_levels(time, rail, high, low, 1.2, ramps, 1.8)
+    assert levels == pytest.approx([1.0803, 1.2, 1.3322], abs=0.1e-3)
+    assert hysteresis == pytest.approx(0.0152, abs=0.2e-3)
 
 
-def test_window_levels_swapped_sweeps_fail():
-    rising = np.arange(0.9, 1.5, 0.25e-3)
-    falling = rising[::-1]
-    up = {"v(win_hi)": comparator(rising, 1.3322, 1.3178, True),
-          "v(win_lo)": comparator(rising, 1.0803, 1.0963, True, active_high=False),
-          "v(vmid)": np.full_like(rising, 1.2)}
-    down = {"v(win_hi)": comparator(falling, 1.3322, 1.3178, False),
-            "v(win_lo)": comparator(falling, 1.0803, 1.0963, False, active_high=False),
-            "v(vmid)": np.full_like(rising, 1.2)}
+def test_window_levels_swapped_outputs_fail():
+    time, rail, high, low, ramps = comparator_run(1.3322, 1.3178, 1.0803, 1.0963)
     with pytest.raises(FAILS):
-        ch.window_levels(rising, down, falling, up, 1.8)
+        ch.window_levels(time, rail, low, high, 1.2, ramps, 1.8)
+
+
+def test_window_levels_chatter_fails():
+    time, rail, high, low, ramps = comparator_run(1.3322, 1.3178, 1.0803, 1.0963)
+    start, stop = ramps["high_set"]
+    chatter = (time > (start + stop) / 2) & (time < (start + stop) / 2 + 50e-9)
+    high[chatter] = 1.8 - high[chatter]
+    with pytest.raises(FAILS):
+        ch.window_levels(time, rail, high, low, 1.2, ramps, 1.8)
 
 
 # ------------------------------------------------------------------------------

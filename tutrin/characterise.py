@@ -1004,50 +1004,87 @@ def reset_delay(time, up, down, level):
     return (up_width + down_width) / 2
 
 
+WINDOW_RATE = 4.5e3                 # V/s through each threshold
+WINDOW_SPAN = 0.02                  # of vdd either side of a tap
+
+
+def window_schedule(vdd):
+    """Rail points through the high taps and back, then the low taps and back,
+    and the (start, stop) of each slow ramp by comparator and direction."""
+    span = WINDOW_SPAN * vdd
+    slow = 2 * span / WINDOW_RATE
+    high, low = 0.74 * vdd, 0.60 * vdd
+    points = [(0.0, 0.667 * vdd), (1e-6, high - span)]
+    now = 1e-6
+    ramps = {}
+    for name, level in (("high", high), ("low", low)):
+        if name == "low":
+            points.append((now + 1e-6, level + span))
+            now += 1e-6
+            ramps["low_set"] = (now, now + slow)
+            ramps["low_clear"] = (now + slow, now + 2 * slow)
+            points += [(now + slow, level - span), (now + 2 * slow, level + span)]
+        else:
+            ramps["high_set"] = (now, now + slow)
+            ramps["high_clear"] = (now + slow, now + 2 * slow)
+            points += [(now + slow, level + span), (now + 2 * slow, level - span)]
+        now += 2 * slow
+    points.append((now + 1e-6, 0.667 * vdd))
+    return points, ramps, now + 1e-6
+
+
 def run_window(bench):
+    points, ramps, stop = window_schedule(bench.vdd)
     body = "\n".join([
         f"Vdd vdd 0 {bench.vdd:g}",
         bias_block(bench.vdd, {"ib_win"}),
         pin("en_win", f"{bench.vdd:g}"),
-        "Vrail rail_src 0 1.2\nRrail rail_src vreg 1k",
+        f"Vrail rail_src 0 {pwl(points)}\nRrail rail_src vreg 1k",
         "xwin vdd 0 en_win ib_win vreg win_hi win_lo vmid tutrin_window",
         "Cw_hi win_hi 0 5f\nCw_lo win_lo 0 5f",
         pin("preset", f"{bench.vdd:g}"),
         pin("presetb", "0"),
         "xlpf 0 vctrl preset presetb vmid tutrin_lpf",
     ])
-    low, high = 0.50 * bench.vdd, 0.85 * bench.vdd
-    control = "\n".join([
-        f"dc Vrail {low:.4f} {high:.4f} 0.25m",
-        "wrdata up.txt v(win_hi) v(win_lo) v(vmid)",
-        f"dc Vrail {high:.4f} {low:.4f} -0.25m",
-        "wrdata down.txt v(win_hi) v(win_lo) v(vmid)",
-    ])
+    control = f"tran 10n {stop:.6g} 0 20n\nwrdata window.txt v(vreg) v(win_hi) v(win_lo) v(vmid)"
     folder, _ = bench.simulate("window", bench.temp, body, control)
-    rising, up = read_sweep(folder / "up.txt", ["v(win_hi)", "v(win_lo)", "v(vmid)"])
-    falling, down = read_sweep(folder / "down.txt", ["v(win_hi)", "v(win_lo)", "v(vmid)"])
-    return window_levels(rising, up, falling, down, bench.vdd)
+    time, columns = measure.read_wrdata(folder / "window.txt",
+                                        ["v(vreg)", "v(win_hi)", "v(win_lo)", "v(vmid)"])
+    vmid = time_average(time, columns["v(vmid)"], 0.2e-6, 0.9e-6)
+    return window_levels(time, columns["v(vreg)"], columns["v(win_hi)"], columns["v(win_lo)"],
+                         vmid, ramps, bench.vdd)
 
 
-def window_levels(rising, up, falling, down, vdd):
-    """[low assert, vmid, high assert] and the mean hysteresis."""
-    def single(values, what):
-        if len(values) != 1:
-            raise CharacteriseError(f"{what} crossed {len(values)} times, once expected")
-        return float(values[0])
+def window_levels(time, rail, high, low, vmid, ramps, vdd):
+    """[low set, vmid, high set] and the mean hysteresis from slow rail ramps.
 
+    win_hi is set rising through the high tap and cleared falling; win_lo is
+    set falling through the low tap and cleared rising. Each must switch
+    exactly once inside its own ramp.
+    """
     level = vdd / 2
-    high_set = single(thresholds(rising, up["v(win_hi)"], level, "rise"), "win_hi rising")
-    low_clear = single(thresholds(rising, up["v(win_lo)"], level, "fall"), "win_lo rising")
-    high_clear = single(thresholds(falling, down["v(win_hi)"], level, "fall"), "win_hi falling")
-    low_set = single(thresholds(falling, down["v(win_lo)"], level, "rise"), "win_lo falling")
-    hysteresis = ((high_set - high_clear) + (low_clear - low_set)) / 2
-    if high_set <= high_clear or low_clear <= low_set:
+    wanted = {"high_set": (high, "rise"), "high_clear": (high, "fall"),
+              "low_set": (low, "rise"), "low_clear": (low, "fall")}
+    found = {}
+    for name, (trace, edge) in wanted.items():
+        start, stop = ramps[name]
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 2:
+            raise CharacteriseError(f"no samples in the {name} ramp")
+        times = measure.crossings(time[inside], trace[inside], level, edge)
+        others = measure.crossings(time[inside], trace[inside], level,
+                                   "fall" if edge == "rise" else "rise")
+        if times.size != 1 or others.size:
+            raise CharacteriseError(f"{name}: the comparator switched {times.size + others.size} "
+                                    f"times, once expected")
+        found[name] = float(np.interp(times[0], time, rail))
+    hysteresis = ((found["high_set"] - found["high_clear"]) +
+                  (found["low_clear"] - found["low_set"])) / 2
+    if found["high_set"] <= found["high_clear"] or found["low_clear"] <= found["low_set"]:
         raise CharacteriseError("window thresholds show no hysteresis or the wrong sign")
-    vmid = float(np.median(up["v(vmid)"]))
-    if not low_set < vmid < high_set:
+    if not found["low_set"] < vmid < found["high_set"]:
         raise CharacteriseError("vmid lies outside the window")
-    return np.array([low_set, vmid, high_set]), hysteresis
+    return np.array([found["low_set"], vmid, found["high_set"]]), hysteresis
 
 
 def run_filter(bench, vmid):
@@ -1338,7 +1375,8 @@ def sources(bench, temps):
         "div_delay_s": f"ring_T run at {bench.temp:g} C, ring edge to div edge in the "
                        f"windows within 60 mV of vmid, N = 16; {where}",
         "filter": f"filter AC run at {bench.temp:g} C; {where}",
-        "window": f"window DC sweeps up and down at {bench.temp:g} C; {where}",
+        "window": f"window transient, rail ramped through each tap at "
+                  f"{WINDOW_RATE / 1e3:g} mV/us both ways, at {bench.temp:g} C; {where}",
         "noise": ".noise at the window floor (pump both on, rail with the ring's mean load, "
                  "filter series source); an estimate from device noise",
         "ring_pn": f"ISF from {ISF_KICKS} kicks of {ISF_CHARGE * 1e15:g} fC and .noise at "
