@@ -18,15 +18,14 @@ The table lists the runs of one corner, one ngspice process at a time.
 
 | Run | Blocks | What is measured |
 |---|---|---|
-| window | bias, window, filter on vmid | DC sweeps of the rail up and down: thresholds, hysteresis, vmid |
+| window | bias, window, filter on vmid | rail ramped through each tap and back at 4.5 mV/us: thresholds, hysteresis, vmid |
 | filter | filter | AC admittance at vctrl (R, C, C2) and .noise of its devices |
-| pump_T | bias, filter, regulator, held ring, pump | DC sweeps of up, down and idle current over vctrl |
 | ring_T | bias, filter, regulator, ring, four shifters, prescaler (counter and PFD at the corner's temperature) | rail ramp with bands 0 and 31, bank run, ring current, divider delay |
-| rail_T | bias, filter, regulator, kit resistors | offset, pole and held span with the ring's mean current |
+| rail_T | bias, filter, regulator, kit resistors, pump | offset, pole and held span with the ring's mean current; up, down and idle pump current over vctrl |
 | isf | as ring_T at the window floor | charge kicks, bias points of one cycle, ring current |
 | noise | bias, filter, regulator, kit resistors, pump with both switches on | .noise of pump and bias at vctrl and of the rail |
 | ring_noise | ring, shifters, prescaler, nodes held at each bias point | .noise of the ring devices at p0 |
-| pfd | bias, filter, regulator, held ring, PFD, pump | reset pulse for aligned inputs |
+| pfd | bias, filter, regulator, kit resistors, PFD, pump | reset pulse for aligned inputs |
 
 ## 3. Ring over band and rail
 
