@@ -54,15 +54,30 @@ def test_fit_rails_follows_a_near_threshold_curve():
     rng = np.random.default_rng(1)
     volts = np.sort(rng.uniform(0.90, 1.50, 300))
     freqs = ring_curve(volts)
-    table, residual, slope = ch.fit_rails(volts, freqs, ch.RAILS)
+    table, residual, slope, reached = ch.fit_rails(volts, freqs, ch.RAILS)
     assert table == pytest.approx(ring_curve(ch.RAILS), rel=2e-3)
     assert slope == pytest.approx(1.6 / (ch.RAILS - 0.62), rel=0.02)
     assert residual < 1e-3
+    assert reached == pytest.approx((volts.min(), volts.max()))
 
 
-@pytest.mark.parametrize("low, high", [(1.00, 1.50), (0.90, 1.40)])
-def test_fit_rails_short_coverage_fails(low, high):
-    volts = np.linspace(low, high, 200)
+@pytest.mark.parametrize("low, high", [(1.01, 1.50), (0.90, 1.40)])
+def test_fit_rails_continues_ln_f_beyond_the_samples(low, high):
+    volts = np.linspace(low, high, 300)
+    table, _, slope, reached = ch.fit_rails(volts, ring_curve(volts), ch.RAILS)
+    assert reached == pytest.approx((low, high))
+    inside = (ch.RAILS >= low) & (ch.RAILS <= high)
+    assert table[inside] == pytest.approx(ring_curve(ch.RAILS[inside]), rel=2e-3)
+    beyond = ch.RAILS > high + ch.REACH_MAX
+    if beyond.any():
+        edge = high + ch.REACH_MAX
+        expected = ring_curve(edge) * np.exp(1.6 / (edge - 0.62) * (ch.RAILS[beyond] - edge))
+        assert table[beyond] == pytest.approx(expected, rel=0.01)
+    assert np.all(np.diff(table) > 0)
+
+
+def test_fit_rails_narrow_coverage_fails():
+    volts = np.linspace(1.1, 1.3, 200)
     with pytest.raises(FAILS):
         ch.fit_rails(volts, ring_curve(volts), ch.RAILS)
 
@@ -139,6 +154,11 @@ def test_held_range_known_answer():
     low, high = ch.held_range(vctrl, vreg, 0.01)
     assert low == pytest.approx(0.905, abs=0.003)
     assert high == pytest.approx(1.485, abs=0.003)
+
+
+def test_reach_only_where_the_ramp_stopped_short():
+    assert ch.reach(ch.RAMP_TOP - 0.01) == math.inf
+    assert ch.reach(1.433) == pytest.approx(1.433)
 
 
 def test_held_range_never_held_fails():

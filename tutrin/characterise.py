@@ -145,8 +145,11 @@ def fit_rails(volts, freqs, rails, width=0.08):
 
     ln f is fitted locally by a weighted quadratic, since the ring's pull-ups
     work near threshold and no low-order polynomial holds over the whole
-    span. The grid may reach REACH_MAX beyond the samples at either end.
-    Returns (frequencies, rms residual of ln f, ln-slope at each grid rail).
+    span. Up to REACH_MAX beyond the samples the fit is extrapolated; further
+    out, where the ring stopped or the regulator could not take the rail,
+    ln f continues along its slope at the last rail reached, which is an
+    estimate and is reported as such. Returns (frequencies, rms residual of
+    ln f, ln-slope at each grid rail, (lowest, highest) rail sampled).
     """
     volts = np.asarray(volts, dtype=float)
     freqs = np.asarray(freqs, dtype=float)
@@ -155,14 +158,23 @@ def fit_rails(volts, freqs, rails, width=0.08):
         raise CharacteriseError(f"{volts.size} samples are too few for a rail fit")
     if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))) or np.any(freqs <= 0):
         raise CharacteriseError("rail fit samples must be finite and frequencies positive")
-    if volts.min() > rails[0] + REACH_MAX or volts.max() < rails[-1] - REACH_MAX:
-        raise CharacteriseError(f"samples cover {volts.min():.3f} to {volts.max():.3f} V, "
-                                f"not {rails[0]:.2f} to {rails[-1]:.2f} V")
+    low, high = float(volts.min()), float(volts.max())
+    if high - low < 0.25:
+        raise CharacteriseError(f"samples cover only {low:.3f} to {high:.3f} V")
     logs = np.log(freqs)
-    values, slope = local_fit(volts, logs, rails, width)
+    inside = (rails >= low - REACH_MAX) & (rails <= high + REACH_MAX)
+    values = np.empty(rails.size)
+    slope = np.empty(rails.size)
+    values[inside], slope[inside] = local_fit(volts, logs, rails[inside], width)
+    for edge, outside in ((low - REACH_MAX, rails < low - REACH_MAX),
+                          (high + REACH_MAX, rails > high + REACH_MAX)):
+        if outside.any():
+            value, rate = local_fit(volts, logs, [edge], width)
+            values[outside] = value[0] + rate[0] * (rails[outside] - edge)
+            slope[outside] = rate[0]
     at_samples, _ = local_fit(volts, logs, volts, width)
     residual = float(np.sqrt(np.mean((at_samples - logs) ** 2)))
-    return np.exp(values), residual, slope
+    return np.exp(values), residual, slope, (low, high)
 
 
 def bank_fractions(codes, periods):
@@ -733,30 +745,42 @@ def analyse_ring(bench, temp, windows, time, columns, fractions=None):
                 currents.append((time_average(time, vreg, left, right),
                                  time_average(time, columns["i(vload)"], left, right)))
 
-    curves, slopes = {}, {}
+    curves, slopes, covered = {}, {}, {}
     for code in (31, 0):
         pieces = samples.get((code, False), []) + samples.get((code, True), [])
         volts = np.concatenate([v for v, _, _ in pieces])
         freqs = np.concatenate([f for _, f, _ in pieces])
         changes = np.concatenate([c for _, _, c in pieces])
-        table, residual, slope = fit_rails(volts, freqs, RAILS)
+        # Half periods in which the rail moved too far for the ring's own slope
+        # and curvature are not read as settled; near the rail where the ring
+        # stops (ss, -40 C) these are the last few, which are left out.
+        logs = np.log(freqs)
+        _, local_slope, bend = local_fit(volts, logs, volts, 0.08, curvature=True)
+        errors = np.abs(changes ** 2 * (local_slope ** 2 + bend) / 24)
+        kept = errors <= PAIRING_MAX
+        if kept.sum() < 0.8 * kept.size:
+            raise CharacteriseError(f"{temp:g} C: band {code} moves its rail too fast for "
+                                    f"{(~kept).sum()} of {kept.size} half periods")
+        if not kept.all():
+            bench.note(f"ring {temp:g} C: band {code} leaves out {(~kept).sum()} half periods "
+                       f"from {volts[~kept].min():.3f} to {volts[~kept].max():.3f} V, where the "
+                       f"rail moved too far for the ring's slope")
+        volts, freqs, changes = volts[kept], freqs[kept], changes[kept]
+        table, residual, slope, reached = fit_rails(volts, freqs, RAILS)
+        covered[code] = reached
         if residual > FIT_RMS_MAX:
             raise CharacteriseError(f"{temp:g} C: band {code} leaves {residual:.2%} rms about "
                                     f"its rail fit")
         curves[code], slopes[code] = table, slope
-
-        # the rail must move slowly enough for each half period to read its own rail
-        logs = np.log(freqs)
-        _, local_slope, bend = local_fit(volts, logs, volts, 0.08, curvature=True)
-        error = pairing_error(changes, local_slope, bend)
-        if error > PAIRING_MAX:
-            raise CharacteriseError(f"{temp:g} C: band {code} moves its rail too fast for its "
-                                    f"half periods ({error:.2%})")
-        bench.note(f"ring {temp:g} C: band {code} pairing error up to {error:.2%}, fit "
+        bench.note(f"ring {temp:g} C: band {code} pairing error up to "
+                   f"{pairing_error(changes, local_slope[kept], bend[kept]):.2%}, fit "
                    f"residual {residual:.3%} rms")
 
         # the first periods after the band changed must already sit on the fit
+        logs = np.log(freqs)
         for levels, span, _ in pieces:
+            if levels[0] < reached[0] or levels[0] > reached[1]:
+                continue
             expected, _ = local_fit(volts, logs, levels[:1], 0.08)
             first = math.log(span[0]) - float(expected[0])
             if abs(first) > SETTLE_MAX:
@@ -772,8 +796,14 @@ def analyse_ring(bench, temp, windows, time, columns, fractions=None):
     bench.note(f"ring {temp:g} C: band 0 {curves[0][0] / 1e6:.1f} to {curves[0][-1] / 1e6:.1f} MHz, "
                f"band 31 {curves[31][0] / 1e6:.1f} to {curves[31][-1] / 1e6:.1f} MHz over "
                f"{RAILS[0]:.2f} to {RAILS[-1]:.2f} V")
+    low = max(reach[0] for reach in covered.values())
+    high = min(reach[1] for reach in covered.values())
+    if low > RAILS[0] + REACH_MAX or high < RAILS[-1] - REACH_MAX:
+        bench.note(f"ring {temp:g} C: sampled from {low:.3f} to {high:.3f} V only; the table "
+                   f"continues ln f along its slope beyond")
+    top = float(max(np.max(levels) for pieces in samples.values() for levels, _, _ in pieces))
     return {"ring_hz": frequencies, "fractions": fractions,
-            "current": (volts[order], amps[order])}
+            "current": (volts[order], amps[order]), "covered": (low, high), "top": top}
 
 
 def plateau_fractions(samples, curves, slopes):
@@ -1343,14 +1373,15 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None):
         reg_pole_hz=np.array([rails[t]["pole"] for t in ordered]),
         reg_offset_v=np.array([rails[t]["offset"] for t in ordered]),
         rail_min_v=max([RAILS[0]] + [rails[t]["held"][0] for t in ordered]),
-        rail_max_v=min([RAILS[-1]] + [rails[t]["held"][1] for t in ordered]),
+        rail_max_v=min([RAILS[-1]] + [min(rails[t]["held"][1], reach(rings[t]["top"]))
+                                      for t in ordered]),
         pfd_reset_s=reset, div_delay_s=delay,
         r_ohm=resistance, c_f=capacitance, c2_f=shunt,
         window_v=window_v, window_hyst_v=hysteresis,
         noise_f_hz=NOISE_F, noise=noise,
         ring_pn={"white": white, "flicker": flicker, "band": band, "vreg_v": floor,
                  "f_hz": 1 / isf["period"], "temp_c": corner_temp},
-        source=sources(bench, ordered),
+        source=sources(bench, ordered, rings),
     )
     cpu = sum(seconds for _, seconds in bench.runs)
     say(f"{len(bench.runs)} ngspice runs, {cpu:.0f} CPU s, {time.time() - started:.0f} s wall: " +
@@ -1359,18 +1390,29 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None):
     return plant
 
 
-def sources(bench, temps):
+def reach(top):
+    """Highest rail the regulator holds with the running ring: the top of the
+    ring's ramp, unless that ramp reached its own end."""
+    return math.inf if top >= RAMP_TOP - 0.03 else top
+
+
+def sources(bench, temps, rings=None):
     where = "transistor netlist of this run ($SIGNOFF_NETLIST)"
     listed = ", ".join(f"{t:g}" for t in temps)
     return {
         "ring_hz": f"ring_T transients at {listed} C, rail ramped through tutrin_lpf and "
                    f"tutrin_regulator, bands 0 and 31 fitted along the rail, bank fractions "
                    f"from a pause of the ramp at {bench.temp:g} C; {where}",
+        "ring_sampled_v": "; ".join(f"{t:g} C: {rings[t]['covered'][0]:.3f} to "
+                                    f"{rings[t]['covered'][1]:.3f} V" for t in temps)
+        if rings else "",
         "pump": f"rail_T DC sweeps of up, down and idle current at {listed} C, vreg from "
                 f"tutrin_regulator; {where}",
         "regulator": f"rail_T operating point, AC run and DC sweep at {listed} C, loaded by "
                      f"kit resistors drawing the running ring's mean current at vmid; the held "
-                     f"span is clipped to the ring table's rails; {where}",
+                     f"span is clipped to the ring table's rails and, where the regulator "
+                     f"stopped short of the ramp's top with the running ring, to that top; "
+                     f"{where}",
         "pfd_reset_s": f"pfd transient, aligned inputs, pump as load; {where}",
         "div_delay_s": f"ring_T run at {bench.temp:g} C, ring edge to div edge in the "
                        f"windows within 60 mV of vmid, N = 16; {where}",
