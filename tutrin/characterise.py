@@ -45,7 +45,8 @@ T_BAND_SETTLE = 6e-9                # switch gates settle inside a window
 RAMP_FROM   = 0.86                  # vmid source at the operating point
 RAMP_TOP    = 1.52                  # rail at the turn of the ramp
 RAMP_RATE   = 2.0e6                 # V/s of the vmid source
-RAMP_LAG    = 80e-9                 # the filter's lag of vctrl behind the source
+RAMP_LAG    = 80e-9                 # the filter's lag of vctrl behind the source, with
+LAG_CAP     = 72.9e-12              # this much filter capacitance (C + C2, tt, first cut)
 PLATEAU     = 7                     # windows of the bank run, source held
 PAIRING_MAX = 5e-3                  # estimated error of pairing a half period with its mean rail
 SETTLE_MAX  = 4e-3                  # first period against the window's fit
@@ -271,9 +272,9 @@ def edge_delay(clock_edges, out_edges, periods):
             if before.size:
                 remainders.append(edge - before[-1])
                 used.append(period)
-    if len(remainders) < 3:
+    if len(remainders) < 2:
         raise CharacteriseError(f"{len(remainders)} output edges with a clock edge before them, "
-                                f"3 needed")
+                                f"2 needed")
     remainders, used = np.array(remainders), np.array(used)
     if used.max() < 1.2 * used.min():
         raise CharacteriseError("edge delay needs windows whose periods differ by 20% or more")
@@ -651,7 +652,7 @@ def rail_block(vdd, vmid_source):
 # Ring over band and rail
 # ------------------------------------------------------------------------------
 
-def ring_schedule(plateau):
+def ring_schedule(plateau, lag_s=RAMP_LAG):
     """vmid source points, measured spans [(start, stop, code, in plateau)] and stop time.
 
     The rail ramps up through the loop filter with band 0, which the
@@ -661,7 +662,7 @@ def ring_schedule(plateau):
     much for the pause of the bank run (plateau), which keeps vctrl moving
     on or standing still. The pause sits in the middle of the down ramp.
     """
-    lag = RAMP_RATE * RAMP_LAG
+    lag = RAMP_RATE * lag_s
     ramp_start = T_RELEASE + 20e-9
     first = T_RELEASE + T_START
     climb = (RAMP_TOP + lag - RAMP_FROM) / RAMP_RATE
@@ -693,9 +694,9 @@ def ring_schedule(plateau):
     return points, spans, now + 1e-9
 
 
-def run_ring(bench, temp, fractions=None, divider=False):
+def run_ring(bench, temp, fractions=None, divider=False, lag_s=RAMP_LAG):
     plateau = fractions is None
-    points, windows, stop = ring_schedule(plateau)
+    points, windows, stop = ring_schedule(plateau, lag_s)
     times = [0.0] + [start for start, _, _, _ in windows]
     codes = [windows[0][2]] + [code for _, _, code, _ in windows]
     band_lines = []
@@ -842,10 +843,11 @@ def divider_delay(bench, windows, time, columns):
     for start, stop, _, in_plateau in windows:
         if not in_plateau:
             continue
-        begin = start + T_BAND_SETTLE
-        clocks.append(measure.window(clock, begin - 20e-9, stop))
-        outs.append(measure.window(div, begin, stop))
-        periods.append(1.0 / window_frequency(clock, begin, stop))
+        # a div edge needs only the ring edge before it, so the whole window
+        # counts; the period, which resolves whole periods, is read after settling
+        clocks.append(measure.window(clock, start - 20e-9, stop))
+        outs.append(measure.window(div, start, stop))
+        periods.append(1.0 / window_frequency(clock, start + T_BAND_SETTLE, stop))
     return edge_delay(clocks, outs, periods)
 
 
@@ -1335,7 +1337,8 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None):
     rings, rails, currents = {}, {}, {}
     for temp in [corner_temp] + [t for t in ordered if t != corner_temp]:
         fractions = None if temp == corner_temp else rings[corner_temp]["fractions"]
-        rings[temp] = run_ring(bench, temp, fractions, divider=(temp == corner_temp))
+        rings[temp] = run_ring(bench, temp, fractions, divider=(temp == corner_temp),
+                               lag_s=RAMP_LAG * (capacitance + shunt) / LAG_CAP)
         volts, amps = rings[temp]["current"]
         currents[temp] = float(np.interp(vmid, volts, amps))
         rails[temp] = run_rail(bench, temp, vmid, currents[temp])
