@@ -156,11 +156,6 @@ def test_held_range_known_answer():
     assert high == pytest.approx(1.485, abs=0.003)
 
 
-def test_reach_only_where_the_ramp_stopped_short():
-    assert ch.reach(ch.RAMP_TOP - 0.01) == math.inf
-    assert ch.reach(1.433) == pytest.approx(1.433)
-
-
 def test_held_range_never_held_fails():
     vctrl = np.arange(0.86, 1.56, 0.005)
     with pytest.raises(FAILS):

@@ -1376,8 +1376,7 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None):
         reg_pole_hz=np.array([rails[t]["pole"] for t in ordered]),
         reg_offset_v=np.array([rails[t]["offset"] for t in ordered]),
         rail_min_v=max([RAILS[0]] + [rails[t]["held"][0] for t in ordered]),
-        rail_max_v=min([RAILS[-1]] + [min(rails[t]["held"][1], reach(rings[t]["top"]))
-                                      for t in ordered]),
+        rail_max_v=min([RAILS[-1]] + [rails[t]["held"][1] for t in ordered]),
         pfd_reset_s=reset, div_delay_s=delay,
         r_ohm=resistance, c_f=capacitance, c2_f=shunt,
         window_v=window_v, window_hyst_v=hysteresis,
@@ -1391,12 +1390,6 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None):
         ", ".join(f"{name} {seconds:.0f}" for name, seconds in bench.runs))
     plant.source["cpu_s"] = f"{cpu:.0f}"
     return plant
-
-
-def reach(top):
-    """Highest rail the regulator holds with the running ring: the top of the
-    ring's ramp, unless that ramp reached its own end."""
-    return math.inf if top >= RAMP_TOP - 0.03 else top
 
 
 def sources(bench, temps, rings=None):
@@ -1413,9 +1406,7 @@ def sources(bench, temps, rings=None):
                 f"tutrin_regulator; {where}",
         "regulator": f"rail_T operating point, AC run and DC sweep at {listed} C, loaded by "
                      f"kit resistors drawing the running ring's mean current at vmid; the held "
-                     f"span is clipped to the ring table's rails and, where the regulator "
-                     f"stopped short of the ramp's top with the running ring, to that top; "
-                     f"{where}",
+                     f"span is clipped to the ring table's rails; {where}",
         "pfd_reset_s": f"pfd transient, aligned inputs, pump as load; {where}",
         "div_delay_s": f"ring_T run at {bench.temp:g} C, ring edge to div edge in the "
                        f"windows within 60 mV of vmid, N = 16; {where}",
