@@ -30,7 +30,9 @@ The table lists the runs of one corner, one ngspice process at a time.
 ## 3. Ring over band and rail
 
 The rail is ramped at 2 mV/ns through the filter, up with band 0 and down with band 31, so
-the bank switches once, at the top, where it settles fast. Each half period of the
+the bank switches once, at the top, where it settles fast. vctrl lags the ramped source by
+about 80 ns for each 73 pF of filter capacitance, and the source steps by that lag at the
+turn and at the pause. Each half period of the
 differential phase p0 - n0 is paired with the mean rail over it, and ln f is fitted
 locally by a weighted quadratic in the rail (0.08 V wide). The run fails when the fit
 leaves more than 0.2% rms, when the first period after a band change sits more than 0.4%
@@ -38,7 +40,11 @@ off the fit, or when the rail moves fast enough within a half period to shift it
 by more than 0.5%. At the corner's temperature the ramp pauses near vmid for bands 31, 30,
 29, 27, 23, 15 and 0. The period is taken as linear in the switched-in capacitance, so
 these seven bands give the fraction of the bank's span for every band, and the table holds
-all 32 bands on rails from 0.92 to 1.48 V in 20 mV steps.
+all 32 bands on rails from 0.92 to 1.48 V in 20 mV steps. Half periods whose rail moved too
+far for the ring's own slope are left out and counted. Up to 30 mV beyond the rails the
+ring reached, the fit is extrapolated; further out, where the ring stopped or the rail did
+not follow the ramp, ln f continues along its slope, which the run reports (the plant's
+source entry ring_sampled_v gives the span sampled at each temperature).
 
 Against the ring bench's tuning table at tt and 27 C (bench/ring.sp, 32 bands at 1.0 and
 1.4 V), the characterised table reads 0.53 to 0.87% higher at 1.0 V and 0.93 to 1.22% lower
