@@ -350,6 +350,19 @@ def test_ring_phase_noise_flicker_needs_a_mean_sensitivity():
         ch.ring_phase_noise(gain, np.full(20, 1e-23), np.full((1, 24), 1e-18))
 
 
+def test_reject_spikes_replaces_only_a_spike():
+    phases = np.arange(24) / 24
+    gains = 5e11 * np.sin(2 * np.pi * phases) + 2e11
+    mended, spikes = ch.reject_spikes(phases, gains)
+    assert spikes.size == 0
+    assert mended == pytest.approx(gains)
+    spiked = gains.copy()
+    spiked[20] = -6.8e12
+    mended, spikes = ch.reject_spikes(phases[::-1], spiked[::-1])
+    assert list(spikes) == [3]
+    assert mended[3] == pytest.approx(np.median(gains[[18, 19, 21, 22]]))
+
+
 def test_periodic_interp_wraps():
     values = ch.periodic_interp([0.1, 0.6], [1.0, 3.0], [0.85, 0.35])
     assert values == pytest.approx([2.0, 2.0])

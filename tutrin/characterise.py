@@ -391,6 +391,31 @@ def kick_phases(rising, kicks):
     return np.array(phases)
 
 
+def reject_spikes(phases, gains, ratio=6.0):
+    """Kicks that disagree with their neighbours in phase, replaced by the
+    median of the two on either side.
+
+    A kick that lands on the zero crossing it is read against can shift the
+    crossing itself, and reads as a spike many times the ISF. Returns the
+    mended gains and the indices replaced.
+    """
+    phases = np.asarray(phases, dtype=float)
+    gains = np.asarray(gains, dtype=float).copy()
+    if phases.size < 5 or gains.shape != phases.shape:
+        raise CharacteriseError("spike test needs five or more kicks")
+    order = np.argsort(phases)
+    ordered = gains[order]
+    neighbours = np.median(np.stack([np.roll(ordered, shift) for shift in (-2, -1, 1, 2)]),
+                           axis=0)
+    residual = ordered - neighbours
+    scale = np.median(np.abs(residual))
+    spikes = np.nonzero((np.abs(residual) > ratio * scale) &
+                        (np.abs(residual) > 0.3 * np.median(np.abs(ordered)) * ratio))[0]
+    ordered[spikes] = neighbours[spikes]
+    gains[order] = ordered
+    return gains, order[spikes]
+
+
 def periodic_interp(phases, values, at):
     order = np.argsort(phases)
     phases = np.asarray(phases)[order]
@@ -1248,6 +1273,10 @@ def run_isf(bench, floor, band, period, step):
     gains = kick_sensitivity(both, kicks, charges, measured_period / 2,
                              before=6.4, after=(3.0, 9.6)) / 2
     phases = kick_phases(edges, kicks)
+    gains, spikes = reject_spikes(phases, gains)
+    if spikes.size:
+        bench.note(f"ISF: {spikes.size} kick(s) at phase "
+                   f"{', '.join(f'{phases[k]:.3f}' for k in spikes)} replaced by their neighbours")
 
     # the bias points of one clean cycle, averaged over three
     snapshots = []
@@ -1349,7 +1378,8 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None):
     band = int(np.argmin(np.abs(at_floor - ISF_TARGET)))
     isf = run_isf(bench, floor, band, 1 / at_floor[band], STEP_ISF)
     say(f"ISF at band {band}, {1 / isf['period'] / 1e6:.1f} MHz, {floor:.3f} V: "
-        f"peak {np.max(np.abs(isf['gains'])):.3g} rad/C over {isf['gains'].size} kicks")
+        f"peak {np.max(np.abs(isf['gains'])):.3g} rad/C over {isf['gains'].size} kicks"
+        + "".join(f"; {line}" for line in bench.log if line.startswith("ISF:")))
 
     noise = run_noise(bench, floor, band, isf["current"])
     noise["resistor"] = resistor_noise
