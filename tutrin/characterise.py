@@ -996,7 +996,7 @@ def run_rail(bench, temp, vctrl, current):
     body = "\n".join([bias_block(bench.vdd, {"ib_reg", "ib_cp"}), body,
                       pump_lines(bench.vdd, "off"),
                       f".nodeset v(vreg)={vctrl:.4f} v(vctrl)={vctrl:.4f}"])
-    sweep = f"dc Vvmid {RAILS[0] - 0.06:.3f} {RAILS[-1] + 0.08:.3f} 0.01"
+    sweep = f"dc Vvmid {RAILS[0] - 0.06:.3f} {RAILS[-1] + 0.16:.3f} 0.01"
     control = load_passes(length, current) + [
         "ac dec 20 100k 2G",
         "let transfer_re = real(v(vreg)/v(vctrl))",
