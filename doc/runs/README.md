@@ -27,6 +27,8 @@ The table lists each file with its target, deck and conditions.
 | supply_cold.txt | supply-cold | supply bench (tutrin/supplybench.py) | ss 1.71 V -40 C |
 | crossings.txt | crossings | regulator bench, bench/bias_start.sp, ring_start.sp, window.sp, pfd.sp | ss 1.71 V -40 C, ff 1.71 V 125 C, ss with low passives, ff with high passives |
 | crossings_divider_buffer.txt | crossings-io | divider bench, bench/buffer.sp, lvshift_static.sp, lvshift_duty.sp, cp.sp | ss 1.71 V -40 C, ff 1.71 V 125 C, ss with low passives, ff with high passives |
+| characterisation.txt | plants | model bench (tutrin/modelbench.py) through signoff sim | tt, ss, ff |
+| noise_ss.txt | plants | noise of tests/cases/plant_ss.json, rail at the window floor | ss |
 
 A corner named alone runs at its own supply and temperature (tt 1.8 V 27 C,
 ss 1.71 V 125 C, ff 1.89 V -40 C). dr3 takes about 32 CPU-minutes a run, so
