@@ -17,7 +17,7 @@ RUN_DECK    := $(PYTHON) bench/run_deck.py
 RECORD      := doc/runs
 
 .PHONY: all build venv lock test unit signoff pending clean \
-        tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias
+        tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias loop-full loop-step
 
 all: build
 
@@ -40,7 +40,7 @@ build: venv
 	mkdir -p build
 
 # ------------------------------------------------------------------------------
-# Main job: the transistor loop at typical
+# Main job: the loop bench at typical
 # ------------------------------------------------------------------------------
 
 lock: build
@@ -118,6 +118,28 @@ pfd window buffer bias: build
 	{ for corner in tt ss ff; do echo "# $$deck at $$corner"; \
 	  $(RUN_DECK) $$deck $$corner || echo "$$deck failed at $$corner"; done; } \
 	  | tee $(RECORD)/$@.txt
+
+# whole transistor loop from the preset, every corner, failures recorded too
+loop-full: build
+	mkdir -p $(RECORD) build/runs
+	for corner in tt ss ff; do \
+	  TUTRIN_LOOP=whole signoff sim signoff/tutrin.toml loop --corner $$corner \
+	    --out build/runs/loop_full_$$corner > build/runs/loop_full_$$corner.log 2>&1 & \
+	done; wait
+	for corner in tt ss ff; do echo "# whole transistor loop at $$corner"; \
+	  grep -E "^loop $$corner:|loopbench:" build/runs/loop_full_$$corner.log \
+	    || echo "no figures: see build/runs/loop_full_$$corner.log"; \
+	done | tee $(RECORD)/loop_full.txt
+
+# loop bench at typical with every time step halved
+loop-step: build
+	mkdir -p $(RECORD) build/runs
+	TUTRIN_STEP_SCALE=0.5 signoff sim signoff/tutrin.toml loop --corner tt \
+	  --out build/runs/loop_half_step > build/runs/loop_half_step.log 2>&1 || true
+	{ echo "# loop bench at tt, every time step halved"; \
+	  grep -E "^loop tt:|loopbench:" build/runs/loop_half_step.log \
+	    || echo "no figures: see build/runs/loop_half_step.log"; } \
+	  | tee $(RECORD)/loop_half_step.txt
 
 clean:
 	rm -rf build

@@ -1,12 +1,256 @@
 # ==============================================================================
-# test_loopbench.py - band choice, preset and deck text of the loop bench
+# test_loopbench.py - loop bench figures on synthetic waveforms
 # ==============================================================================
+
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tutrin import loopbench
+from tutrin import loopbench, measure
 
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+PERIOD = 40e-9
+EDGE = 100e-12
+
+
+# ------------------------------------------------------------------------------
+# Synthetic waveforms
+# ------------------------------------------------------------------------------
+
+def clock_points(rises, high, vdd=VDD):
+    """Corner points of a clock with the given rising edges and high time."""
+    points = []
+    for rise in rises:
+        for when, level in ((rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
+                            (rise + high - EDGE / 2, vdd), (rise + high + EDGE / 2, 0.0)):
+            points.append((when, level))
+    return np.array(points)
+
+
+def wave(signals, stop, extra=None):
+    """Waveform on the union of every clock's corner points, as the bench reads it."""
+    grid = [np.linspace(0, stop, 2001)]
+    grid += [points[:, 0] for points in signals.values()]
+    time_axis = np.unique(np.concatenate(grid))
+    time_axis = time_axis[(time_axis >= 0) & (time_axis <= stop)]
+    columns = {}
+    for name, points in signals.items():
+        columns[name] = np.interp(time_axis, points[:, 0], points[:, 1], left=0.0, right=0.0)
+    for name, function in (extra or {}).items():
+        columns[name] = function(time_axis)
+    return time_axis, columns
+
+
+def reference(cycles, first=100e-9, step_at=None, step=0.0):
+    edges = first + PERIOD * np.arange(cycles)
+    if step_at is not None:
+        edges = np.where(edges > step_at, edges + step, edges)
+    return edges
+
+
+def output_rises(ref_edges, ratio, ppm=0.0, offset=0.3e-9):
+    period = PERIOD / ratio / (1 + ppm * 1e-6)
+    count = int((ref_edges[-1] - ref_edges[0]) / period) + ratio + 2
+    return ref_edges[0] + offset + period * np.arange(-ratio, count)
+
+
+# ------------------------------------------------------------------------------
+# Settling-run figures
+# ------------------------------------------------------------------------------
+
+def settling_wave(errors, vctrl_slope=0.0, cycles=60, div_high=10e-9, ppm=0.0):
+    ref = reference(cycles)
+    div = ref + (np.zeros(cycles) if errors is None else np.asarray(errors))
+    if ppm:
+        div = ref[0] + np.arange(cycles) * PERIOD / (1 + ppm * 1e-6)
+    signals = {"v(ref)": clock_points(ref, PERIOD / 2), "v(div)": clock_points(div, div_high)}
+    extra = {"v(vctrl)": lambda t: 1.2 + vctrl_slope * (t - ref[0]) / PERIOD}
+    return wave(signals, ref[-1] + PERIOD / 2, extra), ref
+
+
+def alternating(cycles, low, high, early=2e-9):
+    """Large errors early, then alternating low and high over the last 20 cycles."""
+    errors = np.full(cycles, early)
+    errors[-20:] = np.where(np.arange(20) % 2, high, low)
+    return errors
+
+
+@pytest.mark.parametrize("low, high", [(-20e-12, 40e-12), (40e-12, -20e-12)])
+def test_lock_pp_and_mean_over_the_last_twenty_cycles(low, high):
+    data, ref = settling_wave(alternating(60, low, high))
+    figures = loopbench.lock_figures(data, VDD, pump_on=ref[0] - 1e-9)
+    assert figures["lock_pp_ps"] == pytest.approx(60, abs=0.5)
+    assert figures["phase_mean_s"] == pytest.approx(10e-12, abs=0.5e-12)
+
+
+def test_phase_mean_is_positive_when_div_lags():
+    data, ref = settling_wave(np.full(60, 300e-12))
+    figures = loopbench.lock_figures(data, VDD, pump_on=ref[0] - 1e-9)
+    assert figures["phase_mean_s"] == pytest.approx(300e-12, abs=1e-12)
+    assert figures["lock_pp_ps"] == pytest.approx(0, abs=0.5)
+
+
+def test_phase_mean_is_negative_when_div_leads():
+    data, ref = settling_wave(np.full(60, -300e-12))
+    figures = loopbench.lock_figures(data, VDD, pump_on=ref[0] - 1e-9)
+    assert figures["phase_mean_s"] == pytest.approx(-300e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("ppm", [60.0, -60.0])
+def test_frequency_error_from_div(ppm):
+    data, ref = settling_wave(None, ppm=ppm)
+    figures = loopbench.lock_figures(data, VDD, pump_on=ref[0] - 1e-9)
+    assert figures["freq_err_ppm"] == pytest.approx(60, rel=0.02)
+
+
+def test_frequency_error_from_the_output_counts_the_ratio():
+    ref = reference(40)
+    out = output_rises(ref, 20, ppm=40.0)
+    signals = {"v(ref)": clock_points(ref, PERIOD / 2), "v(div)": clock_points(ref, 10e-9),
+               "v(clk_p)": clock_points(out, PERIOD / 40)}
+    data = wave(signals, ref[-1] + PERIOD / 2)
+    figures = loopbench.lock_figures(data, VDD, ref[0] - 1e-9, out="v(clk_p)", multiple=20)
+    assert figures["freq_err_ppm"] == pytest.approx(40, rel=0.05)
+    wrong = loopbench.lock_figures(data, VDD, ref[0] - 1e-9, out="v(clk_p)", multiple=16)
+    assert wrong["freq_err_ppm"] > 1e5
+
+
+def test_lock_figures_need_twenty_cycles_after_the_pump():
+    data, ref = settling_wave(np.zeros(60))
+    with pytest.raises(measure.MeasureError):
+        loopbench.lock_figures(data, VDD, pump_on=ref[-15])
+
+
+# ------------------------------------------------------------------------------
+# Settling test
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_reads_phase_and_vctrl_drift(sign):
+    errors = 100e-12 + sign * 2e-12 * np.arange(60)
+    data, ref = settling_wave(errors, vctrl_slope=sign * 3e-6)
+    phase, vctrl = loopbench.settled(data, VDD, pump_on=ref[0] - 1e-9)
+    assert phase == pytest.approx(sign * 2e-12, rel=0.01)
+    assert vctrl == pytest.approx(sign * 3e-6, rel=0.01)
+
+
+def test_drift_of_a_known_line_and_too_few_points():
+    assert loopbench.drift([1.0, 3.0, 5.0, 7.0]) == pytest.approx(2.0)
+    assert loopbench.drift([7.0, 5.0, 3.0, 1.0]) == pytest.approx(-2.0)
+    with pytest.raises(measure.MeasureError):
+        loopbench.drift([1.0, 2.0])
+
+
+def test_settling_limits_are_stated():
+    assert loopbench.SETTLE_PHASE == 1e-12
+    assert loopbench.SETTLE_VCTRL == 2e-6
+    assert loopbench.WINDOW == 20
+    assert loopbench.SETTLE_MAX * loopbench.T_REF <= 12e-6
+
+
+# ------------------------------------------------------------------------------
+# Transistor-run figures
+# ------------------------------------------------------------------------------
+
+def transistor_wave(ratio=20, current=-10e-3, response=None, static=40e-12, extra_edge=False):
+    """Started in lock, a 1 ns reference delay after ten cycles, then the response."""
+    first = 150e-9
+    step_at = first + 10.75 * PERIOD
+    ref = reference(23, first=first, step_at=step_at, step=1e-9)
+    if response is None:
+        response = np.exp(-np.arange(12) / 3.0)
+    div = first + PERIOD * np.arange(23) + static
+    after = np.nonzero(ref > step_at)[0]
+    div[after] = ref[after] + static - 1e-9 * response[:after.size]
+    out = output_rises(ref, ratio)
+    if extra_edge:
+        out = np.sort(np.append(out, first + 5.5 * PERIOD + 1.3e-9))
+    signals = {"v(ref)": clock_points(ref, PERIOD / 2), "v(div)": clock_points(div, 10e-9),
+               "v(clk_p)": clock_points(out, PERIOD / ratio / 4)}
+    extra = {"i(vdd)": lambda t: np.full_like(t, current)}
+    data = wave(signals, ref[-1] + PERIOD / 2, extra)
+    return {"wave": data, "ref_first": first, "pump_on": first + 2e-9, "step_at": step_at}
+
+
+def test_transistor_figures_known_answers():
+    result = loopbench.transistor_figures(transistor_wave(), VDD, 20)
+    assert result["count_error"] == 0
+    assert result["power_mw"] == pytest.approx(18.0, rel=1e-3)
+    assert result["static_phase_ps"] == pytest.approx(40, abs=0.5)
+    assert result["step_first"] == pytest.approx(1.0, abs=0.01)
+    expected = (1 - np.exp(-9 / 3.0)) * 100
+    assert result["step_correction_pct"] == pytest.approx(expected, abs=1)
+
+
+def test_transistor_figures_power_sign_and_scale():
+    result = loopbench.transistor_figures(transistor_wave(current=-5e-3), VDD, 20)
+    assert result["power_mw"] == pytest.approx(9.0, rel=1e-3)
+
+
+def test_count_error_catches_a_wrong_ratio_and_an_extra_edge():
+    assert loopbench.transistor_figures(transistor_wave(ratio=16), VDD, 16)["count_error"] == 0
+    assert loopbench.transistor_figures(transistor_wave(ratio=16), VDD, 20)["count_error"] == -40
+    assert loopbench.transistor_figures(transistor_wave(extra_edge=True), VDD, 20)[
+        "count_error"] == 1
+
+
+def test_static_phase_counts_the_rising_edge_of_div():
+    result = loopbench.transistor_figures(transistor_wave(static=-70e-12), VDD, 20)
+    assert result["static_phase_ps"] == pytest.approx(70, abs=0.5)
+
+
+def test_a_correction_of_the_wrong_sense_is_negative():
+    wrong = np.linspace(1.0, 1.6, 12)
+    result = loopbench.transistor_figures(transistor_wave(response=wrong), VDD, 20)
+    assert result["step_correction_pct"] < -40
+
+
+def test_step_response_is_one_at_the_step_and_falls():
+    run = transistor_wave()
+    time_axis, columns = run["wave"]
+    ref = measure.crossings(time_axis, columns["v(ref)"], VDD / 2)
+    div = measure.crossings(time_axis, columns["v(div)"], VDD / 2)
+    response = loopbench.step_response(ref, div, run["step_at"], 1e-9)
+    assert response == pytest.approx(np.exp(-np.arange(10) / 3.0), abs=0.01)
+    swapped = loopbench.step_response(div, ref, run["step_at"], 1e-9)
+    assert swapped[0] < 0
+    with pytest.raises(measure.MeasureError):
+        loopbench.step_response(ref, div, run["step_at"], 0.0)
+    with pytest.raises(measure.MeasureError):
+        loopbench.step_response(ref, div, ref[-3], 1e-9)
+
+
+def test_count_error_in_ten_cycles():
+    ref = reference(12)
+    assert loopbench.count_error(output_rises(ref, 20), ref, 20) == 0
+    assert loopbench.count_error(output_rises(ref, 16), ref, 16) == 0
+    assert loopbench.count_error(output_rises(ref, 16), ref, 20) == -40
+    with pytest.raises(measure.MeasureError):
+        loopbench.count_error(output_rises(ref, 20), ref[:5], 20)
+
+
+@pytest.mark.parametrize("first, second", [(0.10, 0.25), (0.25, 0.10)])
+def test_model_error_is_the_largest_difference_in_percent_of_the_step(first, second):
+    transistor = np.array([1.0, 0.6, 0.3, 0.1])
+    model = transistor + np.array([0.0, first, -second, 0.02])
+    assert loopbench.model_error_pct(transistor, model) == pytest.approx(25.0)
+    assert loopbench.model_error_pct(model, transistor) == pytest.approx(25.0)
+
+
+def test_model_error_refuses_bad_responses():
+    with pytest.raises(measure.MeasureError):
+        loopbench.model_error_pct([1.0, 0.5], [1.0, 0.5, 0.2])
+    with pytest.raises(measure.MeasureError):
+        loopbench.model_error_pct([1.0, np.nan], [1.0, 0.5])
+    with pytest.raises(measure.MeasureError):
+        loopbench.model_error_pct([], [])
+
+
+# ------------------------------------------------------------------------------
+# Ring scan, prediction and alignment
+# ------------------------------------------------------------------------------
 
 def synthetic_band_law(band, base=2.0e-9, unit=0.03e-9):
     """Period linear in the switched-in capacitance, band 31 the fastest."""
@@ -29,45 +273,154 @@ def test_pick_band_does_not_depend_on_scan_order():
     assert loopbench.pick_band(scan[::-1], synthetic_band_law(scan[::-1]), target)[0] == 18
 
 
-def test_solve_vctrl_on_a_known_line():
-    volts = [1.15, 1.25]
-    freqs = [480e6, 530e6]
-    preset, kvco = loopbench.solve_vctrl(volts, freqs, 500e6)
-    assert kvco == pytest.approx(0.5e9)
-    assert preset == pytest.approx(1.19)
-    preset, _ = loopbench.solve_vctrl(volts[::-1], freqs[::-1], 500e6)
-    assert preset == pytest.approx(1.19)
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_locked_point_on_a_known_curve(order):
+    volts = np.array([1.16, 1.20, 1.24])
+    freqs = 500e6 + 1e9 * (volts - 1.20)
+    offsets = np.full(3, 0.012)
+    vreg, vctrl = loopbench.locked_point(volts[order], freqs[order], offsets[order], 510e6)
+    assert vreg == pytest.approx(1.21, abs=1e-4)
+    assert vctrl == pytest.approx(1.198, abs=1e-4)
+    vreg, _ = loopbench.locked_point(volts[order], freqs[order], offsets[order], 490e6)
+    assert vreg == pytest.approx(1.19, abs=1e-4)
 
 
-def test_solve_vctrl_uses_the_bracketing_pair():
-    volts = [1.1, 1.2, 1.3]
-    freqs = [400e6, 450e6, 550e6]
-    assert loopbench.solve_vctrl(volts, freqs, 500e6) == pytest.approx((1.25, 1e9))
-    assert loopbench.solve_vctrl(volts, freqs, 425e6) == pytest.approx((1.15, 0.5e9))
-    assert loopbench.solve_vctrl(volts[::-1], freqs[::-1], 500e6) == pytest.approx((1.25, 1e9))
-    assert loopbench.solve_vctrl(volts, freqs, 600e6) == pytest.approx((1.35, 1e9))
-
-
-def test_solve_vctrl_refuses_a_falling_curve():
+def test_locked_point_refuses_a_falling_curve_and_a_far_target():
+    volts = np.array([1.16, 1.20, 1.24])
     with pytest.raises(loopbench.BenchError):
-        loopbench.solve_vctrl([1.15, 1.25], [530e6, 480e6], 500e6)
+        loopbench.locked_point(volts, [540e6, 500e6, 460e6], np.zeros(3), 500e6)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.locked_point(volts, [460e6, 500e6, 540e6], np.zeros(3), 700e6)
 
 
-def test_pwl_steps_hold_each_value_from_its_time():
-    text = loopbench.pwl_steps([0, 5e-9, 20e-9], [1.8, 0.0, 1.8], edge=1e-10)
-    assert text == "pwl(0 1.8 5e-09 1.8 5.1e-09 0 2e-08 0 2.01e-08 1.8)"
+def test_ring_fit_coefficients_about_the_lock_point():
+    ring = loopbench.Ring(band=20, volts=np.array([1.1, 1.2, 1.3]),
+                          freqs=np.array([450e6, 500e6, 560e6]),
+                          currents=np.array([3e-3, 4e-3, 5e-3]), offsets=np.zeros(3),
+                          div_delay=0.5e-9)
+    freq, current = ring.coefficients(1.2)
+    assert freq[0] == pytest.approx(500e6)
+    assert freq[1] == pytest.approx(0.55e9)
+    assert freq[2] == pytest.approx(0.5e9)
+    assert current == pytest.approx([4e-3, 10e-3])
 
 
-def test_deck_sets_swallow_pins_and_presets(monkeypatch):
+def test_divider_delay_from_the_clock_edge_before():
+    clock = 2e-9 * np.arange(100)
+    div = clock[[20, 40, 60]] + 0.8e-9
+    assert loopbench.divider_delay(clock, div, 2e-9) == pytest.approx(0.8e-9)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.divider_delay(clock[50:], div[:1], 2e-9)
+
+
+@pytest.mark.parametrize("lag", [1e-9, -60e-12])
+def test_align_places_the_reference_after_the_next_div_edge(lag):
+    div = 30e-9 + PERIOD * np.arange(3)
+    data = wave({"v(div)": clock_points(div, 10e-9)}, 115e-9)
+    first = loopbench.align(data, VDD, after=115e-9, lag=lag)
+    assert first == pytest.approx(150e-9 + lag, abs=1e-12)
+
+
+def test_align_refuses_a_divider_far_from_the_reference():
+    div = 30e-9 + 10e-9 * np.arange(3)
+    data = wave({"v(div)": clock_points(div, 4e-9)}, 60e-9)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.align(data, VDD, after=60e-9, lag=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def test_ratio_and_reference_of_each_corner():
+    assert loopbench.RATIO == {"tt": 20, "ss": 20, "ff": 16}
+    assert loopbench.F_REF == 25e6
+    assert loopbench.T_REF == pytest.approx(40e-9)
+
+
+def test_settling_deck_runs_the_ring_at_n_times_the_reference(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
-    text = loopbench.deck("tt", 1.8, 19, 1e-6, [(0.0, 5)], [(0.0, 1.2)], forced=False,
-                          ref_first=200e-9, en_cp=202e-9)
-    assert "Vs0 s0_src 0 1.8" in text and "Vs1 s1_src 0 1.8" in text
-    assert "Vs2 s2_src 0 0" in text
-    assert "Vb0 b0_src 0 pwl(0 1.8)" in text and "Vb1 b1_src 0 pwl(0 0)" in text
-    assert ".ic v(vctrl)=1.200000 v(xdut.xlpf.rc)=1.200000" in text
-    assert "Vforce" not in text
-    forced = loopbench.deck("tt", 1.8, 20, 1e-6, [(0.0, 5)], [(0.0, 1.2)], forced=True)
-    assert "Vforce vctrl 0" in forced and ".ic v(vctrl)" not in forced
-    assert ".ic v(vreg)=1.200000" in forced
+    ring = loopbench.Ring(band=20, volts=np.array([1.1, 1.2, 1.3]),
+                          freqs=np.array([450e6, 500e6, 560e6]),
+                          currents=np.array([3e-3, 4e-3, 5e-3]), offsets=np.zeros(3),
+                          div_delay=0.5e-9)
+    text = loopbench.settling_deck("tt", 1.8, 20, ring, 1.19, 1.2, 1e-6)
+    assert "+ 500000000*time - 0.25)/20" in text
+    assert "Bring 0 phase i = 0 + 5.5e+08*(v(vreg) - 1.200000)" in text
+    assert "Bload vreg 0 i = 0.004 + 0.01*(v(vreg) - 1.200000)" in text
+    assert " 4e-08)" in text
+    assert "bypass" not in text and "method=trap" in text
+    assert ".ic v(vctrl)=1.190000 v(xlpf.rc)=1.190000 v(vreg)=1.200000" in text
+    for block in ("tutrin_bias", "tutrin_regulator", "tutrin_window", "tutrin_pfd",
+                  "tutrin_cp", "tutrin_lpf"):
+        assert block in text
+    for block in ("tutrin_ring", "tutrin_prescaler", "tutrin_counter"):
+        assert block not in text
+
+
+@pytest.mark.parametrize("ratio, levels", [(20, ("0", "0", "1.8")), (16, ("0", "0", "0")),
+                                           (19, ("1.8", "1.8", "0"))])
+def test_top_deck_sets_swallow_pins_and_band(monkeypatch, ratio, levels):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    text = loopbench.top_deck("tt", 1.8, ratio, 5, 1.2, 1.21, 1.22, 1e-6)
+    for bit, level in enumerate(levels):
+        assert f"Vs{bit} s{bit}_src 0 {level}\n" in text
+    assert "Vb0 b0_src 0 1.8\n" in text and "Vb1 b1_src 0 0\n" in text
+    assert "Vb2 b2_src 0 1.8\n" in text
+    assert ".ic v(vctrl)=1.200000 v(xdut.xlpf.rc)=1.210000 v(vreg)=1.220000" in text
+    assert "bypass" not in text
+
+
+def test_swallow_refuses_a_ratio_outside_the_range():
+    with pytest.raises(loopbench.BenchError):
+        loopbench.swallow_levels(21, 1.8)
+
+
+def test_pulse_crosses_half_supply_at_the_given_time():
+    assert loopbench.pulse(1.8, 100e-9) == "0 1.8 9.995e-08 1e-10 1e-10 1.99e-08 4e-08"
+
+
+# ------------------------------------------------------------------------------
+# Waveform files and simulation failures
+# ------------------------------------------------------------------------------
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        loopbench.read_wave(tmp_path / "wave.txt", loopbench.VECTORS_LOOP)
+
+
+@pytest.mark.parametrize("case", ["loop_wave_garbled.txt", "loop_wave_short_row.txt",
+                                  "loop_wave_no_vctrl.txt"])
+def test_garbled_waveform_file_fails(case):
+    with pytest.raises(measure.MeasureError):
+        loopbench.read_wave(CASES / case, loopbench.VECTORS_LOOP)
+
+
+def test_good_waveform_file_reads():
+    time_axis, columns = loopbench.read_wave(CASES / "loop_wave_good.txt",
+                                             loopbench.VECTORS_LOOP)
+    assert time_axis[-1] == pytest.approx(3e-9)
+    assert columns["i(vdd)"][0] == pytest.approx(-5e-3)
+
+
+def test_session_stops_and_resumes(tmp_path):
+    text = ("* session test\nV1 a 0 pulse(0 1 0 1n 1n 10n 20n)\nR1 a b 1k\nC1 b 0 1p\n"
+            ".tran 10p 100n\n.end\n")
+    session = loopbench.Session(tmp_path, text, ["v(a)", "v(b)"])
+    first = session.advance(30e-9)
+    second = session.advance(60e-9)
+    session.close()
+    assert 30e-9 <= first[0][-1] < 31e-9
+    assert 60e-9 <= second[0][-1] < 61e-9
+
+
+def test_session_fails_on_a_simulation_error(tmp_path):
+    text = "* broken\nV1 a 0 1\nX1 a b nosuchcell\n.tran 10p 100n\n.end\n"
+    with pytest.raises(loopbench.BenchError):
+        session = loopbench.Session(tmp_path, text, ["v(a)"])
+        try:
+            session.advance(30e-9)
+        finally:
+            session.close()

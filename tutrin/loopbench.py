@@ -1,7 +1,11 @@
 # ==============================================================================
-# loopbench.py - whole transistor loop, preset and locked
+# loopbench.py - closed loop in the two-run form
 # ==============================================================================
-"""Signoff command bench `loop`: the whole transistor loop at one corner."""
+"""Signoff command bench `loop`: ring scans, settling run and transistor run.
+
+With TUTRIN_LOOP=whole the closed loop runs on transistors alone from the
+preset until it has settled (make loop-full), in place of the two runs.
+"""
 
 import argparse
 import os
@@ -9,6 +13,7 @@ import re
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -20,18 +25,41 @@ F_REF = 25e6
 T_REF = 1 / F_REF
 RATIO = {"tt": 20, "ss": 20, "ff": 16}
 
-T_HOLD = 5e-9           # ring released
-T_SEGMENT = 100e-9      # one band step of the scan
-T_SETTLE = 50e-9        # settling inside a band step
-T_VSEGMENT = 120e-9     # one vctrl step of the scan
-T_VSETTLE = 70e-9       # regulator settling inside a vctrl step
-T_VLEAD = 100e-9        # rail recovery after the ring is released
-T_OPEN = 260e-9         # open-loop check run
-T_COUNT = 170e-9        # open-loop frequency counted from here
-REF_DELAY = 1e-9        # reference behind the divider at the start
-PRESET_TOLERANCE = 2e-3 # preset against the predicted locked vctrl
-RUN_CYCLES = 100        # closed-loop reference cycles
-STEP = "40p"            # 50 steps a cycle at 500 MHz
+# ------------------------------------------------------------------------------
+# Run plan
+# ------------------------------------------------------------------------------
+
+T_RELEASE = 5e-9            # ring hold released
+T_LEAD = 100e-9             # rail recovery after release
+BAND_SCAN = (31, 23, 15, 7, 0)
+T_BAND = 60e-9              # one band of the scan
+T_BAND_SETTLE = 30e-9
+VCTRL_SPAN = 0.04           # scan at the guess and this far either side
+T_VCTRL = 110e-9            # one vctrl level of the scan
+T_VCTRL_SETTLE = 60e-9
+
+T_ALIGN = 300e-9            # settling run: rail settled from its operating point
+T_ALIGN_TRANSISTOR = 150e-9 # transistor run: ring and rail settled after release
+REF_DELAY = 1e-9            # reference behind the divider at the start
+PUMP_DELAY = 2e-9           # pump enabled after the first reference edge
+
+SETTLE_FIRST = 40           # cycles before the settling test is first applied
+SETTLE_CHUNK = 20           # cycles between tests
+SETTLE_MAX = 300            # the settling run fails past this
+SETTLE_PHASE = 1e-12        # phase error drift, s a cycle
+SETTLE_VCTRL = 2e-6         # vctrl drift, V a cycle
+WINDOW = 20                 # cycles of the lock figures
+
+LOCKED_CYCLES = 10          # transistor run before the phase step
+PHASE_STEP = 1e-9           # reference delayed by this
+STEP_CYCLES = 10            # cycles compared after the step
+
+STEP = {"scan": 40e-12, "settling": 40e-12, "transistor": 40e-12}
+RING_EDGE = 100e-12         # behavioural divider edge
+
+VECTORS_SCAN = ["v(clk)", "v(div)", "v(vctrl)", "v(vreg)", "i(vsense)"]
+VECTORS_LOOP = ["v(ref)", "v(div)", "v(vctrl)", "v(vreg)", "v(xlpf.rc)", "i(vdd)"]
+VECTORS_TOP = ["v(ref)", "v(div)", "v(clk_p)", "v(vctrl)", "v(vreg)", "v(xdut.xlpf.rc)", "i(vdd)"]
 
 
 class BenchError(RuntimeError):
@@ -39,29 +67,483 @@ class BenchError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------
-# Deck
+# ngspice session
 # ------------------------------------------------------------------------------
 
-def pwl_steps(times, values, edge=100e-12):
-    """PWL text holding each value from its time, with edges of the given length."""
-    points = [f"0 {values[0]:.6g}"]
-    for when, old, new in zip(times[1:], values[:-1], values[1:]):
-        points.append(f"{when:.6g} {old:.6g} {when + edge:.6g} {new:.6g}")
-    return "pwl(" + " ".join(points) + ")"
+ERRORS = re.compile(r"^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|"
+                    r"singular matrix|run simulation\(s\) aborted", re.M)
 
 
-def deck(corner, vdd, ratio, stop, bands, vctrl, forced, ref_first=None, en_cp=None):
-    """Text of one run of the top level.
+def read_wave(path, vectors):
+    time_axis, columns = measure.read_wrdata(path, vectors)
+    if np.any(np.diff(time_axis) < 0):
+        raise measure.MeasureError(f"{path}: time goes backwards")
+    return time_axis, columns
 
-    bands and vctrl are lists of (time, value) steps. With forced, a source
-    holds vctrl; otherwise both loop-filter nodes start at vctrl's first value.
-    """
-    band_times = [t for t, _ in bands]
-    swallow = ratio - 16
-    lines = [
-        f"* tutrin loop at {corner}, N = {ratio}",
+
+class Session:
+    """ngspice in pipe mode, advanced from stop to stop so that the bench can act between."""
+
+    def __init__(self, folder, text, vectors):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "run.sp").write_text(text)
+        for old in self.folder.glob("stop_*.done"):
+            old.unlink()
+        self.vectors = vectors
+        self.log = open(self.folder / "run.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=self.log,
+                                        stderr=subprocess.STDOUT, text=True)
+        self.started = False
+        self.stops = 0
+        self.send("set num_threads=1", "set wr_singlescale", "set wr_vecnames")
+
+    def send(self, *commands):
+        try:
+            self.process.stdin.write("\n".join(commands) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"ngspice ended early in {self.folder}; see run.log") from None
+
+    def advance(self, until, collect=True):
+        """Run on to the first time point past until; with collect, return the waveform."""
+        self.send("delete all", f"stop when time > {until:.12g}",
+                  "resume" if self.started else "run")
+        self.started = True
+        self.stops += 1
+        marker = self.folder / f"stop_{self.stops}.done"
+        if collect:
+            self.send("wrdata wave.txt " + " ".join(self.vectors))
+        self.send(f"shell touch {marker.name}")
+        while not marker.exists():
+            if self.process.poll() is not None:
+                raise BenchError(f"ngspice ended early in {self.folder}; see run.log")
+            time.sleep(0.1)
+        marker.unlink()
+        self.check_log()
+        if not collect:
+            return None
+        wave = read_wave(self.folder / "wave.txt", self.vectors)
+        if wave[0][-1] < until:
+            raise BenchError(f"simulation stopped at {wave[0][-1]:.4e} s, before "
+                             f"{until:.4e} s, in {self.folder}")
+        return wave
+
+    def alter(self, *lines):
+        self.send(*lines)
+
+    def check_log(self):
+        if not self.log.closed:
+            self.log.flush()
+        text = (self.folder / "run.log").read_text(errors="replace")
+        found = ERRORS.search(text)
+        if found:
+            raise BenchError(f"ngspice reported '{found.group(0)}' in {self.folder}/run.log")
+
+    def close(self):
+        if self.process.poll() is None:
+            self.send("quit")
+            status = self.process.wait()
+        else:
+            status = self.process.returncode
+        self.log.close()
+        self.check_log()
+        if status != 0:
+            raise BenchError(f"ngspice exited with {status} in {self.folder}")
+
+
+def pulse(vdd, first, period=T_REF, edge=100e-12):
+    """Pulse text for a clock whose first rising edge crosses half supply at first."""
+    width = period / 2 - edge
+    return f"0 {vdd:.6g} {first - edge / 2:.12g} {edge:.3g} {edge:.3g} {width:.12g} {period:.12g}"
+
+
+def alter_pulse(source, vdd, first, period=T_REF):
+    return f"alter @{source}[pulse] = [ {pulse(vdd, first, period)} ]"
+
+
+def header_lines(title):
+    return [
+        title,
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
+    ]
+
+
+def control_pins(statics, vdd):
+    lines = []
+    for pin, level in statics.items():
+        lines.append(f"V{pin} {pin}_src 0 {level:.6g}")
+        lines.append(f"R{pin} {pin}_src {pin} 1k")
+    return lines
+
+
+def band_levels(band, vdd):
+    return {f"b{bit}": vdd if (band >> bit) & 1 else 0.0 for bit in range(5)}
+
+
+def swallow_levels(ratio, vdd):
+    swallow = ratio - 16
+    if not 0 <= swallow <= 4:
+        raise BenchError(f"N = {ratio} is outside 16 to 20")
+    return {f"s{bit}": vdd if (swallow >> bit) & 1 else 0.0 for bit in range(3)}
+
+
+def tail(stop, step):
+    options = ".options method=trap" + os.environ.get("TUTRIN_EXTRA_OPTIONS", "")
+    return ["", options, f".tran {step:.4g} {stop:.6g}", ".end"]
+
+
+# ------------------------------------------------------------------------------
+# Ring scan: band, then vctrl at the chosen band
+# ------------------------------------------------------------------------------
+
+def scan_deck(corner, vdd, ratio, vctrl, stop):
+    lines = header_lines(f"* tutrin ring scan at {corner}, N = {ratio}")
+    lines += [
+        "",
+        "* supply, bias and regulator",
+        f"Vdd vdd 0 {vdd}",
+        "xbias vdd 0 en ib_reg ib_cp ib_win ib_dcc tutrin_bias",
+        "XMDcp  ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pump bias input",
+        "XMDwin ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; window bias input",
+        "XMDdcc ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; corrector leg, as in the top level",
+        "xreg vdd 0 en vctrl ib_reg vreg tutrin_regulator",
+        "",
+        "* vctrl through 1 kOhm into the loop filter, held out of preset",
+        f"Vvctrl vctrl_src 0 {vctrl:.6f}",
+        "Rvctrl vctrl_src vctrl 1k",
+        "xlpf 0 vctrl preset presetb vmid_held tutrin_lpf",
+        f"Vvmid vmid_held 0 {0.667 * vdd:.6f}",
+        "Cw_vctrl vctrl 0 10f ; wire load",
+        f".ic v(vctrl)={vctrl:.6f} v(xlpf.rc)={vctrl:.6f} v(vreg)={vctrl:.6f}",
+        "",
+        "* The 0 V source only reads the ring's rail current for the settling run's load.",
+        "Vsense vreg ring_rail 0",
+        "xring ring_rail 0 hold b0 b1 b2 b3 b4 p0 n0 p1 n1 p2 n2 p3 n3 tutrin_ring",
+        "xls0 vdd 0 vreg p0 n0 clk clkb tutrin_lvshift",
+        "xls1 vdd 0 vreg p1 n1 d1p d1n tutrin_lvshift",
+        "xls2 vdd 0 vreg p2 n2 bufp bufn tutrin_lvshift",
+        "xls3 vdd 0 vreg p3 n3 d3p d3n tutrin_lvshift",
+        "xbuf vdd 0 bufp bufn trim trim outp outn tutrin_buffer",
+        "Vtrim trim_src 0 {:.6g}".format(vdd / 2),
+        "Rtrim trim_src trim 20k",
+        "Cout_p outp 0 200f",
+        "Cout_n outn 0 200f",
+        "",
+        "* divider",
+        "xpre vdd 0 clk mc pclk tutrin_prescaler",
+        "xcnt vdd 0 pclk s0 s1 s2 mc div tutrin_counter",
+        "Cw_clk clk 0 4f ; wire load",
+        "Cw_clkb clkb 0 6f ; wire load",
+        "Cw_pclk pclk 0 5f ; wire load",
+        "Cw_mc mc 0 3f ; wire load",
+        "Cdiv div 0 8f ; wire load and PFD input",
+        "Cw_d1p d1p 0 6f ; wire load",
+        "Cw_d1n d1n 0 6f ; wire load",
+        "Cw_d3p d3p 0 6f ; wire load",
+        "Cw_d3n d3n 0 6f ; wire load",
+        "",
+        "* control pins through 1 kOhm",
+    ]
+    statics = {"en": vdd, "preset": 0.0, "presetb": vdd}
+    statics.update(swallow_levels(ratio, vdd))
+    statics.update(band_levels(BAND_SCAN[0], vdd))
+    lines += control_pins(statics, vdd)
+    lines.append(f"Vhold hold_src 0 pwl(0 {vdd} {T_RELEASE:.6g} {vdd} "
+                 f"{T_RELEASE + 100e-12:.6g} 0)")
+    lines.append("Rhold hold_src hold 1k")
+    return "\n".join(lines + tail(stop, STEP["scan"])) + "\n"
+
+
+@dataclass
+class Ring:
+    """Ring and divider at one band, fitted to the scan."""
+
+    band: int
+    volts: np.ndarray       # vreg of each scan level
+    freqs: np.ndarray       # ring frequency there
+    currents: np.ndarray    # rail current there
+    offsets: np.ndarray     # vreg - vctrl there
+    div_delay: float        # divider clock edge to div edge
+
+    def frequency(self, vreg):
+        return np.polyval(np.polyfit(self.volts, self.freqs, 2), vreg)
+
+    def coefficients(self, centre):
+        """Frequency as a0 + a1 x + a2 x^2 and current as i0 + i1 x, x = vreg - centre."""
+        freq = np.polyfit(self.volts - centre, self.freqs, 2)[::-1]
+        current = np.polyfit(self.volts - centre, self.currents, 1)[::-1]
+        return freq, current
+
+    def locked(self, target):
+        """vreg and vctrl at which the ring runs at target."""
+        return locked_point(self.volts, self.freqs, self.offsets, target)
+
+
+def locked_point(volts, freqs, offsets, target):
+    """vreg where the quadratic through the scan meets target, and vctrl for it."""
+    order = np.argsort(volts)
+    volts, freqs, offsets = (np.asarray(a, dtype=float)[order] for a in (volts, freqs, offsets))
+    if np.any(np.diff(freqs) <= 0):
+        raise BenchError("ring frequency does not rise with vreg")
+    fine = np.linspace(volts[0] - 0.1, volts[-1] + 0.1, 4001)
+    curve = np.polyval(np.polyfit(volts, freqs, 2), fine)
+    if np.any(np.diff(curve) <= 0) or not curve[0] <= target <= curve[-1]:
+        raise BenchError(f"{target / 1e6:.2f} MHz is not reached within 0.1 V of the scan")
+    vreg = float(np.interp(target, curve, fine))
+    return vreg, vreg - float(np.interp(vreg, volts, offsets))
+
+
+def pick_band(bands, freqs, target):
+    """Band whose period, linear in the switched-in capacitance, is nearest the target."""
+    slope, offset = np.polyfit(31 - np.array(bands), 1 / np.asarray(freqs), 1)
+    every = np.arange(32)
+    predicted = 1 / (offset + slope * (31 - every))
+    return int(every[np.argmin(np.abs(predicted - target))]), predicted
+
+
+def divider_delay(clock_edges, div_edges, period):
+    """Median delay from the divider clock's rising edge to the div edge that it makes."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    delays = []
+    for edge in np.asarray(div_edges, dtype=float):
+        before = clock_edges[clock_edges < edge]
+        if before.size:
+            delays.append(edge - before[-1])
+    if not delays:
+        raise BenchError("no divider edge follows a clock edge")
+    delay = float(np.median(delays))
+    if not 0 < delay < period:
+        raise BenchError(f"divider delay {delay:.3e} s is outside one clock period")
+    return delay
+
+
+def scan(work, corner, vdd, ratio, log):
+    target = ratio * F_REF
+    vmid = 0.667 * vdd
+    band_end = T_RELEASE + T_LEAD + len(BAND_SCAN) * T_BAND
+    stop = band_end + 3 * T_VCTRL
+    session = Session(work / "scan", scan_deck(corner, vdd, ratio, vmid, stop), VECTORS_SCAN)
+    try:
+        # bands at vmid
+        for index, band in enumerate(BAND_SCAN[1:], start=1):
+            session.advance(T_RELEASE + T_LEAD + index * T_BAND, collect=False)
+            session.alter(*(f"alter vb{bit[1]} dc = {level:.6g}"
+                            for bit, level in band_levels(band, vdd).items()))
+        time_axis, columns = session.advance(band_end)
+        edges = measure.crossings(time_axis, columns["v(clk)"], vdd / 2, "rise")
+        freqs = []
+        for index in range(len(BAND_SCAN)):
+            start = T_RELEASE + T_LEAD + index * T_BAND
+            freqs.append(measure.mean_frequency(
+                measure.window(edges, start + T_BAND_SETTLE, start + T_BAND)))
+        band, predicted = pick_band(BAND_SCAN, freqs, target)
+        log(f"ring scan at vctrl {vmid:.3f} V: "
+            + ", ".join(f"band {b} {f / 1e6:.1f} MHz" for b, f in zip(BAND_SCAN, freqs))
+            + f"; band {band} chosen")
+
+        # vctrl levels at the chosen band; the ring's frequency rises about 2x a volt
+        guess = float(np.clip(vmid + np.log(target / predicted[band]) / 2.0, 0.95, 1.45))
+        levels = [guess - VCTRL_SPAN, guess, guess + VCTRL_SPAN]
+        session.alter(*(f"alter vb{bit[1]} dc = {level:.6g}"
+                        for bit, level in band_levels(band, vdd).items()))
+        for index, level in enumerate(levels):
+            session.alter(f"alter vvctrl dc = {level:.6f}")
+            wave = session.advance(band_end + (index + 1) * T_VCTRL, collect=index == 2)
+    finally:
+        session.close()
+
+    time_axis, columns = wave
+    edges = measure.crossings(time_axis, columns["v(clk)"], vdd / 2, "rise")
+    div_edges = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
+    volts, found, currents, offsets = [], [], [], []
+    for index in range(3):
+        start = band_end + index * T_VCTRL + T_VCTRL_SETTLE
+        stop = band_end + (index + 1) * T_VCTRL
+        found.append(measure.mean_frequency(measure.window(edges, start, stop)))
+        vreg = measure.mean_value(time_axis, columns["v(vreg)"], start, stop)
+        vctrl = measure.mean_value(time_axis, columns["v(vctrl)"], start, stop)
+        volts.append(vreg)
+        offsets.append(vreg - vctrl)
+        currents.append(measure.mean_value(time_axis, columns["i(vsense)"], start, stop))
+    last = band_end + 2 * T_VCTRL
+    delay = divider_delay(measure.window(edges, last, stop),
+                          measure.window(div_edges, last + 2e-9, stop), 1 / found[-1])
+    ring = Ring(band, np.array(volts), np.array(found), np.array(currents),
+                np.array(offsets), delay)
+    log("vctrl scan: " + ", ".join(
+        f"vreg {v:.4f} V {f / 1e6:.2f} MHz {i * 1e3:.2f} mA" for v, f, i
+        in zip(volts, found, currents)) + f"; divider delay {delay * 1e12:.0f} ps")
+    return ring
+
+
+# ------------------------------------------------------------------------------
+# Settling run: ring and divider behavioural, other blocks transistors
+# ------------------------------------------------------------------------------
+
+def settling_deck(corner, vdd, ratio, ring, preset, vreg, stop):
+    target = ratio * F_REF
+    freq, current = ring.coefficients(vreg)
+    delay_cycles = ring.div_delay * target
+    width = RING_EDGE * target / ratio
+    phase = (f"(v(phase) + {target:.10g}*time - {delay_cycles:.6g})/{ratio}")
+    lines = header_lines(f"* tutrin settling run at {corner}, N = {ratio}, band {ring.band}")
+    lines += [
+        "",
+        "* supply, bias, regulator and window",
+        f"Vdd vdd 0 {vdd}",
+        "xbias vdd 0 en_bias ib_reg ib_cp ib_win ib_dcc tutrin_bias",
+        "xreg vdd 0 en_reg vctrl ib_reg vreg tutrin_regulator",
+        "xwin vdd 0 en_win ib_win vreg win_hi win_lo vmid tutrin_window",
+        "XMdcc ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; corrector leg, as in the top level",
+        "Cwin_hi win_hi 0 5f",
+        "Cwin_lo win_lo 0 5f",
+        "",
+        "* phase detector, pump and filter",
+        "xpfd vdd 0 ref div up upb dn dnb tutrin_pfd",
+        "xcp vdd 0 en_cp up upb dn dnb vreg ib_cp vctrl tutrin_cp",
+        "xlpf 0 vctrl preset presetb vmid tutrin_lpf",
+        "Cw_vctrl vctrl 0 10f ; wire load",
+        "Cw_vmid vmid 0 10f ; wire load",
+        "",
+        f"* ring and divider fitted to the ring scan at {corner}: frequency and",
+        "* rail current against vreg. The phase node holds output cycles less",
+        "* the nominal count, so that it stays small.",
+        f"Bload vreg 0 i = {current[0]:.6g} + {current[1]:.6g}*(v(vreg) - {vreg:.6f})",
+        f"Bring 0 phase i = {freq[0] - target:.6g} + {freq[1]:.6g}*(v(vreg) - {vreg:.6f})"
+        f" + {freq[2]:.6g}*(v(vreg) - {vreg:.6f})^2",
+        "Cphase phase 0 1",
+        "Rphase phase 0 1e12",
+        f".func divlevel(u) {{max(0, min(1, min(u/{width:.6g}, (0.5 + {width:.6g} - u)/{width:.6g})))}}",
+        f"Bdiv div_src 0 v = {vdd}*divlevel({phase} - floor({phase}))",
+        "Rdiv div_src div 200",
+        "Cdiv div 0 8f ; wire load, counter to PFD",
+        "",
+        "* reference through 200 Ohm with 100 ps edges, placed once the divider runs",
+        f"Vref ref_src 0 pulse({pulse(vdd, 1.0)})",
+        "Rref ref_src ref 200",
+        "Cref ref 0 5f",
+        "",
+        "* control pins through 1 kOhm",
+    ]
+    statics = {"en_bias": vdd, "en_reg": vdd, "en_win": vdd, "preset": 0.0, "presetb": vdd}
+    lines += control_pins(statics, vdd)
+    lines += [
+        f"Ven_cp en_cp_src 0 pulse({pulse(vdd, 1.0, period=4.0)})",
+        "Ren_cp en_cp_src en_cp 1k",
+        "",
+        "* filter preset to the predicted lock, rail at its set point",
+        f".ic v(vctrl)={preset:.6f} v(xlpf.rc)={preset:.6f} v(vreg)={vreg:.6f} v(phase)=0",
+    ]
+    return "\n".join(lines + tail(stop, STEP["settling"])) + "\n"
+
+
+def align(wave, vdd, after, lag):
+    """Time of the first reference edge: lag behind the first div edge past after.
+
+    The divider's next edge is extrapolated from its last two, so that the
+    reference can be placed before the simulation reaches it.
+    """
+    time_axis, columns = wave
+    edges = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
+    if edges.size < 2:
+        raise BenchError("the divider gave fewer than two edges before the reference")
+    period = edges[-1] - edges[-2]
+    if not 0.5 * T_REF < period < 2 * T_REF:
+        raise BenchError(f"divider period {period:.3e} s is far from the reference's")
+    following = edges[-1] + period
+    while following + lag < after:
+        following += period
+    return float(following + lag)
+
+
+def drift(values):
+    """Slope of a straight-line fit, per sample."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 3:
+        raise measure.MeasureError("too few cycles for a drift")
+    return float(np.polyfit(np.arange(values.size), values, 1)[0])
+
+
+def cycle_means(time_axis, value, ref_edges):
+    return np.array([measure.mean_value(time_axis, value, start, stop)
+                     for start, stop in zip(ref_edges[:-1], ref_edges[1:])])
+
+
+def settled(wave, vdd, pump_on, cycles=WINDOW):
+    """Phase drift (s a cycle) and vctrl drift (V a cycle) over the last cycles."""
+    time_axis, columns = wave
+    ref = measure.crossings(time_axis, columns["v(ref)"], vdd / 2, "rise")
+    div = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
+    ref = ref[ref > pump_on]
+    if ref.size < cycles + 1:
+        raise measure.MeasureError(f"{ref.size} reference edges, {cycles + 1} needed")
+    errors = measure.phase_errors(ref[-cycles:], div, T_REF)
+    vctrl = cycle_means(time_axis, columns["v(vctrl)"], ref[-(cycles + 1):])
+    return drift(errors), drift(vctrl)
+
+
+def settling_run(work, corner, vdd, ratio, ring, log, offset=0.0, deck=None,
+                 vectors=VECTORS_LOOP, folder="settling", align_at=T_ALIGN):
+    target = ratio * F_REF
+    vreg, preset = ring.locked(target)
+    preset += offset
+    log(f"{folder} run: preset vctrl {preset:.4f} V for vreg {vreg:.4f} V at band {ring.band}"
+        + (f", moved by {offset * 1e3:+.1f} mV" if offset else ""))
+    last = align_at + 2 * T_REF + SETTLE_MAX * T_REF
+    text = deck(last) if deck else settling_deck(corner, vdd, ratio, ring, preset, vreg, last)
+    session = Session(work / folder, text, vectors)
+    try:
+        wave = session.advance(align_at)
+        ref_first = align(wave, vdd, align_at + 5e-9, REF_DELAY)
+        log(f"{folder} run: vctrl {wave[1]['v(vctrl)'][-1]:.4f} V and vreg "
+            f"{wave[1]['v(vreg)'][-1]:.4f} V when the reference is placed")
+        pump_on = ref_first + PUMP_DELAY
+        session.alter(alter_pulse("vref", vdd, ref_first),
+                      alter_pulse("ven_cp", vdd, pump_on, period=4.0))
+        cycles = SETTLE_FIRST
+        while True:
+            wave = session.advance(ref_first + cycles * T_REF + T_REF / 2)
+            phase_drift, vctrl_drift = settled(wave, vdd, pump_on)
+            log(f"{folder} run, cycle {cycles}: phase drift {phase_drift * 1e12:.3f} ps "
+                f"a cycle, vctrl drift {vctrl_drift * 1e6:.3f} uV a cycle")
+            done = abs(phase_drift) < SETTLE_PHASE and abs(vctrl_drift) < SETTLE_VCTRL
+            if done or cycles >= SETTLE_MAX:
+                break
+            cycles += SETTLE_CHUNK
+    finally:
+        session.close()
+    return {"wave": wave, "pump_on": pump_on, "ref_first": ref_first, "cycles": cycles,
+            "settled": done, "phase_drift": phase_drift, "vctrl_drift": vctrl_drift,
+            "preset": preset, "vreg": vreg}
+
+
+def lock_figures(wave, vdd, pump_on, out="v(div)", multiple=1, f_ref=F_REF):
+    """Lock figures over the last WINDOW reference cycles.
+
+    The frequency error is counted on out, which runs at multiple times the
+    reference (div, or the ring's output with the divide ratio).
+    """
+    time_axis, columns = wave
+    ref = measure.crossings(time_axis, columns["v(ref)"], vdd / 2, "rise")
+    div = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
+    ref = ref[ref > pump_on]
+    lock = measure.lock_figures(ref, div, 1 / f_ref, cycles=WINDOW)
+    edges = measure.crossings(time_axis, columns[out], vdd / 2, "rise")
+    ppm = measure.frequency_error_ppm(edges, ref, multiple, cycles=WINDOW)
+    return {"lock_pp_ps": lock["pk_pk"] * 1e12, "freq_err_ppm": abs(ppm),
+            "phase_mean_s": lock["mean"]}
+
+
+# ------------------------------------------------------------------------------
+# Transistor run: every block transistors, started in lock
+# ------------------------------------------------------------------------------
+
+def top_deck(corner, vdd, ratio, band, vctrl, rc, vreg, stop):
+    lines = header_lines(f"* tutrin loop on transistors at {corner}, N = {ratio}, band {band}")
+    lines += [
         f".include {ROOT / 'spice' / 'tutrin_top.spice'}",
         "",
         "xdut vdd 0 ref en_bias en_reg en_cp en_win hold preset presetb",
@@ -75,228 +557,156 @@ def deck(corner, vdd, ratio, stop, bands, vctrl, forced, ref_first=None, en_cp=N
         "Cwin_hi win_hi 0 5f",
         "Cwin_lo win_lo 0 5f",
         "",
+        "* reference through 200 Ohm with 100 ps edges, placed once the divider runs",
+        f"Vref ref_src 0 pulse({pulse(vdd, 1.0)})",
+        "Rref ref_src ref 200",
+        "Cref ref 0 5f",
+        "",
         "* control pins through 1 kOhm",
     ]
     statics = {"en_bias": vdd, "en_reg": vdd, "en_win": vdd, "preset": 0.0, "presetb": vdd}
-    for index in range(3):
-        statics[f"s{index}"] = vdd if (swallow >> index) & 1 else 0.0
-    for pin, level in statics.items():
-        lines.append(f"V{pin} {pin}_src 0 {level:.6g}")
-        lines.append(f"R{pin} {pin}_src {pin} 1k")
-    for bit in range(5):
-        levels = [vdd if (band >> bit) & 1 else 0.0 for _, band in bands]
-        lines.append(f"Vb{bit} b{bit}_src 0 {pwl_steps(band_times, levels)}")
-        lines.append(f"Rb{bit} b{bit}_src b{bit} 1k")
-    lines.append(f"Vhold hold_src 0 {pwl_steps([0, T_HOLD], [vdd, 0.0])}")
-    lines.append("Rhold hold_src hold 1k")
-    if en_cp is None:
-        lines.append("Ven_cp en_cp_src 0 0")
-    else:
-        lines.append(f"Ven_cp en_cp_src 0 {pwl_steps([0, en_cp], [0.0, vdd])}")
-    lines.append("Ren_cp en_cp_src en_cp 1k")
-
-    lines.append("")
-    lines.append("* reference, 25 MHz through 200 ohm with 100 ps edges")
-    if ref_first is None:
-        lines.append("Vref ref_src 0 0")
-    else:
-        width = T_REF / 2 - 100e-12
-        lines.append(f"Vref ref_src 0 pulse(0 {vdd} {ref_first - 50e-12:.6g} 100p 100p "
-                     f"{width:.6g} {T_REF:.6g})")
-    lines.append("Rref ref_src ref 200")
-    lines.append("Cref ref 0 5f")
-
-    # The regulator's folded stage has a second, unstable DC solution with the
-    # rail near vdd, which a nodeset does not always avoid. The rail is held at
-    # its set point while the operating point is found, and released at t = 0.
-    lines.append("")
-    lines.append(f".ic v(vreg)={vctrl[0][1]:.6f}")
-    if forced:
-        times = [t for t, _ in vctrl]
-        values = [v for _, v in vctrl]
-        lines.append(f"Vforce vctrl 0 {pwl_steps(times, values, edge=1e-9)}")
-    else:
-        start = vctrl[0][1]
-        lines.append(f".ic v(vctrl)={start:.6f} v(xdut.xlpf.rc)={start:.6f}")
-
+    statics.update(swallow_levels(ratio, vdd))
+    statics.update(band_levels(band, vdd))
+    lines += control_pins(statics, vdd)
     lines += [
+        f"Vhold hold_src 0 pwl(0 {vdd} {T_RELEASE:.6g} {vdd} {T_RELEASE + 100e-12:.6g} 0)",
+        "Rhold hold_src hold 1k",
+        f"Ven_cp en_cp_src 0 pulse({pulse(vdd, 1.0, period=4.0)})",
+        "Ren_cp en_cp_src en_cp 1k",
         "",
-        ".options method=trap bypass=1",
-        ".save v(ref) v(div) v(clk_p) v(vctrl) v(vreg) v(xdut.xlpf.rc) vdd#branch",
-        f".tran {STEP} {stop:.6g}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "wrdata wave.txt v(ref) v(div) v(clk_p) v(vctrl) v(vreg) v(xdut.xlpf.rc) vdd#branch",
-        "rusage time",
-        ".endc",
-        ".end",
+        "* The regulator's folded stage has a second, unstable DC solution with the",
+        "* rail near vdd. The rail is held at its set point while the operating",
+        "* point is found, and released at t = 0.",
+        f".ic v(vctrl)={vctrl:.6f} v(xdut.xlpf.rc)={rc:.6f} v(vreg)={vreg:.6f}",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + tail(stop, STEP["transistor"])) + "\n"
 
 
-def simulate(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.call(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                 stderr=subprocess.STDOUT)
-    log_text = (folder / "run.log").read_text(errors="replace")
-    if status != 0 or re.search(r"^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted",
-                                log_text, re.M):
-        raise BenchError(f"ngspice failed in {folder}; see run.log")
-    names = ["v(ref)", "v(div)", "v(clk_p)", "v(vctrl)", "v(vreg)", "v(xdut.xlpf.rc)",
-             "vdd#branch"]
-    return measure.read_wrdata(folder / "wave.txt", names)
+def transistor_run(work, corner, vdd, ratio, band, start, static_phase, log):
+    stop = T_ALIGN_TRANSISTOR + (LOCKED_CYCLES + STEP_CYCLES + 3) * T_REF
+    text = top_deck(corner, vdd, ratio, band, start["vctrl"], start["rc"], start["vreg"], stop)
+    session = Session(work / "transistor", text, VECTORS_TOP)
+    try:
+        wave = session.advance(T_ALIGN_TRANSISTOR)
+        ref_first = align(wave, vdd, T_ALIGN_TRANSISTOR + 5e-9, -static_phase)
+        pump_on = ref_first + PUMP_DELAY
+        session.alter(alter_pulse("vref", vdd, ref_first),
+                      alter_pulse("ven_cp", vdd, pump_on, period=4.0))
+        step_at = ref_first + (LOCKED_CYCLES + 0.75) * T_REF
+        session.advance(step_at, collect=False)
+        session.alter(alter_pulse("vref", vdd, ref_first + PHASE_STEP))
+        wave = session.advance(ref_first + (LOCKED_CYCLES + STEP_CYCLES + 1.5) * T_REF)
+    finally:
+        session.close()
+    log(f"transistor run: reference from {ref_first * 1e9:.2f} ns, "
+        f"step of {PHASE_STEP * 1e12:.0f} ps at {step_at * 1e9:.2f} ns")
+    return {"wave": wave, "ref_first": ref_first, "pump_on": pump_on, "step_at": step_at}
 
 
-# ------------------------------------------------------------------------------
-# Characterisation
-# ------------------------------------------------------------------------------
-
-def segment_frequencies(wave, vdd, count, length, settle, lead=0.0):
-    time, columns = wave
-    edges = measure.crossings(time, columns["v(clk_p)"], vdd / 2, "rise")
-    result = []
-    for index in range(count):
-        start = T_HOLD + lead + index * length
-        result.append(measure.mean_frequency(
-            measure.window(edges, start + settle, start + length)))
-    return np.array(result)
+def count_error(out_edges, ref_edges, ratio, cycles=LOCKED_CYCLES):
+    """Output edges in the first cycles reference periods, less ratio times cycles."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < cycles + 1:
+        raise measure.MeasureError(f"{ref_edges.size} reference edges, {cycles + 1} needed")
+    out_edges = np.asarray(out_edges, dtype=float)
+    inside = (out_edges >= ref_edges[0]) & (out_edges < ref_edges[cycles])
+    return int(np.count_nonzero(inside)) - ratio * cycles
 
 
-def pick_band(bands, freqs, target):
-    """Band whose period, linear in the switched-in capacitance, is nearest the target."""
-    slope, offset = np.polyfit(31 - np.array(bands), 1 / freqs, 1)
-    every = np.arange(32)
-    predicted = 1 / (offset + slope * (31 - every))
-    return int(every[np.argmin(np.abs(predicted - target))]), predicted
+def step_response(ref_edges, div_edges, step_at, step, cycles=STEP_CYCLES, before=5):
+    """Divided phase error after a reference step, less its value before, over -step.
 
-
-def solve_vctrl(volts, freqs, target):
-    """vctrl giving the target frequency, and the slope there.
-
-    Linear between the two steps that bracket the target, or beyond the
-    nearest pair where none does.
+    1 at the step, falling towards 0 as the loop corrects it.
     """
-    order = np.argsort(volts)
-    volts = np.asarray(volts, dtype=float)[order]
-    freqs = np.asarray(freqs, dtype=float)[order]
-    if np.any(np.diff(freqs) <= 0):
-        raise BenchError("frequency does not rise with vctrl")
-    index = int(np.clip(np.searchsorted(freqs, target), 1, len(freqs) - 1))
-    (v0, v1), (f0, f1) = volts[index - 1:index + 1], freqs[index - 1:index + 1]
-    kvco = (f1 - f0) / (v1 - v0)
-    return float(v0 + (target - f0) / kvco), float(kvco)
+    if step == 0:
+        raise measure.MeasureError("the phase step is zero")
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    early = ref_edges[ref_edges < step_at]
+    late = ref_edges[ref_edges > step_at]
+    if early.size < before or late.size < cycles:
+        raise measure.MeasureError(f"{early.size} edges before and {late.size} after the "
+                                   f"step, {before} and {cycles} needed")
+    base = measure.phase_errors(early[-before:], div_edges, T_REF).mean()
+    after = measure.phase_errors(late[:cycles], div_edges, T_REF)
+    return (after - base) / -step
+
+
+def model_error_pct(transistor, model):
+    """Largest difference of two normalised step responses, in percent of the step."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.shape != model.shape or transistor.size == 0:
+        raise measure.MeasureError("step responses of different lengths")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise measure.MeasureError("step response holds values that are not numbers")
+    return float(np.max(np.abs(model - transistor)) * 100)
+
+
+def transistor_figures(run, vdd, ratio, f_ref=F_REF):
+    time_axis, columns = run["wave"]
+    ref = measure.crossings(time_axis, columns["v(ref)"], vdd / 2, "rise")
+    div = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
+    out = measure.crossings(time_axis, columns["v(clk_p)"], vdd / 2, "rise")
+    ref = ref[ref > run["ref_first"] - 0.5 / f_ref]
+    locked = ref[ref < run["step_at"]]
+    if locked.size < LOCKED_CYCLES + 1:
+        raise measure.MeasureError(f"{locked.size} reference edges before the step, "
+                                   f"{LOCKED_CYCLES + 1} needed")
+    count = count_error(out, locked, ratio)
+    errors = measure.phase_errors(locked[1:LOCKED_CYCLES + 1], div, 1 / f_ref)
+    power = measure.mean_power(time_axis, -columns["i(vdd)"], vdd, locked[0],
+                               locked[LOCKED_CYCLES])
+    response = step_response(ref, div, run["step_at"], PHASE_STEP)
+    return {
+        "count_error": count,
+        "power_mw": power * 1e3,
+        "static_phase_ps": abs(errors.mean()) * 1e12,
+        "step_first": float(response[0]),
+        "step_correction_pct": float((response[0] - response[-1]) * 100),
+        "response": response,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Whole transistor loop from the preset (make loop-full)
+# ------------------------------------------------------------------------------
+
+def whole_run(work, corner, vdd, ratio, ring, log, offset=0.0):
+    target = ratio * F_REF
+    vreg, preset = ring.locked(target)
+
+    def deck(stop):
+        return top_deck(corner, vdd, ratio, ring.band, preset + offset, preset + offset, vreg,
+                        stop)
+
+    return settling_run(work, corner, vdd, ratio, ring, log, offset, deck=deck,
+                        vectors=VECTORS_TOP,
+                        folder="whole", align_at=T_ALIGN_TRANSISTOR)
 
 
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
-def run(work, corner, vdd, ratio, preset_offset, log):
-    target = ratio * F_REF
-    vmid = 0.667 * vdd
-
-    # band scan at vmid
-    scan = [31, 23, 15, 7, 0]
-    stop = T_HOLD + len(scan) * T_SEGMENT
-    bands = [(0.0, scan[0])] + [(T_HOLD + i * T_SEGMENT, b) for i, b in enumerate(scan)][1:]
-    wave = simulate(work / "band_scan",
-                    deck(corner, vdd, ratio, stop, bands, [(0.0, vmid)], forced=True))
-    freqs = segment_frequencies(wave, vdd, len(scan), T_SEGMENT, T_SETTLE)
-    band, predicted = pick_band(scan, freqs, target)
-    log(f"band scan at {vmid:.3f} V: " +
-        ", ".join(f"{b}: {f / 1e6:.1f} MHz" for b, f in zip(scan, freqs)) + f"; band {band}")
-
-    # vctrl steps around a first guess: frequency rises about 2x a volt
-    guess = float(np.clip(vmid + np.log(target / predicted[band]) / 2.0, 1.0, 1.42))
-    steps = [guess - 0.05, guess, guess + 0.05]
-    stop = T_HOLD + T_VLEAD + len(steps) * T_VSEGMENT
-    vctrl = [(0.0, steps[0])] + [(T_HOLD + T_VLEAD + i * T_VSEGMENT, v)
-                                 for i, v in enumerate(steps)][1:]
-    wave = simulate(work / "vctrl_scan",
-                    deck(corner, vdd, ratio, stop, [(0.0, band)], vctrl, forced=True))
-    freqs = segment_frequencies(wave, vdd, len(steps), T_VSEGMENT, T_VSETTLE, lead=T_VLEAD)
-    preset, kvco = solve_vctrl(steps, freqs, target)
-    log("vctrl scan: " + ", ".join(f"{v:.3f} V: {f / 1e6:.2f} MHz" for v, f in zip(steps, freqs))
-        + f"; vctrl {preset:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
-
-    # Open-loop check with the filter preset, which also times the divider.
-    # Release disturbs vctrl by a few mV either way, so the locked vctrl is
-    # predicted from the frequency and the mean vctrl while it is counted.
-    for attempt in range(4):
-        wave = simulate(work / f"open_{attempt}",
-                        deck(corner, vdd, ratio, T_OPEN, [(0.0, band)], [(0.0, preset)],
-                             forced=False))
-        time_axis, columns = wave
-        edges = measure.crossings(time_axis, columns["v(clk_p)"], vdd / 2, "rise")
-        freq = measure.mean_frequency(measure.window(edges, T_COUNT, T_OPEN))
-        counted = measure.mean_value(time_axis, columns["v(vctrl)"], T_COUNT, T_OPEN)
-        locked = counted + (target - freq) / kvco
-        log(f"open loop from {preset:.4f} V: {freq / 1e6:.3f} MHz at {counted:.4f} V, "
-            f"locked vctrl {locked:.4f} V")
-        if abs(locked - preset) <= PRESET_TOLERANCE:
-            break
-        preset = locked
-    else:
-        raise BenchError("the predicted locked vctrl did not settle within 4 runs")
-
-    div_edges = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
-    late = div_edges[div_edges > T_COUNT]
-    if late.size == 0:
-        raise BenchError("the divider gave no edge in the open-loop run")
-    ref_first = float(late[0]) + REF_DELAY
-    en_cp = ref_first + 2e-9
-    stop = ref_first + RUN_CYCLES * T_REF - 1e-9
-    stop = min(stop, 6e-6)
-
-    # closed loop
-    started = preset + preset_offset
-    wave = simulate(work / "closed",
-                    deck(corner, vdd, ratio, stop, [(0.0, band)], [(0.0, started)],
-                         forced=False, ref_first=ref_first, en_cp=en_cp))
-    return {"band": band, "preset": preset, "started": started, "kvco": kvco, "wave": wave,
-            "ratio": ratio, "vdd": vdd, "en_cp": en_cp, "predicted": locked}
-
-
-def figures(result):
-    time_axis, columns = result["wave"]
-    vdd, ratio = result["vdd"], result["ratio"]
-    ref = measure.crossings(time_axis, columns["v(ref)"], vdd / 2, "rise")
-    div = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
-    out = measure.crossings(time_axis, columns["v(clk_p)"], vdd / 2, "rise")
-    ref = ref[ref > result["en_cp"]]
-    lock = measure.lock_figures(ref, div, T_REF, cycles=20)
-    ppm = measure.frequency_error_ppm(out, ref, ratio, cycles=20)
-    start, stop = ref[-21], ref[-1]
-    power = measure.mean_power(time_axis, -columns["vdd#branch"], vdd, start, stop)
-    vctrl_end = float(np.interp(stop, time_axis, columns["v(vctrl)"]))
-    return {
-        "lock_pp_ps": lock["pk_pk"] * 1e12,
-        "freq_err_ppm": abs(ppm),
-        "power_mw": power * 1e3,
-        "static_phase_ps": abs(lock["mean"]) * 1e12,
-        "band": result["band"],
-        "ratio": ratio,
-        "kvco_ghz_per_v": result["kvco"] / 1e9,
-        "vctrl_preset_v": result["started"],
-        "vctrl_predicted_v": result["predicted"],
-        "vctrl_end_v": vctrl_end,
-        "preset_error_mv": (result["started"] - vctrl_end) * 1e3,
-        "run_us": stop * 1e6,
-    }
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--form", choices=("two-run", "whole"),
+                        default=os.environ.get("TUTRIN_LOOP", "two-run"),
+                        help="two-run (default, or $TUTRIN_LOOP) or whole")
+    parser.add_argument("--step-scale", type=float,
+                        default=float(os.environ.get("TUTRIN_STEP_SCALE", "1")),
+                        help="scale every time step (default $TUTRIN_STEP_SCALE, else 1)")
     parser.add_argument("--preset-offset-mv", type=float,
                         default=float(os.environ.get("TUTRIN_PRESET_OFFSET_MV", "0")),
                         help="move both loop-filter presets from the predicted vctrl "
                              "(default $TUTRIN_PRESET_OFFSET_MV, else 0)")
     args = parser.parse_args(argv)
+    offset = args.preset_offset_mv / 1e3
+    if not 0 < args.step_scale <= 1:
+        sys.stderr.write("loopbench: the step scale must lie in (0, 1]\n")
+        return 2
+    for run in STEP:
+        STEP[run] *= args.step_scale
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
                  "SIGNOFF_VDD"):
         if not os.environ.get(name):
@@ -307,28 +717,81 @@ def main(argv=None):
         sys.stderr.write(f"loopbench: no divide ratio for corner {corner}\n")
         return 2
     vdd = float(os.environ["SIGNOFF_VDD"])
+    ratio = RATIO[corner]
     work = Path(os.environ["SIGNOFF_DIR"])
     started = time.process_time()
+    failures = []
 
     def log(text):
         print(f"loopbench: {text}", flush=True)
 
+    def cpu():
+        usage = os.times()
+        return time.process_time() - started + usage.children_user + usage.children_system
+
+    def show(values):
+        for name, value in values.items():
+            print(measure.format_figure(name, float(value)), flush=True)
+
     try:
-        result = run(work, corner, vdd, RATIO[corner], args.preset_offset_mv / 1e3, log)
-        values = figures(result)
+        log("ring scan on transistors (lean band and vctrl scan; the block characterisation "
+            "and the edge model are not on this branch), time steps "
+            + ", ".join(f"{run} {step * 1e12:.0f} ps" for run, step in STEP.items()))
+        ring = scan(work, corner, vdd, ratio, log)
+        show({"band": ring.band, "div_delay_ps": ring.div_delay * 1e12,
+              "cpu_scan_s": cpu()})
+
+        if args.form == "whole":
+            result = whole_run(work, corner, vdd, ratio, ring, log, offset)
+            log("figures of the whole transistor loop (every block schematic), "
+                f"N = {ratio}, from the preset")
+            figures = lock_figures(result["wave"], vdd, result["pump_on"], out="v(clk_p)",
+                                   multiple=ratio)
+            show({"lock_pp_ps": figures["lock_pp_ps"], "freq_err_ppm": figures["freq_err_ppm"],
+                  "settle_cycles": result["cycles"], "cpu_s": cpu()})
+            if not result["settled"]:
+                failures.append(f"not settled within {SETTLE_MAX} cycles")
+        else:
+            settling = settling_run(work, corner, vdd, ratio, ring, log, offset)
+            figures = lock_figures(settling["wave"], vdd, settling["pump_on"])
+            log(f"figures of the settling run (ring and divider behavioural, fitted to the "
+                f"ring scan at {corner}; other blocks schematic), N = {ratio}")
+            time_axis, columns = settling["wave"]
+            ends = {name: float(np.interp(time_axis[-1], time_axis, columns[f"v({name})"]))
+                    for name in ("vctrl", "xlpf.rc", "vreg")}
+            show({"lock_pp_ps": figures["lock_pp_ps"], "freq_err_ppm": figures["freq_err_ppm"],
+                  "settle_cycles": settling["cycles"],
+                  "settle_phase_drift_ps": settling["phase_drift"] * 1e12,
+                  "settle_vctrl_drift_uv": settling["vctrl_drift"] * 1e6,
+                  "vctrl_preset_v": settling["preset"], "vctrl_lock_v": ends["vctrl"],
+                  "cpu_settled_s": cpu()})
+            if not settling["settled"]:
+                failures.append(f"settling test not met within {SETTLE_MAX} cycles")
+
+            start = {"vctrl": ends["vctrl"], "rc": ends["xlpf.rc"], "vreg": ends["vreg"]}
+            run = transistor_run(work, corner, vdd, ratio, ring.band, start,
+                                 figures["phase_mean_s"], log)
+            result = transistor_figures(run, vdd, ratio)
+            log("figures of the transistor run (every block schematic), started in lock, "
+                f"N = {ratio}; step response against the edge model not computed: "
+                "tutrin.model is not on this branch, so model_err_pct is not printed")
+            show({"count_error": result["count_error"], "power_mw": result["power_mw"],
+                  "static_phase_ps": result["static_phase_ps"],
+                  "step_first": result["step_first"],
+                  "step_correction_pct": result["step_correction_pct"]})
+            if result["count_error"] != 0:
+                failures.append(f"count error {result['count_error']} in "
+                                f"{LOCKED_CYCLES} cycles")
+            if result["step_correction_pct"] <= 0:
+                failures.append("the phase step was not corrected in the right sense")
+            show({"cpu_s": cpu()})
     except (BenchError, measure.MeasureError) as error:
         sys.stderr.write(f"loopbench: {error}\n")
         return 1
-    cpu = time.process_time() - started + child_cpu()
-    for name, value in values.items():
-        print(measure.format_figure(name, float(value)))
-    print(measure.format_figure("cpu_s", cpu))
+    if failures:
+        sys.stderr.write("loopbench: " + "; ".join(failures) + "\n")
+        return 1
     return 0
-
-
-def child_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 if __name__ == "__main__":

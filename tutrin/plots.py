@@ -16,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from tutrin import measure  # noqa: E402
+from tutrin import loopbench, measure  # noqa: E402
 
 T_REF = 40e-9
 
@@ -25,34 +25,50 @@ T_REF = 40e-9
 # Lock transient
 # ------------------------------------------------------------------------------
 
-def lock(folder, out):
-    folder = Path(folder)
-    names = ["v(ref)", "v(div)", "v(vctrl)", "v(vreg)", "v(xdut.xlpf.rc)"]
-    time, columns = measure.read_wrdata(folder / "closed" / "wave.txt", names)
-    vdd = float(re.search(r"^Vdd vdd 0 (\S+)", (folder / "closed" / "run.sp").read_text(),
-                          re.M).group(1))
+def run_wave(folder, names):
+    deck = (folder / "run.sp").read_text()
+    found = re.search(r"^Vdd vdd 0 (\S+)", deck, re.M)
+    if not found:
+        raise SystemExit(f"plots: no supply line in {folder / 'run.sp'}")
+    vdd = float(found.group(1))
+    time, columns = loopbench.read_wave(folder / "wave.txt", names)
     ref = measure.crossings(time, columns["v(ref)"], vdd / 2)
     div = measure.crossings(time, columns["v(div)"], vdd / 2)
-    errors = measure.phase_errors(ref, div, T_REF)
+    return time, columns, ref, measure.phase_errors(ref, div, T_REF)
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+
+def lock(folder, out):
+    folder = Path(folder)
+    settling = run_wave(folder / "settling", loopbench.VECTORS_LOOP)
+    transistor = run_wave(folder / "transistor", loopbench.VECTORS_TOP)
+
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 7.6))
+    time, columns, ref, errors = settling
     top.plot(ref * 1e6, errors * 1e12, ".-", markersize=3)
     top.set_ylabel("divided phase error (ps)")
-    top.set_ylim(errors.min() * 1e12 - 80, errors.max() * 1e12 + 80)
     top.axvspan(ref[-20] * 1e6, ref[-1] * 1e6, color="0.9")
     top.grid(True, alpha=0.4)
+    top.set_title(f"Settling run at {folder.name}: ring and divider behavioural, other blocks "
+                  "schematic; shaded: last 20 cycles", fontsize=8)
+
     step = max(1, time.size // 20000)
-    bottom.plot(time[::step] * 1e6, columns["v(vctrl)"][::step] * 1e3, label="vctrl")
-    bottom.plot(time[::step] * 1e6, columns["v(xdut.xlpf.rc)"][::step] * 1e3, label="filter R-C node")
-    bottom.plot(time[::step] * 1e6, columns["v(vreg)"][::step] * 1e3, label="vreg", alpha=0.6)
+    for name, label in (("v(vctrl)", "vctrl"), ("v(xlpf.rc)", "filter R-C node"),
+                        ("v(vreg)", "vreg")):
+        middle.plot(time[::step] * 1e6, columns[name][::step] * 1e3, label=label)
     centre = float(np.median(columns["v(vctrl)"])) * 1e3
-    bottom.set_ylim(centre - 40, centre + 40)
-    bottom.set_xlabel("time (us)")
-    bottom.set_ylabel("mV")
-    bottom.legend(loc="upper right", fontsize=8)
+    middle.set_ylim(centre - 20, centre + 30)
+    middle.set_xlabel("time (us)")
+    middle.set_ylabel("mV")
+    middle.legend(loc="upper right", fontsize=7)
+    middle.grid(True, alpha=0.4)
+
+    time, columns, ref, errors = transistor
+    bottom.plot(ref * 1e9, errors * 1e12, ".-", markersize=4)
+    bottom.set_xlabel("time (ns)")
+    bottom.set_ylabel("divided phase error (ps)")
     bottom.grid(True, alpha=0.4)
-    top.set_title(f"Transistor loop at {folder.name}, loop bench, schematic; shaded: last 20 cycles",
-                  fontsize=9)
+    bottom.set_title(f"Transistor run at {folder.name}: every block schematic, started in lock, "
+                     f"reference delayed by {loopbench.PHASE_STEP * 1e12:.0f} ps", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
