@@ -144,7 +144,7 @@ def test_drift_of_a_known_line_and_too_few_points():
 
 
 def test_settling_limits_are_stated():
-    assert loopbench.SETTLE_PHASE == 1e-12
+    assert loopbench.SETTLE_PHASE == 0.5e-12
     assert loopbench.SETTLE_VCTRL == 2e-6
     assert loopbench.WINDOW == 20
     assert loopbench.SETTLE_MAX * loopbench.T_REF <= 12e-6
@@ -155,21 +155,22 @@ def test_settling_limits_are_stated():
 # ------------------------------------------------------------------------------
 
 def transistor_wave(ratio=20, current=-10e-3, response=None, static=40e-12, extra_edge=False):
-    """Started in lock, a 1 ns reference delay after ten cycles, then the response."""
+    """Six lead cycles 300 ps off, ten in lock, a 1 ns reference delay, then the response."""
     first = 150e-9
-    step_at = first + 10.75 * PERIOD
-    ref = reference(23, first=first, step_at=step_at, step=1e-9)
+    step_at = first + 16.75 * PERIOD
+    ref = reference(29, first=first, step_at=step_at, step=1e-9)
     if response is None:
         response = np.exp(-np.arange(12) / 3.0)
-    div = first + PERIOD * np.arange(23) + static
+    div = first + PERIOD * np.arange(29) + static
+    div[:6] += 300e-12
     after = np.nonzero(ref > step_at)[0]
     div[after] = ref[after] + static - 1e-9 * response[:after.size]
     out = output_rises(ref, ratio)
     if extra_edge:
-        out = np.sort(np.append(out, first + 5.5 * PERIOD + 1.3e-9))
+        out = np.sort(np.append(out, first + 11.5 * PERIOD + 1.3e-9))
     signals = {"v(ref)": clock_points(ref, PERIOD / 2), "v(div)": clock_points(div, 10e-9),
                "v(clk_p)": clock_points(out, PERIOD / ratio / 4)}
-    extra = {"i(vdd)": lambda t: np.full_like(t, current)}
+    extra = {"i(vdd)": lambda t: np.where(t < first + 6 * PERIOD, 3 * current, current)}
     data = wave(signals, ref[-1] + PERIOD / 2, extra)
     return {"wave": data, "ref_first": first, "pump_on": first + 2e-9, "step_at": step_at}
 
@@ -350,7 +351,7 @@ def test_settling_deck_runs_the_ring_at_n_times_the_reference(monkeypatch):
     assert "Bring 0 phase i = 0 + 5.5e+08*(v(vreg) - 1.200000)" in text
     assert "Bload vreg 0 i = 0.004 + 0.01*(v(vreg) - 1.200000)" in text
     assert " 4e-08)" in text
-    assert "bypass" not in text and "method=trap" in text
+    assert "bypass" not in text and ".options method=trap reltol=1e-4" in text
     assert ".ic v(vctrl)=1.190000 v(xlpf.rc)=1.190000 v(vreg)=1.200000" in text
     for block in ("tutrin_bias", "tutrin_regulator", "tutrin_window", "tutrin_pfd",
                   "tutrin_cp", "tutrin_lpf"):

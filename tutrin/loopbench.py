@@ -34,7 +34,9 @@ T_LEAD = 100e-9             # rail recovery after release
 BAND_SCAN = (31, 23, 15, 7, 0)
 T_BAND = 60e-9              # one band of the scan
 T_BAND_SETTLE = 30e-9
-VCTRL_SPAN = 0.04           # scan at the guess and this far either side
+VCTRL_SPAN = 0.03           # scan this far either side of the secant's vctrl
+VCTRL_LIMITS = (0.9, 1.5)
+RING_GAIN = 2.0             # d ln(f) / d vreg, for the first guesses
 T_VCTRL = 110e-9            # one vctrl level of the scan
 T_VCTRL_SETTLE = 60e-9
 
@@ -46,10 +48,11 @@ PUMP_DELAY = 2e-9           # pump enabled after the first reference edge
 SETTLE_FIRST = 40           # cycles before the settling test is first applied
 SETTLE_CHUNK = 20           # cycles between tests
 SETTLE_MAX = 300            # the settling run fails past this
-SETTLE_PHASE = 1e-12        # phase error drift, s a cycle
+SETTLE_PHASE = 0.5e-12      # phase error drift, s a cycle
 SETTLE_VCTRL = 2e-6         # vctrl drift, V a cycle
 WINDOW = 20                 # cycles of the lock figures
 
+LEAD_CYCLES = 6             # transistor run: the pump's own start is taken up
 LOCKED_CYCLES = 10          # transistor run before the phase step
 PHASE_STEP = 1e-9           # reference delayed by this
 STEP_CYCLES = 10            # cycles compared after the step
@@ -190,9 +193,8 @@ def swallow_levels(ratio, vdd):
     return {f"s{bit}": vdd if (swallow >> bit) & 1 else 0.0 for bit in range(3)}
 
 
-def tail(stop, step):
-    options = ".options method=trap" + os.environ.get("TUTRIN_EXTRA_OPTIONS", "")
-    return ["", options, f".tran {step:.4g} {stop:.6g}", ".end"]
+def tail(stop, step, options=""):
+    return ["", f".options method=trap{options}", f".tran {step:.4g} {stop:.6g}", ".end"]
 
 
 # ------------------------------------------------------------------------------
@@ -324,7 +326,7 @@ def scan(work, corner, vdd, ratio, log):
     target = ratio * F_REF
     vmid = 0.667 * vdd
     band_end = T_RELEASE + T_LEAD + len(BAND_SCAN) * T_BAND
-    stop = band_end + 3 * T_VCTRL
+    stop = band_end + 4 * T_VCTRL
     session = Session(work / "scan", scan_deck(corner, vdd, ratio, vmid, stop), VECTORS_SCAN)
     try:
         # bands at vmid
@@ -344,39 +346,57 @@ def scan(work, corner, vdd, ratio, log):
             + ", ".join(f"band {b} {f / 1e6:.1f} MHz" for b, f in zip(BAND_SCAN, freqs))
             + f"; band {band} chosen")
 
-        # vctrl levels at the chosen band; the ring's frequency rises about 2x a volt
-        guess = float(np.clip(vmid + np.log(target / predicted[band]) / 2.0, 0.95, 1.45))
-        levels = [guess - VCTRL_SPAN, guess, guess + VCTRL_SPAN]
+        # vctrl levels at the chosen band: a guess, a secant towards the target,
+        # then a level either side of the secant's answer
         session.alter(*(f"alter vb{bit[1]} dc = {level:.6g}"
                         for bit, level in band_levels(band, vdd).items()))
-        for index, level in enumerate(levels):
-            session.alter(f"alter vvctrl dc = {level:.6f}")
-            wave = session.advance(band_end + (index + 1) * T_VCTRL, collect=index == 2)
+        guess = vmid + np.log(target / predicted[band]) / RING_GAIN
+        points = []
+        for index in range(4):
+            if index == 1:
+                vctrl, freq = points[0][0], points[0][2]
+                guess = vctrl + np.clip(np.log(target / freq) / RING_GAIN, -0.2, 0.2)
+            elif index == 2:
+                (v1, _, f1, *_), (v2, _, f2, *_) = points
+                centre = v2 + (target - f2) * (v2 - v1) / (f2 - f1)
+            if index >= 2:
+                guess = centre + (VCTRL_SPAN if index == 3 else -VCTRL_SPAN)
+            guess = float(np.clip(guess, *VCTRL_LIMITS))
+            session.alter(f"alter vvctrl dc = {guess:.6f}")
+            start = band_end + index * T_VCTRL
+            wave = session.advance(start + T_VCTRL)
+            points.append((guess,) + level_figures(wave, vdd, start + T_VCTRL_SETTLE,
+                                                    start + T_VCTRL))
     finally:
         session.close()
 
     time_axis, columns = wave
+    nearest = sorted(points, key=lambda point: abs(point[2] - target))[:3]
+    volts, freqs, currents, offsets = (np.array([point[i] for point in nearest])
+                                       for i in (1, 2, 3, 4))
     edges = measure.crossings(time_axis, columns["v(clk)"], vdd / 2, "rise")
     div_edges = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
-    volts, found, currents, offsets = [], [], [], []
-    for index in range(3):
-        start = band_end + index * T_VCTRL + T_VCTRL_SETTLE
-        stop = band_end + (index + 1) * T_VCTRL
-        found.append(measure.mean_frequency(measure.window(edges, start, stop)))
-        vreg = measure.mean_value(time_axis, columns["v(vreg)"], start, stop)
-        vctrl = measure.mean_value(time_axis, columns["v(vctrl)"], start, stop)
-        volts.append(vreg)
-        offsets.append(vreg - vctrl)
-        currents.append(measure.mean_value(time_axis, columns["i(vsense)"], start, stop))
-    last = band_end + 2 * T_VCTRL
-    delay = divider_delay(measure.window(edges, last, stop),
-                          measure.window(div_edges, last + 2e-9, stop), 1 / found[-1])
-    ring = Ring(band, np.array(volts), np.array(found), np.array(currents),
-                np.array(offsets), delay)
+    last = band_end + 3 * T_VCTRL + T_VCTRL_SETTLE
+    delay = divider_delay(measure.window(edges, last, time_axis[-1]),
+                          measure.window(div_edges, last + 2e-9, time_axis[-1]),
+                          1 / points[-1][2])
+    ring = Ring(band, volts, freqs, currents, offsets, delay)
     log("vctrl scan: " + ", ".join(
-        f"vreg {v:.4f} V {f / 1e6:.2f} MHz {i * 1e3:.2f} mA" for v, f, i
-        in zip(volts, found, currents)) + f"; divider delay {delay * 1e12:.0f} ps")
+        f"vctrl {v:.4f} V vreg {r:.4f} V {f / 1e6:.2f} MHz {i * 1e3:.2f} mA"
+        for v, r, f, i, _ in points) + f"; divider delay {delay * 1e12:.0f} ps")
+    ring.locked(target)
     return ring
+
+
+def level_figures(wave, vdd, start, stop):
+    """vreg, ring frequency, rail current and vreg - vctrl over one scan level."""
+    time_axis, columns = wave
+    edges = measure.crossings(time_axis, columns["v(clk)"], vdd / 2, "rise")
+    freq = measure.mean_frequency(measure.window(edges, start, stop))
+    vreg = measure.mean_value(time_axis, columns["v(vreg)"], start, stop)
+    vctrl = measure.mean_value(time_axis, columns["v(vctrl)"], start, stop)
+    current = measure.mean_value(time_axis, columns["i(vsense)"], start, stop)
+    return vreg, freq, current, vreg - vctrl
 
 
 # ------------------------------------------------------------------------------
@@ -437,7 +457,9 @@ def settling_deck(corner, vdd, ratio, ring, preset, vreg, stop):
         "* filter preset to the predicted lock, rail at its set point",
         f".ic v(vctrl)={preset:.6f} v(xlpf.rc)={preset:.6f} v(vreg)={vreg:.6f} v(phase)=0",
     ]
-    return "\n".join(lines + tail(stop, STEP["settling"])) + "\n"
+    # The default reltol leaves vctrl jumping by 20 uV now and then, which
+    # the loop then corrects over ten cycles. The settling run can afford 1e-4.
+    return "\n".join(lines + tail(stop, STEP["settling"], " reltol=1e-4")) + "\n"
 
 
 def align(wave, vdd, after, lag):
@@ -583,7 +605,7 @@ def top_deck(corner, vdd, ratio, band, vctrl, rc, vreg, stop):
 
 
 def transistor_run(work, corner, vdd, ratio, band, start, static_phase, log):
-    stop = T_ALIGN_TRANSISTOR + (LOCKED_CYCLES + STEP_CYCLES + 3) * T_REF
+    stop = T_ALIGN_TRANSISTOR + (LEAD_CYCLES + LOCKED_CYCLES + STEP_CYCLES + 3) * T_REF
     text = top_deck(corner, vdd, ratio, band, start["vctrl"], start["rc"], start["vreg"], stop)
     session = Session(work / "transistor", text, VECTORS_TOP)
     try:
@@ -592,10 +614,10 @@ def transistor_run(work, corner, vdd, ratio, band, start, static_phase, log):
         pump_on = ref_first + PUMP_DELAY
         session.alter(alter_pulse("vref", vdd, ref_first),
                       alter_pulse("ven_cp", vdd, pump_on, period=4.0))
-        step_at = ref_first + (LOCKED_CYCLES + 0.75) * T_REF
+        step_at = ref_first + (LEAD_CYCLES + LOCKED_CYCLES + 0.75) * T_REF
         session.advance(step_at, collect=False)
         session.alter(alter_pulse("vref", vdd, ref_first + PHASE_STEP))
-        wave = session.advance(ref_first + (LOCKED_CYCLES + STEP_CYCLES + 1.5) * T_REF)
+        wave = session.advance(step_at + (STEP_CYCLES + 0.75) * T_REF)
     finally:
         session.close()
     log(f"transistor run: reference from {ref_first * 1e9:.2f} ns, "
@@ -648,7 +670,7 @@ def transistor_figures(run, vdd, ratio, f_ref=F_REF):
     div = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
     out = measure.crossings(time_axis, columns["v(clk_p)"], vdd / 2, "rise")
     ref = ref[ref > run["ref_first"] - 0.5 / f_ref]
-    locked = ref[ref < run["step_at"]]
+    locked = ref[ref < run["step_at"]][-(LOCKED_CYCLES + 1):]
     if locked.size < LOCKED_CYCLES + 1:
         raise measure.MeasureError(f"{locked.size} reference edges before the step, "
                                    f"{LOCKED_CYCLES + 1} needed")
