@@ -18,7 +18,7 @@ RECORD      := doc/runs
 RTL         := $(wildcard rtl/*.sv)
 
 .PHONY: all build venv lock test unit signoff pending clean \
-        tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias synth logic \
+        tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias synth logic plants \
         loop-full loop-step
 
 all: build
@@ -157,6 +157,25 @@ loop-step: build
 	  grep -E "^loop tt:|loopbench:" build/runs/loop_half_step.log \
 	    || echo "no figures: see build/runs/loop_half_step.log"; } \
 	  | tee $(RECORD)/loop_half_step.txt
+
+# ------------------------------------------------------------------------------
+# Characterised plants for the logic bench, and their recorded figures
+# ------------------------------------------------------------------------------
+
+# The model bench writes each plant before it runs the model, so a model
+# failure still leaves a plant; a missing plant fails the target.
+plants: build
+	mkdir -p tests/cases build/plants $(RECORD)
+	for corner in tt ss ff; do \
+	  start=$$(date +%s); \
+	  TUTRIN_PLANT_DIR=tests/cases signoff sim signoff/tutrin.toml model --corner $$corner \
+	    > build/plants/$$corner.log 2>&1 || true; \
+	  test -s tests/cases/plant_$$corner.json || \
+	    { echo "no plant at $$corner: see build/plants/$$corner.log"; exit 1; }; \
+	  echo "# model bench at $$corner, $$(( $$(date +%s) - start )) s wall"; \
+	  grep -E "^modelbench: |^[a-z_0-9]+ = " \
+	    build/signoff/tutrin.sim.model/spec/model/$$corner/command.log; \
+	done | tee $(RECORD)/characterisation.txt
 
 clean:
 	rm -rf build
