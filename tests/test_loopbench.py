@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tutrin import loopbench, measure
+from tutrin import loopbench, measure, model
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.8
@@ -232,46 +232,30 @@ def test_count_error_in_ten_cycles():
         loopbench.count_error(output_rises(ref, 20), ref[:5], 20)
 
 
-@pytest.mark.parametrize("first, second", [(0.10, 0.25), (0.25, 0.10)])
-def test_model_error_is_the_largest_difference_in_percent_of_the_step(first, second):
-    transistor = np.array([1.0, 0.6, 0.3, 0.1])
-    model = transistor + np.array([0.0, first, -second, 0.02])
-    assert loopbench.model_error_pct(transistor, model) == pytest.approx(25.0)
-    assert loopbench.model_error_pct(model, transistor) == pytest.approx(25.0)
-
-
-def test_model_error_refuses_bad_responses():
-    with pytest.raises(measure.MeasureError):
-        loopbench.model_error_pct([1.0, 0.5], [1.0, 0.5, 0.2])
-    with pytest.raises(measure.MeasureError):
-        loopbench.model_error_pct([1.0, np.nan], [1.0, 0.5])
-    with pytest.raises(measure.MeasureError):
-        loopbench.model_error_pct([], [])
+def test_transistor_series_against_a_known_model_response():
+    run = transistor_wave()
+    result = loopbench.transistor_figures(run, VDD, 20)
+    series = result["series"]
+    assert series == pytest.approx(-1e-9 * np.exp(-np.arange(10) / 3.0), abs=10e-12)
+    assert model.model_err_pct(series, series) == pytest.approx(0, abs=1e-9)
+    shifted = series.copy()
+    shifted[2] += 0.2e-9
+    expected = 100 * np.sqrt(0.04 / 10)
+    assert model.model_err_pct(shifted, series) == pytest.approx(expected, rel=0.02)
+    assert model.model_err_pct(-series, series) == pytest.approx(
+        200 * np.sqrt(np.mean(series ** 2)) / np.max(np.abs(series)), rel=0.02)
 
 
 # ------------------------------------------------------------------------------
 # Ring scan, prediction and alignment
 # ------------------------------------------------------------------------------
 
-def synthetic_band_law(band, base=2.0e-9, unit=0.03e-9):
-    """Period linear in the switched-in capacitance, band 31 the fastest."""
-    return 1 / (base + unit * (31 - np.asarray(band)))
-
-
-def test_pick_band_finds_the_band_nearest_the_target():
-    scan = [31, 23, 15, 7, 0]
-    freqs = synthetic_band_law(scan)
-    for wanted in (3, 12, 20, 29):
-        band, predicted = loopbench.pick_band(scan, freqs, float(synthetic_band_law(wanted)))
-        assert band == wanted
-        assert predicted[wanted] == pytest.approx(synthetic_band_law(wanted), rel=1e-9)
-
-
-def test_pick_band_does_not_depend_on_scan_order():
-    scan = [0, 7, 15, 23, 31]
-    target = float(synthetic_band_law(18))
-    assert loopbench.pick_band(scan, synthetic_band_law(scan), target)[0] == 18
-    assert loopbench.pick_band(scan[::-1], synthetic_band_law(scan[::-1]), target)[0] == 18
+def test_secant_meets_the_target_on_a_line():
+    points = [(1.1, 0, 450e6, 0, 0), (1.2, 0, 480e6, 0, 0)]
+    assert loopbench.secant(points, 500e6) == pytest.approx(1.2 + 0.02 / 0.03 * 0.1)
+    assert loopbench.secant(points[::-1], 500e6) == pytest.approx(1.2 + 0.02 / 0.03 * 0.1)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.secant([(1.1, 0, 450e6, 0, 0), (1.2, 0, 450e6, 0, 0)], 500e6)
 
 
 @pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
@@ -425,3 +409,15 @@ def test_session_fails_on_a_simulation_error(tmp_path):
             session.advance(30e-9)
         finally:
             session.close()
+
+
+def test_scan_deck_senses_the_ring_rail_at_the_band(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    text = loopbench.scan_deck("ss", 1.71, 20, 25, 1.3, 1e-6)
+    for bit, level in enumerate(("1.71", "0", "0", "1.71", "1.71")):
+        assert f"Vb{bit} b{bit}_src 0 {level}\n" in text
+    assert "Vsense vreg ring_rail 0" in text
+    assert "xring ring_rail 0 hold" in text
+    assert "Vvctrl vctrl_src 0 1.300000" in text
+    assert "bypass" not in text

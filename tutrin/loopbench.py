@@ -1,7 +1,8 @@
 # ==============================================================================
 # loopbench.py - closed loop in the two-run form
 # ==============================================================================
-"""Signoff command bench `loop`: ring scans, settling run and transistor run.
+"""Signoff command bench `loop`: characterisation, ring scan, settling run,
+transistor run and the edge model's step response.
 
 With TUTRIN_LOOP=whole the closed loop runs on transistors alone from the
 preset until it has settled (make loop-full), in place of the two runs.
@@ -18,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tutrin import measure
+from tutrin import characterise, measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 25e6
@@ -31,12 +32,9 @@ RATIO = {"tt": 20, "ss": 20, "ff": 16}
 
 T_RELEASE = 5e-9            # ring hold released
 T_LEAD = 100e-9             # rail recovery after release
-BAND_SCAN = (31, 23, 15, 7, 0)
-T_BAND = 60e-9              # one band of the scan
-T_BAND_SETTLE = 30e-9
-VCTRL_SPAN = 0.03           # scan this far either side of the secant's vctrl
+VCTRL_SPAN = 0.03           # first scan levels either side of the guess
+VCTRL_LEVELS = 5
 VCTRL_LIMITS = (0.9, 1.5)
-RING_GAIN = 2.0             # d ln(f) / d vreg, for the first guesses
 T_VCTRL = 110e-9            # one vctrl level of the scan
 T_VCTRL_SETTLE = 60e-9
 
@@ -198,10 +196,10 @@ def tail(stop, step, options=""):
 
 
 # ------------------------------------------------------------------------------
-# Ring scan: band, then vctrl at the chosen band
+# Ring scan at the searched band
 # ------------------------------------------------------------------------------
 
-def scan_deck(corner, vdd, ratio, vctrl, stop):
+def scan_deck(corner, vdd, ratio, band, vctrl, stop):
     lines = header_lines(f"* tutrin ring scan at {corner}, N = {ratio}")
     lines += [
         "",
@@ -251,7 +249,7 @@ def scan_deck(corner, vdd, ratio, vctrl, stop):
     ]
     statics = {"en": vdd, "preset": 0.0, "presetb": vdd}
     statics.update(swallow_levels(ratio, vdd))
-    statics.update(band_levels(BAND_SCAN[0], vdd))
+    statics.update(band_levels(band, vdd))
     lines += control_pins(statics, vdd)
     lines.append(f"Vhold hold_src 0 pwl(0 {vdd} {T_RELEASE:.6g} {vdd} "
                  f"{T_RELEASE + 100e-12:.6g} 0)")
@@ -298,14 +296,6 @@ def locked_point(volts, freqs, offsets, target):
     return vreg, vreg - float(np.interp(vreg, volts, offsets))
 
 
-def pick_band(bands, freqs, target):
-    """Band whose period, linear in the switched-in capacitance, is nearest the target."""
-    slope, offset = np.polyfit(31 - np.array(bands), 1 / np.asarray(freqs), 1)
-    every = np.arange(32)
-    predicted = 1 / (offset + slope * (31 - every))
-    return int(every[np.argmin(np.abs(predicted - target))]), predicted
-
-
 def divider_delay(clock_edges, div_edges, period):
     """Median delay from the divider clock's rising edge to the div edge that it makes."""
     clock_edges = np.asarray(clock_edges, dtype=float)
@@ -322,70 +312,66 @@ def divider_delay(clock_edges, div_edges, period):
     return delay
 
 
-def scan(work, corner, vdd, ratio, log):
-    target = ratio * F_REF
-    vmid = 0.667 * vdd
-    band_end = T_RELEASE + T_LEAD + len(BAND_SCAN) * T_BAND
-    stop = band_end + 4 * T_VCTRL
-    session = Session(work / "scan", scan_deck(corner, vdd, ratio, vmid, stop), VECTORS_SCAN)
-    try:
-        # bands at vmid
-        for index, band in enumerate(BAND_SCAN[1:], start=1):
-            session.advance(T_RELEASE + T_LEAD + index * T_BAND, collect=False)
-            session.alter(*(f"alter vb{bit[1]} dc = {level:.6g}"
-                            for bit, level in band_levels(band, vdd).items()))
-        time_axis, columns = session.advance(band_end)
-        edges = measure.crossings(time_axis, columns["v(clk)"], vdd / 2, "rise")
-        freqs = []
-        for index in range(len(BAND_SCAN)):
-            start = T_RELEASE + T_LEAD + index * T_BAND
-            freqs.append(measure.mean_frequency(
-                measure.window(edges, start + T_BAND_SETTLE, start + T_BAND)))
-        band, predicted = pick_band(BAND_SCAN, freqs, target)
-        log(f"ring scan at vctrl {vmid:.3f} V: "
-            + ", ".join(f"band {b} {f / 1e6:.1f} MHz" for b, f in zip(BAND_SCAN, freqs))
-            + f"; band {band} chosen")
+def scan(work, corner, vdd, ratio, band, guess, log):
+    """Ring and divider at the band, fitted over vctrl levels around the guess.
 
-        # vctrl levels at the chosen band: a guess, a secant towards the target,
-        # then a level either side of the secant's answer
-        session.alter(*(f"alter vb{bit[1]} dc = {level:.6g}"
-                        for bit, level in band_levels(band, vdd).items()))
-        guess = vmid + np.log(target / predicted[band]) / RING_GAIN
-        points = []
-        for index in range(4):
-            if index == 1:
-                vctrl, freq = points[0][0], points[0][2]
-                guess = vctrl + np.clip(np.log(target / freq) / RING_GAIN, -0.2, 0.2)
-            elif index == 2:
-                (v1, _, f1, *_), (v2, _, f2, *_) = points
-                centre = v2 + (target - f2) * (v2 - v1) / (f2 - f1)
-            if index >= 2:
-                guess = centre + (VCTRL_SPAN if index == 3 else -VCTRL_SPAN)
-            guess = float(np.clip(guess, *VCTRL_LIMITS))
-            session.alter(f"alter vvctrl dc = {guess:.6f}")
-            start = band_end + index * T_VCTRL
+    Two levels either side of the guess, one at their secant's answer, and
+    up to two more while the target is not yet bracketed.
+    """
+    target = ratio * F_REF
+    stop = T_RELEASE + T_LEAD + VCTRL_LEVELS * T_VCTRL
+    first = float(np.clip(guess - VCTRL_SPAN, *VCTRL_LIMITS))
+    text = scan_deck(corner, vdd, ratio, band, first, stop)
+    session = Session(work / "scan", text, VECTORS_SCAN)
+    points = []
+    try:
+        level = first
+        for index in range(VCTRL_LEVELS):
+            session.alter(f"alter vvctrl dc = {level:.6f}")
+            start = T_RELEASE + T_LEAD + index * T_VCTRL
             wave = session.advance(start + T_VCTRL)
-            points.append((guess,) + level_figures(wave, vdd, start + T_VCTRL_SETTLE,
+            points.append((level,) + level_figures(wave, vdd, start + T_VCTRL_SETTLE,
                                                     start + T_VCTRL))
+            freqs = [point[2] for point in points]
+            if len(points) >= 3 and min(freqs) < target < max(freqs):
+                break
+            if len(points) == 1:
+                level = guess + VCTRL_SPAN
+            else:
+                level = secant(points, target)
+                if len(points) >= 3:
+                    level += VCTRL_SPAN if target > max(freqs) else -VCTRL_SPAN
+            level = float(np.clip(level, *VCTRL_LIMITS))
     finally:
         session.close()
 
+    log("vctrl scan at band " + str(band) + ": " + ", ".join(
+        f"vctrl {v:.4f} V vreg {r:.4f} V {f / 1e6:.2f} MHz {i * 1e3:.2f} mA"
+        for v, r, f, i, _ in points))
+    freqs = [point[2] for point in points]
+    if not min(freqs) < target < max(freqs):
+        raise BenchError(f"the vctrl scan did not bracket {target / 1e6:.1f} MHz")
     time_axis, columns = wave
     nearest = sorted(points, key=lambda point: abs(point[2] - target))[:3]
     volts, freqs, currents, offsets = (np.array([point[i] for point in nearest])
                                        for i in (1, 2, 3, 4))
     edges = measure.crossings(time_axis, columns["v(clk)"], vdd / 2, "rise")
     div_edges = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
-    last = band_end + 3 * T_VCTRL + T_VCTRL_SETTLE
+    last = T_RELEASE + T_LEAD + (len(points) - 1) * T_VCTRL + T_VCTRL_SETTLE
     delay = divider_delay(measure.window(edges, last, time_axis[-1]),
                           measure.window(div_edges, last + 2e-9, time_axis[-1]),
                           1 / points[-1][2])
     ring = Ring(band, volts, freqs, currents, offsets, delay)
-    log("vctrl scan: " + ", ".join(
-        f"vctrl {v:.4f} V vreg {r:.4f} V {f / 1e6:.2f} MHz {i * 1e3:.2f} mA"
-        for v, r, f, i, _ in points) + f"; divider delay {delay * 1e12:.0f} ps")
     ring.locked(target)
     return ring
+
+
+def secant(points, target):
+    """vctrl at which the line through the last two levels meets the target."""
+    (v1, _, f1, *_), (v2, _, f2, *_) = points[-2:]
+    if f2 == f1:
+        raise BenchError("the ring frequency did not move with vctrl")
+    return v2 + (target - f2) * (v2 - v1) / (f2 - f1)
 
 
 def level_figures(wave, vdd, start, stop):
@@ -653,17 +639,6 @@ def step_response(ref_edges, div_edges, step_at, step, cycles=STEP_CYCLES, befor
     return (after - base) / -step
 
 
-def model_error_pct(transistor, model):
-    """Largest difference of two normalised step responses, in percent of the step."""
-    transistor = np.asarray(transistor, dtype=float)
-    model = np.asarray(model, dtype=float)
-    if transistor.shape != model.shape or transistor.size == 0:
-        raise measure.MeasureError("step responses of different lengths")
-    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
-        raise measure.MeasureError("step response holds values that are not numbers")
-    return float(np.max(np.abs(model - transistor)) * 100)
-
-
 def transistor_figures(run, vdd, ratio, f_ref=F_REF):
     time_axis, columns = run["wave"]
     ref = measure.crossings(time_axis, columns["v(ref)"], vdd / 2, "rise")
@@ -685,7 +660,7 @@ def transistor_figures(run, vdd, ratio, f_ref=F_REF):
         "static_phase_ps": abs(errors.mean()) * 1e12,
         "step_first": float(response[0]),
         "step_correction_pct": float((response[0] - response[-1]) * 100),
-        "response": response,
+        "series": response * -PHASE_STEP,
     }
 
 
@@ -730,7 +705,7 @@ def main(argv=None):
     for run in STEP:
         STEP[run] *= args.step_scale
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-                 "SIGNOFF_VDD"):
+                 "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         if not os.environ.get(name):
             sys.stderr.write(f"loopbench: ${name} is not set\n")
             return 2
@@ -739,6 +714,7 @@ def main(argv=None):
         sys.stderr.write(f"loopbench: no divide ratio for corner {corner}\n")
         return 2
     vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
     ratio = RATIO[corner]
     work = Path(os.environ["SIGNOFF_DIR"])
     started = time.process_time()
@@ -756,23 +732,30 @@ def main(argv=None):
             print(measure.format_figure(name, float(value)), flush=True)
 
     try:
-        log("ring scan on transistors (lean band and vctrl scan; the block characterisation "
-            "and the edge model are not on this branch), time steps "
-            + ", ".join(f"{run} {step * 1e12:.0f} ps" for run, step in STEP.items()))
-        ring = scan(work, corner, vdd, ratio, log)
-        show({"band": ring.band, "div_delay_ps": ring.div_delay * 1e12,
-              "cpu_scan_s": cpu()})
+        log("time steps " + ", ".join(f"{run} {step * 1e12:.0f} ps"
+                                       for run, step in STEP.items()))
+        plant = characterise.characterise(corner, vdd, [temp], os.environ["SIGNOFF_HEADER"],
+                                          os.environ["SIGNOFF_NETLIST"], work / "charac",
+                                          log=lambda text: log(f"characterisation: {text}"))
+        band = model.search_band(plant, ratio, temp)
+        point = model.operating_point(plant, ratio, temp, band)
+        log(f"model: band {band} from the search, locked at vctrl {point.vctrl:.4f} V, "
+            f"Kvco {point.kvco_hz_v / 1e9:.3f} GHz/V, Icp {point.icp_a * 1e6:.2f} uA")
+        show({"cpu_charac_s": cpu()})
+        ring = scan(work, corner, vdd, ratio, band, point.vctrl, log)
+        show({"band": ring.band, "div_delay_ps": ring.div_delay * 1e12, "cpu_scan_s": cpu()})
 
         if args.form == "whole":
             result = whole_run(work, corner, vdd, ratio, ring, log, offset)
-            log("figures of the whole transistor loop (every block schematic), "
-                f"N = {ratio}, from the preset")
+            log(f"figures of the whole transistor loop (every block schematic), N = {ratio}, "
+                "from the preset")
             figures = lock_figures(result["wave"], vdd, result["pump_on"], out="v(clk_p)",
                                    multiple=ratio)
             show({"lock_pp_ps": figures["lock_pp_ps"], "freq_err_ppm": figures["freq_err_ppm"],
+                  "static_phase_ps": abs(figures["phase_mean_s"]) * 1e12,
                   "settle_cycles": result["cycles"], "cpu_s": cpu()})
             if not result["settled"]:
-                failures.append(f"not settled within {SETTLE_MAX} cycles")
+                failures.append(f"settling test not met within {SETTLE_MAX} cycles")
         else:
             settling = settling_run(work, corner, vdd, ratio, ring, log, offset)
             figures = lock_figures(settling["wave"], vdd, settling["pump_on"])
@@ -791,23 +774,29 @@ def main(argv=None):
                 failures.append(f"settling test not met within {SETTLE_MAX} cycles")
 
             start = {"vctrl": ends["vctrl"], "rc": ends["xlpf.rc"], "vreg": ends["vreg"]}
-            run = transistor_run(work, corner, vdd, ratio, ring.band, start,
+            run = transistor_run(work, corner, vdd, ratio, band, start,
                                  figures["phase_mean_s"], log)
             result = transistor_figures(run, vdd, ratio)
-            log("figures of the transistor run (every block schematic), started in lock, "
-                f"N = {ratio}; step response against the edge model not computed: "
-                "tutrin.model is not on this branch, so model_err_pct is not printed")
+            predicted = model.step_response(plant, ratio, temp, band, point.vctrl, PHASE_STEP,
+                                            STEP_CYCLES)
+            log("model step response from "
+                + " ".join(f"{value * 1e12:.0f}" for value in predicted) + " ps, transistor "
+                + " ".join(f"{value * 1e12:.0f}" for value in result["series"]) + " ps")
+            log(f"figures of the transistor run (every block schematic, started in lock), "
+                f"N = {ratio}; model_err_pct against the edge model's step response")
             show({"count_error": result["count_error"], "power_mw": result["power_mw"],
                   "static_phase_ps": result["static_phase_ps"],
                   "step_first": result["step_first"],
-                  "step_correction_pct": result["step_correction_pct"]})
+                  "step_correction_pct": result["step_correction_pct"],
+                  "model_err_pct": model.model_err_pct(predicted, result["series"])})
             if result["count_error"] != 0:
                 failures.append(f"count error {result['count_error']} in "
                                 f"{LOCKED_CYCLES} cycles")
             if result["step_correction_pct"] <= 0:
                 failures.append("the phase step was not corrected in the right sense")
             show({"cpu_s": cpu()})
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, characterise.CharacteriseError,
+            model.ModelError) as error:
         sys.stderr.write(f"loopbench: {error}\n")
         return 1
     if failures:
