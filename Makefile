@@ -152,11 +152,11 @@ loop-full: build
 loop-step: build
 	mkdir -p $(RECORD) build/runs
 	TUTRIN_STEP_SCALE=0.5 signoff sim signoff/tutrin.toml loop --corner tt \
-	  --out build/runs/loop_half_step > build/runs/loop_half_step.log 2>&1 || true
+	  --out build/runs/loop_step > build/runs/loop_step.log 2>&1 || true
 	{ echo "# loop bench at tt, every time step halved"; \
-	  grep -E "^loop tt:|loopbench:" build/runs/loop_half_step.log \
-	    || echo "no figures: see build/runs/loop_half_step.log"; } \
-	  | tee $(RECORD)/loop_half_step.txt
+	  grep -E "^loop tt:|loopbench:" build/runs/loop_step.log \
+	    || echo "no figures: see build/runs/loop_step.log"; } \
+	  | tee $(RECORD)/loop_step.txt
 
 # ------------------------------------------------------------------------------
 # Characterised plants for the logic bench, and their recorded figures

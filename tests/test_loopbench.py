@@ -250,6 +250,27 @@ def test_transistor_series_against_a_known_model_response():
 # Ring scan, prediction and alignment
 # ------------------------------------------------------------------------------
 
+def synthetic_band_law(band, base=2.0e-9, unit=0.03e-9):
+    """Period linear in the switched-in capacitance, band 31 the fastest."""
+    return 1 / (base + unit * (31 - np.asarray(band)))
+
+
+def test_pick_band_finds_the_band_nearest_the_target():
+    scan = [31, 23, 15, 7, 0]
+    freqs = synthetic_band_law(scan)
+    for wanted in (3, 12, 20, 29):
+        band, predicted = loopbench.pick_band(scan, freqs, float(synthetic_band_law(wanted)))
+        assert band == wanted
+        assert predicted[wanted] == pytest.approx(synthetic_band_law(wanted), rel=1e-9)
+
+
+def test_pick_band_does_not_depend_on_scan_order():
+    scan = [0, 7, 15, 23, 31]
+    target = float(synthetic_band_law(18))
+    assert loopbench.pick_band(scan, synthetic_band_law(scan), target)[0] == 18
+    assert loopbench.pick_band(scan[::-1], synthetic_band_law(scan[::-1]), target)[0] == 18
+
+
 def test_secant_meets_the_target_on_a_line():
     points = [(1.1, 0, 450e6, 0, 0), (1.2, 0, 480e6, 0, 0)]
     assert loopbench.secant(points, 500e6) == pytest.approx(1.2 + 0.02 / 0.03 * 0.1)

@@ -32,6 +32,10 @@ RATIO = {"tt": 20, "ss": 20, "ff": 16}
 
 T_RELEASE = 5e-9            # ring hold released
 T_LEAD = 100e-9             # rail recovery after release
+BAND_SCAN = (31, 23, 15, 7, 0)
+T_BAND = 60e-9              # one band of the band scan
+T_BAND_SETTLE = 30e-9
+RING_GAIN = 2.0             # d ln(f) / d vreg, for the first guess
 VCTRL_SPAN = 0.03           # first scan levels either side of the guess
 VCTRL_LEVELS = 5
 VCTRL_LIMITS = (0.9, 1.5)
@@ -316,19 +320,25 @@ def scan(work, corner, vdd, ratio, band, guess, log):
     """Ring and divider at the band, fitted over vctrl levels around the guess.
 
     Two levels either side of the guess, one at their secant's answer, and
-    up to two more while the target is not yet bracketed.
+    up to two more while the target is not yet bracketed. With no band, a
+    band scan at vmid picks the band and the guess first.
     """
     target = ratio * F_REF
-    stop = T_RELEASE + T_LEAD + VCTRL_LEVELS * T_VCTRL
-    first = float(np.clip(guess - VCTRL_SPAN, *VCTRL_LIMITS))
-    text = scan_deck(corner, vdd, ratio, band, first, stop)
+    vmid = 0.667 * vdd
+    levels_from = T_RELEASE + T_LEAD + (0 if band is not None else len(BAND_SCAN) * T_BAND)
+    stop = levels_from + VCTRL_LEVELS * T_VCTRL
+    start_band = band if band is not None else BAND_SCAN[0]
+    start_vctrl = vmid if band is None else float(np.clip(guess - VCTRL_SPAN, *VCTRL_LIMITS))
+    text = scan_deck(corner, vdd, ratio, start_band, start_vctrl, stop)
     session = Session(work / "scan", text, VECTORS_SCAN)
     points = []
     try:
-        level = first
+        if band is None:
+            band, guess = band_scan(session, vdd, target, log)
+        level = float(np.clip(guess - VCTRL_SPAN, *VCTRL_LIMITS))
         for index in range(VCTRL_LEVELS):
             session.alter(f"alter vvctrl dc = {level:.6f}")
-            start = T_RELEASE + T_LEAD + index * T_VCTRL
+            start = levels_from + index * T_VCTRL
             wave = session.advance(start + T_VCTRL)
             points.append((level,) + level_figures(wave, vdd, start + T_VCTRL_SETTLE,
                                                     start + T_VCTRL))
@@ -357,13 +367,45 @@ def scan(work, corner, vdd, ratio, band, guess, log):
                                        for i in (1, 2, 3, 4))
     edges = measure.crossings(time_axis, columns["v(clk)"], vdd / 2, "rise")
     div_edges = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
-    last = T_RELEASE + T_LEAD + (len(points) - 1) * T_VCTRL + T_VCTRL_SETTLE
+    last = levels_from + (len(points) - 1) * T_VCTRL + T_VCTRL_SETTLE
     delay = divider_delay(measure.window(edges, last, time_axis[-1]),
                           measure.window(div_edges, last + 2e-9, time_axis[-1]),
                           1 / points[-1][2])
     ring = Ring(band, volts, freqs, currents, offsets, delay)
     ring.locked(target)
     return ring
+
+
+def band_scan(session, vdd, target, log):
+    """Band whose frequency at vmid is nearest the target, and a first vctrl guess."""
+    vmid = 0.667 * vdd
+    for index, band in enumerate(BAND_SCAN[1:], start=1):
+        session.advance(T_RELEASE + T_LEAD + index * T_BAND, collect=False)
+        session.alter(*(f"alter vb{bit[1]} dc = {level:.6g}"
+                        for bit, level in band_levels(band, vdd).items()))
+    end = T_RELEASE + T_LEAD + len(BAND_SCAN) * T_BAND
+    time_axis, columns = session.advance(end)
+    edges = measure.crossings(time_axis, columns["v(clk)"], vdd / 2, "rise")
+    freqs = []
+    for index in range(len(BAND_SCAN)):
+        start = T_RELEASE + T_LEAD + index * T_BAND
+        freqs.append(measure.mean_frequency(
+            measure.window(edges, start + T_BAND_SETTLE, start + T_BAND)))
+    band, predicted = pick_band(BAND_SCAN, freqs, target)
+    session.alter(*(f"alter vb{bit[1]} dc = {level:.6g}"
+                    for bit, level in band_levels(band, vdd).items()))
+    log(f"band scan at vctrl {vmid:.3f} V: "
+        + ", ".join(f"band {b} {f / 1e6:.1f} MHz" for b, f in zip(BAND_SCAN, freqs))
+        + f"; band {band} chosen")
+    return band, float(vmid + np.log(target / predicted[band]) / RING_GAIN)
+
+
+def pick_band(bands, freqs, target):
+    """Band whose period, linear in the switched-in capacitance, is nearest the target."""
+    slope, offset = np.polyfit(31 - np.array(bands), 1 / np.asarray(freqs), 1)
+    every = np.arange(32)
+    predicted = 1 / (offset + slope * (31 - every))
+    return int(every[np.argmin(np.abs(predicted - target))]), predicted
 
 
 def secant(points, target):
@@ -685,6 +727,28 @@ def whole_run(work, corner, vdd, ratio, ring, log, offset=0.0):
 # Bench
 # ------------------------------------------------------------------------------
 
+def characterised(corner, vdd, temp, ratio, work, log):
+    """Plant of the corner's own temperature, the searched band and its vctrl.
+
+    When the characterisation fails, the bench goes on without a plant: the
+    band comes from its own band scan and model_err_pct is not printed, so
+    that row fails while the lock rows are still judged.
+    """
+    try:
+        plant = characterise.characterise(corner, vdd, [temp], os.environ["SIGNOFF_HEADER"],
+                                          os.environ["SIGNOFF_NETLIST"], work / "charac",
+                                          log=lambda text: log(f"characterisation: {text}"))
+        band = model.search_band(plant, ratio, temp)
+        point = model.operating_point(plant, ratio, temp, band)
+    except (characterise.CharacteriseError, measure.MeasureError, model.ModelError,
+            ValueError) as error:
+        log(f"characterisation failed ({error}); the band comes from the bench's own scan")
+        return None, None, None
+    log(f"model: band {band} from the search, locked at vctrl {point.vctrl:.4f} V, "
+        f"Kvco {point.kvco_hz_v / 1e9:.3f} GHz/V, Icp {point.icp_a * 1e6:.2f} uA")
+    return plant, band, point.vctrl
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--form", choices=("two-run", "whole"),
@@ -734,15 +798,10 @@ def main(argv=None):
     try:
         log("time steps " + ", ".join(f"{run} {step * 1e12:.0f} ps"
                                        for run, step in STEP.items()))
-        plant = characterise.characterise(corner, vdd, [temp], os.environ["SIGNOFF_HEADER"],
-                                          os.environ["SIGNOFF_NETLIST"], work / "charac",
-                                          log=lambda text: log(f"characterisation: {text}"))
-        band = model.search_band(plant, ratio, temp)
-        point = model.operating_point(plant, ratio, temp, band)
-        log(f"model: band {band} from the search, locked at vctrl {point.vctrl:.4f} V, "
-            f"Kvco {point.kvco_hz_v / 1e9:.3f} GHz/V, Icp {point.icp_a * 1e6:.2f} uA")
+        plant, band, guess = characterised(corner, vdd, temp, ratio, work, log)
         show({"cpu_charac_s": cpu()})
-        ring = scan(work, corner, vdd, ratio, band, point.vctrl, log)
+        ring = scan(work, corner, vdd, ratio, band, guess, log)
+        band = ring.band
         show({"band": ring.band, "div_delay_ps": ring.div_delay * 1e12, "cpu_scan_s": cpu()})
 
         if args.form == "whole":
@@ -777,18 +836,25 @@ def main(argv=None):
             run = transistor_run(work, corner, vdd, ratio, band, start,
                                  figures["phase_mean_s"], log)
             result = transistor_figures(run, vdd, ratio)
-            predicted = model.step_response(plant, ratio, temp, band, point.vctrl, PHASE_STEP,
-                                            STEP_CYCLES)
-            log("model step response from "
-                + " ".join(f"{value * 1e12:.0f}" for value in predicted) + " ps, transistor "
+            log("transistor step response "
                 + " ".join(f"{value * 1e12:.0f}" for value in result["series"]) + " ps")
+            figures = {"count_error": result["count_error"], "power_mw": result["power_mw"],
+                       "static_phase_ps": result["static_phase_ps"],
+                       "step_first": result["step_first"],
+                       "step_correction_pct": result["step_correction_pct"]}
+            if plant is None:
+                log("model_err_pct is not printed: the characterisation failed, so the edge "
+                    "model has no plant")
+            else:
+                point = model.operating_point(plant, ratio, temp, band)
+                predicted = model.step_response(plant, ratio, temp, band, point.vctrl,
+                                                PHASE_STEP, STEP_CYCLES)
+                log("model step response "
+                    + " ".join(f"{value * 1e12:.0f}" for value in predicted) + " ps")
+                figures["model_err_pct"] = model.model_err_pct(predicted, result["series"])
             log(f"figures of the transistor run (every block schematic, started in lock), "
                 f"N = {ratio}; model_err_pct against the edge model's step response")
-            show({"count_error": result["count_error"], "power_mw": result["power_mw"],
-                  "static_phase_ps": result["static_phase_ps"],
-                  "step_first": result["step_first"],
-                  "step_correction_pct": result["step_correction_pct"],
-                  "model_err_pct": model.model_err_pct(predicted, result["series"])})
+            show(figures)
             if result["count_error"] != 0:
                 failures.append(f"count error {result['count_error']} in "
                                 f"{LOCKED_CYCLES} cycles")
