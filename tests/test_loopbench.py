@@ -442,3 +442,14 @@ def test_scan_deck_senses_the_ring_rail_at_the_band(monkeypatch):
     assert "xring ring_rail 0 hold" in text
     assert "Vvctrl vctrl_src 0 1.300000" in text
     assert "bypass" not in text
+
+
+def test_top_deck_with_the_pump_on_from_the_start(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    text = loopbench.top_deck("ff", 1.89, 16, 3, 1.2, 1.2, 1.2, 1e-6, pump_first=True,
+                              ref_first=45e-9)
+    assert "Ven_cp en_cp_src 0 1.89\n" in text
+    assert "pulse(0 1.89 4.495e-08 1e-10 1e-10 1.99e-08 4e-08)" in text
+    for bit in range(3):
+        assert f"Vs{bit} s{bit}_src 0 0\n" in text

@@ -43,7 +43,8 @@ T_VCTRL = 110e-9            # one vctrl level of the scan
 T_VCTRL_SETTLE = 60e-9
 
 T_ALIGN = 300e-9            # settling run: rail settled from its operating point
-T_ALIGN_TRANSISTOR = 150e-9 # transistor run: ring and rail settled after release
+T_ALIGN_TRANSISTOR = 150e-9 # whole run: ring and rail settled after release
+T_FIRST_DIV = 80e-9         # transistor run: the first div edge comes before this
 REF_DELAY = 1e-9            # reference behind the divider at the start
 PUMP_DELAY = 2e-9           # pump enabled after the first reference edge
 
@@ -591,7 +592,9 @@ def lock_figures(wave, vdd, pump_on, out="v(div)", multiple=1, f_ref=F_REF):
 # Transistor run: every block transistors, started in lock
 # ------------------------------------------------------------------------------
 
-def top_deck(corner, vdd, ratio, band, vctrl, rc, vreg, stop):
+def top_deck(corner, vdd, ratio, band, vctrl, rc, vreg, stop, pump_first=False,
+             ref_first=1.0):
+    """Whole top level. With pump_first the pump is on from the operating point."""
     lines = header_lines(f"* tutrin loop on transistors at {corner}, N = {ratio}, band {band}")
     lines += [
         f".include {ROOT / 'spice' / 'tutrin_top.spice'}",
@@ -607,8 +610,8 @@ def top_deck(corner, vdd, ratio, band, vctrl, rc, vreg, stop):
         "Cwin_hi win_hi 0 5f",
         "Cwin_lo win_lo 0 5f",
         "",
-        "* reference through 200 Ohm with 100 ps edges, placed once the divider runs",
-        f"Vref ref_src 0 pulse({pulse(vdd, 1.0)})",
+        "* reference through 200 Ohm with 100 ps edges",
+        f"Vref ref_src 0 pulse({pulse(vdd, ref_first)})",
         "Rref ref_src ref 200",
         "Cref ref 0 5f",
         "",
@@ -617,12 +620,17 @@ def top_deck(corner, vdd, ratio, band, vctrl, rc, vreg, stop):
     statics = {"en_bias": vdd, "en_reg": vdd, "en_win": vdd, "preset": 0.0, "presetb": vdd}
     statics.update(swallow_levels(ratio, vdd))
     statics.update(band_levels(band, vdd))
+    if pump_first:
+        statics["en_cp"] = vdd
     lines += control_pins(statics, vdd)
     lines += [
         f"Vhold hold_src 0 pwl(0 {vdd} {T_RELEASE:.6g} {vdd} {T_RELEASE + 100e-12:.6g} 0)",
         "Rhold hold_src hold 1k",
-        f"Ven_cp en_cp_src 0 pulse({pulse(vdd, 1.0, period=4.0)})",
-        "Ren_cp en_cp_src en_cp 1k",
+    ]
+    if not pump_first:
+        lines += [f"Ven_cp en_cp_src 0 pulse({pulse(vdd, 1.0, period=4.0)})",
+                  "Ren_cp en_cp_src en_cp 1k"]
+    lines += [
         "",
         "* The regulator's folded stage has a second, unstable DC solution with the",
         "* rail near vdd. The rail is held at its set point while the operating",
@@ -633,24 +641,41 @@ def top_deck(corner, vdd, ratio, band, vctrl, rc, vreg, stop):
 
 
 def transistor_run(work, corner, vdd, ratio, band, start, static_phase, log):
-    stop = T_ALIGN_TRANSISTOR + (LEAD_CYCLES + LOCKED_CYCLES + STEP_CYCLES + 3) * T_REF
-    text = top_deck(corner, vdd, ratio, band, start["vctrl"], start["rc"], start["vreg"], stop)
-    session = Session(work / "transistor", text, VECTORS_TOP)
+    """Every block on transistors, the pump on from the operating point.
+
+    Enabling the pump in a running loop upsets vctrl by several mV, and the
+    PFD holds DN from the first div edge until a reference edge comes. A
+    first run therefore finds the first div edge after the ring's release,
+    with the reference idle, and the second run repeats it exactly with the
+    reference's first edge placed there.
+    """
+    def text(stop, ref_first=1.0):
+        return top_deck(corner, vdd, ratio, band, start["vctrl"], start["rc"], start["vreg"],
+                        stop, pump_first=True, ref_first=ref_first)
+
+    session = Session(work / "transistor_start", text(T_FIRST_DIV), VECTORS_TOP)
     try:
-        wave = session.advance(T_ALIGN_TRANSISTOR)
-        ref_first = align(wave, vdd, T_ALIGN_TRANSISTOR + 5e-9, -static_phase)
-        pump_on = ref_first + PUMP_DELAY
-        session.alter(alter_pulse("vref", vdd, ref_first),
-                      alter_pulse("ven_cp", vdd, pump_on, period=4.0))
-        step_at = ref_first + (LEAD_CYCLES + LOCKED_CYCLES + 0.75) * T_REF
+        time_axis, columns = session.advance(T_FIRST_DIV)
+    finally:
+        session.close()
+    div = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
+    div = div[div > T_RELEASE]
+    if div.size == 0:
+        raise BenchError(f"no div edge within {T_FIRST_DIV * 1e9:.0f} ns of the release")
+    ref_first = float(div[0]) - static_phase
+
+    step_at = ref_first + (LEAD_CYCLES + LOCKED_CYCLES + 0.75) * T_REF
+    stop = step_at + (STEP_CYCLES + 1) * T_REF
+    session = Session(work / "transistor", text(stop, ref_first), VECTORS_TOP)
+    try:
         session.advance(step_at, collect=False)
         session.alter(alter_pulse("vref", vdd, ref_first + PHASE_STEP))
         wave = session.advance(step_at + (STEP_CYCLES + 0.75) * T_REF)
     finally:
         session.close()
-    log(f"transistor run: reference from {ref_first * 1e9:.2f} ns, "
-        f"step of {PHASE_STEP * 1e12:.0f} ps at {step_at * 1e9:.2f} ns")
-    return {"wave": wave, "ref_first": ref_first, "pump_on": pump_on, "step_at": step_at}
+    log(f"transistor run: first div edge {div[0] * 1e9:.2f} ns, reference from "
+        f"{ref_first * 1e9:.2f} ns, step of {PHASE_STEP * 1e12:.0f} ps at {step_at * 1e9:.2f} ns")
+    return {"wave": wave, "ref_first": ref_first, "pump_on": 0.0, "step_at": step_at}
 
 
 def count_error(out_edges, ref_edges, ratio, cycles=LOCKED_CYCLES):
