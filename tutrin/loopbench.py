@@ -536,10 +536,33 @@ def settled(wave, vdd, pump_on, cycles=WINDOW):
     return drift(errors), drift(vctrl)
 
 
+def regulator_preset(work, corner, vdd, ratio, ring, preset, vreg, log):
+    """vctrl that holds the rail at vreg, read from the settling deck with the pump off.
+
+    The scan's regulator offset comes from vctrl levels that are still
+    creeping through the filter, and a preset 0.5 mV off doubles the
+    settling run's length.
+    """
+    text = settling_deck(corner, vdd, ratio, ring, preset, vreg, T_ALIGN)
+    session = Session(work / "settling_preset", text, VECTORS_LOOP)
+    try:
+        time_axis, columns = session.advance(T_ALIGN)
+    finally:
+        session.close()
+    start = T_ALIGN - 50e-9
+    rail = measure.mean_value(time_axis, columns["v(vreg)"], start, T_ALIGN)
+    held = measure.mean_value(time_axis, columns["v(vctrl)"], start, T_ALIGN)
+    log(f"regulator offset {(rail - held) * 1e3:+.2f} mV at vreg {rail:.4f} V with the "
+        f"pump off; scan preset {preset:.4f} V")
+    return vreg - (rail - held)
+
+
 def settling_run(work, corner, vdd, ratio, ring, log, offset=0.0, deck=None,
                  vectors=VECTORS_LOOP, folder="settling", align_at=T_ALIGN):
     target = ratio * F_REF
     vreg, preset = ring.locked(target)
+    if deck is None:
+        preset = regulator_preset(work, corner, vdd, ratio, ring, preset, vreg, log)
     preset += offset
     log(f"{folder} run: preset vctrl {preset:.4f} V for vreg {vreg:.4f} V at band {ring.band}"
         + (f", moved by {offset * 1e3:+.1f} mV" if offset else ""))
