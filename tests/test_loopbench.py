@@ -177,7 +177,7 @@ def transistor_wave(ratio=20, current=-10e-3, response=None, static=40e-12, extr
 
 def test_transistor_figures_known_answers():
     result = loopbench.transistor_figures(transistor_wave(), VDD, 20)
-    assert result["count_error"] == 0
+    assert result["count_error"] == pytest.approx(0, abs=1e-6)
     assert result["power_mw"] == pytest.approx(18.0, rel=1e-3)
     assert result["static_phase_ps"] == pytest.approx(40, abs=0.5)
     assert result["step_first"] == pytest.approx(1.0, abs=0.01)
@@ -191,10 +191,11 @@ def test_transistor_figures_power_sign_and_scale():
 
 
 def test_count_error_catches_a_wrong_ratio_and_an_extra_edge():
-    assert loopbench.transistor_figures(transistor_wave(ratio=16), VDD, 16)["count_error"] == 0
-    assert loopbench.transistor_figures(transistor_wave(ratio=16), VDD, 20)["count_error"] == -40
-    assert loopbench.transistor_figures(transistor_wave(extra_edge=True), VDD, 20)[
-        "count_error"] == 1
+    figures = loopbench.transistor_figures
+    assert figures(transistor_wave(ratio=16), VDD, 16)["count_error"] == pytest.approx(0)
+    assert figures(transistor_wave(ratio=16), VDD, 20)["count_error"] == pytest.approx(-40)
+    assert figures(transistor_wave(extra_edge=True), VDD, 20)["count_error"] == pytest.approx(
+        1, abs=0.3)
 
 
 def test_static_phase_counts_the_rising_edge_of_div():
@@ -225,11 +226,22 @@ def test_step_response_is_one_at_the_step_and_falls():
 
 def test_count_error_in_ten_cycles():
     ref = reference(12)
-    assert loopbench.count_error(output_rises(ref, 20), ref, 20) == 0
-    assert loopbench.count_error(output_rises(ref, 16), ref, 16) == 0
-    assert loopbench.count_error(output_rises(ref, 16), ref, 20) == -40
+    assert loopbench.count_error(output_rises(ref, 20), ref, 20) == pytest.approx(0)
+    assert loopbench.count_error(output_rises(ref, 16), ref, 16) == pytest.approx(0)
+    assert loopbench.count_error(output_rises(ref, 16), ref, 20) == pytest.approx(-40)
+    fast = output_rises(ref, 20, ppm=5000)
+    assert loopbench.count_error(fast, ref, 20) == pytest.approx(1.0, abs=0.01)
     with pytest.raises(measure.MeasureError):
         loopbench.count_error(output_rises(ref, 20), ref[:5], 20)
+    with pytest.raises(measure.MeasureError):
+        loopbench.count_error(output_rises(ref, 20)[100:], ref, 20)
+
+
+def test_count_error_ignores_an_edge_wandering_across_the_reference():
+    ref = reference(12)
+    out = output_rises(ref, 20, offset=0.0)
+    out[::20] -= np.linspace(-30e-12, 30e-12, out[::20].size)
+    assert loopbench.count_error(out, ref, 20) == pytest.approx(0, abs=0.05)
 
 
 def test_transistor_series_against_a_known_model_response():

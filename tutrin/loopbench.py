@@ -702,13 +702,22 @@ def transistor_run(work, corner, vdd, ratio, band, start, static_phase, log):
 
 
 def count_error(out_edges, ref_edges, ratio, cycles=LOCKED_CYCLES):
-    """Output edges in the first cycles reference periods, less ratio times cycles."""
+    """Output cycles over the first cycles reference periods, less ratio times cycles.
+
+    The cycles are counted by interpolating the edge index at both ends, so
+    an output edge that wanders across a reference edge does not move the
+    count by one. A slipped cycle shows as about 1.
+    """
     ref_edges = np.asarray(ref_edges, dtype=float)
+    out_edges = np.asarray(out_edges, dtype=float)
     if ref_edges.size < cycles + 1:
         raise measure.MeasureError(f"{ref_edges.size} reference edges, {cycles + 1} needed")
-    out_edges = np.asarray(out_edges, dtype=float)
-    inside = (out_edges >= ref_edges[0]) & (out_edges < ref_edges[cycles])
-    return int(np.count_nonzero(inside)) - ratio * cycles
+    start, stop = ref_edges[0], ref_edges[cycles]
+    if out_edges.size < 2 or out_edges[0] > start or out_edges[-1] < stop:
+        raise measure.MeasureError("the output edges do not span the counted cycles")
+    index = np.arange(out_edges.size)
+    elapsed = np.interp(stop, out_edges, index) - np.interp(start, out_edges, index)
+    return float(elapsed - ratio * cycles)
 
 
 def step_response(ref_edges, div_edges, step_at, step, cycles=STEP_CYCLES, before=5):
@@ -903,8 +912,8 @@ def main(argv=None):
             log(f"figures of the transistor run (every block schematic, started in lock), "
                 f"N = {ratio}; model_err_pct against the edge model's step response")
             show(figures)
-            if result["count_error"] != 0:
-                failures.append(f"count error {result['count_error']} in "
+            if abs(result["count_error"]) >= 0.5:
+                failures.append(f"count error {result['count_error']:.2f} in "
                                 f"{LOCKED_CYCLES} cycles")
             if result["step_correction_pct"] <= 0:
                 failures.append("the phase step was not corrected in the right sense")
