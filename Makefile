@@ -136,17 +136,20 @@ pfd window buffer bias: build
 	  $(RUN_DECK) $$deck $$corner || echo "$$deck failed at $$corner"; done; } \
 	  | tee $(RECORD)/$@.txt
 
-# whole transistor loop from the preset, every corner, failures recorded too
+# whole transistor loop from the preset, failures recorded too
+LOOP_CORNERS ?= tt ss ff
+
 loop-full: build
 	mkdir -p $(RECORD) build/runs
-	for corner in tt ss ff; do \
-	  TUTRIN_LOOP=whole signoff sim signoff/tutrin.toml loop --corner $$corner \
-	    --out build/runs/loop_full_$$corner > build/runs/loop_full_$$corner.log 2>&1 & \
+	for corner in $(LOOP_CORNERS); do \
+	  { TUTRIN_LOOP=whole signoff sim signoff/tutrin.toml loop --corner $$corner \
+	      --out build/runs/loop_full_$$corner > build/runs/loop_full_$$corner.log 2>&1; \
+	    { echo "# whole transistor loop at $$corner"; \
+	      cat build/runs/loop_full_$$corner/spec/loop/$$corner/command.log \
+	        build/runs/loop_full_$$corner.log || echo "no figures at $$corner"; } \
+	      > $(RECORD)/loop_full_$$corner.txt; } & \
 	done; wait
-	for corner in tt ss ff; do echo "# whole transistor loop at $$corner"; \
-	  grep -E "^loop $$corner:|loopbench:" build/runs/loop_full_$$corner.log \
-	    || echo "no figures: see build/runs/loop_full_$$corner.log"; \
-	done | tee $(RECORD)/loop_full.txt
+	cat $(patsubst %,$(RECORD)/loop_full_%.txt,$(LOOP_CORNERS))
 
 # loop bench at typical with every time step halved
 loop-step: build
@@ -154,28 +157,8 @@ loop-step: build
 	TUTRIN_STEP_SCALE=0.5 signoff sim signoff/tutrin.toml loop --corner tt \
 	  --out build/runs/loop_step > build/runs/loop_step.log 2>&1 || true
 	{ echo "# loop bench at tt, every time step halved"; \
-	  grep -E "^loop tt:|loopbench:" build/runs/loop_step.log \
-	    || echo "no figures: see build/runs/loop_step.log"; } \
-	  | tee $(RECORD)/loop_step.txt
-
-# ------------------------------------------------------------------------------
-# Characterised plants for the logic bench, and their recorded figures
-# ------------------------------------------------------------------------------
-
-# The model bench writes each plant before it runs the model, so a model
-# failure still leaves a plant; a missing plant fails the target.
-plants: build
-	mkdir -p tests/cases build/plants $(RECORD)
-	for corner in tt ss ff; do \
-	  start=$$(date +%s); \
-	  TUTRIN_PLANT_DIR=tests/cases signoff sim signoff/tutrin.toml model --corner $$corner \
-	    > build/plants/$$corner.log 2>&1 || true; \
-	  test -s tests/cases/plant_$$corner.json || \
-	    { echo "no plant at $$corner: see build/plants/$$corner.log"; exit 1; }; \
-	  echo "# model bench at $$corner, $$(( $$(date +%s) - start )) s wall"; \
-	  grep -E "^modelbench: |^[a-z_0-9]+ = " \
-	    build/signoff/tutrin.sim.model/spec/model/$$corner/command.log; \
-	done | tee $(RECORD)/characterisation.txt
+	  cat build/runs/loop_step/spec/loop/tt/command.log build/runs/loop_step.log \
+	    || echo "no figures"; } | tee $(RECORD)/loop_step.txt
 
 clean:
 	rm -rf build

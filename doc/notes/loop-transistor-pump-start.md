@@ -3,12 +3,18 @@
 The first transistor run at tt (every block as transistors, started in lock)
 counted the first ten cycles right but read 255 ps of static phase. vctrl
 was steady within 0.3 mV until the first comparison after the pump was
-enabled, then rose by 3.9 mV within 20 ns. The divided phase error had swung
-to -435 ps four cycles later and was still recovering when the phase step
-came. The pump's replica and matching amplifier start with en_cp, so the
-first pulses after enable carry a large up and down mismatch.
+enabled, then rose by 3.9 mV within 20 ns, and by 7 mV at ss. The divided
+phase error swung to -435 ps at tt and -1.09 ns at ss and was still
+recovering when the phase step came. The pump's replica and matching
+amplifier start with en_cp, so the first pulses after enable carry a large
+up and down mismatch.
 
-Fix: the transistor run keeps the pump on for six lead cycles before the ten
-counted cycles, and static_phase_ps, power_mw and the count are taken over
-those ten. In the real sequence the pump is enabled at preset release, where
-this disturbance is part of acquisition.
+Fix: the pump is on from the operating point. The PFD would then hold DN
+from the first div edge until a reference edge came, so a first run with the
+reference idle finds the first div edge after the ring's release, and the
+transistor run repeats it with the reference's first edge placed there. Six
+lead cycles come before the ten counted cycles. At ss the phase error then
+stayed within -500 ps, from the rail's release transient (vreg 15 mV high at
+the first div edge), and the static phase read 117 ps over the counted
+cycles, against 20 ps in the settling run. The release transient is still
+in that figure.

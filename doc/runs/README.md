@@ -9,7 +9,7 @@ whole set is remade by `make runs`.
 | File | Target | Deck | Corners |
 |---|---|---|---|
 | dr3_preset_offset.txt | dr3 | loop bench with the preset moved by +5 and -5 mV | ss |
-| loop_full.txt | loop-full | loop bench, whole transistor loop from the preset | tt, ss, ff |
+| loop_full_tt.txt, loop_full_ss.txt, loop_full_ff.txt | loop-full | loop bench, whole transistor loop from the preset | tt, ss, ff |
 | loop_step.txt | loop-step | loop bench with every time step halved | tt |
 | dr5_charge_pump.txt | dr5 | bench/cp.sp | tt, ss, ff |
 | dr7_preset.txt | dr7 | bench/preset.sp | ss 1.71 V -40 C, ff 1.71 V 125 C |
