@@ -29,15 +29,21 @@ def test_window_frequency_too_few_edges_fails():
         ch.window_frequency(np.array([1e-9, 3e-9]), 0, 10e-9)
 
 
-def test_period_samples_pair_each_period_with_its_rail():
+def test_period_samples_pair_each_half_period_with_its_rail():
     time = np.linspace(0, 100e-9, 20001)
     rail = 1.0 + 1e6 * time                      # 1 mV/ns
-    edges = 5e-9 + np.arange(40) * 2.2e-9
+    rises = 5e-9 + np.arange(40) * 2.2e-9
+    edges = np.concatenate([rises + 1.1e-9, rises])
     levels, freqs, changes = ch.period_samples(edges, time, rail, 20e-9, 60e-9)
     assert freqs == pytest.approx(np.full(freqs.size, 1 / 2.2e-9))
-    first = edges[edges >= 20e-9][0]
-    assert levels[0] == pytest.approx(1.0 + 1e6 * (first + 1.1e-9), abs=1e-6)
-    assert changes == pytest.approx(np.full(changes.size, 2.2e-3), rel=1e-3)
+    first = np.sort(edges)[np.sort(edges) >= 20e-9][0]
+    assert levels[0] == pytest.approx(1.0 + 1e6 * (first + 0.55e-9), abs=1e-6)
+    assert changes == pytest.approx(np.full(changes.size, 1.1e-3), rel=1e-3)
+
+
+def test_pairing_error_known_answer():
+    assert ch.pairing_error([0.01, -0.02], [5.0, 5.0], [-10.0, -10.0]) == \
+        pytest.approx(0.02 ** 2 * 15 / 24)
 
 
 def ring_curve(volts):
@@ -48,15 +54,30 @@ def test_fit_rails_follows_a_near_threshold_curve():
     rng = np.random.default_rng(1)
     volts = np.sort(rng.uniform(0.90, 1.50, 300))
     freqs = ring_curve(volts)
-    table, residual, slope = ch.fit_rails(volts, freqs, ch.RAILS)
+    table, residual, slope, reached = ch.fit_rails(volts, freqs, ch.RAILS)
     assert table == pytest.approx(ring_curve(ch.RAILS), rel=2e-3)
     assert slope == pytest.approx(1.6 / (ch.RAILS - 0.62), rel=0.02)
     assert residual < 1e-3
+    assert reached == pytest.approx((volts.min(), volts.max()))
 
 
-@pytest.mark.parametrize("low, high", [(1.00, 1.50), (0.90, 1.40)])
-def test_fit_rails_short_coverage_fails(low, high):
-    volts = np.linspace(low, high, 200)
+@pytest.mark.parametrize("low, high", [(1.01, 1.50), (0.90, 1.40)])
+def test_fit_rails_continues_ln_f_beyond_the_samples(low, high):
+    volts = np.linspace(low, high, 300)
+    table, _, slope, reached = ch.fit_rails(volts, ring_curve(volts), ch.RAILS)
+    assert reached == pytest.approx((low, high))
+    inside = (ch.RAILS >= low) & (ch.RAILS <= high)
+    assert table[inside] == pytest.approx(ring_curve(ch.RAILS[inside]), rel=2e-3)
+    beyond = ch.RAILS > high + ch.REACH_MAX
+    if beyond.any():
+        edge = high + ch.REACH_MAX
+        expected = ring_curve(edge) * np.exp(1.6 / (edge - 0.62) * (ch.RAILS[beyond] - edge))
+        assert table[beyond] == pytest.approx(expected, rel=0.01)
+    assert np.all(np.diff(table) > 0)
+
+
+def test_fit_rails_narrow_coverage_fails():
+    volts = np.linspace(1.1, 1.3, 200)
     with pytest.raises(FAILS):
         ch.fit_rails(volts, ring_curve(volts), ch.RAILS)
 
@@ -135,6 +156,11 @@ def test_held_range_known_answer():
     assert high == pytest.approx(1.485, abs=0.003)
 
 
+def test_reach_only_where_the_ramp_stopped_short():
+    assert ch.reach(ch.RAMP_TOP - 0.01) == math.inf
+    assert ch.reach(1.433) == pytest.approx(1.433)
+
+
 def test_held_range_never_held_fails():
     vctrl = np.arange(0.86, 1.56, 0.005)
     with pytest.raises(FAILS):
@@ -193,50 +219,39 @@ def test_edge_delay_fails_without_two_periods_or_with_drift():
         ch.edge_delay([clock, clock_b], [out, out_b], [2.5e-9, 2.0e-9])
 
 
-def comparator(sweep, set_at, clear_at, rising_sweep, active_high=True):
-    """Output of a comparator with hysteresis along a one-way sweep."""
-    state = not rising_sweep if not active_high else False
-    values = []
-    for v in sweep:
-        if active_high:
-            if v >= set_at:
-                state = True
-            elif v <= clear_at:
-                state = False
-        else:
-            if v <= set_at:
-                state = True
-            elif v >= clear_at:
-                state = False
-        values.append(1.8 if state else 0.0)
-    return np.array(values)
+def comparator_run(high_set, high_clear, low_set, low_clear, vdd=1.8):
+    points, ramps, stop = ch.window_schedule(vdd)
+    time = np.arange(0, stop, 5e-9)
+    rail = np.interp(time, *np.array(points).T)
+    high, low = np.zeros_like(time), np.zeros_like(time)
+    state_high, state_low = False, False
+    for k, v in enumerate(rail):
+        state_high = v >= high_set or (state_high and v > high_clear)
+        state_low = v <= low_set or (state_low and v < low_clear)
+        high[k], low[k] = 1.8 * state_high, 1.8 * state_low
+    return time, rail, high, low, ramps
 
 
 def test_window_levels_known_answer():
-    rising = np.arange(0.9, 1.5, 0.25e-3)
-    falling = rising[::-1]
-    up = {"v(win_hi)": comparator(rising, 1.3322, 1.3178, True),
-          "v(win_lo)": comparator(rising, 1.0803, 1.0963, True, active_high=False),
-          "v(vmid)": np.full_like(rising, 1.2)}
-    down = {"v(win_hi)": comparator(falling, 1.3322, 1.3178, False),
-            "v(win_lo)": comparator(falling, 1.0803, 1.0963, False, active_high=False),
-            "v(vmid)": np.full_like(rising, 1.2)}
-    levels, hysteresis = ch.window_levels(rising, up, falling, down, 1.8)
-    assert levels == pytest.approx([1.0803, 1.2, 1.3322], abs=0.3e-3)
-    assert hysteresis == pytest.approx(0.0152, abs=0.4e-3)
+    time, rail, high, low, ramps = comparator_run(1.3322, 1.3178, 1.0803, 1.0963)
+    levels, hysteresis = ch.window_levels(time, rail, high, low, 1.2, ramps, 1.8)
+    assert levels == pytest.approx([1.0803, 1.2, 1.3322], abs=0.1e-3)
+    assert hysteresis == pytest.approx(0.0152, abs=0.2e-3)
 
 
-def test_window_levels_swapped_sweeps_fail():
-    rising = np.arange(0.9, 1.5, 0.25e-3)
-    falling = rising[::-1]
-    up = {"v(win_hi)": comparator(rising, 1.3322, 1.3178, True),
-          "v(win_lo)": comparator(rising, 1.0803, 1.0963, True, active_high=False),
-          "v(vmid)": np.full_like(rising, 1.2)}
-    down = {"v(win_hi)": comparator(falling, 1.3322, 1.3178, False),
-            "v(win_lo)": comparator(falling, 1.0803, 1.0963, False, active_high=False),
-            "v(vmid)": np.full_like(rising, 1.2)}
+def test_window_levels_swapped_outputs_fail():
+    time, rail, high, low, ramps = comparator_run(1.3322, 1.3178, 1.0803, 1.0963)
     with pytest.raises(FAILS):
-        ch.window_levels(rising, down, falling, up, 1.8)
+        ch.window_levels(time, rail, low, high, 1.2, ramps, 1.8)
+
+
+def test_window_levels_chatter_fails():
+    time, rail, high, low, ramps = comparator_run(1.3322, 1.3178, 1.0803, 1.0963)
+    start, stop = ramps["high_set"]
+    chatter = (time > (start + stop) / 2) & (time < (start + stop) / 2 + 50e-9)
+    high[chatter] = 1.8 - high[chatter]
+    with pytest.raises(FAILS):
+        ch.window_levels(time, rail, high, low, 1.2, ramps, 1.8)
 
 
 # ------------------------------------------------------------------------------
@@ -295,18 +310,32 @@ def kicked_edges(period, kicks, shifts, drift=0.0):
 @pytest.mark.parametrize("gain", [3e11, -2e11])
 def test_kick_sensitivity_known_answer_with_drift(gain):
     period, charge = 2e-9, 20e-15
-    kicks = 10e-9 + (20 + 6 * np.arange(10) + np.arange(10) / 10 + 0.05) * period
+    kicks = 10e-9 + (20 + 5 * np.arange(10) + np.arange(10) / 10 + 0.05) * period
     charges = charge * np.where(np.arange(10) % 2 == 0, 1, -1)
     shifts = -gain * charges * period / (2 * math.pi)
     edges = kicked_edges(period, kicks, shifts, drift=0.2e-15)
-    phases, gains = ch.kick_sensitivity(edges, kicks, charges, period)
+    gains = ch.kick_sensitivity(edges, kicks, charges, period)
     assert gains == pytest.approx(np.full(10, gain), rel=0.02)
-    assert phases == pytest.approx(np.arange(10) / 10 + 0.05, abs=3e-3)
+    assert ch.kick_phases(edges, kicks) == pytest.approx(np.arange(10) / 10 + 0.05, abs=3e-3)
+
+
+def test_kick_sensitivity_on_half_periods():
+    period, charge, gain = 2e-9, 20e-15, 2.5e11
+    kicks = 10e-9 + (20 + 5 * np.arange(6) + 0.3) * period
+    charges = np.full(6, charge)
+    shifts = -gain * charges * period / (2 * math.pi)
+    rising = kicked_edges(period, kicks, shifts)
+    both = np.sort(np.concatenate([rising, rising + period / 2]))
+    gains = ch.kick_sensitivity(both, kicks, charges, period / 2, before=6.4,
+                                after=(3.0, 9.6)) / 2
+    assert gains == pytest.approx(np.full(6, gain), rel=0.02)
 
 
 def test_kick_sensitivity_fails_without_edges():
     with pytest.raises(FAILS):
         ch.kick_sensitivity(np.arange(5) * 2e-9, [3e-9], [20e-15], 2e-9)
+    with pytest.raises(FAILS):
+        ch.kick_phases(np.arange(5) * 2e-9, [30e-9])
 
 
 def test_ring_phase_noise_known_answer():

@@ -43,21 +43,21 @@ T_START     = 60e-9                 # ring start and rail recovery before any wi
 T_BAND      = 20e-9                 # one band window
 T_BAND_SETTLE = 6e-9                # switch gates settle inside a window
 RAMP_FROM   = 0.86                  # vmid source at the operating point
-RAMP_TO     = 1.64
-RAMP_RATE   = 1.5e6                 # V/s of the vmid source
+RAMP_TOP    = 1.52                  # rail at the turn of the ramp
+RAMP_RATE   = 2.0e6                 # V/s of the vmid source
 RAMP_LAG    = 80e-9                 # the filter's lag of vctrl behind the source
 PLATEAU     = 7                     # windows of the bank run, source held
-SLEW_MAX    = 20e-3                 # rail change across one ring period
+PAIRING_MAX = 5e-3                  # estimated error of pairing a half period with its mean rail
 SETTLE_MAX  = 4e-3                  # first period against the window's fit
 FIT_RMS_MAX = 2e-3                  # ln f residual of a band's rail fit
 REACH_MAX   = 30e-3                 # extrapolation beyond the rails reached
 HELD_ERROR  = 10e-3                 # rail within this of vctrl counts as held
 STEP_RING   = 40e-12                # 50 steps a 500 MHz period
-STEP_ISF    = 20e-12
+STEP_ISF    = 25e-12
 
-ISF_SETTLE  = 150e-9                # ring start and rail recovery before the kicks
-ISF_KICKS   = 30
-ISF_SPACING = 6                     # ring periods from kick to kick
+ISF_SETTLE  = 100e-9                # ring start and rail recovery before the kicks
+ISF_KICKS   = 24
+ISF_SPACING = 5                     # ring periods from kick to kick
 ISF_CHARGE  = 20e-15
 ISF_TARGET  = 500e6                 # band of the ISF run: nearest this at the floor
 SNAPSHOTS   = 24
@@ -89,25 +89,38 @@ def time_average(time, value, start, stop):
 
 
 def period_samples(edges, time, rail, start, stop):
-    """(rail, frequency, rail change) of every whole period inside [start, stop].
+    """(rail, frequency, rail change) of every half period inside [start, stop].
 
-    Each period is paired with the mean rail over it, so a rail that moves
-    slowly and steadily costs only the curvature of f over one period.
+    edges holds the rising and falling zero crossings of a differential
+    phase, whose halves are equal. Each half period is paired with the mean
+    rail over it, so a rail that moves slowly and steadily costs only the
+    curvature of f over that half period.
     """
-    edges = measure.window(edges, start, stop)
+    edges = measure.window(np.sort(edges), start, stop)
     if edges.size < 2:
         return np.zeros(0), np.zeros(0), np.zeros(0)
     levels, changes = [], []
     for first, last in zip(edges[:-1], edges[1:]):
         levels.append(measure.mean_value(time, rail, first, last))
         changes.append(float(np.interp(last, time, rail) - np.interp(first, time, rail)))
-    return np.array(levels), 1.0 / np.diff(edges), np.array(changes)
+    return np.array(levels), 0.5 / np.diff(edges), np.array(changes)
 
 
-def local_fit(volts, values, at, width):
-    """Value and slope at each point of a quadratic fitted to the samples
-    within width of it, weighted by a tricube of the distance."""
-    results, slopes = [], []
+def pairing_error(changes, slope, curvature):
+    """Largest relative error of pairing a half period with its mean rail.
+
+    Over a half period in which the rail moves by dV, the frequency read is
+    the mean of f over time, which differs from f at the mean rail by about
+    dV^2 (slope^2 + curvature)/24, slope and curvature being those of ln f.
+    """
+    changes, slope, curvature = (np.asarray(v, dtype=float) for v in (changes, slope, curvature))
+    return float(np.max(np.abs(changes ** 2 * (slope ** 2 + curvature) / 24)))
+
+
+def local_fit(volts, values, at, width, curvature=False):
+    """Value and slope (and curvature) at each point of a quadratic fitted to
+    the samples within width of it, weighted by a tricube of the distance."""
+    results, slopes, bends = [], [], []
     for point in np.atleast_1d(at):
         distance = np.abs(volts - point)
         reach = max(width, np.sort(distance)[min(8, distance.size - 1)] * 1.01)
@@ -121,6 +134,9 @@ def local_fit(volts, values, at, width):
         solution, *_ = np.linalg.lstsq(design, values[used] * root, rcond=None)
         results.append(solution[0])
         slopes.append(solution[1])
+        bends.append(2 * solution[2])
+    if curvature:
+        return np.array(results), np.array(slopes), np.array(bends)
     return np.array(results), np.array(slopes)
 
 
@@ -129,8 +145,11 @@ def fit_rails(volts, freqs, rails, width=0.08):
 
     ln f is fitted locally by a weighted quadratic, since the ring's pull-ups
     work near threshold and no low-order polynomial holds over the whole
-    span. The grid may reach REACH_MAX beyond the samples at either end.
-    Returns (frequencies, rms residual of ln f, ln-slope at each grid rail).
+    span. Up to REACH_MAX beyond the samples the fit is extrapolated; further
+    out, where the ring stopped or the regulator could not take the rail,
+    ln f continues along its slope at the last rail reached, which is an
+    estimate and is reported as such. Returns (frequencies, rms residual of
+    ln f, ln-slope at each grid rail, (lowest, highest) rail sampled).
     """
     volts = np.asarray(volts, dtype=float)
     freqs = np.asarray(freqs, dtype=float)
@@ -139,14 +158,23 @@ def fit_rails(volts, freqs, rails, width=0.08):
         raise CharacteriseError(f"{volts.size} samples are too few for a rail fit")
     if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))) or np.any(freqs <= 0):
         raise CharacteriseError("rail fit samples must be finite and frequencies positive")
-    if volts.min() > rails[0] + REACH_MAX or volts.max() < rails[-1] - REACH_MAX:
-        raise CharacteriseError(f"samples cover {volts.min():.3f} to {volts.max():.3f} V, "
-                                f"not {rails[0]:.2f} to {rails[-1]:.2f} V")
+    low, high = float(volts.min()), float(volts.max())
+    if high - low < 0.25:
+        raise CharacteriseError(f"samples cover only {low:.3f} to {high:.3f} V")
     logs = np.log(freqs)
-    values, slope = local_fit(volts, logs, rails, width)
+    inside = (rails >= low - REACH_MAX) & (rails <= high + REACH_MAX)
+    values = np.empty(rails.size)
+    slope = np.empty(rails.size)
+    values[inside], slope[inside] = local_fit(volts, logs, rails[inside], width)
+    for edge, outside in ((low - REACH_MAX, rails < low - REACH_MAX),
+                          (high + REACH_MAX, rails > high + REACH_MAX)):
+        if outside.any():
+            value, rate = local_fit(volts, logs, [edge], width)
+            values[outside] = value[0] + rate[0] * (rails[outside] - edge)
+            slope[outside] = rate[0]
     at_samples, _ = local_fit(volts, logs, volts, width)
     residual = float(np.sqrt(np.mean((at_samples - logs) ** 2)))
-    return np.exp(values), residual, slope
+    return np.exp(values), residual, slope, (low, high)
 
 
 def bank_fractions(codes, periods):
@@ -307,45 +335,59 @@ def fit_white_flicker(freqs, psd):
     """(white, flicker) of psd = white + flicker/f, fitted in relative error."""
     freqs = np.asarray(freqs, dtype=float)
     psd = np.asarray(psd, dtype=float)
-    if freqs.size < 3 or psd.shape != freqs.shape or np.any(psd <= 0) \
+    if freqs.size < 3 or psd.shape != freqs.shape or np.any(psd < 0) \
             or not np.all(np.isfinite(psd)):
-        raise CharacteriseError("white and flicker fit needs three or more positive points")
-    design = np.column_stack([np.ones_like(freqs), 1.0 / freqs]) / psd[:, None]
+        raise CharacteriseError("white and flicker fit needs three or more points, none negative")
+    if not np.any(psd > 0):
+        return 0.0, 0.0
+    design = np.column_stack([np.ones_like(freqs), 1.0 / freqs]) / \
+        np.maximum(psd, 1e-12 * psd.max())[:, None]
     solution, *_ = np.linalg.lstsq(design, np.ones_like(freqs), rcond=None)
     return max(float(solution[0]), 0.0), max(float(solution[1]), 0.0)
 
 
-def kick_sensitivity(edges, kicks, charges, period):
-    """Phase moved per unit charge of each kick, and the kick's phase.
+def kick_sensitivity(edges, kicks, charges, period, before=3.2, after=(1.5, 4.8)):
+    """Phase moved per unit charge of each kick.
 
-    edges are the ring's rising edges, kicks the kick times. The edges of
-    the 4 periods before a kick and of 1.5 to 5 periods after it are fitted
-    together by a quadratic in the edge count plus a step at the kick, so a
-    slow drift of the rail does not read as a phase step. Returns (phase of
-    each kick as a fraction of a period after the last edge, rad/C of each).
+    edges are the ring's zero crossings, spaced by period (a half period
+    when both directions are given), and kicks the kick times. The edges
+    within before periods ahead of a kick and from after[0] to after[1]
+    periods behind it are fitted together by a quadratic in the edge count
+    plus a step at the kick, so a slow drift of the rail does not read as a
+    phase step. Returns rad/C of each kick, for a phase of 2 pi a period.
     """
     edges = np.asarray(edges, dtype=float)
     if period <= 0 or len(kicks) != len(charges) or len(kicks) == 0:
         raise CharacteriseError("kick fit needs a period and one charge a kick")
-    phases, gains = [], []
+    gains = []
     for kick, charge in zip(kicks, charges):
         if charge == 0:
             raise CharacteriseError("a kick of zero charge")
-        before = edges[(edges > kick - 4.2 * period) & (edges < kick)]
-        after = edges[(edges > kick + 1.5 * period) & (edges < kick + 5.2 * period)]
-        if before.size < 3 or after.size < 2:
+        ahead = edges[(edges > kick - before * period) & (edges < kick)]
+        behind = edges[(edges > kick + after[0] * period) & (edges < kick + after[1] * period)]
+        if ahead.size < 3 or behind.size < 2:
             raise CharacteriseError(f"too few ring edges around the kick at {kick * 1e9:.2f} ns")
-        count_before = np.arange(before.size, dtype=float)
-        skipped = int(round((after[0] - before[-1]) / period)) - 1
-        count_after = before.size + skipped + np.arange(after.size, dtype=float)
-        count = np.concatenate([count_before, count_after])
-        step = np.concatenate([np.zeros(before.size), np.ones(after.size)])
+        count_ahead = np.arange(ahead.size, dtype=float)
+        skipped = int(round((behind[0] - ahead[-1]) / period)) - 1
+        count_behind = ahead.size + skipped + np.arange(behind.size, dtype=float)
+        count = np.concatenate([count_ahead, count_behind])
+        step = np.concatenate([np.zeros(ahead.size), np.ones(behind.size)])
         design = np.column_stack([np.ones_like(count), count, count ** 2, step])
-        solution, *_ = np.linalg.lstsq(design, np.concatenate([before, after]), rcond=None)
-        shift = solution[3]
-        phases.append(((kick - before[-1]) / period) % 1.0)
-        gains.append(-2 * math.pi * shift / period / charge)
-    return np.array(phases), np.array(gains)
+        solution, *_ = np.linalg.lstsq(design, np.concatenate([ahead, behind]), rcond=None)
+        gains.append(-2 * math.pi * solution[3] / period / charge)
+    return np.array(gains)
+
+
+def kick_phases(rising, kicks):
+    """Phase of each kick as a fraction of the period after the last rising edge."""
+    rising = np.asarray(rising, dtype=float)
+    phases = []
+    for kick in kicks:
+        index = np.searchsorted(rising, kick)
+        if index == 0 or index >= rising.size:
+            raise CharacteriseError(f"no ring period around the kick at {kick * 1e9:.2f} ns")
+        phases.append((kick - rising[index - 1]) / (rising[index] - rising[index - 1]))
+    return np.array(phases)
 
 
 def periodic_interp(phases, values, at):
@@ -610,45 +652,52 @@ def rail_block(vdd, vmid_source):
 # ------------------------------------------------------------------------------
 
 def ring_schedule(plateau):
-    """vmid source points, band windows [(start, code, in plateau)] and stop time.
+    """vmid source points, measured spans [(start, stop, code, in plateau)] and stop time.
 
-    The source ramps the rail through the loop filter while the bands
-    alternate between 31 and 0. With plateau, the ramp pauses for the bank's
-    bands near the middle of the range. vctrl lags the ramped source by
-    about RAMP_LAG, so the source steps back by that much for the pause and
-    vctrl stays nearly still.
+    The rail ramps up through the loop filter with band 0, which the
+    operating point already holds, and down with band 31, so the bank
+    switches only once, at the top. vctrl lags the ramped source by about
+    RAMP_LAG, so the source steps by twice that at the turn and by that
+    much for the pause of the bank run (plateau), which keeps vctrl moving
+    on or standing still. The pause sits in the middle of the down ramp.
     """
+    lag = RAMP_RATE * RAMP_LAG
     ramp_start = T_RELEASE + 20e-9
     first = T_RELEASE + T_START
-    middle = (RAMP_FROM + RAMP_TO) / 2
-    lag = RAMP_RATE * RAMP_LAG
-    windows, points = [], [(0.0, RAMP_FROM), (ramp_start, RAMP_FROM)]
-    now, index = first, 0
-    level = RAMP_FROM + RAMP_RATE * (first - ramp_start)
-    points.append((first, level))
-    paused = not plateau
-    while level < RAMP_TO:
-        if not paused and level >= middle:
-            points.append((now + 1e-9, level - lag))
-            for code in WEIGHT_CODES:
-                windows.append((now, code, True))
-                now += T_BAND
-            points += [(now, level - lag), (now + 1e-9, level)]
-            paused = True
-            continue
-        windows.append((now, 31 if index % 2 == 0 else 0, False))
-        index += 1
-        now += T_BAND
-        level += RAMP_RATE * T_BAND
-        points.append((now, level))
-    return points, windows, now + 1e-9
+    climb = (RAMP_TOP + lag - RAMP_FROM) / RAMP_RATE
+    turn = ramp_start + climb
+    points = [(0.0, RAMP_FROM), (ramp_start, RAMP_FROM), (turn, RAMP_TOP + lag),
+              (turn + 1e-9, RAMP_TOP - lag)]
+    spans = [(first, turn, 0, False)]
+    fall = (RAMP_TOP - RAMP_FROM) / RAMP_RATE
+    now, level = turn + 1e-9, RAMP_TOP - lag
+    if plateau:
+        half = fall / 2
+        now += half
+        level -= RAMP_RATE * half
+        spans.append((turn, now, 31, False))
+        points += [(now, level), (now + 1e-9, level + lag)]
+        for code in WEIGHT_CODES:
+            spans.append((now, now + T_BAND, code, True))
+            now += T_BAND
+        points += [(now, level + lag), (now + 1e-9, level)]
+        start = now
+        now += fall - half
+        level -= RAMP_RATE * (fall - half)
+        spans.append((start, now, 31, False))
+    else:
+        spans.append((turn, turn + fall, 31, False))
+        now += fall
+        level -= RAMP_RATE * fall
+    points.append((now, level))
+    return points, spans, now + 1e-9
 
 
 def run_ring(bench, temp, fractions=None, divider=False):
     plateau = fractions is None
     points, windows, stop = ring_schedule(plateau)
-    times = [0.0] + [start for start, _, _ in windows]
-    codes = [windows[0][1]] + [code for _, code, _ in windows]
+    times = [0.0] + [start for start, _, _, _ in windows]
+    codes = [windows[0][2]] + [code for _, _, code, _ in windows]
     band_lines = []
     for bit in range(5):
         levels = [bench.vdd if (code >> bit) & 1 else 0.0 for code in codes]
@@ -659,7 +708,7 @@ def run_ring(bench, temp, fractions=None, divider=False):
         f"Vdd vdd 0 {bench.vdd:g}",
         bias_block(bench.vdd, {"ib_reg"}),
         rail_block(bench.vdd, pwl(points)),
-        ring_block(bench.vdd, windows[0][1], hold, "\n".join(band_lines), divider=divider),
+        ring_block(bench.vdd, windows[0][2], hold, "\n".join(band_lines), divider=divider),
     ])
     saved = "v(vreg) v(vctrl) v(p0) v(n0) i(vload)" + (" v(div)" if divider else "")
     control = "\n".join([
@@ -676,40 +725,67 @@ def run_ring(bench, temp, fractions=None, divider=False):
 
 def analyse_ring(bench, temp, windows, time, columns, fractions=None):
     vreg = columns["v(vreg)"]
-    edges = measure.crossings(time, columns["v(p0)"] - columns["v(n0)"], 0.0, "rise")
+    difference = columns["v(p0)"] - columns["v(n0)"]
+    edges = np.sort(np.concatenate([measure.crossings(time, difference, 0.0, "rise"),
+                                    measure.crossings(time, difference, 0.0, "fall")]))
     samples = {}
     currents = []
-    for start, code, in_plateau in windows:
-        begin, end = start + T_BAND_SETTLE, start + T_BAND
-        levels, freqs, changes = period_samples(edges, time, vreg, begin, end)
+    previous = None
+    for start, stop, code, in_plateau in windows:
+        begin = start + (T_BAND_SETTLE if code != previous else 0.0)
+        previous = code
+        levels, freqs, changes = period_samples(edges, time, vreg, begin, stop)
         if levels.size == 0:
-            continue
-        worst = float(np.max(np.abs(changes)))
-        if worst > SLEW_MAX:
-            raise CharacteriseError(f"{temp:g} C: rail moved {worst * 1e3:.1f} mV in one period "
-                                    f"of band {code} near {levels[0]:.3f} V")
-        samples.setdefault((code, in_plateau), []).append((levels, freqs))
-        if code in (0, 31) and not in_plateau:
-            currents.append((float(np.mean(levels)),
-                             time_average(time, columns["i(vload)"], begin, end)))
+            raise CharacteriseError(f"{temp:g} C: no ring period in band {code} from "
+                                    f"{begin * 1e9:.0f} to {stop * 1e9:.0f} ns")
+        samples.setdefault((code, in_plateau), []).append((levels, freqs, changes))
+        if not in_plateau:
+            for left, right in zip(np.arange(begin, stop - 10e-9, 10e-9),
+                                   np.arange(begin + 10e-9, stop, 10e-9)):
+                currents.append((time_average(time, vreg, left, right),
+                                 time_average(time, columns["i(vload)"], left, right)))
 
-    curves, slopes = {}, {}
+    curves, slopes, covered = {}, {}, {}
     for code in (31, 0):
         pieces = samples.get((code, False), []) + samples.get((code, True), [])
-        volts = np.concatenate([v for v, _ in pieces])
-        freqs = np.concatenate([f for _, f in pieces])
-        table, residual, slope = fit_rails(volts, freqs, RAILS)
+        volts = np.concatenate([v for v, _, _ in pieces])
+        freqs = np.concatenate([f for _, f, _ in pieces])
+        changes = np.concatenate([c for _, _, c in pieces])
+        # Half periods in which the rail moved too far for the ring's own slope
+        # and curvature are not read as settled; near the rail where the ring
+        # stops (ss, -40 C) these are the last few, which are left out.
+        logs = np.log(freqs)
+        _, local_slope, bend = local_fit(volts, logs, volts, 0.08, curvature=True)
+        errors = np.abs(changes ** 2 * (local_slope ** 2 + bend) / 24)
+        kept = errors <= PAIRING_MAX
+        if kept.sum() < 0.8 * kept.size:
+            raise CharacteriseError(f"{temp:g} C: band {code} moves its rail too fast for "
+                                    f"{(~kept).sum()} of {kept.size} half periods")
+        if not kept.all():
+            bench.note(f"ring {temp:g} C: band {code} leaves out {(~kept).sum()} half periods "
+                       f"from {volts[~kept].min():.3f} to {volts[~kept].max():.3f} V, where the "
+                       f"rail moved too far for the ring's slope")
+        volts, freqs, changes = volts[kept], freqs[kept], changes[kept]
+        table, residual, slope, reached = fit_rails(volts, freqs, RAILS)
+        covered[code] = reached
         if residual > FIT_RMS_MAX:
             raise CharacteriseError(f"{temp:g} C: band {code} leaves {residual:.2%} rms about "
                                     f"its rail fit")
         curves[code], slopes[code] = table, slope
-        volts_all, logs_all = volts, np.log(freqs)
-        for levels, freqs in pieces:
-            expected, _ = local_fit(volts_all, logs_all, levels[:1], 0.08)
-            first = math.log(freqs[0]) - float(expected[0])
+        bench.note(f"ring {temp:g} C: band {code} pairing error up to "
+                   f"{pairing_error(changes, local_slope[kept], bend[kept]):.2%}, fit "
+                   f"residual {residual:.3%} rms")
+
+        # the first periods after the band changed must already sit on the fit
+        logs = np.log(freqs)
+        for levels, span, _ in pieces:
+            if levels[0] < reached[0] or levels[0] > reached[1]:
+                continue
+            expected, _ = local_fit(volts, logs, levels[:1], 0.08)
+            first = math.log(span[0]) - float(expected[0])
             if abs(first) > SETTLE_MAX:
                 raise CharacteriseError(f"{temp:g} C: band {code} at {levels[0]:.3f} V is "
-                                        f"{first:.2%} from its fit in the first period of a window")
+                                        f"{first:.2%} from its fit in its first period")
 
     if fractions is None:
         fractions, residual_bank = plateau_fractions(samples, curves, slopes)
@@ -720,8 +796,14 @@ def analyse_ring(bench, temp, windows, time, columns, fractions=None):
     bench.note(f"ring {temp:g} C: band 0 {curves[0][0] / 1e6:.1f} to {curves[0][-1] / 1e6:.1f} MHz, "
                f"band 31 {curves[31][0] / 1e6:.1f} to {curves[31][-1] / 1e6:.1f} MHz over "
                f"{RAILS[0]:.2f} to {RAILS[-1]:.2f} V")
+    low = max(reach[0] for reach in covered.values())
+    high = min(reach[1] for reach in covered.values())
+    if low > RAILS[0] + REACH_MAX or high < RAILS[-1] - REACH_MAX:
+        bench.note(f"ring {temp:g} C: sampled from {low:.3f} to {high:.3f} V only; the table "
+                   f"continues ln f along its slope beyond")
+    top = float(max(np.max(levels) for pieces in samples.values() for levels, _, _ in pieces))
     return {"ring_hz": frequencies, "fractions": fractions,
-            "current": (volts[order], amps[order])}
+            "current": (volts[order], amps[order]), "covered": (low, high), "top": top}
 
 
 def plateau_fractions(samples, curves, slopes):
@@ -735,8 +817,8 @@ def plateau_fractions(samples, curves, slopes):
         pieces = samples.get((code, True))
         if not pieces:
             raise CharacteriseError(f"no ring periods in the band {code} window of the bank run")
-        levels = np.concatenate([v for v, _ in pieces])
-        freqs = np.concatenate([f for _, f in pieces])
+        levels = np.concatenate([v for v, _, _ in pieces])
+        freqs = np.concatenate([f for _, f, _ in pieces])
         found[code] = (float(np.mean(levels)), float(np.mean(np.log(freqs))))
     reference = float(np.mean([level for level, _ in found.values()]))
     slope31 = float(np.interp(reference, RAILS, slopes[31]))
@@ -753,18 +835,17 @@ def plateau_fractions(samples, curves, slopes):
 
 
 def divider_delay(bench, windows, time, columns):
-    """Ring edge to div edge over the windows near the middle of the rails."""
+    """Ring edge to div edge over the bank run's bands."""
     clock = measure.crossings(time, columns["v(p0)"] - columns["v(n0)"], 0.0, "rise")
     div = measure.crossings(time, columns["v(div)"], bench.vdd / 2, "rise")
-    middle = 0.667 * bench.vdd
     clocks, outs, periods = [], [], []
-    for start, _, _ in windows:
-        begin, end = start + T_BAND_SETTLE, start + T_BAND
-        if abs(time_average(time, columns["v(vreg)"], begin, end) - middle) > 0.06:
+    for start, stop, _, in_plateau in windows:
+        if not in_plateau:
             continue
-        clocks.append(measure.window(clock, begin - 20e-9, end))
-        outs.append(measure.window(div, begin, end))
-        periods.append(1.0 / window_frequency(clock, begin, end))
+        begin = start + T_BAND_SETTLE
+        clocks.append(measure.window(clock, begin - 20e-9, stop))
+        outs.append(measure.window(div, begin, stop))
+        periods.append(1.0 / window_frequency(clock, begin, stop))
     return edge_delay(clocks, outs, periods)
 
 
@@ -772,16 +853,21 @@ def divider_delay(bench, windows, time, columns):
 # Regulator with the ring's mean current
 # ------------------------------------------------------------------------------
 
-def load_lines(vdd, band, vctrl, guess_ohms):
-    """Regulator on a held ring plus a kit resistor for the running ring's current."""
-    length = max(1.0, guess_ohms / 320.0 * 5.73)
+def load_lines(vdd, vctrl, guess_ohms):
+    """Regulator loaded by kit resistors that draw the running ring's mean current.
+
+    A held ring cannot stand in: its hold devices fight the latches and draw
+    about twice the running ring's current (7.3 mA against 3.5 mA at tt and
+    1.2 V), and a ring left at its DC point draws its crowbar current.
+    """
+    length = max(5.0, 10 * guess_ohms / 320.0 * 5.73)
     return "\n".join([
         f".param load_length={length:.4f}",
         f"Vdd vdd 0 {vdd:g}",
         rail_block(vdd, f"dc {vctrl:.4f} ac 1"),
-        ring_block(vdd, band, f"{vdd:g}", shifters=False),
-        "Vmres vreg rload 0 ; meter of the load resistor",
-        "XRload rload 0 0 sky130_fd_pr__res_high_po_5p73 l={load_length} ; running ring's mean current",
+        "Vmres vreg rload 0 ; meter of the load",
+        "XRload rload 0 0 sky130_fd_pr__res_high_po_5p73 l={load_length} mult=10 ; ring's mean current",
+        "Cring vreg 0 2p ; the ring's own rail capacitance, estimate",
     ]), length
 
 
@@ -811,65 +897,6 @@ def checked_load(text, target):
         raise CharacteriseError(f"load {values['load_a'] * 1e3:.2f} mA against "
                                 f"{target * 1e3:.2f} mA of the running ring")
     return values
-
-
-def run_rail(bench, temp, vctrl, current):
-    """Offset, pole and held range of the regulator with the ring's mean current."""
-    body, length = load_lines(bench.vdd, 15, vctrl, vctrl / current)
-    body = bias_block(bench.vdd, {"ib_reg"}) + "\n" + body
-    control = load_passes(length, current) + [
-        "ac dec 20 100k 2G",
-        "let transfer_re = real(v(vreg)/v(vctrl))",
-        "let transfer_im = imag(v(vreg)/v(vctrl))",
-        "wrdata transfer.txt transfer_re transfer_im",
-        f"dc Vvmid {RAILS[0] - 0.06:.3f} {RAILS[-1] + 0.08:.3f} 0.005",
-        "wrdata held.txt v(vctrl) v(vreg)",
-    ]
-    folder, text = bench.simulate(f"rail_{temp:g}", temp, body, "\n".join(control))
-    values = checked_load(text, current)
-    freqs, columns = read_sweep(folder / "transfer.txt", ["transfer_re", "transfer_im"])
-    response = columns["transfer_re"] + 1j * columns["transfer_im"]
-    gain, pole = pole_from_response(freqs, response)
-    _, sweep = read_sweep(folder / "held.txt", ["v(vctrl)", "v(vreg)"])
-    low, high = held_range(sweep["v(vctrl)"], sweep["v(vreg)"], HELD_ERROR)
-    offset = values["vreg_v"] - values["vctrl_v"]
-    bench.note(f"regulator {temp:g} C: offset {offset * 1e3:.1f} mV, pole {pole / 1e6:.1f} MHz, "
-               f"gain {gain:.3f}, held {low:.3f} to {high:.3f} V, "
-               f"{current * 1e3:.2f} mA at {vctrl:.3f} V")
-    return {"offset": offset, "pole": pole, "held": (low, high)}
-
-
-# ------------------------------------------------------------------------------
-# Charge pump over vctrl
-# ------------------------------------------------------------------------------
-
-def run_pump(bench, temp):
-    states = {"up": (bench.vdd, 0, 0, bench.vdd), "dn": (0, bench.vdd, bench.vdd, 0),
-              "off": (0, bench.vdd, 0, bench.vdd)}
-    body = "\n".join([
-        f"Vdd vdd 0 {bench.vdd:g}",
-        bias_block(bench.vdd, {"ib_reg", "ib_cp"}),
-        rail_block(bench.vdd, "1.2"),
-        ring_block(bench.vdd, 31, f"{bench.vdd:g}", shifters=False),
-        pin("en_cp", f"{bench.vdd:g}"),
-        "Vup up_src 0 0\nRup up_src up 1k",
-        "Vupb upb_src 0 0\nRupb upb_src upb 1k",
-        "Vdn dn_src 0 0\nRdn dn_src dn 1k",
-        "Vdnb dnb_src 0 0\nRdnb dnb_src dnb 1k",
-        "xcp vdd 0 en_cp up upb dn dnb vreg ib_cp vctrl tutrin_cp",
-    ])
-    control = []
-    for state, levels in states.items():
-        for source, level in zip(("Vup", "Vupb", "Vdn", "Vdnb"), levels):
-            control.append(f"alter {source} dc = {level:g}")
-        control += ["dc Vvmid 0.86 1.54 0.02",
-                    f"wrdata {state}.txt v(vctrl) v(vreg) i(Vvmid)"]
-    folder, _ = bench.simulate(f"pump_{temp:g}", temp, body, "\n".join(control))
-    sweeps = {}
-    for state in states:
-        sweep, columns = read_sweep(folder / f"{state}.txt", ["v(vctrl)", "v(vreg)", "i(vvmid)"])
-        sweeps[state] = columns
-    return pump_currents(sweeps, PUMP_V)
 
 
 def read_sweep(path, names):
@@ -923,18 +950,61 @@ def pump_currents(sweeps, grid):
     return up, -down
 
 
-# ------------------------------------------------------------------------------
-# Phase detector, divider, window, filter
-# ------------------------------------------------------------------------------
+PUMP_STATES = {"up": (1, 0, 0, 1), "dn": (0, 1, 1, 0), "off": (0, 1, 0, 1)}   # up upb dn dnb
 
-def run_pfd(bench, vmid):
+
+def pump_lines(vdd, state):
+    """Charge pump on vctrl and vreg, its switches held through 1 kOhm."""
+    lines = [pin("en_cp", f"{vdd:g}"),
+             "xcp vdd 0 en_cp up upb dn dnb vreg ib_cp vctrl tutrin_cp"]
+    for name, level in zip(("up", "upb", "dn", "dnb"), PUMP_STATES[state]):
+        lines.append(pin(name, f"{vdd * level:g}"))
+    return "\n".join(lines)
+
+
+def run_rail(bench, temp, vctrl, current):
+    """Regulator offset, pole and held span with the ring's mean current, and
+    the pump's currents over vctrl with vreg from that regulator."""
+    body, length = load_lines(bench.vdd, vctrl, vctrl / current)
+    body = "\n".join([bias_block(bench.vdd, {"ib_reg", "ib_cp"}), body,
+                      pump_lines(bench.vdd, "off"),
+                      f".nodeset v(vreg)={vctrl:.4f} v(vctrl)={vctrl:.4f}"])
+    sweep = f"dc Vvmid {RAILS[0] - 0.06:.3f} {RAILS[-1] + 0.08:.3f} 0.01"
+    control = load_passes(length, current) + [
+        "ac dec 20 100k 2G",
+        "let transfer_re = real(v(vreg)/v(vctrl))",
+        "let transfer_im = imag(v(vreg)/v(vctrl))",
+        "wrdata transfer.txt transfer_re transfer_im",
+    ]
+    for state, levels in PUMP_STATES.items():
+        for name, level in zip(("up", "upb", "dn", "dnb"), levels):
+            control.append(f"alter V{name} dc = {bench.vdd * level:g}")
+        control += [sweep, f"wrdata {state}.txt v(vctrl) v(vreg) i(Vvmid)"]
+    folder, text = bench.simulate(f"rail_{temp:g}", temp, body, "\n".join(control))
+    values = checked_load(text, current)
+    freqs, columns = read_sweep(folder / "transfer.txt", ["transfer_re", "transfer_im"])
+    response = columns["transfer_re"] + 1j * columns["transfer_im"]
+    gain, pole = pole_from_response(freqs, response)
+    sweeps = {state: read_sweep(folder / f"{state}.txt", ["v(vctrl)", "v(vreg)", "i(vvmid)"])[1]
+              for state in PUMP_STATES}
+    low, high = held_range(sweeps["off"]["v(vctrl)"], sweeps["off"]["v(vreg)"], HELD_ERROR)
+    up, down = pump_currents(sweeps, PUMP_V)
+    offset = values["vreg_v"] - values["vctrl_v"]
+    bench.note(f"regulator {temp:g} C: offset {offset * 1e3:.1f} mV, pole {pole / 1e6:.1f} MHz, "
+               f"gain {gain:.3f}, held {low:.3f} to {high:.3f} V, "
+               f"{current * 1e3:.2f} mA at {vctrl:.3f} V; pump up {up[7] * 1e6:.2f} uA, "
+               f"down {down[7] * 1e6:.2f} uA at {PUMP_V[7]:.2f} V")
+    return {"offset": offset, "pole": pole, "held": (low, high), "pump": (up, down)}
+
+
+def run_pfd(bench, vmid, current):
     period = 1 / F_REF
     clock = f"pulse(0 {bench.vdd:g} 5n 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})"
+    load, length = load_lines(bench.vdd, vmid, vmid / current)
     body = "\n".join([
-        f"Vdd vdd 0 {bench.vdd:g}",
         bias_block(bench.vdd, {"ib_reg", "ib_cp"}),
-        rail_block(bench.vdd, f"{vmid:.4f}"),
-        ring_block(bench.vdd, 15, f"{bench.vdd:g}", shifters=False),
+        load,
+        f".nodeset v(vreg)={vmid:.4f} v(vctrl)={vmid:.4f}",
         pin("en_cp", f"{bench.vdd:g}"),
         f"Vref ref_src 0 {clock}\nRref ref_src ref 200",
         f"Vdiv div_src 0 {clock}\nRdiv div_src div 200",
@@ -944,7 +1014,8 @@ def run_pfd(bench, vmid):
         "xcp vdd 0 en_cp up upb dn dnb vreg ib_cp vctrl tutrin_cp",
     ])
     stop = 5e-9 + period + 2e-9
-    control = f"tran 10p {stop:.6g} 0 25p\nwrdata pfd.txt v(up) v(dn) v(ref)"
+    control = "\n".join(load_passes(length, current) +
+                        [f"tran 10p {stop:.6g} 0 25p", "wrdata pfd.txt v(up) v(dn) v(ref)"])
     folder, _ = bench.simulate("pfd", bench.temp, body, control)
     time, columns = measure.read_wrdata(folder / "pfd.txt", ["v(up)", "v(dn)", "v(ref)"])
     return reset_delay(time, columns["v(up)"], columns["v(dn)"], bench.vdd / 2)
@@ -963,50 +1034,87 @@ def reset_delay(time, up, down, level):
     return (up_width + down_width) / 2
 
 
+WINDOW_RATE = 4.5e3                 # V/s through each threshold
+WINDOW_SPAN = 0.02                  # of vdd either side of a tap
+
+
+def window_schedule(vdd):
+    """Rail points through the high taps and back, then the low taps and back,
+    and the (start, stop) of each slow ramp by comparator and direction."""
+    span = WINDOW_SPAN * vdd
+    slow = 2 * span / WINDOW_RATE
+    high, low = 0.74 * vdd, 0.60 * vdd
+    points = [(0.0, 0.667 * vdd), (1e-6, high - span)]
+    now = 1e-6
+    ramps = {}
+    for name, level in (("high", high), ("low", low)):
+        if name == "low":
+            points.append((now + 1e-6, level + span))
+            now += 1e-6
+            ramps["low_set"] = (now, now + slow)
+            ramps["low_clear"] = (now + slow, now + 2 * slow)
+            points += [(now + slow, level - span), (now + 2 * slow, level + span)]
+        else:
+            ramps["high_set"] = (now, now + slow)
+            ramps["high_clear"] = (now + slow, now + 2 * slow)
+            points += [(now + slow, level + span), (now + 2 * slow, level - span)]
+        now += 2 * slow
+    points.append((now + 1e-6, 0.667 * vdd))
+    return points, ramps, now + 1e-6
+
+
 def run_window(bench):
+    points, ramps, stop = window_schedule(bench.vdd)
     body = "\n".join([
         f"Vdd vdd 0 {bench.vdd:g}",
         bias_block(bench.vdd, {"ib_win"}),
         pin("en_win", f"{bench.vdd:g}"),
-        "Vrail rail_src 0 1.2\nRrail rail_src vreg 1k",
+        f"Vrail rail_src 0 {pwl(points)}\nRrail rail_src vreg 1k",
         "xwin vdd 0 en_win ib_win vreg win_hi win_lo vmid tutrin_window",
         "Cw_hi win_hi 0 5f\nCw_lo win_lo 0 5f",
         pin("preset", f"{bench.vdd:g}"),
         pin("presetb", "0"),
         "xlpf 0 vctrl preset presetb vmid tutrin_lpf",
     ])
-    low, high = 0.50 * bench.vdd, 0.85 * bench.vdd
-    control = "\n".join([
-        f"dc Vrail {low:.4f} {high:.4f} 0.25m",
-        "wrdata up.txt v(win_hi) v(win_lo) v(vmid)",
-        f"dc Vrail {high:.4f} {low:.4f} -0.25m",
-        "wrdata down.txt v(win_hi) v(win_lo) v(vmid)",
-    ])
+    control = f"tran 10n {stop:.6g} 0 20n\nwrdata window.txt v(vreg) v(win_hi) v(win_lo) v(vmid)"
     folder, _ = bench.simulate("window", bench.temp, body, control)
-    rising, up = read_sweep(folder / "up.txt", ["v(win_hi)", "v(win_lo)", "v(vmid)"])
-    falling, down = read_sweep(folder / "down.txt", ["v(win_hi)", "v(win_lo)", "v(vmid)"])
-    return window_levels(rising, up, falling, down, bench.vdd)
+    time, columns = measure.read_wrdata(folder / "window.txt",
+                                        ["v(vreg)", "v(win_hi)", "v(win_lo)", "v(vmid)"])
+    vmid = time_average(time, columns["v(vmid)"], 0.2e-6, 0.9e-6)
+    return window_levels(time, columns["v(vreg)"], columns["v(win_hi)"], columns["v(win_lo)"],
+                         vmid, ramps, bench.vdd)
 
 
-def window_levels(rising, up, falling, down, vdd):
-    """[low assert, vmid, high assert] and the mean hysteresis."""
-    def single(values, what):
-        if len(values) != 1:
-            raise CharacteriseError(f"{what} crossed {len(values)} times, once expected")
-        return float(values[0])
+def window_levels(time, rail, high, low, vmid, ramps, vdd):
+    """[low set, vmid, high set] and the mean hysteresis from slow rail ramps.
 
+    win_hi is set rising through the high tap and cleared falling; win_lo is
+    set falling through the low tap and cleared rising. Each must switch
+    exactly once inside its own ramp.
+    """
     level = vdd / 2
-    high_set = single(thresholds(rising, up["v(win_hi)"], level, "rise"), "win_hi rising")
-    low_clear = single(thresholds(rising, up["v(win_lo)"], level, "fall"), "win_lo rising")
-    high_clear = single(thresholds(falling, down["v(win_hi)"], level, "fall"), "win_hi falling")
-    low_set = single(thresholds(falling, down["v(win_lo)"], level, "rise"), "win_lo falling")
-    hysteresis = ((high_set - high_clear) + (low_clear - low_set)) / 2
-    if high_set <= high_clear or low_clear <= low_set:
+    wanted = {"high_set": (high, "rise"), "high_clear": (high, "fall"),
+              "low_set": (low, "rise"), "low_clear": (low, "fall")}
+    found = {}
+    for name, (trace, edge) in wanted.items():
+        start, stop = ramps[name]
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 2:
+            raise CharacteriseError(f"no samples in the {name} ramp")
+        times = measure.crossings(time[inside], trace[inside], level, edge)
+        others = measure.crossings(time[inside], trace[inside], level,
+                                   "fall" if edge == "rise" else "rise")
+        if times.size != 1 or others.size:
+            raise CharacteriseError(f"{name}: the comparator switched {times.size + others.size} "
+                                    f"times, once expected")
+        found[name] = float(np.interp(times[0], time, rail))
+    hysteresis = ((found["high_set"] - found["high_clear"]) +
+                  (found["low_clear"] - found["low_set"])) / 2
+    if found["high_set"] <= found["high_clear"] or found["low_clear"] <= found["low_set"]:
         raise CharacteriseError("window thresholds show no hysteresis or the wrong sign")
-    vmid = float(np.median(up["v(vmid)"]))
-    if not low_set < vmid < high_set:
+    if not found["low_set"] < vmid < found["high_set"]:
         raise CharacteriseError("vmid lies outside the window")
-    return np.array([low_set, vmid, high_set]), hysteresis
+    return np.array([found["low_set"], vmid, found["high_set"]]), hysteresis
 
 
 def run_filter(bench, vmid):
@@ -1023,7 +1131,7 @@ def run_filter(bench, vmid):
         "ac dec 10 10k 300Meg",
         "write filter_ac.raw v(vctrl)",
         f"noise v(vctrl) Iinj dec 4 {NOISE_F[0]:.6g} {NOISE_F[-1]:.6g} 1",
-        "setplot noise1",
+        "setplot previous",
         "write filter_noise.raw",
     ])
     folder, _ = bench.simulate("filter", bench.temp, body, control)
@@ -1058,7 +1166,7 @@ def run_noise(bench, floor, band, current):
 
     The pump has both switches on, as it has in lock during the reset pulse.
     """
-    body, length = load_lines(bench.vdd, band, floor, floor / current)
+    body, length = load_lines(bench.vdd, floor, floor / current)
     body = "\n".join([
         bias_block(bench.vdd, {"ib_reg", "ib_cp"}),
         body,
@@ -1067,13 +1175,14 @@ def run_noise(bench, floor, band, current):
         pin("dn", f"{bench.vdd:g}"), pin("dnb", "0"),
         "xcp vdd 0 en_cp up upb dn dnb vreg ib_cp vctrl tutrin_cp",
         "Iinj 0 vctrl dc 0 ac 1",
+        f".nodeset v(vreg)={floor:.4f} v(vctrl)={floor:.4f}",
     ])
     control = load_passes(length, current) + [
         f"noise v(vctrl) Iinj dec 4 {NOISE_F[0]:.6g} {NOISE_F[-1]:.6g} 1",
-        "setplot noise1",
+        "setplot previous",
         "write vctrl_noise.raw",
         f"noise v(vreg) Iinj dec 4 {NOISE_F[0]:.6g} {NOISE_F[-1]:.6g} 1",
-        "setplot noise3",
+        "setplot previous",
         "write vreg_noise.raw",
     ]
     folder, text = bench.simulate("noise", bench.temp, body, "\n".join(control))
@@ -1108,7 +1217,7 @@ def run_isf(bench, floor, band, period, step):
     for when, charge in zip(kicks, charges):
         peak = charge / 10e-12
         points += [(when, 0.0), (when + 10e-12, peak), (when + 20e-12, 0.0)]
-    stop = kicks[-1] + 6 * period
+    stop = kicks[-1] + (ISF_SPACING + 0.5) * period
     hold = pwl([(0, bench.vdd), (T_RELEASE, bench.vdd), (T_RELEASE + 100e-12, 0)])
     body = "\n".join([
         f"Vdd vdd 0 {bench.vdd:g}",
@@ -1125,12 +1234,18 @@ def run_isf(bench, floor, band, period, step):
     folder, _ = bench.simulate("isf", bench.temp, body, control)
     names = ["v(vreg)", "i(vload)"] + [f"v({node})" for node in RING_NODES]
     time, columns = measure.read_wrdata(folder / "isf.txt", names)
-    edges = measure.crossings(time, columns["v(p0)"] - columns["v(n0)"], 0.0, "rise")
+    difference = columns["v(p0)"] - columns["v(n0)"]
+    edges = measure.crossings(time, difference, 0.0, "rise")
+    both = np.sort(np.concatenate([edges, measure.crossings(time, difference, 0.0, "fall")]))
     clean = measure.window(edges, start - 30 * period, kicks[0] - 0.2 * period)
     if clean.size < 6:
         raise CharacteriseError("too few ring edges before the first kick")
     measured_period = float(np.mean(np.diff(clean[-5:])))
-    phases, gains = kick_sensitivity(edges, kicks, charges, measured_period)
+
+    # both crossings of the differential phase, half a period apart
+    gains = kick_sensitivity(both, kicks, charges, measured_period / 2,
+                             before=6.4, after=(3.0, 9.6)) / 2
+    phases = kick_phases(edges, kicks)
 
     # the bias points of one clean cycle, averaged over three
     snapshots = []
@@ -1162,7 +1277,7 @@ def run_ring_noise(bench, band, snapshots):
         for node in RING_NODES:
             control.append(f"alter V{node} dc = {values[node]:.5f}")
         control += [f"noise v(p0) Iinj dec 4 {NOISE_F[0]:.6g} {NOISE_F[-1]:.6g} 1",
-                    f"setplot noise{2 * index + 1}",
+                    "setplot previous",
                     f"write snap_{index}.raw"]
     folder, _ = bench.simulate("ring_noise", bench.temp, "\n".join(body), "\n".join(control))
     white, flicker = [], {}
@@ -1217,14 +1332,14 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None):
 
     # the corner's own temperature first: its bank run serves the others
     ordered = sorted(set(temps))
-    rings, pumps, rails = {}, {}, {}
+    rings, rails, currents = {}, {}, {}
     for temp in [corner_temp] + [t for t in ordered if t != corner_temp]:
-        pumps[temp] = run_pump(bench, temp)
         fractions = None if temp == corner_temp else rings[corner_temp]["fractions"]
         rings[temp] = run_ring(bench, temp, fractions, divider=(temp == corner_temp))
         volts, amps = rings[temp]["current"]
-        rails[temp] = run_rail(bench, temp, vmid, float(np.interp(vmid, volts, amps)))
-        say(" / ".join(bench.log[-3:]))
+        currents[temp] = float(np.interp(vmid, volts, amps))
+        rails[temp] = run_rail(bench, temp, vmid, currents[temp])
+        say(" / ".join(bench.log[-4:]))
 
     here = rings[corner_temp]
     at_floor = np.array([np.interp(floor, RAILS, here["ring_hz"][b]) for b in BANDS])
@@ -1244,7 +1359,7 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None):
     say(f"ring phase noise white {white:.3g} rad^2 Hz, flicker {flicker:.3g} rad^2 Hz^2 "
         f"({10 * math.log10((white / 1e12 + flicker / 1e18) / 2):.1f} dBc/Hz at 1 MHz)")
 
-    reset = run_pfd(bench, vmid)
+    reset = run_pfd(bench, vmid, currents[corner_temp])
     delay = here["div_delay"]
     say(f"PFD reset {reset * 1e12:.0f} ps, divider delay {delay * 1e12:.0f} ps")
 
@@ -1253,19 +1368,20 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None):
         corner=corner, vdd=float(vdd), temps=temps_axis, bands=BANDS, rails=RAILS,
         ring_hz=np.array([rings[t]["ring_hz"] for t in ordered]),
         pump_v=PUMP_V,
-        pump_up_a=np.array([pumps[t][0] for t in ordered]),
-        pump_dn_a=np.array([pumps[t][1] for t in ordered]),
+        pump_up_a=np.array([rails[t]["pump"][0] for t in ordered]),
+        pump_dn_a=np.array([rails[t]["pump"][1] for t in ordered]),
         reg_pole_hz=np.array([rails[t]["pole"] for t in ordered]),
         reg_offset_v=np.array([rails[t]["offset"] for t in ordered]),
-        rail_min_v=max(rails[t]["held"][0] for t in ordered),
-        rail_max_v=min(rails[t]["held"][1] for t in ordered),
+        rail_min_v=max([RAILS[0]] + [rails[t]["held"][0] for t in ordered]),
+        rail_max_v=min([RAILS[-1]] + [min(rails[t]["held"][1], reach(rings[t]["top"]))
+                                      for t in ordered]),
         pfd_reset_s=reset, div_delay_s=delay,
         r_ohm=resistance, c_f=capacitance, c2_f=shunt,
         window_v=window_v, window_hyst_v=hysteresis,
         noise_f_hz=NOISE_F, noise=noise,
         ring_pn={"white": white, "flicker": flicker, "band": band, "vreg_v": floor,
                  "f_hz": 1 / isf["period"], "temp_c": corner_temp},
-        source=sources(bench, ordered),
+        source=sources(bench, ordered, rings),
     )
     cpu = sum(seconds for _, seconds in bench.runs)
     say(f"{len(bench.runs)} ngspice runs, {cpu:.0f} CPU s, {time.time() - started:.0f} s wall: " +
@@ -1274,21 +1390,35 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None):
     return plant
 
 
-def sources(bench, temps):
+def reach(top):
+    """Highest rail the regulator holds with the running ring: the top of the
+    ring's ramp, unless that ramp reached its own end."""
+    return math.inf if top >= RAMP_TOP - 0.03 else top
+
+
+def sources(bench, temps, rings=None):
     where = "transistor netlist of this run ($SIGNOFF_NETLIST)"
     listed = ", ".join(f"{t:g}" for t in temps)
     return {
         "ring_hz": f"ring_T transients at {listed} C, rail ramped through tutrin_lpf and "
                    f"tutrin_regulator, bands 0 and 31 fitted along the rail, bank fractions "
                    f"from a pause of the ramp at {bench.temp:g} C; {where}",
-        "pump": f"pump_T DC sweeps at {listed} C, vreg from tutrin_regulator; {where}",
-        "regulator": f"rail_T operating point, AC and DC sweep at {listed} C, held ring plus a "
-                     f"kit resistor drawing the running ring's mean current; {where}",
+        "ring_sampled_v": "; ".join(f"{t:g} C: {rings[t]['covered'][0]:.3f} to "
+                                    f"{rings[t]['covered'][1]:.3f} V" for t in temps)
+        if rings else "",
+        "pump": f"rail_T DC sweeps of up, down and idle current at {listed} C, vreg from "
+                f"tutrin_regulator; {where}",
+        "regulator": f"rail_T operating point, AC run and DC sweep at {listed} C, loaded by "
+                     f"kit resistors drawing the running ring's mean current at vmid; the held "
+                     f"span is clipped to the ring table's rails and, where the regulator "
+                     f"stopped short of the ramp's top with the running ring, to that top; "
+                     f"{where}",
         "pfd_reset_s": f"pfd transient, aligned inputs, pump as load; {where}",
         "div_delay_s": f"ring_T run at {bench.temp:g} C, ring edge to div edge in the "
                        f"windows within 60 mV of vmid, N = 16; {where}",
         "filter": f"filter AC run at {bench.temp:g} C; {where}",
-        "window": f"window DC sweeps up and down at {bench.temp:g} C; {where}",
+        "window": f"window transient, rail ramped through each tap at "
+                  f"{WINDOW_RATE / 1e3:g} mV/us both ways, at {bench.temp:g} C; {where}",
         "noise": ".noise at the window floor (pump both on, rail with the ring's mean load, "
                  "filter series source); an estimate from device noise",
         "ring_pn": f"ISF from {ISF_KICKS} kicks of {ISF_CHARGE * 1e15:g} fC and .noise at "
@@ -1308,13 +1438,39 @@ def corner_temps(temp):
     return [float(temp)] + [t for t in TEMP_ENDS if abs(t - float(temp)) > 0.01]
 
 
+def rail_noise_table(path):
+    """Lines of the rail, resistor, pump and bias noise of a plant file."""
+    plant = Plant.from_json(path)
+    lines = [f"# noise of {Path(path).name}: corner {plant.corner}, {plant.ring_pn.get('temp_c')} C, "
+             f"rail at the window floor ({plant.window_v[0]:.3f} V)",
+             f"# {plant.source.get('noise', '')}",
+             f"{'f_hz':>10} {'rail_nv':>9} {'resistor_nv':>12} {'pump_on_pa':>11} {'bias_on_pa':>11}"]
+    for index, freq in enumerate(plant.noise_f_hz):
+        lines.append(f"{freq:10.3g} {math.sqrt(plant.noise['rail'][index]) * 1e9:9.2f} "
+                     f"{math.sqrt(plant.noise['resistor'][index]) * 1e9:12.2f} "
+                     f"{math.sqrt(plant.noise['pump'][index]) * 1e12:11.2f} "
+                     f"{math.sqrt(plant.noise['bias'][index]) * 1e12:11.3f}")
+    return lines
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Characterise one corner into a Plant file.")
-    parser.add_argument("corner", choices=sorted(CORNER_TEMPS))
-    parser.add_argument("out")
+    parser = argparse.ArgumentParser(description="Characterise one corner into a Plant file, "
+                                                 "or print the noise of a plant file.")
+    parser.add_argument("corner", help="tt, ss or ff, or 'noise' to print a plant's noise")
+    parser.add_argument("out", help="the plant file to write (or to read, with 'noise')")
     parser.add_argument("--work", default=None)
     parser.add_argument("--generator", default=None)
     args = parser.parse_args(argv)
+    if args.corner == "noise":
+        try:
+            print("\n".join(rail_noise_table(args.out)))
+        except (ValueError, KeyError) as error:
+            sys.stderr.write(f"characterise: {error}\n")
+            return 1
+        return 0
+    if args.corner not in CORNER_TEMPS:
+        sys.stderr.write(f"characterise: unknown corner {args.corner}\n")
+        return 2
     temp, vdd = CORNER_TEMPS[args.corner]
     folder = Path(f"build/signoff/tutrin.sim.model/spec/model/{args.corner}")
     header = os.environ.get("SIGNOFF_HEADER") or folder / "header.spice"

@@ -43,9 +43,7 @@ class Plant:
     the R-C branch. ring_pn holds the free ring's one-sided phase noise as
     S(f) = white / f^2 + flicker / f^3 in rad^2/Hz, with the band, VREG
     (vreg_v), frequency (f_hz) and temperature (temp_c) it was taken at.
-    source names the run that measured each group. corner_temp_c is the
-    corner's own temperature, at which the model's jitter and cold start are
-    taken.
+    source names the run that measured each group.
     """
 
     corner:         str
@@ -73,7 +71,6 @@ class Plant:
     ring_pn:        dict = field(default_factory=dict)
     f_ref:          float = 25e6
     source:         dict = field(default_factory=dict)
-    corner_temp_c:  float = float("nan")
 
     def __post_init__(self):
         for name in SHAPES:
