@@ -12,8 +12,9 @@ up and down mismatch.
 Fix: the pump is on from the operating point. The PFD would then hold DN
 from the first div edge until a reference edge came, so a first run with the
 reference idle finds the first div edge after the ring's release, and the
-transistor run repeats it with the reference's first edge placed there. Six
-lead cycles come before the ten counted cycles. At ss the phase error then
+transistor run repeats it with the reference's first edge placed there. Lead
+cycles (six in the ss run below, four since) come before the ten counted
+cycles. At ss the phase error then
 stayed within -500 ps, from the rail's release transient (vreg 15 mV high at
 the first div edge), and the static phase read 117 ps over the counted
 cycles, against 20 ps in the settling run. The release transient is still
