@@ -55,7 +55,7 @@ SETTLE_PHASE = 0.5e-12      # phase error drift, s a cycle
 SETTLE_VCTRL = 2e-6         # vctrl drift, V a cycle
 WINDOW = 20                 # cycles of the lock figures
 
-LEAD_CYCLES = 4             # transistor run: the pump's own start is taken up
+LEAD_CYCLES = 10            # transistor run: the pump's own start is taken up
 LOCKED_CYCLES = 10          # transistor run before the phase step
 PHASE_STEP = 1e-9           # reference delayed by this
 STEP_CYCLES = 10            # cycles compared after the step
