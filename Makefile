@@ -169,7 +169,7 @@ loop-full: build
 	mkdir -p $(RECORD) build/runs
 	for corner in $(LOOP_CORNERS); do \
 	  { TUTRIN_LOOP=whole signoff sim signoff/tutrin.toml loop --corner $$corner \
-	      --out build/runs/loop_full_$$corner > build/runs/loop_full_$$corner.log 2>&1; \
+	      --out build/runs/loop_full_$$corner > build/runs/loop_full_$$corner.log 2>&1 || true; \
 	    { echo "# whole transistor loop at $$corner"; \
 	      cat build/runs/loop_full_$$corner/spec/loop/$$corner/command.log \
 	        build/runs/loop_full_$$corner.log || echo "no figures at $$corner"; } \

@@ -26,3 +26,8 @@ The halved time step moved the settling run's lock figures at tt from
 loop bench at tt with its own steps (40 ps in the scan, settling and
 transistor runs). Both runs settled at cycle 100. The half-step transistor
 run was not completed, so power_mw and static_phase_ps were not compared.
+
+The whole transistor loop at tt (make loop-full with LOOP_CORNERS=tt) reached
+cycle 40 of its closed loop, with the phase error still drifting by 10 ps a
+cycle, before the bench's 45-minute limit stopped it. The ss and ff runs of
+that target have not been made.
