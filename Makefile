@@ -20,7 +20,7 @@ RTL         := $(wildcard rtl/*.sv)
 .PHONY: all build venv lock test unit signoff pending clean \
         tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias lvshift synth logic \
         regulator-stability regulator-noise crossings supply-cold loopgain crossings-io \
-        plants $(addprefix plant-,tt ss ff)
+        plants $(addprefix plant-,tt ss ff) loop-full loop-step
 
 all: build
 
@@ -43,7 +43,7 @@ build: venv
 	mkdir -p build
 
 # ------------------------------------------------------------------------------
-# Main job: the transistor loop at typical
+# Main job: the loop bench at typical
 # ------------------------------------------------------------------------------
 
 lock: build
@@ -221,6 +221,8 @@ regulator-stability regulator-noise: build
 # ------------------------------------------------------------------------------
 # Characterised plants for the logic bench, and their recorded figures
 # ------------------------------------------------------------------------------
+# whole transistor loop from the preset, failures recorded too
+LOOP_CORNERS ?= tt ss ff
 
 # The model bench writes each plant before it runs the model, so a model
 # failure still leaves a plant; a missing plant fails the target. Corners may
@@ -247,6 +249,27 @@ $(addprefix plant-,$(PLANT_CORNERS)): plant-%: build
 	  grep -E "^modelbench: |^info: |^[a-z_0-9]+ = " build/plants/$*/spec/model/$*/command.log; \
 	  grep -E "^row " build/plants/$*.log || true; } > build/plants/$*.record
 	cat build/plants/$*.record
+
+loop-full: build
+	mkdir -p $(RECORD) build/runs
+	for corner in $(LOOP_CORNERS); do \
+	  { TUTRIN_LOOP=whole signoff sim signoff/tutrin.toml loop --corner $$corner \
+	      --out build/runs/loop_full_$$corner > build/runs/loop_full_$$corner.log 2>&1 || true; \
+	    { echo "# whole transistor loop at $$corner"; \
+	      cat build/runs/loop_full_$$corner/spec/loop/$$corner/command.log \
+	        build/runs/loop_full_$$corner.log || echo "no figures at $$corner"; } \
+	      > $(RECORD)/loop_full_$$corner.txt; } & \
+	done; wait
+	cat $(patsubst %,$(RECORD)/loop_full_%.txt,$(LOOP_CORNERS))
+
+# loop bench at typical with every time step halved
+loop-step: build
+	mkdir -p $(RECORD) build/runs
+	TUTRIN_STEP_SCALE=0.5 signoff sim signoff/tutrin.toml loop --corner tt \
+	  --out build/runs/loop_step > build/runs/loop_step.log 2>&1 || true
+	{ echo "# loop bench at tt, every time step halved"; \
+	  cat build/runs/loop_step/spec/loop/tt/command.log build/runs/loop_step.log \
+	    || echo "no figures"; } | tee $(RECORD)/loop_step.txt
 
 clean:
 	rm -rf build

@@ -13,6 +13,8 @@ The table lists each file with its target, deck and conditions.
 | File | Target | Deck | Conditions |
 |---|---|---|---|
 | dr3_preset_offset.txt | dr3 | loop bench with both presets moved by +5 and -5 mV | ss |
+| loop_full_tt.txt, loop_full_ss.txt, loop_full_ff.txt | loop-full | loop bench, whole transistor loop from the preset | tt, ss, ff |
+| loop_step.txt | loop-step | loop bench with every time step halved, stopped by hand after its settling run | tt |
 | dr5_charge_pump.txt | dr5 | bench/cp.sp | tt, ss, ff |
 | loop_gain.txt | loopgain | bench/ring_gain.sp and bench/cp.sp, then tutrin.loopgain | tt, ss, ff at -40 and 125 C |
 | dr7_preset.txt | dr7 | bench/preset.sp | ss 1.71 V -40 C, ff 1.71 V 125 C |
@@ -33,4 +35,16 @@ The table lists each file with its target, deck and conditions.
 A corner named alone runs at its own supply and temperature (tt 1.8 V 27 C,
 ss 1.71 V 125 C, ff 1.89 V -40 C). dr3 takes about 32 CPU-minutes a run, so
 its two runs were not repeated with the other files, and its record keeps the
-figures of the earlier run.
+figures of the earlier run. It was made with the first cut's whole
+transistor loop bench, before the two-run form.
+
+The halved time step moved the settling run's lock figures at tt from
+5.54 to 5.90 ps pk-pk and from 7.64 to 7.88 ppm (6.5% and 3.1%), against the
+loop bench at tt with its own steps (40 ps in the scan, settling and
+transistor runs). Both runs settled at cycle 100. The half-step transistor
+run was not completed, so power_mw and static_phase_ps were not compared.
+
+The whole transistor loop at tt (make loop-full with LOOP_CORNERS=tt) reached
+cycle 40 of its closed loop, with the phase error still drifting by 10 ps a
+cycle, before the bench's 45-minute limit stopped it. The ss and ff runs of
+that target have not been made.
