@@ -246,3 +246,265 @@ Cases the reviewer worked and found to pass include tt at every N (G = 344,
 1.7 MHz, 1.1 dB), ss at every N (about 1.04 MHz, 1.3 dB), the band-step phase
 error (3.9 ns at ss), the tracker bursts, the range rows, the preset settling
 and the reference spur estimate.
+
+4. Repairs after the first cut
+==============================
+
+The first transistor cut was measured against the plan, and the faults it
+showed were fixed at their causes in the second cut. No limit was eased. The
+table gives each case, its severity, the fix and the test or run that covers
+it. Figures come from the schematics unless the model is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The pump's NMOS-diode replica did not track a ring whose pfet_01v8
+       pull-ups work near threshold. G ran from 227 to 524 A.Hz/V, and ss,
+       -40 C, N = 16 gave 2.40 MHz, 2.47 dB and 44 deg in a linear model.
+       The matching amplifier left its replica midpoint 146 mV above vctrl.
+     - Serious
+     - The replica is a pfet_01v8 diode at the ring's length run at high
+       current density, so Icp = (VREG - Vsg)/(2 Rb). G now runs from 507 to
+       804 A.Hz/V, a G R spread of 1.32 over tt, ss, ff, both temperature
+       ends, N = 16 and 20 and the window's span. The matching amplifier's
+       tail is half of Icp, so its pair sits balanced. A 20 mV vctrl step
+       moves the up current by under 10% at 20 ns and under 0.3% after
+       100 ns. The filter is 9.5 kOhm, 110 pF and 2.8 pF.
+     - ``make loopgain`` (doc/runs/loop_gain.txt), ``make dr5``, and the
+       model's bandwidth and peaking rows, each case printed with its G,
+       VREG and band: 1.22 to 1.42 MHz and 1.08 dB or less at tt and ss.
+       Open: ff with the second-cut cells is judged only in CI.
+   * - R4-2
+     - The 20 um2 regulator pair gave 124, 49, 24 and 22 nV/rtHz at 10 kHz,
+       100 kHz, 1 MHz and 10 MHz (ss, 125 C), 11 to 12 ps of jitter alone.
+     - Serious
+     - The 240 um2 pair is restored with a 240 uA tail and 24 pF, 0.53 kOhm
+       compensation. The rail reads 36.8, 15.5, 9.3 and 8.3 nV/rtHz at the
+       window floor (ss, 125 C), with a phase margin of 60 deg or more.
+     - ``make regulator-noise``, ``make regulator-stability``, and the
+       model's jitter row by source: 8.4 ps at ss (rail 4.5 ps, estimate
+       from .noise and the ISF).
+   * - R4-3
+     - Every deck set device bypass, which moved vctrl by half a millivolt in
+       250 ns where the circuit moves it by 5 to 9 uV. Lock figures came
+       from a run that had not settled.
+     - Serious
+     - No deck sets bypass. The loop bench's settling run must pass a stated
+       test (phase error drift under 0.5 ps and vctrl drift under 2 uV a
+       cycle over the last 20 cycles, within 300 cycles) or the bench fails.
+       The note that shrank the regulator pair is corrected.
+     - Lock and count rows at every corner. doc/runs/loop_step.txt: halving
+       the step moved the settling run's figures at tt by 6.5% and 3.1%.
+       doc/notes/regulator-input-coupling.md holds the run with and without
+       bypass.
+   * - R4-4
+     - The ring bench's rail probe sat inside the release overshoot, so
+       f_high read 585 MHz where a settled run gives about 573.
+     - Fatal (for the layout)
+     - Each window is judged settled, and each band is carried to 1.0 and
+       1.4 V along its local slope from 1.05 and 1.35 V points. f_high reads
+       576.0 MHz at ss, 125 C, and f_high at ss over f_low at ff is 1.76.
+     - range_low, range_high, band_overlap, band_step at every corner and
+       both temperature ends.
+   * - R4-5
+     - Cycling the regulator without hold restarted a stopped ring from its
+       DC point.
+     - Serious
+     - Hold and preset stay asserted while the regulator is off.
+     - Logic bench, case stopped_ring_recovery.
+   * - R4-6
+     - The supply bench judged points the loop never holds, on an unsettled
+       rail, and several decks used an ideal bias or an ideal vctrl source.
+     - Moderate
+     - The supply bench is a command bench at the search's lock points for
+       N = 16 and 20, band 0 at 1.0 V, band 31 at 1.4 V and the window
+       floor, each on a settled rail. Every deck takes its bias from
+       tutrin_bias and drives vctrl through the loop filter.
+     - supply_rejection (0.054 to 0.069% at tt, ss and ff). Open: 0.161% at
+       the ss, -40 C, 1.71 V crossing (make supply-cold).
+   * - R4-7
+     - 13 of 25 planted measurement bugs passed the tests, and the README
+       table judged met and missed itself.
+     - Serious
+     - Known-answer tests of every measurement and loop-bench figure, each
+       planted bug checked by hand. The results table is built from
+       signoff's own verdicts and fails on anything it cannot read.
+     - tests/test_measure.py, test_loopbench.py, test_results.py,
+       test_cputime.py.
+   * - R5-1
+     - A reference just past the bank locked at a pinned band with no flag.
+     - Moderate
+     - Pump and regulator are characterised over 0.92 to 1.48 V, and the
+       logic's lock timeout runs in every mode.
+     - Logic bench, case unreachable_reference_sets_err_range (8% beyond the
+       rail limits, tracking on and off).
+   * - R5-2
+     - Supply rejection at the cold window floor needs -34 dB at 10 MHz.
+     - Serious
+     - The supply bench runs the window floor; its cold crossing is a
+       recorded run.
+     - Open: the rail passes 0.125 mV of the 5 mV ripple at ss, -40 C,
+       1.71 V (about -32 dB), 0.154% at the floor (doc/runs/supply_cold.txt).
+   * - R5-3
+     - Jitter's worst point is the window floor, and the resistor term needs
+       Icp of 10 uA or more.
+     - Serious
+     - Jitter is taken at the floor for N = 16 and 20. Icp is 11.6 uA or
+       more at ss, 125 C.
+     - Model's jitter row (8.4 ps at ss). Open: Icp is 5.7 to 9.5 uA at the
+       -40 C lock points, where the jitter row is not judged.
+   * - R5-4
+     - The start-up sequence took about 11.5 us before acquisition.
+     - Minor (stretch)
+     - An 8-cycle early decision for each search bit, 32-cycle lock windows
+       and a 2-cycle settling.
+     - cold_start: 8.3 to 9.6 us (model).
+   * - R3-3
+     - The supply sensitivity at the ff lock point was not in the supply
+       bench.
+     - Minor
+     - The supply bench runs each corner's lock points.
+     - supply_rejection row.
+   * - R3-5
+     - At 1.89 V the window's top tap trips above 1.4 V, beyond the span over
+       which regulator and pump were held.
+     - Minor
+     - Pump and regulator are characterised to 1.48 V, and the rail holds to
+       1.48 V at ss.
+     - Regulator bench. Open: rail_max_v is 1.40 V at tt and ff because the
+       1.48 V point does not settle there.
+   * - R3-6
+     - The held ring draws 7 to 8 mA, beyond the load over which the
+       regulator was characterised.
+     - Minor
+     - The stability run covers a measured ring load of 0.66 to 7.7 mA.
+     - ``make regulator-stability``: 60.2 deg or more.
+
+5. Review of the second cut's plan
+==================================
+
+The second cut changed the pump's replica, the loop filter, the regulator's
+input stage, the supply and loop benches and the logic's sequence. The
+specification and a summary of those changes were given to a fresh reviewer,
+who worked cases by arithmetic and a sampled linear loop model (no circuit
+simulation). The findings and what was done with them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6-1
+     - A regulator that meets -26 dB at 10 MHz passes 0.25 mV of the 5 mV
+       ripple. At ss, -40 C and the window floor (Kvco/f of 9 per volt) the
+       period moves 0.23%. Band 0 at 1.0 V lies below every floor at that
+       crossing and needs -35 to -37 dB.
+     - Serious
+     - Not fixed. The regulator's target is -34 dB at the cold floor.
+     - supply-cold run: 0.161% (band 0, 1.0 V) and 0.154% (floor) at ss,
+       -40 C, 1.71 V; the lock points pass. Listed as open.
+   * - R6-2
+     - With G normalised, Icp at the jitter point is set by G. At the floor
+       the resistor term can reach 7.7 to 8.3 ps against 6.5 ps.
+     - Moderate
+     - None needed at ss, 125 C, where Icp is 11.6 uA or more.
+     - Model's jitter row at ss: resistor 6.1 ps, total 8.4 ps.
+   * - R6-3
+     - The transistor run starts from filter voltages found with a fitted
+       behavioural ring. A fit error shows as a frequency step at the start,
+       which adds to the phase step's response and pollutes model_err_pct.
+     - Serious
+     - Partly met. The transistor run has 10 lead cycles before its 10
+       counted cycles and the step. The model is not given the measured
+       drift before the step.
+     - model_agreement row. Open.
+   * - R6-4
+     - The vmid preset is slower with 110 pF, and the first search bit comes
+       before vctrl has reached vmid at the cold crossing.
+     - Moderate
+     - Not fixed.
+     - bench/preset.sp at ss, 1.71 V, -40 C leaves vctrl 19.6 mV below vmid
+       at 1.92 us. Listed as open.
+   * - R6-5
+     - At ss, 125 C and the window's top, the replica's density cap gives
+       G of about 469 A.Hz/V, below the designed 510.
+     - Minor
+     - None needed: the loop tolerates G from about 400 to 1100.
+     - Model's bandwidth rows at every N and VREG.
+   * - R6-6
+     - In manual mode a wrong BAND times out and a corrected BAND does not
+       restart the sequence.
+     - Minor
+     - A BAND write in manual mode restarts the sequence.
+     - Logic bench.
+   * - R6-7
+     - The pclk-domain counter could stay unknown after reset, since pclk
+       has no edges while hold is asserted.
+     - Minor
+     - Checked against the RTL.
+     - Icarus reset test (0 unknown outputs).
+   * - R6-8
+     - Cold start can pass 10 us when a search bit takes the 16-cycle
+       extension.
+     - Minor (stretch)
+     - None. The row gates nothing.
+     - cold_start: 8.3 to 9.6 us (model).
+
+The reviewer also worked these cases and found them to pass: bandwidth and
+peaking over G of 510 to 800 with R at +/-15% and MIM at +/-11.5% (1.04 to
+1.74 MHz, 1.45 dB or less), a 3% band step (5.3 ns peak divided phase error),
+the tracker against the ramp, the lock windows and loss-of-lock sums, the lock
+timeout, the stopped ring, the search thresholds, the start-up order, the
+settling test (passes at 80 to 260 cycles in the linear model) and the up
+source's headroom at a 1.4 V rail.
+
+6. Cases found at the crossings
+===============================
+
+Each block's shortest bench was run once outside CI at the crossings that the
+specification's ranges allow: ss devices at -40 C and 1.71 V, ff devices at
+125 C and 1.71 V, ss devices with low passives and ff devices with high
+passives (``make crossings`` and ``make crossings-io``). The divider, output
+buffer, level shifter, PFD and ring start pass at every crossing. The cases
+below failed, and each is listed as open unless a fix is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X-1
+     - tutrin_bias gives 6.6 uA a port at ss, -40 C and with ff devices and
+       high passives at -40 C. The regulator's rail then tops out at 1.200 V
+       (ss) and 1.347 V (ff, high passives) against 1.4 V, and the ring's
+       release pulls the rail from 1.40 to 1.10 V for about 280 ns.
+     - Serious
+     - See the datasheet, section 6.
+     - doc/runs/crossings.txt
+   * - X-2
+     - With the same 6.6 uA the window's high comparator loses its
+       hysteresis at ss, -40 C, 1.71 V (-0.017 mV against 10 to 20 mV).
+     - Moderate
+     - See the datasheet, section 6.
+     - doc/runs/crossings.txt
+   * - X-3
+     - The pump's charge per aligned cycle has not settled within the cp
+       bench's window at ff with high passives (2.0 fC between windows).
+     - Minor
+     - None yet.
+     - doc/runs/crossings_divider_buffer.txt
