@@ -12,12 +12,16 @@ the loop-filter voltage through a unity-gain regulator, and a five-bit capacitor
 bank places the ring in one of 32 bands. The feedback divider is a TSPC 4/5
 prescaler with pulse-swallow counters, N = 4P + S with P = 4 and S = 0 to 4.
 
-The charge pump is gain-normalised. Its current is taken from a replica of the
-ring rail, Icp = k (VREG - VGS)/Rb, with Rb in the loop-filter resistor's
-material. The ring's gain falls as VREG rises while Icp rises with it, and with
-a capacitor bank Kvco/N does not depend on N. The loop gain Icp Kvco/N therefore
-stays within a narrow range over corners, temperature, band and N, and Icp R does
-not follow the resistor corner.
+The charge pump is gain-normalised. Its current comes from a replica of the
+ring's limiting device, a pfet_01v8 diode at the ring's length on VREG driving
+Rb, so Icp = (VREG - Vsg)/(2 Rb) with Rb in the loop-filter resistor's
+material. The ring's frequency goes as (VREG - Vt)^a, so Kvco/f = a/(VREG - Vt)
+and the loop gain G = Icp Kvco/N = Icp (Kvco/f) fref depends neither on band,
+N nor, to first order, VREG and temperature. Icp R does not follow the
+resistor's corner. Over tt, ss and ff at -40 and 125 C, N = 16 and 20 and the
+span the tracker allows, G runs from 507 to 804 A.Hz/V, a spread of 1.32
+(``make loopgain``, schematic). The loop filter is 9.5 kOhm in series with
+110 pF, with 2.8 pF across.
 
 2. Blocks and ports
 ===================
@@ -37,7 +41,7 @@ their ports in order. Logic levels are 0 to vdd unless VREG is named.
      - Beta multiplier with start-up, 10 uA from each ib port
    * - tutrin_regulator
      - vdd vss en vctrl ibias vreg
-     - OTA and PMOS pass device, 50 pF on vreg, vreg = vctrl
+     - OTA and PMOS pass device, 100 pF on vreg, vreg = vctrl
    * - tutrin_ring
      - vreg vss hold b0 b1 b2 b3 b4 p0 n0 p1 n1 p2 n2 p3 n3
      - Four-stage pseudo-differential ring and five-bit bank
@@ -227,11 +231,6 @@ The duty-cycle corrector's bench reports the duty cycle of outp and of outn,
 each measured at half supply, and the worst of the two is the figure. A
 measurement at the differential crossing alone would hide an error that both
 outputs share.
-
-The model's bandwidth, peaking and jitter figures, and the supply bench's
-figure, are the worst over every VREG that the tracker allows, 1.0 and 1.4 V
-included, where band 0 or 31 is held. Jitter is budgeted at the highest Kvco
-found over that range.
 
 5. Closed loop on transistors
 =============================
