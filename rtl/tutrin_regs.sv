@@ -54,10 +54,11 @@ module tutrin_regs (
     // Strobes to the sequencer
     // -------------------------------------------------------------------------
 
-    // Raising enable or changing manual starts again; a valid N always does.
-    assign restart    = (write_divn && n_valid)
-                        || (write_ctrl && reg_wdata[0] && (!enable || reg_wdata[2] != manual));
+    // Raising enable or changing manual starts again, and so does a valid N
+    // or a band written in manual mode.
     assign band_load  = reg_we && reg_addr == BAND && manual;
+    assign restart    = (write_divn && n_valid) || band_load
+                        || (write_ctrl && reg_wdata[0] && (!enable || reg_wdata[2] != manual));
     assign band_value = reg_wdata[4:0];
 
     // -------------------------------------------------------------------------

@@ -5,8 +5,9 @@
 import pytest
 
 from tutrin import control
-from tutrin.control import (Controller, ControlError, DIVN, ERROR, ERROR_LOL, ERROR_N,
-                            gray, gray_to_binary, search_verdict, window_in_lock)
+from tutrin.control import (BAND, CTRL, CTRL_ENABLE, CTRL_MANUAL, CTRL_TRACK, Controller,
+                            ControlError, DIVN, ERROR, ERROR_LOL, ERROR_N, ERROR_RANGE, gray,
+                            gray_to_binary, search_verdict, window_in_lock)
 
 
 # ------------------------------------------------------------------------------
@@ -163,6 +164,53 @@ def test_n_out_of_range_is_refused_and_flagged():
     controller.write(ERROR, ERROR_N)
     run(controller, ring, 1)
     assert controller.read(ERROR) == 0
+
+
+class NarrowRing(IdealRing):
+    """A ring whose pump pulls in only from the band nearest the target."""
+
+    def count(self, outputs):
+        if outputs.hold:
+            return 0
+        pulled = outputs.en_cp and abs(outputs.band - self.centre) < 1
+        ratio = 1.0 if pulled else 1.025 ** (outputs.band - self.centre)
+        self.phase += 4 * ratio
+        edges = int(self.phase)
+        self.phase -= edges
+        return edges
+
+
+def parked_in_manual_mode(band):
+    controller, ring = Controller(), NarrowRing()
+    controller.write(CTRL, CTRL_ENABLE | CTRL_TRACK | CTRL_MANUAL)
+    run(controller, ring, 1)
+    controller.write(BAND, band)
+    trace = run(controller, ring, 700)
+    assert trace[-1].flags == ERROR_RANGE
+    assert not trace[-1].en_cp and trace[-1].preset and trace[-1].band == band
+    return controller, ring
+
+
+@pytest.mark.parametrize("wrong, right", [(5, 20), (31, 20)])
+def test_band_written_in_manual_mode_restarts_after_err_range(wrong, right):
+    controller, ring = parked_in_manual_mode(wrong)
+    assert controller.state_name == "HALT"
+    controller.write(BAND, right)
+    trace = run(controller, ring, 2)
+    assert controller.state_name == "POWER"
+    assert trace[-1].band == right
+    trace = run(controller, ring, 300)
+    assert trace[-1].locked and trace[-1].band == right
+    # the flag stays until it is cleared
+    assert trace[-1].flags == ERROR_RANGE
+
+
+def test_band_written_in_automatic_mode_neither_loads_nor_restarts():
+    controller, ring = locked_controller()
+    band = controller.band
+    controller.write(BAND, band - 3)
+    trace = run(controller, ring, 50)
+    assert all(out.locked and out.band == band for out in trace)
 
 
 @pytest.mark.parametrize("arguments", [(-1, 0, 0), (2.5, 0, 0), (None, 0, 0), (4, 2, 0),

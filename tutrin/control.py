@@ -254,10 +254,10 @@ class Controller:
         write_divn = addr == DIVN
         write_error = addr == ERROR
         n_valid = N_MIN <= data <= N_MAX
-        restart = (write_divn and n_valid) or (
+        band_load = addr == BAND and bool(self.manual)
+        restart = (write_divn and n_valid) or band_load or (
             write_ctrl and bool(data & CTRL_ENABLE)
             and (not self.enable or bool(data & CTRL_MANUAL) != bool(self.manual)))
-        band_load = addr == BAND and self.manual
         band_value = data & 31
 
         # band search, combinational part

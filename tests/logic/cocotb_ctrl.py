@@ -8,7 +8,7 @@ from harness import BenchError, ClosedLoop, load_plant, ring_hz, step_volts
 from tutrin.control import (BAND, CTRL, CTRL_ENABLE, CTRL_MANUAL, CTRL_TRACK, DIVN, ERROR,
                             ERROR_LOL, ERROR_N, ERROR_NOCLK, ERROR_RANGE)
 
-PLANTS = ("example",)
+PLANTS = ("example", "tt", "ss", "ff")
 ROOM_C = 27.0
 LOCK_WITHIN = 400          # cycles from reset release to lock, with margin
 TIMEOUT_WITHIN = 720       # release at about 150, then the 512-cycle timeout
@@ -159,6 +159,36 @@ async def timeout_in_manual_mode_until_n_is_written(dut):
     released = await bench.run(60, until=lambda pins: pins["en_cp"] == 1)
     if released is None or bench.pins["flags"] != ERROR_RANGE:
         raise BenchError("writing N did not start the sequence again")
+    bench.check_twin()
+
+
+@cocotb.test()
+async def timeout_in_manual_mode_until_band_is_written(dut):
+    model = load_plant("example")
+    bench, _ = await lock_from_cold(dut, model, 20)
+    band = bench.pins["band"]
+    target = ring_hz(model, band, bench.vmid, ROOM_C)
+    if ring_hz(model, 0, model.rail_max_v, ROOM_C) >= target:
+        raise BenchError(f"band 0 reaches the lock of band {band}, so it is no wrong band")
+    bench.write(CTRL, CTRL_ENABLE | CTRL_MANUAL)
+    bench.write(BAND, 0)
+    at = await bench.run(TIMEOUT_WITHIN, until=lambda pins: pins["flags"] & ERROR_RANGE)
+    if at is None or bench.pins["band"] != 0:
+        raise BenchError(f"manual band 0: no err_range within {TIMEOUT_WITHIN} cycles")
+    await bench.run(100)
+    if bench.pins["en_cp"] or not bench.pins["preset"]:
+        raise BenchError("the loop moved after err_range in manual mode")
+
+    bench.write(BAND, band)
+    await bench.run(3)
+    if not bench.pins["hold"] or bench.pins["band"] != band:
+        raise BenchError("writing the band did not start the sequence again")
+    relocked = await bench.run(LOCK_WITHIN, until=locked)
+    if relocked is None or bench.pins["band"] != band or bench.pins["flags"] != ERROR_RANGE:
+        raise BenchError(f"no lock on band {band} after the write (band "
+                         f"{bench.pins['band']}, flags {bench.pins['flags']:#x})")
+    log(dut, f"err_range at cycle {at}, lock on band {band} at cycle {relocked}")
+    await hold_lock(bench, 100, ERROR_RANGE)
     bench.check_twin()
 
 
