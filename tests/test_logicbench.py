@@ -75,17 +75,21 @@ def test_missing_empty_or_garbled_results_fail(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_reset_count_is_read():
-    assert read_reset("reset checks = 302\nunknown_outputs = 3\n$finish\n") == 3
-    assert read_reset("reset checks = 302\nunknown_outputs = 0\n") == 0
+    assert read_reset("reset order = 1\nreset checks = 302\nunknown_outputs = 3\n$finish\n",
+                      1) == 3
+    assert read_reset("reset order = 0\nreset checks = 302\nunknown_outputs = 0\n", 0) == 0
 
 
 @pytest.mark.parametrize("text", [
-    "reset checks = 302\n",
-    "unknown_outputs = 0\n",
-    "reset checks = 0\nunknown_outputs = 0\n",
-    "reset checks = 302\nunknown_outputs = x\n",
-    "reset checks = 302\nunknown_outputs = 0\nunknown_outputs = 0\n",
+    "reset order = 0\nreset checks = 302\n",
+    "reset order = 0\nunknown_outputs = 0\n",
+    "reset order = 0\nreset checks = 0\nunknown_outputs = 0\n",
+    "reset order = 0\nreset checks = 302\nunknown_outputs = x\n",
+    "reset order = 0\nreset checks = 302\nunknown_outputs = 0\nunknown_outputs = 0\n",
+    "reset checks = 302\nunknown_outputs = 0\n",
+    "reset order = 2\nreset checks = 302\nunknown_outputs = 0\n",
+    "reset order = 0\nreset order = 0\nreset checks = 302\nunknown_outputs = 0\n",
 ])
 def test_reset_output_that_is_missing_or_garbled_fails(text):
     with pytest.raises(BenchError):
-        read_reset(text)
+        read_reset(text, 0)

@@ -22,6 +22,8 @@ SEED = 20261220
 SUMMARY = re.compile(r"\*\* TESTS=(\d+) PASS=(\d+) FAIL=(\d+) SKIP=(\d+)")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.M)
 CHECKED = re.compile(r"^reset checks = (\d+)$", re.M)
+ORDER = re.compile(r"^reset order = (\d+)$", re.M)
+RESET_ORDERS = (0, 1, 2, 3)
 
 
 class BenchError(RuntimeError):
@@ -76,7 +78,9 @@ def read_results(xml_path, log_text):
     return failed, passed
 
 
-def read_reset(log_text):
+def read_reset(log_text, order):
+    if ORDER.findall(log_text) != [str(order)]:
+        raise BenchError(f"the reset test did not report order {order}")
     unknown = UNKNOWN.findall(log_text)
     checked = CHECKED.findall(log_text)
     if len(unknown) != 1 or len(checked) != 1:
@@ -118,17 +122,23 @@ def run_cases(work, cases=None):
 
 
 def run_reset(work):
-    image = work / "reset.vvp"
-    compile_command = ["iverilog", "-g2012", "-o", str(image), "-s", "tb_reset",
-                       *map(str, sources()), str(BENCH / "tb_reset.sv")]
-    done = subprocess.run(compile_command, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise BenchError(f"iverilog failed on the reset test:\n{done.stderr}")
-    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=work)
-    (work / "reset.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"vvp failed on the reset test:\n{done.stderr}")
-    return read_reset(done.stdout)
+    """Unknown output bits summed over the orders of reset and pclk."""
+    unknown = 0
+    for order in RESET_ORDERS:
+        image = work / f"reset_{order}.vvp"
+        compile_command = ["iverilog", "-g2012", "-o", str(image), "-s", "tb_reset",
+                           f"-Ptb_reset.ORDER={order}", *map(str, sources()),
+                           str(BENCH / "tb_reset.sv")]
+        done = subprocess.run(compile_command, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise BenchError(f"iverilog failed on the reset test:\n{done.stderr}")
+        done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+                              cwd=work)
+        (work / f"reset_{order}.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise BenchError(f"vvp failed on the reset test, order {order}:\n{done.stderr}")
+        unknown += read_reset(done.stdout, order)
+    return unknown
 
 
 def cpu_seconds():
