@@ -180,8 +180,8 @@ async def timeout_in_manual_mode_until_band_is_written(dut):
         raise BenchError("the loop moved after err_range in manual mode")
 
     bench.write(BAND, band)
-    await bench.run(3)
-    if not bench.pins["hold"] or bench.pins["band"] != band:
+    released = await bench.run(60, until=lambda pins: pins["en_cp"] == 1)
+    if released is None or bench.pins["band"] != band:
         raise BenchError("writing the band did not start the sequence again")
     relocked = await bench.run(LOCK_WITHIN, until=locked)
     if relocked is None or bench.pins["band"] != band or bench.pins["flags"] != ERROR_RANGE:
