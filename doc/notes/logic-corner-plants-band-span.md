@@ -3,7 +3,7 @@
 The cold-start lock cases were run on the characterised plants at tt, ss and ff (27 C, N = 16
 to 20) with the logic bench. Every case locked, but in three the window comparator still
 flagged the rail after lock. At ss the rail settled at 1.259 V for N = 19, inside the 14 mV
-hysteresis below the 1.266 V top with win_hi still set, and at 1.282 V for N = 20. At ff it
+hysteresis below the 1.266 V top, and at 1.282 V for N = 20. At ff it
 settled at 1.126 V for N = 16, below the 1.133 V floor.
 
 The cause is the span of the band bank, not the logic. At the window centre band 31 runs at
