@@ -71,8 +71,11 @@ async def lock_after_cold_start(dut, plant, divn):
     log(dut, f"cold start {plant} N = {divn}: lock at cycle {at + 1}, "
              f"{(at + 1) / model.f_ref * 1e6:.2f} us, band {bench.pins['band']}")
     await hold_lock(bench, 300)
-    if bench.period.win_hi or bench.period.win_lo:
-        raise BenchError(f"rail {bench.period.vreg:.4f} V outside the window after lock")
+    # Beyond the window the band must be the end one it points past; there the
+    # band is held and lock is kept.
+    band = bench.pins["band"]
+    if (bench.period.win_hi and band != 31) or (bench.period.win_lo and band != 0):
+        raise BenchError(f"rail {bench.period.vreg:.4f} V outside the window at band {band}")
     if bench.pins["swallow"] != divn - 16:
         raise BenchError(f"s = {bench.pins['swallow']} for N = {divn}")
     bench.check_twin()
