@@ -446,14 +446,19 @@ simulation). The findings and what was done with them are listed below.
      - In manual mode a wrong BAND times out and a corrected BAND does not
        restart the sequence.
      - Minor
-     - A BAND write in manual mode restarts the sequence.
-     - Logic bench.
+     - A BAND write in manual mode restarts the sequence, in the RTL and its
+       Python copy alike.
+     - Logic bench, case timeout_in_manual_mode_until_band_is_written.
    * - R6-7
      - The pclk-domain counter could stay unknown after reset, since pclk
        has no edges while hold is asserted.
      - Minor
-     - Checked against the RTL.
-     - Icarus reset test (0 unknown outputs).
+     - None needed: the Gray count and both synchroniser stages already
+       reset asynchronously. The old reset test could not have shown such a
+       fault, so it now also checks the count handed to the reference domain,
+       in four orders of reset and pclk.
+     - logic_reset row (0 unknown bits), and the planted fault
+       pclk_count_reset_on_pclk (10 unknown bits).
    * - R6-8
      - Cold start can pass 10 us when a search bit takes the 16-cycle
        extension.
