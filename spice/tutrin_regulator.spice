@@ -25,12 +25,12 @@ XMPC  vbc   vbc   vdd  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 m=1 ad=0.435 as=0.4
 * triode up to a 1.45 V rail at 1.71 V in.
 XMN1  fr    vreg  tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 240 um2 for flicker, weak inversion at 120 uA
 XMN2  fl    vctrl tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches XMN1
-XMP3  fl    vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=14 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 140 uA, 120 for the pair and 20 folded
-XMP4  fr    vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=14 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches XMP3
-XMP5  ml    vbc   fl   fl  sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; body on the source for headroom
-XMP6  out1  vbc   fr   fr  sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches XMP5
-XMN7  ml    ml    vss  vss sky130_fd_pr__nfet_01v8 w=3 l=3 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 um long for flicker, mirror pole near 100 MHz
-XMN8  out1  ml    vss  vss sky130_fd_pr__nfet_01v8 w=3 l=3 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches XMN7
+XMP3  fl    vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=18 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 180 uA, 120 for the pair and 60 folded
+XMP4  fr    vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=18 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches XMP3
+XMP5  ml    vbc   fl   fl  sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 10 uA a finger as before, body on the source for headroom
+XMP6  out1  vbc   fr   fr  sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches XMP5
+XMN7  ml    ml    vss  vss sky130_fd_pr__nfet_01v8 w=3 l=3 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 um long for flicker, 20 uA a finger keeps the mirror pole near 100 MHz
+XMN8  out1  ml    vss  vss sky130_fd_pr__nfet_01v8 w=3 l=3 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches XMN7
 
 * ------------------------------------------------------------------------------
 * Compensation
@@ -46,7 +46,7 @@ Cbp_cc zc   vss   2.4p ; bottom-plate estimate, 10% of XCC
 
 * The pass device mirrors XMP10, so its gate follows vdd and its current is set
 * by XMN9 alone.
-XMN9  pgate out1  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; keeps out1 near 0.9 V at 1 mA
+XMN9  pgate out1  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; keeps out1 near 0.9 V at 1 mA, L = 1 um for its flicker noise
 XMP10 pgate pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 m=40 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 1:5 mirror, gate pole near 300 MHz
 XMPP  vreg  pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 m=200 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2000 um, L = 0.35 for output resistance at 0.31 V of drop
 

@@ -14,18 +14,31 @@ regulator bench failed the same way: the rail stayed at 1.348 V for 1.4 V and
 
 ## Cause
 
-At that crossing the ring draws 5.5 mA at 1.43 V, and the pass device has
-0.31 V across it with the threshold of a cold ss device. The likely cause,
-not yet confirmed by an operating-point run, is that the 1:5 mirror diode
-(XMP10) takes the current of XMN9 and holds the pass gate too high. The bias
-cell gives only 6.6 uA at both failing crossings (10.0 to 10.4 uA at tt,
-ss and ff, 17 uA with ss devices and low passives), because its current
-follows the resistor's corner and the temperature. Both failing cases are
-cold with a high or typical resistor, and the rail stops near 1.35 V whatever
-the set point, so the output stage's drive appears to scale with the bias.
+A transient of the 1.48 V point at ss, 1.71 V, -40 C, with the operating
+point of every regulator node and the drain currents of the first stage
+printed from 0 to 500 ns (scratch deck, schematic), showed a slewing first
+stage, not a limit of the output stage. The rail reached 1.48 V at about
+400 ns and then held it with the pass gate at 0.457 V, so the 1:5 mirror
+diode (XMP10) does not hold the gate too high at that crossing.
+
+When the ring is released, vctrl - vreg exceeds the pair's linear range. The
+tail (24 units of bias) is larger than each fold source (14 units), so the
+vctrl side starves its fold node (fl fell to 0.45 to 0.6 V) and the vreg side
+takes the rest of the tail. out1 is then charged through the 24 pF
+compensation capacitor with only twice the cascode current, 2 x 14 - 24 = 4
+units of bias. tutrin_bias gives 6.6 uA a port at both failing crossings, so
+out1 rose at about 0.7 mV/ns (17 uA measured in XMP6) and needed 0.19 V to
+reach the drive of a 5.5 mA load.
 
 ## Fix
 
-Not made. A stronger second stage or a 1:10 mirror would let the gate go
-lower, at some cost in phase margin, and then every rail and supply figure
-must be run again. The rail range rows are met at tt, ss and ff.
+The cascode current is tripled at the same current density: the fold
+sources are 18 units (XMP3, XMP4 at m = 18), the cascodes six fingers and the
+n-channel mirror three, so the slew current is 12 units of bias. XMN9 is
+twice as long and twice as wide, which keeps its gate voltage and reduces its
+flicker noise. At the same crossing the 1.48 V point settles within 75 ns of
+the ring's release.
+
+The rail noise at the window floor rose by about 6% (doc/runs/regulator_noise.txt)
+and the smallest phase margin fell from 60.2 to 57.0 degrees at ff, -40 C,
+1.4 V (doc/runs/regulator_stability.txt).
