@@ -33,8 +33,14 @@ Cw_t074 t074 vss 3f ; wire load
 * ------------------------------------------------------------------------------
 * High comparator (win_hi while vreg is above t074, releases below t073)
 * ------------------------------------------------------------------------------
+* Both tap switches are driven by full-swing complements of win_hi. With the
+* second switch on hix, refhi floated while hix crossed the NOR threshold, and
+* the rising win_hi kicked it up through XMHR1, against the hysteresis.
 XMHR1 refhi win_hi t074 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives a gate only
-XMHR2 refhi hix    t073 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives a gate only
+XMHR2 refhi hib    t073 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matches XMHR1, so their gate kicks cancel
+XMHI1 hib   win_hi vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum logic
+XMHI2 hib   win_hi vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
+Cw_hib hib  vss 2f ; wire load
 
 XMHT htail ibias vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 2.5 uA tail
 XMHA hd    vreg  htail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; area for offset

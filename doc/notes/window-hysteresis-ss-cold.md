@@ -10,12 +10,19 @@ that crossing.
 
 ## Cause
 
-tutrin_bias gives 6.6 uA a port at that crossing (16 uA at ff, 125 C), so the
-comparator's tail and the 2.5 uA sink on hix run at about two thirds of their
-design current. The mechanism inside the high comparator was not traced in
-this cut.
+A transient of the same deck with refhi, hix, hy and win_hi saved (scratch
+deck, schematic) showed win_hi chattering between 6.89 and 7.26 us while
+the rail rose by 1.6 mV. hix sat at 0.78 to 0.85 V, on the threshold of the
+output NOR, for about 0.8 us, because the second stage runs on 1.6 uA there.
+XMHR2 took its gate from hix and stayed off until hix fell well below that
+threshold, while XMHR1 was already turning off with the rising win_hi. refhi
+floated, and the rising win_hi kicked it up through the gate overlap of
+XMHR1 by 1 to 4 mV, which moved the threshold away from the rail. The bench
+found the first fall of win_hi inside the chatter, so the hysteresis read
+zero. In the low comparator the same kick raises reflo, the direction of its
+hysteresis, so it switched cleanly.
 
 ## Fix
 
-Not made. The case stays open: the high comparator must keep 10 to 20 mV of
-hysteresis with 6.6 to 16 uA of bias.
+XMHR2 now takes its gate from an inverter on win_hi (XMHI1, XMHI2), so both
+tap switches change together with full swing and their gate kicks cancel.
