@@ -23,3 +23,5 @@ carrying its mean current, the loop gain broken at the rail input of the pair
 (bench/regulator_loop.py stability) has at least 60.2 degrees of margin
 (doc/runs/regulator_stability.txt). Loads lighter than the running ring were
 not run again.
+After the cascode current was tripled (regulator-rail-high-ss-cold.md), the
+same runs give at least 57.0 degrees.

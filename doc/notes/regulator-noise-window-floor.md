@@ -26,3 +26,7 @@ fell to 51.8 degrees at ff, -40 C, 1.4 V, so the compensation capacitor went
 from 12 to 24 pF and the zero resistor from 1.4 to 0.53 kOhm. The smallest
 margin over tt, ss and ff at -40 and 125 C, 1.0 and 1.4 V is now 60.2 degrees
 (doc/runs/regulator_stability.txt).
+
+The cascode current was later tripled so that the first stage slews at a
+low bias (regulator-rail-high-ss-cold.md). The same run then gave 39.0, 16.5,
+9.77 and 8.49 nV/rtHz, and the smallest margin 57.0 degrees.

@@ -39,6 +39,28 @@ twice as long and twice as wide, which keeps its gate voltage and reduces its
 flicker noise. At the same crossing the 1.48 V point settles within 75 ns of
 the ring's release.
 
-The rail noise at the window floor rose by about 6% (doc/runs/regulator_noise.txt)
-and the smallest phase margin fell from 60.2 to 57.0 degrees at ff, -40 C,
-1.4 V (doc/runs/regulator_stability.txt).
+The regulator bench now holds 0.92 to 1.48 V at tt, ss and ff and with ff
+devices and high passives at -40 C, and 1.0 to 1.48 V at ss, 1.71 V, -40 C.
+The cost is in the table below (make regulator-noise, make
+regulator-stability, schematic).
+
+| Figure | Before | After |
+|---|---|---|
+| Rail noise at 10 kHz | 36.8 nV/rtHz | 39.0 nV/rtHz |
+| Rail noise at 100 kHz | 15.5 nV/rtHz | 16.5 nV/rtHz |
+| Rail noise at 1 MHz | 9.28 nV/rtHz | 9.77 nV/rtHz |
+| Rail noise at 10 MHz | 8.32 nV/rtHz | 8.49 nV/rtHz |
+| Smallest phase margin | 60.2 deg | 57.0 deg (ff, -40 C, 1.4 V) |
+
+The noise rise comes from the fold sources and the n-channel mirror, which
+carry more current at the same density. A variant with a 280 uA tail, 200 uA
+fold sources and 28 pF of compensation brought the noise to 37.9, 15.9, 9.25
+and 7.90 nV/rtHz but left 54.7 degrees at tt, -40 C, 1.4 V, and was dropped.
+
+## Still open
+
+At ss, 1.71 V, -40 C the 0.92 V point still does not settle within the bench's
+window (-2.1 then 0.3 mV, before this change 14.6 then 3.6 mV). Releasing the
+held ring drops the load from 3.8 to 0.4 mA there, the rail overshoots to
+1.02 V, and the lightly loaded loop takes about 250 ns to return. rail_min_v
+then comes from the 1.0 V point, which reads 1.00012 V (0.99984 V before).
