@@ -39,6 +39,15 @@ twice as long and twice as wide, which keeps its gate voltage and reduces its
 flicker noise. At the same crossing the 1.48 V point settles within 75 ns of
 the ring's release.
 
+The supply bench at the same crossing (signoff sim, ss, -40 C, run outside
+make supply-cold) now finds the rail settled from 200 ns at band 31 and
+1.4 V, where it moved 21.7 mV between the halves of the fit before. The
+rail's 10 MHz ripple there fell from 0.287 to 0.218 mV peak and at the two
+lock points from 0.174 and 0.207 to 0.153 and 0.170 mV. At the window floor
+it stays at 0.126 mV and at band 0 and 1.0 V it reads 0.121 mV (0.116 mV
+before), so period_dev_pct is 0.168% against 0.161% before, still above
+0.1% (regulator-supply-floor-cold.md).
+
 The regulator bench now holds 0.92 to 1.48 V at tt, ss and ff and with ff
 devices and high passives at -40 C, and 1.0 to 1.48 V at ss, 1.71 V, -40 C.
 The cost is in the table below (make regulator-noise, make
