@@ -239,7 +239,96 @@ each measured at half supply, and the worst of the two is the figure. A
 measurement at the differential crossing alone would hide an error that both
 outputs share.
 
-5. Closed loop on transistors
+5. Edge model and characterisation
+==================================
+
+5.1 Characterisation
+--------------------
+
+The model bench (signoff bench model, ``tutrin/modelbench.py``) measures every
+block at its corner through the corner's models and netlists, at the corner's
+own temperature and at -40 and 125 C, and then runs the model. The measured
+parameters form a plant (``tutrin/plant.py``). Every deck takes its bias from
+tutrin_bias, drives vctrl through the loop filter and uses the trapezoidal
+method on one thread without device bypass. The method is described in
+doc/blocks/characterisation.md. The table below lists what is measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Block
+     - Measured
+   * - Ring and bank
+     - frequency against band and VREG over 0.92 to 1.48 V at each
+       temperature, from a slow rail ramp
+   * - Regulator
+     - pole and offset from vctrl to VREG on the ring's mean load, held
+       span (rail_min_v, rail_max_v), .noise of the rail at the window floor
+   * - Charge pump
+     - up and down currents over vctrl 0.92 to 1.48 V with VREG at vctrl,
+       .noise with both switches on
+   * - PFD and divider
+     - reset delay, and the delay from a ring edge to the divider's edge
+   * - Loop filter and window
+     - R, C and C2 at the corner, window thresholds and hysteresis
+   * - Bias and filter resistor
+     - .noise
+   * - Ring noise
+     - the impulse sensitivity function from 24 small charge kicks in one
+       transient, combined with the ring devices' .noise into white and
+       flicker phase-noise coefficients
+
+5.2 Model
+---------
+
+The edge model (``tutrin/model.py``, numpy and numba) advances the loop from
+event to event: a ring edge, a reference edge, a divider edge, a PFD reset and
+the end of a reference period. Between events each quantity has a closed form.
+With a pump current I held over an interval, the filter's charge
+C2 Vctrl + C Vc rises by I dt, and the difference Vctrl - Vc relaxes towards
+I R C/(C + C2) with a time constant R C C2/(C + C2). The regulator follows
+dVreg/dt = 2 pi fp (Vctrl + Voff - Vreg) within its held span. The ring's
+phase advances by the integral of F(T, band, Vreg), linear between
+characterised points, and the ring's white period noise is drawn each cycle.
+The divider counts N = 16 + S ring edges, four pclk edges a reference period
+in lock, and adds its delay. The PFD is tri-state with its reset delay. Preset,
+hold, the enables and the window comparator with its hysteresis act as in the
+circuit, and the controller is the logic's Python copy.
+
+5.3 Figures
+-----------
+
+Bandwidth and peaking come from the model's own response. The loop is settled
+for 200 cycles at a case, a copy is stepped by 5 ps at the reference, and the
+difference over 512 cycles gives the divided phase's step response, whose
+discrete Fourier transform is H(f). The bandwidth is where |H| first falls
+below 1/sqrt(2) above its peak. The cases are N = 16 to 20 at -40 and 125 C,
+each at the lowest, searched and highest VREG that the tracker allows, the
+held end bands included. Every case is printed with its G, VREG and band.
+
+Jitter is integrated from 10 kHz to 100 MHz at the output, by source, through
+the loop's transfers at the model's lock point. The ring's phase noise passes
+through 1/(1 + L). The rail, filter resistor, pump and bias densities pass
+through the ring's rail sensitivity Kvco/f, the pump's densities scaled by its
+on-time in lock. The figure is the worse of N = 16 and 20 at the window floor
+at the corner's temperature. It is an estimate from .noise and the impulse
+sensitivity function, since ngspice has no periodic noise analysis and its
+devices are silent in a transient.
+
+The temperature ramp starts from reset at -40 C, waits 256 cycles after lock,
+then ramps to 125 C and back, 2 ms each way, with tracking on. ramp_phase_ns is
+the largest divided phase error of any PFD pair and ramp_slips the number of
+PFD edges that found their flip-flop already set, over N = 16 and 20. The cold
+start runs from reset to the cycle in which lock is declared, the worse of
+N = 16 and 20.
+
+model_err_pct compares the model with the transistor run's response to a 1 ns
+reference phase step. Both series are the divided phase error less its value
+before the step, over the ten cycles after it. The figure is the rms difference
+as a percentage of the transistor response's largest magnitude.
+
+6. Closed loop on transistors
 =============================
 
 The loop bench runs the whole top level, every block as transistors with
@@ -311,7 +400,7 @@ window falls (77 to 109 ps for windows ending 10 to 30 cycles earlier at tt,
 and close to the limit at ff). This margin is thin and is the first item for
 the next cut.
 
-6. Known limitations of the first cut
+7. Known limitations of the first cut
 =====================================
 
 The first cut of the loop was built to close and lock at typical. The points

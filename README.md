@@ -6,9 +6,11 @@ reference for a half-rate serializer at 0.8 to 1.0 Gb/s per lane. A five-bit
 capacitor bank places the ring in one of 32 bands, the loop holds it on a
 regulated rail of 1.0 to 1.4 V, and the charge pump's current follows a replica
 of that rail so that the loop gain stays nearly constant over corners, bands and
-N. The analog loop is built as transistor schematics and locks at every corner.
-The control logic (band calibration, lock detection and temperature tracking),
-the edge model, the ring layout and the duty-cycle corrector are not built yet.
+N. The analog loop is built as transistor schematics. The control logic (band
+calibration, lock detection and temperature tracking) is SystemVerilog, and an
+edge-by-edge Python model, fed by block characterisation at each corner, judges
+bandwidth, peaking, jitter and the temperature ramp. The ring layout, the
+OpenROAD flow of the logic and the duty-cycle corrector are not built yet.
 The design is described in the datasheet (doc/datasheet.rst).
 
 ## 1. Block diagram
@@ -82,15 +84,26 @@ Two commands set up and check the design on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make lock` | The main job: the whole transistor loop at typical, N = 20, printing its lock figures and writing doc/figures/lock_tt.png |
-| `make test` | Builds everything, runs `signoff run` on every configuration in `signoff/`, the pytest tests, and prints `signoff/pending` |
+| `make test` | Builds everything, synthesises the logic in Yosys, runs the pytest tests, runs `signoff run` on every configuration in `signoff/` and prints the CPU time of each bench, then prints `signoff/pending` |
 
 `.ci/run` installs the Python packages into `.venv` in the clone and runs
-`make test`. Further recorded runs outside CI are `make runs` (design-review
-covering runs) and `make tuning` (tuning curves).
+`make test`. Further targets are listed below. Their records are in
+doc/runs/, whose README names the target of each file.
+
+| Command | What it does |
+|---|---|
+| `make synth` | The control logic through Yosys (read_slang), failing on any warning or latch |
+| `make logic` | The logic testbench (cocotb on Icarus around the edge model) and the reset test |
+| `make plants` | Characterises each corner and writes tests/cases/plant_tt.json, plant_ss.json and plant_ff.json |
+| `make runs` | Block runs that cover the design review, recorded in doc/runs/ |
+| `make crossings`, `make crossings-io` | Each block's shortest bench at the crossings of the specification's ranges |
+| `make loop-full` | The whole transistor loop from the preset at tt, ss and ff, recorded |
+| `make tuning` | Tuning curves |
 
 The project needs these tools on the machine: `signoff` (the sign-off
-command), ngspice 45, Python 3.11 with venv, make, and the SKY130 PDK under
-`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a
+command), ngspice 45, Icarus Verilog 13, Yosys with read_slang, Python 3.11
+with venv, make, and the SKY130 PDK under `$PDK_ROOT`. The Python packages
+(numpy, numba, cocotb, pytest, matplotlib) are installed from requirements.txt. Only a last line of `SIGNOFF PASS` from `signoff run` is a
 sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list, which is printed by `make test`.
 
@@ -100,7 +113,8 @@ list, which is printed by `make test`.
 |---|---|
 | spice/ | One SPICE cell a block, and tutrin_top.spice joining them |
 | bench/ | ngspice testbenches, signoff decks and standalone decks |
-| tutrin/ | Loop bench, measurements, plots (Python) |
+| rtl/ | Control logic in SystemVerilog, one module a file |
+| tutrin/ | Edge model, characterisation, Python copy of the logic, command benches (model, loop, supply, logic), measurements, plots |
 | signoff/ | Configuration, the locked limits copy and the pending list |
-| tests/ | pytest tests, planted faults (tests/faults) and test inputs |
+| tests/ | pytest tests, the cocotb logic testbench (tests/logic), planted faults (tests/faults) and test inputs (tests/cases) |
 | doc/ | Datasheet, design review, design notes, recorded runs, figures |
