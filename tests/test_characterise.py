@@ -197,10 +197,11 @@ def divided(period, delay, count=80, ratio=16, start=0.0):
 
 
 @pytest.mark.parametrize("delay", [0.62e-9, 2.7e-9])
-def test_edge_delay_resolves_whole_periods(delay):
-    clock_a, out_a = divided(2.5e-9, delay)
+@pytest.mark.parametrize("slow", [2.5e-9, 2.24e-9])
+def test_edge_delay_resolves_whole_periods(delay, slow):
+    clock_a, out_a = divided(slow, delay)
     clock_b, out_b = divided(2.0e-9, delay, start=300e-9)
-    found = ch.edge_delay([clock_a, clock_b], [out_a, out_b], [2.5e-9, 2.0e-9])
+    found = ch.edge_delay([clock_a, clock_b], [out_a, out_b], [slow, 2.0e-9])
     assert found == pytest.approx(delay, abs=1e-12)
 
 
@@ -208,6 +209,9 @@ def test_edge_delay_fails_without_two_periods_or_with_drift():
     clock, out = divided(2.5e-9, 0.6e-9)
     with pytest.raises(FAILS):
         ch.edge_delay([clock, clock], [out, out], [2.5e-9, 2.5e-9])
+    clock_c, out_c = divided(2.525e-9, 0.6e-9, start=300e-9)
+    with pytest.raises(FAILS):
+        ch.edge_delay([clock, clock_c], [out, out_c], [2.5e-9, 2.525e-9])
     clock_b, out_b = divided(2.0e-9, 0.6e-9, start=300e-9)
     out_b = out_b + np.linspace(0, 0.8e-9, out_b.size)
     with pytest.raises(FAILS):

@@ -276,8 +276,6 @@ def edge_delay(clock_edges, out_edges, periods):
         raise CharacteriseError(f"{len(remainders)} output edges with a clock edge before them, "
                                 f"2 needed")
     remainders, used = np.array(remainders), np.array(used)
-    if used.max() < 1.2 * used.min():
-        raise CharacteriseError("edge delay needs windows whose periods differ by 20% or more")
     grid = np.arange(0.0, 4 * used.max(), 1e-12)
     counts = np.round((grid[:, None] - remainders[None, :]) / used[None, :])
     counts = np.maximum(counts, 0)
@@ -286,6 +284,13 @@ def edge_delay(clock_edges, out_edges, periods):
     best = int(np.argmin(worst))
     if worst[best] > 0.05 * used.min():
         raise CharacteriseError("output edges do not keep one delay from the clock")
+
+    # Another count of whole periods must fit clearly worse, which takes
+    # windows of different periods.
+    others = worst[np.abs(grid - grid[best]) > 0.5 * used.min()]
+    if others.min() < max(4 * worst[best], 0.02 * used.min()):
+        raise CharacteriseError("edge delay needs windows whose periods differ enough to "
+                                "resolve whole periods")
     return float(np.mean(remainders + counts[best] * used))
 
 
