@@ -43,6 +43,9 @@ T_VCTRL = 110e-9            # one vctrl level of the scan
 T_VCTRL_SETTLE = 60e-9
 
 T_ALIGN = 300e-9            # settling run: rail settled from its operating point
+RAIL_STEP = 100e-9          # preset run: rail judged over this interval
+RAIL_SETTLED = 0.5e-3       # preset run: largest rail move over one interval
+RAIL_STEPS = 12             # preset run fails past T_ALIGN + RAIL_STEPS intervals
 T_ALIGN_TRANSISTOR = 150e-9 # whole run: ring and rail settled after release
 T_FIRST_DIV = 80e-9         # transistor run: the first div edge comes before this
 REF_DELAY = 1e-9            # reference behind the divider at the start
@@ -537,24 +540,35 @@ def settled(wave, vdd, pump_on, cycles=WINDOW):
 
 
 def regulator_preset(work, corner, vdd, ratio, ring, preset, vreg, log):
-    """vctrl that holds the rail at vreg, read from the settling deck with the pump off.
+    """vctrl that holds the rail at vreg, and the time by which the rail has settled.
 
-    The scan's regulator offset comes from vctrl levels that are still
-    creeping through the filter, and a preset 0.5 mV off doubles the
-    settling run's length.
+    Both are read from the settling deck with the pump off. The scan's
+    regulator offset comes from vctrl levels that are still creeping through
+    the filter, and a preset 0.5 mV off doubles the settling run's length.
+    The rail starts from an operating point that does not carry the ring's
+    load, so it dips on release and is judged settled before it is read.
     """
-    text = settling_deck(corner, vdd, ratio, ring, preset, vreg, T_ALIGN)
+    text = settling_deck(corner, vdd, ratio, ring, preset, vreg,
+                         T_ALIGN + RAIL_STEPS * RAIL_STEP)
     session = Session(work / "settling_preset", text, VECTORS_LOOP)
+    until, previous = T_ALIGN - RAIL_STEP, None
     try:
-        time_axis, columns = session.advance(T_ALIGN)
+        for _ in range(RAIL_STEPS + 1):
+            until += RAIL_STEP
+            time_axis, columns = session.advance(until)
+            rail = measure.mean_value(time_axis, columns["v(vreg)"], until - 50e-9, until)
+            if previous is not None and abs(rail - previous) < RAIL_SETTLED:
+                break
+            previous = rail
+        else:
+            raise BenchError(f"the rail moved {(rail - previous) * 1e3:.2f} mV in the last "
+                             f"{RAIL_STEP * 1e9:.0f} ns of the preset run")
     finally:
         session.close()
-    start = T_ALIGN - 50e-9
-    rail = measure.mean_value(time_axis, columns["v(vreg)"], start, T_ALIGN)
-    held = measure.mean_value(time_axis, columns["v(vctrl)"], start, T_ALIGN)
+    held = measure.mean_value(time_axis, columns["v(vctrl)"], until - 50e-9, until)
     log(f"regulator offset {(rail - held) * 1e3:+.2f} mV at vreg {rail:.4f} V with the "
-        f"pump off; scan preset {preset:.4f} V")
-    return vreg - (rail - held)
+        f"pump off, settled by {until * 1e9:.0f} ns; scan preset {preset:.4f} V")
+    return vreg - (rail - held), until
 
 
 def settling_run(work, corner, vdd, ratio, ring, log, offset=0.0, deck=None,
@@ -562,7 +576,7 @@ def settling_run(work, corner, vdd, ratio, ring, log, offset=0.0, deck=None,
     target = ratio * F_REF
     vreg, preset = ring.locked(target)
     if deck is None:
-        preset = regulator_preset(work, corner, vdd, ratio, ring, preset, vreg, log)
+        preset, align_at = regulator_preset(work, corner, vdd, ratio, ring, preset, vreg, log)
     preset += offset
     log(f"{folder} run: preset vctrl {preset:.4f} V for vreg {vreg:.4f} V at band {ring.band}"
         + (f", moved by {offset * 1e3:+.1f} mV" if offset else ""))
