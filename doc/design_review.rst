@@ -495,18 +495,26 @@ below failed, and each is listed as open unless a fix is named.
      - Covered by
    * - X-1
      - tutrin_bias gives 6.6 uA a port at ss, -40 C and with ff devices and
-       high passives at -40 C. The regulator's rail then tops out at 1.200 V
-       (ss) and 1.347 V (ff, high passives) against 1.4 V, and the ring's
-       release pulls the rail from 1.40 to 1.10 V for about 280 ns.
+       high passives at -40 C. The regulator's rail then read 1.200 V (ss)
+       and 1.347 V (ff, high passives) at the 1.4 V set point, because its
+       first stage slewed the compensation node with 4 units of bias
+       current after the ring's release.
      - Serious
-     - See the datasheet, section 6.
-     - doc/runs/crossings.txt
+     - The fold sources carry 180 uA and the cascodes 60 uA, at the same
+       current a finger, so the node slews with 120 uA at 10 uA of bias. The
+       rail recovers within 75 ns. Rail noise rose by 2 to 6% and the
+       smallest phase margin is 57.0 deg.
+     - ``make crossings`` (rail_high 1.480 V at ss, -40 C). Open: rail_low
+       reads 1.00012 V there, because the 0.92 V point does not settle in
+       the bench's window.
    * - X-2
-     - With the same 6.6 uA the window's high comparator loses its
-       hysteresis at ss, -40 C, 1.71 V (-0.017 mV against 10 to 20 mV).
-     - Moderate
-     - See the datasheet, section 6.
-     - doc/runs/crossings.txt
+     - With the same 6.6 uA the window's high comparator lost its hysteresis
+       at ss, -40 C, 1.71 V (-0.017 mV against 10 to 20 mV). Its second
+       stage is slow, a tap switch floated, and win_hi coupled the tap up.
+     - Serious
+     - Both tap switches are driven with full swing from win_hi and its
+       complement, so their coupling cancels.
+     - ``make window`` and ``make crossings``: 13.5 to 15.7 mV.
    * - X-3
      - The pump's charge per aligned cycle has not settled within the cp
        bench's window at ff with high passives (2.0 fC between windows).
