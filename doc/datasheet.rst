@@ -328,100 +328,221 @@ reference phase step. Both series are the divided phase error less its value
 before the step, over the ten cycles after it. The figure is the rms difference
 as a percentage of the transistor response's largest magnitude.
 
-6. Closed loop on transistors
-=============================
+5.4 Results
+-----------
 
-The loop bench runs the whole top level, every block as transistors with
-junction areas and estimated wire loads, at each corner. It first finds the
-band and the vctrl that give N x 25 MHz with the loop open, presets both
-loop-filter nodes there, delays the reference by 1 ns and closes the loop for
-100 reference cycles. The figures are taken over the last 20 cycles. The table
-gives the result of each corner's run of this tree (loop bench through
-``signoff sim``, schematic). The static phase error is a stretch row.
+The table gives the model bench's figures at each corner from the clean-clone
+CI run of this tree (model, on characterisation of the schematics). Jitter is
+an estimate from .noise and the impulse sensitivity function.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 12 12 12 12 24
+   :widths: 34 14 14 14 24
 
    * - Figure
      - tt
      - ss
      - ff
      - Limit
-     - Note
+   * - Lowest bandwidth (MHz)
+     - 1.22
+     - 1.26
+     - 1.32
+     - 0.8 or more
+   * - Highest bandwidth (MHz)
+     - 1.42
+     - 1.40
+     - 1.45
+     - 2.5 or less
+   * - Peaking (dB)
+     - 1.07
+     - 0.85
+     - 1.28
+     - under 2
+   * - Bandwidth spread between N = 16 and 20 (%)
+     - 8.1
+     - 5.9
+     - 7.2
+     -
+   * - Jitter, 10 kHz to 100 MHz (ps rms)
+     - 10.4
+     - 8.5
+     - 9.0
+     - 15 at ss
+   * - of which ring, rail, resistor, pump (ps)
+     - 2.1, 6.1, 7.8, 2.4
+     - 2.7, 4.7, 6.1, 2.2
+     - 1.6, 5.4, 6.7, 1.9
+     -
+   * - Ramp peak phase error (ns)
+     - 0.028
+     - 0.030
+     - 0.013
+     - under 10 at ss and ff
+   * - Ramp cycle slips
+     - 0
+     - 0
+     - 0
+     - 0 at ss and ff
+   * - Cold start to lock (us)
+     - 9.56
+     - 8.28
+     - 9.56
+     - 10 (stretch)
+   * - Divider delay, PFD reset delay (ps)
+     - 605, 275
+     - 795, 371
+     - 474, 216
+     -
+   * - Ring phase noise flicker corner (kHz)
+     - 625
+     - 489
+     - 791
+     -
+
+6. Closed loop on transistors
+=============================
+
+The whole transistor loop takes over 30 minutes a corner, so the loop bench
+(signoff bench loop, ``tutrin/loopbench.py``) runs the specification's two-run
+form at tt (N = 20), ss (N = 20) and ff (N = 16). It first characterises the
+blocks at the corner's own temperature and takes the band and lock point from
+the edge model's search. A transistor scan of that band through the loop
+filter then fits the ring's frequency and rail current against VREG, and
+measures the divider's delay.
+
+The settling run has the ring and dividers behavioural, fitted to that scan,
+and every other block (bias, regulator, window, PFD, pump and filter) as
+transistors. A run with the pump off first reads the regulator's offset on a
+settled rail, so the preset lands on the lock point. The settling run then
+starts from the preset with the reference 1 ns late. Every 20 cycles from
+cycle 40 it tests the drift of the divided phase error and of vctrl over the
+last 20 cycles, and it stops once they are under 0.5 ps and 2 uV a cycle. The
+bench fails if the test is not met by cycle 300. lock_pp_ps and freq_err_ppm
+come from the last 20 cycles of this run.
+
+The transistor run has every block as transistors (spice/tutrin_top.spice)
+and starts in lock at the settling run's filter voltages, with the reference
+placed on the divider's first edge after the ring's release. After 10 lead
+cycles it counts 10 reference cycles, whose count must be within half an
+output cycle of 10 N, then delays the reference by 1 ns and follows the
+correction for 10 cycles, whose sign must be right. power_mw and
+static_phase_ps come from the counted cycles, and model_err_pct compares the
+step response with the edge model's (section 5.3). Every run uses the
+trapezoidal method with a 40 ps step limit, one thread and no device bypass.
+Halving the step moved the settling run's lock figures at tt by 6.5% and 3.1%
+(doc/runs/loop_step.txt).
+
+The table gives each corner's figures from the clean-clone CI run of this tree
+(loop bench, schematic). Each figure names its run. The static phase error is
+a stretch row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 12 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Run
    * - N, band
-     - 20, 25
+     - 20, 26
      - 20, 31
      - 16, 0
      -
-     - band from the loop bench's own scan
-   * - Kvco at the lock point (GHz/V)
-     - 1.00
-     - 0.72
-     - 1.33
-     -
-     - open-loop vctrl steps
-   * - Locked vctrl (V)
-     - 1.204
-     - 1.291
-     - 1.138
-     -
-     - preset within 1.8 mV of it
+     - edge model's search
    * - Divided phase error pk-pk (ps)
-     - 33.6
-     - 74.8
-     - 98.8
+     - 9.4
+     - 6.1
+     - 6.1
      - 100
-     - lock_typical, lock_corners
+     - settling
    * - Frequency error (ppm)
-     - 0.2
-     - 61.7
-     - 29.6
+     - 13.1
+     - 8.2
+     - 8.6
      - 100
-     - count_typical, count_corners
-   * - Static phase error (ps)
-     - 101
-     - 60
-     - 9
+     - settling
+   * - Cycles to settle
+     - 80
      - 100
-     - stretch row
+     - 80
+     - 300
+     - settling
+   * - Count error over 10 cycles (output cycles)
+     - -0.11
+     - 0.03
+     - 0.02
+     - 0.5
+     - transistor
+   * - Correction after the 1 ns step (%)
+     - 94
+     - 102
+     - 115
+     - right sign
+     - transistor
+   * - Model against transistors (%)
+     - 6.1
+     - 4.5
+     - 5.7
+     - 20
+     - transistor and model
    * - Supply power (mW)
-     - 11.6
-     - 12.3
-     - 10.6
-     - 30 at tt
-     - no corrector yet
+     - 11.9
+     - 12.8
+     - 11.1
+     - 30 at tt, corrector included
+     - transistor
+   * - Static phase error (ps)
+     - 246
+     - 11
+     - 220
+     - 100 (stretch)
+     - transistor
+   * - CPU time of the bench (s)
+     - 1188
+     - 1232
+     - 1284
+     -
+     -
 
-The lock transient at tt is shown in doc/figures/lock_tt.png and the ring's
-tuning at both temperature ends in doc/figures/tuning_tt.png. The residual
-phase error after settling wanders by about 40 ps around its mean with a
-period near 1 us, so the pk-pk figure over 20 cycles depends on where the
-window falls (77 to 109 ps for windows ending 10 to 30 cycles earlier at tt,
-and close to the limit at ff). This margin is thin and is the first item for
-the next cut.
+doc/figures/lock_tt.png shows both runs at tt, drawn by ``python3 -m
+tutrin.plots lock`` from the loop bench's folders of the clean-clone CI run
+(schematic). The transistor run starts about 2.3 ns off after the ring's
+release and has not fully settled by its counted cycles, which is why its
+static phase error reads 246 ps at tt. The ring's tuning is shown in
+doc/figures/tuning_tt.png, from the first cut's ring bench.
 
-7. Known limitations of the first cut
-=====================================
+7. Known limitations
+====================
 
-The first cut of the loop was built to close and lock at typical. The points
-below are known and stay open for the next cuts of the blocks.
+The points below are known in this cut and are listed with their figures in
+``signoff/pending``, which ``make test`` prints.
 
-- The ring's gain is 1.0 GHz/V at tt, 1.2 V and 0.73 to 1.33 GHz/V at the
-  corners' lock points (loop bench), above the 0.3 to 0.8 GHz/V that the loop was
-  planned for. The pump current was halved to keep the loop gain near the
-  plan's, so Icp is about 6 uA at 1.2 V.
-- The bank spans a factor of about 1.4 at a fixed rail, while the rail alone
-  moves the ring by more than 2. At ss and 125 C, 500 MHz needs VREG near
-  1.29 V at band 31, above the window's top tap, and at ff and -40 C, 400 MHz
-  needs VREG near 1.14 V at band 0. The tracker holds the band at both ends, as
-  planned, but the ramp rows will be judged on this when the model exists.
-- The regulator's phase margin falls below 55 deg at light loads and cold
-  corners in AC runs with resistive loads. Its output noise was close to
-  20 nV/rtHz at 125 C with a 240 um2 input pair. The pair was then cut to
-  20 um2 to keep the rail's ripple out of vctrl, which must raise its flicker
-  noise; the noise was not measured again after that change. The jitter row
-  will be judged on this when the model exists.
-- Releasing the ring steps the regulator's load by about 4 mA, because the held
-  ring draws more than the running one, and the rail overshoots by up to 90 mV
-  for about 100 ns.
-- The window comparator draws about 180 uA, mostly in its vmid buffer.
+- The duty-cycle corrector, the ring's layout and the OpenROAD flow of the
+  logic are not built, so the duty rows, the reference spur, the flow's slack
+  and routing rows and the power row with the corrector included are open.
+- The bank does not place every lock point inside the window. On the ss plant
+  the search ends at band 31 for N = 19 and 20, and on the ff plant at band 0
+  for N = 16, and the loop holds the rail just outside the window. The
+  tracker's end-band rule keeps lock there.
+- At the ss, 1.71 V, -40 C crossing the supply figure reaches 0.168% at band 0
+  and 1.0 V, and the rail passes about -32 dB of the 10 MHz ripple at the
+  window floor against the -34 dB needed. The lock points meet the row.
+- The window's vmid buffer slews, so with the 110 pF filter the preset leaves
+  vctrl about 20 mV below vmid when the first search bit is counted at the
+  ss, -40 C crossing.
+- Icp is 5.7 to 9.5 uA at the -40 C lock points, below the 10 uA aimed at for
+  the filter resistor's noise. The jitter row is judged at ss, 125 C, where Icp
+  is 11.6 uA or more.
+- The temperature ramp makes no band step on the characterised plants, because
+  a band's locked VREG moves 40 mV or less over -40 to 125 C. The band-step
+  response is covered by the model's own tests.
+- The transistor run of the loop bench starts from filter voltages found with
+  the fitted behavioural ring, so its fit error adds to the phase step's
+  response in model_err_pct.
+- CI takes more than its 150 CPU-minute budget. The ring, supply, model and
+  loop benches each run ngspice for several CPU-minutes a corner, and the
+  loop bench repeats part of the model bench's characterisation.
