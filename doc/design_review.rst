@@ -279,8 +279,8 @@ it. Figures come from the schematics unless the model is named.
        100 ns. The filter is 9.5 kOhm, 110 pF and 2.8 pF.
      - ``make loopgain`` (doc/runs/loop_gain.txt), ``make dr5``, and the
        model's bandwidth and peaking rows, each case printed with its G,
-       VREG and band: 1.22 to 1.42 MHz and 1.08 dB or less at tt and ss.
-       Open: ff with the second-cut cells is judged only in CI.
+       VREG and band: 1.22 to 1.45 MHz and 1.28 dB or less at tt, ss and ff
+       (clean-clone CI run).
    * - R4-2
      - The 20 um2 regulator pair gave 124, 49, 24 and 22 nV/rtHz at 10 kHz,
        100 kHz, 1 MHz and 10 MHz (ss, 125 C), 11 to 12 ps of jitter alone.
@@ -289,8 +289,8 @@ it. Figures come from the schematics unless the model is named.
        compensation. The rail reads 36.8, 15.5, 9.3 and 8.3 nV/rtHz at the
        window floor (ss, 125 C), with a phase margin of 60 deg or more.
      - ``make regulator-noise``, ``make regulator-stability``, and the
-       model's jitter row by source: 8.4 ps at ss (rail 4.5 ps, estimate
-       from .noise and the ISF).
+       model's jitter row by source: 8.5 ps at ss (rail 4.7 ps, estimate
+       from .noise and the ISF, clean-clone CI run).
    * - R4-3
      - Every deck set device bypass, which moved vctrl by half a millivolt in
        250 ns where the circuit moves it by 5 to 9 uV. Lock figures came
@@ -300,8 +300,10 @@ it. Figures come from the schematics unless the model is named.
        test (phase error drift under 0.5 ps and vctrl drift under 2 uV a
        cycle over the last 20 cycles, within 300 cycles) or the bench fails.
        The note that shrank the regulator pair is corrected.
-     - Lock and count rows at every corner. doc/runs/loop_step.txt: halving
-       the step moved the settling run's figures at tt by 6.5% and 3.1%.
+     - Lock and count rows at every corner: 6.1 to 9.4 ps and 8.2 to 13.1 ppm
+       from settling runs that passed the test at 80 to 100 cycles.
+       doc/runs/loop_step.txt: halving the step moved the settling run's
+       figures at tt by 6.5% and 3.1%.
        doc/notes/regulator-input-coupling.md holds the run with and without
        bypass.
    * - R4-4
@@ -358,7 +360,7 @@ it. Figures come from the schematics unless the model is named.
      - Serious
      - Jitter is taken at the floor for N = 16 and 20. Icp is 11.6 uA or
        more at ss, 125 C.
-     - Model's jitter row (8.4 ps at ss). Open: Icp is 5.7 to 9.5 uA at the
+     - Model's jitter row (8.5 ps at ss). Open: Icp is 5.7 to 9.5 uA at the
        -40 C lock points, where the jitter row is not judged.
    * - R5-4
      - The start-up sequence took about 11.5 us before acquisition.
@@ -419,7 +421,7 @@ simulation). The findings and what was done with them are listed below.
        the resistor term can reach 7.7 to 8.3 ps against 6.5 ps.
      - Moderate
      - None needed at ss, 125 C, where Icp is 11.6 uA or more.
-     - Model's jitter row at ss: resistor 6.1 ps, total 8.4 ps.
+     - Model's jitter row at ss: resistor 6.1 ps, total 8.5 ps.
    * - R6-3
      - The transistor run starts from filter voltages found with a fitted
        behavioural ring. A fit error shows as a frequency step at the start,
@@ -427,8 +429,8 @@ simulation). The findings and what was done with them are listed below.
      - Serious
      - Partly met. The transistor run has 10 lead cycles before its 10
        counted cycles and the step. The model is not given the measured
-       drift before the step.
-     - model_agreement row. Open.
+       drift before the step, so this stays open.
+     - model_agreement row: 4.5 to 6.1% at tt, ss and ff.
    * - R6-4
      - The vmid preset is slower with 110 pF, and the first search bit comes
        before vctrl has reached vmid at the cold crossing.
