@@ -543,6 +543,7 @@ The points below are known in this cut and are listed with their figures in
 - The transistor run of the loop bench starts from filter voltages found with
   the fitted behavioural ring, so its fit error adds to the phase step's
   response in model_err_pct.
-- CI takes more than its 150 CPU-minute budget. The ring, supply, model and
-  loop benches each run ngspice for several CPU-minutes a corner, and the
-  loop bench repeats part of the model bench's characterisation.
+- CI takes 179 CPU-minutes against its 150 CPU-minute budget (clean-clone
+  .ci/run, 41 minutes on 8 cores). The ring, supply, model and loop benches
+  each run ngspice for several CPU-minutes a corner, and the loop bench
+  repeats part of the model bench's characterisation.

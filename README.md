@@ -34,8 +34,10 @@ clean clone of the commit before the pending list was brought up to date. Its
 verdict was SIGNOFF FAIL: ten rows that this cut meets (the model, loop
 agreement and logic rows) were still on the pending list of that commit, and
 signoff fails a pending row under which nothing fails. Every other failing item
-was a row listed as open. Those ten rows have since left the list; the run was
-not repeated. The reasons shown for open rows are those of that run's list. Figures from transistors come from the schematics
+was a row listed as open. Those ten rows have since left the list, and a second
+clean-clone .ci/run of the corrected list ended SIGNOFF OPEN with 400 pytest
+tests passed and all four planted faults caught, in 179 CPU-minutes. The
+reasons shown for open rows are those of the first run's list. Figures from transistors come from the schematics
 with junction areas and estimated wire loads; no layout is extracted yet.
 Model figures come from the edge model fed by block characterisation at the
 same corner, and jitter among them is an estimate from .noise and the impulse
