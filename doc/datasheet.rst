@@ -423,7 +423,7 @@ come from the last 20 cycles of this run.
 
 The transistor run has every block as transistors (spice/tutrin_top.spice)
 and starts in lock at the settling run's filter voltages, with the reference
-placed on the divider's first edge after the ring's release. After 10 lead
+placed on the divider's first edge after the ring's release. After 10 run-in
 cycles it counts 10 reference cycles, whose count must be within half an
 output cycle of 10 N, then delays the reference by 1 ns and follows the
 correction for 10 cycles, whose sign must be right. power_mw and

@@ -427,7 +427,7 @@ simulation). The findings and what was done with them are listed below.
        behavioural ring. A fit error shows as a frequency step at the start,
        which adds to the phase step's response and pollutes model_err_pct.
      - Serious
-     - Partly met. The transistor run has 10 lead cycles before its 10
+     - Partly met. The transistor run has 10 run-in cycles before its 10
        counted cycles and the step. The model is not given the measured
        drift before the step, so this stays open.
      - model_agreement row: 4.5 to 6.1% at tt, ss and ff.

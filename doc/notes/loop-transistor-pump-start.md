@@ -12,7 +12,7 @@ up and down mismatch.
 Fix: the pump is on from the operating point. The PFD would then hold DN
 from the first div edge until a reference edge came, so a first run with the
 reference idle finds the first div edge after the ring's release, and the
-transistor run repeats it with the reference's first edge placed there. Lead
+transistor run repeats it with the reference's first edge placed there. Run-in
 cycles (six in the ss run below, ten since) come before the ten counted
 cycles. At ss the phase error then
 stayed within -500 ps, from the rail's release transient (vreg 15 mV high at
@@ -23,7 +23,7 @@ in that figure.
 At tt the first div edge came 0.8 ns after the release, a partial count from
 the divider's power-up state, and the next one a full count of the starting
 ring later. The reference, aligned to the first, then met the second 2.2 ns
-late, and with four lead cycles the counted cycles read -0.89 (count check
-failed). The lead was raised to ten cycles. A reference that follows each
+late, and with four run-in cycles the counted cycles read -0.89 (count check
+failed). The run-in was raised to ten cycles. A reference that follows each
 div edge while the rail settles was tried once at tt and failed: vctrl fell
 by 53 mV during the followed edges, for a reason not found.

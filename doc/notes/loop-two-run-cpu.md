@@ -8,12 +8,12 @@ with six to eight single-thread simulations sharing the 8-core machine.
 
 | Corner | Run | Characterisation | Scan | Settling run | Transistor run | Whole bench |
 |---|---|---|---|---|---|---|
-| tt | signoff sim, 4 lead cycles | 414 s | about 130 s | about 310 s | 620 s | 1477 s |
-| ss | signoff sim, older characterisation (failed), 6 lead cycles | 126 s | 166 s | 304 s | 559 s | 1155 s |
-| ff | signoff sim, older characterisation (failed), 6 lead cycles | 513 s | 298 s | 248 s | 638 s | 1697 s |
+| tt | signoff sim, 4 run-in cycles | 414 s | about 130 s | about 310 s | 620 s | 1477 s |
+| ss | signoff sim, older characterisation (failed), 6 run-in cycles | 126 s | 166 s | 304 s | 559 s | 1155 s |
+| ff | signoff sim, older characterisation (failed), 6 run-in cycles | 513 s | 298 s | 248 s | 638 s | 1697 s |
 
 The transistor run (every block as transistors, about 1.1 us) and the
 characterisation at the corner's own temperature take most of the time. At tt
 the bench is near 25 CPU-minutes, above the 20 minutes a corner that the CI
-budget allows. Not fixed yet: the lead cycles of the transistor run could be
+budget allows. Not fixed yet: the run-in cycles of the transistor run could be
 shortened once its start from the divider's partial first count is removed.
