@@ -80,11 +80,17 @@ test: build synth unit signoff pending
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
+# Two simulations at a time, as on a two-core machine. On this eight-way
+# machine eight ngspice runs at once take 1.8 times the CPU time each of one
+# run alone, four at once 1.6 times, and two at once 1.05 times
+# (doc/notes/ci-cpu-contention.md), so more jobs buy wall time with CPU time.
+SIGNOFF_JOBS ?= 2
+
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config 2>&1 | tee build/signoff-$$name.log || status=1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config 2>&1 | tee build/signoff-$$name.log || status=1; \
 	  $(PYTHON) -m tutrin.cputime build/signoff/$$name || status=1; \
 	done; exit $$status
 

@@ -406,13 +406,17 @@ an estimate from .noise and the impulse sensitivity function.
 The whole transistor loop takes over 30 minutes a corner, so the loop bench
 (signoff bench loop, ``tutrin/loopbench.py``) runs the specification's two-run
 form at tt (N = 20), ss (N = 20) and ff (N = 16). It first characterises the
-blocks at the corner's own temperature and takes the band and lock point from
-the edge model's search. A transistor scan of that band through the loop
-filter then fits the ring's frequency and rail current against VREG, and
-measures the divider's delay.
+blocks at the corner's own temperature as the model bench does, less the ISF
+and noise runs that only the jitter row uses, and takes the band and lock
+point from the edge model's search. The ring's frequency at that band and
+its rail current against VREG, on the five rails of the characterised table
+nearest the lock point, and the characterised divider delay fit the
+behavioural ring and divider. Where the characterisation fails, a transistor
+scan of its own picks the band and fits them, and model_err_pct is not
+printed.
 
-The settling run has the ring and dividers behavioural, fitted to that scan,
-and every other block (bias, regulator, window, PFD, pump and filter) as
+The settling run has the ring and dividers behavioural, fitted so, and every
+other block (bias, regulator, window, PFD, pump and filter) as
 transistors. A run with the pump off first reads the regulator's offset on a
 settled rail, so the preset lands on the lock point. The settling run then
 starts from the preset with the reference 1 ns late. Every 20 cycles from

@@ -509,3 +509,41 @@ def test_simulate_fails_on_an_error_or_a_missing_tool(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(FAILS):
         bench_in(tmp_path).simulate("deck", 27.0, "", "op")
+
+
+# ------------------------------------------------------------------------------
+# Ring rail current
+# ------------------------------------------------------------------------------
+
+def test_rail_current_table_follows_a_known_curve():
+    volts = np.linspace(0.9, 1.5, 60)
+    amps = 3e-3 + 8e-3 * (volts - 1.2) + 4e-3 * (volts - 1.2) ** 2
+    order = np.random.default_rng(1).permutation(volts.size)
+    table = ch.rail_current_table(volts[order], amps[order], np.array([1.0, 1.2, 1.4]))
+    assert table == pytest.approx([1.56e-3, 3e-3, 4.76e-3], rel=1e-6)
+
+
+def test_rail_current_table_holds_its_ends():
+    volts = np.linspace(1.0, 1.3, 20)
+    amps = 2e-3 + 5e-3 * (volts - 1.0)
+    table = ch.rail_current_table(volts, amps, np.array([0.9, 1.0, 1.4]))
+    assert table == pytest.approx([2e-3, 2e-3, 3.5e-3], rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["few", "nan", "narrow", "shape", "negative"])
+def test_rail_current_table_garbled_input_fails(case):
+    volts = np.linspace(0.9, 1.5, 30)
+    amps = 3e-3 + 8e-3 * (volts - 1.2)
+    if case == "few":
+        volts, amps = volts[:5], amps[:5]
+    elif case == "nan":
+        amps = amps.copy()
+        amps[3] = np.nan
+    elif case == "narrow":
+        volts = 1.2 + (volts - 1.2) / 10
+    elif case == "shape":
+        amps = amps[:-1]
+    elif case == "negative":
+        amps = -amps
+    with pytest.raises(ch.CharacteriseError):
+        ch.rail_current_table(volts, amps)

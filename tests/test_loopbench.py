@@ -323,6 +323,57 @@ def test_ring_fit_coefficients_about_the_lock_point():
     assert current == pytest.approx([4e-3, 10e-3])
 
 
+def example_plant(temps=(27.0,), currents=True):
+    """The example plant with band b at 400 MHz + 5 MHz b + 1 GHz/V (vreg - 1.2 V)."""
+    plant = model.Plant.from_json(CASES / "plant_example.json")
+    rails = plant.rails
+    table = np.array([[400e6 + 5e6 * b + 1e9 * (rails - 1.2) for b in plant.bands]
+                      for _ in temps])
+    plant.temps = np.array(temps)
+    plant.ring_hz = table
+    plant.pump_up_a = np.repeat(plant.pump_up_a[:1], len(temps), axis=0)
+    plant.pump_dn_a = np.repeat(plant.pump_dn_a[:1], len(temps), axis=0)
+    plant.reg_pole_hz = np.full(len(temps), plant.reg_pole_hz[0])
+    plant.reg_offset_v = np.arange(len(temps)) * 1e-3 + 2e-3
+    plant.ring_a = np.array([3e-3 + 5e-3 * (rails - 1.2) + 1e-4 * k for k in range(len(temps))]) \
+        if currents else np.zeros((0, 0))
+    plant.check()
+    return plant
+
+
+@pytest.mark.parametrize("temps", [(27.0, 125.0), (-40.0, 27.0)])
+def test_ring_from_plant_at_the_lock_point(temps):
+    plant = example_plant(temps)
+    ring = loopbench.ring_from_plant(plant, 27.0, 20, 500e6 + 1e6, points=5)
+    assert ring.band == 20
+    assert ring.volts.size == 5 and np.all(np.diff(ring.volts) > 0)
+    vreg, vctrl = ring.locked(501e6)
+    assert vreg == pytest.approx(1.201, abs=1e-4)
+    offset = 2e-3 + 1e-3 * temps.index(27.0)
+    assert vctrl == pytest.approx(1.201 - offset, abs=1e-5)
+    _, current = ring.coefficients(1.2)
+    assert current[0] == pytest.approx(3e-3 + 1e-4 * temps.index(27.0), rel=1e-6)
+    assert current[1] == pytest.approx(5e-3, rel=1e-6)
+    assert ring.div_delay == plant.div_delay_s
+    assert ring.volts.min() < vreg < ring.volts.max()
+
+
+def test_ring_from_plant_refuses_what_it_cannot_fit():
+    plant = example_plant()
+    with pytest.raises(loopbench.BenchError):
+        loopbench.ring_from_plant(plant, 125.0, 20, 500e6)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.ring_from_plant(plant, 27.0, 40, 500e6)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.ring_from_plant(plant, 27.0, 20, 2e9)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.ring_from_plant(example_plant(currents=False), 27.0, 20, 500e6)
+    falling = example_plant()
+    falling.ring_hz = falling.ring_hz[:, :, ::-1].copy()
+    with pytest.raises(loopbench.BenchError):
+        loopbench.ring_from_plant(falling, 27.0, 20, 500e6)
+
+
 def test_divider_delay_from_the_clock_edge_before():
     clock = 2e-9 * np.arange(100)
     div = clock[[20, 40, 60]] + 0.8e-9

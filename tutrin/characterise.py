@@ -837,6 +837,28 @@ def analyse_ring(bench, temp, windows, time, columns, fractions=None):
             "current": (volts[order], amps[order]), "covered": (low, high), "top": top}
 
 
+def rail_current_table(volts, amps, rails=RAILS, least=8):
+    """Ring rail current on the rail grid: a cubic through the 10 ns averages.
+
+    Both ramps' averages are taken together; beyond the rails they reach the
+    table holds its end values.
+    """
+    volts = np.asarray(volts, dtype=float)
+    amps = np.asarray(amps, dtype=float)
+    if volts.shape != amps.shape or volts.ndim != 1:
+        raise CharacteriseError("rail current samples and their rails differ in shape")
+    if volts.size < least or not np.all(np.isfinite(volts)) or not np.all(np.isfinite(amps)):
+        raise CharacteriseError(f"{volts.size} rail current samples, {least} finite ones needed")
+    if np.ptp(volts) < 0.1:
+        raise CharacteriseError("the rail current samples span less than 0.1 V")
+    centre = float(np.mean(volts))
+    fit = np.polyfit(volts - centre, amps, 3)
+    table = np.polyval(fit, np.clip(rails, volts.min(), volts.max()) - centre)
+    if np.any(table <= 0):
+        raise CharacteriseError("the ring's rail current fit falls to zero or below")
+    return table
+
+
 def plateau_fractions(samples, curves, slopes):
     """Bank fractions from the plateau windows, each moved to one rail.
 
@@ -1344,8 +1366,12 @@ def ring_devices(data):
 # Whole corner
 # ------------------------------------------------------------------------------
 
-def characterise(corner, vdd, temps, header, netlist, work, log=None):
-    """Plant of one corner; temps must hold the corner's temperature first."""
+def characterise(corner, vdd, temps, header, netlist, work, log=None, noise=True):
+    """Plant of one corner; temps must hold the corner's temperature first.
+
+    With noise False the ISF and .noise runs are left out, and the plant
+    holds no noise: what the closed loop's step response needs, not its jitter.
+    """
     started = time.time()
     temps = [float(t) for t in temps]
     corner_temp = temps[0]
@@ -1379,23 +1405,9 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None):
         say(" / ".join(bench.log[-4:]))
 
     here = rings[corner_temp]
-    at_floor = np.array([np.interp(floor, RAILS, here["ring_hz"][b]) for b in BANDS])
-    band = int(np.argmin(np.abs(at_floor - ISF_TARGET)))
-    isf = run_isf(bench, floor, band, 1 / at_floor[band], STEP_ISF)
-    say(f"ISF at band {band}, {1 / isf['period'] / 1e6:.1f} MHz, {floor:.3f} V: "
-        f"peak {np.max(np.abs(isf['gains'])):.3g} rad/C over {isf['gains'].size} kicks"
-        + "".join(f"; {line}" for line in bench.log if line.startswith("ISF:")))
-
-    noise = run_noise(bench, floor, band, isf["current"])
-    noise["resistor"] = resistor_noise
-    say(bench.log[-1])
-
-    white_a, flicker_a = run_ring_noise(bench, band, isf["snapshots"])
-    grid = np.arange(SNAPSHOTS) / SNAPSHOTS
-    sensitivity = periodic_interp(isf["phases"], isf["gains"], grid)
-    white, flicker = ring_phase_noise(sensitivity, white_a, flicker_a)
-    say(f"ring phase noise white {white:.3g} rad^2 Hz, flicker {flicker:.3g} rad^2 Hz^2 "
-        f"({10 * math.log10((white / 1e12 + flicker / 1e18) / 2):.1f} dBc/Hz at 1 MHz)")
+    densities, ring_pn = {}, {}
+    if noise:
+        densities, ring_pn = noise_runs(bench, floor, here, resistor_noise, corner_temp, say)
 
     reset = run_pfd(bench, vmid, currents[corner_temp])
     delay = here["div_delay"]
@@ -1415,10 +1427,9 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None):
         pfd_reset_s=reset, div_delay_s=delay,
         r_ohm=resistance, c_f=capacitance, c2_f=shunt,
         window_v=window_v, window_hyst_v=hysteresis,
-        noise_f_hz=NOISE_F, noise=noise,
-        ring_pn={"white": white, "flicker": flicker, "band": band, "vreg_v": floor,
-                 "f_hz": 1 / isf["period"], "temp_c": corner_temp},
-        source=sources(bench, ordered, rings),
+        noise_f_hz=NOISE_F, noise=densities, ring_pn=ring_pn,
+        source=sources(bench, ordered, rings, noise),
+        ring_a=np.array([rail_current_table(*rings[t]["current"]) for t in ordered]),
     )
     cpu = sum(seconds for _, seconds in bench.runs)
     say(f"{len(bench.runs)} ngspice runs, {cpu:.0f} CPU s, {time.time() - started:.0f} s wall: " +
@@ -1427,7 +1438,30 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None):
     return plant
 
 
-def sources(bench, temps, rings=None):
+def noise_runs(bench, floor, ring, resistor_noise, temp, say):
+    """Device noise densities and the free ring's phase noise at the window floor."""
+    at_floor = np.array([np.interp(floor, RAILS, ring["ring_hz"][b]) for b in BANDS])
+    band = int(np.argmin(np.abs(at_floor - ISF_TARGET)))
+    isf = run_isf(bench, floor, band, 1 / at_floor[band], STEP_ISF)
+    say(f"ISF at band {band}, {1 / isf['period'] / 1e6:.1f} MHz, {floor:.3f} V: "
+        f"peak {np.max(np.abs(isf['gains'])):.3g} rad/C over {isf['gains'].size} kicks"
+        + "".join(f"; {line}" for line in bench.log if line.startswith("ISF:")))
+
+    densities = run_noise(bench, floor, band, isf["current"])
+    densities["resistor"] = resistor_noise
+    say(bench.log[-1])
+
+    white_a, flicker_a = run_ring_noise(bench, band, isf["snapshots"])
+    grid = np.arange(SNAPSHOTS) / SNAPSHOTS
+    sensitivity = periodic_interp(isf["phases"], isf["gains"], grid)
+    white, flicker = ring_phase_noise(sensitivity, white_a, flicker_a)
+    say(f"ring phase noise white {white:.3g} rad^2 Hz, flicker {flicker:.3g} rad^2 Hz^2 "
+        f"({10 * math.log10((white / 1e12 + flicker / 1e18) / 2):.1f} dBc/Hz at 1 MHz)")
+    return densities, {"white": white, "flicker": flicker, "band": band, "vreg_v": floor,
+                       "f_hz": 1 / isf["period"], "temp_c": temp}
+
+
+def sources(bench, temps, rings=None, noise=True):
     where = "transistor netlist of this run ($SIGNOFF_NETLIST)"
     listed = ", ".join(f"{t:g}" for t in temps)
     return {
@@ -1448,11 +1482,14 @@ def sources(bench, temps, rings=None):
         "filter": f"filter AC run at {bench.temp:g} C; {where}",
         "window": f"window transient, rail ramped through each tap at "
                   f"{WINDOW_RATE / 1e3:g} mV/us both ways, at {bench.temp:g} C; {where}",
+        "ring_a": f"ring_T runs at {listed} C, rail current in 10 ns averages over both "
+                  f"ramps (bands 0 and 31), a cubic along the rail; {where}",
         "noise": ".noise at the window floor (pump both on, rail with the ring's mean load, "
-                 "filter series source); an estimate from device noise",
+                 "filter series source); an estimate from device noise" if noise
+                 else "not measured in this run",
         "ring_pn": f"ISF from {ISF_KICKS} kicks of {ISF_CHARGE * 1e15:g} fC and .noise at "
                    f"{SNAPSHOTS} bias points of one cycle; an estimate from simulated "
-                   f"sensitivities and device noise",
+                   f"sensitivities and device noise" if noise else "not measured in this run",
     }
 
 

@@ -1,8 +1,14 @@
 # ==============================================================================
 # loopbench.py - closed loop in the two-run form
 # ==============================================================================
-"""Signoff command bench `loop`: characterisation, ring scan, settling run,
-transistor run and the edge model's step response.
+"""Signoff command bench `loop`: characterisation, settling run, transistor
+run and the edge model's step response.
+
+The characterisation is the model bench's less its noise runs, at the
+corner's temperature alone: the settling run's ring and divider are fitted
+to its ring table, rail current and divider delay, and the model's step
+response is taken from it. Where it fails, a ring scan of the bench's own
+picks the band and stands in for it, and model_err_pct is not printed.
 
 With TUTRIN_LOOP=whole the closed loop runs on transistors alone from the
 preset until it has settled (make loop-full), in place of the two runs.
@@ -267,7 +273,7 @@ def scan_deck(corner, vdd, ratio, band, vctrl, stop):
 
 @dataclass
 class Ring:
-    """Ring and divider at one band, fitted to the scan."""
+    """Ring and divider at one band, fitted to the characterisation or to a scan."""
 
     band: int
     volts: np.ndarray       # vreg of each scan level
@@ -302,6 +308,36 @@ def locked_point(volts, freqs, offsets, target):
         raise BenchError(f"{target / 1e6:.2f} MHz is not reached within 0.1 V of the scan")
     vreg = float(np.interp(target, curve, fine))
     return vreg, vreg - float(np.interp(vreg, volts, offsets))
+
+
+RING_POINTS = 5             # rails of the plant's table about the lock point
+
+
+def ring_from_plant(plant, temp, band, target, points=RING_POINTS):
+    """Ring and divider at the band, fitted to the characterised tables.
+
+    The points are the table's rails nearest the one at which the band runs
+    at target; the regulator's offset is the plant's at that temperature.
+    """
+    matches = np.nonzero(np.isclose(plant.temps, temp, atol=0.01))[0]
+    if matches.size == 0:
+        raise BenchError(f"the plant was not characterised at {temp:g} C")
+    if plant.ring_a.size == 0:
+        raise BenchError("the plant holds no ring rail current")
+    index = int(matches[0])
+    band_index = np.nonzero(plant.bands == band)[0]
+    if band_index.size == 0:
+        raise BenchError(f"band {band} was not characterised")
+    freqs = plant.ring_hz[index, int(band_index[0])]
+    if np.any(np.diff(freqs) <= 0):
+        raise BenchError(f"band {band} does not rise with vreg at {temp:g} C")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise BenchError(f"band {band} does not reach {target / 1e6:.2f} MHz at {temp:g} C")
+    vreg = float(np.interp(target, freqs, plant.rails))
+    nearest = np.sort(np.argsort(np.abs(plant.rails - vreg))[:points])
+    offsets = np.full(nearest.size, float(plant.reg_offset_v[index]))
+    return Ring(int(band), plant.rails[nearest], freqs[nearest], plant.ring_a[index, nearest],
+                offsets, float(plant.div_delay_s))
 
 
 def divider_delay(clock_edges, div_edges, period):
@@ -460,7 +496,7 @@ def settling_deck(corner, vdd, ratio, ring, preset, vreg, stop):
         "Cw_vctrl vctrl 0 10f ; wire load",
         "Cw_vmid vmid 0 10f ; wire load",
         "",
-        f"* ring and divider fitted to the ring scan at {corner}: frequency and",
+        f"* ring and divider fitted to their measurement at {corner}: frequency and",
         "* rail current against vreg. The phase node holds output cycles less",
         "* the nominal count, so that it stays small.",
         f"Bload vreg 0 i = {current[0]:.6g} + {current[1]:.6g}*(v(vreg) - {vreg:.6f})",
@@ -542,9 +578,10 @@ def settled(wave, vdd, pump_on, cycles=WINDOW):
 def regulator_preset(work, corner, vdd, ratio, ring, preset, vreg, log):
     """vctrl that holds the rail at vreg, and the time by which the rail has settled.
 
-    Both are read from the settling deck with the pump off. The scan's
-    regulator offset comes from vctrl levels that are still creeping through
-    the filter, and a preset 0.5 mV off doubles the settling run's length.
+    Both are read from the settling deck with the pump off. The fitted
+    ring's regulator offset comes from a DC run with a resistor load (or,
+    from a scan, from vctrl levels still creeping through the filter), and a
+    preset 0.5 mV off doubles the settling run's length.
     The rail starts from an operating point that does not carry the ring's
     load, so it dips on release and is judged settled before it is read.
     """
@@ -567,7 +604,7 @@ def regulator_preset(work, corner, vdd, ratio, ring, preset, vreg, log):
         session.close()
     held = measure.mean_value(time_axis, columns["v(vctrl)"], until - 50e-9, until)
     log(f"regulator offset {(rail - held) * 1e3:+.2f} mV at vreg {rail:.4f} V with the "
-        f"pump off, settled by {until * 1e9:.0f} ns; scan preset {preset:.4f} V")
+        f"pump off, settled by {until * 1e9:.0f} ns; preset from the ring fit {preset:.4f} V")
     return vreg - (rail - held), until
 
 
@@ -799,25 +836,32 @@ def whole_run(work, corner, vdd, ratio, ring, log, offset=0.0):
 # ------------------------------------------------------------------------------
 
 def characterised(corner, vdd, temp, ratio, work, log):
-    """Plant of the corner's own temperature, the searched band and its vctrl.
+    """Plant of the corner's own temperature, and the ring fitted to it at the searched band.
 
     When the characterisation fails, the bench goes on without a plant: the
-    band comes from its own band scan and model_err_pct is not printed, so
-    that row fails while the lock rows are still judged.
+    band and the ring come from its own scan and model_err_pct is not
+    printed, so that row fails while the lock rows are still judged.
     """
     try:
         plant = characterise.characterise(corner, vdd, [temp], os.environ["SIGNOFF_HEADER"],
                                           os.environ["SIGNOFF_NETLIST"], work / "charac",
-                                          log=lambda text: log(f"characterisation: {text}"))
+                                          log=lambda text: log(f"characterisation: {text}"),
+                                          noise=False)
         band = model.search_band(plant, ratio, temp)
         point = model.operating_point(plant, ratio, temp, band)
+        ring = ring_from_plant(plant, temp, band, ratio * F_REF)
     except (characterise.CharacteriseError, measure.MeasureError, model.ModelError,
-            ValueError) as error:
-        log(f"characterisation failed ({error}); the band comes from the bench's own scan")
-        return None, None, None
+            BenchError, ValueError) as error:
+        log(f"characterisation failed ({error}); the band and ring come from the bench's "
+            "own scan")
+        return None, None
     log(f"model: band {band} from the search, locked at vctrl {point.vctrl:.4f} V, "
         f"Kvco {point.kvco_hz_v / 1e9:.3f} GHz/V, Icp {point.icp_a * 1e6:.2f} uA")
-    return plant, band, point.vctrl
+    log(f"ring at band {band} from the characterisation: " + ", ".join(
+        f"vreg {v:.3f} V {f / 1e6:.2f} MHz {i * 1e3:.2f} mA"
+        for v, f, i in zip(ring.volts, ring.freqs, ring.currents))
+        + f"; divider delay {ring.div_delay * 1e12:.0f} ps")
+    return plant, ring
 
 
 def main(argv=None):
@@ -869,11 +913,13 @@ def main(argv=None):
     try:
         log("time steps " + ", ".join(f"{run} {step * 1e12:.0f} ps"
                                        for run, step in STEP.items()))
-        plant, band, guess = characterised(corner, vdd, temp, ratio, work, log)
+        plant, ring = characterised(corner, vdd, temp, ratio, work, log)
         show({"cpu_charac_s": cpu()})
-        ring = scan(work, corner, vdd, ratio, band, guess, log)
+        if ring is None:
+            ring = scan(work, corner, vdd, ratio, None, None, log)
+            show({"cpu_scan_s": cpu()})
         band = ring.band
-        show({"band": ring.band, "div_delay_ps": ring.div_delay * 1e12, "cpu_scan_s": cpu()})
+        show({"band": ring.band, "div_delay_ps": ring.div_delay * 1e12})
 
         if args.form == "whole":
             result = whole_run(work, corner, vdd, ratio, ring, log, offset)
@@ -890,7 +936,8 @@ def main(argv=None):
             settling = settling_run(work, corner, vdd, ratio, ring, log, offset)
             figures = lock_figures(settling["wave"], vdd, settling["pump_on"])
             log(f"figures of the settling run (ring and divider behavioural, fitted to the "
-                f"ring scan at {corner}; other blocks schematic), N = {ratio}")
+                f"{'characterisation' if plant else 'ring scan'} at {corner}; other blocks "
+                f"schematic), N = {ratio}")
             time_axis, columns = settling["wave"]
             ends = {name: float(np.interp(time_axis[-1], time_axis, columns[f"v({name})"]))
                     for name in ("vctrl", "xlpf.rc", "vreg")}

@@ -37,13 +37,16 @@ class Plant:
     to vctrl. The regulator is one pole from vctrl to vreg plus an offset,
     and holds its rail from rail_min_v to rail_max_v. noise maps a source
     name to its PSD on noise_f_hz (pump and bias in A^2/Hz at vctrl, rail
-    and resistor in V^2/Hz). The pump and bias densities are those with
+    and resistor in V^2/Hz); it is empty when the run measured no noise. The pump and bias densities are those with
     both switches on, which they are for about pfd_reset_s of each
     reference period in lock. The resistor density is a series source in
     the R-C branch. ring_pn holds the free ring's one-sided phase noise as
     S(f) = white / f^2 + flicker / f^3 in rad^2/Hz, with the band, VREG
     (vreg_v), frequency (f_hz) and temperature (temp_c) it was taken at.
-    source names the run that measured each group.
+    source names the run that measured each group. ring_a, where measured,
+    is the mean rail current of the running ring with its shifters and
+    prescaler against temperature and VREG; at one VREG it moves little
+    with the band, since a slower band switches more charge less often.
     """
 
     corner:         str
@@ -71,10 +74,12 @@ class Plant:
     ring_pn:        dict = field(default_factory=dict)
     f_ref:          float = 25e6
     source:         dict = field(default_factory=dict)
+    ring_a:         np.ndarray = field(default_factory=lambda: np.zeros((0, 0)))
 
     def __post_init__(self):
         for name in SHAPES:
             setattr(self, name, np.asarray(getattr(self, name), dtype=float))
+        self.ring_a = np.asarray(self.ring_a, dtype=float)
         self.noise = {key: np.asarray(value, dtype=float) for key, value in self.noise.items()}
         self.check()
 
@@ -112,6 +117,12 @@ class Plant:
             raise PlantError("ring_hz must be positive")
         if not self.rail_min_v < self.rail_max_v:
             raise PlantError("rail_min_v must lie below rail_max_v")
+        if self.ring_a.size:
+            if self.ring_a.shape != (self.temps.size, self.rails.size):
+                raise PlantError(f"ring_a has shape {self.ring_a.shape}, expected "
+                                 f"{(self.temps.size, self.rails.size)}")
+            if not np.all(np.isfinite(self.ring_a)) or np.any(self.ring_a <= 0):
+                raise PlantError("ring_a must be positive and finite")
 
     # --------------------------------------------------------------------------
     # Look-ups

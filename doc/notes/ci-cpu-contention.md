@@ -1,0 +1,31 @@
+# CI CPU time: simulations that share the machine
+
+The second clean-clone .ci/run of the first corner-complete cut took 179
+CPU-minutes by its closing `times` line, against a budget of 150, with
+signoff running as many simulations at once as the machine has cores (8).
+The bench table of that run summed to 10640 s.
+
+Cause, measured on this machine (8 virtual CPUs, one thread each, ngspice 45)
+by running copies of one recorded deck at once and reading each copy's user
+time from /usr/bin/time:
+
+| Deck | Copies at once | User time of each copy |
+|---|---|---|
+| characterisation ring run at 27 C, tt (940 ns with the bank pause and divider) | 1 | 136 s |
+| the same | 4 | 216 to 221 s |
+| the same | 8 | 241 to 264 s |
+| characterisation ring run at 125 C, tt (no pause, no divider) | 1 | 85.6 s |
+| the same, beside one other ring run | 2 | 90.2 s |
+
+A simulation's CPU time grows with the number run beside it: 1.05 times
+with two, 1.6 times with four and 1.8 times with eight. The virtual CPUs
+share the host's cores and memory, so eight at once buy wall time at the
+price of CPU time. Most of the 179 minutes was this contention, not work:
+the same work run two at a time is near 105 CPU-minutes.
+
+Fix: `make signoff` runs signoff with two jobs (SIGNOFF_JOBS, default 2), as
+a two-core machine would. The loop bench's own ring scan, which repeated the
+ring measurement of its characterisation, was also removed: the settling
+run's ring is now fitted to the characterised ring table, rail current and
+divider delay, and the loop bench's characterisation leaves out the ISF and
+noise runs, which only the jitter row uses.
