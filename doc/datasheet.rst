@@ -426,9 +426,12 @@ bench fails if the test is not met by cycle 300. lock_pp_ps and freq_err_ppm
 come from the last 20 cycles of this run.
 
 The transistor run has every block as transistors (spice/tutrin_top.spice)
-and starts in lock at the settling run's filter voltages, with the reference
-placed on the divider's first edge after the ring's release. After 10 run-in
-cycles it counts 10 reference cycles, whose count must be within half an
+and starts in lock at the settling run's filter voltages. The divider's first
+edge after the ring's release ends a partial count from its power-up state,
+so one reference edge is placed on it, less the settling run's static phase,
+and the reference runs at its period from the divider's second edge. Two
+short runs before find those edges. After 5 run-in cycles it counts 10
+reference cycles, whose count must be within half an
 output cycle of 10 N, then delays the reference by 1 ns and follows the
 correction for 10 cycles, whose sign must be right. power_mw and
 static_phase_ps come from the counted cycles, and model_err_pct compares the

@@ -427,10 +427,16 @@ simulation). The findings and what was done with them are listed below.
        behavioural ring. A fit error shows as a frequency step at the start,
        which adds to the phase step's response and pollutes model_err_pct.
      - Serious
-     - Partly met. The transistor run has 10 run-in cycles before its 10
-       counted cycles and the step. The model is not given the measured
-       drift before the step, so this stays open.
-     - model_agreement row: 4.5 to 6.1% at tt, ss and ff.
+     - Partly met. The settling run's ring is fitted to the characterised
+       ring table instead of a scan, and the transistor run's reference
+       meets the divider's partial first count, so the divided phase error
+       settles within four cycles; 5 run-in cycles come before the 10
+       counted cycles and the step. The model is not given the drift that
+       remains before the step (up to 3 ps a cycle at tt), so this stays
+       open.
+     - model_agreement row: 4.5 to 6.1% at tt, ss and ff in the clean-clone
+       run of the first corner-complete cut; 2.7 to 4.9% in signoff sim runs
+       of the loop bench at each corner after the fix.
    * - R6-4
      - The vmid preset is slower with 110 pF, and the first search bit comes
        before vctrl has reached vmid at the cold crossing.

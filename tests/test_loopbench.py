@@ -516,3 +516,60 @@ def test_top_deck_with_the_pump_on_from_the_start(monkeypatch):
     assert "pulse(0 1.89 4.495e-08 1e-10 1e-10 1.99e-08 4e-08)" in text
     for bit in range(3):
         assert f"Vs{bit} s{bit}_src 0 0\n" in text
+
+
+def test_lead_pulse_crosses_half_supply_once_at_the_given_time():
+    text = loopbench.lead_pulse(1.8, 10e-9, 19.9e-9)
+    values = [float(v) for v in text[len("pwl("):-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    fine = np.linspace(0, 40e-9, 400001)
+    wave = np.interp(fine, times, levels)
+    assert measure.crossings(fine, wave, 0.9, "rise") == pytest.approx([10e-9], abs=1e-13)
+    assert measure.crossings(fine, wave, 0.9, "fall") == pytest.approx([29.9e-9], abs=1e-13)
+
+
+def test_top_deck_puts_the_lead_edge_in_series_with_the_train(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    text = loopbench.top_deck("tt", 1.8, 20, 3, 1.2, 1.2, 1.2, 1e-6, pump_first=True,
+                              ref_first=45e-9, ref_lead=6e-9)
+    assert "Vref ref_train 0 pulse(0 1.8 4.495e-08 1e-10 1e-10 1.99e-08 4e-08)" in text
+    assert "Vref_lead ref_src ref_train pwl(0 0 5.95e-09 0 6.05e-09 1.8 " in text
+    assert "Rref ref_src ref 200" in text
+    alone = loopbench.top_deck("tt", 1.8, 20, 3, 1.2, 1.2, 1.2, 1e-6, ref_first=45e-9)
+    assert "Vref ref_src 0 pulse(" in alone and "Vref_lead" not in alone
+
+
+class FakeSession:
+    """Session stand-in whose div rises at the given times."""
+
+    edges = []
+
+    def __init__(self, folder, text, vectors):
+        self.closed = False
+
+    def advance(self, until, collect=True):
+        time_axis = np.linspace(0, until, 20001)
+        div = np.zeros_like(time_axis)
+        for edge in self.edges:
+            div[time_axis >= edge] = VDD
+            div[time_axis >= edge + 2e-9] = 0.0
+        return time_axis, {"v(div)": div}
+
+    def close(self):
+        self.closed = True
+
+
+@pytest.mark.parametrize("edges", [[3e-9, 7e-9, 47e-9], [7e-9, 47e-9]])
+def test_div_edges_after_release_skips_edges_before_it(monkeypatch, tmp_path, edges):
+    FakeSession.edges = edges
+    monkeypatch.setattr(loopbench, "Session", FakeSession)
+    found = loopbench.div_edges_after_release(tmp_path, "", VDD, 2, 100e-9)
+    assert found == pytest.approx([7e-9, 47e-9], abs=0.02e-9)
+
+
+def test_div_edges_after_release_fails_without_enough_edges(monkeypatch, tmp_path):
+    FakeSession.edges = [7e-9]
+    monkeypatch.setattr(loopbench, "Session", FakeSession)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.div_edges_after_release(tmp_path, "", VDD, 2, 60e-9)

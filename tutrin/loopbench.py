@@ -64,7 +64,7 @@ SETTLE_PHASE = 0.5e-12      # phase error drift, s a cycle
 SETTLE_VCTRL = 2e-6         # vctrl drift, V a cycle
 WINDOW = 20                 # cycles of the lock figures
 
-LEAD_CYCLES = 10            # transistor run: the pump's own start is taken up
+LEAD_CYCLES = 5             # transistor run: the start from the settling run is taken up
 LOCKED_CYCLES = 10          # transistor run before the phase step
 PHASE_STEP = 1e-9           # reference delayed by this
 STEP_CYCLES = 10            # cycles compared after the step
@@ -666,9 +666,21 @@ def lock_figures(wave, vdd, pump_on, out="v(div)", multiple=1, f_ref=F_REF):
 # Transistor run: every block transistors, started in lock
 # ------------------------------------------------------------------------------
 
+def lead_pulse(vdd, at, width, edge=100e-12):
+    """PWL text of one pulse whose rising edge crosses half supply at at."""
+    points = [(0.0, 0.0), (at - edge / 2, 0.0), (at + edge / 2, vdd),
+              (at + width - edge / 2, vdd), (at + width + edge / 2, 0.0)]
+    return "pwl(" + " ".join(f"{t:.12g} {v:.6g}" for t, v in points) + ")"
+
+
 def top_deck(corner, vdd, ratio, band, vctrl, rc, vreg, stop, pump_first=False,
-             ref_first=1.0):
-    """Whole top level. With pump_first the pump is on from the operating point."""
+             ref_first=1.0, ref_lead=None):
+    """Whole top level. With pump_first the pump is on from the operating point.
+
+    ref_lead adds one reference edge before the train that starts at
+    ref_first, in series with the train's source, so that the phase step
+    still alters the train alone.
+    """
     lines = header_lines(f"* tutrin loop on transistors at {corner}, N = {ratio}, band {band}")
     lines += [
         f".include {ROOT / 'spice' / 'tutrin_top.spice'}",
@@ -685,7 +697,13 @@ def top_deck(corner, vdd, ratio, band, vctrl, rc, vreg, stop, pump_first=False,
         "Cwin_lo win_lo 0 5f",
         "",
         "* reference through 200 Ohm with 100 ps edges",
-        f"Vref ref_src 0 pulse({pulse(vdd, ref_first)})",
+    ]
+    if ref_lead is None:
+        lines.append(f"Vref ref_src 0 pulse({pulse(vdd, ref_first)})")
+    else:
+        lines += [f"Vref ref_train 0 pulse({pulse(vdd, ref_first)})",
+                  f"Vref_lead ref_src ref_train {lead_pulse(vdd, ref_lead, T_REF / 2 - 100e-12)}"]
+    lines += [
         "Rref ref_src ref 200",
         "Cref ref 0 5f",
         "",
@@ -718,38 +736,61 @@ def transistor_run(work, corner, vdd, ratio, band, start, static_phase, log):
     """Every block on transistors, the pump on from the operating point.
 
     Enabling the pump in a running loop upsets vctrl by several mV, and the
-    PFD holds DN from the first div edge until a reference edge comes. A
-    first run therefore finds the first div edge after the ring's release,
-    with the reference idle, and the second run repeats it exactly with the
-    reference's first edge placed there.
+    PFD holds DN from the first div edge until a reference edge comes. The
+    divider's first edge after the ring's release ends a partial count from
+    its power-up state, so the reference must meet the first two div edges
+    as they come and run at its period only from the second. A first run
+    with the reference idle finds the first div edge; a second places a
+    reference edge there and finds the second; the transistor run repeats
+    both with the reference's edges placed on them.
     """
-    def text(stop, ref_first=1.0):
+    def text(stop, ref_first=1.0, ref_lead=None):
         return top_deck(corner, vdd, ratio, band, start["vctrl"], start["rc"], start["vreg"],
-                        stop, pump_first=True, ref_first=ref_first)
+                        stop, pump_first=True, ref_first=ref_first, ref_lead=ref_lead)
 
-    session = Session(work / "transistor_start", text(T_FIRST_DIV), VECTORS_TOP)
-    try:
-        time_axis, columns = session.advance(T_FIRST_DIV)
-    finally:
-        session.close()
-    div = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
-    div = div[div > T_RELEASE]
-    if div.size == 0:
-        raise BenchError(f"no div edge within {T_FIRST_DIV * 1e9:.0f} ns of the release")
-    ref_first = float(div[0]) - static_phase
+    first = div_edges_after_release(work / "transistor_start", text(T_FIRST_DIV), vdd, 1,
+                                    T_FIRST_DIV)[0]
+    ref_lead = first - static_phase
+    last = first + 1.5 * T_REF
+    second = div_edges_after_release(work / "transistor_second",
+                                     text(last, ref_lead=ref_lead), vdd, 2, last)[1]
+    if not 0.5 * T_REF < second - first < 1.5 * T_REF:
+        raise BenchError(f"the divider's first full count took {(second - first) * 1e9:.1f} ns")
+    ref_first = second - static_phase
 
     step_at = ref_first + (LEAD_CYCLES + LOCKED_CYCLES + 0.75) * T_REF
     stop = step_at + (STEP_CYCLES + 1) * T_REF
-    session = Session(work / "transistor", text(stop, ref_first), VECTORS_TOP)
+    session = Session(work / "transistor", text(stop, ref_first, ref_lead), VECTORS_TOP)
     try:
         session.advance(step_at, collect=False)
         session.alter(alter_pulse("vref", vdd, ref_first + PHASE_STEP))
         wave = session.advance(step_at + (STEP_CYCLES + 0.75) * T_REF)
     finally:
         session.close()
-    log(f"transistor run: first div edge {div[0] * 1e9:.2f} ns, reference from "
-        f"{ref_first * 1e9:.2f} ns, step of {PHASE_STEP * 1e12:.0f} ps at {step_at * 1e9:.2f} ns")
+    log(f"transistor run: div edges {first * 1e9:.2f} and {second * 1e9:.2f} ns after the "
+        f"release, reference edge at {ref_lead * 1e9:.2f} ns, then every "
+        f"{T_REF * 1e9:.0f} ns from {ref_first * 1e9:.2f} ns, step of "
+        f"{PHASE_STEP * 1e12:.0f} ps at {step_at * 1e9:.2f} ns")
     return {"wave": wave, "ref_first": ref_first, "pump_on": 0.0, "step_at": step_at}
+
+
+def div_edges_after_release(folder, text, vdd, count, last, chunk=10e-9):
+    """The first count div edges after the ring's release, run in chunks up to last."""
+    session = Session(folder, text, VECTORS_TOP)
+    try:
+        until = T_RELEASE
+        while True:
+            until = min(until + chunk, last)
+            time_axis, columns = session.advance(until)
+            div = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
+            div = div[div > T_RELEASE]
+            if div.size >= count:
+                return [float(edge) for edge in div[:count]]
+            if until >= last:
+                raise BenchError(f"{div.size} div edges within {last * 1e9:.0f} ns, "
+                                 f"{count} needed")
+    finally:
+        session.close()
 
 
 def count_error(out_edges, ref_edges, ratio, cycles=LOCKED_CYCLES):

@@ -17,3 +17,8 @@ characterisation at the corner's own temperature take most of the time. At tt
 the bench is near 25 CPU-minutes, above the 20 minutes a corner that the CI
 budget allows. Not fixed yet: the run-in cycles of the transistor run could be
 shortened once its start from the divider's partial first count is removed.
+
+Since then the scan was removed (the settling run's ring is fitted to the
+characterisation, doc/notes/ci-cpu-contention.md) and the start from the
+partial count was removed, with five run-in cycles
+(doc/notes/loop-transistor-start-partial-count.md).
