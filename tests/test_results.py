@@ -259,27 +259,20 @@ def test_table_lines_out_of_order_fail(run, config):
         results.results(run, config)
 
 
-@pytest.mark.parametrize("old, new", [
-    ("| Row | Limit |", "| Row | Bound |"),
-    ("|---|---|---|---|---|---|---|---|", "| | | | | | | | |"),
-    ("| 573.2 | MHz |", "| 573.2 MHz |"),
-    ("| met on the schematic |\n| pk-pk", "| passed |\n| pk-pk"),
-    ("| at most 0 | 0 | count |", "| at most 0 | 0 | count"),
+@pytest.mark.parametrize("name, old, new", [
+    ("table.md", "| Row | Limit |", "| Row | Bound |"),
+    ("table.md", "|---|---|---|---|---|---|---|---|", "| | | | | | | | |"),
+    ("table.md", "| 573.2 | MHz |", "| 573.2 MHz |"),
+    ("table.md", "| met on the schematic |\n| pk-pk", "| passed |\n| pk-pk"),
+    ("table.md", "| at most 0 | 0 | count |", "| at most 0 | 0 | count"),
+    ("values.csv", "row,where,value,unit,netlist", "row,where,value,unit"),
+    ("values.csv", "lock_typical,tt,33.61,ps,schematic", "lock_typical,tt,33.61,ps,drawn"),
+    ("values.csv", "logic_bench,tt,0.0,count,configured", "logic_bench,tt,0.0,configured"),
+    ("values.csv", "range_high,ss temp=-40,946.1,MHz,schematic",
+     "range_high,ss temp=-40,946.1,MHz,configured"),
 ])
-def test_a_garbled_table_fails(run, config, old, new):
-    edit(run / "spec" / "table.md", old, new)
-    with pytest.raises(ResultsError):
-        results.results(run, config)
-
-
-@pytest.mark.parametrize("old, new", [
-    ("row,where,value,unit,netlist", "row,where,value,unit"),
-    ("lock_typical,tt,33.61,ps,schematic", "lock_typical,tt,33.61,ps,drawn"),
-    ("logic_bench,tt,0.0,count,configured", "logic_bench,tt,0.0,configured"),
-    ("range_high,ss temp=-40,946.1,MHz,schematic", "range_high,ss temp=-40,946.1,MHz,configured"),
-])
-def test_garbled_values_fail(run, config, old, new):
-    edit(run / "spec" / "values.csv", old, new)
+def test_a_garbled_table_or_values_file_fails(run, config, name, old, new):
+    edit(run / "spec" / name, old, new)
     with pytest.raises(ResultsError):
         results.results(run, config)
 

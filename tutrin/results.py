@@ -44,12 +44,7 @@ class ResultsError(ValueError):
 def spec_rows(config):
     """The [[spec]] rows in signoff's order: included files first, then the file's own."""
     config = Path(config)
-    if not config.is_file():
-        raise ResultsError(f"no configuration {config}")
-    try:
-        data = tomllib.loads(config.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ResultsError(f"{config}: {error}") from None
+    data = _load(config, tomllib.loads, tomllib.TOMLDecodeError, "configuration")
     found = []
     includes = data.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
@@ -59,6 +54,16 @@ def spec_rows(config):
             raise ResultsError(f"{config}: a [[spec]] row without name or figure")
         found.append(row)
     return found
+
+
+def _load(path, parse, errors, what):
+    """A file's parsed text; a missing or unparsable file is an error."""
+    if not path.is_file():
+        raise ResultsError(f"no {what} {path}")
+    try:
+        return parse(path.read_text())
+    except errors as error:
+        raise ResultsError(f"{path}: {error}") from None
 
 
 def _project_path(config, include):
@@ -75,12 +80,7 @@ def _project_path(config, include):
 
 def read_report(run):
     path = Path(run) / "report.json"
-    if not path.is_file():
-        raise ResultsError(f"no signoff report {path}")
-    try:
-        report = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ResultsError(f"{path}: {error}") from None
+    report = _load(path, json.loads, json.JSONDecodeError, "signoff report")
     if not isinstance(report, dict) or not isinstance(report.get("checks"), dict):
         raise ResultsError(f"{path}: no checks")
     if "spec" in report.get("not_run", []):
