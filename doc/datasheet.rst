@@ -332,7 +332,7 @@ as a percentage of the transistor response's largest magnitude.
 -----------
 
 The table gives the model bench's figures at each corner from the clean-clone
-CI run of this tree (model, on characterisation of the schematics). Jitter is
+CI run of commit 9356c8d (model, on characterisation of the schematics). Jitter is
 an estimate from .noise and the impulse sensitivity function.
 
 .. list-table::
@@ -440,7 +440,7 @@ trapezoidal method with a 40 ps step limit, one thread and no device bypass.
 Halving the step moved the settling run's lock figures at tt by 6.5% and 3.1%
 (doc/runs/loop_step.txt).
 
-The table gives each corner's figures from the clean-clone CI run of this tree
+The table gives each corner's figures from the clean-clone CI run of commit 9356c8d
 (loop bench, schematic). Each figure names its run. The static phase error is
 a stretch row.
 
@@ -461,39 +461,39 @@ a stretch row.
      -
      - edge model's search
    * - Divided phase error pk-pk (ps)
-     - 9.4
-     - 6.1
-     - 6.1
+     - 8.8
+     - 9.0
+     - 6.0
      - 100
      - settling
    * - Frequency error (ppm)
-     - 13.1
-     - 8.2
-     - 8.6
+     - 12.7
+     - 12.1
+     - 8.3
      - 100
      - settling
    * - Cycles to settle
      - 80
-     - 100
+     - 80
      - 80
      - 300
      - settling
    * - Count error over 10 cycles (output cycles)
-     - -0.11
-     - 0.03
-     - 0.02
+     - -0.02
+     - -0.02
+     - -0.01
      - 0.5
      - transistor
    * - Correction after the 1 ns step (%)
-     - 94
+     - 108
      - 102
-     - 115
+     - 112
      - right sign
      - transistor
    * - Model against transistors (%)
-     - 6.1
+     - 4.9
      - 4.5
-     - 5.7
+     - 2.7
      - 20
      - transistor and model
    * - Supply power (mW)
@@ -503,23 +503,24 @@ a stretch row.
      - 30 at tt, corrector included
      - transistor
    * - Static phase error (ps)
-     - 246
-     - 11
-     - 220
+     - 257
+     - 41
+     - 45
      - 100 (stretch)
      - transistor
    * - CPU time of the bench (s)
-     - 1188
-     - 1232
-     - 1284
+     - 1138
+     - 1056
+     - 1034
      -
      -
 
 doc/figures/lock_tt.png shows both runs at tt, drawn by ``python3 -m
 tutrin.plots lock`` from the loop bench's folders of the clean-clone CI run
-(schematic). The transistor run starts about 2.3 ns off after the ring's
-release and has not fully settled by its counted cycles, which is why its
-static phase error reads 246 ps at tt. The ring's tuning is shown in
+(schematic). The transistor run's phase error settles within four cycles of
+its start and holds about -260 ps at tt, against 9 ps in the settling run
+with the ring and divider behavioural; the cause of that difference has not
+been traced. The ring's tuning is shown in
 doc/figures/tuning_tt.png, from the first cut's ring bench.
 
 7. Known limitations
@@ -548,9 +549,11 @@ The points below are known in this cut and are listed with their figures in
   a band's locked VREG moves 40 mV or less over -40 to 125 C. The band-step
   response is covered by the model's own tests.
 - The transistor run of the loop bench starts from filter voltages found with
-  the fitted behavioural ring, so its fit error adds to the phase step's
-  response in model_err_pct.
-- CI takes 179 CPU-minutes against its 150 CPU-minute budget (clean-clone
-  .ci/run, 41 minutes on 8 cores). The ring, supply, model and loop benches
-  each run ngspice for several CPU-minutes a corner, and the loop bench
-  repeats part of the model bench's characterisation.
+  the behavioural ring fitted to the characterisation; its phase error still
+  drifts up to 3 ps a cycle over the counted cycles at tt, which the model's
+  step response does not include.
+- The static phase error, a stretch row, reads 257 ps at tt in the transistor
+  run.
+- CI takes 139 CPU-minutes of its 150 CPU-minute budget (clean-clone .ci/run
+  of commit 9356c8d, 76 minutes of wall time with two simulations at a
+  time).

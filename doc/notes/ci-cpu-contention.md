@@ -29,3 +29,9 @@ ring measurement of its characterisation, was also removed: the settling
 run's ring is now fitted to the characterised ring table, rail current and
 divider delay, and the loop bench's characterisation leaves out the ISF and
 noise runs, which only the jitter row uses.
+
+Result: the clean-clone .ci/run of commit 9356c8d (with the transistor run's
+five run-in cycles, doc/notes/loop-transistor-start-partial-count.md) took
+139 CPU-minutes by its times line (137.7 user, 1.3 system) and 76 minutes of
+wall time, and ended SIGNOFF OPEN. Its bench table: loop 1034 to 1139 s a
+corner, model 402 to 620 s, ring 163 to 263 s a run, supply 276 to 433 s.
