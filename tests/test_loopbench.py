@@ -155,7 +155,7 @@ def test_settling_limits_are_stated():
 # ------------------------------------------------------------------------------
 
 def transistor_wave(ratio=20, current=-10e-3, response=None, static=40e-12, extra_edge=False):
-    """Six lead cycles 300 ps off, ten in lock, a 1 ns reference delay, then the response."""
+    """Six run-in cycles 300 ps off, ten in lock, a 1 ns reference delay, then the response."""
     first = 150e-9
     step_at = first + 16.75 * PERIOD
     ref = reference(29, first=first, step_at=step_at, step=1e-9)
@@ -518,8 +518,8 @@ def test_top_deck_with_the_pump_on_from_the_start(monkeypatch):
         assert f"Vs{bit} s{bit}_src 0 0\n" in text
 
 
-def test_lead_pulse_crosses_half_supply_once_at_the_given_time():
-    text = loopbench.lead_pulse(1.8, 10e-9, 19.9e-9)
+def test_one_pulse_crosses_half_supply_once_at_the_given_time():
+    text = loopbench.one_pulse(1.8, 10e-9, 19.9e-9)
     values = [float(v) for v in text[len("pwl("):-1].split()]
     times, levels = np.array(values[0::2]), np.array(values[1::2])
     fine = np.linspace(0, 40e-9, 400001)
@@ -528,16 +528,16 @@ def test_lead_pulse_crosses_half_supply_once_at_the_given_time():
     assert measure.crossings(fine, wave, 0.9, "fall") == pytest.approx([29.9e-9], abs=1e-13)
 
 
-def test_top_deck_puts_the_lead_edge_in_series_with_the_train(monkeypatch):
+def test_top_deck_puts_the_partial_count_edge_in_series_with_the_train(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
     text = loopbench.top_deck("tt", 1.8, 20, 3, 1.2, 1.2, 1.2, 1e-6, pump_first=True,
-                              ref_first=45e-9, ref_lead=6e-9)
+                              ref_first=45e-9, ref_partial=6e-9)
     assert "Vref ref_train 0 pulse(0 1.8 4.495e-08 1e-10 1e-10 1.99e-08 4e-08)" in text
-    assert "Vref_lead ref_src ref_train pwl(0 0 5.95e-09 0 6.05e-09 1.8 " in text
+    assert "Vref_partial ref_src ref_train pwl(0 0 5.95e-09 0 6.05e-09 1.8 " in text
     assert "Rref ref_src ref 200" in text
     alone = loopbench.top_deck("tt", 1.8, 20, 3, 1.2, 1.2, 1.2, 1e-6, ref_first=45e-9)
-    assert "Vref ref_src 0 pulse(" in alone and "Vref_lead" not in alone
+    assert "Vref ref_src 0 pulse(" in alone and "Vref_partial" not in alone
 
 
 class FakeSession:

@@ -37,7 +37,7 @@ RATIO = {"tt": 20, "ss": 20, "ff": 16}
 # ------------------------------------------------------------------------------
 
 T_RELEASE = 5e-9            # ring hold released
-T_LEAD = 100e-9             # rail recovery after release
+T_RECOVERY = 100e-9         # rail recovery after release
 BAND_SCAN = (31, 23, 15, 7, 0)
 T_BAND = 60e-9              # one band of the band scan
 T_BAND_SETTLE = 30e-9
@@ -64,7 +64,7 @@ SETTLE_PHASE = 0.5e-12      # phase error drift, s a cycle
 SETTLE_VCTRL = 2e-6         # vctrl drift, V a cycle
 WINDOW = 20                 # cycles of the lock figures
 
-LEAD_CYCLES = 5             # transistor run: the start from the settling run is taken up
+RUN_IN_CYCLES = 5           # transistor run: the start from the settling run is taken up
 LOCKED_CYCLES = 10          # transistor run before the phase step
 PHASE_STEP = 1e-9           # reference delayed by this
 STEP_CYCLES = 10            # cycles compared after the step
@@ -276,7 +276,7 @@ class Ring:
     """Ring and divider at one band, fitted to the characterisation or to a scan."""
 
     band: int
-    volts: np.ndarray       # vreg of each scan level
+    volts: np.ndarray       # vreg of each fitted point (table rail or scan level)
     freqs: np.ndarray       # ring frequency there
     currents: np.ndarray    # rail current there
     offsets: np.ndarray     # vreg - vctrl there
@@ -365,7 +365,7 @@ def scan(work, corner, vdd, ratio, band, guess, log):
     """
     target = ratio * F_REF
     vmid = 0.667 * vdd
-    levels_from = T_RELEASE + T_LEAD + (0 if band is not None else len(BAND_SCAN) * T_BAND)
+    levels_from = T_RELEASE + T_RECOVERY + (0 if band is not None else len(BAND_SCAN) * T_BAND)
     stop = levels_from + VCTRL_LEVELS * T_VCTRL
     start_band = band if band is not None else BAND_SCAN[0]
     start_vctrl = vmid if band is None else float(np.clip(guess - VCTRL_SPAN, *VCTRL_LIMITS))
@@ -420,15 +420,15 @@ def band_scan(session, vdd, target, log):
     """Band whose frequency at vmid is nearest the target, and a first vctrl guess."""
     vmid = 0.667 * vdd
     for index, band in enumerate(BAND_SCAN[1:], start=1):
-        session.advance(T_RELEASE + T_LEAD + index * T_BAND, collect=False)
+        session.advance(T_RELEASE + T_RECOVERY + index * T_BAND, collect=False)
         session.alter(*(f"alter vb{bit[1]} dc = {level:.6g}"
                         for bit, level in band_levels(band, vdd).items()))
-    end = T_RELEASE + T_LEAD + len(BAND_SCAN) * T_BAND
+    end = T_RELEASE + T_RECOVERY + len(BAND_SCAN) * T_BAND
     time_axis, columns = session.advance(end)
     edges = measure.crossings(time_axis, columns["v(clk)"], vdd / 2, "rise")
     freqs = []
     for index in range(len(BAND_SCAN)):
-        start = T_RELEASE + T_LEAD + index * T_BAND
+        start = T_RELEASE + T_RECOVERY + index * T_BAND
         freqs.append(measure.mean_frequency(
             measure.window(edges, start + T_BAND_SETTLE, start + T_BAND)))
     band, predicted = pick_band(BAND_SCAN, freqs, target)
@@ -666,7 +666,7 @@ def lock_figures(wave, vdd, pump_on, out="v(div)", multiple=1, f_ref=F_REF):
 # Transistor run: every block transistors, started in lock
 # ------------------------------------------------------------------------------
 
-def lead_pulse(vdd, at, width, edge=100e-12):
+def one_pulse(vdd, at, width, edge=100e-12):
     """PWL text of one pulse whose rising edge crosses half supply at at."""
     points = [(0.0, 0.0), (at - edge / 2, 0.0), (at + edge / 2, vdd),
               (at + width - edge / 2, vdd), (at + width + edge / 2, 0.0)]
@@ -674,12 +674,12 @@ def lead_pulse(vdd, at, width, edge=100e-12):
 
 
 def top_deck(corner, vdd, ratio, band, vctrl, rc, vreg, stop, pump_first=False,
-             ref_first=1.0, ref_lead=None):
+             ref_first=1.0, ref_partial=None):
     """Whole top level. With pump_first the pump is on from the operating point.
 
-    ref_lead adds one reference edge before the train that starts at
-    ref_first, in series with the train's source, so that the phase step
-    still alters the train alone.
+    ref_partial adds one reference edge, for the divider's partial first
+    count, before the train that starts at ref_first. Its source is in series
+    with the train's, so that the phase step still alters the train alone.
     """
     lines = header_lines(f"* tutrin loop on transistors at {corner}, N = {ratio}, band {band}")
     lines += [
@@ -698,11 +698,11 @@ def top_deck(corner, vdd, ratio, band, vctrl, rc, vreg, stop, pump_first=False,
         "",
         "* reference through 200 Ohm with 100 ps edges",
     ]
-    if ref_lead is None:
+    if ref_partial is None:
         lines.append(f"Vref ref_src 0 pulse({pulse(vdd, ref_first)})")
     else:
         lines += [f"Vref ref_train 0 pulse({pulse(vdd, ref_first)})",
-                  f"Vref_lead ref_src ref_train {lead_pulse(vdd, ref_lead, T_REF / 2 - 100e-12)}"]
+                  f"Vref_partial ref_src ref_train {one_pulse(vdd, ref_partial, T_REF / 2 - 100e-12)}"]
     lines += [
         "Rref ref_src ref 200",
         "Cref ref 0 5f",
@@ -744,23 +744,23 @@ def transistor_run(work, corner, vdd, ratio, band, start, static_phase, log):
     reference edge there and finds the second; the transistor run repeats
     both with the reference's edges placed on them.
     """
-    def text(stop, ref_first=1.0, ref_lead=None):
+    def text(stop, ref_first=1.0, ref_partial=None):
         return top_deck(corner, vdd, ratio, band, start["vctrl"], start["rc"], start["vreg"],
-                        stop, pump_first=True, ref_first=ref_first, ref_lead=ref_lead)
+                        stop, pump_first=True, ref_first=ref_first, ref_partial=ref_partial)
 
     first = div_edges_after_release(work / "transistor_start", text(T_FIRST_DIV), vdd, 1,
                                     T_FIRST_DIV)[0]
-    ref_lead = first - static_phase
+    ref_partial = first - static_phase
     last = first + 1.5 * T_REF
     second = div_edges_after_release(work / "transistor_second",
-                                     text(last, ref_lead=ref_lead), vdd, 2, last)[1]
+                                     text(last, ref_partial=ref_partial), vdd, 2, last)[1]
     if not 0.5 * T_REF < second - first < 1.5 * T_REF:
         raise BenchError(f"the divider's first full count took {(second - first) * 1e9:.1f} ns")
     ref_first = second - static_phase
 
-    step_at = ref_first + (LEAD_CYCLES + LOCKED_CYCLES + 0.75) * T_REF
+    step_at = ref_first + (RUN_IN_CYCLES + LOCKED_CYCLES + 0.75) * T_REF
     stop = step_at + (STEP_CYCLES + 1) * T_REF
-    session = Session(work / "transistor", text(stop, ref_first, ref_lead), VECTORS_TOP)
+    session = Session(work / "transistor", text(stop, ref_first, ref_partial), VECTORS_TOP)
     try:
         session.advance(step_at, collect=False)
         session.alter(alter_pulse("vref", vdd, ref_first + PHASE_STEP))
@@ -768,7 +768,7 @@ def transistor_run(work, corner, vdd, ratio, band, start, static_phase, log):
     finally:
         session.close()
     log(f"transistor run: div edges {first * 1e9:.2f} and {second * 1e9:.2f} ns after the "
-        f"release, reference edge at {ref_lead * 1e9:.2f} ns, then every "
+        f"release, reference edge at {ref_partial * 1e9:.2f} ns, then every "
         f"{T_REF * 1e9:.0f} ns from {ref_first * 1e9:.2f} ns, step of "
         f"{PHASE_STEP * 1e12:.0f} ps at {step_at * 1e9:.2f} ns")
     return {"wave": wave, "ref_first": ref_first, "pump_on": 0.0, "step_at": step_at}

@@ -404,9 +404,9 @@ class Loop:
         state[RUNNING] = 1.0
         frequency = self.ring_frequency(self._index(band), state[VREG])
         if frequency > 0:
-            lead = self.period_s - plant.div_delay_s
-            edges = max(1, min(self.divn, math.ceil(lead * frequency)))
-            first = lead - (edges - 1) / frequency
+            ahead = self.period_s - plant.div_delay_s
+            edges = max(1, min(self.divn, math.ceil(ahead * frequency)))
+            first = ahead - (edges - 1) / frequency
             state[PHASE] = 1.0 - first * frequency
             state[COUNT] = self.divn - edges
         self.state = state

@@ -37,9 +37,9 @@ class Plant:
     to vctrl. The regulator is one pole from vctrl to vreg plus an offset,
     and holds its rail from rail_min_v to rail_max_v. noise maps a source
     name to its PSD on noise_f_hz (pump and bias in A^2/Hz at vctrl, rail
-    and resistor in V^2/Hz); it is empty when the run measured no noise. The pump and bias densities are those with
-    both switches on, which they are for about pfd_reset_s of each
-    reference period in lock. The resistor density is a series source in
+    and resistor in V^2/Hz); it is empty when the run measured no noise.
+    The pump and bias densities are those with both switches on, which they
+    are for about pfd_reset_s of each reference period in lock. The resistor density is a series source in
     the R-C branch. ring_pn holds the free ring's one-sided phase noise as
     S(f) = white / f^2 + flicker / f^3 in rad^2/Hz, with the band, VREG
     (vreg_v), frequency (f_hz) and temperature (temp_c) it was taken at.

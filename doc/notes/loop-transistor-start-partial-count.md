@@ -14,8 +14,8 @@ Fix: two short runs find the first two div edges after the release (the
 second with a reference edge already placed on the first, so that the PFD
 does not hold DN meanwhile). The transistor run places one reference edge on
 the first div edge and runs the reference at its period from the second, both
-less the settling run's static phase. The lead edge comes from a PWL source in
-series with the reference's pulse train, so that the phase step still alters
+less the settling run's static phase. That first edge comes from a PWL source
+in series with the reference's pulse train, so that the phase step still alters
 the train alone. The run-in went from ten cycles to five.
 
 Result (signoff sim of the loop bench at each corner, schematic): the phase
