@@ -554,6 +554,7 @@ The points below are known in this cut and are listed with their figures in
   step response does not include.
 - The static phase error, a stretch row, reads 257 ps at tt in the transistor
   run.
-- CI takes 139 CPU-minutes of its 150 CPU-minute budget (clean-clone .ci/run
-  of commit 9356c8d, 76 minutes of wall time with two simulations at a
-  time).
+- CI took 139 CPU-minutes of its 150 CPU-minute budget in one clean-clone
+  .ci/run (commit 9356c8d, 76 minutes of wall time with two simulations at a
+  time) and 152 CPU-minutes in another of the same benches (commit 6a58973),
+  so the budget is not met with certainty.

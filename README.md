@@ -33,7 +33,9 @@ that made it: the whole `signoff run signoff/tutrin.toml` of a clean-clone
 .ci/run of commit 9356c8d. That run ended SIGNOFF OPEN, with 415 pytest
 tests passed and all four planted faults caught, in 139 CPU-minutes by its
 closing times line (137.7 user, 1.3 system) and 76 minutes of wall time with
-two simulations at a time. The reasons shown for open rows are those of the
+two simulations at a time. A second clean-clone run of the same benches
+(commit 6a58973) took 152 CPU-minutes, over the 150 budget, so the budget
+stays on the pending list. The reasons shown for open rows are those of the
 pending list at the time of the table. Figures from transistors come from the
 schematics with junction areas and estimated wire loads; no layout is
 extracted yet. Model figures come from the edge model fed by block

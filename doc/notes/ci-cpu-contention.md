@@ -35,3 +35,13 @@ five run-in cycles, doc/notes/loop-transistor-start-partial-count.md) took
 139 CPU-minutes by its times line (137.7 user, 1.3 system) and 76 minutes of
 wall time, and ended SIGNOFF OPEN. Its bench table: loop 1034 to 1139 s a
 corner, model 402 to 620 s, ring 163 to 263 s a run, supply 276 to 433 s.
+
+A second clean-clone .ci/run, of commit 6a58973 (names and docs changed
+only), took 152 CPU-minutes (151.0 user, 1.4 system) over the same benches:
+every bench took 8 to 10% more CPU time than in the first (loop 3520 s against
+3228 s, model 1631 s against 1515 s). The run-to-run spread of this machine
+is larger than the 11 minutes of margin, so the budget is not yet met with
+certainty and stays on the pending list. Levers not yet built: the supply
+bench's first guess of the lock rail at ff (three runs for N = 16 where tt
+needs one), and the transistor run's two start runs, which simulate the first
+50 to 90 ns again.
