@@ -48,6 +48,8 @@ RAMP_RATE   = 2.0e6                 # V/s of the vmid source
 RAMP_LAG    = 80e-9                 # the filter's lag of vctrl behind the source, with
 LAG_CAP     = 72.9e-12              # this much filter capacitance (C + C2, tt, first cut)
 PLATEAU     = 7                     # windows of the bank run, source held
+DIVIDER_CODES = (31, 0)             # bands of the divider run, periods well apart
+T_DIVIDER   = 75e-9                 # one band of the divider run, two div edges or more
 PAIRING_MAX = 5e-3                  # estimated error of pairing a half period with its mean rail
 SETTLE_MAX  = 4e-3                  # first period against the window's fit
 FIT_RMS_MAX = 2e-3                  # ln f residual of a band's rail fit
@@ -724,7 +726,7 @@ def ring_schedule(plateau, lag_s=RAMP_LAG):
     return points, spans, now + 1e-9
 
 
-def run_ring(bench, temp, fractions=None, divider=False, lag_s=RAMP_LAG):
+def run_ring(bench, temp, fractions=None, lag_s=RAMP_LAG):
     plateau = fractions is None
     points, windows, stop = ring_schedule(plateau, lag_s)
     times = [0.0] + [start for start, _, _, _ in windows]
@@ -739,19 +741,16 @@ def run_ring(bench, temp, fractions=None, divider=False, lag_s=RAMP_LAG):
         f"Vdd vdd 0 {bench.vdd:g}",
         bias_block(bench.vdd, {"ib_reg"}),
         rail_block(bench.vdd, pwl(points)),
-        ring_block(bench.vdd, windows[0][2], hold, "\n".join(band_lines), divider=divider),
+        ring_block(bench.vdd, windows[0][2], hold, "\n".join(band_lines)),
     ])
-    saved = "v(vreg) v(vctrl) v(p0) v(n0) i(vload)" + (" v(div)" if divider else "")
+    saved = "v(vreg) v(vctrl) v(p0) v(n0) i(vload)"
     control = "\n".join([
         f"tran {STEP_RING:.4g} {stop:.6g} 0 {STEP_RING:.4g}",
         f"wrdata wave.txt {saved}",
     ])
     folder, _ = bench.simulate(f"ring_{temp:g}", temp, body, control)
     time, columns = measure.read_wrdata(folder / "wave.txt", saved.split())
-    result = analyse_ring(bench, temp, windows, time, columns, fractions)
-    if divider:
-        result["div_delay"] = divider_delay(bench, windows, time, columns)
-    return result
+    return analyse_ring(bench, temp, windows, time, columns, fractions)
 
 
 def analyse_ring(bench, temp, windows, time, columns, fractions=None):
@@ -887,14 +886,48 @@ def plateau_fractions(samples, curves, slopes):
     return fractions, residual
 
 
+def run_divider(bench, temp, rail):
+    """Ring edge to div edge, N = 16, with the ring on a rail held at rail.
+
+    The divider doubles the cost of a ring run, so it runs here alone for a
+    few bands rather than through the ramps. An ideal source holds the rail,
+    so the windows need no time for the regulator's recovery.
+    """
+    start = T_RELEASE + 10e-9
+    windows = [(start + index * T_DIVIDER, start + (index + 1) * T_DIVIDER)
+               for index in range(len(DIVIDER_CODES))]
+    times = [0.0] + [begin for begin, _ in windows[1:]]
+    band_lines = []
+    for bit in range(5):
+        levels = [bench.vdd if (code >> bit) & 1 else 0.0 for code in DIVIDER_CODES]
+        band_lines.append(f"Vb{bit} b{bit}_src 0 {steps(times, levels)}\n"
+                          f"Rb{bit} b{bit}_src b{bit} 1k")
+    hold = pwl([(0, bench.vdd), (T_RELEASE, bench.vdd), (T_RELEASE + 100e-12, 0)])
+    body = "\n".join([
+        f"Vdd vdd 0 {bench.vdd:g}",
+        f"Vrail vreg 0 {rail:.6f}",
+        ring_block(bench.vdd, DIVIDER_CODES[0], hold, "\n".join(band_lines), divider=True),
+    ])
+    saved = "v(p0) v(n0) v(div)"
+    stop = windows[-1][1]
+    control = "\n".join([
+        f"tran {STEP_RING:.4g} {stop:.6g} 0 {STEP_RING:.4g}",
+        f"wrdata wave.txt {saved}",
+    ])
+    folder, _ = bench.simulate(f"divider_{temp:g}", temp, body, control)
+    time, columns = measure.read_wrdata(folder / "wave.txt", saved.split())
+    delay = divider_delay(bench, windows, time, columns)
+    bench.note(f"divider {temp:g} C: {delay * 1e12:.0f} ps from ring edge to div edge at "
+               f"{rail:.3f} V")
+    return delay
+
+
 def divider_delay(bench, windows, time, columns):
-    """Ring edge to div edge over the bank run's bands."""
+    """Ring edge to div edge over the windows of the divider run."""
     clock = measure.crossings(time, columns["v(p0)"] - columns["v(n0)"], 0.0, "rise")
     div = measure.crossings(time, columns["v(div)"], bench.vdd / 2, "rise")
     clocks, outs, periods = [], [], []
-    for start, stop, _, in_plateau in windows:
-        if not in_plateau:
-            continue
+    for start, stop in windows:
         # a div edge needs only the ring edge before it, so the whole window
         # counts; the period, which resolves whole periods, is read after settling
         clocks.append(measure.window(clock, start - 20e-9, stop))
@@ -1397,7 +1430,7 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None, noise=True
     rings, rails, currents = {}, {}, {}
     for temp in [corner_temp] + [t for t in ordered if t != corner_temp]:
         fractions = None if temp == corner_temp else rings[corner_temp]["fractions"]
-        rings[temp] = run_ring(bench, temp, fractions, divider=(temp == corner_temp),
+        rings[temp] = run_ring(bench, temp, fractions,
                                lag_s=RAMP_LAG * (capacitance + shunt) / LAG_CAP)
         volts, amps = rings[temp]["current"]
         currents[temp] = float(np.interp(vmid, volts, amps))
@@ -1410,7 +1443,7 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None, noise=True
         densities, ring_pn = noise_runs(bench, floor, here, resistor_noise, corner_temp, say)
 
     reset = run_pfd(bench, vmid, currents[corner_temp])
-    delay = here["div_delay"]
+    delay = run_divider(bench, corner_temp, vmid)
     say(f"PFD reset {reset * 1e12:.0f} ps, divider delay {delay * 1e12:.0f} ps")
 
     temps_axis = np.array(ordered)
@@ -1477,8 +1510,9 @@ def sources(bench, temps, rings=None, noise=True):
                      f"kit resistors drawing the running ring's mean current at vmid; the held "
                      f"span is clipped to the ring table's rails; {where}",
         "pfd_reset_s": f"pfd transient, aligned inputs, pump as load; {where}",
-        "div_delay_s": f"ring_T run at {bench.temp:g} C, ring edge to div edge in the "
-                       f"windows within 60 mV of vmid, N = 16; {where}",
+        "div_delay_s": f"divider_T run at {bench.temp:g} C, ring on a rail held at vmid, "
+                       f"ring edge to div edge in bands "
+                       f"{', '.join(str(code) for code in DIVIDER_CODES)}, N = 16; {where}",
         "filter": f"filter AC run at {bench.temp:g} C; {where}",
         "window": f"window transient, rail ramped through each tap at "
                   f"{WINDOW_RATE / 1e3:g} mV/us both ways, at {bench.temp:g} C; {where}",

@@ -20,7 +20,8 @@ The table lists the runs of one corner, one ngspice process at a time.
 |---|---|---|
 | window | bias, window, filter on vmid | rail ramped through each tap and back at 4.5 mV/us: thresholds, hysteresis, vmid |
 | filter | filter | AC admittance at vctrl (R, C, C2) and .noise of its devices |
-| ring_T | bias, filter, regulator, ring, four shifters, prescaler (counter and PFD at the corner's temperature) | rail ramp with bands 0 and 31, bank run, ring current, divider delay |
+| ring_T | bias, filter, regulator, ring, four shifters, prescaler | rail ramp with bands 0 and 31, bank run (corner's temperature), ring current |
+| divider | ring, four shifters, prescaler, counter and PFD on a rail held at vmid | divider delay in bands 31 and 0, N = 16 |
 | rail_T | bias, filter, regulator, kit resistors, pump | offset, pole and held span with the ring's mean current; up, down and idle pump current over vctrl |
 | isf | as ring_T at the window floor | charge kicks, bias points of one cycle, ring current |
 | noise | bias, filter, regulator, kit resistors, pump with both switches on | .noise of pump and bias at vctrl and of the rail |
@@ -63,8 +64,10 @@ the ring's own rail capacitance. The pole is the -3 dB point of vreg/vctrl, the 
 of the operating point, and the held span the first unbroken run of a DC sweep within 10 mV
 of vctrl, clipped to the ring table's rails. The pump currents are the up and down currents
 less the idle current, with vreg from the regulator. The divider delay is taken from ring
-edges to div edges in the bank run, whose bands differ in period, so a delay of more than
-one ring period is resolved.
+edges to div edges in a run of its own, 75 ns in band 31 and 75 ns in band 0 with the rail
+held at vmid by an ideal source. The two bands differ in period, so a delay of more than one
+ring period is resolved. The counter and PFD doubled the CPU time of the ring run that
+carried them before, so they are left out of the ramps.
 
 ## 5. Noise
 
