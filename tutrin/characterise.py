@@ -1056,7 +1056,12 @@ def run_rail(bench, temp, vctrl, current):
     body = "\n".join([bias_block(bench.vdd, {"ib_reg", "ib_cp"}), body,
                       pump_lines(bench.vdd, "off"),
                       f".nodeset v(vreg)={vctrl:.4f} v(vctrl)={vctrl:.4f}"])
-    sweep = f"dc Vvmid {RAILS[0] - 0.06:.3f} {RAILS[-1] + 0.16:.3f} 0.01"
+    # Each DC point costs about 0.15 CPU-s with ngbehavior=hsa in .spiceinit, so
+    # the pump-on sweeps step by the pump grid's 40 mV; the idle sweep also
+    # finds the held span and keeps 10 mV steps. vctrl trails vmid at the top
+    # (ss, 125 C), so both run 160 mV past the table.
+    span = f"dc Vvmid {RAILS[0] - 0.06:.3f} {RAILS[-1] + 0.16:.3f}"
+    sweeps = {"up": f"{span} 0.04", "dn": f"{span} 0.04", "off": f"{span} 0.01"}
     control = load_passes(length, current) + [
         "ac dec 20 100k 2G",
         "let transfer_re = real(v(vreg)/v(vctrl))",
@@ -1066,7 +1071,7 @@ def run_rail(bench, temp, vctrl, current):
     for state, levels in PUMP_STATES.items():
         for name, level in zip(("up", "upb", "dn", "dnb"), levels):
             control.append(f"alter V{name} dc = {bench.vdd * level:g}")
-        control += [sweep, f"wrdata {state}.txt v(vctrl) v(vreg) i(Vvmid)"]
+        control += [sweeps[state], f"wrdata {state}.txt v(vctrl) v(vreg) i(Vvmid)"]
     folder, text = bench.simulate(f"rail_{temp:g}", temp, body, "\n".join(control))
     values = checked_load(text, current)
     freqs, columns = read_sweep(folder / "transfer.txt", ["transfer_re", "transfer_im"])
