@@ -36,6 +36,9 @@ STEP = "40p"            # 50 steps a cycle at 500 MHz
 SWEEP_STEP = "50p"
 LOCK_TOLERANCE = 0.01   # lock point frequency against N x f_ref
 SETTLE_MV = 1.0         # rail drift allowed between the fit's two halves
+KVCO_GUESS = 2.0        # Kvco/f in 1/V, first guess without a ring law
+THRESHOLD_SPAN = 100.0  # threshold sought down to this far below the lowest rail, V
+ROOT_STEPS = 60         # bisection steps, below 1e-16 of the bracket
 
 
 class BenchError(RuntimeError):
@@ -133,6 +136,122 @@ def worst_point(results):
             raise measure.MeasureError(f"{name} is not a number")
     name = max(results, key=results.get)
     return name, results[name]
+
+
+# ------------------------------------------------------------------------------
+# Ring law
+# ------------------------------------------------------------------------------
+
+def _root(function, low, high):
+    """Bisection for a sign change of function in [low, high], or None."""
+    low_positive = function(low) > 0
+    if (function(high) > 0) == low_positive:
+        return None
+    for _ in range(ROOT_STEPS):
+        middle = (low + high) / 2
+        if (function(middle) > 0) == low_positive:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def ring_law(points, exponent=None):
+    """Exponent, threshold and scale of f = K (V - Vt)^a / V through (rail, f) points.
+
+    The ring's frequency is its drive current, which goes as (V - Vt)^a, over
+    the charge it swings, which goes as V. Without the 1/V the law missed band 0
+    at ff by nearly 3% at N = 16. Three points fix all three values. With two,
+    the exponent is given and the threshold is solved.
+    """
+    count = 3 if exponent is None else 2
+    try:
+        points = np.array(points, dtype=float)
+    except (TypeError, ValueError):
+        raise measure.MeasureError("ring law points are not (rail, frequency) pairs") from None
+    if points.shape != (count, 2) or not np.all(np.isfinite(points)) or np.any(points <= 0):
+        raise measure.MeasureError(f"the ring law needs {count} positive (rail, frequency) points")
+    if exponent is not None and not (np.isfinite(exponent) and exponent > 0):
+        raise measure.MeasureError("the ring law's exponent must be positive")
+    rails, frequencies = points[np.argsort(points[:, 0])].T
+    if np.any(np.diff(rails) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise measure.MeasureError("frequency does not rise with the rail")
+    log_drive = np.log(frequencies * rails)
+
+    def rise(threshold, first):
+        return np.log((rails[first + 1] - threshold) / (rails[first] - threshold))
+
+    def exponent_between(threshold, first):
+        return (log_drive[first + 1] - log_drive[first]) / rise(threshold, first)
+
+    low, high = rails[0] - THRESHOLD_SPAN, rails[0] - 1e-6
+    if exponent is None:
+        threshold = _root(lambda vt: exponent_between(vt, 0) - exponent_between(vt, 1), low, high)
+    else:
+        threshold = _root(lambda vt: exponent * rise(vt, 0) - (log_drive[1] - log_drive[0]),
+                          low, high)
+    if threshold is None:
+        raise measure.MeasureError("the rail points do not bend like a ring's curve")
+    if exponent is None:
+        exponent = exponent_between(threshold, 0)
+    scale = np.exp(log_drive[0]) / (rails[0] - threshold) ** exponent
+    return float(exponent), float(threshold), float(scale)
+
+
+def law_frequency(law, rail):
+    """Frequency of a ring law at a rail, zero at or below its threshold."""
+    exponent, threshold, scale = law
+    if rail <= threshold:
+        return 0.0
+    return scale * (rail - threshold) ** exponent / rail
+
+
+def bank_share(frequencies, band):
+    """Place of a band between band 31 (0) and band 0 (1) by period at the search rail."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != (32,) or not np.all(np.isfinite(frequencies)) \
+            or np.any(frequencies <= 0):
+        raise measure.MeasureError("the bank needs 32 positive band frequencies")
+    if frequencies[0] >= frequencies[31]:
+        raise measure.MeasureError("band 0 is not slower than band 31")
+    periods = 1 / frequencies
+    return float((periods[band] - periods[31]) / (periods[0] - periods[31]))
+
+
+def band_rail(target, share, fast, slow):
+    """Rail at which a band runs at the target, held to the regulator's limits.
+
+    fast and slow are the ring laws of bands 31 and 0. The band's period lies
+    share of the way from band 31's to band 0's, as the period is linear in
+    the bank capacitance.
+    """
+    if not (np.isfinite(target) and target > 0 and np.isfinite(share)):
+        raise measure.MeasureError("target must be positive and the share a number")
+
+    def excess(rail):
+        fast_frequency, slow_frequency = law_frequency(fast, rail), law_frequency(slow, rail)
+        if min(fast_frequency, slow_frequency) <= 0:
+            return -target
+        period = 1 / fast_frequency + share * (1 / slow_frequency - 1 / fast_frequency)
+        return 1 / period - target
+
+    if excess(RAIL_MIN) >= 0:
+        return RAIL_MIN
+    if excess(RAIL_MAX) <= 0:
+        return RAIL_MAX
+    return _root(excess, RAIL_MIN, RAIL_MAX)
+
+
+def fit_laws(vset0, frequencies, fixed):
+    """Ring laws of bands 31 and 0 from the sweep and the fixed points."""
+
+    def rail_point(name):
+        return fixed[name]["vset_v"], fixed[name]["mhz"] * 1e6
+
+    fast = ring_law([rail_point("band31_floor"), (vset0, frequencies[31]),
+                     rail_point("band31_1v4")])
+    slow = ring_law([rail_point("band0_1v0"), (vset0, frequencies[0])], fast[0])
+    return fast, slow
 
 
 # ------------------------------------------------------------------------------
@@ -282,27 +401,33 @@ def ripple_point(work, name, vdd, band, vset):
     ripple = sine_amplitude(time_axis, columns["v(vreg)"], fit, stop)
     return {"dev_pct": deviation, "drift_pct": drift, "mhz": measure.mean_frequency(edges) / 1e6,
             "rail_ripple_mv": 1e3 * ripple,
-            "rail_v": (rail_first + rail_last) / 2, "band": band, "vset_v": vset}
+            "rail_v": (rail_first + rail_last) / 2, "band": band, "vset_v": vset,
+            "runs": 2 if delay else 1}
 
 
-def lock_point(work, vdd, ratio, vset0, frequencies, slope=2.0):
+def lock_point(work, vdd, ratio, vset0, frequencies, laws=None):
     """Ripple run at the band and set point the loop holds for N = ratio.
 
-    slope is the first guess of Kvco/f in 1/V; secant steps follow if needed.
+    The first set point comes from the ring laws (fast, slow) of bands 31 and 0,
+    or from a Kvco/f of KVCO_GUESS without them. Secant steps follow if it misses.
     """
     target = ratio * F_REF
     band = search_band(frequencies, target)
+    if laws:
+        vset = band_rail(target, bank_share(frequencies, band), *laws)
+    else:
+        vset = vset0 + np.log(target / frequencies[band]) / KVCO_GUESS
+    first = float(np.clip(vset, RAIL_MIN, RAIL_MAX))
     points = [(vset0, frequencies[band])]
-    vset = vset0 + np.log(target / frequencies[band]) / slope
+    runs = 0
     for attempt in range(5):
         vset = float(np.clip(vset, RAIL_MIN, RAIL_MAX))
         result = ripple_point(work, f"n{ratio}_{attempt}", vdd, band, vset)
-        if abs(result["mhz"] * 1e6 / target - 1) <= LOCK_TOLERANCE:
-            result["slope"] = np.log(result["mhz"] * 1e6 / frequencies[band]) / (vset - vset0) \
-                if abs(vset - vset0) > 5e-3 else slope
-            return result
-        if vset in (RAIL_MIN, RAIL_MAX) and (vset == RAIL_MIN) == (result["mhz"] * 1e6 > target):
-            return result
+        runs += result["runs"]
+        locked = abs(result["mhz"] * 1e6 / target - 1) <= LOCK_TOLERANCE
+        pinned = vset in (RAIL_MIN, RAIL_MAX) and (vset == RAIL_MIN) == (result["mhz"] * 1e6 > target)
+        if locked or pinned:
+            return dict(result, runs=runs, first_v=first)
         points = [points[-1], (vset, result["mhz"] * 1e6)]
         vset = solve_rail(points, target)
     raise BenchError(f"N = {ratio}: no set point within {LOCK_TOLERANCE:.1%} of the target")
@@ -312,14 +437,30 @@ def run(work, vdd, log):
     vset0, frequencies, rails = sweep(work, vdd)
     for band in range(32):
         log(f"sweep band {band:2d}: {frequencies[band] / 1e6:8.2f} MHz, rail {rails[band]:.4f} V")
+
+    # fixed points
+    fixed = {"band0_1v0": ripple_point(work, "band0_1v0", vdd, 0, 1.0),
+             "band31_1v4": ripple_point(work, "band31_1v4", vdd, 31, 1.4),
+             "band31_floor": ripple_point(work, "band31_floor", vdd, 31, FLOOR * vdd)}
+
+    # ring laws for the first set points
+    try:
+        laws = fit_laws(vset0, frequencies, fixed)
+        for band, (exponent, threshold, _) in zip((31, 0), laws):
+            log(f"ring law band {band:2d}: exponent {exponent:.3f}, threshold {threshold:.4f} V")
+    except measure.MeasureError as error:
+        laws = None
+        log(f"no ring law ({error}), first set points from Kvco/f = {KVCO_GUESS} per volt")
+
+    # lock points
     points = {}
-    slope = 2.0
     for ratio in RATIOS:
-        points[f"n{ratio}"] = lock_point(work, vdd, ratio, vset0, frequencies, slope)
-        slope = float(np.clip(points[f"n{ratio}"].get("slope", slope), 0.5, 15.0))
-    points["band0_1v0"] = ripple_point(work, "band0_1v0", vdd, 0, 1.0)
-    points["band31_1v4"] = ripple_point(work, "band31_1v4", vdd, 31, 1.4)
-    points["band31_floor"] = ripple_point(work, "band31_floor", vdd, 31, FLOOR * vdd)
+        result = lock_point(work, vdd, ratio, vset0, frequencies, laws)
+        plural = "" if result["runs"] == 1 else "s"
+        log(f"n{ratio}: band {result['band']}, first set point {result['first_v']:.4f} V, "
+            f"{result['runs']} ripple run{plural}")
+        points[f"n{ratio}"] = result
+    points.update(fixed)
     return points
 
 

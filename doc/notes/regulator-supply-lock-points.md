@@ -26,3 +26,13 @@ filter's preset. Each run fits two ripple periods from 200 ns, and a point
 whose rail moves by more than 1 mV between the halves of the fit is run again
 200 ns later. period_dev_pct is the worst point, and the rail's own 10 MHz
 ripple is printed for each point.
+
+The fixed points now run before the lock points and give each lock point its
+first set point. Band 31 at the floor, at vmid and at 1.4 V fixes a ring law
+f = K (V - Vt)^a / V, and band 0 at 1.0 V and at vmid fixes its own threshold
+with the same exponent. A band in between keeps at every rail the place
+between the periods of bands 31 and 0 that it has at vmid, since the period is
+linear in the bank capacitance. Secant steps
+follow only when the first ripple run misses the target by more than 1%. At ff
+both lock points now take one ripple run, where a fixed first guess of 2.0 per
+volt for Kvco/f took three for N = 16 and two for N = 20.
