@@ -1,0 +1,35 @@
+# Transistor run figures move with the time step
+
+The transistor run at tt (N = 20, band 26) was run again from the deck of the clean-clone
+run of 6a58973 with only the largest time step changed, the reference and its 1 ns step
+placed as in that run. The figures of the transistor run are:
+
+| Largest step (ps)          | 80     | 40     | 20     |
+|----------------------------|--------|--------|--------|
+| count_error (cycle)        | -0.021 | -0.019 | -0.027 |
+| static_phase_ps            | 56     | 258    | 495    |
+| power_mw                   | 11.96  | 11.94  | 11.93  |
+| step response, cycle 1 (ps) | -992  | -977   | -957   |
+| step response, cycle 10 (ps) | -5   | 105    | 192    |
+| time points                | 27189  | 31596  | 57324  |
+
+The 40 ps run repeats the CI figures (257 ps, -0.018 cycles). Power holds within 0.3%, but
+the static phase and the tail of the step response do not converge as the step is halved.
+Against the 40 ps run, the 20 ps run's step response leads by 20 ps in the first cycle and
+by 88 ps in the tenth, a drift of about 8 ps a cycle. The divided phase error drifts through
+the counted cycles as well (R6-3), so the run is not in steady lock, and the size of that
+drift depends on the step.
+
+The likely cause is the start. The filter voltages come from the settling run, whose ring is
+fitted to the characterisation made with a 40 ps step, and the characterisation notes that a
+40 ps step moves the ring's frequency by 0.17% against 20 ps. A transistor ring that runs a
+little off the fitted one starts the loop with a frequency error, which the integrating
+capacitor takes out with the zero's time constant (R C = 1.04 us, 26 reference cycles), far
+longer than the run. This is not yet shown.
+
+So static_phase_ps and model_err_pct from the transistor run hold for its 40 ps step only.
+The lock figures of the settling run (lock_pp_ps, freq_err_ppm) were shown to move by less
+than 10% when its step was halved; the transistor run's were not, and now are shown not to.
+The static_phase and model_transistor_start_offset rows on the pending list carry this. A
+fix would start the transistor run from the transistor ring's own frequency at the lock rail
+at the run's step, or run it until its drift passes a settling test.
