@@ -112,6 +112,8 @@ let r = vector(2)
 let r[0] = 0
 let saved = vector(4)
 let window_count = vector(2)
+let carried = vector(2)
+let carried[0] = 0
 
 * Every band is measured at 1.0 and 1.4 V, and bands 0, 15, 16 and 31 also at
 * 1.05 and 1.35 V. The figures at exactly 1.0 and 1.4 V come from each band's
@@ -128,8 +130,12 @@ while r[0] < 4
   * band-0 period for the window length, at 1.0 and 1.35 V
   * Each also sizes the windows of the next rail up, which runs faster. The
   * period is taken after the release overshoot, which at ss and -40 C makes
-  * band 0 run 25% fast at a 1.0 V rail, and 10% is added.
-  if r[0] = 0 or r[0] = 2
+  * band 0 run 25% fast at a 1.0 V rail, and 10% is added. A 230 ns probe run
+  * gives the 1.0 V period. The 1.35 V run stops at 200 ns, inside its own
+  * settling stretch, for its period and then goes on with the bands set.
+
+  * probe at 1.0 V
+  if r[0] = 0
     tran 100p 230n 0 100p
     let tp = -1
     meas tran tp trig v(clk) val=$hv td=150n rise=1 targ v(clk) val=$hv td=150n rise=3
@@ -141,6 +147,56 @@ while r[0] < 4
     let tprobe = saved[3]
     echo "probe period $&tprobe"
     destroy all
+  end
+
+  * 1.35 V run up to the stop
+  * ngspice fixes a run's step limit when the run starts. The 1.35 V run takes
+  * it from the band-0 frequency at 1.35 V that a power law of exponent 1.5
+  * through the 1.0 and 1.05 V points predicts, which runs 2 to 20% fast at all
+  * six corners. The run starts over with the limit of the measured period if
+  * the predicted one is coarser. No earlier run predicts the 1.0 V period, and
+  * a safe guess there would cost several times the probe. The run is set as
+  * long as the 1.0 V period would make it, and a second stop ends it after its
+  * last window.
+  if r[0] = 2
+    let s_low = ln(short_freq[0]/freq[0])/(short_rail[0] - rail[0])
+    if s_low < 0
+      let s_low = 0
+    end
+    let f_guess = freq[0]*exp(1.5*ln(1 + (1.35 - rail[0])*s_low/1.5))
+    let tm_guess = 1.1/(1e6*f_guess)/70
+    let ts_bound = 200n + 24.8*saved[3]
+
+    * ngspice sets a pulse's next breakpoint only when the run reaches the one
+    * before, so these empty pulses break at 201 ns, just after the stop, and
+    * the edges altered there are then met exactly.
+    alter @vb0[pulse] = [ 0 0 201n 100p 100p 1 2 ]
+    alter @vb1[pulse] = [ 0 0 201n 100p 100p 1 2 ]
+    alter @vb2[pulse] = [ 0 0 201n 100p 100p 1 2 ]
+    alter @vb3[pulse] = [ 0 0 201n 100p 100p 1 2 ]
+    alter @vb4[pulse] = [ 0 0 201n 100p 100p 1 2 ]
+    stop when time > 200n
+    tran 50p $&ts_bound 0 $&tm_guess
+
+    * delete also drops the saves
+    delete all
+    save v(clk) v(vreg)
+
+    let tp = -1
+    meas tran tp trig v(clk) val=$hv td=150n rise=1 targ v(clk) val=$hv td=150n rise=3
+    if tp <= 0
+      let dead[0] = 1
+      let tp = 40n
+    end
+    let saved[3] = 1.1*tp/2
+    let tstretch = saved[3]
+    echo "stretch period $&tstretch, step limit $&tm_guess"
+    let carried[0] = 1
+    if tm_guess > saved[3]/70
+      echo "step limit too coarse, 1.35 V run started over"
+      let carried[0] = 0
+      destroy all
+    end
   end
   let tslow = saved[3]
 
@@ -192,7 +248,17 @@ while r[0] < 4
   let saved[1] = ww
   let saved[2] = ws
   let window_count[0] = count
-  tran 50p $&ts 0 $&tm
+
+  * 1.35 V run on from its stop, or a fresh run
+  if carried[0] = 1
+    stop when time > $&ts
+    resume
+    delete all
+    save v(clk) v(vreg)
+    let carried[0] = 0
+  else
+    tran 50p $&ts 0 $&tm
+  end
   let tslow = saved[0]
   let ww = saved[1]
   let ws = saved[2]

@@ -27,5 +27,6 @@ whole ring periods, and a window whose two periods differ by more than 1 mV,
 or whose rail lies more than 20 mV from the set point, fails all four figures.
 The first version sized the 1.0 V windows from the 1.05 V period, and at ss,
 -40 C band 0 ran slower than its window, because the ring's intercept is near
-0.91 V there. The probe now runs at 1.0 and 1.35 V. At ss, 125 C the bench
-reads 576 MHz, with a largest rail drift in a window of 0.41 mV.
+0.91 V there. The band-0 period is now taken at 1.0 and 1.35 V, by a probe
+run at 1.0 V and inside the settling stretch of the 1.35 V run. At ss, 125 C
+the bench reads 576 MHz, with a largest rail drift in a window of 0.41 mV.
