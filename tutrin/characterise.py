@@ -607,6 +607,21 @@ def steps(times, values, edge=100e-12):
     return pwl(points)
 
 
+def band_sources(vdd, times, codes):
+    """Band pins through 1 kOhm, stepping to each code at its time."""
+    lines = []
+    for bit in range(5):
+        levels = [vdd if (code >> bit) & 1 else 0.0 for code in codes]
+        lines.append(f"Vb{bit} b{bit}_src 0 {steps(times, levels)}\n"
+                     f"Rb{bit} b{bit}_src b{bit} 1k")
+    return "\n".join(lines)
+
+
+def release(vdd):
+    """Hold released at T_RELEASE."""
+    return pwl([(0, vdd), (T_RELEASE, vdd), (T_RELEASE + 100e-12, 0)])
+
+
 def bias_block(vdd, used):
     """tutrin_bias with every output not in used into its receiving diode."""
     lines = [pin("en", f"{vdd:g}"),
@@ -731,17 +746,12 @@ def run_ring(bench, temp, fractions=None, lag_s=RAMP_LAG):
     points, windows, stop = ring_schedule(plateau, lag_s)
     times = [0.0] + [start for start, _, _, _ in windows]
     codes = [windows[0][2]] + [code for _, _, code, _ in windows]
-    band_lines = []
-    for bit in range(5):
-        levels = [bench.vdd if (code >> bit) & 1 else 0.0 for code in codes]
-        band_lines.append(f"Vb{bit} b{bit}_src 0 {steps(times, levels)}\n"
-                          f"Rb{bit} b{bit}_src b{bit} 1k")
-    hold = pwl([(0, bench.vdd), (T_RELEASE, bench.vdd), (T_RELEASE + 100e-12, 0)])
     body = "\n".join([
         f"Vdd vdd 0 {bench.vdd:g}",
         bias_block(bench.vdd, {"ib_reg"}),
         rail_block(bench.vdd, pwl(points)),
-        ring_block(bench.vdd, windows[0][2], hold, "\n".join(band_lines)),
+        ring_block(bench.vdd, windows[0][2], release(bench.vdd),
+                   band_sources(bench.vdd, times, codes)),
     ])
     saved = "v(vreg) v(vctrl) v(p0) v(n0) i(vload)"
     control = "\n".join([
@@ -897,16 +907,11 @@ def run_divider(bench, temp, rail):
     windows = [(start + index * T_DIVIDER, start + (index + 1) * T_DIVIDER)
                for index in range(len(DIVIDER_CODES))]
     times = [0.0] + [begin for begin, _ in windows[1:]]
-    band_lines = []
-    for bit in range(5):
-        levels = [bench.vdd if (code >> bit) & 1 else 0.0 for code in DIVIDER_CODES]
-        band_lines.append(f"Vb{bit} b{bit}_src 0 {steps(times, levels)}\n"
-                          f"Rb{bit} b{bit}_src b{bit} 1k")
-    hold = pwl([(0, bench.vdd), (T_RELEASE, bench.vdd), (T_RELEASE + 100e-12, 0)])
     body = "\n".join([
         f"Vdd vdd 0 {bench.vdd:g}",
         f"Vrail vreg 0 {rail:.6f}",
-        ring_block(bench.vdd, DIVIDER_CODES[0], hold, "\n".join(band_lines), divider=True),
+        ring_block(bench.vdd, DIVIDER_CODES[0], release(bench.vdd),
+                   band_sources(bench.vdd, times, DIVIDER_CODES), divider=True),
     ])
     saved = "v(p0) v(n0) v(div)"
     stop = windows[-1][1]
@@ -1310,12 +1315,11 @@ def run_isf(bench, floor, band, period, step):
         peak = charge / 10e-12
         points += [(when, 0.0), (when + 10e-12, peak), (when + 20e-12, 0.0)]
     stop = kicks[-1] + (ISF_SPACING + 0.5) * period
-    hold = pwl([(0, bench.vdd), (T_RELEASE, bench.vdd), (T_RELEASE + 100e-12, 0)])
     body = "\n".join([
         f"Vdd vdd 0 {bench.vdd:g}",
         bias_block(bench.vdd, {"ib_reg"}),
         rail_block(bench.vdd, f"{floor:.4f}"),
-        ring_block(bench.vdd, band, hold),
+        ring_block(bench.vdd, band, release(bench.vdd)),
         f"Ikick 0 p0 {pwl(points)} ; charge kicks",
     ])
     saved = " ".join(f"v({node})" for node in RING_NODES)
