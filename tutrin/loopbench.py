@@ -744,7 +744,11 @@ def transistor_run(work, corner, vdd, ratio, band, start, static_phase, log):
     reference edge there and finds the second; the transistor run repeats
     both with the reference's edges placed on them.
     """
-    def text(stop, ref_first=1.0, ref_partial=None):
+    # Every run carries the partial-count source, idle at 1 s in the first, so
+    # that all three share one DC problem: the divider's latches take their
+    # state from the operating point, and a deck with one source fewer can
+    # start the counter elsewhere.
+    def text(stop, ref_first=1.0, ref_partial=1.0):
         return top_deck(corner, vdd, ratio, band, start["vctrl"], start["rc"], start["vreg"],
                         stop, pump_first=True, ref_first=ref_first, ref_partial=ref_partial)
 
