@@ -436,7 +436,11 @@ simulation). The findings and what was done with them are listed below.
        open.
      - model_agreement row: 4.5 to 6.1% at tt, ss and ff in the clean-clone
        run of the first corner-complete cut; 2.7 to 4.9% in signoff sim runs
-       of the loop bench at each corner after the fix.
+       of the loop bench at each corner after the fix; 7.3, 3.7 and 2.4% in
+       the clean-clone run of ab463fd, whose start differs (new divider
+       delay, one operating point for the three transistor runs). The
+       transistor run's figures also move with its time step
+       (doc/notes/loop-transistor-step-size.md).
    * - R6-4
      - The vmid preset is slower with 110 pF, and the first search bit comes
        before vctrl has reached vmid at the cold crossing.

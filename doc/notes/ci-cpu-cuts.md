@@ -33,3 +33,12 @@ benches took, against the run of 6a58973: loop 970 and 1029 CPU-s at ss and ff (
 supply 1123 (1115). The same decks take 10 to 30% more or less CPU time from one run to the
 next on this machine, so single benches do not show the cuts clearly. The rail runs show
 them best: 4 to 30 CPU-s against 8 to 46.
+
+The clean-clone .ci/run of ab463fd, with the loop bench mended, took 130 CPU-minutes by its
+times line (128.3 user, 1.3 system) and ended SIGNOFF OPEN with 450 pytest tests passed and
+the four faults caught. Its bench table against the run of 6a58973 (s): loop 3286 (3520),
+model 1246 (1631), ring 958 (1348), supply 821 (1115), model fault 432 (480), divider 312
+(303), divider fault 336 (328), regulator 162 (173). The unchanged divider and regulator
+benches sit within 7% of the earlier run, so the cuts gave about 1300 CPU-s. Run to run,
+the same decks took up to 30% more CPU time in the run of cb9a4df, which would put this
+run near 150, so the margin is real but not wide.
