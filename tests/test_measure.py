@@ -371,6 +371,198 @@ def test_power_fails_on_a_garbled_current():
 
 
 # ------------------------------------------------------------------------------
+# Reference spur
+# ------------------------------------------------------------------------------
+
+F_REF = 25e6
+KVCO = 2e9
+
+
+def modulated_edges(f_clock, index, f_mod, angle=0.0, stop=2e-6):
+    """Rising edges of a clock whose phase carries index sin(2 pi f_mod t + angle)."""
+    nominal = np.arange(int(stop * f_clock) + 2) / f_clock
+    edges = nominal.copy()
+
+    # fixed point of the edge equation, a contraction of index f_mod / f_clock a pass
+    for _ in range(20):
+        edges = nominal - index * np.sin(2 * np.pi * f_mod * edges + angle) / (2 * np.pi * f_clock)
+    return edges
+
+
+def uneven_time(stop=2.1e-6, seed=7):
+    steps = np.random.default_rng(seed).uniform(0.05e-9, 1e-9, int(stop / 0.5e-9) + 100)
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def ripple_figure(amplitude):
+    return 20 * math.log10(KVCO * amplitude / F_REF / 2)
+
+
+def test_reference_spur_reads_a_known_index_and_its_double():
+    single = measure.reference_spur_dbc(modulated_edges(500e6, 0.02, F_REF), 100e-9, F_REF, 20)
+    double = measure.reference_spur_dbc(modulated_edges(500e6, 0.04, F_REF), 100e-9, F_REF, 20)
+    assert single == pytest.approx(-40.0, abs=0.1)
+    assert double - single == pytest.approx(6.02, abs=0.01)
+
+
+def test_reference_spur_of_a_clean_clock_is_far_down_and_finite():
+    figure = measure.reference_spur_dbc(modulated_edges(500e6, 0.0, F_REF), 100e-9, F_REF, 20)
+    assert -300.0 <= figure < -200.0
+
+
+def test_reference_spur_ignores_a_modulation_at_twice_the_reference():
+    edges = modulated_edges(500e6, 0.02, 2 * F_REF)
+    assert measure.reference_spur_dbc(edges, 100e-9, F_REF, 20) < -80.0
+
+
+@pytest.mark.parametrize("angle", [0.0, math.pi / 2, 1.0, -2.5])
+def test_reference_spur_does_not_depend_on_the_modulation_phase(angle):
+    edges = modulated_edges(500e6, 0.02, F_REF, angle)
+    assert measure.reference_spur_dbc(edges, 100e-9, F_REF, 20) == pytest.approx(-40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("start", [100e-9, 100.7e-9, 117.9e-9, 139.99e-9])
+def test_reference_spur_window_may_start_anywhere(start):
+    edges = modulated_edges(500e6, 0.02, F_REF)
+    assert measure.reference_spur_dbc(edges, start, F_REF, 10) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_reference_spur_of_a_clock_off_the_reference_multiple():
+    edges = modulated_edges(501e6, 0.02, F_REF)
+    assert measure.reference_spur_dbc(edges, 100e-9, F_REF, 20) == pytest.approx(-40.0, abs=0.2)
+
+
+@pytest.mark.parametrize("cycles", [9, 10.5, 10.0, 0, -20, True, "20"])
+def test_reference_spur_refuses_a_bad_cycle_count(cycles):
+    edges = modulated_edges(500e6, 0.02, F_REF)
+    with pytest.raises(MeasureError):
+        measure.reference_spur_dbc(edges, 100e-9, F_REF, cycles)
+
+
+def garble(edges, damage):
+    edges = edges.copy()
+    if damage == "nan":
+        edges[300] = float("nan")
+    elif damage == "inf":
+        edges[300] = float("inf")
+    elif damage == "order":
+        edges[[300, 301]] = edges[[301, 300]]
+    elif damage == "repeat":
+        edges[301] = edges[300]
+    elif damage == "missing":
+        edges = np.delete(edges, 300)
+    elif damage == "extra":
+        edges = np.insert(edges, 301, edges[300] + 0.2e-9)
+    elif damage == "late":
+        edges = edges[edges > 150e-9]
+    elif damage == "short":
+        edges = edges[edges < 850e-9]
+    elif damage == "sparse":
+        edges = edges[::8]
+    elif damage == "empty":
+        edges = edges[:0]
+    elif damage == "matrix":
+        edges = edges.reshape(2, -1)
+    return edges
+
+
+@pytest.mark.parametrize("damage", ["nan", "inf", "order", "repeat", "missing", "extra",
+                                    "late", "short", "sparse", "empty", "matrix"])
+def test_reference_spur_refuses_garbled_edges(damage):
+    edges = garble(modulated_edges(500e6, 0.02, F_REF), damage)
+    with pytest.raises(MeasureError):
+        measure.reference_spur_dbc(edges, 100e-9, F_REF, 20)
+
+
+@pytest.mark.parametrize("start, f_ref", [(100e-9, 0.0), (100e-9, -F_REF),
+                                          (100e-9, float("nan")), (float("nan"), F_REF),
+                                          (float("inf"), F_REF)])
+def test_reference_spur_refuses_a_bad_start_or_reference(start, f_ref):
+    edges = modulated_edges(500e6, 0.02, F_REF)
+    with pytest.raises(MeasureError):
+        measure.reference_spur_dbc(edges, start, f_ref, 20)
+
+
+def test_ripple_spur_reads_a_known_amplitude_and_its_double():
+    time = uneven_time()
+    single = measure.ripple_spur_dbc(time, 1.2 + 1e-4 * np.cos(2 * np.pi * F_REF * time + 0.3),
+                                     KVCO, F_REF, 100e-9, 20)
+    double = measure.ripple_spur_dbc(time, 1.2 + 2e-4 * np.sin(2 * np.pi * F_REF * time),
+                                     KVCO, F_REF, 100e-9, 20)
+    assert single == pytest.approx(ripple_figure(1e-4), abs=0.1)
+    assert double - single == pytest.approx(6.02, abs=0.05)
+
+
+def test_ripple_spur_ignores_twice_the_reference_and_a_flat_rail():
+    time = uneven_time()
+    harmonic = 1.2 + 1e-3 * np.cos(2 * np.pi * 2 * F_REF * time)
+    assert measure.ripple_spur_dbc(time, harmonic, KVCO, F_REF, 100e-9, 20) < -100.0
+    flat = np.full_like(time, 1.2)
+    assert -300.0 <= measure.ripple_spur_dbc(time, flat, KVCO, F_REF, 100e-9, 20) < -200.0
+
+
+def test_ripple_spur_is_the_same_on_a_trace_twice_as_dense():
+    coarse = uneven_time()
+    dense = np.sort(np.concatenate([coarse, (coarse[:-1] + coarse[1:]) / 2]))
+    figures = [measure.ripple_spur_dbc(time, 1.2 + 1e-4 * np.cos(2 * np.pi * F_REF * time),
+                                       KVCO, F_REF, 100e-9, 20) for time in (coarse, dense)]
+    assert figures[1] == pytest.approx(figures[0], abs=0.05)
+
+
+@pytest.mark.parametrize("damage", ["nan", "backwards", "length", "coarse", "early", "late",
+                                    "kvco zero", "kvco negative", "kvco nan", "f_ref zero",
+                                    "cycles 9", "cycles 10.5"])
+def test_ripple_spur_refuses_garbled_inputs(damage):
+    time = uneven_time()
+    value = 1.2 + 1e-4 * np.cos(2 * np.pi * F_REF * time)
+    kvco, f_ref, start, cycles = KVCO, F_REF, 100e-9, 20
+    if damage == "nan":
+        value[500] = float("nan")
+    elif damage == "backwards":
+        time[[500, 501]] = time[[501, 500]]
+    elif damage == "length":
+        value = value[:-1]
+    elif damage == "coarse":
+        time, value = time[::12], value[::12]
+    elif damage == "early":
+        start = -1e-9
+    elif damage == "late":
+        start = time[-1] - 19 / F_REF
+    elif damage == "kvco zero":
+        kvco = 0.0
+    elif damage == "kvco negative":
+        kvco = -KVCO
+    elif damage == "kvco nan":
+        kvco = float("nan")
+    elif damage == "f_ref zero":
+        f_ref = 0.0
+    elif damage == "cycles 9":
+        cycles = 9
+    else:
+        cycles = 10.5
+    with pytest.raises(MeasureError):
+        measure.ripple_spur_dbc(time, value, kvco, f_ref, start, cycles)
+
+
+def test_edge_and_ripple_spurs_agree_on_a_frequency_modulated_clock():
+    amplitude, f_clock = 1e-4, 450e6
+    count = np.arange(int(2e-6 * f_clock) + 2)
+
+    # edges where f_clock t + kvco A sin(2 pi f_ref t) / (2 pi f_ref) reaches a whole cycle
+    edges = count / f_clock
+    for _ in range(20):
+        swing = KVCO * amplitude * np.sin(2 * np.pi * F_REF * edges) / (2 * np.pi * F_REF)
+        edges = (count - swing) / f_clock
+
+    time = uneven_time()
+    rail = 1.2 + amplitude * np.cos(2 * np.pi * F_REF * time)
+    from_edges = measure.reference_spur_dbc(edges, 100e-9, F_REF, 20)
+    from_rail = measure.ripple_spur_dbc(time, rail, KVCO, F_REF, 100e-9, 20)
+    assert from_edges == pytest.approx(ripple_figure(amplitude), abs=0.1)
+    assert from_rail == pytest.approx(from_edges, abs=0.3)
+
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 

@@ -189,3 +189,99 @@ def format_figure(name, value):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not a number")
     return f"{name} = {value:.6g}"
+
+
+# ------------------------------------------------------------------------------
+# Reference spur
+# ------------------------------------------------------------------------------
+
+SPUR_FLOOR_DBC = -300.0
+
+
+def _check_spur_window(start, f_ref, cycles):
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 10:
+        raise MeasureError(f"cycles must be a whole number of 10 or more, not {cycles!r}")
+    if not (math.isfinite(f_ref) and f_ref > 0):
+        raise MeasureError(f"reference frequency must be positive, not {f_ref!r}")
+    if not math.isfinite(start):
+        raise MeasureError(f"window start {start!r} is not a number")
+    return start + cycles / f_ref
+
+
+def _sideband_dbc(index):
+    if not math.isfinite(index):
+        raise MeasureError("modulation index is not a number")
+    if index <= 0:
+        return SPUR_FLOOR_DBC
+    return max(20 * math.log10(index / 2), SPUR_FLOOR_DBC)
+
+
+def reference_spur_dbc(edges, start, f_ref, cycles):
+    """Sideband at f_ref offset of a clock, in dBc, from its rising-edge times.
+
+    The edges in [start, start + cycles / f_ref) are numbered k = 0..K-1 and fitted by
+    least squares to t_k = a + b k + c cos(2 pi f_ref t_k) + d sin(2 pi f_ref t_k). The line
+    and the sinusoid are fitted together, because a line removed first leaks into the f_ref
+    term. The phase modulation index is 2 pi hypot(c, d) / b, and each sideband is half of
+    it for a small index. A figure below -300 dBc, an exactly clean clock included, reads
+    -300 dBc.
+    """
+    stop = _check_spur_window(start, f_ref, cycles)
+    edges = _check_edges(edges, "clock")
+    inside = edges[(edges >= start) & (edges < stop)]
+    if inside.size < 4 * cycles:
+        raise MeasureError(f"{inside.size} clock edges in {cycles} reference cycles, "
+                           f"{4 * cycles} needed")
+
+    # Every period, and the gap at each end of the window, must be within half of the
+    # mean period. A longer gap is a missing edge, and a shorter one an extra edge.
+    periods = np.diff(inside)
+    period = periods.mean()
+    if inside[0] - start > 1.5 * period or stop - inside[-1] > 1.5 * period:
+        raise MeasureError("clock edges do not span the spur window")
+    if periods.min() < period / 2 or periods.max() > 1.5 * period:
+        raise MeasureError("a clock period is off the mean by half or more")
+
+    # joint fit in units of the mean period, so the columns are alike in size
+    count = np.arange(inside.size)
+    angle = 2 * np.pi * f_ref * inside
+    basis = np.column_stack([np.ones(inside.size), count / inside.size,
+                             np.cos(angle), np.sin(angle)])
+    fit = np.linalg.lstsq(basis, (inside - inside[0]) / period, rcond=None)[0]
+    slope = fit[1] / inside.size
+    if not slope > 0:
+        raise MeasureError("fitted clock period is not positive")
+    return _sideband_dbc(2 * np.pi * math.hypot(fit[2], fit[3]) / slope)
+
+
+def ripple_spur_dbc(time, value, kvco_hz_per_v, f_ref, start, cycles):
+    """Sideband at f_ref offset of a clock, in dBc, from its rail's ripple and Kvco.
+
+    The trace is interpolated onto a uniform grid over [start, start + cycles / f_ref),
+    so that the simulator's uneven steps do not weight the fit, and a mean, cosine and
+    sine at f_ref are fitted to it by least squares. The ripple amplitude V makes a
+    frequency deviation kvco V and an FM index kvco V / f_ref, and each sideband is half
+    of that index. A figure below -300 dBc, an exactly flat rail included, reads -300 dBc.
+    """
+    stop = _check_spur_window(start, f_ref, cycles)
+    time, value = _check_trace(time, value)
+    if not (math.isfinite(kvco_hz_per_v) and kvco_hz_per_v > 0):
+        raise MeasureError(f"kvco must be positive, not {kvco_hz_per_v!r}")
+    if not (time[0] <= start and stop <= time[-1]):
+        raise MeasureError("ripple window is outside the trace")
+
+    # Linear interpolation across a step of 1/16 cycle loses 0.1 dB of a sine,
+    # so a coarser trace is refused rather than read low.
+    first = np.searchsorted(time, start, side="right") - 1
+    last = np.searchsorted(time, stop, side="left")
+    if np.diff(time[first:last + 1]).max() > 1 / (16 * f_ref):
+        raise MeasureError("trace steps are too long to resolve the reference ripple")
+
+    # grid twice as dense as the trace, 64 points a cycle at least
+    per_cycle = max(64, -(-2 * (last - first) // cycles))
+    points = per_cycle * cycles
+    grid = start + np.arange(points) * ((stop - start) / points)
+    angle = 2 * np.pi * f_ref * grid
+    basis = np.column_stack([np.ones(points), np.cos(angle), np.sin(angle)])
+    fit = np.linalg.lstsq(basis, np.interp(grid, time, value), rcond=None)[0]
+    return _sideband_dbc(kvco_hz_per_v * math.hypot(fit[1], fit[2]) / f_ref)
