@@ -533,3 +533,164 @@ below failed, and each is listed as open unless a fix is named.
      - Minor
      - None yet.
      - doc/runs/crossings_divider_buffer.txt
+
+7. Review of the logic, model and corners
+=========================================
+
+The cut with the control logic, the edge model and every row at every corner
+was read through, and its claims were run again: the model bench at ss, the
+loop bench at tt with the transistor ring alone at four time steps, the ring
+bench at ss and ff with added node capacitance and two bank proposals, a
+buffer deck at ff, the logic bench with twelve planted faults kept out of the
+tree, and a linear loop from the plants. Every run was on the schematics. No
+limit was eased. The table gives each case, its severity, the
+fix and the test or run that covers it, with the state of that test in this
+tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7-1
+     - The window's taps follow vdd. At ss, 125 C its top is 1.265 V, where
+       band 31 runs at 476.5 MHz, and at ff, 1.89 V its floor is 1.134 V,
+       where band 0 runs at 432.5 MHz (125 C). The window needs a bank span
+       of 1.25 and the bank gives 1.10, so ss (N = 19 and 20) and ff
+       (N = 16) lock at an end band outside the window. The range rows,
+       judged at 1.0 and 1.4 V, still pass. Re-centring by the fixed MIM
+       moves both ends together and cannot widen the span.
+     - Serious
+     - The bank is widened before it is drawn. A bank of 1.6 times the area
+       with the fixed MIM cut to about 5.3 um a side gave 526 MHz at the ss
+       top, 396 and 362 MHz at the ff floor and band steps of 2.7 to 3.05%.
+       A new row, lock_window, needs the searched lock point 20 mV or more
+       inside the window for N = 16 to 20 at both temperature ends.
+     - The model bench's window_margin_mv (row lock_window) and the ring
+       bench's range rows, with the bank widened in tutrin_ring. Figures
+       come from the next clean-clone run.
+   * - R7-2
+     - At tt, N = 20 the transistor ring at the settling run's preset runs at
+       500.10, 500.90, 501.73 and 501.93 MHz with time steps of 80, 40, 20
+       and 10 ps, where the fitted ring gives 500.05 MHz. After the held
+       rail is released, vreg falls 80 mV, vctrl sits 20 to 31 mV low for
+       50 ns and the filter's R-C node loses 1.26 mV (0.26% of frequency). A
+       linear loop turns start errors of 0.009, 0.167 and 0.334% into 13,
+       240 and 480 ps, close to the 56, 258 and 495 ps of static phase that
+       the transistor run reads at 80, 40 and 20 ps. count_error (+0.11 cycle) and most of
+       model_err_pct (7.35%) come from the same recovery. The pump's measured
+       charge per cycle points to a static phase near 10 ps.
+     - Serious
+     - The transistor run takes converged settings (reltol 1e-4 at 40 ps
+       came within 0.035% of the 10 ps ring), holds the filter preset
+       through the rail's release and closes the loop once vreg has settled.
+       The settling test is applied to its counted window, the static phase
+       keeps its sign, and the count and the step's baseline come from a
+       window that has passed the test.
+     - The loop bench's transistor run with the filter held through the
+       rail's release, its drift test, and the halved-step record at tt.
+       Figures come from the next clean-clone run.
+   * - R7-3
+     - The reference is 0.3 to 1% above band 31 at the regulator's top rail,
+       or below band 0 at its floor, with tracking on or off. Two 32-cycle
+       windows of 128 +/- 1 pass about 1% of error, so lock is declared, the
+       accumulated count then sets lol and the sequence restarts. Over 6000
+       cycles lock was declared 12 to 18 times and err_range was never set,
+       because the timeout runs only while acquiring and lol re-arms it.
+     - Serious
+     - lol at band 0 or 31 with that end's window flag set, or a second lol
+       with no register write in between, sets err_range and stops the loop.
+     - cocotb cases with the reference 0.5% beyond each end, tracking on and
+       off: not built yet. The logic bench's present cases put it 8% beyond
+       each end (unreachable_reference_sets_err_range).
+   * - R7-4
+     - Of twelve faults planted one at a time in the RTL, the logic bench's
+       own checks caught 5 and its comparison with the Python copy of the
+       logic 5 more, so a fault made in both copies goes unseen. STATUS read
+       back with win_hi and win_lo swapped was not caught, because reg_rdata
+       is never read. A binary count through the synchroniser was not caught
+       either, because pclk edges are kept 1 ps clear of reference edges and
+       Icarus has no metastability. A flop left out of reset was caught only
+       through state carried over from the case before.
+     - Serious
+     - Check the band at search_done with tracking off and the preset's
+       length after a restart. Read STATUS and ERROR through reg_rdata.
+       Assert that the Gray count changes one bit a pclk edge, and place pclk
+       edges inside the sampling window with a seeded choice of the first
+       stage's value. Check in synthesis that every flop has its reset, and
+       run the slip case at several phases against lock.
+     - These logic bench checks: not built yet. ``make synth`` checks for
+       latches but not for resets.
+   * - R7-5
+     - At ff, -40 C, 1.89 V and 500 MHz, with 200 fF loads, no mismatch, 42%
+       duty at the input and the trims at the rails, outp reads 48.74% and
+       outn 51.67% (51.90% with the trims at 1.5 and 0.3 V). The buffer's
+       trim range at ff is +6.0 and -7.1%.
+     - Serious
+     - Move strength into the trimmed legs, or trim the output stage, for at
+       least +/-11% at ff within the corrector's output swing, with edges of
+       150 ps or less.
+     - The output buffer's trim range at ff: not built yet, it comes with
+       the duty-cycle corrector.
+   * - R7-6
+     - tests/cases/plant_ff.json holds 15.0 kOhm and 62 pF from before the
+       merged pump, regulator and filter (tt holds 9.5 kOhm and 110 pF, ss
+       11.4 kOhm and 123 pF). Its own linear response gives 0.92 to 1.78 MHz
+       and 1.52 dB, against the model bench's 1.33 to 1.45 MHz and 1.28 dB
+       at ff, and the logic bench's ff cases run on it. plant_ss.json
+       predates a regulator change that moved a pole by 16%.
+     - Moderate
+     - Every plant is made again from the current netlists and records their
+       hash.
+     - The netlist hash in each plant and the unit test that fails when it
+       differs from the current netlists. Its first result comes from the
+       next clean-clone run.
+   * - R7-7
+     - At ss, 125 C, with the regulator loaded by the ring's own conductance,
+       the vreg/vctrl phase is -3.2 and -6.1 deg at 1 and 2 MHz. The model's
+       single pole, fitted under a resistor load, gives -0.9 and -1.8 deg.
+       The bandwidth moves by 3% and the jitter from 8.47 to 8.62 ps.
+     - Moderate
+     - Characterise the regulator under the ring's load and use its complex
+       response in the model.
+     - The regulator's complex response in the model: not built yet.
+   * - R7-8
+     - At tt, N = 16, band 31, G is 673, 593 and 657 A.Hz/V at -40, 27 and
+       125 C. At ss and ff only the temperature ends are characterised, and
+       the product of two interpolations gives G of 631 at 40 C (529 and 548
+       at the ends) and 1.645 MHz, above the model bench's largest
+       bandwidth of 1.40 MHz.
+     - Moderate
+     - A middle temperature at every corner, at least as a recorded run,
+       with its bandwidth and peaking.
+     - Middle temperature: not built yet.
+   * - R7-9
+     - At ss, 125 C, band 31, 40 fF more on every ring node moved f_high from
+       576.0 to 539.4 MHz, which puts a node near 589 fF. The schematic gives
+       every device one finger. 6 um fingers with shared drains raised the
+       frequency from 572.6 to 609.4 MHz, and 570.0 MHz with 40 fF of wiring
+       added. The extracted ring would need 150 to 700 fF more a node to
+       fall to the 0.45 to 0.8 of the schematic frequency assumed in case
+       R4-4, so it may come out faster than the schematic.
+     - Moderate
+     - Put the drawn finger geometry into the schematic before drawing,
+       allow +/-3% each way for centring, and drop the bottom-plate estimate
+       once the layout is extracted.
+     - The ring bench's range rows on the drawn finger geometry in
+       tutrin_ring's schematic. Figures come from the next clean-clone run.
+   * - R7-10
+     - At tt, in the transistor run before it had settled, the 25 MHz
+       sideband read -48.0 dBc from the output's edge times and -49.3 dBc
+       from the rail's ripple and Kvco. The ripple grows by about 1 uV for
+       each ps of static phase, so -35 dBc is reached near 0.8 ns. The
+       bench's supply was ideal.
+     - Note
+     - Measure in settled lock over whole reference cycles, with a package
+       impedance on vdd and vss, on the extracted ring, at every corner.
+     - spur_dbc from the settled transistor run with a package model on vdd
+       and vss. Figures come from the next clean-clone run. The
+       reference_spur row is judged on the extracted ring once it is drawn.

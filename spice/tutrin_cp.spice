@@ -53,8 +53,7 @@ XMNrr   sdr   nb    vss   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 m=2 ad=1.74 as
 XMSrn   mid   vdd   sdr   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half of XMSdn, always on
 XMSrp   mid   vss   sur   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; half of XMSup, always on
 XMPrr   sur   pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; half of XMPup
-XCmid   mid   vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                           ; 1 pF, dominant pole of the loop
-Cmid_bp mid   vss   0.1p                                                                           ; MIM bottom plate estimate
+XCmid   mid   vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                           ; 1 pF, dominant pole of the loop, bottom plate on vss
 
 * ------------------------------------------------------------------------------
 * Matching amplifier
@@ -85,10 +84,9 @@ XMB4    o2    o1    vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XMTb    tb    ibias vss   vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; 10 uA tail
 XMB5    dummy o2    vdd   vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; idle dummy within 6 mV of vctrl at tt
 XMB6    dummy ibias vss   vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58     ; 50 uA, above the largest Icp
-XCc     o2    dummy sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                           ; 0.5 pF Miller
-Cc_bp   o2    vss   0.05p                                                                          ; MIM bottom plate estimate
-XCdum   dummy vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                           ; 1 pF holds dummy through a pulse
-Cdum_bp dummy vss   0.1p                                                                           ; MIM bottom plate estimate
+XCc     o2    dummy sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                           ; 0.5 pF Miller, bottom plate on dummy
+Cc_bp   dummy vss   0.05p                                                                          ; bottom-plate estimate, 10% of XCc
+XCdum   dummy vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                           ; 1 pF holds dummy through a pulse, bottom plate on vss
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -11,7 +11,8 @@
 * directly by the other, so both edges come from a low-Vt input device and the
 * duty cycle holds without a latch or output inverters. The mirror draws a
 * static current while its input is high (about 130 uA at a 1.2 V rail, tt).
-* vreg is not used inside; it stays in the port list for the layout.
+* vreg connects to nothing inside. The port is kept because the top level and
+* every bench wire the cell with it.
 
 * outp, high while inp is high
 XMNA  diodea inp    vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small input load on the ring

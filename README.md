@@ -86,9 +86,14 @@ Verdict of the run: SIGNOFF OPEN (signoff 1.6c).
 | route_violations | at most 0 |  | count |  | open (not measured): the OpenROAD flow of the control logic is not built yet |  | signoff run, bench flow |
 <!-- results: end -->
 
-The transistor loop's lock at typical is plotted in doc/figures/lock_tt.png
-and the ring's tuning in doc/figures/tuning_tt.png. The datasheet, section 5,
-gives the loop figures at every corner.
+The loop rows come from the loop bench's two runs. lock_typical, lock_corners,
+count_typical and count_corners are read from the settling run, whose ring and
+divider are behavioural and fitted to the characterisation at the same corner,
+with every other block on transistors. model_agreement, power and static_phase
+are read from the transistor run, in which every block is on transistors and
+which starts in lock from the settling run's end. Both runs at tt are plotted
+in doc/figures/lock_tt.png and the ring's tuning in doc/figures/tuning_tt.png.
+The datasheet, section 6, gives the loop figures at every corner.
 
 ## 3. Use
 
@@ -96,7 +101,7 @@ Two commands set up and check the design on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the whole transistor loop at typical, N = 20, printing its lock figures and writing doc/figures/lock_tt.png |
+| `make lock` | The main job: the loop bench's two runs at tt, N = 20. The settling run has the ring and divider behavioural, fitted to the characterisation at tt, and every other block on transistors. The transistor run has every block on transistors and starts in lock from the settling run's end. Prints the figures of both runs and writes doc/figures/lock_tt.png |
 | `make test` | Builds everything, synthesises the logic in Yosys, runs the pytest tests, runs `signoff run` on every configuration in `signoff/` with two simulations at a time (SIGNOFF_JOBS) and prints the CPU time of each bench, then prints `signoff/pending` |
 
 `.ci/run` installs the Python packages into `.venv` in the clone and runs
