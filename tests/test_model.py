@@ -2,6 +2,7 @@
 # test_model.py - known answers of the edge model on synthetic plants
 # ==============================================================================
 
+import json
 import math
 
 import numpy as np
@@ -440,6 +441,19 @@ def standin_factory(plant, divn):
     return lambda: StandInController(model.search_band(plant, divn, -40.0))
 
 
+class BandByN(StandInController):
+    """Stand-in that starts on the band given for the N written to it."""
+
+    def __init__(self, bands, lock_after=None):
+        super().__init__(bands.get(20, 18), lock_after)
+        self.bands = bands
+
+    def write(self, address, data):
+        super().write(address, data)
+        if address == DIVN:
+            self.band = self.bands[data]
+
+
 def test_ramp_peak_matches_the_band_step_response():
     plant = ramp_plant()
     result = model.temperature_ramp(plant, 20, standin_factory(plant, 20), ramp_s=0.5e-3)
@@ -480,6 +494,88 @@ def test_cold_start_with_a_swapped_pump_never_locks():
     plant = synthetic_plant(up=-ICP, down=-ICP)
     with pytest.raises(model.ModelError):
         model.cold_start(plant, 20, 27, standin_factory(plant, 20), limit=600)
+
+
+# ------------------------------------------------------------------------------
+# Searched lock point in the window
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("divn, band, vreg, margin_mv", [
+    (20, 18, 1.200114, 64.886),     # 499.886 MHz band, top side
+    (16, 20, 1.079918, 53.918),     # 520.082 MHz band, floor side
+    (16, 26, 1.014304, -11.696),    # below the floor
+    (20, 10, 1.273352, -8.352),     # above the top
+])
+def test_window_case_known_answers(divn, band, vreg, margin_mv):
+    # synthetic ring: vreg = 1.2 V + (N 25 MHz - 350 MHz 1.02^band) / 1 GHz/V
+    case = model.window_case(synthetic_plant(), divn, 27, lambda: BandByN({divn: band}))
+    assert case["band"] == band and case["divn"] == divn and case["temp_c"] == 27.0
+    assert case["vreg_v"] == pytest.approx(vreg, abs=1e-6)
+    assert case["margin_mv"] == pytest.approx(margin_mv, abs=1e-3)
+
+
+CENTRED = {16: 14, 17: 16, 18: 18, 19: 20, 20: 22}
+
+
+@pytest.mark.parametrize("changed, worst", [
+    ({16: 20}, (47.218, 16, -40.0)),   # floor side, 53.918 mV less 67 C x 0.1 mV/C
+    ({20: 18}, (55.086, 20, 125.0)),   # top side, 64.886 mV less 98 C x 0.1 mV/C
+])
+def test_window_margin_picks_the_worst_wherever_it_sits(changed, worst):
+    # bands slow by 0.1 MHz/C, so the rail climbs 0.1 mV/C at 1 GHz/V
+    plant = synthetic_plant(drift_hz_c=0.1e6)
+    margin, cases = model.window_margin(plant, lambda: BandByN({**CENTRED, **changed}))
+    assert len(cases) == 10
+    assert {(case["divn"], case["temp_c"]) for case in cases} == {
+        (divn, temp) for divn in range(16, 21) for temp in (-40.0, 125.0)}
+    assert margin == pytest.approx(worst[0], abs=1e-3)
+    lowest = min(cases, key=lambda case: case["margin_mv"])
+    assert (lowest["divn"], lowest["temp_c"]) == worst[1:]
+    others = [case["margin_mv"] for case in cases if case is not lowest]
+    assert min(others) > margin + 5
+
+
+def test_window_case_of_the_control_logic_s_search():
+    plant = synthetic_plant(drift_hz_c=0.5e6)
+    case = model.window_case(plant, 18, 125.0, Controller)
+    assert abs(case["band"] - model.search_band(plant, 18, 125.0)) <= 1
+    assert case["vreg_v"] == pytest.approx(model.lock_rail(plant, 18, 125.0, case["band"]))
+    floor, top = plant.window_v[0], plant.window_v[2]
+    assert case["margin_mv"] == pytest.approx(
+        1e3 * min(case["vreg_v"] - floor, top - case["vreg_v"]))
+
+
+def test_window_case_refuses_a_band_that_cannot_hold_n(tmp_path):
+    # band 31 needs 0.707 V at N = 16 with 0.5 GHz/V, below the ring's table
+    with pytest.raises(model.ModelError, match="cannot hold"):
+        model.window_case(synthetic_plant(kvco=0.5e9), 16, 27,
+                          lambda: BandByN({16: 31}, lock_after=100))
+
+    # band 26 needs 1.014 V at N = 16, below the regulator's floor
+    with pytest.raises(model.ModelError, match="cannot hold"):
+        model.window_case(synthetic_plant(rail_min_v=1.05), 16, 27,
+                          lambda: BandByN({16: 26}, lock_after=100))
+
+
+def test_window_case_refuses_a_missing_or_bad_window(tmp_path):
+    plant = synthetic_plant()
+    factory = lambda: BandByN(CENTRED)
+    with pytest.raises(model.ModelError):
+        model.window_case(object(), 18, 27, factory)
+    with pytest.raises(model.ModelError, match="not below"):
+        model.window_case(synthetic_plant(window_v=np.array([1.265, 1.14, 1.026])), 18, 27,
+                          factory)
+    plant.window_v = np.array([1.026, math.nan, 1.265])
+    with pytest.raises(PlantError):
+        model.window_case(plant, 18, 27, factory)
+
+    path = tmp_path / "plant.json"
+    synthetic_plant().to_json(path)
+    data = json.loads(path.read_text())
+    del data["window_v"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(PlantError, match="window_v"):
+        Plant.from_json(path)
 
 
 # ------------------------------------------------------------------------------
@@ -533,8 +629,12 @@ def test_figures_pick_the_worst_in_either_order(monkeypatch, order):
     monkeypatch.setattr(model, "temperature_ramp", fake_ramp)
     monkeypatch.setattr(model, "cold_start",
                         lambda plant, divn, temp, factory: (3 + order * (divn - 18)) * 1e-6)
+    monkeypatch.setattr(model, "window_case", lambda plant, divn, temp, factory: {
+        "divn": divn, "temp_c": temp, "margin_mv": 50.0 + order * (divn - 18 + 5 * (temp > 0))})
     result = model.figures(plant, None)
     assert len(result["cases"]) == 30
+    assert len(result["window_cases"]) == 10
+    assert result["window_margin_mv"] == pytest.approx(48.0 if order == 1 else 43.0)
     assert result["bw_min_mhz"] == pytest.approx(1.51)
     assert result["bw_max_mhz"] == pytest.approx(1.8)
     assert result["peaking_db"] == pytest.approx(1.3)
@@ -664,7 +764,11 @@ def test_figures_of_a_whole_synthetic_corner(monkeypatch):
                   {"white": 100.0, "flicker": 1e8, "temp_c": 125.0})
     result = model.figures(plant)
     cases = result.pop("cases")
+    window_cases = result.pop("window_cases")
     assert len(cases) == 12
+    assert len(window_cases) == 10
+    assert result["window_margin_mv"] == min(case["margin_mv"] for case in window_cases)
+    assert 20 < result["window_margin_mv"] < 125
     assert all(math.isfinite(value) for value in result.values())
     assert result["bw_min_mhz"] == min(case["bw_mhz"] for case in cases)
     assert 0.3 < result["bw_min_mhz"] <= result["bw_max_mhz"] < 1.0

@@ -12,7 +12,7 @@ import pytest
 
 import tutrin
 from tutrin import characterise, modelbench
-from tutrin.plant import Plant
+from tutrin.plant import Plant, netlist_hash
 
 EXAMPLE = Path(__file__).parent / "cases" / "plant_example.json"
 
@@ -96,8 +96,45 @@ def test_bench_prints_model_figures_and_cases(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: example())
     figures = {name: 1.5 for name in modelbench.REQUIRED}
     figures["cases"] = [{"divn": 16, "temp_c": -40.0, "band": 12, "vreg_v": 1.1, "g": 210.0}]
+    figures["window_cases"] = [{"case": "window", "divn": 20, "temp_c": 125.0, "band": 30,
+                                "vreg_v": 1.25, "margin_mv": 15.0}]
     fake_model(monkeypatch, lambda plant, factory: figures)
     assert modelbench.main() == 0
     printed = capsys.readouterr().out
     assert "info: divn=16 temp_c=-40.0 band=12 vreg_v=1.1 g=210.0" in printed
+    assert "info: case=window divn=20 temp_c=125.0 band=30 vreg_v=1.25 margin_mv=15.0" \
+        in printed
     assert "jitter_ps = 1.5" in printed
+    assert "window_margin_mv = 1.5" in printed
+
+
+def test_bench_needs_the_window_margin(monkeypatch, tmp_path):
+    bench_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: example())
+    figures = {name: 1.5 for name in modelbench.REQUIRED if name != "window_margin_mv"}
+    fake_model(monkeypatch, lambda plant, factory: figures)
+    assert modelbench.main() == 1
+
+
+def test_bench_writes_the_netlist_hash_into_both_plants(monkeypatch, tmp_path):
+    bench_environment(monkeypatch, tmp_path)
+    copies = tmp_path / "cases"
+    copies.mkdir()
+    monkeypatch.setenv("TUTRIN_PLANT_DIR", str(copies))
+    monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: example())
+    fake_model(monkeypatch, lambda plant, factory: {name: 1.5 for name in modelbench.REQUIRED})
+    assert modelbench.main() == 0
+    tree = netlist_hash(modelbench.ROOT)
+    for path in (tmp_path / "plant.json", copies / "plant_tt.json"):
+        assert Plant.from_json(path).netlist_sha256 == tree
+
+
+def test_bench_without_netlists_fails_before_it_simulates(monkeypatch, tmp_path):
+    bench_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(modelbench, "ROOT", tmp_path)
+
+    def simulate(*args, **kwargs):
+        raise AssertionError("the characterisation must not start")
+
+    monkeypatch.setattr(characterise, "characterise", simulate)
+    assert modelbench.main() == 1

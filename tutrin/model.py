@@ -911,6 +911,39 @@ def _run_to_lock(loop, controller, controls, limit):
     raise ModelError(f"no lock within {limit} reference cycles of reset")
 
 
+def lock_band(plant, divn, temp_c, controller_factory, limit=5000):
+    """Band the controller holds in the cycle it first declares lock after reset.
+
+    The tracker acts only once lock is declared, so this is the band that the
+    search ended on.
+    """
+    loop, controller, controls = _start(plant, divn, temp_c, controller_factory)
+    _, controls = _run_to_lock(loop, controller, controls, limit)
+    return int(controls.band)
+
+
+def window_case(plant, divn, temp_c, controller_factory):
+    """Searched band, its locked VREG and that VREG's margin inside the window, in mV.
+
+    The margin is the distance to the nearer of the floor and top thresholds,
+    negative outside them.
+    """
+    if not isinstance(plant, Plant):
+        raise ModelError("plant must be a Plant")
+    plant.check()
+    floor, top = float(plant.window_v[0]), float(plant.window_v[2])
+    if not floor < top:
+        raise ModelError(f"window floor {floor} V is not below its top {top} V")
+    band = lock_band(plant, divn, temp_c, controller_factory)
+    vreg = lock_rail(plant, divn, temp_c, band)
+    if vreg is None or not plant.rail_min_v <= vreg <= plant.rail_max_v:
+        raise ModelError(f"the searched band {band} cannot hold N = {divn} at {temp_c} C "
+                         f"within the regulator's range")
+    margin = min(vreg - floor, top - vreg)
+    return {"case": "window", "divn": int(divn), "temp_c": float(temp_c), "band": band,
+            "vreg_v": vreg, "margin_mv": margin * 1e3}
+
+
 def cold_start(plant, divn, temp_c, controller_factory, limit=5000):
     """Time from reset to the end of the cycle in which lock is first declared, in s."""
     loop, controller, controls = _start(plant, divn, temp_c, controller_factory)
@@ -961,6 +994,7 @@ def temperature_ramp(plant, divn, controller_factory, cold_c=-40.0, hot_c=125.0,
 BANDWIDTH_DIVN = (16, 17, 18, 19, 20)
 JITTER_DIVN = (16, 20)
 RAMP_DIVN = (16, 20)
+WINDOW_DIVN = (16, 17, 18, 19, 20)
 RAMP_S = 2e-3
 TEMPERATURE_ENDS = (-40.0, 125.0)
 
@@ -977,13 +1011,21 @@ def n_spread(cases):
     return max(spreads)
 
 
+def window_margin(plant, controller_factory):
+    """Least window margin of the searched lock point in mV, and the cases behind it."""
+    cases = [window_case(plant, divn, temp, controller_factory)
+             for temp in TEMPERATURE_ENDS for divn in WINDOW_DIVN]
+    return min(case["margin_mv"] for case in cases), cases
+
+
 def figures(plant, controller_factory=control.Controller, temp_c=None):
-    """Figures of the model bench, and under "cases" the loop cases behind them.
+    """Figures of the model bench, with the loop cases behind them under "cases"
+    and the searched lock points under "window_cases".
 
     controller_factory() returns a controller out of reset, enabled and
     tracking, whose N is then written through its register port. Jitter and
     cold start are taken at temp_c, by default the temperature at which the
-    ring's noise was characterised. Every entry but "cases" is a number.
+    ring's noise was characterised. Every other entry is a number.
     """
     if temp_c is None:
         if "temp_c" not in plant.ring_pn:
@@ -1025,5 +1067,9 @@ def figures(plant, controller_factory=control.Controller, temp_c=None):
     result["ramp_band_steps"] = sum(ramp["band_steps"] for ramp in ramps)
     result["cold_start_us"] = max(cold_start(plant, divn, temp_c, controller_factory)
                                   for divn in RAMP_DIVN) * 1e6
+
+    # searched lock point in the window
+    result["window_margin_mv"], window_cases = window_margin(plant, controller_factory)
     result["cases"] = cases
+    result["window_cases"] = window_cases
     return result

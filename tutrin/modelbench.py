@@ -14,9 +14,11 @@ from pathlib import Path
 import numpy as np
 
 from tutrin import characterise, measure
+from tutrin.plant import PlantError, netlist_hash
 
+ROOT = Path(__file__).resolve().parent.parent
 REQUIRED = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_ps", "ramp_phase_ns",
-            "ramp_slips", "cold_start_us")
+            "ramp_slips", "cold_start_us", "window_margin_mv")
 
 
 # ------------------------------------------------------------------------------
@@ -111,6 +113,14 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     started = time.process_time()
 
+    # Hash the netlists before the characterisation starts, so that an edit
+    # made while it runs is not credited to the plant.
+    try:
+        netlists = netlist_hash(ROOT)
+    except PlantError as error:
+        sys.stderr.write(f"modelbench: {error}\n")
+        return 1
+
     def log(text):
         print(f"modelbench: {text}", flush=True)
 
@@ -121,6 +131,7 @@ def main():
     except (characterise.CharacteriseError, measure.MeasureError, ValueError) as error:
         sys.stderr.write(f"modelbench: characterisation failed: {error}\n")
         return 1
+    plant.netlist_sha256 = netlists
     command = f"signoff sim signoff/tutrin.toml model --corner {corner}"
     plant.to_json(work / "plant.json", generator=command)
     copy = os.environ.get("TUTRIN_PLANT_DIR")

@@ -2,7 +2,9 @@
 # plant.py - characterised block parameters of one corner
 # ==============================================================================
 
+import hashlib
 import json
+import re
 from dataclasses import dataclass, field, fields
 from pathlib import Path
 
@@ -22,6 +24,8 @@ SHAPES = {
     "window_v":     (3,),
     "noise_f_hz":   ("noise_f_hz",),
 }
+
+SHA256 = re.compile(r"[0-9a-f]{64}")
 
 
 class PlantError(ValueError):
@@ -47,6 +51,8 @@ class Plant:
     is the mean rail current of the running ring with its shifters and
     prescaler against temperature and VREG; at one VREG it moves little
     with the band, since a slower band switches more charge less often.
+    netlist_sha256 is netlist_hash() of the tree that the plant was
+    characterised from, empty for a plant made by hand or before it was kept.
     """
 
     corner:         str
@@ -75,6 +81,7 @@ class Plant:
     f_ref:          float = 25e6
     source:         dict = field(default_factory=dict)
     ring_a:         np.ndarray = field(default_factory=lambda: np.zeros((0, 0)))
+    netlist_sha256: str = ""
 
     def __post_init__(self):
         for name in SHAPES:
@@ -123,6 +130,10 @@ class Plant:
                                  f"{(self.temps.size, self.rails.size)}")
             if not np.all(np.isfinite(self.ring_a)) or np.any(self.ring_a <= 0):
                 raise PlantError("ring_a must be positive and finite")
+        if not isinstance(self.netlist_sha256, str) or (
+                self.netlist_sha256 and not SHA256.fullmatch(self.netlist_sha256)):
+            raise PlantError(f"netlist_sha256 must be 64 lower-case hex digits or empty, "
+                             f"got {self.netlist_sha256!r}")
 
     # --------------------------------------------------------------------------
     # Look-ups
@@ -172,3 +183,35 @@ class Plant:
             return cls(**data)
         except TypeError as error:
             raise PlantError(f"{path}: {error}") from error
+
+
+# ------------------------------------------------------------------------------
+# Netlists a plant was made from
+# ------------------------------------------------------------------------------
+
+def netlist_hash(root):
+    """sha256 over the names and contents of root/spice/*.spice, in name order."""
+    folder = Path(root) / "spice"
+    if not folder.is_dir():
+        raise PlantError(f"{folder} is not a folder")
+    files = sorted(folder.glob("*.spice"), key=lambda path: path.name)
+    if not files:
+        raise PlantError(f"{folder} holds no .spice file")
+    digest = hashlib.sha256()
+    for path in files:
+        data = path.read_bytes()
+        digest.update(path.name.encode() + b"\0" + str(len(data)).encode() + b"\0")
+        digest.update(data)
+    return digest.hexdigest()
+
+
+def check_netlists(plant, root, name="the plant"):
+    """Raise unless the plant records the hash of root's spice/ files."""
+    if not plant.netlist_sha256:
+        raise PlantError(f"{name} records no netlist hash, so it predates the hash. "
+                         f"Make it again with make plants.")
+    tree = netlist_hash(root)
+    if plant.netlist_sha256 != tree:
+        raise PlantError(f"{name} was characterised from other netlists (recorded "
+                         f"{plant.netlist_sha256[:12]}, spice/ now {tree[:12]}). Make it "
+                         f"again with make plants.")
