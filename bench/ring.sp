@@ -264,22 +264,25 @@ while r[0] < 4
   let ws = saved[2]
   let vt = target[r[0]]
 
-  * two periods from two band-0 periods into each window
+  * two periods from the second rise after 1.5 band-0 periods into each window
+  * The first rise after td is skipped. When an edge came within a step after
+  * td, ngspice placed that rise 1 ns before td (ss, -40 C, band 30 at 1.0 V),
+  * and the band read 5% slow.
   * The rail is averaged over whole periods. Its two periods must agree within
   * 1 mV and its mean lie within 20 mV of the set point, or the window is taken
   * as unsettled.
   let k = 0
   while k < window_count[0]
-    let ta = ws + k*ww + 2*tslow
+    let ta = ws + k*ww + 1.5*tslow
     let t1 = -1
     let t2 = -1
     let t3 = -1
-    meas tran t1 when v(clk)=$hv rise=1 td=$&ta
-    meas tran t2 when v(clk)=$hv rise=2 td=$&ta
-    meas tran t3 when v(clk)=$hv rise=3 td=$&ta
+    meas tran t1 when v(clk)=$hv rise=2 td=$&ta
+    meas tran t2 when v(clk)=$hv rise=3 td=$&ta
+    meas tran t3 when v(clk)=$hv rise=4 td=$&ta
     let f_window = 1
     let v_window = vt
-    if t1 > 0 and t2 > t1 and t3 > t2 and t3 < ta + ww - 2*tslow
+    if t1 > 0 and t2 > t1 and t3 > t2 and t3 < ta + ww - 1.5*tslow
       let vmean = -1
       let vfirst = -1
       let vlast = -1

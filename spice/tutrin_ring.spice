@@ -10,23 +10,29 @@
 * are low-Vt at 0.25 um for flicker noise and a smaller gain per volt.
 
 .subckt tutrin_ring_stage vreg vss inp inn outp outn
+
+* Drawn fingers
+* nf gives ngspice the finger count, and ad, as, pd and ps give the drawn
+* diffusions for the whole device: 0.29 um strips, the drain strips inside and
+* shared, so pd and ps include each strip's gate edges as the kit's models expect.
+
 * forward inverters
-XMPP outp inp vreg vreg sky130_fd_pr__pfet_01v8     w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; ten times the pull-down, weak at a low rail
-XMNP outp inp vss  vss  sky130_fd_pr__nfet_01v8_lvt w=12  l=0.25 ad=3.48 as=3.48 pd=24.58  ps=24.58  ; sets the delay, 1.67x min L
-XMPN outn inn vreg vreg sky130_fd_pr__pfet_01v8     w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; as XMPP
-XMNN outn inn vss  vss  sky130_fd_pr__nfet_01v8_lvt w=12  l=0.25 ad=3.48 as=3.48 pd=24.58  ps=24.58  ; as XMNP
+XMPP outp inp vreg vreg sky130_fd_pr__pfet_01v8     w=120 l=0.15 nf=20 ad=17.4  as=19.14 pd=125.8 ps=138.4 ; 20 x 6 um, ten times the pull-down, weak at a low rail
+XMNP outp inp vss  vss  sky130_fd_pr__nfet_01v8_lvt w=12  l=0.25 nf=2  ad=1.74  as=3.48  pd=12.58 ps=25.16 ; 2 x 6 um, sets the delay, 1.67x min L
+XMPN outn inn vreg vreg sky130_fd_pr__pfet_01v8     w=120 l=0.15 nf=20 ad=17.4  as=19.14 pd=125.8 ps=138.4 ; as XMPP
+XMNN outn inn vss  vss  sky130_fd_pr__nfet_01v8_lvt w=12  l=0.25 nf=2  ad=1.74  as=3.48  pd=12.58 ps=25.16 ; as XMNP
 
 * cross-coupling latch
 * At 0.5 of the forward pair the ring can rest at its symmetric operating
 * point at ss and -40 C, so the latch is 0.6 and the ring also starts without hold.
-XMLPP outp outn vreg vreg sky130_fd_pr__pfet_01v8     w=72  l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; 0.6 of the forward pair
-XMLNP outp outn vss  vss  sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98  ps=14.98  ; 0.6 of the forward pair
-XMLPN outn outp vreg vreg sky130_fd_pr__pfet_01v8     w=72  l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; as XMLPP
-XMLNN outn outp vss  vss  sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.25 ad=2.088 as=2.088 pd=14.98  ps=14.98  ; as XMLNP
+XMLPP outp outn vreg vreg sky130_fd_pr__pfet_01v8     w=72  l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 ; 12 x 6 um, 0.6 of the forward pair
+XMLNP outp outn vss  vss  sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.25 nf=2  ad=1.044 as=2.088 pd=7.78  ps=15.56 ; 2 x 3.6 um, 0.6 of the forward pair
+XMLPN outn outp vreg vreg sky130_fd_pr__pfet_01v8     w=72  l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 ; as XMLPP
+XMLNN outn outp vss  vss  sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.25 nf=2  ad=1.044 as=2.088 pd=7.78  ps=15.56 ; as XMLNP
 
 * node loads
-XCFP outp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 128 fF fixed, bottom plate on vss
-XCFN outn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; as XCFP
+XCFP outp vss sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77 ; 70 fF fixed (60 to 81 fF over the corners), bottom plate on vss
+XCFN outn vss sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77 ; as XCFP
 Cw_outp outp vss 10f ; wire load
 Cw_outn outn vss 10f ; wire load
 .ends tutrin_ring_stage
@@ -37,12 +43,15 @@ Cw_outn outn vss 10f ; wire load
 * Every tap switches its capacitor to vss, so an ON switch always has its
 * source at vss and the full rail on its gate. A switch between the p and n
 * sides would leave its middle floating, and its weight then fell by half at
-* 125 C.
+* 125 C. The switch's drain strips are the inner ones, shared between fingers.
 
-.subckt tutrin_ring_tap p sel vss side=2.83 wsw=1.6
+* One finger, or an even count with floor(fingers/2) + 1 source strips.
+.subckt tutrin_ring_tap p sel vss side=3.95 wsw=3 fingers=1
 XC p x sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 Cbottom_x x vss {0.2f*side*side} ; bottom-plate estimate, 10% of the MIM
-XMS x sel vss vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
+XMS x sel vss vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf={fingers}
++ ad={(fingers-floor(fingers/2))*0.29*wsw/fingers} as={(floor(fingers/2)+1)*0.29*wsw/fingers}
++ pd={(fingers-floor(fingers/2))*2*(wsw/fingers+0.29)} ps={(floor(fingers/2)+1)*2*(wsw/fingers+0.29)}
 .ends tutrin_ring_tap
 
 * ------------------------------------------------------------------------------
@@ -51,8 +60,8 @@ XMS x sel vss vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0
 * A 1.8 V input turns the p-channel device fully off, since its source is at vreg.
 
 .subckt tutrin_ring_inv vreg vss a y
-XMP y a vreg vreg sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 ; lifts 140 fF of switch gates in 10 ns at a cold 1.0 V rail
-XMN y a vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; a 1.8 V gate, so small is fast enough
+XMP y a vreg vreg sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58 ps=17.16 ; 2 x 4 um, drives the 8 x 24 um of bit-4 switch gates
+XMN y a vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42 ps=1.42  ; a 1.8 V gate, so small is fast enough
 .ends tutrin_ring_inv
 
 * ------------------------------------------------------------------------------
@@ -71,8 +80,8 @@ XS3 vreg vss p2 n2 p3 n3 tutrin_ring_stage
 * Both devices are n-channel with the 1.8 V hold on the gate, so they overpower
 * the forward inverters even at a cold 1.0 V rail. XMHN is a follower that lifts
 * n0 and the stage-0 latch finishes the swing.
-XMHP p0   hold vss vss sky130_fd_pr__nfet_01v8     w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; beats XMPP of stage 0
-XMHN vreg hold n0  vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; beats XMNN of stage 0
+XMHP p0   hold vss vss sky130_fd_pr__nfet_01v8     w=40 l=0.15 nf=8  ad=5.8   as=7.25 pd=42.32 ps=52.9  ; 8 x 5 um, p0 inside, beats XMPP of stage 0 up to a 1.4 V rail
+XMHN vreg hold n0  vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=10.15 as=8.7  pd=74.06 ps=63.48 ; 12 x 5 um, n0 inside, beats XMNN of stage 0
 
 * band select, a capacitor is in while its bit is low
 XI0 vreg vss b0 s0 tutrin_ring_inv
@@ -81,48 +90,48 @@ XI2 vreg vss b2 s2 tutrin_ring_inv
 XI3 vreg vss b3 s3 tutrin_ring_inv
 XI4 vreg vss b4 s4 tutrin_ring_inv
 
-* bank, unit 8 fF a phase (about 1.2% in frequency at band 31)
-* Bit 0 loads stages 0 and 2 only, twice over, to stay within the device budget.
-* The phases of stages 1 and 3 then move by about 0.3% of a period.
-XB0P0 p0 s0 vss tutrin_ring_tap side=2.83 wsw=1.6 ; 16 fF, 8 fF a phase on average
-XB0N0 n0 s0 vss tutrin_ring_tap side=2.83 wsw=1.6
-XB0P2 p2 s0 vss tutrin_ring_tap side=2.83 wsw=1.6
-XB0N2 n2 s0 vss tutrin_ring_tap side=2.83 wsw=1.6
+* bank, 34 fF a tap from bit 1 up, each bit twice the one below
+* Bit 0 loads stages 0 and 2 only with bit-1 taps, to stay within the device
+* budget. The phases of stages 1 and 3 then move by about an eighth of a band step.
+XB0P0 p0 s0 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 ; 34 fF (29 to 39 fF over the corners), 17 fF a phase on average
+XB0N0 n0 s0 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
+XB0P2 p2 s0 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
+XB0N2 n2 s0 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
 
-XB1P0 p0 s1 vss tutrin_ring_tap side=2.83 wsw=1.6 ; 16 fF, switch scaled with the capacitor
-XB1N0 n0 s1 vss tutrin_ring_tap side=2.83 wsw=1.6
-XB1P1 p1 s1 vss tutrin_ring_tap side=2.83 wsw=1.6
-XB1N1 n1 s1 vss tutrin_ring_tap side=2.83 wsw=1.6
-XB1P2 p2 s1 vss tutrin_ring_tap side=2.83 wsw=1.6
-XB1N2 n2 s1 vss tutrin_ring_tap side=2.83 wsw=1.6
-XB1P3 p3 s1 vss tutrin_ring_tap side=2.83 wsw=1.6
-XB1N3 n3 s1 vss tutrin_ring_tap side=2.83 wsw=1.6
+XB1P0 p0 s1 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 ; 34 fF, switch scaled with the capacitor
+XB1N0 n0 s1 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
+XB1P1 p1 s1 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
+XB1N1 n1 s1 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
+XB1P2 p2 s1 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
+XB1N2 n2 s1 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
+XB1P3 p3 s1 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
+XB1N3 n3 s1 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
 
-XB2P0 p0 s2 vss tutrin_ring_tap side=4.12 wsw=3.2 ; 34 fF, 6% over binary for the taps' own parasitics
-XB2N0 n0 s2 vss tutrin_ring_tap side=4.12 wsw=3.2
-XB2P1 p1 s2 vss tutrin_ring_tap side=4.12 wsw=3.2
-XB2N1 n1 s2 vss tutrin_ring_tap side=4.12 wsw=3.2
-XB2P2 p2 s2 vss tutrin_ring_tap side=4.12 wsw=3.2
-XB2N2 n2 s2 vss tutrin_ring_tap side=4.12 wsw=3.2
-XB2P3 p3 s2 vss tutrin_ring_tap side=4.12 wsw=3.2
-XB2N3 n3 s2 vss tutrin_ring_tap side=4.12 wsw=3.2
+XB2P0 p0 s2 vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 ; 67.5 fF, twice bit 1 within 0.4%
+XB2N0 n0 s2 vss tutrin_ring_tap side=5.66  wsw=6  fingers=1
+XB2P1 p1 s2 vss tutrin_ring_tap side=5.66  wsw=6  fingers=1
+XB2N1 n1 s2 vss tutrin_ring_tap side=5.66  wsw=6  fingers=1
+XB2P2 p2 s2 vss tutrin_ring_tap side=5.66  wsw=6  fingers=1
+XB2N2 n2 s2 vss tutrin_ring_tap side=5.66  wsw=6  fingers=1
+XB2P3 p3 s2 vss tutrin_ring_tap side=5.66  wsw=6  fingers=1
+XB2N3 n3 s2 vss tutrin_ring_tap side=5.66  wsw=6  fingers=1
 
-XB3P0 p0 s3 vss tutrin_ring_tap side=5.83 wsw=6.4 ; 68 fF, as bit 2
-XB3N0 n0 s3 vss tutrin_ring_tap side=5.83 wsw=6.4
-XB3P1 p1 s3 vss tutrin_ring_tap side=5.83 wsw=6.4
-XB3N1 n1 s3 vss tutrin_ring_tap side=5.83 wsw=6.4
-XB3P2 p2 s3 vss tutrin_ring_tap side=5.83 wsw=6.4
-XB3N2 n2 s3 vss tutrin_ring_tap side=5.83 wsw=6.4
-XB3P3 p3 s3 vss tutrin_ring_tap side=5.83 wsw=6.4
-XB3N3 n3 s3 vss tutrin_ring_tap side=5.83 wsw=6.4
+XB3P0 p0 s3 vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 ; 135 fF, twice bit 2 within 0.2%
+XB3N0 n0 s3 vss tutrin_ring_tap side=8.06  wsw=12 fingers=2
+XB3P1 p1 s3 vss tutrin_ring_tap side=8.06  wsw=12 fingers=2
+XB3N1 n1 s3 vss tutrin_ring_tap side=8.06  wsw=12 fingers=2
+XB3P2 p2 s3 vss tutrin_ring_tap side=8.06  wsw=12 fingers=2
+XB3N2 n2 s3 vss tutrin_ring_tap side=8.06  wsw=12 fingers=2
+XB3P3 p3 s3 vss tutrin_ring_tap side=8.06  wsw=12 fingers=2
+XB3N3 n3 s3 vss tutrin_ring_tap side=8.06  wsw=12 fingers=2
 
-XB4P0 p0 s4 vss tutrin_ring_tap side=8.24 wsw=12.8 ; 136 fF, as bit 2
-XB4N0 n0 s4 vss tutrin_ring_tap side=8.24 wsw=12.8
-XB4P1 p1 s4 vss tutrin_ring_tap side=8.24 wsw=12.8
-XB4N1 n1 s4 vss tutrin_ring_tap side=8.24 wsw=12.8
-XB4P2 p2 s4 vss tutrin_ring_tap side=8.24 wsw=12.8
-XB4N2 n2 s4 vss tutrin_ring_tap side=8.24 wsw=12.8
-XB4P3 p3 s4 vss tutrin_ring_tap side=8.24 wsw=12.8
-XB4N3 n3 s4 vss tutrin_ring_tap side=8.24 wsw=12.8
+XB4P0 p0 s4 vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 ; 270 fF, twice bit 3 within 0.1%
+XB4N0 n0 s4 vss tutrin_ring_tap side=11.46 wsw=24 fingers=4
+XB4P1 p1 s4 vss tutrin_ring_tap side=11.46 wsw=24 fingers=4
+XB4N1 n1 s4 vss tutrin_ring_tap side=11.46 wsw=24 fingers=4
+XB4P2 p2 s4 vss tutrin_ring_tap side=11.46 wsw=24 fingers=4
+XB4N2 n2 s4 vss tutrin_ring_tap side=11.46 wsw=24 fingers=4
+XB4P3 p3 s4 vss tutrin_ring_tap side=11.46 wsw=24 fingers=4
+XB4N3 n3 s4 vss tutrin_ring_tap side=11.46 wsw=24 fingers=4
 
 .ends tutrin_ring
