@@ -72,7 +72,9 @@ the first bank unchanged, the fingers raised band 31 at the top by 5.5% at
 ss, 125 C (466.9 to 492.7 MHz) and band 0 at the floor by 3.8% at ff, 125 C
 (442.7 to 459.6 MHz). Part of the rise comes from the finger width, because the
 models are binned by the width of one finger: a 120 um p-channel device as
-20 fingers carries 2.5% more current than as one.
+20 fingers carries 2.5% more current than as one. Taken as capacitance alone,
+the 5.5% at ss, 125 C is about 31 fF a node on the fit's 570 fF, and the drive
+change accounts for nearly half of it.
 
 ## Band step
 
@@ -83,6 +85,8 @@ temperature end, schematic, committed cell) gave the figures below.
 
 | Corner | range_low (MHz) | range_high (MHz) | band_overlap (%) | band_step (%) |
 |---|---|---|---|---|
+| tt, -40 C | 96.9 | 877.6 | 337.3 | 3.24 |
+| tt, 125 C | 210.3 | 750.0 | 89.4 | 2.70 |
 | ss, -40 C | 46.9 | 741.8 | 609.9 | 3.89 |
 | ss, 125 C | 158.5 | 644.9 | 101.2 | 3.26 |
 | ff, -40 C | 178.5 | 1039.2 | 203.5 | 2.91 |
@@ -90,8 +94,18 @@ temperature end, schematic, committed cell) gave the figures below.
 
 The largest steps are at the 1.0 V rail and the fast end. At ss, -40 C, where
 the ring runs near its threshold (band 31 at about 100 MHz at 1.0 V), they
-reach 3.3 to 3.9% from band 27 up, and at ss, 125 C the step into band 31 is
-3.26%. At the 1.4 V rail the largest step is 3.41% (ss, -40 C). The plan's 3%
-is therefore not met at ss, and the span was given priority. The locked limit
-of 4.5% holds. A smaller bit 0 would not help at every corner, because bit 0
-reads heavy at ss but not at ff.
+reach 3.3 to 3.9% from band 27 up. The step into band 31 at 1.0 V is 3.26% at
+ss, 125 C and 3.24% at tt, -40 C, and the largest step at the 1.4 V rail is
+3.41% (ss, -40 C). The plan's 3% is therefore not met at ss or at tt, -40 C,
+and the span was given priority. The locked limit of 4.5% holds. A smaller
+bit 0 would not help at every corner, because bit 0 reads heavy at ss but not
+at ff.
+
+## Start and hold
+
+`make dr9` (doc/runs/dr9_ring_start.txt, schematic) counts 58 cycles from the
+free start, 58 from the kicked start and 59 from hold at ss, 1.71 V, -40 C, and
+102 in each case at ff, 1.71 V, 125 C, so the ring still starts without hold.
+With hold asserted again at 200 ns and a 1.4 V rail, clk swings by 0.04 mV at
+ss, 1.71 V, -40 C, 3.9 mV at ff, 1.71 V, 125 C and 0.13 mV at ff, 1.89 V,
+-40 C (scratch copy of bench/ring_start.sp).
