@@ -20,7 +20,7 @@ RTL         := $(wildcard rtl/*.sv)
 .PHONY: all build venv lock test unit signoff pending clean \
         tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias lvshift synth logic \
         regulator-stability regulator-noise crossings supply-cold loopgain crossings-io \
-        plants $(addprefix plant-,tt ss ff) loop-full loop-step
+        plants $(addprefix plant-,tt ss ff) loop-full loop-step loop-held
 
 all: build
 
@@ -276,6 +276,24 @@ loop-step: build
 	{ echo "# loop bench at tt, every time step halved"; \
 	  cat build/runs/loop_step/spec/loop/tt/command.log build/runs/loop_step.log \
 	    || echo "no figures"; } | tee $(RECORD)/loop_step.txt
+
+# held transistor ring of the loop bench's transistor run at three time steps,
+# from the filter voltages of a settling run at typical
+HELD_START  ?= 26,1.1989106506,1.1988882779,1.198954355
+HELD_SCALES := 1 0.5 0.25
+
+loop-held: build
+	mkdir -p $(RECORD) build/runs
+	for scale in $(HELD_SCALES); do \
+	  TUTRIN_LOOP=held TUTRIN_HELD_START=$(HELD_START) TUTRIN_STEP_SCALE=$$scale \
+	    signoff sim signoff/tutrin.toml loop --corner tt -j 1 --out build/runs/loop_held_$$scale \
+	    > build/runs/loop_held_$$scale.log 2>&1 & \
+	done; wait
+	{ $(generated); echo "# held ring, band and filter voltages $(HELD_START), reltol 1e-4"; \
+	  for scale in $(HELD_SCALES); do echo "# step scale $$scale"; \
+	    grep -hE "^loopbench: (time steps|held ring)|^(held_ring_mhz|cpu_s) = " \
+	      build/runs/loop_held_$$scale/spec/loop/tt/command.log || echo "no figures"; \
+	  done; } | tee $(RECORD)/loop_held.txt
 
 clean:
 	rm -rf build

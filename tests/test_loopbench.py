@@ -154,8 +154,13 @@ def test_settling_limits_are_stated():
 # Transistor-run figures
 # ------------------------------------------------------------------------------
 
-def transistor_wave(ratio=20, current=-10e-3, response=None, static=40e-12, extra_edge=False):
-    """Six run-in cycles 300 ps off, ten in lock, a 1 ns reference delay, then the response."""
+def transistor_wave(ratio=20, current=-10e-3, response=None, static=40e-12, extra_edge=False,
+                    jitter=None, ripple=0.0, vss_ripple=0.0):
+    """Six run-in cycles 300 ps off, ten in lock, a 1 ns reference delay, then the response.
+
+    jitter moves every output edge by jitter(t); ripple and vss_ripple are the
+    25 MHz amplitudes on vreg and vss.
+    """
     first = 150e-9
     step_at = first + 16.75 * PERIOD
     ref = reference(29, first=first, step_at=step_at, step=1e-9)
@@ -168,11 +173,16 @@ def transistor_wave(ratio=20, current=-10e-3, response=None, static=40e-12, extr
     out = output_rises(ref, ratio)
     if extra_edge:
         out = np.sort(np.append(out, first + 11.5 * PERIOD + 1.3e-9))
+    if jitter is not None:
+        out = out + jitter(out)
     signals = {"v(ref)": clock_points(ref, PERIOD / 2), "v(div)": clock_points(div, 10e-9),
                "v(clk_p)": clock_points(out, PERIOD / ratio / 4)}
-    extra = {"i(vdd)": lambda t: np.where(t < first + 6 * PERIOD, 3 * current, current)}
+    extra = {"i(vdd)": lambda t: np.where(t < first + 6 * PERIOD, 3 * current, current),
+             "v(vreg)": lambda t: 1.2 + ripple * np.sin(2 * np.pi * t / PERIOD),
+             "v(vss)": lambda t: vss_ripple * np.sin(2 * np.pi * t / PERIOD)}
     data = wave(signals, ref[-1] + PERIOD / 2, extra)
-    return {"wave": data, "ref_first": first, "pump_on": first + 2e-9, "step_at": step_at}
+    return {"wave": data, "ref_first": first, "closed_at": first - 3e-9, "step_at": step_at,
+            "kvco": 1e9}
 
 
 def test_transistor_figures_known_answers():
@@ -198,9 +208,49 @@ def test_count_error_catches_a_wrong_ratio_and_an_extra_edge():
         1, abs=0.3)
 
 
-def test_static_phase_counts_the_rising_edge_of_div():
+def test_static_phase_is_signed_and_counts_the_rising_edge_of_div():
     result = loopbench.transistor_figures(transistor_wave(static=-70e-12), VDD, 20)
-    assert result["static_phase_ps"] == pytest.approx(70, abs=0.5)
+    assert result["static_phase_ps"] == pytest.approx(-70, abs=0.5)
+
+
+def test_counted_cycles_come_after_the_let_go():
+    run = transistor_wave()
+    run["closed_at"] = run["step_at"] - 5 * PERIOD
+    with pytest.raises(measure.MeasureError):
+        loopbench.transistor_figures(run, VDD, 20)
+
+
+def in_window(start, stop, amplitude):
+    """25 MHz edge modulation of the given amplitude between start and stop only."""
+    def jitter(t):
+        inside = (t >= start) & (t < stop)
+        return np.where(inside, amplitude * np.sin(2 * np.pi * t / PERIOD), 0.0)
+    return jitter
+
+
+def test_spur_is_read_over_the_counted_cycles():
+    # counted cycles: reference edges 6 to 16 of transistor_wave
+    first = 150e-9
+    counted = in_window(first + 6 * PERIOD, first + 16 * PERIOD, 10e-12)
+    result = loopbench.transistor_figures(transistor_wave(jitter=counted), VDD, 20)
+    index = 2 * np.pi * 10e-12 / (PERIOD / 20)
+    assert result["spur_dbc"] == pytest.approx(20 * np.log10(index / 2), abs=0.3)
+    run_in = in_window(first, first + 5.5 * PERIOD, 10e-12)
+    clean = loopbench.transistor_figures(transistor_wave(jitter=run_in), VDD, 20)
+    assert clean["spur_dbc"] < -80
+
+
+def test_ripple_spur_uses_the_rail_against_the_chip_ground():
+    result = loopbench.transistor_figures(transistor_wave(ripple=1e-3), VDD, 20)
+    assert result["spur_ripple_dbc"] == pytest.approx(20 * np.log10(0.04 / 2), abs=0.1)
+    common = loopbench.transistor_figures(transistor_wave(ripple=1e-3, vss_ripple=1e-3),
+                                          VDD, 20)
+    assert common["spur_ripple_dbc"] < -80
+    run = transistor_wave(ripple=1e-3)
+    run["kvco"] = 2e9
+    doubled = loopbench.transistor_figures(run, VDD, 20)
+    assert doubled["spur_ripple_dbc"] == pytest.approx(result["spur_ripple_dbc"] + 6.02,
+                                                       abs=0.1)
 
 
 def test_a_correction_of_the_wrong_sense_is_negative():
@@ -510,66 +560,120 @@ def test_scan_deck_senses_the_ring_rail_at_the_band(monkeypatch):
 def test_top_deck_with_the_pump_on_from_the_start(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
-    text = loopbench.top_deck("ff", 1.89, 16, 3, 1.2, 1.2, 1.2, 1e-6, pump_first=True,
-                              ref_first=45e-9)
-    assert "Ven_cp en_cp_src 0 1.89\n" in text
-    assert "pulse(0 1.89 4.495e-08 1e-10 1e-10 1.99e-08 4e-08)" in text
+    text = loopbench.top_deck("ff", 1.89, 16, 3, 1.2, 1.2, 1.2, 1e-6, pump_first=True)
+    assert "Ven_cp en_cp_src 0 1.89\n" in text and "Ven_cp en_cp_src 0 pulse" not in text
+    assert "Vref ref_src 0 pulse(0 1.89 0.99999999995 1e-10 1e-10 1.99e-08 4e-08)" in text
     for bit in range(3):
         assert f"Vs{bit} s{bit}_src 0 0\n" in text
 
 
-def test_one_pulse_crosses_half_supply_once_at_the_given_time():
-    text = loopbench.one_pulse(1.8, 10e-9, 19.9e-9)
-    values = [float(v) for v in text[len("pwl("):-1].split()]
-    times, levels = np.array(values[0::2]), np.array(values[1::2])
-    fine = np.linspace(0, 40e-9, 400001)
-    wave = np.interp(fine, times, levels)
-    assert measure.crossings(fine, wave, 0.9, "rise") == pytest.approx([10e-9], abs=1e-13)
-    assert measure.crossings(fine, wave, 0.9, "fall") == pytest.approx([29.9e-9], abs=1e-13)
-
-
-def test_top_deck_puts_the_partial_count_edge_in_series_with_the_train(monkeypatch):
+def test_top_deck_puts_the_ip_behind_a_package(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
-    text = loopbench.top_deck("tt", 1.8, 20, 3, 1.2, 1.2, 1.2, 1e-6, pump_first=True,
-                              ref_first=45e-9, ref_partial=6e-9)
-    assert "Vref ref_train 0 pulse(0 1.8 4.495e-08 1e-10 1e-10 1.99e-08 4e-08)" in text
-    assert "Vref_partial ref_src ref_train pwl(0 0 5.95e-09 0 6.05e-09 1.8 " in text
-    assert "Rref ref_src ref 200" in text
-    alone = loopbench.top_deck("tt", 1.8, 20, 3, 1.2, 1.2, 1.2, 1e-6, ref_first=45e-9)
-    assert "Vref ref_src 0 pulse(" in alone and "Vref_partial" not in alone
+    text = loopbench.top_deck("tt", 1.8, 20, 3, 1.2, 1.2, 1.2, 1e-6)
+    assert "xdut vdd vss ref" in text
+    assert "Vdd vdd_board 0 1.8\n" in text
+    assert "Lvdd vdd_board vdd_wire 5e-10 " in text and "Rvdd vdd_wire vdd 0.05 " in text
+    assert "Lvss vss vss_wire 5e-10 " in text and "Rvss vss_wire 0 0.05 " in text
+    assert "Cdecap vdd decap 3e-10 " in text and "Rdecap decap vss 0.5 " in text
+    assert "Cclk_p clk_p vss 200f" in text
+    assert "Vfilter" not in text and "reltol" not in text
+
+
+def test_top_deck_holds_both_filter_nodes(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    text = loopbench.top_deck("tt", 1.8, 20, 3, 1.2, 1.21, 1.22, 1e-6, pump_first=True,
+                              held=True, reltol=1e-4)
+    assert "Vfilter_vctrl filter_vctrl_src vss 1.200000\n" in text
+    assert "Rfilter_vctrl filter_vctrl_src vctrl 1\n" in text
+    assert "Vfilter_rc filter_rc_src vss 1.210000\n" in text
+    assert "Rfilter_rc filter_rc_src xdut.xlpf.rc 1\n" in text
+    assert ".options method=trap reltol=0.0001" in text
+
+
+# ------------------------------------------------------------------------------
+# Held start of the transistor run
+# ------------------------------------------------------------------------------
+
+def clock_wave(period, stop=200e-9):
+    rises = np.arange(1e-9, stop - period, period)
+    return wave({"v(clk_p)": clock_points(rises, period / 2)}, stop)
+
+
+@pytest.mark.parametrize("period", [2e-9, 1.9e-9])
+def test_held_frequency_of_a_known_clock(period):
+    data = clock_wave(period)
+    assert loopbench.held_frequency(data, VDD, 40e-9, 160e-9) == pytest.approx(1 / period,
+                                                                               rel=1e-4)
+
+
+def test_held_frequency_fails_without_edges():
+    time_axis = np.linspace(0, 200e-9, 1001)
+    flat = (time_axis, {"v(clk_p)": np.zeros_like(time_axis)})
+    with pytest.raises(measure.MeasureError):
+        loopbench.held_frequency(flat, VDD, 40e-9, 160e-9)
+
+
+def test_hold_correction_moves_towards_the_target():
+    assert loopbench.hold_correction(490e6, 500e6, 1e9) == pytest.approx(10e-3)
+    assert loopbench.hold_correction(510e6, 500e6, 1e9) == pytest.approx(-10e-3)
+    assert loopbench.hold_correction(510e6, 500e6, 2e9) == pytest.approx(-5e-3)
+    for bad in (0.0, -1e9, float("nan")):
+        with pytest.raises(loopbench.BenchError):
+            loopbench.hold_correction(510e6, 500e6, bad)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.hold_correction(float("nan"), 500e6, 1e9)
+
+
+def train_level(first, t, period=PERIOD):
+    return ((t - first) % period) < period / 2
+
+
+@pytest.mark.parametrize("shift", [3e-9, -3e-9, 15e-9, -15e-9, 0.0])
+def test_quiet_instant_lies_where_both_trains_are_low(shift):
+    old, after = 10e-9, 200e-9
+    instant = loopbench.quiet_instant(old, old + shift + 5 * PERIOD, after)
+    assert after <= instant < after + PERIOD
+    for near in (instant - 0.9e-9, instant, instant + 0.9e-9):
+        assert not train_level(old, near) and not train_level(old + shift, near)
+
+
+def test_quiet_instant_refuses_a_move_near_half_a_period():
+    with pytest.raises(loopbench.BenchError):
+        loopbench.quiet_instant(10e-9, 10e-9 + PERIOD / 2 - 0.5e-9, 100e-9)
+
+
+def test_ring_slope_of_a_known_quadratic():
+    volts = np.array([1.1, 1.2, 1.3])
+    ring = loopbench.Ring(band=3, volts=volts, freqs=4e8 + 1e9 * volts + 2e8 * volts ** 2,
+                          currents=np.ones(3), offsets=np.zeros(3), div_delay=0.5e-9)
+    assert ring.slope(1.2) == pytest.approx(1e9 + 4e8 * 1.2, rel=1e-6)
+    assert ring.slope(1.0) < ring.slope(1.3)
 
 
 class FakeSession:
-    """Session stand-in whose div rises at the given times."""
+    """Session stand-in whose clk_p runs at frequencies[k] in its k-th reference period."""
 
-    edges = []
-
-    def __init__(self, folder, text, vectors):
-        self.closed = False
+    def __init__(self, frequencies):
+        self.frequencies = list(frequencies)
 
     def advance(self, until, collect=True):
-        time_axis = np.linspace(0, until, 20001)
-        div = np.zeros_like(time_axis)
-        for edge in self.edges:
-            div[time_axis >= edge] = VDD
-            div[time_axis >= edge + 2e-9] = 0.0
-        return time_axis, {"v(div)": div}
-
-    def close(self):
-        self.closed = True
+        index = int(round(until / PERIOD)) - 1
+        freq = self.frequencies[min(index, len(self.frequencies) - 1)]
+        rises = np.arange(until - PERIOD + 0.3e-9, until, 1 / freq)
+        return wave({"v(clk_p)": clock_points(rises, 0.5 / freq)}, until)
 
 
-@pytest.mark.parametrize("edges", [[3e-9, 7e-9, 47e-9], [7e-9, 47e-9]])
-def test_div_edges_after_release_skips_edges_before_it(monkeypatch, tmp_path, edges):
-    FakeSession.edges = edges
-    monkeypatch.setattr(loopbench, "Session", FakeSession)
-    found = loopbench.div_edges_after_release(tmp_path, "", VDD, 2, 100e-9)
-    assert found == pytest.approx([7e-9, 47e-9], abs=0.02e-9)
+def test_hold_rail_waits_for_two_periods_that_agree():
+    frequencies = [505e6, 502e6, 500.5e6, 500.04e6, 500.03e6, 490e6]
+    until, _, freq = loopbench.hold_rail(FakeSession(frequencies), VDD, 500e6, 0.0,
+                                         lambda text: None)
+    assert until == pytest.approx(5 * PERIOD)
+    assert freq == pytest.approx(500.03e6, rel=2e-5)
 
 
-def test_div_edges_after_release_fails_without_enough_edges(monkeypatch, tmp_path):
-    FakeSession.edges = [7e-9]
-    monkeypatch.setattr(loopbench, "Session", FakeSession)
+def test_hold_rail_fails_when_the_ring_keeps_moving():
+    frequencies = 500e6 * (1 + 1e-3 * np.arange(20))
     with pytest.raises(loopbench.BenchError):
-        loopbench.div_edges_after_release(tmp_path, "", VDD, 2, 60e-9)
+        loopbench.hold_rail(FakeSession(frequencies), VDD, 500e6, 0.0, lambda text: None)

@@ -53,7 +53,6 @@ RAIL_STEP = 100e-9          # preset run: rail judged over this interval
 RAIL_SETTLED = 0.5e-3       # preset run: largest rail move over one interval
 RAIL_STEPS = 12             # preset run fails past T_ALIGN + RAIL_STEPS intervals
 T_ALIGN_TRANSISTOR = 150e-9 # whole run: ring and rail settled after release
-T_FIRST_DIV = 80e-9         # transistor run: the first div edge comes before this
 REF_DELAY = 1e-9            # reference behind the divider at the start
 PUMP_DELAY = 2e-9           # pump enabled after the first reference edge
 
@@ -64,17 +63,37 @@ SETTLE_PHASE = 0.5e-12      # phase error drift, s a cycle
 SETTLE_VCTRL = 2e-6         # vctrl drift, V a cycle
 WINDOW = 20                 # cycles of the lock figures
 
-RUN_IN_CYCLES = 5           # transistor run: the start from the settling run is taken up
-LOCKED_CYCLES = 10          # transistor run before the phase step
+HOLD_RESISTANCE = 1.0       # transistor run: bench hold on each filter node, Ohm
+OPEN_RESISTANCE = 1e12      # the hold let go
+HOLD_SETTLED = 100e-6       # held ring: largest move between two reference periods
+HOLD_TOLERANCE = 50e-6      # held ring: largest error left when the filter is let go
+HOLD_CHUNKS = 12            # held ring: reference periods before the run fails
+HOLD_CORRECTIONS = 3        # moves of the held filter voltages
+QUIET_GAP = 2e-9            # reference moved only where both trains stay low this long
+LET_GO_DELAY = 3e-9         # filter let go after a reference edge, once the pump is off
+RELTOL_TRANSISTOR = 1e-4    # ring within 0.05% of its 10 ps frequency at a 40 ps step
+HELD_PERIODS = 7            # held ring alone: reference periods after the release
+
+RUN_IN_CYCLES = 5           # transistor run: cycles after the let-go before any count
+LOCKED_CYCLES = 10          # transistor run: counted cycles, drift-tested, before the step
+TRANSISTOR_CHUNK = 5        # cycles between drift tests of the transistor run
+TRANSISTOR_MAX = 40         # the transistor run fails past this many cycles after the let-go
 PHASE_STEP = 1e-9           # reference delayed by this
 STEP_CYCLES = 10            # cycles compared after the step
 
 STEP = {"scan": 40e-12, "settling": 40e-12, "transistor": 40e-12}
 RING_EDGE = 100e-12         # behavioural divider edge
 
+# package of the transistor runs
+PACKAGE_L = 0.5e-9          # two 1 nH bond wires in parallel, each rail
+PACKAGE_R = 0.05            # their resistance, 0.1 Ohm each
+DECAP_C = 300e-12           # on-chip decoupling, vdd to vss
+DECAP_R = 0.5               # its series resistance
+
 VECTORS_SCAN = ["v(clk)", "v(div)", "v(vctrl)", "v(vreg)", "i(vsense)"]
 VECTORS_LOOP = ["v(ref)", "v(div)", "v(vctrl)", "v(vreg)", "v(xlpf.rc)", "i(vdd)"]
-VECTORS_TOP = ["v(ref)", "v(div)", "v(clk_p)", "v(vctrl)", "v(vreg)", "v(xdut.xlpf.rc)", "i(vdd)"]
+VECTORS_TOP = ["v(ref)", "v(div)", "v(clk_p)", "v(vctrl)", "v(vreg)", "v(xdut.xlpf.rc)",
+               "v(vss)", "i(vdd)"]
 
 
 class BenchError(RuntimeError):
@@ -284,6 +303,10 @@ class Ring:
 
     def frequency(self, vreg):
         return np.polyval(np.polyfit(self.volts, self.freqs, 2), vreg)
+
+    def slope(self, vreg):
+        """d frequency / d vreg of the fit at vreg."""
+        return float(np.polyval(np.polyder(np.polyfit(self.volts, self.freqs, 2)), vreg))
 
     def coefficients(self, centre):
         """Frequency as a0 + a1 x + a2 x^2 and current as i0 + i1 x, x = vreg - centre."""
@@ -666,46 +689,38 @@ def lock_figures(wave, vdd, pump_on, out="v(div)", multiple=1, f_ref=F_REF):
 # Transistor run: every block transistors, started in lock
 # ------------------------------------------------------------------------------
 
-def one_pulse(vdd, at, width, edge=100e-12):
-    """PWL text of one pulse whose rising edge crosses half supply at at."""
-    points = [(0.0, 0.0), (at - edge / 2, 0.0), (at + edge / 2, vdd),
-              (at + width - edge / 2, vdd), (at + width + edge / 2, 0.0)]
-    return "pwl(" + " ".join(f"{t:.12g} {v:.6g}" for t, v in points) + ")"
-
-
-def top_deck(corner, vdd, ratio, band, vctrl, rc, vreg, stop, pump_first=False,
-             ref_first=1.0, ref_partial=None):
-    """Whole top level. With pump_first the pump is on from the operating point.
-
-    ref_partial adds one reference edge, for the divider's partial first
-    count, before the train that starts at ref_first. Its source is in series
-    with the train's, so that the phase step still alters the train alone.
-    """
+def top_deck(corner, vdd, ratio, band, vctrl, rc, vreg, stop, pump_first=False, held=False,
+             reltol=None):
+    """Whole top level behind a package. With pump_first the pump is on from the
+    operating point; with held both filter nodes are held by bench sources."""
     lines = header_lines(f"* tutrin loop on transistors at {corner}, N = {ratio}, band {band}")
     lines += [
         f".include {ROOT / 'spice' / 'tutrin_top.spice'}",
         "",
-        "xdut vdd 0 ref en_bias en_reg en_cp en_win hold preset presetb",
+        "xdut vdd vss ref en_bias en_reg en_cp en_win hold preset presetb",
         "+ b0 b1 b2 b3 b4 s0 s1 s2 clk_p clk_n pclk div win_hi win_lo vctrl vreg vmid tutrin_top",
         "",
-        "* supply and loads",
-        f"Vdd vdd 0 {vdd}",
-        "Cclk_p clk_p 0 200f",
-        "Cclk_n clk_n 0 200f",
-        "Cpclk pclk 0 5f",
-        "Cwin_hi win_hi 0 5f",
-        "Cwin_lo win_lo 0 5f",
+        "* Supply through the package. Bench sources stay on board ground, and the",
+        "* IP's vss is the chip's own node behind the wires.",
+        f"Vdd vdd_board 0 {vdd}",
+        f"Lvdd vdd_board vdd_wire {PACKAGE_L:g} ; two 1 nH bond wires and pins in parallel",
+        f"Rvdd vdd_wire vdd {PACKAGE_R:g} ; their resistance, 0.1 Ohm each",
+        f"Lvss vss vss_wire {PACKAGE_L:g} ; as on vdd",
+        f"Rvss vss_wire 0 {PACKAGE_R:g} ; as on vdd",
+        f"Cdecap vdd decap {DECAP_C:g} ; chip decoupling beside the IP, carries the ring's edges",
+        f"Rdecap decap vss {DECAP_R:g} ; its series resistance, damps the wire resonance near 290 MHz",
         "",
-        "* reference through 200 Ohm with 100 ps edges",
-    ]
-    if ref_partial is None:
-        lines.append(f"Vref ref_src 0 pulse({pulse(vdd, ref_first)})")
-    else:
-        lines += [f"Vref ref_train 0 pulse({pulse(vdd, ref_first)})",
-                  f"Vref_partial ref_src ref_train {one_pulse(vdd, ref_partial, T_REF / 2 - 100e-12)}"]
-    lines += [
+        "* loads",
+        "Cclk_p clk_p vss 200f",
+        "Cclk_n clk_n vss 200f",
+        "Cpclk pclk vss 5f",
+        "Cwin_hi win_hi vss 5f",
+        "Cwin_lo win_lo vss 5f",
+        "",
+        "* reference through 200 Ohm with 100 ps edges, idle until placed",
+        f"Vref ref_src 0 pulse({pulse(vdd, 1.0)})",
         "Rref ref_src ref 200",
-        "Cref ref 0 5f",
+        "Cref ref vss 5f",
         "",
         "* control pins through 1 kOhm",
     ]
@@ -722,6 +737,20 @@ def top_deck(corner, vdd, ratio, band, vctrl, rc, vreg, stop, pump_first=False,
     if not pump_first:
         lines += [f"Ven_cp en_cp_src 0 pulse({pulse(vdd, 1.0, period=4.0)})",
                   "Ren_cp en_cp_src en_cp 1k"]
+    if held:
+        lines += [
+            "",
+            "* Bench hold on both filter nodes. The IP's own preset ties them to vmid,",
+            "* not to the lock voltage, so these sources hold them instead while the",
+            "* rail recovers from the ring's release. They are referred to the chip's",
+            "* vss, as the filter's capacitors are, because a hold on board ground",
+            "* charges the capacitors with the package's ground bounce. The bench alters",
+            f"* both resistors to {OPEN_RESISTANCE:g} Ohm between two stops to let the filter go.",
+            f"Vfilter_vctrl filter_vctrl_src vss {vctrl:.6f}",
+            f"Rfilter_vctrl filter_vctrl_src vctrl {HOLD_RESISTANCE:g}",
+            f"Vfilter_rc filter_rc_src vss {rc:.6f}",
+            f"Rfilter_rc filter_rc_src xdut.xlpf.rc {HOLD_RESISTANCE:g}",
+        ]
     lines += [
         "",
         "* The regulator's folded stage has a second, unstable DC solution with the",
@@ -729,72 +758,174 @@ def top_deck(corner, vdd, ratio, band, vctrl, rc, vreg, stop, pump_first=False,
         "* point is found, and released at t = 0.",
         f".ic v(vctrl)={vctrl:.6f} v(xdut.xlpf.rc)={rc:.6f} v(vreg)={vreg:.6f}",
     ]
-    return "\n".join(lines + tail(stop, STEP["transistor"])) + "\n"
+    options = "" if reltol is None else f" reltol={reltol:g}"
+    return "\n".join(lines + tail(stop, STEP["transistor"], options)) + "\n"
 
 
-def transistor_run(work, corner, vdd, ratio, band, start, static_phase, log):
-    """Every block on transistors, the pump on from the operating point.
+def held_frequency(wave, vdd, start, stop):
+    """Output frequency from the rising edges of clk_p within [start, stop]."""
+    time_axis, columns = wave
+    edges = measure.crossings(time_axis, columns["v(clk_p)"], vdd / 2, "rise")
+    return measure.mean_frequency(measure.window(edges, start, stop))
 
-    Enabling the pump in a running loop upsets vctrl by several mV, and the
-    PFD holds DN from the first div edge until a reference edge comes. The
-    divider's first edge after the ring's release ends a partial count from
-    its power-up state, so the reference must meet the first two div edges
-    as they come and run at its period only from the second. A first run
-    with the reference idle finds the first div edge; a second places a
-    reference edge there and finds the second; the transistor run repeats
-    both with the reference's edges placed on them.
+
+def hold_correction(freq, target, kvco):
+    """Move of the held filter voltages that brings the ring from freq to target."""
+    for name, value in (("frequency", freq), ("target", target), ("Kvco", kvco)):
+        if not (np.isfinite(value) and value > 0):
+            raise BenchError(f"the {name} of the held ring is {value!r}")
+    return (target - freq) / kvco
+
+
+def quiet_instant(old_first, new_first, after, period=T_REF):
+    """First time past after at which a reference train at old_first and one at
+    new_first are both low, so that the source can be moved without an edge."""
+    shift = (new_first - old_first + period / 2) % period - period / 2
+    gap = period / 2 - abs(shift)
+    if gap < QUIET_GAP:
+        raise BenchError(f"the reference would move by {shift * 1e9:.2f} ns, too near half "
+                         "a period to move it between two edges")
+    instant = old_first + period / 2 + max(shift, 0.0) + gap / 2
+    instant += np.ceil((after - instant) / period) * period
+    return float(instant)
+
+
+def hold_rail(session, vdd, target, since, log, chunk=T_REF):
+    """Run the held loop on in chunks until the ring's frequency has settled.
+
+    Returns the time reached, the waveform and the settled frequency.
     """
-    # Every run carries the partial-count source, idle at 1 s in the first, so
-    # that all three share one DC problem: the divider's latches take their
-    # state from the operating point, and a deck with one source fewer can
-    # start the counter elsewhere.
-    def text(stop, ref_first=1.0, ref_partial=1.0):
-        return top_deck(corner, vdd, ratio, band, start["vctrl"], start["rc"], start["vreg"],
-                        stop, pump_first=True, ref_first=ref_first, ref_partial=ref_partial)
+    until, previous = since, None
+    for _ in range(HOLD_CHUNKS):
+        until += chunk
+        wave = session.advance(until)
+        freq = held_frequency(wave, vdd, until - chunk, until)
+        log(f"held ring {freq / 1e6:.3f} MHz ({(freq / target - 1) * 1e6:+.0f} ppm) "
+            f"from {(until - chunk) * 1e9:.0f} to {until * 1e9:.0f} ns")
+        if previous is not None and abs(freq - previous) < HOLD_SETTLED * target:
+            return until, wave, freq
+        previous = freq
+    raise BenchError(f"the held ring still moved {(freq - previous) / target * 1e6:.0f} ppm "
+                     f"in {chunk * 1e9:.0f} ns after {HOLD_CHUNKS} chunks")
 
-    first = div_edges_after_release(work / "transistor_start", text(T_FIRST_DIV), vdd, 1,
-                                    T_FIRST_DIV)[0]
-    ref_partial = first - static_phase
-    last = first + 1.5 * T_REF
-    second = div_edges_after_release(work / "transistor_second",
-                                     text(last, ref_partial=ref_partial), vdd, 2, last)[1]
-    if not 0.5 * T_REF < second - first < 1.5 * T_REF:
-        raise BenchError(f"the divider's first full count took {(second - first) * 1e9:.1f} ns")
-    ref_first = second - static_phase
 
-    step_at = ref_first + (RUN_IN_CYCLES + LOCKED_CYCLES + 0.75) * T_REF
-    stop = step_at + (STEP_CYCLES + 1) * T_REF
-    session = Session(work / "transistor", text(stop, ref_first, ref_partial), VECTORS_TOP)
+def held_ring(work, corner, vdd, ratio, band, start, log, periods=HELD_PERIODS):
+    """Frequency of the held transistor ring in each reference period after the release.
+
+    The transistor run's deck with the filter held and the reference idle,
+    for showing its simulator settings converged (make loop-held).
+    """
+    stop = T_RELEASE + (periods + 1) * T_REF
+    text = top_deck(corner, vdd, ratio, band, start["vctrl"], start["rc"], start["vreg"],
+                    stop, pump_first=True, held=True, reltol=RELTOL_TRANSISTOR)
+    session = Session(work / "held", text, VECTORS_TOP)
     try:
+        wave = session.advance(T_RELEASE + periods * T_REF)
+    finally:
+        session.close()
+    freqs = [held_frequency(wave, vdd, T_RELEASE + index * T_REF,
+                            T_RELEASE + (index + 1) * T_REF) for index in range(periods)]
+    log("held ring " + ", ".join(f"{freq / 1e6:.3f}" for freq in freqs) + " MHz")
+    return freqs
+
+
+def transistor_run(work, corner, vdd, ratio, ring, start, static_phase, log,
+                   corrections=HOLD_CORRECTIONS):
+    """Every block on transistors, started in lock behind a held filter.
+
+    The ring's hold is released with the filter still held, so the rail
+    recovers without moving the loop's state. Once the held ring has settled,
+    its frequency is brought to N f_ref by moving the held voltages by the
+    error over Kvco. The reference is then put on the divider's edges, less
+    the settling run's static phase, and the filter let go just after one of
+    its edges. The run goes on until the drift test passes over the counted
+    cycles; the phase step follows them.
+    """
+    target = ratio * F_REF
+    vreg, _ = ring.locked(target)
+    kvco = ring.slope(vreg)
+    held = {"vctrl": start["vctrl"], "rc": start["rc"]}
+    stop = T_RELEASE + (2 * HOLD_CHUNKS + TRANSISTOR_MAX + STEP_CYCLES + 4) * T_REF
+    text = top_deck(corner, vdd, ratio, ring.band, start["vctrl"], start["rc"], start["vreg"],
+                    stop, pump_first=True, held=True, reltol=RELTOL_TRANSISTOR)
+    session = Session(work / "transistor", text, VECTORS_TOP)
+    record = {"held_mhz": [], "moved_mv": []}
+    try:
+        # first div edge, then a reference on the divider's period
+        until = T_RELEASE
+        while True:
+            until += 10e-9
+            time_axis, columns = session.advance(until)
+            div = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
+            div = div[div > T_RELEASE]
+            if div.size:
+                break
+            if until > T_RELEASE + 2 * T_REF:
+                raise BenchError("no div edge within two reference periods of the release")
+        ref_first = float(div[0] + np.ceil((until + 2e-9 - div[0]) / T_REF) * T_REF
+                          - static_phase)
+        session.alter(alter_pulse("vref", vdd, ref_first))
+
+        # rail recovery and frequency correction, filter held
+        until, wave, freq = hold_rail(session, vdd, target, until, log)
+        record["held_mhz"].append(freq / 1e6)
+        for _ in range(corrections):
+            if abs(freq / target - 1) < HOLD_TOLERANCE:
+                break
+            move = hold_correction(freq, target, kvco)
+            held = {node: value + move for node, value in held.items()}
+            session.alter(f"alter vfilter_vctrl dc = {held['vctrl']:.7f}",
+                          f"alter vfilter_rc dc = {held['rc']:.7f}")
+            record["moved_mv"].append(move * 1e3)
+            log(f"held filter moved by {move * 1e3:+.3f} mV (Kvco {kvco / 1e9:.3f} GHz/V)")
+            until, wave, freq = hold_rail(session, vdd, target, until, log)
+            record["held_mhz"].append(freq / 1e6)
+        else:
+            if abs(freq / target - 1) >= HOLD_TOLERANCE:
+                raise BenchError(f"the held ring is {(freq / target - 1) * 1e6:+.0f} ppm off "
+                                 f"after {corrections} corrections")
+
+        # reference onto the divider, then the filter let go after its edge
+        time_axis, columns = wave
+        div = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
+        new_first = float(div[-1] - static_phase)
+        instant = quiet_instant(ref_first, new_first, until + 1e-9)
+        session.advance(instant, collect=False)
+        session.alter(alter_pulse("vref", vdd, new_first))
+        ref_first = new_first
+        closing_edge = ref_first + np.ceil((instant - ref_first) / T_REF) * T_REF
+        closed_at = float(closing_edge + LET_GO_DELAY)
+        session.advance(closed_at, collect=False)
+        session.alter(f"alter rfilter_vctrl = {OPEN_RESISTANCE:g}",
+                      f"alter rfilter_rc = {OPEN_RESISTANCE:g}")
+
+        # counted cycles until the drift test passes
+        cycles = RUN_IN_CYCLES + LOCKED_CYCLES
+        while True:
+            last_edge = closing_edge + cycles * T_REF
+            wave = session.advance(last_edge + T_REF / 2)
+            phase_drift, vctrl_drift = settled(wave, vdd, closed_at, LOCKED_CYCLES)
+            log(f"transistor run, cycle {cycles}: phase drift {phase_drift * 1e12:.3f} ps "
+                f"a cycle, vctrl drift {vctrl_drift * 1e6:.3f} uV a cycle")
+            done = abs(phase_drift) < SETTLE_PHASE and abs(vctrl_drift) < SETTLE_VCTRL
+            if done or cycles >= TRANSISTOR_MAX:
+                break
+            cycles += TRANSISTOR_CHUNK
+
+        # phase step after the counted cycles
+        step_at = last_edge + 0.75 * T_REF
         session.advance(step_at, collect=False)
         session.alter(alter_pulse("vref", vdd, ref_first + PHASE_STEP))
         wave = session.advance(step_at + (STEP_CYCLES + 0.75) * T_REF)
     finally:
         session.close()
-    log(f"transistor run: div edges {first * 1e9:.2f} and {second * 1e9:.2f} ns after the "
-        f"release, reference edge at {ref_partial * 1e9:.2f} ns, then every "
+    log(f"transistor run: filter let go at {closed_at * 1e9:.2f} ns, reference every "
         f"{T_REF * 1e9:.0f} ns from {ref_first * 1e9:.2f} ns, step of "
         f"{PHASE_STEP * 1e12:.0f} ps at {step_at * 1e9:.2f} ns")
-    return {"wave": wave, "ref_first": ref_first, "pump_on": 0.0, "step_at": step_at}
-
-
-def div_edges_after_release(folder, text, vdd, count, last, chunk=10e-9):
-    """The first count div edges after the ring's release, run in chunks up to last."""
-    session = Session(folder, text, VECTORS_TOP)
-    try:
-        until = T_RELEASE
-        while True:
-            until = min(until + chunk, last)
-            time_axis, columns = session.advance(until)
-            div = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
-            div = div[div > T_RELEASE]
-            if div.size >= count:
-                return [float(edge) for edge in div[:count]]
-            if until >= last:
-                raise BenchError(f"{div.size} div edges within {last * 1e9:.0f} ns, "
-                                 f"{count} needed")
-    finally:
-        session.close()
+    record.update({"wave": wave, "ref_first": ref_first, "closed_at": closed_at,
+                   "step_at": step_at, "cycles": cycles, "settled": done,
+                   "phase_drift": phase_drift, "vctrl_drift": vctrl_drift, "kvco": kvco})
+    return record
 
 
 def count_error(out_edges, ref_edges, ratio, cycles=LOCKED_CYCLES):
@@ -835,24 +966,28 @@ def step_response(ref_edges, div_edges, step_at, step, cycles=STEP_CYCLES, befor
 
 
 def transistor_figures(run, vdd, ratio, f_ref=F_REF):
+    """Figures over the drift-tested cycles before the step, and the step response."""
     time_axis, columns = run["wave"]
     ref = measure.crossings(time_axis, columns["v(ref)"], vdd / 2, "rise")
     div = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
     out = measure.crossings(time_axis, columns["v(clk_p)"], vdd / 2, "rise")
-    ref = ref[ref > run["ref_first"] - 0.5 / f_ref]
+    ref = ref[ref > run["closed_at"]]
     locked = ref[ref < run["step_at"]][-(LOCKED_CYCLES + 1):]
     if locked.size < LOCKED_CYCLES + 1:
         raise measure.MeasureError(f"{locked.size} reference edges before the step, "
                                    f"{LOCKED_CYCLES + 1} needed")
     count = count_error(out, locked, ratio)
-    errors = measure.phase_errors(locked[1:LOCKED_CYCLES + 1], div, 1 / f_ref)
-    power = measure.mean_power(time_axis, -columns["i(vdd)"], vdd, locked[0],
-                               locked[LOCKED_CYCLES])
+    errors = measure.phase_errors(locked[1:], div, 1 / f_ref)
+    power = measure.mean_power(time_axis, -columns["i(vdd)"], vdd, locked[0], locked[-1])
+    rail = columns["v(vreg)"] - columns["v(vss)"]
     response = step_response(ref, div, run["step_at"], PHASE_STEP)
     return {
         "count_error": count,
         "power_mw": power * 1e3,
-        "static_phase_ps": abs(errors.mean()) * 1e12,
+        "static_phase_ps": float(errors.mean()) * 1e12,
+        "spur_dbc": measure.reference_spur_dbc(out, locked[0], f_ref, LOCKED_CYCLES),
+        "spur_ripple_dbc": measure.ripple_spur_dbc(time_axis, rail, run["kvco"], f_ref,
+                                                   locked[0], LOCKED_CYCLES),
         "step_first": float(response[0]),
         "step_correction_pct": float((response[0] - response[-1]) * 100),
         "series": response * -PHASE_STEP,
@@ -911,9 +1046,12 @@ def characterised(corner, vdd, temp, ratio, work, log):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--form", choices=("two-run", "whole"),
+    parser.add_argument("--form", choices=("two-run", "whole", "held"),
                         default=os.environ.get("TUTRIN_LOOP", "two-run"),
-                        help="two-run (default, or $TUTRIN_LOOP) or whole")
+                        help="two-run (default, or $TUTRIN_LOOP), whole, or held")
+    parser.add_argument("--held-start", default=os.environ.get("TUTRIN_HELD_START", ""),
+                        help="band,vctrl,rc,vreg of the held ring alone "
+                             "(default $TUTRIN_HELD_START)")
     parser.add_argument("--step-scale", type=float,
                         default=float(os.environ.get("TUTRIN_STEP_SCALE", "1")),
                         help="scale every time step (default $TUTRIN_STEP_SCALE, else 1)")
@@ -958,6 +1096,18 @@ def main(argv=None):
     try:
         log("time steps " + ", ".join(f"{run} {step * 1e12:.0f} ps"
                                        for run, step in STEP.items()))
+        if args.form == "held":
+            try:
+                band, *levels = args.held_start.split(",")
+                band, (vctrl, rc, vreg) = int(band), (float(level) for level in levels)
+            except ValueError:
+                sys.stderr.write(f"loopbench: --held-start '{args.held_start}' is not "
+                                 "band,vctrl,rc,vreg\n")
+                return 2
+            freqs = held_ring(work, corner, vdd, ratio, band,
+                              {"vctrl": vctrl, "rc": rc, "vreg": vreg}, log)
+            show({"held_ring_mhz": freqs[-1] / 1e6, "cpu_s": cpu()})
+            return 0
         plant, ring = characterised(corner, vdd, temp, ratio, work, log)
         show({"cpu_charac_s": cpu()})
         if ring is None:
@@ -996,15 +1146,24 @@ def main(argv=None):
                 failures.append(f"settling test not met within {SETTLE_MAX} cycles")
 
             start = {"vctrl": ends["vctrl"], "rc": ends["xlpf.rc"], "vreg": ends["vreg"]}
-            run = transistor_run(work, corner, vdd, ratio, band, start,
+            run = transistor_run(work, corner, vdd, ratio, ring, start,
                                  figures["phase_mean_s"], log)
             result = transistor_figures(run, vdd, ratio)
             log("transistor step response "
                 + " ".join(f"{value * 1e12:.0f}" for value in result["series"]) + " ps")
             figures = {"count_error": result["count_error"], "power_mw": result["power_mw"],
                        "static_phase_ps": result["static_phase_ps"],
+                       "spur_dbc": result["spur_dbc"],
+                       "spur_ripple_dbc": result["spur_ripple_dbc"],
+                       "held_error_ppm": (run["held_mhz"][-1] * 1e6 / (ratio * F_REF) - 1) * 1e6,
+                       "transistor_cycles": run["cycles"],
+                       "transistor_phase_drift_ps": run["phase_drift"] * 1e12,
+                       "transistor_vctrl_drift_uv": run["vctrl_drift"] * 1e6,
                        "step_first": result["step_first"],
                        "step_correction_pct": result["step_correction_pct"]}
+            if not run["settled"]:
+                failures.append(f"drift test of the transistor run not met within "
+                                f"{TRANSISTOR_MAX} cycles")
             if plant is None:
                 log("model_err_pct is not printed: the characterisation failed, so the edge "
                     "model has no plant")
