@@ -268,14 +268,20 @@ loop-full: build
 	done; wait
 	cat $(patsubst %,$(RECORD)/loop_full_%.txt,$(LOOP_CORNERS))
 
-# loop bench at typical with every time step halved
+# loop bench at typical with its own and with every time step halved, side by side
+STEP_SCALES := 1 0.5
+
 loop-step: build
 	mkdir -p $(RECORD) build/runs
-	TUTRIN_STEP_SCALE=0.5 signoff sim signoff/tutrin.toml loop --corner tt \
-	  --out build/runs/loop_step > build/runs/loop_step.log 2>&1 || true
-	{ echo "# loop bench at tt, every time step halved"; \
-	  cat build/runs/loop_step/spec/loop/tt/command.log build/runs/loop_step.log \
-	    || echo "no figures"; } | tee $(RECORD)/loop_step.txt
+	for scale in $(STEP_SCALES); do \
+	  TUTRIN_STEP_SCALE=$$scale signoff sim signoff/tutrin.toml loop --corner tt -j 1 \
+	    --out build/runs/loop_step_$$scale > build/runs/loop_step_$$scale.log 2>&1 & \
+	done; wait
+	{ $(generated); for scale in $(STEP_SCALES); do \
+	    echo "# loop bench at tt, every time step scaled by $$scale"; \
+	    cat build/runs/loop_step_$$scale/spec/loop/tt/command.log build/runs/loop_step_$$scale.log \
+	      || echo "no figures"; \
+	  done; } | tee $(RECORD)/loop_step.txt
 
 # held transistor ring of the loop bench's transistor run at three time steps,
 # from the filter voltages of a settling run at typical
