@@ -283,23 +283,28 @@ loop-step: build
 	      || echo "no figures"; \
 	  done; } | tee $(RECORD)/loop_step.txt
 
-# held transistor ring of the loop bench's transistor run at three time steps,
-# from the filter voltages of a settling run at typical
+# held transistor ring of the loop bench's transistor run at three time steps and
+# two tolerances, three runs at a time, from the filter voltages of a settling run
+# at typical
 HELD_START  ?= 26,1.1989106506,1.1988882779,1.198954355
 HELD_SCALES := 1 0.5 0.25
 
 loop-held: build
 	mkdir -p $(RECORD) build/runs
-	for scale in $(HELD_SCALES); do \
-	  TUTRIN_LOOP=held TUTRIN_HELD_START=$(HELD_START) TUTRIN_STEP_SCALE=$$scale \
-	    signoff sim signoff/tutrin.toml loop --corner tt -j 1 --out build/runs/loop_held_$$scale \
-	    > build/runs/loop_held_$$scale.log 2>&1 & \
-	done; wait
-	{ $(generated); echo "# held ring, band and filter voltages $(HELD_START), reltol 1e-4"; \
-	  for scale in $(HELD_SCALES); do echo "# step scale $$scale"; \
+	for reltol in default 1e-4; do \
+	  for scale in $(HELD_SCALES); do \
+	    TUTRIN_LOOP=held TUTRIN_HELD_START=$(HELD_START) TUTRIN_STEP_SCALE=$$scale \
+	    TUTRIN_RELTOL=$$reltol signoff sim signoff/tutrin.toml loop --corner tt -j 1 \
+	      --out build/runs/loop_held_$${reltol}_$$scale \
+	      > build/runs/loop_held_$${reltol}_$$scale.log 2>&1 & \
+	  done; wait; \
+	done
+	{ $(generated); echo "# held ring at tt, band and filter voltages $(HELD_START)"; \
+	  for reltol in default 1e-4; do for scale in $(HELD_SCALES); do \
+	    echo "# reltol $$reltol, step scale $$scale"; \
 	    grep -hE "^loopbench: (time steps|held ring)|^(held_ring_mhz|cpu_s) = " \
-	      build/runs/loop_held_$$scale/spec/loop/tt/command.log || echo "no figures"; \
-	  done; } | tee $(RECORD)/loop_held.txt
+	      build/runs/loop_held_$${reltol}_$$scale/spec/loop/tt/command.log || echo "no figures"; \
+	  done; done; } | tee $(RECORD)/loop_held.txt
 
 clean:
 	rm -rf build

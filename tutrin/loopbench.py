@@ -71,7 +71,7 @@ HOLD_CHUNKS = 12            # held ring: reference periods before the run fails
 HOLD_CORRECTIONS = 3        # moves of the held filter voltages
 QUIET_GAP = 2e-9            # reference moved only where both trains stay low this long
 LET_GO_DELAY = 3e-9         # filter let go after a reference edge, once the pump is off
-RELTOL_TRANSISTOR = 1e-4    # ring within 0.05% of its 10 ps frequency at a 40 ps step
+RELTOL_TRANSISTOR = None    # the characterisation's own settings (make loop-held)
 HELD_PERIODS = 7            # held ring alone: reference periods after the release
 
 RUN_IN_CYCLES = 5           # transistor run: cycles after the let-go before any count
@@ -1049,6 +1049,9 @@ def main(argv=None):
     parser.add_argument("--form", choices=("two-run", "whole", "held"),
                         default=os.environ.get("TUTRIN_LOOP", "two-run"),
                         help="two-run (default, or $TUTRIN_LOOP), whole, or held")
+    parser.add_argument("--reltol", default=os.environ.get("TUTRIN_RELTOL", "default"),
+                        help="reltol of the transistor runs, or 'default' for ngspice's "
+                             "(default $TUTRIN_RELTOL, else default)")
     parser.add_argument("--held-start", default=os.environ.get("TUTRIN_HELD_START", ""),
                         help="band,vctrl,rc,vreg of the held ring alone "
                              "(default $TUTRIN_HELD_START)")
@@ -1066,6 +1069,15 @@ def main(argv=None):
         return 2
     for run in STEP:
         STEP[run] *= args.step_scale
+    global RELTOL_TRANSISTOR
+    if args.reltol != "default":
+        try:
+            RELTOL_TRANSISTOR = float(args.reltol)
+        except ValueError:
+            RELTOL_TRANSISTOR = -1.0
+        if not 0 < RELTOL_TRANSISTOR < 0.01:
+            sys.stderr.write(f"loopbench: reltol '{args.reltol}' is not a number in (0, 0.01)\n")
+            return 2
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
                  "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         if not os.environ.get(name):
@@ -1095,7 +1107,8 @@ def main(argv=None):
 
     try:
         log("time steps " + ", ".join(f"{run} {step * 1e12:.0f} ps"
-                                       for run, step in STEP.items()))
+                                       for run, step in STEP.items())
+            + f"; reltol of the transistor runs {RELTOL_TRANSISTOR or 'default'}")
         if args.form == "held":
             try:
                 band, *levels = args.held_start.split(",")
