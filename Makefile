@@ -284,21 +284,21 @@ loop-step: build
 	  done; } | tee $(RECORD)/loop_step.txt
 
 # held transistor ring of the loop bench's transistor run at three time steps and
-# two tolerances, three runs at a time, from the filter voltages of a settling run
-# at typical
+# two tolerances, HELD_JOBS runs at a time, from the filter voltages of a settling
+# run at typical
 HELD_START  ?= 26,1.1989106506,1.1988882779,1.198954355
 HELD_SCALES := 1 0.5 0.25
+HELD_JOBS   ?= 3
 
 loop-held: build
 	mkdir -p $(RECORD) build/runs
-	for reltol in default 1e-4; do \
-	  for scale in $(HELD_SCALES); do \
-	    TUTRIN_LOOP=held TUTRIN_HELD_START=$(HELD_START) TUTRIN_STEP_SCALE=$$scale \
-	    TUTRIN_RELTOL=$$reltol signoff sim signoff/tutrin.toml loop --corner tt -j 1 \
-	      --out build/runs/loop_held_$${reltol}_$$scale \
-	      > build/runs/loop_held_$${reltol}_$$scale.log 2>&1 & \
-	  done; wait; \
-	done
+	for reltol in default 1e-4; do for scale in $(HELD_SCALES); do \
+	  TUTRIN_LOOP=held TUTRIN_HELD_START=$(HELD_START) TUTRIN_STEP_SCALE=$$scale \
+	  TUTRIN_RELTOL=$$reltol signoff sim signoff/tutrin.toml loop --corner tt -j 1 \
+	    --out build/runs/loop_held_$${reltol}_$$scale \
+	    > build/runs/loop_held_$${reltol}_$$scale.log 2>&1 & \
+	  while [ $$(jobs -r | wc -l) -ge $(HELD_JOBS) ]; do sleep 5; done; \
+	done; done; wait
 	{ $(generated); echo "# held ring at tt, band and filter voltages $(HELD_START)"; \
 	  for reltol in default 1e-4; do for scale in $(HELD_SCALES); do \
 	    echo "# reltol $$reltol, step scale $$scale"; \
