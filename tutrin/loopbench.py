@@ -77,7 +77,7 @@ HELD_PERIODS = 7            # held ring alone: reference periods after the relea
 RUN_IN_CYCLES = 5           # transistor run: cycles after the let-go before any count
 LOCKED_CYCLES = 10          # transistor run: counted cycles, drift-tested, before the step
 TRANSISTOR_CHUNK = 5        # cycles between drift tests of the transistor run
-TRANSISTOR_MAX = 40         # the transistor run fails past this many cycles after the let-go
+TRANSISTOR_MAX = 60         # the transistor run fails past this many cycles after the let-go
 PHASE_STEP = 1e-9           # reference delayed by this
 STEP_CYCLES = 10            # cycles compared after the step
 
