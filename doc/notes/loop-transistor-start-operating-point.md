@@ -18,3 +18,6 @@ Fix: every run of the transistor start carries the partial-count source, idle at
 the first, so the three decks share one DC problem and one operating point. In a loop bench
 run at tt (signoff sim, schematic) all three then start with div high; the first div edge
 comes at 34.96 ns in the first run and 34.95 ns in the second, and the second at 75.89 ns.
+
+The transistor run is now a single session (doc/notes/loop-transistor-held-start.md), so
+the question of matching operating points between its decks no longer arises.

@@ -24,3 +24,7 @@ error settles within four cycles to -260 ps at tt, -30 to -50 ps at ss and
 model_err_pct 4.9, 4.5 and 2.7%. The tt static phase of about 257 ps is now a
 steady figure, and is listed open as a stretch row: the settling run, with the
 ring and divider behavioural, reads 9 ps at tt.
+
+The two short runs are gone since the transistor run holds its filter while the reference
+is placed (doc/notes/loop-transistor-held-start.md); the divider's partial first count then
+lands on the held filter.

@@ -33,3 +33,9 @@ than 10% when its step was halved; the transistor run's were not, and now are sh
 The static_phase and model_transistor_start_offset rows on the pending list carry this. A
 fix would start the transistor run from the transistor ring's own frequency at the lock rail
 at the run's step, or run it until its drift passes a settling test.
+
+The start was the cause. With the transistor run started from a held filter corrected to
+the transistor ring's own frequency (doc/notes/loop-transistor-held-start.md), the 40 and
+20 ps runs at tt read static phases of -12.9 and -33.0 ps, model_err_pct 1.90 and 1.84%,
+and step responses within 26 ps of each other in every cycle. The static phase still moves
+by more than 5 ps with the step, so it is not yet shown converged.
