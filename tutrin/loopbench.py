@@ -708,7 +708,7 @@ def top_deck(corner, vdd, ratio, band, vctrl, rc, vreg, stop, pump_first=False, 
         f"Lvss vss vss_wire {PACKAGE_L:g} ; as on vdd",
         f"Rvss vss_wire 0 {PACKAGE_R:g} ; as on vdd",
         f"Cdecap vdd decap {DECAP_C:g} ; chip decoupling beside the IP, carries the ring's edges",
-        f"Rdecap decap vss {DECAP_R:g} ; its series resistance, damps the wire resonance near 290 MHz",
+        f"Rdecap decap vss {DECAP_R:g} ; damps the wires' resonance with it, near 290 MHz",
         "",
         "* loads",
         "Cclk_p clk_p vss 200f",
@@ -845,7 +845,8 @@ def transistor_run(work, corner, vdd, ratio, ring, start, static_phase, log,
     vreg, _ = ring.locked(target)
     kvco = ring.slope(vreg)
     held = {"vctrl": start["vctrl"], "rc": start["rc"]}
-    stop = T_RELEASE + (2 * HOLD_CHUNKS + TRANSISTOR_MAX + STEP_CYCLES + 4) * T_REF
+    periods = (corrections + 1) * HOLD_CHUNKS + TRANSISTOR_MAX + STEP_CYCLES + 4
+    stop = T_RELEASE + periods * T_REF
     text = top_deck(corner, vdd, ratio, ring.band, start["vctrl"], start["rc"], start["vreg"],
                     stop, pump_first=True, held=True, reltol=RELTOL_TRANSISTOR)
     session = Session(work / "transistor", text, VECTORS_TOP)
