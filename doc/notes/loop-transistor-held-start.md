@@ -76,3 +76,32 @@ capacitors, whose bottom plates float behind off switches and take their level f
 junction currents once the ring starts; this is not shown. At a 40 ps step and the default
 reltol the per-cycle vctrl means also scatter by several uV, so the test passes late. The
 limit of 60 cycles gives it 2.4 us.
+
+## Figures at each corner
+
+One `signoff sim` of the loop bench at each corner (schematic, 40 ps step, default reltol),
+of commits b6bc88b (tt), 00376b2 (ss) and a8e52a3 (ff). These differ from each other only
+in the limits on the held ring's error and on the drift test's cycles, and no run reached
+the limit that changed. The table gives the transistor run's figures; lock_pp_ps and
+freq_err_ppm are still the settling run's.
+
+| Corner, N, band                     | tt, 20, 26   | ss, 20, 31     | ff, 16, 0    |
+|-------------------------------------|--------------|----------------|--------------|
+| held ring at the let-go (ppm)       | +19          | +73            | -2           |
+| drift test                          | met, cycle 55 | not met, cycle 60 | met, cycle 20 |
+| lock_pp_ps (settling run)           | 8.24         | 9.18           | 6.41         |
+| count_error (cycle)                 | -0.0026      | -0.0019        | -0.0006      |
+| static_phase_ps                     | -12.1        | -103.3         | -34.8        |
+| model_err_pct                       | 1.53         | 2.65           | 2.25         |
+| spur_dbc, from the edges            | -66.6        | -61.7          | -67.7        |
+| spur_ripple_dbc, from rail and Kvco | -69.4        | -62.1          | -75.3        |
+| power_mw                            | 11.94        | 12.83          | 11.11        |
+| cpu_s                               | 774          | 798            | 488          |
+
+The ss run exits 1 (doc/notes/loop-transistor-ring-creep.md). The two spur estimates
+agree within 3 dB at tt and ss. At ff the edges read 7.6 dB more than the rail's ripple
+and Kvco, so the output's 25 MHz sideband there does not come from the rail alone.
+
+The bench's cpu_s at tt was 544 s in a `signoff sim` of commit 26276df, before this change,
+and 774 s after it, 42% more. The held start costs about 390 ns of simulated time, and the
+drift test took 55 cycles at tt against the 15 run-in and counted cycles before.
