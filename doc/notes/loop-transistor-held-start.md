@@ -38,6 +38,18 @@ The transistor run is now one session of the whole top level behind a package:
 The two short runs that found the divider's first edges are gone, since the held filter
 absorbs the pump's pulses while the reference is placed.
 
+## Simulator settings
+
+The transistor run keeps the characterisation's own settings (trap, 40 ps step and step
+limit, ngspice's default reltol), which are those of the runs the settling run's ring is
+fitted to. They are not converged: the held ring reads 500.83 MHz at 40 ps against
+501.88 MHz at 10 ps, 0.21% apart (doc/runs/loop_held.txt). With reltol 1e-4 the held ring
+reads 501.71 MHz at 40 ps against 501.89 MHz at 10 ps, 0.036% apart, but the same 280 ns
+took 155 to 228 CPU-s against 68 CPU-s at the default, and a closed-loop run at 1e-4 went
+about four times slower than one at the default. The frequency move of the held filter
+takes the ring's offset out of the start at either setting, so the default was kept for
+CPU time. The loop's own figures at the default are compared at two steps below.
+
 ## Result
 
 Loop bench at tt through `make loop-step` (schematic, default reltol, run of commit

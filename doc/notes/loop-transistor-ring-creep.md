@@ -20,8 +20,16 @@ and the test was met at cycle 55; at ff at band 0, where every tap is on, the te
 at cycle 20. An off tap's capacitor has its bottom plate behind an off switch, so that
 plate takes its level from the switch's junction and subthreshold currents once the ring
 starts swinging, which can take microseconds. The transistor run starts from an operating
-point with the ring held, so every off tap starts far from its running charge. This is
-the likely cause and is not shown.
+point with the ring held, so every off tap starts far from its running charge.
+
+A scratch run of the transistor run's deck at ss, with the filter held for 1.2 us at the
+settling run's end values (schematic, 40 ps step, default reltol), shows both together.
+Over 80 ns windows from 125 to 1165 ns the held ring rose from 495.17 to 495.49 MHz
+(650 ppm), 97 ppm a window at first and 31 ppm at the end. The bottom plate of bit 4's tap
+on p0 had its lowest point rise from -297 to -211 mV and its mean from 328 to 414 mV over
+the same windows, and the taps of bits 1 and 4 elsewhere in the ring moved alike. The
+plates follow the slow forward conduction of the off switches' drains, which is why the
+creep slows down without ending within the run.
 
 Tried: a 50 ppm limit on the held ring's error (not met at ss after three moves, now
 100 ppm), and 40 and then 60 cycles for the test. Not built: starting the off taps' bottom
