@@ -11,7 +11,9 @@ response is taken from it. Where it fails, a ring scan of the bench's own
 picks the band and stands in for it, and model_err_pct is not printed.
 
 With TUTRIN_LOOP=whole the closed loop runs on transistors alone from the
-preset until it has settled (make loop-full), in place of the two runs.
+preset until it has settled (make loop-full), in place of the two runs. With
+TUTRIN_LOOP=held only the transistor run's deck runs, its filter held at the
+voltages of TUTRIN_HELD_START, to read the held ring (make loop-held).
 """
 
 import argparse
