@@ -20,7 +20,7 @@ RTL         := $(wildcard rtl/*.sv)
 .PHONY: all build venv lock test unit signoff pending clean \
         tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias lvshift synth logic \
         regulator-stability regulator-noise crossings supply-cold loopgain crossings-io \
-        plants $(addprefix plant-,tt ss ff) loop-full loop-step ring-window
+        plants $(addprefix plant-,tt ss ff) loop-full loop-step loop-held ring-window
 
 all: build
 
@@ -279,14 +279,43 @@ loop-full: build
 	done; wait
 	cat $(patsubst %,$(RECORD)/loop_full_%.txt,$(LOOP_CORNERS))
 
-# loop bench at typical with every time step halved
+# loop bench at typical with its own and with every time step halved, side by side
+STEP_SCALES := 1 0.5
+
 loop-step: build
 	mkdir -p $(RECORD) build/runs
-	TUTRIN_STEP_SCALE=0.5 signoff sim signoff/tutrin.toml loop --corner tt \
-	  --out build/runs/loop_step > build/runs/loop_step.log 2>&1 || true
-	{ echo "# loop bench at tt, every time step halved"; \
-	  cat build/runs/loop_step/spec/loop/tt/command.log build/runs/loop_step.log \
-	    || echo "no figures"; } | tee $(RECORD)/loop_step.txt
+	for scale in $(STEP_SCALES); do \
+	  TUTRIN_STEP_SCALE=$$scale signoff sim signoff/tutrin.toml loop --corner tt -j 1 \
+	    --out build/runs/loop_step_$$scale > build/runs/loop_step_$$scale.log 2>&1 & \
+	done; wait
+	{ $(generated); for scale in $(STEP_SCALES); do \
+	    echo "# loop bench at tt, every time step scaled by $$scale"; \
+	    cat build/runs/loop_step_$$scale/spec/loop/tt/command.log build/runs/loop_step_$$scale.log \
+	      || echo "no figures"; \
+	  done; } | tee $(RECORD)/loop_step.txt
+
+# held transistor ring of the loop bench's transistor run at three time steps and
+# two tolerances, HELD_JOBS runs at a time, from the filter voltages of a settling
+# run at typical
+HELD_START  ?= 26,1.1989106506,1.1988882779,1.198954355
+HELD_SCALES := 1 0.5 0.25
+HELD_JOBS   ?= 3
+
+loop-held: build
+	mkdir -p $(RECORD) build/runs
+	for reltol in default 1e-4; do for scale in $(HELD_SCALES); do \
+	  TUTRIN_LOOP=held TUTRIN_HELD_START=$(HELD_START) TUTRIN_STEP_SCALE=$$scale \
+	  TUTRIN_RELTOL=$$reltol signoff sim signoff/tutrin.toml loop --corner tt -j 1 \
+	    --out build/runs/loop_held_$${reltol}_$$scale \
+	    > build/runs/loop_held_$${reltol}_$$scale.log 2>&1 & \
+	  while [ $$(jobs -r | wc -l) -ge $(HELD_JOBS) ]; do sleep 5; done; \
+	done; done; wait
+	{ $(generated); echo "# held ring at tt, band and filter voltages $(HELD_START)"; \
+	  for reltol in default 1e-4; do for scale in $(HELD_SCALES); do \
+	    echo "# reltol $$reltol, step scale $$scale"; \
+	    grep -hE "^loopbench: (time steps|held ring)|^(held_ring_mhz|cpu_s) = " \
+	      build/runs/loop_held_$${reltol}_$$scale/spec/loop/tt/command.log || echo "no figures"; \
+	  done; done; } | tee $(RECORD)/loop_held.txt
 
 clean:
 	rm -rf build
