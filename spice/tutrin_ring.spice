@@ -44,14 +44,23 @@ Cw_outn outn vss 10f ; wire load
 * source at vss and the full rail on its gate. A switch between the p and n
 * sides would leave its middle floating, and its weight then fell by half at
 * 125 C. The switch's drain strips are the inner ones, shared between fingers.
+*
+* An OFF tap's bottom plate is pulled to vreg through XMB. Left to the off
+* switch alone, x found its level through junction and subthreshold currents
+* over microseconds, and the ring crept by hundreds of ppm after every start
+* and band change. At vreg the switch's junction stays reverse-biased through
+* the swing. XMB is sized for about 10 ns with its capacitor at ss, 125 C, and
+* stays over 20 times the capacitor's reactance at 500 MHz.
 
 * One finger, or an even count with floor(fingers/2) + 1 source strips.
-.subckt tutrin_ring_tap p sel vss side=3.95 wsw=3 fingers=1
+.subckt tutrin_ring_tap p sel vreg vss side=3.95 wsw=3 fingers=1 lbias=2
 XC p x sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 Cbottom_x x vss {0.2f*side*side} ; bottom-plate estimate, 10% of the MIM
 XMS x sel vss vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf={fingers}
 + ad={(fingers-floor(fingers/2))*0.29*wsw/fingers} as={(floor(fingers/2)+1)*0.29*wsw/fingers}
 + pd={(fingers-floor(fingers/2))*2*(wsw/fingers+0.29)} ps={(floor(fingers/2)+1)*2*(wsw/fingers+0.29)}
+* bottom-plate pull-up, on while the switch is off
+XMB x sel vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l={lbias} ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends tutrin_ring_tap
 
 * ------------------------------------------------------------------------------
@@ -93,45 +102,45 @@ XI4 vreg vss b4 s4 tutrin_ring_inv
 * bank, 34 fF a tap from bit 1 up, each bit twice the one below
 * Bit 0 loads stages 0 and 2 only with bit-1 taps, to stay within the device
 * budget. The phases of stages 1 and 3 then move by about an eighth of a band step.
-XB0P0 p0 s0 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 ; 34 fF (29 to 39 fF over the corners), 17 fF a phase on average
-XB0N0 n0 s0 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
-XB0P2 p2 s0 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
-XB0N2 n2 s0 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
+XB0P0 p0 s0 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2    ; 34 fF (29 to 39 fF over the corners), 17 fF a phase on average
+XB0N0 n0 s0 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
+XB0P2 p2 s0 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
+XB0N2 n2 s0 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
 
-XB1P0 p0 s1 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 ; 34 fF, switch scaled with the capacitor
-XB1N0 n0 s1 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
-XB1P1 p1 s1 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
-XB1N1 n1 s1 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
-XB1P2 p2 s1 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
-XB1N2 n2 s1 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
-XB1P3 p3 s1 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
-XB1N3 n3 s1 vss tutrin_ring_tap side=3.95  wsw=3  fingers=1
+XB1P0 p0 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2    ; 34 fF, switch and pull-up scaled with the capacitor
+XB1N0 n0 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
+XB1P1 p1 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
+XB1N1 n1 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
+XB1P2 p2 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
+XB1N2 n2 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
+XB1P3 p3 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
+XB1N3 n3 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
 
-XB2P0 p0 s2 vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 ; 67.5 fF, twice bit 1 within 0.4%
-XB2N0 n0 s2 vss tutrin_ring_tap side=5.66  wsw=6  fingers=1
-XB2P1 p1 s2 vss tutrin_ring_tap side=5.66  wsw=6  fingers=1
-XB2N1 n1 s2 vss tutrin_ring_tap side=5.66  wsw=6  fingers=1
-XB2P2 p2 s2 vss tutrin_ring_tap side=5.66  wsw=6  fingers=1
-XB2N2 n2 s2 vss tutrin_ring_tap side=5.66  wsw=6  fingers=1
-XB2P3 p3 s2 vss tutrin_ring_tap side=5.66  wsw=6  fingers=1
-XB2N3 n3 s2 vss tutrin_ring_tap side=5.66  wsw=6  fingers=1
+XB2P0 p0 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=1    ; 67.5 fF, twice bit 1 within 0.4%
+XB2N0 n0 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=1
+XB2P1 p1 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=1
+XB2N1 n1 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=1
+XB2P2 p2 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=1
+XB2N2 n2 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=1
+XB2P3 p3 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=1
+XB2N3 n3 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=1
 
-XB3P0 p0 s3 vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 ; 135 fF, twice bit 2 within 0.2%
-XB3N0 n0 s3 vss tutrin_ring_tap side=8.06  wsw=12 fingers=2
-XB3P1 p1 s3 vss tutrin_ring_tap side=8.06  wsw=12 fingers=2
-XB3N1 n1 s3 vss tutrin_ring_tap side=8.06  wsw=12 fingers=2
-XB3P2 p2 s3 vss tutrin_ring_tap side=8.06  wsw=12 fingers=2
-XB3N2 n2 s3 vss tutrin_ring_tap side=8.06  wsw=12 fingers=2
-XB3P3 p3 s3 vss tutrin_ring_tap side=8.06  wsw=12 fingers=2
-XB3N3 n3 s3 vss tutrin_ring_tap side=8.06  wsw=12 fingers=2
+XB3P0 p0 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=0.5  ; 135 fF, twice bit 2 within 0.2%
+XB3N0 n0 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=0.5
+XB3P1 p1 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=0.5
+XB3N1 n1 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=0.5
+XB3P2 p2 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=0.5
+XB3N2 n2 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=0.5
+XB3P3 p3 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=0.5
+XB3N3 n3 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=0.5
 
-XB4P0 p0 s4 vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 ; 270 fF, twice bit 3 within 0.1%
-XB4N0 n0 s4 vss tutrin_ring_tap side=11.46 wsw=24 fingers=4
-XB4P1 p1 s4 vss tutrin_ring_tap side=11.46 wsw=24 fingers=4
-XB4N1 n1 s4 vss tutrin_ring_tap side=11.46 wsw=24 fingers=4
-XB4P2 p2 s4 vss tutrin_ring_tap side=11.46 wsw=24 fingers=4
-XB4N2 n2 s4 vss tutrin_ring_tap side=11.46 wsw=24 fingers=4
-XB4P3 p3 s4 vss tutrin_ring_tap side=11.46 wsw=24 fingers=4
-XB4N3 n3 s4 vss tutrin_ring_tap side=11.46 wsw=24 fingers=4
+XB4P0 p0 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.25 ; 270 fF, twice bit 3 within 0.1%
+XB4N0 n0 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.25
+XB4P1 p1 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.25
+XB4N1 n1 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.25
+XB4P2 p2 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.25
+XB4N2 n2 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.25
+XB4P3 p3 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.25
+XB4N3 n3 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.25
 
 .ends tutrin_ring
