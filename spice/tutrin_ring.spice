@@ -45,12 +45,14 @@ Cw_outn outn vss 10f ; wire load
 * sides would leave its middle floating, and its weight then fell by half at
 * 125 C. The switch's drain strips are the inner ones, shared between fingers.
 *
-* An OFF tap's bottom plate is pulled to vreg through XMB. Left to the off
-* switch alone, x found its level through junction and subthreshold currents
-* over microseconds, and the ring crept by hundreds of ppm after every start
-* and band change. At vreg the switch's junction stays reverse-biased through
-* the swing. XMB is sized for about 10 ns with its capacitor at ss, 125 C, and
-* stays over 20 times the capacitor's reactance at 500 MHz.
+* An OFF tap's bottom plate is pulled toward vreg through XMB. Left to the
+* off switch alone, x found its level through junction and subthreshold
+* currents over microseconds, and the ring crept by hundreds of ppm after every
+* start and band change. Near vreg the switch's junction stays reverse-biased
+* through the swing. XMB's resistance times its capacitor is about 7.5 ns at
+* ss, 125 C, and over 20 times the capacitor's reactance at 500 MHz. XMB is
+* kept at the minimum width and shortened for the larger bits, because wider
+* gates on x cost band 31 about 0.5%.
 
 * One finger, or an even count with floor(fingers/2) + 1 source strips.
 .subckt tutrin_ring_tap p sel vreg vss side=3.95 wsw=3 fingers=1 lbias=2
