@@ -63,6 +63,8 @@ schematic, measured from the second rise after 250 ns), are given below in MHz.
 The worst cases are band 31 at 524.4 MHz (ss, 125 C) and band 0 at 378.6 MHz
 (ff, 125 C), 1.8% and 2.4% beyond the 515 and 388 MHz aimed at. With every
 time step halved these two read 524.6 and 378.8 MHz.
+The bottom-plate pull-ups added to the taps later moved these figures by 0.3%
+or less (see the note "Off bank taps crept for microseconds").
 
 ## Drawn fingers
 

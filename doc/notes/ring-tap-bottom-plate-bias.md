@@ -87,6 +87,17 @@ the window the loop works in" in parentheses.
 | Corner | range_low (MHz) | range_high (MHz) | band_overlap (%) | band_step (%) |
 |---|---|---|---|---|
 | ss, -40 C | 46.9 (46.9) | 744.1 (741.8) | 611.8 (609.9) | 3.71 (3.89) |
+| ss, 125 C | 158.4 (158.5) | 647.2 (644.9) | 101.5 (101.2) | 3.16 (3.26) |
 
-At ss, -40 C the largest step at the 1.0 V rail is now the step into band 31
-(3.71%), and the largest at the 1.4 V rail is 3.33% (into band 30).
+At ss the largest step at the 1.0 V rail is the step into band 31 (3.71% at
+-40 C, 3.16% at 125 C), and the largest at the 1.4 V rail is the step into
+band 30 (3.33% and 2.89%).
+
+`make dr9` (doc/runs/dr9_ring_start.txt, schematic) counts 58, 58 and 59 cycles
+from the free, kicked and held starts at ss, 1.71 V, -40 C, and 101, 101 and
+102 at ff, 1.71 V, 125 C, so the ring still starts without hold. In a scratch
+copy of bench/ring_start.sp with a 1.4 V rail and hold asserted again at
+200 ns, clk swung by 0.08 mV from 250 to 300 ns at ss, 1.71 V, -40 C and by
+0.27 mV at ff, 1.89 V, -40 C. At ff, 1.71 V, 125 C it swung by 13.3 mV from 250
+to 300 ns and by 3.5 mV from 280 to 300 ns, against 13.2 and 3.6 mV for the
+same copy with the ring before the change, so hold still stops the ring.
