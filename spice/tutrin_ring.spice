@@ -49,13 +49,15 @@ Cw_outn outn vss 10f ; wire load
 * off switch alone, x found its level through junction and subthreshold
 * currents over microseconds, and the ring crept by hundreds of ppm after every
 * start and band change. Near vreg the switch's junction stays reverse-biased
-* through the swing. XMB's resistance times its capacitor is about 7.5 ns at
-* ss, 125 C, and over 20 times the capacitor's reactance at 500 MHz. XMB is
+* through the swing. XMB's resistance times its capacitor is about 15 ns at
+* ss, 125 C, and over 40 times the capacitor's reactance at 500 MHz. XMB is
 * kept at the minimum width and shortened for the larger bits, because wider
-* gates on x cost band 31 about 0.5%.
+* gates on x cost band 31 about 0.5%. At half these lengths the first ring
+* period after a band change read 0.42% slow at ss, 125 C, and at twice these
+* lengths 0.74% fast.
 
 * One finger, or an even count with floor(fingers/2) + 1 source strips.
-.subckt tutrin_ring_tap p sel vreg vss side=3.95 wsw=3 fingers=1 lbias=2
+.subckt tutrin_ring_tap p sel vreg vss side=3.95 wsw=3 fingers=1 lbias=4
 XC p x sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 Cbottom_x x vss {0.2f*side*side} ; bottom-plate estimate, 10% of the MIM
 XMS x sel vss vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf={fingers}
@@ -104,45 +106,45 @@ XI4 vreg vss b4 s4 tutrin_ring_inv
 * bank, 34 fF a tap from bit 1 up, each bit twice the one below
 * Bit 0 loads stages 0 and 2 only with bit-1 taps, to stay within the device
 * budget. The phases of stages 1 and 3 then move by about an eighth of a band step.
-XB0P0 p0 s0 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2    ; 34 fF (29 to 39 fF over the corners), 17 fF a phase on average
-XB0N0 n0 s0 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
-XB0P2 p2 s0 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
-XB0N2 n2 s0 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
+XB0P0 p0 s0 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=4    ; 34 fF (29 to 39 fF over the corners), 17 fF a phase on average
+XB0N0 n0 s0 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=4
+XB0P2 p2 s0 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=4
+XB0N2 n2 s0 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=4
 
-XB1P0 p0 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2    ; 34 fF, switch and pull-up scaled with the capacitor
-XB1N0 n0 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
-XB1P1 p1 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
-XB1N1 n1 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
-XB1P2 p2 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
-XB1N2 n2 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
-XB1P3 p3 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
-XB1N3 n3 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=2
+XB1P0 p0 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=4    ; 34 fF, switch and pull-up scaled with the capacitor
+XB1N0 n0 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=4
+XB1P1 p1 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=4
+XB1N1 n1 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=4
+XB1P2 p2 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=4
+XB1N2 n2 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=4
+XB1P3 p3 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=4
+XB1N3 n3 s1 vreg vss tutrin_ring_tap side=3.95  wsw=3  fingers=1 lbias=4
 
-XB2P0 p0 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=1    ; 67.5 fF, twice bit 1 within 0.4%
-XB2N0 n0 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=1
-XB2P1 p1 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=1
-XB2N1 n1 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=1
-XB2P2 p2 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=1
-XB2N2 n2 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=1
-XB2P3 p3 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=1
-XB2N3 n3 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=1
+XB2P0 p0 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=2    ; 67.5 fF, twice bit 1 within 0.4%
+XB2N0 n0 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=2
+XB2P1 p1 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=2
+XB2N1 n1 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=2
+XB2P2 p2 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=2
+XB2N2 n2 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=2
+XB2P3 p3 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=2
+XB2N3 n3 s2 vreg vss tutrin_ring_tap side=5.66  wsw=6  fingers=1 lbias=2
 
-XB3P0 p0 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=0.5  ; 135 fF, twice bit 2 within 0.2%
-XB3N0 n0 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=0.5
-XB3P1 p1 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=0.5
-XB3N1 n1 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=0.5
-XB3P2 p2 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=0.5
-XB3N2 n2 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=0.5
-XB3P3 p3 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=0.5
-XB3N3 n3 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=0.5
+XB3P0 p0 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=1  ; 135 fF, twice bit 2 within 0.2%
+XB3N0 n0 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=1
+XB3P1 p1 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=1
+XB3N1 n1 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=1
+XB3P2 p2 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=1
+XB3N2 n2 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=1
+XB3P3 p3 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=1
+XB3N3 n3 s3 vreg vss tutrin_ring_tap side=8.06  wsw=12 fingers=2 lbias=1
 
-XB4P0 p0 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.25 ; 270 fF, twice bit 3 within 0.1%
-XB4N0 n0 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.25
-XB4P1 p1 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.25
-XB4N1 n1 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.25
-XB4P2 p2 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.25
-XB4N2 n2 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.25
-XB4P3 p3 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.25
-XB4N3 n3 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.25
+XB4P0 p0 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.5 ; 270 fF, twice bit 3 within 0.1%
+XB4N0 n0 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.5
+XB4P1 p1 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.5
+XB4N1 n1 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.5
+XB4P2 p2 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.5
+XB4N2 n2 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.5
+XB4P3 p3 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.5
+XB4N3 n3 s4 vreg vss tutrin_ring_tap side=11.46 wsw=24 fingers=4 lbias=0.5
 
 .ends tutrin_ring
