@@ -34,5 +34,5 @@ creep slows down without ending within the run.
 Tried: a 50 ppm limit on the held ring's error (not met at ss after three moves, now
 100 ppm), and 40 and then 60 cycles for the test. The bottom plates are now defined in
 the ring itself by a p-channel pull-up in every tap, which settles them within about
-100 ns of a start or a band change (see the note "Off bank taps crept for
+200 ns of a start or a band change (see the note "Off bank taps crept for
 microseconds").

@@ -63,8 +63,9 @@ schematic, measured from the second rise after 250 ns), are given below in MHz.
 The worst cases are band 31 at 524.4 MHz (ss, 125 C) and band 0 at 378.6 MHz
 (ff, 125 C), 1.8% and 2.4% beyond the 515 and 388 MHz aimed at. With every
 time step halved these two read 524.6 and 378.8 MHz.
-The bottom-plate pull-ups added to the taps later moved these figures by 0.3%
-or less (see the note "Off bank taps crept for microseconds").
+The bottom-plate pull-ups added to the taps later lowered band 31 at the top by
+0.33% at ss, 125 C (to 522.7 MHz) and by up to 0.6% elsewhere, and left band 0
+at the floor unchanged (see the note "Off bank taps crept for microseconds").
 
 ## Drawn fingers
 

@@ -10,16 +10,16 @@ scratch copy of bench/ring_window.sp at ss, 1.71 V, 125 C (band 31, rail set to
 the ring rose by 95 to 169 ppm in every 160 ns window from 340 ns to 1 us, and
 by 614 ppm from 260 to 980 ns. A second copy switched from band 0 to band 31 at
 400 ns. There the ring rose by 182 ppm in the first window after the change and
-was still rising by 21 to 47 ppm a window at 1 us, when it sat 517 ppm below the
-ring that had started in band 31. The frequency in a band therefore depended on
-how the band had been reached.
+was still rising by 21 to 47 ppm a 40 ns window at 1 us, when it sat 517 ppm
+below the ring that had started in band 31. The frequency in a band therefore
+depended on how the band had been reached.
 
 ## Cause
 
 The bottom plate (x) of an off tap had no DC path other than the off switch.
 With the ring running, x swings by about 0.85 of the ring node's swing around a
 level near 0.4 V, so the switch's drain junction is forward-biased for part of
-each cycle (x reached -0.2 V on bit 4). That level is set by the balance of the
+each cycle (x of bit 4 reached -0.19 V). That level is set by the balance of the
 junction's forward current against the switch's subthreshold and leakage
 currents, which are small, so it took microseconds to settle after each start
 and band change.
@@ -28,30 +28,39 @@ and band change.
 
 Each tap now has a p-channel pull-up (XMB) from x to vreg, gated by the select
 line, so it is on exactly when the switch is off and off when the switch is on.
-Every pull-up is 0.42 um wide, and the lengths are 2, 1, 0.5 and 0.25 um for
-bits 0 and 1, 2, 3 and 4, so the on-resistance falls as the capacitor grows.
-The pull-up's resistance was read from an operating point of one device at ss
-with 50 mV across it and the gate at 0 V.
+Every pull-up is 0.42 um wide, and the lengths fall as the capacitor grows. The
+on-resistance was read from an operating point of one device at ss, 125 C,
+with the source at 1.245 V, 50 mV across it and the gate at 0 V. The table
+gives the committed sizes.
 
-| Bit | MIM | Pull-up length | On-resistance, ss 125 C, 1.245 V | Product with MIM | Ratio to MIM reactance at 500 MHz |
+| Bit | MIM | Pull-up length | On-resistance | Product with MIM | Ratio to MIM reactance at 500 MHz |
 |---|---|---|---|---|---|
-| 0, 1 | 34 fF | 2 um | 224 kOhm | 7.6 ns | 24 |
-| 2 | 67.5 fF | 1 um | 105 kOhm | 7.1 ns | 22 |
-| 3 | 135 fF | 0.5 um | 50 kOhm | 6.8 ns | 21 |
-| 4 | 270 fF | 0.25 um | 28 kOhm | 7.5 ns | 24 |
+| 0, 1 | 34 fF | 4 um | 416 kOhm | 14 ns | 44 |
+| 2 | 67.5 fF | 2 um | 224 kOhm | 15 ns | 47 |
+| 3 | 135 fF | 1 um | 105 kOhm | 14 ns | 45 |
+| 4 | 270 fF | 0.5 um | 50 kOhm | 14 ns | 42 |
 
-At -40 C and a 1.026 V rail the same devices read 0.2 to 2.1 MOhm, so the
-settling time at ss and -40 C is 7 to 18 times longer. With the ring running at
-ss, 125 C and a 1.245 V rail, x of bit 4 now swings from 0.42 to 1.53 V (before,
--0.19 to 0.94 V). The switch's junction stays reverse-biased, which also lowers
-the off capacitance, and the pull-up's own drain junction is forward-biased by
-at most 0.29 V at the top of the swing.
+At -40 C and a 1.026 V rail the same devices read 0.67 to 4.4 MOhm, so the
+settling time at ss and -40 C is 9 to 18 times longer. With the ring running at
+ss, 125 C and a 1.245 V rail, x of bit 4 now swings from 0.37 to 1.50 V. The
+switch's junction stays reverse-biased, which also lowers the off
+capacitance, and the pull-up's own drain junction is forward-biased by at most
+0.26 V at the top of the swing.
 
-A first attempt scaled the width instead (0.42 to 1.68 um at lengths of 1 and
-2 um). It settled as fast, but the wider gates loaded the off taps, and band 31
-fell by 0.55% (524.10 to 521.20 MHz in the held-ring copy). Keeping every
-device at the minimum width makes the channel that x sees the same for every
-bit, and band 31 then rose by 0.09% instead.
+## Attempts
+
+Three other sizings were simulated, each on the schematic.
+
+| Sizing | Held ring, band 31, ss 125 C | Result |
+|---|---|---|
+| Width scaled, 0.42 to 1.68 um at 1 and 2 um | 521.20 MHz | band 31 0.55% below the first bank, from the wider gates on x |
+| Half the committed lengths | 524.53 MHz | settled within 100 ns of a band change, but the characterisation's first period after a band change read 0.42% from its fit at ss, 125 C (limit 0.4%) |
+| Twice the committed lengths | not run | the same first period read 0.74% from its fit at ss, 125 C |
+| Committed | 522.33 MHz | the characterisation passed at tt, ss and ff |
+
+The characterisation figures come from tutrin.characterise run alone (noise
+left out) with the loop bench's ss cell netlist and its lengths scaled, and
+with the same header for tt and ff.
 
 ## Results
 
@@ -61,24 +70,25 @@ clk rises in each window.
 
 | Case | Before | After |
 |---|---|---|
-| Band 31 from the start, move per 40 ns window, 300 ns to 1 us | +8 to +62 ppm | -17 to +14 ppm, no trend |
-| Same, move per 160 ns window from 340 ns | +124, +169, +123, +95 ppm | +7.4, +3.7, +1.3 ppm |
+| Band 31 from the start, move per 40 ns window, 300 ns to 1 us | +8 to +62 ppm | -15 to +15 ppm, no trend |
+| Same, move per 160 ns window from 340 ns | +124, +169, +123, +95 ppm | +7.4, +2.6, +0.8 ppm |
 | Same, 300 to 980 ns in all | +560 ppm | -2 ppm |
-| Band 0 to 31 at 400 ns, 460 to 500 ns against 940 to 980 ns | -853 ppm | +40 ppm, with the rail recovering |
-| Same, move per 40 ns window from 540 ns | +21 to +127 ppm | -12 to +14 ppm, no trend |
-| Band 31 at 980 ns, after the change against from the start | -517 ppm | 0 ppm |
+| Band 0 to 31 at 400 ns, move per 40 ns window from 620 ns | +21 to +82 ppm | -15 to +13 ppm, no trend |
+| Band 31 at 980 ns, after the change against from the start | -517 ppm | +12 ppm |
 
-With the pull-ups, the 40 ns windows show a pattern of about +/-12 ppm that
-repeats every four windows. It is the same with every time step halved, and it
-averages out over 160 ns. The remaining 160 ns moves follow the last 10 uV of
-the rail's settling. With every step halved the held ring read 524.70 MHz
-against 524.53 MHz (0.03%), and the window-to-window moves were unchanged.
+After the band change the ring was within 70 ppm of its final frequency in the
+window from 140 to 180 ns after the change and within 20 ppm from 180 ns, and
+the rail took part of that time to recover. The 40 ns windows show a pattern of about +/-12 ppm that
+repeats every four windows. It was the same with every time step halved (half
+the committed lengths, 524.70 against 524.53 MHz), and it averages out over
+160 ns. The remaining 160 ns moves follow the last 10 uV of the rail's
+settling.
 
 `make ring-window` (doc/runs/ring_window.txt, schematic) gave band 31 at the
-window top less 20 mV at 526.1 MHz (ss, -40 C) and 524.9 MHz (ss, 125 C),
+window top less 20 mV at 524.9 MHz (ss, -40 C) and 522.7 MHz (ss, 125 C),
 against 524.6 and 524.4 MHz before, and band 0 at the floor plus 20 mV at
-378.6 MHz (ff, 125 C), unchanged. Every corner and temperature end stays
-within the 515 and 388 MHz aimed at.
+378.6 MHz (ff, 125 C), unchanged. Both ends stay within the 515 and 388 MHz
+aimed at, at every corner and temperature end.
 
 The ring bench (`signoff sim signoff/tutrin.toml ring`, schematic) gave the
 figures below, with the earlier figures of the note "Bank span narrower than
@@ -86,18 +96,33 @@ the window the loop works in" in parentheses.
 
 | Corner | range_low (MHz) | range_high (MHz) | band_overlap (%) | band_step (%) |
 |---|---|---|---|---|
-| ss, -40 C | 46.9 (46.9) | 744.1 (741.8) | 611.8 (609.9) | 3.71 (3.89) |
-| ss, 125 C | 158.4 (158.5) | 647.2 (644.9) | 101.5 (101.2) | 3.16 (3.26) |
+| ss, -40 C | 46.9 (46.9) | 742.7 (741.8) | 610.5 (609.9) | 3.92 (3.89) |
+| ss, 125 C | 158.4 (158.5) | 645.9 (644.9) | 101.3 (101.2) | 3.07 (3.26) |
+| ff, -40 C | no figures (178.5) | no figures (1039.2) | no figures (203.5) | no figures (2.91) |
+FF125_ROW
 
-At ss the largest step at the 1.0 V rail is the step into band 31 (3.71% at
--40 C, 3.16% at 125 C), and the largest at the 1.4 V rail is the step into
-band 30 (3.33% and 2.89%).
+At ss the largest step is the step into band 31 at the 1.0 V rail (3.92% at
+-40 C, 3.07% at 125 C). At the 1.4 V rail it is 3.27% (into band 31, -40 C)
+and 2.86% (into band 29, 125 C). The bench was not run at tt.
+
+At ff, -40 C the bench reads no figures, because the rail in the window of
+band 16 at 1.4 V drifts by 1.18 mV between its two periods, against the
+bench's 1 mV (1.13 mV at half the committed lengths). That window follows the
+step from band 15, where every bit changes, and is read from about 8 ns after
+the change. An off tap's bottom plate now sits near 1 V, so a tap turned on
+moves about twice the charge it did before, and a tap turned off now draws
+charge from vreg. That is the likely cause, but it was not confirmed, and the
+failure is not yet mended.
 
 `make dr9` (doc/runs/dr9_ring_start.txt, schematic) counts 58, 58 and 59 cycles
-from the free, kicked and held starts at ss, 1.71 V, -40 C, and 101, 101 and
-102 at ff, 1.71 V, 125 C, so the ring still starts without hold. In a scratch
+from the free, kicked and held starts at ss, 1.71 V, -40 C, and 101 in each
+case at ff, 1.71 V, 125 C, so the ring still starts without hold. In a scratch
 copy of bench/ring_start.sp with a 1.4 V rail and hold asserted again at
-200 ns, clk swung by 0.08 mV from 250 to 300 ns at ss, 1.71 V, -40 C and by
-0.27 mV at ff, 1.89 V, -40 C. At ff, 1.71 V, 125 C it swung by 13.3 mV from 250
-to 300 ns and by 3.5 mV from 280 to 300 ns, against 13.2 and 3.6 mV for the
-same copy with the ring before the change, so hold still stops the ring.
+200 ns, clk swung by 0.08 mV from 250 to 300 ns at ss, 1.71 V, -40 C, and
+by 0.27 mV at ff, 1.89 V, -40 C. At ff, 1.71 V, 125 C it swung by 13.3 mV from 250 to 300 ns and by
+3.6 mV from 280 to 300 ns, against 13.2 and 3.6 mV with the ring before the
+change, so hold still stops the ring.
+
+## Loop bench at ss
+
+LOOP_TEXT
