@@ -78,10 +78,11 @@ clk rises in each window.
 
 After the band change the ring was within 70 ppm of its final frequency in the
 window from 140 to 180 ns after the change and within 20 ppm from 180 ns, and
-the rail took part of that time to recover. The 40 ns windows show a pattern of about +/-12 ppm that
-repeats every four windows. It was the same with every time step halved (half
-the committed lengths, 524.70 against 524.53 MHz), and it averages out over
-160 ns. The remaining 160 ns moves follow the last 10 uV of the rail's
+the rail took part of that time to recover. The 40 ns windows show a pattern
+of about +/-12 ppm that repeats every four windows and averages out over
+160 ns. With every time step halved (run at half the committed lengths) the
+pattern and the window-to-window moves were unchanged, and the held ring read
+524.70 against 524.53 MHz. The remaining 160 ns moves follow the last 10 uV of the rail's
 settling.
 
 `make ring-window` (doc/runs/ring_window.txt, schematic) gave band 31 at the
@@ -99,7 +100,7 @@ the window the loop works in" in parentheses.
 | ss, -40 C | 46.9 (46.9) | 742.7 (741.8) | 610.5 (609.9) | 3.92 (3.89) |
 | ss, 125 C | 158.4 (158.5) | 645.9 (644.9) | 101.3 (101.2) | 3.07 (3.26) |
 | ff, -40 C | no figures (178.5) | no figures (1039.2) | no figures (203.5) | no figures (2.91) |
-FF125_ROW
+| ff, 125 C | 280.1 (280.1) | 874.5 (875.6) | 78.8 (78.8) | 2.46 (2.45) |
 
 At ss the largest step is the step into band 31 at the 1.0 V rail (3.92% at
 -40 C, 3.07% at 125 C). At the 1.4 V rail it is 3.27% (into band 31, -40 C)
@@ -112,17 +113,29 @@ step from band 15, where every bit changes, and is read from about 8 ns after
 the change. An off tap's bottom plate now sits near 1 V, so a tap turned on
 moves about twice the charge it did before, and a tap turned off now draws
 charge from vreg. That is the likely cause, but it was not confirmed, and the
-failure is not yet mended.
+failure is not yet mended. Because -40 C is the ff corner's own temperature,
+the ring bench fails at ff in `signoff run`.
 
 `make dr9` (doc/runs/dr9_ring_start.txt, schematic) counts 58, 58 and 59 cycles
 from the free, kicked and held starts at ss, 1.71 V, -40 C, and 101 in each
 case at ff, 1.71 V, 125 C, so the ring still starts without hold. In a scratch
 copy of bench/ring_start.sp with a 1.4 V rail and hold asserted again at
-200 ns, clk swung by 0.08 mV from 250 to 300 ns at ss, 1.71 V, -40 C, and
-by 0.27 mV at ff, 1.89 V, -40 C. At ff, 1.71 V, 125 C it swung by 13.3 mV from 250 to 300 ns and by
-3.6 mV from 280 to 300 ns, against 13.2 and 3.6 mV with the ring before the
-change, so hold still stops the ring.
+200 ns, clk swung by 0.08 mV from 250 to 300 ns at ss, 1.71 V, -40 C, and by
+0.27 mV at ff, 1.89 V, -40 C. At ff, 1.71 V, 125 C it swung by 13.3 mV from
+250 to 300 ns and by 3.6 mV from 280 to 300 ns, against 13.2 and 3.6 mV with
+the ring before the change, so hold still stops the ring.
 
 ## Loop bench at ss
 
-LOOP_TEXT
+The loop bench at ss (`signoff sim signoff/tutrin.toml loop --corner ss`,
+schematic, committed lengths) met every row and exited 0. The transistor run's
+drift test was met at cycle 20, with a phase drift of -0.066 ps and a vctrl
+drift of +0.44 uV a cycle (-0.34 ps and -1.13 uV at half the committed
+lengths, where the characterisation failed and model_agreement was not
+measured). The held ring sat 92 ppm and then -6 ppm from 500 MHz after the
+last move of the held filter. The figures printed are count_error -0.00015,
+static_phase_ps -41.1, model_err_pct 2.59, spur_dbc -76.3 (-77.9 from the
+rail's ripple), power_mw 11.15 and cpu_s 993. Before the change the same bench
+printed static_phase_ps -103.3 and missed the drift test (see the note
+"Transistor run: drift test not met at ss"). The bench was not run at tt or
+ff with the pull-ups.
