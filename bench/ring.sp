@@ -165,7 +165,7 @@ while r[0] < 4
     end
     let f_guess = freq[0]*exp(1.5*ln(1 + (1.35 - rail[0])*s_low/1.5))
     let tm_guess = 1.1/(1e6*f_guess)/70
-    let ts_bound = 200n + 24.8*saved[3]
+    let ts_bound = 200n + 32.8*saved[3]
 
     * ngspice sets a pulse's next breakpoint only when the run reaches the one
     * before, so these empty pulses break at 201 ns, just after the stop, and
@@ -200,10 +200,10 @@ while r[0] < 4
   end
   let tslow = saved[3]
 
-  * windows of 5.2 band-0 periods, steps fine enough for the fastest band
+  * windows of 7.2 band-0 periods, steps fine enough for the fastest band
   * The first window is 200 ns longer because the rail takes about 150 ns to
   * settle after hold is released.
-  let ww = 5.2*tslow
+  let ww = 7.2*tslow
   let ws = 200n + 4*tslow
   let tm = tslow/70
   let hi = 2*vhalf
@@ -264,7 +264,7 @@ while r[0] < 4
   let ws = saved[2]
   let vt = target[r[0]]
 
-  * two periods from the second rise after 1.5 band-0 periods into each window
+  * two periods from the second rise after 3.5 band-0 periods into each window
   * The first rise after td is skipped. When an edge came within a step after
   * td, ngspice placed that rise 1 ns before td (ss, -40 C, band 30 at 1.0 V),
   * and the band read 5% slow.
@@ -273,7 +273,7 @@ while r[0] < 4
   * as unsettled.
   let k = 0
   while k < window_count[0]
-    let ta = ws + k*ww + 1.5*tslow
+    let ta = ws + k*ww + 3.5*tslow
     let t1 = -1
     let t2 = -1
     let t3 = -1
@@ -282,7 +282,7 @@ while r[0] < 4
     meas tran t3 when v(clk)=$hv rise=4 td=$&ta
     let f_window = 1
     let v_window = vt
-    if t1 > 0 and t2 > t1 and t3 > t2 and t3 < ta + ww - 1.5*tslow
+    if t1 > 0 and t2 > t1 and t3 > t2 and t3 < ta + ww - 3.5*tslow
       let vmean = -1
       let vfirst = -1
       let vlast = -1
