@@ -20,7 +20,7 @@ and the loop gain G = Icp Kvco/N = Icp (Kvco/f) fref depends neither on band,
 N nor, to first order, VREG and temperature. Icp R does not follow the
 resistor's corner. Over tt, ss and ff at -40 and 125 C, N = 16 and 20 and the
 span the tracker allows, G runs from 507 to 804 A.Hz/V, a spread of 1.32
-(``make loopgain``, schematic). The loop filter is 9.5 kOhm in series with
+(``make loopgain``, doc/runs/loop_gain.txt, first bank, schematic). The loop filter is 9.5 kOhm in series with
 110 pF, with 2.8 pF across.
 
 2. Blocks and ports
@@ -78,6 +78,96 @@ through a level shifter and phase 2 drives the output buffer. Phases 1 and 3
 carry dummy shifters so that every ring node sees the same load. Until the
 corrector is placed, trimp and trimn are held at half supply by resistor
 dividers inside the top level.
+
+2.1 Ring and bank
+-----------------
+
+Every ring node carries a 70 fF fixed MIM capacitor and its share of the
+five-bit bank. A bank tap is a MIM capacitor whose bottom plate is switched to
+vss by an n-channel device, and a capacitor is in while its bit is low. While
+the switch is off, a weak p-channel device pulls the bottom plate up to VREG.
+Without it the plate had no DC path and took microseconds to settle after a
+start or a band step, which made a band's frequency depend on how the band was
+reached. The wide devices are drawn as fingers of 3.6 to 6 um with shared inner
+drains, and the schematic gives their nf. The hold devices are 40 um (nfet) and
+60 um (low-threshold nfet) so that hold stops stage 0 up to a 1.4 V rail. The
+table below lists the bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 22 18 28
+
+   * - Bit
+     - MIM a tap
+     - Nodes
+     - Switch width
+     - Pull-up (w/l)
+   * - 0
+     - 34 fF
+     - p0 n0 p2 n2
+     - 3 um
+     - 0.42/4 um
+   * - 1
+     - 34 fF
+     - all eight
+     - 3 um
+     - 0.42/4 um
+   * - 2
+     - 67.5 fF
+     - all eight
+     - 6 um
+     - 0.42/2 um
+   * - 3
+     - 135 fF
+     - all eight
+     - 12 um
+     - 0.42/1 um
+   * - 4
+     - 270 fF
+     - all eight
+     - 24 um
+     - 0.42/0.5 um
+
+The bank is sized so that band 31 at the window's top less 20 mV and band 0
+at its floor plus 20 mV reach beyond 500 and 400 MHz by 3% or more at every
+corner and at both temperature ends, which leaves room for the layout. The
+table gives these end bands from ``make ring-window`` (bench/ring_window.sp,
+schematic, recorded in doc/runs/ring_window.txt by commit 9a93512), each on a
+settled rail set through the filter's preset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner and vdd
+     - Band 0, -40 C (MHz)
+     - Band 31, -40 C (MHz)
+     - Band 0, 125 C (MHz)
+     - Band 31, 125 C (MHz)
+   * - tt, 1.8 V
+     - 198.8
+     - 756.8
+     - 265.2
+     - 675.4
+   * - ss, 1.71 V
+     - 81.6
+     - 524.9
+     - 180.1
+     - 522.7
+   * - ff, 1.89 V
+     - 356.8
+     - 1010.5
+     - 378.6
+     - 855.0
+
+The wider span makes the band step larger, because a binary bank of 31 equal
+steps gives a step near (span - 1)/31 at the fast end. The largest step is
+3.92%, into band 31 at the 1.0 V rail at ss, -40 C (ring bench, ``signoff sim``,
+schematic, run of commit e6afbe5 with the bench's earlier windows). This is
+above the 3% of the plan and within the specification's 4.5%. The ring bench
+now reads each band from 3.5 band-0 periods into a window of 7.2 band-0
+periods, since the pull-ups move the rail for longer after a band change. Its
+figures with these windows come from the next clean-clone CI run.
 
 3. Control logic
 ================
@@ -248,7 +338,11 @@ outputs share.
 The model bench (signoff bench model, ``tutrin/modelbench.py``) measures every
 block at its corner through the corner's models and netlists, at the corner's
 own temperature and at -40 and 125 C, and then runs the model. The measured
-parameters form a plant (``tutrin/plant.py``). Every deck takes its bias from
+parameters form a plant (``tutrin/plant.py``). Each plant in tests/cases
+records the sha256 of the netlists in ``spice/`` it was made from, and a unit
+test fails when that differs from the tree. The plants committed in this cut
+predate the wider bank and record no hash, so that test fails until they are
+made again by ``make plants``. Every deck takes its bias from
 tutrin_bias, drives vctrl through the loop filter and uses the trapezoidal
 method on one thread without device bypass. The method is described in
 doc/blocks/characterisation.md. The table below lists what is measured.
@@ -269,7 +363,8 @@ doc/blocks/characterisation.md. The table below lists what is measured.
      - up and down currents over vctrl 0.92 to 1.48 V with VREG at vctrl,
        .noise with both switches on
    * - PFD and divider
-     - reset delay, and the delay from a ring edge to the divider's edge
+     - reset delay, and the delay from a ring edge to the divider's edge at
+       bands 31, 15 and 0
    * - Loop filter and window
      - R, C and C2 at the corner, window thresholds and hysteresis
    * - Bias and filter resistor
@@ -302,7 +397,7 @@ circuit, and the controller is the logic's Python copy.
 Bandwidth and peaking come from the model's own response. The loop is settled
 for 200 cycles at a case, a copy is stepped by 5 ps at the reference, and the
 difference over 512 cycles gives the divided phase's step response, whose
-discrete Fourier transform is H(f). The bandwidth is where |H| first falls
+discrete Fourier transform is H(f). The bandwidth is where \|H\| first falls
 below 1/sqrt(2) above its peak. The cases are N = 16 to 20 at -40 and 125 C,
 each at the lowest, searched and highest VREG that the tracker allows, the
 held end bands included. Every case is printed with its G, VREG and band.
@@ -322,6 +417,14 @@ the largest divided phase error of any PFD pair and ramp_slips the number of
 PFD edges that found their flip-flop already set, over N = 16 and 20. The cold
 start runs from reset to the cycle in which lock is declared, the worse of
 N = 16 and 20.
+
+window_margin_mv is the least distance of the searched lock VREG inside the
+window comparator's thresholds, over N = 16 to 20 at -40 and 125 C. The row
+lock_window needs 20 mV or more.
+
+The divider delay is read at bands 31, 15 and 0. Bands 31 and 0 alone run near
+a 2:1 ratio at ss with the wider bank, and the whole-period count between their
+windows could not then be resolved.
 
 model_err_pct compares the model with the transistor run's response to a 1 ns
 reference phase step. Both series are the divided phase error less its value
@@ -400,6 +503,30 @@ an estimate from .noise and the impulse sensitivity function.
      - 763
      -
 
+These figures are of the first bank. The plants with the wider bank, the tap
+pull-ups and the netlist hash were made again by ``make plants`` during
+development (model, on characterisation of the schematics). Their records are
+not in the tree, and doc/runs/characterisation.txt still holds the plants of
+the first bank. The table gives the window margin from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Window margin of the searched lock point (mV)
+     - 115.5
+     - next CI run
+     - 56.2
+     - 20 or more
+
+The remaining model bench figures with the wider bank, and the margin at ss,
+come from the next clean-clone CI run.
+
 6. Closed loop on transistors
 =============================
 
@@ -415,6 +542,9 @@ behavioural ring and divider. Where the characterisation fails, a transistor
 scan of its own picks the band and fits them, and model_err_pct is not
 printed.
 
+6.1 Settling run
+----------------
+
 The settling run has the ring and dividers behavioural, fitted so, and every
 other block (bias, regulator, window, PFD, pump and filter) as
 transistors. A run with the pump off first reads the regulator's offset on a
@@ -423,32 +553,65 @@ starts from the preset with the reference 1 ns late. Every 20 cycles from
 cycle 40 it tests the drift of the divided phase error and of vctrl over the
 last 20 cycles, and it stops once they are under 0.5 ps and 2 uV a cycle. The
 bench fails if the test is not met by cycle 300. lock_pp_ps and freq_err_ppm
-come from the last 20 cycles of this run.
+come from the last 20 cycles of this run. Halving every time step at tt moved
+them from 8.24 to 8.96 ps and from 11.6 to 12.2 ppm (``make loop-step``,
+doc/runs/loop_step.txt, first bank, schematic).
+
+6.2 Transistor run
+------------------
 
 The transistor run has every block as transistors (spice/tutrin_top.spice)
-and starts in lock at the settling run's filter voltages. The divider's first
-edge after the ring's release ends a partial count from its power-up state,
-so one reference edge is placed on it, less the settling run's static phase,
-and the reference runs at its period from the divider's second edge. Two
-short runs before find those edges. All three runs carry the same sources, so
-they share one operating point and the counter starts in the same state in
-each. After 5 run-in cycles it counts 10
-reference cycles, whose count must be within half an
-output cycle of 10 N, then delays the reference by 1 ns and follows the
-correction for 10 cycles, whose sign must be right. power_mw and
-static_phase_ps come from the counted cycles, and model_err_pct compares the
-step response with the edge model's (section 5.3). Every run uses the
-trapezoidal method with a 40 ps step limit, one thread and no device bypass.
-Halving the step moved the settling run's lock figures at tt by 6.5% and 3.1%
-(doc/runs/loop_step.txt). The transistor run's static phase and the tail of its
-step response do not converge with the step: at tt they read 56, 258 and
-495 ps of static phase with limits of 80, 40 and 20 ps
-(doc/notes/loop-transistor-step-size.md), so these figures hold for the 40 ps
-limit only.
+and sits behind a package model. The table gives the package.
 
-The table gives each corner's figures from the clean-clone CI run of commit ab463fd
-(loop bench, schematic). Each figure names its run. The static phase error is
-a stretch row.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Element
+     - Value
+   * - Bond wires, vdd and vss each
+     - two of 1 nH and 0.1 Ohm in parallel
+   * - On-chip decoupling, vdd to vss
+     - 300 pF in series with 0.5 Ohm
+
+Both filter nodes are held by bench sources through 1 Ohm, referred to the
+chip's vss, through the rail's release and the ring's start. The held ring's
+frequency is read from clk_p over each reference period, and once two periods
+agree within 100 ppm the held voltages are moved by (N fref - f)/Kvco, until
+the ring is within 100 ppm of N fref (three moves at most). The reference is
+then placed on the divider's edges less the settling run's static phase, and
+the filter is let go 3 ns after the next reference edge.
+
+The settling run's drift test (0.5 ps and 2 uV a cycle) is applied to the last
+10 cycles, first at cycle 15 after the let-go and then every 5 cycles. The
+bench fails if it is not met by cycle 60. The count, whose error must be within
+half an output cycle of 10 N, the power, the spur and the step's baseline come
+from those 10 cycles. The reference is then delayed by 1 ns and the correction
+is followed for 10 cycles, whose sign must be right. static_phase_ps keeps its
+sign. spur_dbc is the 25 MHz sideband of clk_p from its edge times over the 10
+cycles (measure.reference_spur_dbc). spur_ripple_dbc estimates the same
+sideband from the 25 MHz ripple of VREG times Kvco (measure.ripple_spur_dbc).
+model_err_pct compares the step response with the edge model's (section 5.3).
+
+Every run uses the trapezoidal method with a 40 ps step limit, ngspice's
+default reltol, one thread and no device bypass. These are the
+characterisation's own settings, to which the settling run's ring is fitted.
+At tt the held ring reads 500.83 MHz with them and 501.88 MHz with a 10 ps step,
+0.21% apart (``make loop-held``, doc/runs/loop_held.txt, first bank,
+schematic). The held correction takes up that offset before the let-go.
+Halving the step at tt moved model_err_pct from 1.90 to 1.84% and the static
+phase from -12.9 to -33.0 ps (``make loop-step``, doc/runs/loop_step.txt,
+first bank, schematic), so the static phase is not yet shown converged.
+
+6.3 Results
+-----------
+
+The figures below come from one ``signoff sim`` of the loop bench at each
+corner during development (schematic). The tt and ff runs (commits b6bc88b
+and a8e52a3) used the first bank, before it was widened and given its
+pull-ups. The ss run (commit e6afbe5) used the committed ring. Figures not
+listed come from the next clean-clone CI run, which also repeats tt and ff on
+the committed ring. The static phase error is a stretch row.
 
 .. list-table::
    :header-rows: 1
@@ -460,88 +623,102 @@ a stretch row.
      - ff
      - Limit
      - Run
-   * - N, band
-     - 20, 26
-     - 20, 31
-     - 16, 0
+   * - Commit of the run
+     - b6bc88b
+     - e6afbe5
+     - a8e52a3
      -
-     - edge model's search
+     -
+   * - N
+     - 20
+     - 20
+     - 16
+     -
+     -
    * - Divided phase error pk-pk (ps)
-     - 8.3
-     - 9.1
-     - 6.4
+     - 8.24
+     - next CI run
+     - 6.41
      - 100
      - settling
-   * - Frequency error (ppm)
-     - 11.3
-     - 12.1
-     - 8.4
-     - 100
-     - settling
-   * - Cycles to settle
-     - 80
-     - 80
-     - 80
-     - 300
-     - settling
+   * - Drift test met at cycle
+     - 55
+     - 20
+     - 20
+     - 60
+     - transistor
    * - Count error over 10 cycles (output cycles)
-     - 0.11
-     - 0.02
-     - -0.02
+     - -0.0026
+     - -0.00015
+     - -0.0006
      - 0.5
      - transistor
-   * - Correction after the 1 ns step (%)
-     - 98
-     - 104
-     - 110
-     - right sign
-     - transistor
    * - Model against transistors (%)
-     - 7.3
-     - 3.7
-     - 2.4
+     - 1.53
+     - 2.59
+     - 2.25
      - 20
      - transistor and model
    * - Supply power (mW)
-     - 12.0
-     - 12.8
-     - 11.1
+     - 11.94
+     - 11.15
+     - 11.11
      - 30 at tt, corrector included
      - transistor
    * - Static phase error (ps)
-     - 159
-     - 111
-     - 66
+     - -12.1
+     - -41.1
+     - -34.8
      - 100 (stretch)
      - transistor
+   * - Reference spur, edge times (dBc)
+     - -66.6
+     - -76.3
+     - -67.7
+     - -35, extracted ring
+     - transistor
+   * - Reference spur, rail ripple and Kvco (dBc)
+     - -69.4
+     - -77.9
+     - -75.3
+     -
+     - transistor
    * - CPU time of the bench (s)
-     - 1035
-     - 1076
-     - 1175
+     - 774
+     - 993
+     - 488
      -
      -
 
-doc/figures/lock_tt.png shows both runs at tt, drawn by ``python3 -m
-tutrin.plots lock`` from the loop bench's folders of the clean-clone CI run of
-commit ab463fd (schematic). The transistor run's static phase error reads
-159 ps at tt, against a few ps in the settling run with the ring and divider
-behavioural. It moves with the transistor run's start and time step, so it is
-not yet a measurement of the circuit. The ring's tuning is shown in
-doc/figures/tuning_tt.png, from the first cut's ring bench.
+The frequency error and the cycles to settle of the settling run, and the
+correction after the 1 ns step, come from the next clean-clone CI run. The ss
+run with the first bank (commit 00376b2) missed the drift test, because the
+off taps' bottom plates crept (section 2.1).
+
+doc/figures/lock_tt.png shows both runs at tt from the clean-clone CI run of
+commit ab463fd (schematic), drawn by ``python3 -m tutrin.plots lock``. It
+predates the held start and shows the transistor run's earlier start. The
+ring's tuning is shown in doc/figures/tuning_tt.png, from the first cut's ring
+bench.
 
 7. Known limitations
 ====================
 
-The points below are known in this cut and are listed with their figures in
-``signoff/pending``, which ``make test`` prints.
+The points below are known in this cut. Open rows and their figures are
+listed in ``signoff/pending``, which ``make test`` prints.
 
 - The duty-cycle corrector, the ring's layout and the OpenROAD flow of the
-  logic are not built, so the duty rows, the reference spur, the flow's slack
-  and routing rows and the power row with the corrector included are open.
-- The bank does not place every lock point inside the window. On the ss plant
-  the search ends at band 31 for N = 19 and 20, and on the ff plant at band 0
-  for N = 16, and the loop holds the rail just outside the window. The
-  tracker's end-band rule keeps lock there.
+  logic are not built, so the duty rows, the flow's slack and routing rows and
+  the power row with the corrector included are open.
+- lock_window is met at tt and ff in the ``make plants`` runs of section 5.4.
+  The margin at ss comes from the next clean-clone CI run.
+- The band step reaches 3.92% (ss, -40 C, 1.0 V rail), above the plan's 3% and
+  within the specification's 4.5%.
+- The bank's pull-ups settle in about 180 ns after a band step at ss, 125 C
+  (scratch copies of bench/ring_window.sp, schematic). Their resistance is
+  estimated from an operating point to be 9 to 18 times higher at -40 C,
+  which was not simulated. The ring bench reads each band 3.5 band-0 periods
+  (tens of ns) after the band change, before the pull-ups have settled.
 - At the ss, 1.71 V, -40 C crossing the supply figure reaches 0.168% at band 0
   and 1.0 V, and the rail passes about -32 dB of the 10 MHz ripple at the
   window floor against the -34 dB needed. The lock points meet the row.
@@ -554,12 +731,12 @@ The points below are known in this cut and are listed with their figures in
 - The temperature ramp makes no band step on the characterised plants, because
   a band's locked VREG moves 40 mV or less over -40 to 125 C. The band-step
   response is covered by the model's own tests.
-- The transistor run of the loop bench starts from filter voltages found with
-  the behavioural ring fitted to the characterisation; its phase error still
-  drifts up to 3 ps a cycle over the counted cycles at tt, which the model's
-  step response does not include.
-- The static phase error, a stretch row, reads 159 ps at tt and 111 ps at ss
-  in the transistor run, and moves with that run's start and time step.
+- The transistor run keeps the characterisation's simulator settings (40 ps
+  and ngspice's default reltol), whose ring runs 0.21% from the 10 ps ring at
+  tt. The held correction takes up that offset, but the static phase moves
+  from -12.9 to -33.0 ps when the step is halved (section 6.2).
+- The reference spur is judged on the schematic ring until the ring's layout
+  is extracted.
 - CI took 130 CPU-minutes of its 150 CPU-minute budget in the clean-clone
   .ci/run of commit ab463fd. The same decks take 10 to 30% more or less CPU
   time from one run to the next on this machine, so a slow run could come

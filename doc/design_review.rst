@@ -545,7 +545,8 @@ buffer deck at ff, the logic bench with twelve planted faults kept out of the
 tree, and a linear loop from the plants. Every run was on the schematics. No
 limit was eased. The table gives each case, its severity, the
 fix and the test or run that covers it, with the state of that test in this
-tree.
+tree. Case R7-11 was found in the loop bench at ss while the earlier cases
+were repaired.
 
 .. list-table::
    :header-rows: 1
@@ -570,9 +571,13 @@ tree.
        top, 396 and 362 MHz at the ff floor and band steps of 2.7 to 3.05%.
        A new row, lock_window, needs the searched lock point 20 mV or more
        inside the window for N = 16 to 20 at both temperature ends.
-     - The model bench's window_margin_mv (row lock_window) and the ring
-       bench's range rows, with the bank widened in tutrin_ring. Figures
-       come from the next clean-clone run.
+     - The model bench's window_margin_mv (row lock_window, 20 mV or more)
+       and bench/ring_window.sp (``make ring-window``) on the widened bank.
+       ``make plants`` during development read 115.5 mV at tt and 56.2 mV
+       at ff (model), and ``make ring-window`` (schematic, recorded by commit
+       9a93512) gave band 31 at 522.7 MHz or more and band 0 at 378.6 MHz
+       or less at the window's ends. The margin at ss comes from the next
+       clean-clone run.
    * - R7-2
      - At tt, N = 20 the transistor ring at the settling run's preset runs at
        500.10, 500.90, 501.73 and 501.93 MHz with time steps of 80, 40, 20
@@ -591,9 +596,14 @@ tree.
        The settling test is applied to its counted window, the static phase
        keeps its sign, and the count and the step's baseline come from a
        window that has passed the test.
-     - The loop bench's transistor run with the filter held through the
-       rail's release, its drift test, and the halved-step record at tt.
-       Figures come from the next clean-clone run.
+     - The loop bench's transistor run, held through the rail's release and
+       corrected to within 100 ppm of N fref before the filter is let go,
+       and its drift test, which the bench must meet. The halved-step
+       record at tt (``make loop-step``, schematic, commit 18bf4d2, first
+       bank) reads model_err_pct
+       1.90 and 1.84% and static phase -12.9 and -33.0 ps, so the static
+       phase is not yet converged. The run keeps the default reltol, and
+       the held correction takes up the ring's offset.
    * - R7-3
      - The reference is 0.3 to 1% above band 31 at the regulator's top rail,
        or below band 0 at its floor, with tracking on or off. Two 32-cycle
@@ -646,9 +656,9 @@ tree.
      - Moderate
      - Every plant is made again from the current netlists and records their
        hash.
-     - The netlist hash in each plant and the unit test that fails when it
-       differs from the current netlists. Its first result comes from the
-       next clean-clone run.
+     - The sha256 of ``spice/*.spice`` recorded in each plant by ``make plants``
+       and the unit test that fails when it differs. The committed plants
+       predate it and fail that test until they are made again.
    * - R7-7
      - At ss, 125 C, with the regulator loaded by the ring's own conductance,
        the vreg/vctrl phase is -3.2 and -6.1 deg at 1 and 2 MHz. The model's
@@ -680,8 +690,9 @@ tree.
      - Put the drawn finger geometry into the schematic before drawing,
        allow +/-3% each way for centring, and drop the bottom-plate estimate
        once the layout is extracted.
-     - The ring bench's range rows on the drawn finger geometry in
-       tutrin_ring's schematic. Figures come from the next clean-clone run.
+     - The drawn fingers (nf, shared drains) in tutrin_ring's schematic,
+       under the ring bench's range rows and bench/ring_window.sp. The
+       bottom-plate estimate is dropped once the layout is extracted.
    * - R7-10
      - At tt, in the transistor run before it had settled, the 25 MHz
        sideband read -48.0 dBc from the output's edge times and -49.3 dBc
@@ -691,6 +702,19 @@ tree.
      - Note
      - Measure in settled lock over whole reference cycles, with a package
        impedance on vdd and vss, on the extracted ring, at every corner.
-     - spur_dbc from the settled transistor run with a package model on vdd
-       and vss. Figures come from the next clean-clone run. The
+     - spur_dbc from the edge times of clk_p over the transistor run's 10
+       drift-tested cycles, behind the package model. ``signoff sim`` runs
+       during development (schematic, commits b6bc88b, e6afbe5 and a8e52a3,
+       tt and ff on the first bank) read -66.6, -76.3 and -67.7 dBc at tt,
+       ss and ff. The
        reference_spur row is judged on the extracted ring once it is drawn.
+   * - R7-11
+     - The bottom plates of the off bank taps had no DC path and crept for
+       microseconds after a start or a band change. In the loop bench at ss
+       vctrl still drifted -3.7 uV a cycle at cycle 60, against 2 uV, and the
+       held ring rose 650 ppm over 1 us.
+     - Serious
+     - Each tap's bottom plate is pulled to vreg by a weak pfet while its
+       switch is off. It then settles in about 180 ns at ss, 125 C.
+     - The loop bench's drift test at ss, met at cycle 20 with the pull-ups
+       (``signoff sim``, schematic, commit e6afbe5).
