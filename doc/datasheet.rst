@@ -504,10 +504,9 @@ an estimate from .noise and the impulse sensitivity function.
      -
 
 These figures are of the first bank. The plants with the wider bank, the tap
-pull-ups and the netlist hash were made again by ``make plants`` during
-development (model, on characterisation of the schematics). Their records are
-not in the tree, and doc/runs/characterisation.txt still holds the plants of
-the first bank. The table gives the window margin from those runs.
+pull-ups and the netlist hash were made again by ``make plants`` (model, on
+characterisation of the schematics), and doc/runs/characterisation.txt holds
+that run. The table gives the window margin and the loop figures from it.
 
 .. list-table::
    :header-rows: 1
@@ -519,13 +518,30 @@ the first bank. The table gives the window margin from those runs.
      - ff
      - Limit
    * - Window margin of the searched lock point (mV)
-     - 115.5
-     - next CI run
+     - 118.3
+     - 35.2
      - 56.2
      - 20 or more
-
-The remaining model bench figures with the wider bank, and the margin at ss,
-come from the next clean-clone CI run.
+   * - Bandwidth, lowest to highest (MHz)
+     - 1.20 to 1.39
+     - 1.21 to 1.41
+     - 1.24 to 1.44
+     - 0.8 to 2.5
+   * - Peaking (dB)
+     - 1.09
+     - 0.87
+     - 1.35
+     - 2
+   * - Jitter, estimate (ps rms)
+     - 10.1
+     - 9.5
+     - 8.9
+     - 15 at ss
+   * - Cold start (us)
+     - 9.56
+     - 8.92
+     - 9.56
+     - 10 (stretch)
 
 6. Closed loop on transistors
 =============================
@@ -710,8 +726,8 @@ listed in ``signoff/pending``, which ``make test`` prints.
 - The duty-cycle corrector, the ring's layout and the OpenROAD flow of the
   logic are not built, so the duty rows, the flow's slack and routing rows and
   the power row with the corrector included are open.
-- lock_window is met at tt and ff in the ``make plants`` runs of section 5.4.
-  The margin at ss comes from the next clean-clone CI run.
+- lock_window is met at tt, ss and ff in the ``make plants`` run of section
+  5.4, with 35.2 mV at ss, the least margin.
 - The band step reaches 3.92% (ss, -40 C, 1.0 V rail), above the plan's 3% and
   within the specification's 4.5%.
 - The bank's pull-ups settle in about 180 ns after a band step at ss, 125 C
