@@ -677,3 +677,42 @@ def test_hold_rail_fails_when_the_ring_keeps_moving():
     frequencies = 500e6 * (1 + 1e-3 * np.arange(20))
     with pytest.raises(loopbench.BenchError):
         loopbench.hold_rail(FakeSession(frequencies), VDD, 500e6, 0.0, lambda text: None)
+
+
+# ------------------------------------------------------------------------------
+# Drift-tested advance
+# ------------------------------------------------------------------------------
+
+class StopSession:
+    def __init__(self):
+        self.stops = []
+
+    def advance(self, until):
+        self.stops.append(until)
+        return ("wave", until)
+
+
+def drifts(monkeypatch, values):
+    queue = list(values)
+    monkeypatch.setattr(loopbench, "settled", lambda wave, vdd, since, window: queue.pop(0))
+
+
+def test_run_until_settled_stops_at_the_first_passing_test(monkeypatch):
+    drifts(monkeypatch, [(2e-12, 0.0), (0.1e-12, 5e-6), (0.1e-12, 1e-6), (0.0, 0.0)])
+    session = StopSession()
+    wave, cycles, done, phase, vctrl = loopbench.run_until_settled(
+        session, 1.8, lambda count: count * loopbench.T_REF, 0.0, 15, 5, 60, 10, "test",
+        lambda text: None)
+    assert done and cycles == 25
+    assert (phase, vctrl) == (0.1e-12, 1e-6)
+    assert session.stops == pytest.approx([(count + 0.5) * loopbench.T_REF
+                                           for count in (15, 20, 25)])
+    assert wave == ("wave", session.stops[-1])
+
+
+def test_run_until_settled_gives_up_at_the_last_cycle(monkeypatch):
+    drifts(monkeypatch, [(-1e-12, 0.0)] * 3 + [(0.0, -3e-6)])
+    wave, cycles, done, phase, vctrl = loopbench.run_until_settled(
+        StopSession(), 1.8, lambda count: count * loopbench.T_REF, 0.0, 40, 20, 100, 20,
+        "test", lambda text: None)
+    assert not done and cycles == 100 and vctrl == -3e-6

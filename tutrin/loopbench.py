@@ -600,6 +600,25 @@ def settled(wave, vdd, pump_on, cycles=WINDOW):
     return drift(errors), drift(vctrl)
 
 
+def run_until_settled(session, vdd, edge, since, first, chunk, last, window, label, log):
+    """Advance cycle by cycle chunk until the drift test passes or last is reached.
+
+    edge(cycles) is the reference edge that ends the counted cycles; the run
+    goes half a period past it. Returns the wave, the cycles run, whether the
+    test passed, and the two drifts.
+    """
+    cycles = first
+    while True:
+        wave = session.advance(edge(cycles) + T_REF / 2)
+        phase_drift, vctrl_drift = settled(wave, vdd, since, window)
+        log(f"{label} run, cycle {cycles}: phase drift {phase_drift * 1e12:.3f} ps "
+            f"a cycle, vctrl drift {vctrl_drift * 1e6:.3f} uV a cycle")
+        done = abs(phase_drift) < SETTLE_PHASE and abs(vctrl_drift) < SETTLE_VCTRL
+        if done or cycles >= last:
+            return wave, cycles, done, phase_drift, vctrl_drift
+        cycles += chunk
+
+
 def regulator_preset(work, corner, vdd, ratio, ring, preset, vreg, log):
     """vctrl that holds the rail at vreg, and the time by which the rail has settled.
 
@@ -653,16 +672,9 @@ def settling_run(work, corner, vdd, ratio, ring, log, offset=0.0, deck=None,
         pump_on = ref_first + PUMP_DELAY
         session.alter(alter_pulse("vref", vdd, ref_first),
                       alter_pulse("ven_cp", vdd, pump_on, period=4.0))
-        cycles = SETTLE_FIRST
-        while True:
-            wave = session.advance(ref_first + cycles * T_REF + T_REF / 2)
-            phase_drift, vctrl_drift = settled(wave, vdd, pump_on)
-            log(f"{folder} run, cycle {cycles}: phase drift {phase_drift * 1e12:.3f} ps "
-                f"a cycle, vctrl drift {vctrl_drift * 1e6:.3f} uV a cycle")
-            done = abs(phase_drift) < SETTLE_PHASE and abs(vctrl_drift) < SETTLE_VCTRL
-            if done or cycles >= SETTLE_MAX:
-                break
-            cycles += SETTLE_CHUNK
+        wave, cycles, done, phase_drift, vctrl_drift = run_until_settled(
+            session, vdd, lambda count: ref_first + count * T_REF, pump_on, SETTLE_FIRST,
+            SETTLE_CHUNK, SETTLE_MAX, WINDOW, folder, log)
     finally:
         session.close()
     return {"wave": wave, "pump_on": pump_on, "ref_first": ref_first, "cycles": cycles,
@@ -903,17 +915,11 @@ def transistor_run(work, corner, vdd, ratio, ring, start, static_phase, log,
                       f"alter rfilter_rc = {OPEN_RESISTANCE:g}")
 
         # counted cycles until the drift test passes
-        cycles = RUN_IN_CYCLES + LOCKED_CYCLES
-        while True:
-            last_edge = closing_edge + cycles * T_REF
-            wave = session.advance(last_edge + T_REF / 2)
-            phase_drift, vctrl_drift = settled(wave, vdd, closed_at, LOCKED_CYCLES)
-            log(f"transistor run, cycle {cycles}: phase drift {phase_drift * 1e12:.3f} ps "
-                f"a cycle, vctrl drift {vctrl_drift * 1e6:.3f} uV a cycle")
-            done = abs(phase_drift) < SETTLE_PHASE and abs(vctrl_drift) < SETTLE_VCTRL
-            if done or cycles >= TRANSISTOR_MAX:
-                break
-            cycles += TRANSISTOR_CHUNK
+        wave, cycles, done, phase_drift, vctrl_drift = run_until_settled(
+            session, vdd, lambda count: closing_edge + count * T_REF, closed_at,
+            RUN_IN_CYCLES + LOCKED_CYCLES, TRANSISTOR_CHUNK, TRANSISTOR_MAX, LOCKED_CYCLES,
+            "transistor", log)
+        last_edge = closing_edge + cycles * T_REF
 
         # phase step after the counted cycles
         step_at = last_edge + 0.75 * T_REF
