@@ -598,14 +598,18 @@ the ring is within 100 ppm of N fref (three moves at most). The reference is
 then placed on the divider's edges less the settling run's static phase, and
 the filter is let go 3 ns after the next reference edge.
 
-The settling run's drift test (0.5 ps and 2 uV a cycle) is applied to the last
-10 cycles, first at cycle 15 after the let-go and then every 5 cycles. The
-bench fails if it is not met by cycle 60. The count, whose error must be within
-half an output cycle of 10 N, the power, the spur and the step's baseline come
-from those 10 cycles. The reference is then delayed by 1 ns and the correction
-is followed for 10 cycles, whose sign must be right. static_phase_ps keeps its
-sign. spur_dbc is the 25 MHz sideband of clk_p from its edge times over the 10
-cycles (measure.reference_spur_dbc). spur_ripple_dbc estimates the same
+The settling run's drift test (0.5 ps and 2 uV a cycle over 20 cycles) is
+applied to the last 20 cycles, first at cycle 25 after the let-go and then
+every 5 cycles. The bench fails if it is not met by cycle 60. The count, whose
+error must be within half an output cycle of 20 N, the power, the spur and the
+step's baseline come from those 20 cycles. Over 10 cycles the test read the
+transistor run's cycle-to-cycle scatter of a few ps as drift at tt and ff
+(slopes alternating between -1.6 and +2.1 ps and between -7 and +9 uV a cycle
+to cycle 60), while 20-cycle windows of the same waves met it from about
+cycle 30. The reference is then delayed by 1 ns and the correction is followed
+for 10 cycles, whose sign must be right. static_phase_ps keeps its sign.
+spur_dbc is the 25 MHz sideband of clk_p from its edge times over the 20
+counted cycles (measure.reference_spur_dbc). spur_ripple_dbc estimates the same
 sideband from the 25 MHz ripple of VREG times Kvco (measure.ripple_spur_dbc).
 model_err_pct compares the step response with the edge model's (section 5.3).
 
@@ -663,7 +667,7 @@ the committed ring. The static phase error is a stretch row.
      - 20
      - 60
      - transistor
-   * - Count error over 10 cycles (output cycles)
+   * - Count error over the counted cycles (output cycles)
      - -0.0026
      - -0.00015
      - -0.0006

@@ -154,19 +154,24 @@ def test_settling_limits_are_stated():
 # Transistor-run figures
 # ------------------------------------------------------------------------------
 
+COUNTED = loopbench.LOCKED_CYCLES
+
+
 def transistor_wave(ratio=20, current=-10e-3, response=None, static=40e-12, extra_edge=False,
                     jitter=None, ripple=0.0, vss_ripple=0.0):
-    """Six run-in cycles 300 ps off, ten in lock, a 1 ns reference delay, then the response.
+    """Six run-in cycles 300 ps off, the counted cycles in lock, a 1 ns reference
+    delay, then the response.
 
     jitter moves every output edge by jitter(t); ripple and vss_ripple are the
     25 MHz amplitudes on vreg and vss.
     """
     first = 150e-9
-    step_at = first + 16.75 * PERIOD
-    ref = reference(29, first=first, step_at=step_at, step=1e-9)
+    total = 6 + COUNTED + 13
+    step_at = first + (6 + COUNTED + 0.75) * PERIOD
+    ref = reference(total, first=first, step_at=step_at, step=1e-9)
     if response is None:
         response = np.exp(-np.arange(12) / 3.0)
-    div = first + PERIOD * np.arange(29) + static
+    div = first + PERIOD * np.arange(total) + static
     div[:6] += 300e-12
     after = np.nonzero(ref > step_at)[0]
     div[after] = ref[after] + static - 1e-9 * response[:after.size]
@@ -203,7 +208,8 @@ def test_transistor_figures_power_sign_and_scale():
 def test_count_error_catches_a_wrong_ratio_and_an_extra_edge():
     figures = loopbench.transistor_figures
     assert figures(transistor_wave(ratio=16), VDD, 16)["count_error"] == pytest.approx(0)
-    assert figures(transistor_wave(ratio=16), VDD, 20)["count_error"] == pytest.approx(-40)
+    wrong = figures(transistor_wave(ratio=16), VDD, 20)["count_error"]
+    assert wrong == pytest.approx(-4 * COUNTED)
     assert figures(transistor_wave(extra_edge=True), VDD, 20)["count_error"] == pytest.approx(
         1, abs=0.3)
 
@@ -229,9 +235,9 @@ def in_window(start, stop, amplitude):
 
 
 def test_spur_is_read_over_the_counted_cycles():
-    # counted cycles: reference edges 6 to 16 of transistor_wave
+    # counted cycles: reference edges 6 to 6 + COUNTED of transistor_wave
     first = 150e-9
-    counted = in_window(first + 6 * PERIOD, first + 16 * PERIOD, 10e-12)
+    counted = in_window(first + 6 * PERIOD, first + (6 + COUNTED) * PERIOD, 10e-12)
     result = loopbench.transistor_figures(transistor_wave(jitter=counted), VDD, 20)
     index = 2 * np.pi * 10e-12 / (PERIOD / 20)
     assert result["spur_dbc"] == pytest.approx(20 * np.log10(index / 2), abs=0.3)
@@ -274,13 +280,13 @@ def test_step_response_is_one_at_the_step_and_falls():
         loopbench.step_response(ref, div, ref[-3], 1e-9)
 
 
-def test_count_error_in_ten_cycles():
-    ref = reference(12)
+def test_count_error_over_the_counted_cycles():
+    ref = reference(COUNTED + 2)
     assert loopbench.count_error(output_rises(ref, 20), ref, 20) == pytest.approx(0)
     assert loopbench.count_error(output_rises(ref, 16), ref, 16) == pytest.approx(0)
-    assert loopbench.count_error(output_rises(ref, 16), ref, 20) == pytest.approx(-40)
+    assert loopbench.count_error(output_rises(ref, 16), ref, 20) == pytest.approx(-4 * COUNTED)
     fast = output_rises(ref, 20, ppm=5000)
-    assert loopbench.count_error(fast, ref, 20) == pytest.approx(1.0, abs=0.01)
+    assert loopbench.count_error(fast, ref, 20) == pytest.approx(0.1 * COUNTED, abs=0.01)
     with pytest.raises(measure.MeasureError):
         loopbench.count_error(output_rises(ref, 20), ref[:5], 20)
     with pytest.raises(measure.MeasureError):
@@ -288,7 +294,7 @@ def test_count_error_in_ten_cycles():
 
 
 def test_count_error_ignores_an_edge_wandering_across_the_reference():
-    ref = reference(12)
+    ref = reference(COUNTED + 2)
     out = output_rises(ref, 20, offset=0.0)
     out[::20] -= np.linspace(-30e-12, 30e-12, out[::20].size)
     assert loopbench.count_error(out, ref, 20) == pytest.approx(0, abs=0.05)

@@ -77,7 +77,7 @@ RELTOL_TRANSISTOR = None    # the characterisation's own settings (make loop-hel
 HELD_PERIODS = 7            # held ring alone: reference periods after the release
 
 RUN_IN_CYCLES = 5           # transistor run: cycles after the let-go before any count
-LOCKED_CYCLES = 10          # transistor run: counted cycles, drift-tested, before the step
+LOCKED_CYCLES = WINDOW      # transistor run: counted cycles, drift-tested, before the step
 TRANSISTOR_CHUNK = 5        # cycles between drift tests of the transistor run
 TRANSISTOR_MAX = 60         # the transistor run fails past this many cycles after the let-go
 PHASE_STEP = 1e-9           # reference delayed by this
