@@ -626,12 +626,10 @@ first bank, schematic), so the static phase is not yet shown converged.
 6.3 Results
 -----------
 
-The figures below come from one ``signoff sim`` of the loop bench at each
-corner during development (schematic). The tt and ff runs (commits b6bc88b
-and a8e52a3) used the first bank, before it was widened and given its
-pull-ups. The ss run (commit e6afbe5) used the committed ring. Figures not
-listed come from the next clean-clone CI run, which also repeats tt and ff on
-the committed ring. The static phase error is a stretch row.
+The table gives each corner's figures from the clean-clone CI run of commit
+45f7e05 (loop bench, schematic, with the widened bank and its pull-ups). The
+static phase error is a stretch row, and the reference spur is judged on the
+schematic ring until the layout is extracted.
 
 .. list-table::
    :header-rows: 1
@@ -643,83 +641,100 @@ the committed ring. The static phase error is a stretch row.
      - ff
      - Limit
      - Run
-   * - Commit of the run
-     - b6bc88b
-     - e6afbe5
-     - a8e52a3
+   * - N, band
+     - 20, 24
+     - 20, 31
+     - 16, 0
      -
-     -
-   * - N
-     - 20
-     - 20
-     - 16
-     -
-     -
+     - edge model's search
    * - Divided phase error pk-pk (ps)
-     - 8.24
-     - next CI run
-     - 6.41
+     - 9.48
+     - 5.26
+     - 5.76
      - 100
      - settling
+   * - Frequency error (ppm)
+     - 13.2
+     - 6.9
+     - 8.2
+     - 100
+     - settling
+   * - Cycles to settle
+     - 80
+     - 100
+     - 80
+     - 300
+     - settling
+   * - Held ring error at the let-go (ppm)
+     - 71
+     - -6
+     - -57
+     - 100
+     - transistor
    * - Drift test met at cycle
-     - 55
-     - 20
-     - 20
+     - 30
+     - 25
+     - 30
      - 60
      - transistor
-   * - Count error over the counted cycles (output cycles)
-     - -0.0026
-     - -0.00015
-     - -0.0006
+   * - Count error over 20 cycles (output cycles)
+     - 0.0009
+     - 0.0055
+     - -0.00005
      - 0.5
      - transistor
+   * - Correction after the 1 ns step (%)
+     - 102
+     - 104
+     - 108
+     - right sign
+     - transistor
    * - Model against transistors (%)
-     - 1.53
-     - 2.59
-     - 2.25
+     - 1.57
+     - 2.63
+     - 1.60
      - 20
      - transistor and model
    * - Supply power (mW)
-     - 11.94
+     - 11.93
      - 11.15
-     - 11.11
+     - 13.17
      - 30 at tt, corrector included
      - transistor
    * - Static phase error (ps)
-     - -12.1
+     - +2.8
      - -41.1
-     - -34.8
+     - -32.8
      - 100 (stretch)
      - transistor
    * - Reference spur, edge times (dBc)
-     - -66.6
-     - -76.3
-     - -67.7
+     - -86.0
+     - -72.6
+     - -74.7
      - -35, extracted ring
      - transistor
    * - Reference spur, rail ripple and Kvco (dBc)
-     - -69.4
-     - -77.9
-     - -75.3
+     - -93.4
+     - -75.8
+     - -86.7
      -
      - transistor
    * - CPU time of the bench (s)
-     - 774
-     - 993
-     - 488
+     - 891
+     - 750
+     - 631
      -
      -
 
-The frequency error and the cycles to settle of the settling run, and the
-correction after the 1 ns step, come from the next clean-clone CI run. The ss
-run with the first bank (commit 00376b2) missed the drift test, because the
-off taps' bottom plates crept (section 2.1).
+The two spur estimates differ by up to 12 dB at ff, so the sideband there does
+not come from the rail's ripple alone. The ss run with the first bank
+(development run of commit 00376b2) missed the drift test, because the off
+taps' bottom plates crept (section 2.1).
 
 doc/figures/lock_tt.png shows both runs at tt from the clean-clone CI run of
-commit ab463fd (schematic), drawn by ``python3 -m tutrin.plots lock``. It
-predates the held start and shows the transistor run's earlier start. The
-ring's tuning is shown in doc/figures/tuning_tt.png, from the first cut's ring
-bench.
+commit 45f7e05 (schematic), drawn by ``python3 -m tutrin.plots lock``, the
+transistor run from its let-go. The ring's tuning is shown in
+doc/figures/tuning_tt.png, from the first cut's ring bench.
 
 7. Known limitations
 ====================

@@ -27,7 +27,7 @@ T_REF = 40e-9
 
 def run_wave(folder, names):
     deck = (folder / "run.sp").read_text()
-    found = re.search(r"^Vdd vdd 0 (\S+)", deck, re.M)
+    found = re.search(r"^Vdd vdd(?:_board)? 0 (\S+)", deck, re.M)
     if not found:
         raise SystemExit(f"plots: no supply line in {folder / 'run.sp'}")
     vdd = float(found.group(1))
@@ -62,12 +62,20 @@ def lock(folder, out):
     middle.legend(loc="upper right", fontsize=7)
     middle.grid(True, alpha=0.4)
 
+    # Before the let-go the filter is held and the reference is still being
+    # placed, so only the closed loop is drawn.
+    log = (folder / "command.log").read_text()
+    found = re.search(r"filter let go at ([0-9.]+) ns", log)
+    if not found:
+        raise SystemExit(f"plots: no let-go time in {folder / 'command.log'}")
+    closed = float(found.group(1)) * 1e-9
     time, columns, ref, errors = transistor
-    bottom.plot(ref * 1e9, errors * 1e12, ".-", markersize=4)
+    keep = ref > closed
+    bottom.plot(ref[keep] * 1e9, errors[keep] * 1e12, ".-", markersize=4)
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("divided phase error (ps)")
     bottom.grid(True, alpha=0.4)
-    bottom.set_title(f"Transistor run at {folder.name}: every block schematic, started in lock, "
+    bottom.set_title(f"Transistor run at {folder.name}: every block schematic, from the let-go, "
                      f"reference delayed by {loopbench.PHASE_STEP * 1e12:.0f} ps", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
