@@ -573,11 +573,10 @@ were repaired.
        inside the window for N = 16 to 20 at both temperature ends.
      - The model bench's window_margin_mv (row lock_window, 20 mV or more)
        and bench/ring_window.sp (``make ring-window``) on the widened bank.
-       ``make plants`` during development read 115.5 mV at tt and 56.2 mV
-       at ff (model), and ``make ring-window`` (schematic, recorded by commit
-       9a93512) gave band 31 at 522.7 MHz or more and band 0 at 378.6 MHz
-       or less at the window's ends. The margin at ss comes from the next
-       clean-clone run.
+       The clean-clone run of commit 45f7e05 read 118.3, 35.2 and 56.2 mV
+       at tt, ss and ff (model), and ``make ring-window`` (schematic,
+       recorded by commit 9a93512) gave band 31 at 522.7 MHz or more and
+       band 0 at 378.6 MHz or less at the window's ends.
    * - R7-2
      - At tt, N = 20 the transistor ring at the settling run's preset runs at
        500.10, 500.90, 501.73 and 501.93 MHz with time steps of 80, 40, 20
@@ -598,7 +597,10 @@ were repaired.
        window that has passed the test.
      - The loop bench's transistor run, held through the rail's release and
        corrected to within 100 ppm of N fref before the filter is let go,
-       and its drift test, which the bench must meet. The halved-step
+       and its drift test over 20 cycles, which the bench must meet (met at
+       cycles 30, 25 and 30 at tt, ss and ff in the clean-clone run of
+       commit 45f7e05, static phase +2.8, -41.1 and -32.8 ps, model_err_pct
+       1.57, 2.63 and 1.60%). The halved-step
        record at tt (``make loop-step``, schematic, commit 18bf4d2, first
        bank) reads model_err_pct
        1.90 and 1.84% and static phase -12.9 and -33.0 ps, so the static
@@ -658,7 +660,7 @@ were repaired.
        hash.
      - The sha256 of ``spice/*.spice`` recorded in each plant by ``make plants``
        and the unit test that fails when it differs. The committed plants
-       predate it and fail that test until they are made again.
+       were made again from the widened bank and carry the hash.
    * - R7-7
      - At ss, 125 C, with the regulator loaded by the ring's own conductance,
        the vreg/vctrl phase is -3.2 and -6.1 deg at 1 and 2 MHz. The model's
@@ -702,11 +704,10 @@ were repaired.
      - Note
      - Measure in settled lock over whole reference cycles, with a package
        impedance on vdd and vss, on the extracted ring, at every corner.
-     - spur_dbc from the edge times of clk_p over the transistor run's 10
-       drift-tested cycles, behind the package model. ``signoff sim`` runs
-       during development (schematic, commits b6bc88b, e6afbe5 and a8e52a3,
-       tt and ff on the first bank) read -66.6, -76.3 and -67.7 dBc at tt,
-       ss and ff. The
+     - spur_dbc from the edge times of clk_p over the transistor run's 20
+       drift-tested cycles, behind the package model. The clean-clone run
+       of commit 45f7e05 read -86.0, -72.6 and -74.7 dBc at tt, ss and ff
+       (schematic ring). The
        reference_spur row is judged on the extracted ring once it is drawn.
    * - R7-11
      - The bottom plates of the off bank taps had no DC path and crept for
@@ -717,4 +718,5 @@ were repaired.
      - Each tap's bottom plate is pulled to vreg by a weak pfet while its
        switch is off. It then settles in about 180 ns at ss, 125 C.
      - The loop bench's drift test at ss, met at cycle 20 with the pull-ups
-       (``signoff sim``, schematic, commit e6afbe5).
+       (``signoff sim``, schematic, commit e6afbe5) and at cycle 25 over 20
+       cycles in the clean-clone run of commit 45f7e05.
