@@ -161,13 +161,14 @@ settled rail set through the filter's preset.
      - 855.0
 
 The wider span makes the band step larger, because a binary bank of 31 equal
-steps gives a step near (span - 1)/31 at the fast end. The largest step is
-3.92%, into band 31 at the 1.0 V rail at ss, -40 C (ring bench, ``signoff sim``,
-schematic, run of commit e6afbe5 with the bench's earlier windows). This is
-above the 3% of the plan and within the specification's 4.5%. The ring bench
-now reads each band from 3.5 band-0 periods into a window of 7.2 band-0
-periods, since the pull-ups move the rail for longer after a band change. Its
-figures with these windows come from the next clean-clone CI run.
+steps gives a step near (span - 1)/31 at the fast end. The ring bench reads
+each band from 3.5 band-0 periods into a window of 7.2 band-0 periods, since
+the pull-ups move the rail for longer after a band change. Its largest step
+is 3.74% at ss, -40 C, and 2.6 to 3.2% at the other corners and temperature
+ends (clean-clone run of commit 45f7e05, schematic). This is above the 3% of
+the plan and within the specification's 4.5%. With the earlier windows of
+5.2 periods read from 1.5 periods in, the same ring read 3.92% at ss, -40 C
+(``signoff sim``, commit e6afbe5).
 
 3. Control logic
 ================
@@ -747,7 +748,7 @@ listed in ``signoff/pending``, which ``make test`` prints.
   the power row with the corrector included are open.
 - lock_window is met at tt, ss and ff in the ``make plants`` run of section
   5.4, with 35.2 mV at ss, the least margin.
-- The band step reaches 3.92% (ss, -40 C, 1.0 V rail), above the plan's 3% and
+- The band step reaches 3.74% (ss, -40 C), above the plan's 3% and
   within the specification's 4.5%.
 - The bank's pull-ups settle in about 180 ns after a band step at ss, 125 C
   (scratch copies of bench/ring_window.sp, schematic). Their resistance is
