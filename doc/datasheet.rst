@@ -620,9 +620,12 @@ characterisation's own settings, to which the settling run's ring is fitted.
 At tt the held ring reads 500.83 MHz with them and 501.88 MHz with a 10 ps step,
 0.21% apart (``make loop-held``, doc/runs/loop_held.txt, first bank,
 schematic). The held correction takes up that offset before the let-go.
-Halving the step at tt moved model_err_pct from 1.90 to 1.84% and the static
-phase from -12.9 to -33.0 ps (``make loop-step``, doc/runs/loop_step.txt,
-first bank, schematic), so the static phase is not yet shown converged.
+Halving every step at tt moved model_err_pct from 1.57 to 1.77%, the static
+phase from +2.8 to -15.5 ps and spur_dbc from -86.0 to -82.1 dBc, with both
+drift tests met (``make loop-step`` of commit c9e8389, doc/runs/loop_step.txt,
+schematic). Neither model_err_pct (13%, against 10%) nor the static phase
+(18 ps, against 5 ps) is shown converged, although both rows hold at either
+step.
 
 6.3 Results
 -----------
@@ -769,8 +772,9 @@ listed in ``signoff/pending``, which ``make test`` prints.
   response is covered by the model's own tests.
 - The transistor run keeps the characterisation's simulator settings (40 ps
   and ngspice's default reltol), whose ring runs 0.21% from the 10 ps ring at
-  tt. The held correction takes up that offset, but the static phase moves
-  from -12.9 to -33.0 ps when the step is halved (section 6.2).
+  tt. The held correction takes up that offset, but model_err_pct moves from
+  1.57 to 1.77% and the static phase from +2.8 to -15.5 ps when the step is
+  halved (section 6.2).
 - The reference spur is judged on the schematic ring until the ring's layout
   is extracted.
 - CI took 130 CPU-minutes of its 150 CPU-minute budget in the clean-clone

@@ -79,7 +79,7 @@ Verdict of the run: SIGNOFF OPEN (signoff 1.6c).
 | model_agreement | at most 20 | 2.6284 | % | ss | met | schematic | signoff run, bench loop |
 | reference_spur | at most -35 | -72.569 | dBc | ss | met | schematic | signoff run, bench loop |
 | power | at most 30 | 11.926 | mW | tt | open (met): the row holds power with the corrector included, and the corrector is not built; the loop bench's transistor run reads 11.9 mW at tt without it (schematic) | schematic | signoff run, bench loop |
-| static_phase (stretch) | at most 100 | 2.79 | ps | tt | open (stretch, met): stretch row: the transistor run's static phase is printed signed, so the row's upper limit alone does not bound its size; the clean-clone .ci/run of commit 45f7e05 read +2.8 ps at tt, -41.1 ps at ss and -32.8 ps at ff (loop bench, transistor run, schematic), within 100 ps in size; halving the transistor run's step at tt on the first bank moved it from -12.9 to -33.0 ps (doc/runs/loop_step.txt), more than the 5 ps allowed, so it is not shown converged with the step | schematic | signoff run, bench loop |
+| static_phase (stretch) | at most 100 | 2.79 | ps | tt | open (stretch, met): stretch row: the transistor run's static phase is printed signed, so the row's upper limit alone does not bound its size; the clean-clone .ci/run of commit 45f7e05 read +2.8 ps at tt, -41.1 ps at ss and -32.8 ps at ff (loop bench, transistor run, schematic), within 100 ps in size; halving every step at tt (make loop-step of commit c9e8389, doc/runs/loop_step.txt) moved it from +2.8 to -15.5 ps, more than the 5 ps allowed, so it is not shown converged with the step | schematic | signoff run, bench loop |
 | logic_bench | at most 0 | 0 | count | tt | met | RTL | signoff run, bench logic |
 | logic_cases | at least 6 | 40 | count | tt | met | RTL | signoff run, bench logic |
 | logic_reset | at most 0 | 0 | count | tt | met | RTL | signoff run, bench logic |

@@ -39,3 +39,11 @@ the transistor ring's own frequency (doc/notes/loop-transistor-held-start.md), t
 20 ps runs at tt read static phases of -12.9 and -33.0 ps, model_err_pct 1.90 and 1.84%,
 and step responses within 26 ps of each other in every cycle. The static phase still moves
 by more than 5 ps with the step, so it is not yet shown converged.
+
+With the held, frequency-corrected start, the widened bank with its pull-ups and 20 counted
+cycles, `make loop-step` of commit c9e8389 (schematic, tt) read static phase +2.8 and
+-15.5 ps, model_err_pct 1.57 and 1.77% and spur_dbc -86.0 and -82.1 dBc at the bench's own
+steps and at half of them. Both runs met the drift test (cycles 30 and 25). The static
+phase now moves by 18 ps rather than 200 to 240 ps, but still more than the 5 ps asked,
+and model_err_pct moves by 13%, more than the 10% asked. Both rows hold at either step.
+The halved run took 1321 CPU-s against 900 s.
