@@ -614,18 +614,21 @@ counted cycles (measure.reference_spur_dbc). spur_ripple_dbc estimates the same
 sideband from the 25 MHz ripple of VREG times Kvco (measure.ripple_spur_dbc).
 model_err_pct compares the step response with the edge model's (section 5.3).
 
-Every run uses the trapezoidal method with a 40 ps step limit, ngspice's
-default reltol, one thread and no device bypass. These are the
-characterisation's own settings, to which the settling run's ring is fitted.
-At tt the held ring reads 500.83 MHz with them and 501.88 MHz with a 10 ps step,
-0.21% apart (``make loop-held``, doc/runs/loop_held.txt, first bank,
-schematic). The held correction takes up that offset before the let-go.
-Halving every step at tt moved model_err_pct from 1.57 to 1.77%, the static
-phase from +2.8 to -15.5 ps and spur_dbc from -86.0 to -82.1 dBc, with both
-drift tests met (``make loop-step`` of commit c9e8389, doc/runs/loop_step.txt,
-schematic). Neither model_err_pct (13%, against 10%) nor the static phase
-(18 ps, against 5 ps) is shown converged, although both rows hold at either
-step.
+Every run uses the trapezoidal method with a 40 ps step limit, one thread and
+no device bypass. The transistor run uses reltol 1e-4; the characterisation
+keeps ngspice's default. At tt, band 24, the held ring reads 504.07 MHz at
+40 ps and 504.24 MHz at 10 ps with reltol 1e-4 (0.033% apart), and 503.30 MHz
+at 40 ps with the default reltol (0.18% from its 10 ps ring) (``make
+loop-held``, doc/runs/loop_held.txt, schematic). The held correction takes
+up the ring's offset from the fit before the let-go. Halving every step at
+tt moved the static phase from -12.3 to -15.7 ps (3.4 ps) and model_err_pct
+from 1.761 to 1.722% (2.2%), with both drift tests met at cycle 25, so both
+hold when the step is halved; spur_dbc moved from -76.7 to -84.4 dBc
+(``make loop-step`` of commit 68b0547 with TUTRIN_RELTOL=1e-4, now the
+bench's default, doc/runs/loop_step.txt, schematic). With the default
+reltol the same record had read +2.8 and -15.5 ps and 1.57 and 1.77%
+(doc/notes/loop-transistor-step-size.md). reltol 1e-4 raised the loop bench's
+CPU time at tt from 900 to 1595 s.
 
 6.3 Results
 -----------
@@ -770,11 +773,6 @@ listed in ``signoff/pending``, which ``make test`` prints.
 - The temperature ramp makes no band step on the characterised plants, because
   a band's locked VREG moves 40 mV or less over -40 to 125 C. The band-step
   response is covered by the model's own tests.
-- The transistor run keeps the characterisation's simulator settings (40 ps
-  and ngspice's default reltol), whose ring runs 0.21% from the 10 ps ring at
-  tt. The held correction takes up that offset, but model_err_pct moves from
-  1.57 to 1.77% and the static phase from +2.8 to -15.5 ps when the step is
-  halved (section 6.2).
 - The reference spur is judged on the schematic ring until the ring's layout
   is extracted.
 - CI took 130 CPU-minutes of its 150 CPU-minute budget in the clean-clone

@@ -600,11 +600,12 @@ were repaired.
        and its drift test over 20 cycles, which the bench must meet (met at
        cycles 30, 25 and 30 at tt, ss and ff in the clean-clone run of
        commit 45f7e05, static phase +2.8, -41.1 and -32.8 ps, model_err_pct
-       1.57, 2.63 and 1.60%). The halved-step record at tt (``make
-       loop-step`` of commit c9e8389, schematic) reads model_err_pct 1.57
-       and 1.77% and static phase +2.8 and -15.5 ps, so neither is shown
-       converged to the 10% (or 5 ps) asked. The run keeps the default
-       reltol, and the held correction takes up the ring's offset.
+       1.57, 2.63 and 1.60%, at the default reltol). The transistor run now
+       uses reltol 1e-4, whose held ring at 40 ps is 0.033% from the 10 ps
+       ring (``make loop-held``, schematic). The halved-step record at tt
+       (``make loop-step`` of commit 68b0547 with reltol 1e-4, schematic)
+       reads static phase -12.3 and -15.7 ps and model_err_pct 1.761 and
+       1.722%, within the 5 ps and 10% asked.
    * - R7-3
      - The reference is 0.3 to 1% above band 31 at the regulator's top rail,
        or below band 0 at its floor, with tracking on or off. Two 32-cycle

@@ -73,7 +73,7 @@ HOLD_CHUNKS = 12            # held ring: reference periods before the run fails
 HOLD_CORRECTIONS = 3        # moves of the held filter voltages
 QUIET_GAP = 2e-9            # reference moved only where both trains stay low this long
 LET_GO_DELAY = 3e-9         # filter let go after a reference edge, once the pump is off
-RELTOL_TRANSISTOR = None    # the characterisation's own settings (make loop-held)
+RELTOL_TRANSISTOR = 1e-4    # converged: held ring within 0.05% of its 10 ps value (make loop-held)
 HELD_PERIODS = 7            # held ring alone: reference periods after the release
 
 RUN_IN_CYCLES = 5           # transistor run: cycles after the let-go before any count
@@ -1054,13 +1054,15 @@ def characterised(corner, vdd, temp, ratio, work, log):
 
 
 def main(argv=None):
+    global RELTOL_TRANSISTOR
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--form", choices=("two-run", "whole", "held"),
                         default=os.environ.get("TUTRIN_LOOP", "two-run"),
                         help="two-run (default, or $TUTRIN_LOOP), whole, or held")
-    parser.add_argument("--reltol", default=os.environ.get("TUTRIN_RELTOL", "default"),
+    parser.add_argument("--reltol", default=os.environ.get("TUTRIN_RELTOL",
+                                                          str(RELTOL_TRANSISTOR)),
                         help="reltol of the transistor runs, or 'default' for ngspice's "
-                             "(default $TUTRIN_RELTOL, else default)")
+                             f"(default $TUTRIN_RELTOL, else {RELTOL_TRANSISTOR})")
     parser.add_argument("--held-start", default=os.environ.get("TUTRIN_HELD_START", ""),
                         help="band,vctrl,rc,vreg of the held ring alone "
                              "(default $TUTRIN_HELD_START)")
@@ -1078,8 +1080,9 @@ def main(argv=None):
         return 2
     for run in STEP:
         STEP[run] *= args.step_scale
-    global RELTOL_TRANSISTOR
-    if args.reltol != "default":
+    if args.reltol == "default":
+        RELTOL_TRANSISTOR = None
+    else:
         try:
             RELTOL_TRANSISTOR = float(args.reltol)
         except ValueError:

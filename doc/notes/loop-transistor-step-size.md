@@ -47,3 +47,27 @@ steps and at half of them. Both runs met the drift test (cycles 30 and 25). The 
 phase now moves by 18 ps rather than 200 to 240 ps, but still more than the 5 ps asked,
 and model_err_pct moves by 13%, more than the 10% asked. Both rows hold at either step.
 The halved run took 1321 CPU-s against 900 s.
+
+The last step was the simulator's tolerance. At the default reltol the held ring moves by
+0.2% between 40 and 10 ps steps; the held correction takes up that offset at the run's own
+step, so the offset alone does not explain the move, and which part of the default
+tolerance's error moved the figures was not isolated. The settling run already used
+reltol 1e-4, because the default left its vctrl jumping by 20 uV now and then. The
+transistor runs now use reltol 1e-4 as well. With the widened bank at band 24, tt, the held ring reads
+504.072 MHz at 40 ps and 504.240 MHz at 10 ps with it (0.033% apart), where the default
+reltol gives 503.301 MHz at 40 ps (0.18% from its 10 ps ring) (`make loop-held`,
+doc/runs/loop_held.txt, schematic). `make loop-step` of commit 68b0547 at tt with
+TUTRIN_RELTOL=1e-4, now the bench's default (schematic, doc/runs/loop_step.txt), read:
+
+| Figure          | 40 ps  | 20 ps  | Move          |
+|-----------------|--------|--------|---------------|
+| static_phase_ps | -12.3  | -15.7  | 3.4 ps (< 5)  |
+| model_err_pct   | 1.761  | 1.722  | 2.2% (< 10%)  |
+| spur_dbc        | -76.7  | -84.4  |               |
+| held_error_ppm  | -10.5  | -2.8   |               |
+| cpu_s           | 1595   | 1621   |               |
+
+Both runs met the drift test at cycle 25. Both figures now hold when the step is halved.
+The loop bench's CPU time at tt rose from 900 to 1595 s. The spur figure moves by
+7.8 dB between the two steps, far below the -35 dBc limit at either step. It is not shown
+converged.
