@@ -634,7 +634,8 @@ CPU time at tt from 900 to 1595 s.
 -----------
 
 The table gives each corner's figures from the clean-clone CI run of commit
-45f7e05 (loop bench, schematic, with the widened bank and its pull-ups). The
+5a4ac1c (loop bench, schematic, with the widened bank and its pull-ups, the
+transistor run at reltol 1e-4). The
 static phase error is a stretch row, and the reference spur is judged on the
 schematic ring until the layout is extracted.
 
@@ -673,73 +674,74 @@ schematic ring until the layout is extracted.
      - 300
      - settling
    * - Held ring error at the let-go (ppm)
-     - 71
-     - -6
-     - -57
+     - -11
+     - -17
+     - -20
      - 100
      - transistor
    * - Drift test met at cycle
-     - 30
      - 25
      - 30
+     - 25
      - 60
      - transistor
    * - Count error over 20 cycles (output cycles)
-     - 0.0009
-     - 0.0055
-     - -0.00005
+     - 0.0059
+     - 0.0034
+     - 0.0020
      - 0.5
      - transistor
    * - Correction after the 1 ns step (%)
-     - 102
-     - 104
-     - 108
+     - 103
+     - 105
+     - 107
      - right sign
      - transistor
    * - Model against transistors (%)
-     - 1.57
-     - 2.63
-     - 1.60
+     - 1.76
+     - 2.61
+     - 1.53
      - 20
      - transistor and model
    * - Supply power (mW)
-     - 11.93
-     - 11.15
-     - 13.17
+     - 11.92
+     - 11.14
+     - 13.15
      - 30 at tt, corrector included
      - transistor
    * - Static phase error (ps)
-     - +2.8
-     - -41.1
-     - -32.8
+     - -12.3
+     - -47.1
+     - +2.0
      - 100 (stretch)
      - transistor
    * - Reference spur, edge times (dBc)
-     - -86.0
-     - -72.6
-     - -74.7
+     - -76.7
+     - -76.4
+     - -87.2
      - -35, extracted ring
      - transistor
    * - Reference spur, rail ripple and Kvco (dBc)
-     - -93.4
-     - -75.8
-     - -86.7
+     - -80.4
+     - -77.5
+     - -87.8
      -
      - transistor
    * - CPU time of the bench (s)
-     - 891
-     - 750
-     - 631
+     - 1264
+     - 1273
+     - 1128
      -
      -
 
-The two spur estimates differ by up to 12 dB at ff, so the sideband there does
-not come from the rail's ripple alone. The ss run with the first bank
+The two spur estimates agree within 3.7 dB at every corner, which is
+consistent with a sideband set by the rail's 25 MHz ripple. At the default reltol (CI run of
+commit 45f7e05) they had differed by up to 12 dB at ff. The ss run with the first bank
 (development run of commit 00376b2) missed the drift test, because the off
 taps' bottom plates crept (section 2.1).
 
 doc/figures/lock_tt.png shows both runs at tt from the clean-clone CI run of
-commit 45f7e05 (schematic), drawn by ``python3 -m tutrin.plots lock``, the
+commit 5a4ac1c (schematic), drawn by ``python3 -m tutrin.plots lock``, the
 transistor run from its let-go. The ring's tuning is shown in
 doc/figures/tuning_tt.png, from the first cut's ring bench.
 
@@ -775,7 +777,8 @@ listed in ``signoff/pending``, which ``make test`` prints.
   response is covered by the model's own tests.
 - The reference spur is judged on the schematic ring until the ring's layout
   is extracted.
-- CI took 130 CPU-minutes of its 150 CPU-minute budget in the clean-clone
-  .ci/run of commit ab463fd. The same decks take 10 to 30% more or less CPU
-  time from one run to the next on this machine, so a slow run could come
-  near the budget.
+- CI took 116 CPU-minutes of its 150 CPU-minute budget in the clean-clone
+  .ci/run of commit 5a4ac1c, of which the loop bench took 61 (its transistor
+  runs at reltol 1e-4). The same decks take 10 to 30% more or less CPU time
+  from one run to the next on this machine, so a slow run could come near
+  the budget.

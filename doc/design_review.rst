@@ -599,9 +599,10 @@ were repaired.
        corrected to within 100 ppm of N fref before the filter is let go,
        and its drift test over 20 cycles, which the bench must meet (met at
        cycles 30, 25 and 30 at tt, ss and ff in the clean-clone run of
-       commit 45f7e05, static phase +2.8, -41.1 and -32.8 ps, model_err_pct
-       1.57, 2.63 and 1.60%, at the default reltol). The transistor run now
-       uses reltol 1e-4, whose held ring at 40 ps is 0.033% from the 10 ps
+       commit 45f7e05 at the default reltol). The transistor run now uses
+       reltol 1e-4 (met at cycles 25, 30 and 25 in the clean-clone run of
+       commit 5a4ac1c, static phase -12.3, -47.1 and +2.0 ps, model_err_pct
+       1.76, 2.61 and 1.53%), whose held ring at 40 ps is 0.033% from the 10 ps
        ring (``make loop-held``, schematic). The halved-step record at tt
        (``make loop-step`` of commit 68b0547 with reltol 1e-4, schematic)
        reads static phase -12.3 and -15.7 ps and model_err_pct 1.761 and
