@@ -297,7 +297,7 @@ loop-step: build
 # held transistor ring of the loop bench's transistor run at three time steps and
 # two tolerances, HELD_JOBS runs at a time, from the filter voltages of a settling
 # run at typical
-HELD_START  ?= 26,1.1989106506,1.1988882779,1.198954355
+HELD_START  ?= 24,1.20042,1.20042,1.2004
 HELD_SCALES := 1 0.5 0.25
 HELD_JOBS   ?= 3
 

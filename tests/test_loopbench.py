@@ -722,3 +722,22 @@ def test_run_until_settled_gives_up_at_the_last_cycle(monkeypatch):
         StopSession(), 1.8, lambda count: count * loopbench.T_REF, 0.0, 40, 20, 100, 20,
         "test", lambda text: None)
     assert not done and cycles == 100 and vctrl == -3e-6
+
+
+def test_transistor_reltol_defaults_to_the_converged_value_on_every_call(monkeypatch):
+    monkeypatch.setattr(loopbench, "RELTOL_TRANSISTOR", loopbench.RELTOL_TRANSISTOR)
+    monkeypatch.delenv("TUTRIN_RELTOL", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    # each call stops at the missing signoff environment, after the reltol is set
+    assert loopbench.main(["--reltol", "default"]) == 2
+    assert loopbench.RELTOL_TRANSISTOR is None
+    assert loopbench.main([]) == 2
+    assert loopbench.RELTOL_TRANSISTOR == 1e-4
+    assert loopbench.main(["--reltol", "1e-3"]) == 2
+    assert loopbench.RELTOL_TRANSISTOR == 1e-3
+
+
+@pytest.mark.parametrize("text", ["fast", "0", "0.5"])
+def test_a_garbled_or_out_of_range_reltol_fails(monkeypatch, text):
+    monkeypatch.setattr(loopbench, "RELTOL_TRANSISTOR", loopbench.RELTOL_TRANSISTOR)
+    assert loopbench.main(["--reltol", text]) == 2

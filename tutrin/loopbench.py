@@ -73,7 +73,8 @@ HOLD_CHUNKS = 12            # held ring: reference periods before the run fails
 HOLD_CORRECTIONS = 3        # moves of the held filter voltages
 QUIET_GAP = 2e-9            # reference moved only where both trains stay low this long
 LET_GO_DELAY = 3e-9         # filter let go after a reference edge, once the pump is off
-RELTOL_TRANSISTOR = 1e-4    # converged: held ring within 0.05% of its 10 ps value (make loop-held)
+RELTOL_CONVERGED = 1e-4     # held ring within 0.05% of its 10 ps value (make loop-held)
+RELTOL_TRANSISTOR = RELTOL_CONVERGED  # of the transistor runs; None is ngspice's default
 HELD_PERIODS = 7            # held ring alone: reference periods after the release
 
 RUN_IN_CYCLES = 5           # transistor run: cycles after the let-go before any count
@@ -1060,9 +1061,9 @@ def main(argv=None):
                         default=os.environ.get("TUTRIN_LOOP", "two-run"),
                         help="two-run (default, or $TUTRIN_LOOP), whole, or held")
     parser.add_argument("--reltol", default=os.environ.get("TUTRIN_RELTOL",
-                                                          str(RELTOL_TRANSISTOR)),
+                                                          str(RELTOL_CONVERGED)),
                         help="reltol of the transistor runs, or 'default' for ngspice's "
-                             f"(default $TUTRIN_RELTOL, else {RELTOL_TRANSISTOR})")
+                             f"(default $TUTRIN_RELTOL, else {RELTOL_CONVERGED})")
     parser.add_argument("--held-start", default=os.environ.get("TUTRIN_HELD_START", ""),
                         help="band,vctrl,rc,vreg of the held ring alone "
                              "(default $TUTRIN_HELD_START)")
