@@ -475,7 +475,7 @@ def test_settling_deck_runs_the_ring_at_n_times_the_reference(monkeypatch):
     assert "Bring 0 phase i = 0 + 5.5e+08*(v(vreg) - 1.200000)" in text
     assert "Bload vreg 0 i = 0.004 + 0.01*(v(vreg) - 1.200000)" in text
     assert " 4e-08)" in text
-    assert "bypass" not in text and ".options method=trap reltol=1e-4" in text
+    assert "bypass" not in text and ".options method=trap reltol=0.0001" in text
     assert ".ic v(vctrl)=1.190000 v(xlpf.rc)=1.190000 v(vreg)=1.200000" in text
     for block in ("tutrin_bias", "tutrin_regulator", "tutrin_window", "tutrin_pfd",
                   "tutrin_cp", "tutrin_lpf"):
@@ -741,3 +741,13 @@ def test_transistor_reltol_defaults_to_the_converged_value_on_every_call(monkeyp
 def test_a_garbled_or_out_of_range_reltol_fails(monkeypatch, text):
     monkeypatch.setattr(loopbench, "RELTOL_TRANSISTOR", loopbench.RELTOL_TRANSISTOR)
     assert loopbench.main(["--reltol", text]) == 2
+
+
+def test_the_step_scale_applies_to_the_own_steps_on_every_call(monkeypatch):
+    monkeypatch.setattr(loopbench, "STEP", dict(loopbench.STEP_OWN))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert loopbench.main(["--step-scale", "0.5"]) == 2
+    assert loopbench.main(["--step-scale", "0.5"]) == 2
+    assert loopbench.STEP["transistor"] == pytest.approx(20e-12)
+    assert loopbench.main([]) == 2
+    assert loopbench.STEP == loopbench.STEP_OWN

@@ -84,7 +84,8 @@ TRANSISTOR_MAX = 60         # the transistor run fails past this many cycles aft
 PHASE_STEP = 1e-9           # reference delayed by this
 STEP_CYCLES = 10            # cycles compared after the step
 
-STEP = {"scan": 40e-12, "settling": 40e-12, "transistor": 40e-12}
+STEP_OWN = {"scan": 40e-12, "settling": 40e-12, "transistor": 40e-12}
+STEP = dict(STEP_OWN)       # of this run: STEP_OWN times the step scale
 RING_EDGE = 100e-12         # behavioural divider edge
 
 # package of the transistor runs
@@ -553,7 +554,7 @@ def settling_deck(corner, vdd, ratio, ring, preset, vreg, stop):
     ]
     # The default reltol leaves vctrl jumping by 20 uV now and then, which
     # the loop then corrects over ten cycles. The settling run can afford 1e-4.
-    return "\n".join(lines + tail(stop, STEP["settling"], " reltol=1e-4")) + "\n"
+    return "\n".join(lines + tail(stop, STEP["settling"], f" reltol={RELTOL_CONVERGED:g}")) + "\n"
 
 
 def align(wave, vdd, after, lag):
@@ -1079,8 +1080,8 @@ def main(argv=None):
     if not 0 < args.step_scale <= 1:
         sys.stderr.write("loopbench: the step scale must lie in (0, 1]\n")
         return 2
-    for run in STEP:
-        STEP[run] *= args.step_scale
+    for run, step in STEP_OWN.items():
+        STEP[run] = step * args.step_scale
     if args.reltol == "default":
         RELTOL_TRANSISTOR = None
     else:
