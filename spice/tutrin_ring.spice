@@ -33,8 +33,6 @@ XMLNN outn outp vss  vss  sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.25 nf=2  ad=1.04
 * node loads
 XCFP outp vss sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77 ; 70 fF fixed (60 to 81 fF over the corners), bottom plate on vss
 XCFN outn vss sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77 ; as XCFP
-Cw_outp outp vss 10f ; wire load
-Cw_outn outn vss 10f ; wire load
 .ends tutrin_ring_stage
 
 * ------------------------------------------------------------------------------
@@ -59,7 +57,6 @@ Cw_outn outn vss 10f ; wire load
 * One finger, or an even count with floor(fingers/2) + 1 source strips.
 .subckt tutrin_ring_tap p sel vreg vss side=3.95 wsw=3 fingers=1 lbias=4
 XC p x sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
-Cbottom_x x vss {0.2f*side*side} ; bottom-plate estimate, 10% of the MIM
 XMS x sel vss vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf={fingers}
 + ad={(fingers-floor(fingers/2))*0.29*wsw/fingers} as={(floor(fingers/2)+1)*0.29*wsw/fingers}
 + pd={(fingers-floor(fingers/2))*2*(wsw/fingers+0.29)} ps={(floor(fingers/2)+1)*2*(wsw/fingers+0.29)}
