@@ -17,7 +17,7 @@ RUN_DECK    := $(PYTHON) bench/run_deck.py
 RECORD      := doc/runs
 RTL         := $(wildcard rtl/*.sv)
 
-.PHONY: all build venv lock test unit signoff pending clean \
+.PHONY: all build venv gds lock test unit signoff pending clean \
         tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias lvshift synth logic \
         regulator-stability regulator-noise crossings supply-cold loopgain crossings-io \
         plants $(addprefix plant-,tt ss ff) loop-full loop-step loop-held ring-window
@@ -41,6 +41,19 @@ build: venv
 	@for config in $(CONFIGS); do signoff validate $$config; done
 	$(PYTHON) -m compileall -q tutrin bench
 	mkdir -p build
+
+# ------------------------------------------------------------------------------
+# Drawn layout
+# ------------------------------------------------------------------------------
+
+# The layout scripts import klayout.db, which the tool Python has and the venv lacks.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+gds: build/gds/tutrin_ring.gds
+
+build/gds/tutrin_ring.gds: layout/tutrin_ring.py
+	mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/tutrin_ring.py $@
 
 # ------------------------------------------------------------------------------
 # Main job: the loop bench at typical

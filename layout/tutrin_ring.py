@@ -1,0 +1,619 @@
+# ==============================================================================
+# tutrin_ring.py - ring, band bank and select inverters drawn in GDS
+# ==============================================================================
+
+import sys
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# Sizes (spice/tutrin_ring.spice)
+# ------------------------------------------------------------------------------
+
+# stage: kind, finger width, length, fingers
+STAGE = {
+    "forward_p": ("p",    6.0, 0.15, 20),
+    "forward_n": ("nlvt", 6.0, 0.25, 2),
+    "latch_p":   ("p",    6.0, 0.15, 12),
+    "latch_n":   ("nlvt", 3.6, 0.25, 2),
+}
+FIXED_SIDE = 5.77
+
+# bank tap: MIM side, switch finger width, switch fingers, pull-up length
+TAPS = [
+    (3.95,  3.0, 1, 4.0),
+    (3.95,  3.0, 1, 4.0),
+    (5.66,  6.0, 1, 2.0),
+    (8.06,  6.0, 2, 1.0),
+    (11.46, 6.0, 4, 0.5),
+]
+PULLUP_W = 0.42
+
+# select inverter, hold devices
+INV_P    = ("p",    4.0,  0.15, 2)
+INV_N    = ("n",    0.42, 0.15, 1)
+HOLD_P   = ("n",    5.0,  0.15, 8)
+HOLD_N   = ("nlvt", 5.0,  0.15, 12)
+
+# ------------------------------------------------------------------------------
+# Layers (GDS number, datatype)
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li":   (67, 20), "mcon": (67, 44), "m1":  (68, 20),
+    "via":   (68, 44), "m2":   (69, 20), "via2": (69, 44), "m3":  (70, 20),
+    "via3":  (70, 44), "m4":   (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm":  (94, 20), "npc":  (95, 20), "lvtn": (125, 44),
+    "m1pin": (68, 16), "m2pin": (69, 16), "m3pin": (70, 16), "m4pin": (71, 16),
+}
+
+# ------------------------------------------------------------------------------
+# Rules used below (um)
+# ------------------------------------------------------------------------------
+
+STRIP    = 0.29     # contacted source/drain strip
+CUT      = 0.17     # licon, mcon
+LICON_SP = 0.17
+MCON_SP  = 0.19
+ENDCAP   = 0.13
+BAR_GAP  = 0.25     # diffusion to gate contact bar
+BAR_H    = 0.33
+SDM      = 0.125
+LVTN     = 0.18
+NPC      = 0.10
+
+layout = db.Layout()
+layout.dbu = 0.001
+LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+# ------------------------------------------------------------------------------
+# Rectangles and cuts
+# ------------------------------------------------------------------------------
+
+def rect(cell, layer, x1, y1, x2, y2):
+    x1, x2 = sorted((snap(x1), snap(x2)))
+    y1, y2 = sorted((snap(y1), snap(y2)))
+    cell.shapes(LAYER[layer]).insert(db.DBox(x1, y1, x2, y2))
+    return (x1, y1, x2, y2)
+
+
+def centres(lo, hi, size, space):
+    """Cut centres filling lo..hi, the row centred."""
+    count = max(1, int((hi - lo - size) / (size + space) + 1e-6) + 1)
+    span = count * size + (count - 1) * space
+    first = (lo + hi - span) / 2 + size / 2
+    return [snap(first + i * (size + space)) for i in range(count)]
+
+
+def cuts(cell, layer, x1, y1, x2, y2, size, space):
+    """Fill a box with cuts; returns the box they occupy."""
+    xs = centres(x1, x2, size, space)
+    ys = centres(y1, y2, size, space)
+    h = size / 2
+    for x in xs:
+        for y in ys:
+            rect(cell, layer, x - h, y - h, x + h, y + h)
+    return (xs[0] - h, ys[0] - h, xs[-1] + h, ys[-1] + h)
+
+
+def via1(cell, x, y, wide=False):
+    """Via between met1 and met2, pads long in y (or x when wide)."""
+    a, b = (0.085, 0.055) if wide else (0.055, 0.085)
+    rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect(cell, "m1", x - 0.075 - a, y - 0.075 - b, x + 0.075 + a, y + 0.075 + b)
+    rect(cell, "m2", x - 0.075 - a, y - 0.075 - b, x + 0.075 + a, y + 0.075 + b)
+
+
+def via2(cell, x, y):
+    rect(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, "m2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    rect(cell, "m3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+
+def via3(cell, x, y):
+    rect(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, "m3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    rect(cell, "m4", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+
+def mcon(cell, x, y):
+    rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect(cell, "li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    rect(cell, "m1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def pin(cell, metal, x1, y1, x2, y2, name):
+    rect(cell, metal, x1, y1, x2, y2)
+    box = rect(cell, metal + "pin", x1, y1, x2, y2)
+    text = db.DText(name, db.DTrans(db.DVector((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)))
+    cell.shapes(LAYER[metal + "pin"]).insert(text)
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+def contact_column(cell, x1, y1, x2, y2, span=None):
+    """Licons and li1 up a diffusion strip, mcons and met1 over span (y1, y2)."""
+    cx = (x1 + x2) / 2
+    box = cuts(cell, "licon", cx - CUT / 2, y1 + 0.05, cx + CUT / 2, y2 - 0.05, CUT, LICON_SP)
+    li = rect(cell, "li", box[0], box[1] - 0.1, box[2], box[3] + 0.1)
+    low, high = li[1] + 0.02, li[3] - 0.02
+    if span:
+        low, high = max(low, span[0] + 0.06), min(high, span[1] - 0.06)
+    top = cuts(cell, "mcon", box[0], low, box[2], high, CUT, MCON_SP)
+    return rect(cell, "m1", cx - 0.13, top[1] - 0.06, cx + 0.13, top[3] + 0.06)
+
+
+def gate_bar(cell, x1, x2, y, metal=True):
+    """Poly bar y..y+BAR_H with licons, li1 and optionally met1 along it."""
+    rect(cell, "poly", x1, y, x2, y + BAR_H)
+    box = cuts(cell, "licon", x1 + 0.05, y + 0.08, x2 - 0.05, y + 0.08 + CUT, CUT, LICON_SP)
+    rect(cell, "npc", box[0] - NPC, box[1] - NPC, box[2] + NPC, box[3] + NPC)
+    rect(cell, "li", x1, y, x2, y + BAR_H)
+    if metal:
+        cuts(cell, "mcon", x1 + 0.06, y + 0.08, x2 - 0.06, y + 0.08 + CUT, CUT, MCON_SP)
+        rect(cell, "m1", x1, y, x2, y + BAR_H)
+
+
+def mos(cell, x0, y0, spec, bar="bottom", bar_metal=True, draw_bar=True, spans=(None, None)):
+    """Multi-finger MOSFET, fingers vertical; the diffusion's lower left at x0, y0.
+
+    Even strips are the outer ones. Their met1 covers spans[0], the odd strips'
+    spans[1] (whole strips by default). Returns the strips' centres and met1
+    boxes, left to right, and the gate bar's y."""
+    kind, w, l, nf = spec
+    width = nf * l + (nf + 1) * STRIP
+    rect(cell, "diff", x0, y0, x0 + width, y0 + w)
+    rect(cell, "psdm" if kind == "p" else "nsdm", x0 - SDM, y0 - SDM, x0 + width + SDM, y0 + w + SDM)
+    if kind == "nlvt":
+        rect(cell, "lvtn", x0 - LVTN, y0 - LVTN, x0 + width + LVTN, y0 + w + LVTN)
+
+    bar_y = y0 - BAR_GAP - BAR_H if bar == "bottom" else y0 + w + BAR_GAP
+    for i in range(nf):
+        gx = x0 + STRIP + i * (l + STRIP)
+        if bar == "bottom":
+            rect(cell, "poly", gx, bar_y, gx + l, y0 + w + ENDCAP)
+        else:
+            rect(cell, "poly", gx, y0 - ENDCAP, gx + l, bar_y + BAR_H)
+    first = x0 + STRIP
+    last = x0 + STRIP + (nf - 1) * (l + STRIP) + l
+    extra = max(0.0, (0.5 - (last - first)) / 2)
+    if draw_bar:
+        gate_bar(cell, first - extra, last + extra, bar_y, bar_metal)
+
+    strips = []
+    for i in range(nf + 1):
+        sx = x0 + i * (l + STRIP)
+        box = contact_column(cell, sx, y0, sx + STRIP, y0 + w, spans[i % 2])
+        strips.append((snap(sx + STRIP / 2), box))
+    return strips, bar_y
+
+
+def gate_end(x0, spec):
+    """Right-hand end of a device's gate bar."""
+    kind, w, l, nf = spec
+    return snap(x0 + STRIP + (nf - 1) * (l + STRIP) + l)
+
+
+def tap(cell, x1, y1, x2, y2, kind):
+    """Substrate (p) or well (n) tap, contacted to met1 along its length."""
+    rect(cell, "tap", x1, y1, x2, y2)
+    rect(cell, "psdm" if kind == "p" else "nsdm", x1 - SDM, y1 - SDM, x2 + SDM, y2 + SDM)
+    if x2 - x1 >= y2 - y1:
+        box = cuts(cell, "licon", x1 + 0.12, (y1 + y2 - CUT) / 2, x2 - 0.12, (y1 + y2 + CUT) / 2, CUT, LICON_SP)
+        li = rect(cell, "li", box[0] - 0.08, box[1], box[2] + 0.08, box[3])
+        top = cuts(cell, "mcon", li[0] + 0.02, li[1], li[2] - 0.02, li[3], CUT, MCON_SP)
+        return rect(cell, "m1", top[0] - 0.06, top[1] - 0.03, top[2] + 0.06, top[3] + 0.03)
+    box = cuts(cell, "licon", (x1 + x2 - CUT) / 2, y1 + 0.12, (x1 + x2 + CUT) / 2, y2 - 0.12, CUT, LICON_SP)
+    li = rect(cell, "li", box[0], box[1] - 0.08, box[2], box[3] + 0.08)
+    top = cuts(cell, "mcon", li[0], li[1] + 0.02, li[2], li[3] - 0.02, CUT, MCON_SP)
+    return rect(cell, "m1", top[0] - 0.03, top[1] - 0.06, top[2] + 0.03, top[3] + 0.06)
+
+
+def mim(cell, cx, cy, side):
+    """MIM centred at cx, cy: met3 bottom plate, capm, via3 array, met4 top."""
+    h = side / 2
+    rect(cell, "m3", cx - h - 0.14, cy - h - 0.14, cx + h + 0.14, cy + h + 0.14)
+    rect(cell, "capm", cx - h, cy - h, cx + h, cy + h)
+    cuts(cell, "via3", cx - h + 0.2, cy - h + 0.2, cx + h - 0.2, cy + h - 0.2, 0.2, 0.2)
+    rect(cell, "m4", cx - h, cy - h, cx + h, cy + h)
+
+
+# ------------------------------------------------------------------------------
+# Floorplan (um)
+# ------------------------------------------------------------------------------
+
+HALF     = 13.5             # half a stage, and one bank column
+TILE     = 2 * HALF
+CHANNEL  = 9.0              # between the two rows of stages
+CORE_TOP = 23.2
+BANK_Y   = 23.4
+SPINE_X  = 6.75             # ring node on met4, centre of a bank column
+SPINE_W  = 1.2
+T_IN     = 10.3             # met1 trunks of a half stage
+T_OUT    = 11.3
+T_GATE   = 12.3
+LEFT     = -16.0            # edge columns
+RIGHT    = 59.6
+VSS_L    = (-16.0, -14.0)
+VREG_L   = (-13.4, -11.4)
+VREG_R   = (55.0, 57.0)
+VSS_R    = (57.6, 59.6)
+SEL_X    = [-1.0 - 0.9 * bit for bit in range(5)]
+LEVEL    = {1: -0.9, 2: -1.7, 3: -2.5, 4: -3.3, 5: -4.1, 6: -4.9}
+
+
+def trunk(cell, x, y1, y2):
+    rect(cell, "m1", x - 0.2, y1, x + 0.2, y2)
+
+
+def extend(cell, strip, y):
+    """Carry a strip's met1 up or down to y."""
+    cx, box = strip
+    rect(cell, "m1", cx - 0.13, min(y, box[1]), cx + 0.13, max(y, box[3]))
+
+
+def via_column(cell, x, y1, y2):
+    y = y1
+    while y <= y2 + 1e-6:
+        via1(cell, x, y)
+        y += 0.4
+
+
+def stack(cell, x, y, bottom):
+    """Vias from met1 or met2 up to met3."""
+    if bottom == "m1":
+        via1(cell, x, y, wide=True)
+    via2(cell, x, y)
+
+
+def strap_tie(cell, strap, y1, y2, bottom):
+    """A rail's end on a met3 strap: via1 (from met1) and via2 arrays."""
+    x1, x2 = strap[0] + 0.1, strap[1] - 0.1
+    if bottom == "m1":
+        rect(cell, "m1", x1, y1, x2, y2)
+        cuts(cell, "via", x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085, 0.15, 0.17)
+    rect(cell, "m2", x1, y1, x2, y2)
+    cuts(cell, "via2", x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085, 0.2, 0.2)
+
+
+# ------------------------------------------------------------------------------
+# Stage: one half, mirrored for the other side
+# ------------------------------------------------------------------------------
+
+def stage_half():
+    cell = layout.create_cell("tutrin_ring_half")
+
+    # pull-downs and their substrate taps
+    # Strips carry met1 only where they meet their own met2, so drain and source
+    # met1 never run side by side; that coupling was half the ring node's wiring.
+    low = ((0.3, 2.8), (3.0, 3.8))
+    fwd_n, bar = mos(cell, 0.7, 1.6, STAGE["forward_n"], bar="top", bar_metal=False, spans=low)
+    rect(cell, "li", gate_end(0.7, STAGE["forward_n"]), bar, T_IN, bar + BAR_H)
+    mcon(cell, T_IN, bar + BAR_H / 2)
+    lat_n, bar = mos(cell, 8.3, 1.6, STAGE["latch_n"], bar="bottom", bar_metal=False, spans=low)
+    rect(cell, "li", gate_end(8.3, STAGE["latch_n"]), bar, T_GATE, bar + BAR_H)
+    mcon(cell, T_GATE, bar + BAR_H / 2)
+    for x1, x2 in ((0.7, 2.07), (8.3, 9.67)):
+        tap(cell, x1, 0.195, x2, 0.605, "p")
+        via1(cell, x1 + 0.3, 0.4, wide=True)
+        via1(cell, x2 - 0.3, 0.4, wide=True)
+    for strips in (fwd_n, lat_n):
+        extend(cell, strips[0], 0.3)
+        extend(cell, strips[2], 0.3)
+        via_column(cell, strips[1][0], 3.2, 3.6)
+    rect(cell, "m2", 1.2, 3.0, T_OUT + 0.2, 3.8)
+    via1(cell, T_OUT, 3.4)
+
+    # pull-ups, drains on the lower band and sources on the upper one
+    rect(cell, "nwell", 0, 8.2, HALF, CORE_TOP)
+    lat_p, bar = mos(cell, 0.7, 9.1, STAGE["latch_p"], spans=((12.9, 14.7), (9.5, 11.1)))
+    rect(cell, "li", gate_end(0.7, STAGE["latch_p"]), bar, T_GATE, bar + BAR_H)
+    mcon(cell, T_GATE, bar + BAR_H / 2)
+    fwd_p, bar = mos(cell, 0.7, 16.1, STAGE["forward_p"], spans=((19.7, 22.05), (16.5, 18.5)))
+    rect(cell, "m1", gate_end(0.7, STAGE["forward_p"]) - 0.3, bar, T_IN + 0.2, bar + BAR_H)
+    for strips, drain, supply in ((lat_p, 9.7, 13.1), (fwd_p, 16.7, 19.9)):
+        for index, strip in enumerate(strips):
+            if index % 2:
+                via_column(cell, strip[0], drain, drain + 1.2)
+            else:
+                via_column(cell, strip[0], supply, supply + 1.2)
+        rect(cell, "m2", 0.7, drain - 0.2, T_OUT + 0.3, drain + 1.4)
+        rect(cell, "m2", 0, supply - 0.2, HALF, supply + 1.6)
+    for strip in fwd_p[0::2]:
+        extend(cell, strip, 22.6)
+    via1(cell, T_OUT, 10.3)
+    via1(cell, T_OUT, 16.9)
+
+    # trunks, vss rail
+    trunk(cell, T_IN, 0, 15.85)
+    trunk(cell, T_OUT, 0, 18.5)
+    trunk(cell, T_GATE, 1.0, 8.9)
+    rect(cell, "m2", 0, 0.1, HALF, 0.7)
+
+    # fixed load over the pull-downs, bottom plate to vss
+    mim(cell, SPINE_X, 4.2, FIXED_SIDE)
+    rect(cell, "m3", 4.6, 0.1, 5.2, 1.3)
+    via2(cell, 4.9, 0.4)
+
+    # output on met4, dropped beside the pull-ups
+    rect(cell, "m4", SPINE_X - SPINE_W / 2, 4.2, SPINE_X + SPINE_W / 2, BANK_Y)
+    rect(cell, "m4", SPINE_X - SPINE_W / 2, 17.9, T_OUT + 0.4, 18.9)
+    rect(cell, "m3", T_OUT - 0.4, 17.55, T_OUT + 0.4, 18.85)
+    via2(cell, T_OUT, 17.85)
+    via3(cell, T_OUT, 18.5)
+    return cell
+
+
+def stage():
+    cell = layout.create_cell("tutrin_ring_stage")
+    half = stage_half()
+    cell.insert(db.DCellInstArray(half.cell_index(), db.DTrans(0, 0)))
+    cell.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M90, TILE, 0)))
+    tap(cell, 0.4, 22.5, TILE - 0.4, 22.91, "n")
+
+    # cross-coupling, one track each way
+    for y, start, end in ((5.8, T_OUT, TILE - T_GATE), (6.6, TILE - T_OUT, T_GATE)):
+        via1(cell, start, y, wide=True)
+        via1(cell, end, y, wide=True)
+        rect(cell, "m2", min(start, end) - 0.2, y - 0.2, max(start, end) + 0.2, y + 0.2)
+    return cell
+
+
+# ------------------------------------------------------------------------------
+# Bank tap: MIM over its switch and pull-up
+# ------------------------------------------------------------------------------
+
+def tap_geometry(bit):
+    """Select line y and supply rails of a tap cell, and its height."""
+    side, finger, fingers, lbias = TAPS[bit]
+    y_switch = 1.2
+    bar = y_switch + finger + BAR_GAP
+    y_pullup = bar + BAR_H + BAR_GAP
+    y_ntap = y_pullup + PULLUP_W + 0.35
+    nwell_top = y_ntap + 0.41 + 0.2
+    height = max(nwell_top + 0.15, 1.3 + side + 0.9)
+    height = round(height / 0.05 + 0.499) * 0.05
+    return dict(bar=snap(bar), y_pullup=snap(y_pullup), y_ntap=snap(y_ntap),
+                nwell_top=snap(nwell_top), height=snap(height))
+
+
+def tap_cell(bit):
+    side, finger, fingers, lbias = TAPS[bit]
+    g = tap_geometry(bit)
+    cell = layout.create_cell(f"tutrin_ring_tap{bit}")
+
+    # switch to vss, drains inside
+    x_switch = snap(SPINE_X - side / 2 + 0.2)
+    switch_width = fingers * 0.15 + (fingers + 1) * STRIP
+    switch, bar = mos(cell, x_switch, 1.2, ("n", finger, 0.15, fingers), bar="top")
+    rect(cell, "m1", 0, bar, HALF, bar + BAR_H)
+    rect(cell, "m1", 0, 0.15, HALF, 0.65)
+    tap(cell, x_switch, 0.195, x_switch + max(switch_width, 2.0), 0.605, "p")
+    for index, strip in enumerate(switch):
+        if index % 2:
+            via_column(cell, strip[0], 1.5, 1.5 + finger - 0.6)
+        else:
+            extend(cell, strip, 0.4)
+
+    # pull-up to vreg, gate on the same select line
+    rect(cell, "nwell", 0, 1.2 + finger + 0.5, HALF, g["nwell_top"])
+    x_pullup = snap(x_switch + switch_width + 0.3)
+    pullup, _ = mos(cell, x_pullup, g["y_pullup"], ("p", PULLUP_W, lbias, 1))
+    tap(cell, 0.4, g["y_ntap"], HALF - 0.4, g["y_ntap"] + 0.41, "n")
+    rect(cell, "m1", 0, g["y_ntap"] - 0.05, HALF, g["y_ntap"] + 0.46)
+    extend(cell, pullup[0], g["y_ntap"])
+    drain_x = pullup[1][0]
+    via1(cell, drain_x, g["y_pullup"] + 0.21)
+
+    # bottom plate x on met2 to a met3 tab below the capacitor
+    rect(cell, "m2", x_switch, 0.86, x_switch + switch_width, 1.2 + finger - 0.1)
+    rect(cell, "m2", x_switch, 1.5, drain_x + 0.2, 1.9)
+    rect(cell, "m2", drain_x - 0.2, 1.5, drain_x + 0.2, g["y_pullup"] + 0.37)
+    x_tab = snap(x_switch + switch_width / 2)
+    via2(cell, x_tab, 1.05)
+    rect(cell, "m3", x_tab - 0.3, 0.75, x_tab + 0.3, 1.3)
+    mim(cell, SPINE_X, 1.3 + side / 2, side)
+    rect(cell, "m4", SPINE_X - SPINE_W / 2, 0, SPINE_X + SPINE_W / 2, g["height"])
+    return cell
+
+
+# ------------------------------------------------------------------------------
+# Select inverter and hold devices
+# ------------------------------------------------------------------------------
+
+def inverter():
+    cell = layout.create_cell("tutrin_ring_inv")
+    n, _ = mos(cell, 0, 0, INV_N, bar="top", draw_bar=False)
+    p, bar = mos(cell, 0, 1.25, INV_P)
+    rect(cell, "nwell", -0.6, 0.9, 1.8, 6.3)
+    tap(cell, -0.3, -1.0, 1.2, -0.59, "p")
+    tap(cell, -0.3, 5.65, 1.47, 6.06, "n")
+    rect(cell, "m1", -1.0, -1.05, 1.5, -0.54)
+    rect(cell, "m1", -1.0, 5.6, 1.5, 6.11)
+    extend(cell, n[0], -0.7)
+    extend(cell, p[0], 5.7)
+    extend(cell, p[2], 5.7)
+
+    # output up to met2, input bar out to the left
+    via1(cell, n[1][0], 0.21)
+    via1(cell, p[1][0], 2.0)
+    rect(cell, "m2", n[1][0] - 0.2, 0.05, n[1][0] + 0.2, 2.2)
+    rect(cell, "m1", -0.8, bar, 0.29, bar + BAR_H)
+    via1(cell, -0.6, bar + BAR_H / 2, wide=True)
+    return cell, n[1][0], bar + BAR_H / 2
+
+
+def hold():
+    cell = layout.create_cell("tutrin_ring_hold")
+    spans = ((-7.2, -5.0), (-4.6, -2.2))
+    lift, bar = mos(cell, -3.0, -7.2, HOLD_N, bar="bottom", bar_metal=False, spans=spans)
+    pull, _ = mos(cell, 3.2, -7.2, HOLD_P, bar="bottom", bar_metal=False, spans=spans)
+    rect(cell, "li", 2.28, bar, 3.49, bar + BAR_H)
+    rect(cell, "li", -3.6, bar, -2.71, bar + BAR_H)
+    mcon(cell, -3.5, bar + BAR_H / 2)
+    rect(cell, "m1", -3.8, -7.9, -3.2, -7.3)
+    via1(cell, -3.5, -7.6)
+    rect(cell, "m2", LEFT, -7.8, -3.2, -7.4)
+
+    # n0 and p0 inside, on the channel tracks
+    for index, strip in enumerate(lift):
+        if index % 2:
+            extend(cell, strip, LEVEL[2] + 0.16)
+            via1(cell, strip[0], LEVEL[2])
+        else:
+            extend(cell, strip, -8.3)
+    for index, strip in enumerate(pull):
+        if index % 2:
+            extend(cell, strip, LEVEL[1] + 0.16)
+            via1(cell, strip[0], LEVEL[1])
+        else:
+            extend(cell, strip, -8.3)
+    rect(cell, "m1", VREG_L[0], -8.6, 2.57, -8.1)
+    tap(cell, 3.2, -8.555, 7.01, -8.145, "p")
+    rect(cell, "m1", 3.2, -8.6, 7.01, -8.1)
+    via1(cell, 5.1, -8.35)
+    rect(cell, "m2", 4.9, -CHANNEL - 0.7, 5.3, -8.15)
+    return cell, lift[1][0], pull[1][0]
+
+
+# ------------------------------------------------------------------------------
+# Ring: stages 0 and 1 left to right, 2 and 3 below right to left
+# ------------------------------------------------------------------------------
+
+def tile_trans(index):
+    if index < 2:
+        return db.DTrans(TILE * index, 0)
+    return db.DTrans(db.DTrans.R180, TILE * (4 - index), -CHANNEL)
+
+
+def row_y(row, y):
+    return y if row == 0 else -CHANNEL - y
+
+
+def hline(cell, layer, x1, x2, row, y1, y2):
+    a, b = row_y(row, y1), row_y(row, y2)
+    rect(cell, layer, x1, a, x2, b)
+    return min(a, b), max(a, b)
+
+
+# channel wires: level, stubs as (x, from the top row)
+RING_WIRES = {
+    "p0": (1, [(T_OUT, True), (TILE + T_IN, True)]),
+    "n0": (2, [(TILE - T_OUT, True), (2 * TILE - T_IN, True)]),
+    "p1": (3, [(TILE + T_OUT, True), (2 * TILE - T_IN, False)]),
+    "n1": (4, [(2 * TILE - T_OUT, True), (TILE + T_IN, False)]),
+    "p2": (6, [(2 * TILE - T_OUT, False), (TILE - T_IN, False)]),
+    "n2": (5, [(TILE + T_OUT, False), (T_IN, False)]),
+    "p3": (3, [(TILE - T_OUT, False), (TILE - T_IN, True)]),
+    "n3": (3, [(T_OUT, False), (T_IN, True)]),
+}
+PHASES = [("p0", "n0"), ("p1", "n1"), ("p2", "n2"), ("p3", "n3")]
+INVERTER_Y = [1.35, 8.95, 16.55, -15.55, -23.15]
+INVERTER_X = -9.0
+
+
+def ring():
+    cell = layout.create_cell("tutrin_ring")
+    stage_cell = stage()
+    taps = [tap_cell(bit) for bit in range(5)]
+    geometry = [tap_geometry(bit) for bit in range(5)]
+    offsets = [BANK_Y]
+    for g in geometry:
+        offsets.append(snap(offsets[-1] + g["height"]))
+    top = offsets[-1]
+    bottom = -CHANNEL - top
+
+    # stages and bank; bit 0 only on stages 0 and 2
+    for index in range(4):
+        trans = tile_trans(index)
+        cell.insert(db.DCellInstArray(stage_cell.cell_index(), trans))
+        for bit in range(5):
+            if bit == 0 and index in (1, 3):
+                for x in (SPINE_X, TILE - SPINE_X):
+                    box = db.DBox(x - SPINE_W / 2, offsets[0], x + SPINE_W / 2, offsets[1])
+                    cell.shapes(LAYER["m4"]).insert(box.transformed(trans))
+                continue
+            for local in (db.DTrans(0, offsets[bit]), db.DTrans(db.DTrans.M90, TILE, offsets[bit])):
+                cell.insert(db.DCellInstArray(taps[bit].cell_index(), trans * local))
+        for name, x in zip(PHASES[index], (SPINE_X, TILE - SPINE_X)):
+            box = db.DBox(x - SPINE_W / 2, top - 0.6, x + SPINE_W / 2, top).transformed(trans)
+            pin(cell, "m4", box.left, box.bottom, box.right, box.top, name)
+
+    # supply straps
+    for strap in (VSS_L, VREG_L, VREG_R, VSS_R):
+        rect(cell, "m3", strap[0], bottom, strap[1], top)
+    pin(cell, "m3", VREG_L[0], top - 2, VREG_L[1], top, "vreg")
+    pin(cell, "m3", VSS_L[0], top - 2, VSS_L[1], top, "vss")
+
+    # bank rails and select lines, both rows
+    for row in (0, 1):
+        for bit, g in enumerate(geometry):
+            base = offsets[bit]
+            y1, y2 = hline(cell, "m1", VSS_L[0], VSS_R[1], row, base + 0.15, base + 0.65)
+            strap_tie(cell, VSS_L, y1, y2, "m1")
+            strap_tie(cell, VSS_R, y1, y2, "m1")
+            y1, y2 = hline(cell, "m1", VREG_L[0], VREG_R[1], row, base + g["y_ntap"] - 0.05,
+                           base + g["y_ntap"] + 0.46)
+            strap_tie(cell, VREG_L, y1, y2, "m1")
+            strap_tie(cell, VREG_R, y1, y2, "m1")
+            y1, y2 = hline(cell, "m1", SEL_X[bit] - 0.2, 2 * TILE, row, base + g["bar"],
+                           base + g["bar"] + BAR_H)
+            stack(cell, SEL_X[bit], (y1 + y2) / 2, "m1")
+
+        # core rails to the right-hand straps
+        y1, y2 = hline(cell, "m2", 2 * TILE, VSS_R[1], row, 0.1, 0.7)
+        strap_tie(cell, VSS_R, y1, y2, "m2")
+        for supply in (12.9, 19.7):
+            y1, y2 = hline(cell, "m2", 2 * TILE, VREG_R[1], row, supply, supply + 1.8)
+            strap_tie(cell, VREG_R, y1, y2, "m2")
+
+    # select lines down the left edge, and their inverters
+    inv, out_x, in_y = inverter()
+    for bit, x in enumerate(SEL_X):
+        g = geometry[bit]
+        y = offsets[bit] + g["bar"] + BAR_H / 2
+        rect(cell, "m3", x - 0.25, row_y(1, y) - 0.3, x + 0.25, y + 0.3)
+        y0 = INVERTER_Y[bit]
+        cell.insert(db.DCellInstArray(inv.cell_index(), db.DTrans(INVERTER_X, y0)))
+        rect(cell, "m2", INVERTER_X + out_x - 0.2, y0 + 1.8, x + 0.2, y0 + 2.2)
+        via2(cell, x, y0 + 2.0)
+        y_in = y0 + in_y
+        rect(cell, "m2", LEFT, y_in - 0.2, INVERTER_X - 0.5, y_in + 0.2)
+        pin(cell, "m2", LEFT, y_in - 0.2, LEFT + 0.4, y_in + 0.2, f"b{bit}")
+        rect(cell, "m1", VSS_L[0], y0 - 1.05, INVERTER_X - 0.9, y0 - 0.54)
+        strap_tie(cell, VSS_L, y0 - 1.05, y0 - 0.54, "m1")
+        rect(cell, "m1", VREG_L[0], y0 + 5.6, INVERTER_X - 0.9, y0 + 6.11)
+        strap_tie(cell, VREG_L, y0 + 5.6, y0 + 6.11, "m1")
+
+    # hold devices in the channel, hold on the left edge
+    hold_cell, lift_x, pull_x = hold()
+    cell.insert(db.DCellInstArray(hold_cell.cell_index(), db.DTrans(0, 0)))
+    pin(cell, "m2", LEFT, -7.8, LEFT + 0.4, -7.4, "hold")
+    strap_tie(cell, VREG_L, -8.6, -8.1, "m1")
+
+    # ring wires across the channel
+    ends = {"p0": pull_x, "n0": lift_x}
+    for name, (level, stubs) in RING_WIRES.items():
+        y = LEVEL[level]
+        xs = [x for x, _ in stubs] + ([ends[name]] if name in ends else [])
+        rect(cell, "m2", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
+        for x, from_top in stubs:
+            if from_top:
+                rect(cell, "m1", x - 0.2, y - 0.2, x + 0.2, 0)
+            else:
+                rect(cell, "m1", x - 0.2, -CHANNEL, x + 0.2, y + 0.2)
+            via1(cell, x, y)
+    return cell
+
+
+if __name__ == "__main__":
+    ring()
+    layout.write(sys.argv[1])
