@@ -17,7 +17,7 @@ RUN_DECK    := $(PYTHON) bench/run_deck.py
 RECORD      := doc/runs
 RTL         := $(wildcard rtl/*.sv)
 
-.PHONY: all build venv gds lock test unit signoff pending clean \
+.PHONY: all build venv gds layout-figure lock test unit signoff pending clean \
         tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias lvshift synth logic \
         regulator-stability regulator-noise crossings supply-cold loopgain crossings-io \
         plants $(addprefix plant-,tt ss ff) loop-full loop-step loop-held ring-window
@@ -35,7 +35,7 @@ $(VENV)/.stamp: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: venv
+build: venv build/extracted/tutrin_ring_merged.spice
 	@for cell in $(CELLS); do test -s spice/tutrin_$$cell.spice || \
 	  { echo "missing spice/tutrin_$$cell.spice"; exit 1; }; done
 	@for config in $(CONFIGS); do signoff validate $$config; done
@@ -49,11 +49,25 @@ build: venv
 # The layout scripts import klayout.db, which the tool Python has and the venv lacks.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-gds: build/gds/tutrin_ring.gds
+gds: build/extracted/tutrin_ring_merged.spice
 
 build/gds/tutrin_ring.gds: layout/tutrin_ring.py
 	mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/tutrin_ring.py $@
+
+# layout figure, from the GDS with the kit's layer colours
+layout-figure: doc/figures/layout.png
+
+doc/figures/layout.png: build/gds/tutrin_ring.gds layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@ \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd width=420
+
+# Magic writes a device a finger; the benches simulate the fingers merged.
+build/extracted/magic/tutrin_ring.spice: build/gds/tutrin_ring.gds spice/tutrin_ring.spice
+	signoff extract -D extracted= signoff/tutrin_ring.toml tutrin_ring --to build/extracted/magic
+
+build/extracted/tutrin_ring_merged.spice: build/extracted/magic/tutrin_ring.spice tutrin/fingers.py
+	$(PYTHON) -m tutrin.fingers $< $@
 
 # ------------------------------------------------------------------------------
 # Main job: the loop bench at typical

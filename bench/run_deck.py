@@ -2,11 +2,13 @@
 # ==============================================================================
 # run_deck.py - run a plain bench deck at one corner
 # ==============================================================================
-"""Usage: run_deck.py DECK CORNER [--temp T] [--vdd V] [--passives low|typical|high] [--out DIR]
+"""Usage: run_deck.py DECK CORNER [--temp T] [--vdd V] [--passives low|typical|high]
+                   [--schematic] [--out DIR]
 
 The recorded decks are not benches of signoff/tutrin.toml, and `signoff sim`
 runs only the benches that a configuration names, so this copy of signoff's
-corner header stays for them.
+corner header stays for them. As in signoff, a drawn cell is simulated from
+its extracted netlist (made by make build) unless --schematic is given.
 """
 
 import argparse
@@ -61,6 +63,23 @@ def header(corner, temp, vdd, passives=None):
     return lines
 
 
+# drawn cells: schematic and the netlist that replaces it
+DRAWN = {"spice/tutrin_ring.spice": "build/extracted/tutrin_ring_merged.spice"}
+
+
+def drawn_includes(text, root):
+    """The deck's includes of drawn cells' schematics, pointed at their extraction."""
+    for schematic, extracted in DRAWN.items():
+        target = (root / extracted).resolve()
+        pattern = re.compile(r"^(\s*\.(?:include|inc)\s+)" + re.escape(str((root / schematic).resolve()))
+                             + r"\s*$", re.M | re.I)
+        if pattern.search(text):
+            if not target.is_file():
+                raise FileNotFoundError(f"{extracted} is missing; run make build")
+            text = pattern.sub(lambda match: f"{match.group(1)}{target}", text)
+    return text
+
+
 def absolute_includes(text, base):
     def fix(match):
         path = match.group(2).strip().strip('"')
@@ -77,6 +96,7 @@ def main():
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--passives", choices=sorted(PASSIVES))
+    parser.add_argument("--schematic", action="store_true")
     parser.add_argument("--out")
     args = parser.parse_args()
 
@@ -91,6 +111,12 @@ def main():
     body = deck.read_text().splitlines(keepends=True)
     title, rest = body[0], "".join(body[1:])
     rest = absolute_includes(rest, deck.parent)
+    if not args.schematic:
+        try:
+            rest = drawn_includes(rest, Path(__file__).resolve().parent.parent)
+        except FileNotFoundError as error:
+            sys.stderr.write(f"run_deck: {error}\n")
+            return 1
     text = title + "\n".join(header(args.corner, temp, vdd, args.passives)) + "\n" + rest
     (out / "run.sp").write_text(text)
 

@@ -17,7 +17,7 @@ STAGE = {
     "latch_p":   ("p",    6.0, 0.15, 12),
     "latch_n":   ("nlvt", 3.6, 0.25, 2),
 }
-FIXED_SIDE = 5.77
+FIXED_SIDE = 3.2
 
 # bank tap: MIM side, switch finger width, switch fingers, pull-up length
 TAPS = [
@@ -340,8 +340,8 @@ def stage_half():
 
     # fixed load over the pull-downs, bottom plate to vss
     mim(cell, SPINE_X, 4.2, FIXED_SIDE)
-    rect(cell, "m3", 4.6, 0.1, 5.2, 1.3)
-    via2(cell, 4.9, 0.4)
+    rect(cell, "m3", SPINE_X - 0.9, 0.1, SPINE_X - 0.3, 4.2)
+    via2(cell, SPINE_X - 0.6, 0.4)
 
     # output on met4, dropped beside the pull-ups
     rect(cell, "m4", SPINE_X - SPINE_W / 2, 4.2, SPINE_X + SPINE_W / 2, BANK_Y)

@@ -29,7 +29,7 @@ def test_window_frequency_too_few_edges_fails():
         ch.window_frequency(np.array([1e-9, 3e-9]), 0, 10e-9)
 
 
-def test_period_samples_pair_each_half_period_with_its_rail():
+def test_period_samples_pair_each_period_with_its_rail():
     time = np.linspace(0, 100e-9, 20001)
     rail = 1.0 + 1e6 * time                      # 1 mV/ns
     rises = 5e-9 + np.arange(40) * 2.2e-9
@@ -37,8 +37,8 @@ def test_period_samples_pair_each_half_period_with_its_rail():
     levels, freqs, changes = ch.period_samples(edges, time, rail, 20e-9, 60e-9)
     assert freqs == pytest.approx(np.full(freqs.size, 1 / 2.2e-9))
     first = np.sort(edges)[np.sort(edges) >= 20e-9][0]
-    assert levels[0] == pytest.approx(1.0 + 1e6 * (first + 0.55e-9), abs=1e-6)
-    assert changes == pytest.approx(np.full(changes.size, 1.1e-3), rel=1e-3)
+    assert levels[0] == pytest.approx(1.0 + 1e6 * (first + 1.1e-9), abs=1e-6)
+    assert changes == pytest.approx(np.full(changes.size, 2.2e-3), rel=1e-3)
 
 
 def test_pairing_error_known_answer():
@@ -328,6 +328,29 @@ def test_kick_sensitivity_on_half_periods():
     gains = ch.kick_sensitivity(both, kicks, charges, period / 2, before=6.4,
                                 after=(3.0, 9.6)) / 2
     assert gains == pytest.approx(np.full(6, gain), rel=0.02)
+
+
+@pytest.mark.parametrize("first_half", [0.497, 0.503])
+def test_kick_sensitivity_on_unequal_half_periods(first_half):
+    period, charge, gain = 2e-9, 20e-15, 2.5e11
+    kicks = 10e-9 + (20 + 5 * np.arange(6) + np.arange(6) / 6 + 0.05) * period
+    charges = charge * np.where(np.arange(6) % 2 == 0, 1, -1)
+    shifts = -gain * charges * period / (2 * math.pi)
+    rising = kicked_edges(period, kicks, shifts)
+    both = np.sort(np.concatenate([rising, rising + first_half * period]))
+    gains = ch.kick_sensitivity(both, kicks, charges, period / 2, before=6.4,
+                                after=(3.0, 9.6), alternate=True) / 2
+    assert gains == pytest.approx(np.full(6, gain), rel=0.02)
+
+
+def test_period_samples_read_whole_periods_of_unequal_halves():
+    time = np.linspace(0, 100e-9, 20001)
+    rail = np.full(time.size, 1.2)
+    rises = 5e-9 + np.arange(40) * 2.2e-9
+    edges = np.concatenate([rises, rises + 0.9e-9])
+    levels, freqs, changes = ch.period_samples(edges, time, rail, 20e-9, 60e-9)
+    assert freqs == pytest.approx(np.full(freqs.size, 1 / 2.2e-9))
+    assert levels == pytest.approx(np.full(levels.size, 1.2))
 
 
 def test_kick_sensitivity_fails_without_edges():

@@ -46,6 +46,17 @@ def test_netlist_hash_known_answer(tmp_path):
     assert netlist_hash(root) == digest.hexdigest()
 
 
+def test_netlist_hash_follows_the_layout_script(tmp_path):
+    base = {"a.spice": b"R1 a b 1k\n"}
+    reference = netlist_hash(tree(tmp_path / "base", base))
+    drawn = tree(tmp_path / "drawn", base)
+    (drawn / "layout").mkdir()
+    (drawn / "layout" / "ring.py").write_text("SIDE = 5.77\n")
+    first = netlist_hash(drawn)
+    (drawn / "layout" / "ring.py").write_text("SIDE = 5.78\n")
+    assert len({reference, first, netlist_hash(drawn)}) == 3
+
+
 def test_netlist_hash_follows_every_byte_and_name(tmp_path):
     base = {"a.spice": b"R1 a b 1k\n", "b.spice": b"C1 b 0 1p\n"}
     reference = netlist_hash(tree(tmp_path / "base", base))

@@ -50,7 +50,7 @@ LAG_CAP     = 72.9e-12              # this much filter capacitance (C + C2, tt, 
 PLATEAU     = 7                     # windows of the bank run, source held
 DIVIDER_CODES = (31, 15, 0)         # bands of the divider run, no two periods near 1:2
 T_DIVIDER   = 75e-9                 # one band of the divider run, two div edges or more
-PAIRING_MAX = 5e-3                  # estimated error of pairing a half period with its mean rail
+PAIRING_MAX = 5e-3                  # estimated error of pairing a period with its mean rail
 SETTLE_MAX  = 4e-3                  # first period against the window's fit
 FIT_RMS_MAX = 2e-3                  # ln f residual of a band's rail fit
 REACH_MAX   = 30e-3                 # extrapolation beyond the rails reached
@@ -92,27 +92,29 @@ def time_average(time, value, start, stop):
 
 
 def period_samples(edges, time, rail, start, stop):
-    """(rail, frequency, rail change) of every half period inside [start, stop].
+    """(rail, frequency, rail change) of every period inside [start, stop].
 
     edges holds the rising and falling zero crossings of a differential
-    phase, whose halves are equal. Each half period is paired with the mean
-    rail over it, so a rail that moves slowly and steadily costs only the
-    curvature of f over that half period.
+    phase. Each period runs from one crossing to the next of the same
+    direction, one starting at every crossing, and is paired with the mean
+    rail over it. The halves of the extracted ring's period differ by about
+    0.6% at band 31 (ss, 125 C), so half periods alone alternate about the
+    ring's frequency.
     """
     edges = measure.window(np.sort(edges), start, stop)
-    if edges.size < 2:
+    if edges.size < 3:
         return np.zeros(0), np.zeros(0), np.zeros(0)
     levels, changes = [], []
-    for first, last in zip(edges[:-1], edges[1:]):
+    for first, last in zip(edges[:-2], edges[2:]):
         levels.append(measure.mean_value(time, rail, first, last))
         changes.append(float(np.interp(last, time, rail) - np.interp(first, time, rail)))
-    return np.array(levels), 0.5 / np.diff(edges), np.array(changes)
+    return np.array(levels), 1.0 / (edges[2:] - edges[:-2]), np.array(changes)
 
 
 def pairing_error(changes, slope, curvature):
-    """Largest relative error of pairing a half period with its mean rail.
+    """Largest relative error of pairing a period with its mean rail.
 
-    Over a half period in which the rail moves by dV, the frequency read is
+    Over a period in which the rail moves by dV, the frequency read is
     the mean of f over time, which differs from f at the mean rail by about
     dV^2 (slope^2 + curvature)/24, slope and curvature being those of ln f.
     """
@@ -354,7 +356,8 @@ def fit_white_flicker(freqs, psd):
     return max(float(solution[0]), 0.0), max(float(solution[1]), 0.0)
 
 
-def kick_sensitivity(edges, kicks, charges, period, before=3.2, after=(1.5, 4.8)):
+def kick_sensitivity(edges, kicks, charges, period, before=3.2, after=(1.5, 4.8),
+                     alternate=False):
     """Phase moved per unit charge of each kick.
 
     edges are the ring's zero crossings, spaced by period (a half period
@@ -362,7 +365,9 @@ def kick_sensitivity(edges, kicks, charges, period, before=3.2, after=(1.5, 4.8)
     within before periods ahead of a kick and from after[0] to after[1]
     periods behind it are fitted together by a quadratic in the edge count
     plus a step at the kick, so a slow drift of the rail does not read as a
-    phase step. Returns rad/C of each kick, for a phase of 2 pi a period.
+    phase step. With alternate, a term that changes sign from edge to edge
+    takes up halves of unequal length. Returns rad/C of each kick, for a
+    phase of 2 pi a period.
     """
     edges = np.asarray(edges, dtype=float)
     if period <= 0 or len(kicks) != len(charges) or len(kicks) == 0:
@@ -380,7 +385,10 @@ def kick_sensitivity(edges, kicks, charges, period, before=3.2, after=(1.5, 4.8)
         count_behind = ahead.size + skipped + np.arange(behind.size, dtype=float)
         count = np.concatenate([count_ahead, count_behind])
         step = np.concatenate([np.zeros(ahead.size), np.ones(behind.size)])
-        design = np.column_stack([np.ones_like(count), count, count ** 2, step])
+        columns = [np.ones_like(count), count, count ** 2, step]
+        if alternate:
+            columns.append((-1.0) ** count)
+        design = np.column_stack(columns)
         solution, *_ = np.linalg.lstsq(design, np.concatenate([ahead, behind]), rcond=None)
         gains.append(-2 * math.pi * solution[3] / period / charge)
     return np.array(gains)
@@ -791,7 +799,7 @@ def analyse_ring(bench, temp, windows, time, columns, fractions=None):
         volts = np.concatenate([v for v, _, _ in pieces])
         freqs = np.concatenate([f for _, f, _ in pieces])
         changes = np.concatenate([c for _, _, c in pieces])
-        # Half periods in which the rail moved too far for the ring's own slope
+        # Periods in which the rail moved too far for the ring's own slope
         # and curvature are not read as settled; near the rail where the ring
         # stops (ss, -40 C) these are the last few, which are left out.
         logs = np.log(freqs)
@@ -800,9 +808,9 @@ def analyse_ring(bench, temp, windows, time, columns, fractions=None):
         kept = errors <= PAIRING_MAX
         if kept.sum() < 0.8 * kept.size:
             raise CharacteriseError(f"{temp:g} C: band {code} moves its rail too fast for "
-                                    f"{(~kept).sum()} of {kept.size} half periods")
+                                    f"{(~kept).sum()} of {kept.size} periods")
         if not kept.all():
-            bench.note(f"ring {temp:g} C: band {code} leaves out {(~kept).sum()} half periods "
+            bench.note(f"ring {temp:g} C: band {code} leaves out {(~kept).sum()} periods "
                        f"from {volts[~kept].min():.3f} to {volts[~kept].max():.3f} V, where the "
                        f"rail moved too far for the ring's slope")
         volts, freqs, changes = volts[kept], freqs[kept], changes[kept]
@@ -1338,9 +1346,9 @@ def run_isf(bench, floor, band, period, step):
         raise CharacteriseError("too few ring edges before the first kick")
     measured_period = float(np.mean(np.diff(clean[-5:])))
 
-    # both crossings of the differential phase, half a period apart
+    # both crossings of the differential phase, about half a period apart
     gains = kick_sensitivity(both, kicks, charges, measured_period / 2,
-                             before=6.4, after=(3.0, 9.6)) / 2
+                             before=6.4, after=(3.0, 9.6), alternate=True) / 2
     phases = kick_phases(edges, kicks)
     gains, spikes = reject_spikes(phases, gains)
     if spikes.size:

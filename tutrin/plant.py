@@ -190,17 +190,20 @@ class Plant:
 # ------------------------------------------------------------------------------
 
 def netlist_hash(root):
-    """sha256 over the names and contents of root/spice/*.spice, in name order."""
+    """sha256 over the names and contents of root/spice/*.spice, in name order,
+    then of root/layout/*.py, from which the drawn ring's netlist is extracted."""
     folder = Path(root) / "spice"
     if not folder.is_dir():
         raise PlantError(f"{folder} is not a folder")
     files = sorted(folder.glob("*.spice"), key=lambda path: path.name)
     if not files:
         raise PlantError(f"{folder} holds no .spice file")
+    drawn = sorted((Path(root) / "layout").glob("*.py"), key=lambda path: path.name)
     digest = hashlib.sha256()
-    for path in files:
+    for path, name in [(path, path.name) for path in files] + \
+                      [(path, f"layout/{path.name}") for path in drawn]:
         data = path.read_bytes()
-        digest.update(path.name.encode() + b"\0" + str(len(data)).encode() + b"\0")
+        digest.update(name.encode() + b"\0" + str(len(data)).encode() + b"\0")
         digest.update(data)
     return digest.hexdigest()
 
@@ -213,5 +216,5 @@ def check_netlists(plant, root, name="the plant"):
     tree = netlist_hash(root)
     if plant.netlist_sha256 != tree:
         raise PlantError(f"{name} was characterised from other netlists (recorded "
-                         f"{plant.netlist_sha256[:12]}, spice/ now {tree[:12]}). Make it "
+                         f"{plant.netlist_sha256[:12]}, spice/ and layout/ now {tree[:12]}). Make it "
                          f"again with make plants.")
