@@ -51,9 +51,9 @@ def test_netlist_hash_follows_the_layout_script(tmp_path):
     reference = netlist_hash(tree(tmp_path / "base", base))
     drawn = tree(tmp_path / "drawn", base)
     (drawn / "layout").mkdir()
-    (drawn / "layout" / "ring.py").write_text("SIDE = 5.77\n")
+    (drawn / "layout" / "tutrin_ring.py").write_text("SIDE = 5.77\n")
     first = netlist_hash(drawn)
-    (drawn / "layout" / "ring.py").write_text("SIDE = 5.78\n")
+    (drawn / "layout" / "tutrin_ring.py").write_text("SIDE = 5.78\n")
     assert len({reference, first, netlist_hash(drawn)}) == 3
 
 

@@ -191,14 +191,14 @@ class Plant:
 
 def netlist_hash(root):
     """sha256 over the names and contents of root/spice/*.spice, in name order,
-    then of root/layout/*.py, from which the drawn ring's netlist is extracted."""
+    then of root/layout/tutrin_*.py, the scripts that draw the extracted cells."""
     folder = Path(root) / "spice"
     if not folder.is_dir():
         raise PlantError(f"{folder} is not a folder")
     files = sorted(folder.glob("*.spice"), key=lambda path: path.name)
     if not files:
         raise PlantError(f"{folder} holds no .spice file")
-    drawn = sorted((Path(root) / "layout").glob("*.py"), key=lambda path: path.name)
+    drawn = sorted((Path(root) / "layout").glob("tutrin_*.py"), key=lambda path: path.name)
     digest = hashlib.sha256()
     for path, name in [(path, path.name) for path in files] + \
                       [(path, f"layout/{path.name}") for path in drawn]:
