@@ -82,8 +82,8 @@ dividers inside the top level.
 2.1 Ring and bank
 -----------------
 
-Every ring node carries a 70 fF fixed MIM capacitor and its share of the
-five-bit bank. A bank tap is a MIM capacitor whose bottom plate is switched to
+Every ring node carries a 20 fF fixed MIM capacitor, its drawn wiring
+(section 7) and its share of the five-bit bank. A bank tap is a MIM capacitor whose bottom plate is switched to
 vss by an n-channel device, and a capacitor is in while its bit is low. While
 the switch is off, a weak p-channel device pulls the bottom plate up to VREG.
 Without it the plate had no DC path and took microseconds to settle after a
@@ -745,15 +745,129 @@ commit 5a4ac1c (schematic), drawn by ``python3 -m tutrin.plots lock``, the
 transistor run from its let-go. The ring's tuning is shown in
 doc/figures/tuning_tt.png, from the first cut's ring bench.
 
-7. Known limitations
+7. Layout
+=========
+
+The ring and its bank are the one drawn block. layout/tutrin_ring.py draws
+them with klayout.db from the kit's layers (``make gds`` writes
+build/gds/tutrin_ring.gds), and signoff/tutrin_ring.toml signs the cell off on
+its own with Magic's full DRC rules, the kit's KLayout deck, netgen LVS and the
+ring_alone bench. Every bench of signoff/tutrin.toml simulates the extracted
+ring in place of its schematic. The cell is 75.6 um wide and 149.4 um tall
+(11,295 um2). doc/figures/layout.png shows it, drawn from the GDS with
+``make layout-figure``.
+
+7.1 Floorplan
+-------------
+
+Stages 0 and 1 sit on the upper row, left to right, and stages 2 and 3 on the
+lower row as the same tile turned by 180 degrees, so the crossed return from
+stage 3 to stage 0 runs straight down the middle. A stage is one half-stage
+cell placed plain and mirrored: the low-threshold pull-downs at the inner edge
+with the fixed MIM over them, then the latch and forward pull-ups. Each ring
+node runs on a met4 spine that joins the top plates of its bank capacitors and
+ends at the cell's outer edge, where p0 to n3 are labelled. A bank tap is one
+cell a bit, its MIM over its own switch and pull-up, and the taps of a bit
+are placed alike on every phase. Bit 0 exists on stages 0 and 2 only, and its
+place stays empty on stages 1 and 3. The select inverters, hold, b0 to b4,
+vreg and vss are on the left edge, and vreg and vss run as met3 straps down
+both sides.
+
+7.2 Extraction
+--------------
+
+Magic extracts capacitance only, and writes each finger as a device of its
+own. The benches simulate that netlist with the fingers of each transistor
+merged into one device with nf fingers (``python3 -m tutrin.fingers``), which
+keeps every parasitic capacitor and returns the schematic's 160 devices. On
+ring_alone the merged netlist read within 0.23% of Magic's at all six
+points and took a fifth of the time (doc/notes/ring-extracted-fingers.md).
+The table gives the wiring capacitance on each ring node, summed from the
+merged netlist of commit cfa0087.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Node
+     - Wiring (fF)
+     - Node
+     - Wiring (fF)
+   * - p0
+     - 89.0
+     - n0
+     - 92.3
+   * - p1
+     - 80.1
+     - n1
+     - 80.0
+   * - p2
+     - 83.6
+     - n2
+     - 84.3
+   * - p3
+     - 79.4
+     - n3
+     - 79.5
+
+Stage 0 carries 9 to 12 fF more than the others, for the hold devices and
+their longer wires, and stage 2 about 4 fF more, for its bit-0 taps. About
+22 fF of each node is Magic's overlap of the met4 top-plate connection over
+the met3 bottom plate of the bank capacitors, which the capm plate between them
+would screen. It is left in the netlist, and adds about 4% to the bank.
+The halves of a period differ by about 0.6% at band 31 (ss, 125 C), and the
+characterisation reads whole periods for that reason
+(doc/notes/charac-unequal-half-periods.md).
+
+7.3 Re-centring
+---------------
+
+The extracted wiring of 80 to 92 fF a node replaced a 10 fF estimate, and the
+ring with the schematic's 70 fF fixed MIM ran about 8% slow. lock_window then
+read -7.4 mV at ss. The fixed MIM was cut to 20 fF (3.2 um a side) in the
+schematic and the layout together, after a run without it. The attempts are
+recorded in doc/notes/ring-layout-recentring.md, and the rows of the kept one
+are in the README's table.
+
+7.4 Drawn ring alone
+--------------------
+
+ring_alone holds the extracted ring on a 1.4 V bench rail behind 2 Ohm and
+1 nH with 200 pF of decoupling, at band 31, each phase pair driving its level
+shifter. The table gives f_high_mhz from ``signoff run
+signoff/tutrin_ring.toml`` at commit cfa0087 (extracted), against the
+specification's 500 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Corner
+     - -40 C (MHz)
+     - 125 C (MHz)
+   * - tt, 1.8 V
+     - 869.8
+     - 745.1
+   * - ss, 1.71 V
+     - 746.9
+     - 650.8
+   * - ff, 1.89 V
+     - 1015.8
+     - 857.4
+
+The same run reports zero DRC errors in Magic and in the KLayout deck, an LVS
+match, and the planted layout fault (bit 3's taps drawn at bit 2's MIM size)
+caught by LVS.
+
+8. Known limitations
 ====================
 
 The points below are known in this cut. Open rows and their figures are
 listed in ``signoff/pending``, which ``make test`` prints.
 
-- The duty-cycle corrector, the ring's layout and the OpenROAD flow of the
-  logic are not built, so the duty rows, the flow's slack and routing rows and
-  the power row with the corrector included are open.
+- The duty-cycle corrector and the OpenROAD flow of the logic are not built,
+  so the duty rows, the flow's slack and routing rows and the power row with
+  the corrector included are open.
 - lock_window is met at tt, ss and ff in the ``make plants`` run of section
   5.4, with 35.2 mV at ss, the least margin.
 - The band step reaches 3.74% (ss, -40 C), above the plan's 3% and
@@ -775,8 +889,6 @@ listed in ``signoff/pending``, which ``make test`` prints.
 - The temperature ramp makes no band step on the characterised plants, because
   a band's locked VREG moves 40 mV or less over -40 to 125 C. The band-step
   response is covered by the model's own tests.
-- The reference spur is judged on the schematic ring until the ring's layout
-  is extracted.
 - CI took 116 CPU-minutes of its 150 CPU-minute budget in the clean-clone
   .ci/run of commit 5a4ac1c, of which the loop bench took 61 (its transistor
   runs at reltol 1e-4). The same decks take 10 to 30% more or less CPU time

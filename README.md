@@ -9,8 +9,10 @@ of that rail so that the loop gain stays nearly constant over corners, bands and
 N. The analog loop is built as transistor schematics. The control logic (band
 calibration, lock detection and temperature tracking) is SystemVerilog, and an
 edge-by-edge Python model, fed by block characterisation at each corner, judges
-bandwidth, peaking, jitter and the temperature ramp. The ring layout, the
-OpenROAD flow of the logic and the duty-cycle corrector are not built yet.
+bandwidth, peaking, jitter and the temperature ramp. The ring and its bank
+are drawn by a klayout.db script, signed off on their own (DRC, LVS and the
+drawn ring's row), and every bench simulates the extracted ring. The OpenROAD
+flow of the logic and the duty-cycle corrector are not built yet.
 The design is described in the datasheet (doc/datasheet.rst).
 
 ## 1. Block diagram
@@ -121,10 +123,13 @@ doc/runs/, whose README names the target of each file.
 | `make crossings`, `make crossings-io` | Each block's shortest bench at the crossings of the specification's ranges |
 | `make loop-full` | The whole transistor loop from the preset at tt, ss and ff, recorded |
 | `make tuning` | Tuning curves |
+| `make gds` | Draws the ring (build/gds/tutrin_ring.gds), extracts it with Magic and merges its fingers into build/extracted/tutrin_ring_merged.spice; `make build` does this too |
+| `make layout-figure` | Draws doc/figures/layout.png from the GDS |
 
 The project needs these tools on the machine: `signoff` (the sign-off
-command), ngspice 45, Icarus Verilog 13, Yosys with read_slang, Python 3.11
-with venv, make, and the SKY130 PDK under `$PDK_ROOT`. The Python packages
+command), ngspice 45, Icarus Verilog 13, Yosys with read_slang, Magic,
+netgen, KLayout with its Python module in the Python named by `$PYTHON_EXE`,
+Python 3.11 with venv, make, and the SKY130 PDK under `$PDK_ROOT`. The Python packages
 (numpy, numba, cocotb, pytest, matplotlib) are installed from requirements.txt. Only a last line of `SIGNOFF PASS` from `signoff run` is a
 sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list, which is printed by `make test`.
@@ -136,6 +141,7 @@ list, which is printed by `make test`.
 | spice/ | One SPICE cell a block, and tutrin_top.spice joining them |
 | bench/ | ngspice testbenches, signoff decks and standalone decks |
 | rtl/ | Control logic in SystemVerilog, one module a file |
+| layout/ | The ring's layout script (klayout.db) and the figure script |
 | tutrin/ | Edge model, characterisation, Python copy of the logic, command benches (model, loop, supply, logic), measurements, plots |
 | signoff/ | Configuration, the locked limits copy and the pending list |
 | tests/ | pytest tests, the cocotb logic testbench (tests/logic), planted faults (tests/faults) and test inputs (tests/cases) |

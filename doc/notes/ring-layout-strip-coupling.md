@@ -14,7 +14,7 @@ high), so drain and source met1 never run side by side. The li1 that carries cur
 to the met1 is at most 4.4 um long, which adds a few ohms to a strip that serves two
 fingers of about 2 kOhm each. The same split is used on the hold devices. The wiring
 capacitance on the ring nodes fell to 82.5 to 95.4 fF, of which about 22.5 fF is
-Magic's met4-to-met3 overlap inside the bank capacitors (next note).
+Magic's met4-to-met3 overlap inside the bank capacitors (below).
 
 Magic counts the met4 top-plate connection over each MIM against the met3 bottom
 plate at 0.084 fF/um2, although the capm plate lies between them. On a bank tap this
