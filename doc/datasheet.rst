@@ -130,10 +130,10 @@ table below lists the bank.
 
 The bank is sized so that band 31 at the window's top less 20 mV and band 0
 at its floor plus 20 mV reach beyond 500 and 400 MHz by 3% or more at every
-corner and at both temperature ends, which leaves room for the layout. The
-table gives these end bands from ``make ring-window`` (bench/ring_window.sp,
-schematic, recorded in doc/runs/ring_window.txt by commit 9a93512), each on a
-settled rail set through the filter's preset.
+corner and at both temperature ends. The table gives these end bands from
+``make ring-window`` (bench/ring_window.sp, extracted ring of commit cfa0087,
+recorded in doc/runs/ring_window.txt), each on a settled rail set through the
+filter's preset.
 
 .. list-table::
    :header-rows: 1
@@ -145,30 +145,30 @@ settled rail set through the filter's preset.
      - Band 0, 125 C (MHz)
      - Band 31, 125 C (MHz)
    * - tt, 1.8 V
-     - 198.8
-     - 756.8
-     - 265.2
-     - 675.4
+     - 191.4
+     - 764.0
+     - 256.0
+     - 680.9
    * - ss, 1.71 V
-     - 81.6
-     - 524.9
-     - 180.1
-     - 522.7
+     - 79.3
+     - 537.7
+     - 175.4
+     - 534.0
    * - ff, 1.89 V
-     - 356.8
-     - 1010.5
-     - 378.6
-     - 855.0
+     - 340.3
+     - 1006.2
+     - 362.2
+     - 851.3
 
 The wider span makes the band step larger, because a binary bank of 31 equal
 steps gives a step near (span - 1)/31 at the fast end. The ring bench reads
 each band from 3.5 band-0 periods into a window of 7.2 band-0 periods, since
-the pull-ups move the rail for longer after a band change. Its largest step
-is 3.74% at ss, -40 C, and 2.6 to 3.2% at the other corners and temperature
-ends (clean-clone run of commit 45f7e05, schematic). This is above the 3% of
-the plan and within the specification's 4.5%. With the earlier windows of
-5.2 periods read from 1.5 periods in, the same ring read 3.92% at ss, -40 C
-(``signoff sim``, commit e6afbe5).
+the pull-ups move the rail for longer after a band change. On the extracted
+ring its largest step is 4.13% at ss, -40 C (band 30 to 31 at 1.0 V), and
+3.4 to 3.9% at the other corners and temperature ends (``signoff sim`` of
+the ring bench, commit cfa0087). This is above the 3% of the plan and within
+the specification's 4.5%. The schematic ring with 70 fF of fixed MIM and
+estimated wiring read 3.74% at ss, -40 C (clean-clone run of commit 45f7e05).
 
 3. Control logic
 ================
