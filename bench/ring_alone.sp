@@ -83,5 +83,6 @@ if ta > 0 & tb > ta & tc > tb
 else
   echo "ERROR: the ring made fewer than 33 cycles after 40 ns"
 end
+rusage time
 .endc
 .end
