@@ -504,10 +504,11 @@ an estimate from .noise and the impulse sensitivity function.
      - 763
      -
 
-These figures are of the first bank. The plants with the wider bank, the tap
-pull-ups and the netlist hash were made again by ``make plants`` (model, on
-characterisation of the schematics), and doc/runs/characterisation.txt holds
-that run. The table gives the window margin and the loop figures from it.
+These figures are of the first bank. The plants were made again by ``make
+plants`` on commit 0053267 (model, on characterisation of the schematic blocks
+and the extracted ring with its 20 fF fixed MIM), and
+doc/runs/characterisation.txt holds that run. The table gives the window
+margin and the loop figures from it.
 
 .. list-table::
    :header-rows: 1
@@ -519,29 +520,29 @@ that run. The table gives the window margin and the loop figures from it.
      - ff
      - Limit
    * - Window margin of the searched lock point (mV)
-     - 118.3
-     - 35.2
-     - 56.2
+     - 117.3
+     - 42.6
+     - 81.7
      - 20 or more
    * - Bandwidth, lowest to highest (MHz)
-     - 1.20 to 1.39
-     - 1.21 to 1.41
+     - 1.19 to 1.39
+     - 1.22 to 1.41
      - 1.24 to 1.44
      - 0.8 to 2.5
    * - Peaking (dB)
      - 1.09
-     - 0.87
-     - 1.35
+     - 0.86
+     - 1.34
      - 2
    * - Jitter, estimate (ps rms)
      - 10.1
-     - 9.5
+     - 9.7
      - 8.9
      - 15 at ss
    * - Cold start (us)
-     - 9.56
-     - 8.92
-     - 9.56
+     - 9.24
+     - 7.64
+     - 7.96
      - 10 (stretch)
 
 6. Closed loop on transistors
@@ -634,10 +635,8 @@ CPU time at tt from 900 to 1595 s.
 -----------
 
 The table gives each corner's figures from the clean-clone CI run of commit
-5a4ac1c (loop bench, schematic, with the widened bank and its pull-ups, the
-transistor run at reltol 1e-4). The
-static phase error is a stretch row, and the reference spur is judged on the
-schematic ring until the layout is extracted.
+ab0b3f0 (loop bench, schematic blocks with the extracted ring, the transistor
+run at reltol 1e-4). The static phase error is a stretch row.
 
 .. list-table::
    :header-rows: 1
@@ -656,27 +655,27 @@ schematic ring until the layout is extracted.
      -
      - edge model's search
    * - Divided phase error pk-pk (ps)
-     - 9.48
-     - 5.26
-     - 5.76
+     - 8.63
+     - 9.27
+     - 6.57
      - 100
      - settling
    * - Frequency error (ppm)
-     - 13.2
-     - 6.9
-     - 8.2
+     - 11.9
+     - 12.3
+     - 8.7
      - 100
      - settling
    * - Cycles to settle
      - 80
-     - 100
+     - 80
      - 80
      - 300
      - settling
    * - Held ring error at the let-go (ppm)
-     - -11
-     - -17
-     - -20
+     - -5
+     - -31
+     - +5
      - 100
      - transistor
    * - Drift test met at cycle
@@ -686,9 +685,9 @@ schematic ring until the layout is extracted.
      - 60
      - transistor
    * - Count error over 20 cycles (output cycles)
-     - 0.0059
-     - 0.0034
-     - 0.0020
+     - 0.0056
+     - 0.0035
+     - 0.0026
      - 0.5
      - transistor
    * - Correction after the 1 ns step (%)
@@ -698,52 +697,54 @@ schematic ring until the layout is extracted.
      - right sign
      - transistor
    * - Model against transistors (%)
-     - 1.76
-     - 2.61
-     - 1.53
+     - 1.67
+     - 2.40
+     - 1.57
      - 20
      - transistor and model
    * - Supply power (mW)
-     - 11.92
-     - 11.14
-     - 13.15
+     - 11.97
+     - 10.89
+     - 13.85
      - 30 at tt, corrector included
      - transistor
    * - Static phase error (ps)
-     - -12.3
-     - -47.1
-     - +2.0
+     - -12.5
+     - -44.5
+     - +1.2
      - 100 (stretch)
      - transistor
    * - Reference spur, edge times (dBc)
-     - -76.7
-     - -76.4
-     - -87.2
+     - -81.5
+     - -73.0
+     - -87.4
      - -35, extracted ring
      - transistor
    * - Reference spur, rail ripple and Kvco (dBc)
-     - -80.4
-     - -77.5
-     - -87.8
+     - -81.1
+     - -76.4
+     - -85.8
      -
      - transistor
    * - CPU time of the bench (s)
-     - 1264
-     - 1273
-     - 1128
+     - 1355
+     - 1304
+     - 1162
      -
      -
 
-The two spur estimates agree within 3.7 dB at every corner, which is
-consistent with a sideband set by the rail's 25 MHz ripple. At the default reltol (CI run of
-commit 45f7e05) they had differed by up to 12 dB at ff. The ss run with the first bank
-(development run of commit 00376b2) missed the drift test, because the off
-taps' bottom plates crept (section 2.1).
+The two spur estimates agree within 3.4 dB at every corner, which is
+consistent with a sideband set by the rail's 25 MHz ripple. On the schematic
+ring (clean-clone CI run of commit 5a4ac1c) the edge-time spur read -76.7,
+-76.4 and -87.2 dBc and the static phase -12.3, -47.1 and +2.0 ps. The run
+of commit a3777ec gave the same figures with 1916, 1782 and 1635 s of CPU
+time (doc/notes/ring-extracted-cpu.md).
 
 doc/figures/lock_tt.png shows both runs at tt from the clean-clone CI run of
-commit 5a4ac1c (schematic), drawn by ``python3 -m tutrin.plots lock``, the
-transistor run from its let-go. The ring's tuning is shown in
-doc/figures/tuning_tt.png, from the first cut's ring bench.
+commit 5a4ac1c (schematic ring), drawn by ``python3 -m tutrin.plots lock``,
+the transistor run from its let-go. It was not drawn again for the extracted
+ring. The ring's tuning is shown in doc/figures/tuning_tt.png, from the first
+cut's ring bench.
 
 7. Layout
 =========
@@ -835,8 +836,8 @@ are in the README's table.
 ring_alone holds the extracted ring on a 1.4 V bench rail behind 2 Ohm and
 1 nH with 200 pF of decoupling, at band 31, each phase pair driving its level
 shifter. The table gives f_high_mhz from ``signoff run
-signoff/tutrin_ring.toml`` at commit cfa0087 (extracted), against the
-specification's 500 MHz.
+signoff/tutrin_ring.toml`` in the clean-clone CI run of commit ab0b3f0
+(extracted), against the specification's 500 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -869,9 +870,11 @@ listed in ``signoff/pending``, which ``make test`` prints.
   so the duty rows, the flow's slack and routing rows and the power row with
   the corrector included are open.
 - lock_window is met at tt, ss and ff in the ``make plants`` run of section
-  5.4, with 35.2 mV at ss, the least margin.
-- The band step reaches 3.74% (ss, -40 C), above the plan's 3% and
-  within the specification's 4.5%.
+  5.4, with 42.6 mV at ss, the least margin.
+- The band step reaches 4.13% on the extracted ring (ss, -40 C, band 30 to
+  31 at 1.0 V), above the plan's 3% and within the specification's 4.5%.
+- The supply figure reads 0.091% at ss against 0.1% in the clean-clone run of
+  commit ab0b3f0 (extracted ring), against 0.059% on the schematic ring.
 - The bank's pull-ups settle in about 180 ns after a band step at ss, 125 C
   (scratch copies of bench/ring_window.sp, schematic). Their resistance is
   estimated from an operating point to be 9 to 18 times higher at -40 C,
@@ -889,8 +892,9 @@ listed in ``signoff/pending``, which ``make test`` prints.
 - The temperature ramp makes no band step on the characterised plants, because
   a band's locked VREG moves 40 mV or less over -40 to 125 C. The band-step
   response is covered by the model's own tests.
-- CI took 116 CPU-minutes of its 150 CPU-minute budget in the clean-clone
-  .ci/run of commit 5a4ac1c, of which the loop bench took 61 (its transistor
-  runs at reltol 1e-4). The same decks take 10 to 30% more or less CPU time
-  from one run to the next on this machine, so a slow run could come near
-  the budget.
+- The clean-clone run of commit ab0b3f0 took 116 CPU-minutes of its 150
+  CPU-minute budget. The run of commit a3777ec, with the same decks but one
+  printed line, summed 168 CPU-minutes over its benches earlier the same day,
+  when the ring bench of an older commit ran 1.75 times slower than in its
+  own CI run, so a slow run on this machine can pass the budget
+  (doc/notes/ring-extracted-cpu.md).

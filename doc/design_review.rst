@@ -314,7 +314,9 @@ it. Figures come from the schematics unless the model is named.
        1.4 V along its local slope from 1.05 and 1.35 V points. f_high reads
        576.0 MHz at ss, 125 C, and f_high at ss over f_low at ff is 1.76.
      - range_low, range_high, band_overlap, band_step at every corner and
-       both temperature ends.
+       both temperature ends, on the extracted ring. ring_fastest on the drawn
+       ring alone reads 650.8 MHz at ss, 125 C (signoff/tutrin_ring.toml,
+       commit cfa0087).
    * - R4-5
      - Cycling the regulator without hold restarted a stopped ring from its
        DC point.
@@ -695,7 +697,10 @@ were repaired.
        once the layout is extracted.
      - The drawn fingers (nf, shared drains) in tutrin_ring's schematic,
        under the ring bench's range rows and bench/ring_window.sp. The
-       bottom-plate estimate is dropped once the layout is extracted.
+       extracted ring carries 80 to 92 fF of wiring a node and ran about 8%
+       slower than the schematic with its 70 fF fixed MIM; the MIM was cut
+       to 20 fF (doc/notes/ring-layout-recentring.md). The wire and
+       bottom-plate estimates are gone from the ring's schematic.
    * - R7-10
      - At tt, in the transistor run before it had settled, the 25 MHz
        sideband read -48.0 dBc from the output's edge times and -49.3 dBc
@@ -708,8 +713,8 @@ were repaired.
      - spur_dbc from the edge times of clk_p over the transistor run's 20
        drift-tested cycles, behind the package model. The clean-clone run
        of commit 45f7e05 read -86.0, -72.6 and -74.7 dBc at tt, ss and ff
-       (schematic ring). The
-       reference_spur row is judged on the extracted ring once it is drawn.
+       (schematic ring). On the extracted ring the clean-clone run of
+       commit ab0b3f0 read -81.5, -73.0 and -87.4 dBc.
    * - R7-11
      - The bottom plates of the off bank taps had no DC path and crept for
        microseconds after a start or a band change. In the loop bench at ss

@@ -60,7 +60,7 @@ def test_a_met_row_shows_what_signoff_reported(run, config):
     row = rows_of(run, config)["range_high"]
     assert row == {"row": "range_high", "limit": "at least 500", "worst": "573.2",
                    "unit": "MHz", "where": "ss temp=125", "verdict": "met",
-                   "source": "schematic", "run": "signoff run, bench ring"}
+                   "source": "schematic, extracted ring", "run": "signoff run, bench ring"}
 
 
 def test_negative_values_keep_signoffs_verdict(run, config):
@@ -141,7 +141,8 @@ def test_an_error_item_could_not_run(run, config):
 
 def test_source_follows_the_bench_and_netlist(run, config):
     rows = rows_of(run, config)
-    assert rows["range_high"]["source"] == "schematic"
+    assert rows["range_high"]["source"] == "schematic, extracted ring"
+    assert rows["lock_typical"]["source"] == "schematic"
     assert rows["reference_spur"]["source"] == "extracted layout"
     assert rows["setup_slack"]["source"] == "routed logic"
     assert rows["logic_bench"]["source"] == "RTL"
@@ -157,8 +158,13 @@ def test_main_rewrites_only_the_marked_part(run, config, tmp_path):
     assert text.endswith(results.END + "\n\nAfter.\n")
     assert "old table" not in text
     assert "Verdict of the run: SIGNOFF FAIL (signoff 1.6c)." in text
-    assert ("| range_high | at least 500 | 573.2 | MHz | ss temp=125 | met | schematic | "
-            "signoff run, bench ring |") in text
+    assert ("| range_high | at least 500 | 573.2 | MHz | ss temp=125 | met | "
+            "schematic, extracted ring | signoff run, bench ring |") in text
+
+
+def test_drawn_cells_of_each_bench(config):
+    assert results.drawn_cells(config) == {"ring": ["tutrin_ring"], "model": ["tutrin_ring"],
+                                           "loop": []}
 
 
 # ------------------------------------------------------------------------------

@@ -56,6 +56,23 @@ def spec_rows(config):
     return found
 
 
+def drawn_cells(config):
+    """{bench: drawn cells it simulates}, from the configuration's cells with a
+    layout key and each bench's cell list or its deck's includes of spice/."""
+    config = Path(config)
+    data = _load(config, tomllib.loads, tomllib.TOMLDecodeError, "configuration")
+    drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    found = {}
+    for bench in data.get("bench", []):
+        cells = bench.get("cell", [])
+        cells = {cells} if isinstance(cells, str) else set(cells)
+        if "deck" in bench:
+            deck = _project_path(config, bench["deck"]).read_text()
+            cells |= set(re.findall(r"^\s*\.include\s+\S*spice/(\w+)\.spice\s*$", deck, re.M | re.I))
+        found[bench["name"]] = sorted(cells & drawn)
+    return found
+
+
 def _load(path, parse, errors, what):
     """A file's parsed text; a missing or unparsable file is an error."""
     if not path.is_file():
@@ -194,18 +211,26 @@ def verdict(row, report, status):
     return f"{ITEM_VERDICTS[item['status']]} ({status})"
 
 
-def source(row, netlists):
+def source(row, netlists, drawn=None):
+    """Where a row's figure comes from. signoff's values file calls a bench's
+    netlist the schematic while any of its cells is one, so a drawn cell that
+    the bench simulates extracted is named from the configuration."""
     if row["name"] not in netlists:
         return ""
     bench = row["figure"].split(".")[0]
+    extracted = ", ".join(f"extracted {cell.removeprefix('tutrin_')}"
+                          for cell in (drawn or {}).get(bench, []))
     if bench in BENCH_SOURCE:
-        return BENCH_SOURCE[bench]
+        return ", ".join(filter(None, [BENCH_SOURCE[bench], extracted]))
     if bench not in TRANSISTOR_BENCHES:
         raise ResultsError(f"no source known for the bench {bench} of {row['name']}")
     found = set(netlists[row["name"]])
     if len(found) != 1:
         raise ResultsError(f"the row {row['name']} mixes {', '.join(sorted(found))}")
-    return found.pop()
+    netlist = found.pop()
+    if netlist == "schematic" and extracted:
+        return f"schematic, {extracted}"
+    return netlist
 
 
 def results(run, config, pending=None):
@@ -214,6 +239,7 @@ def results(run, config, pending=None):
     table = read_table(run)
     netlists = read_netlists(run)
     rows = spec_rows(config)
+    drawn = drawn_cells(config)
     own = read_pending(Path(config).parent / "pending" if pending is None else pending)
     if len(table) != len(rows):
         raise ResultsError(f"{len(table)} table lines for {len(rows)} specification rows")
@@ -233,7 +259,7 @@ def results(run, config, pending=None):
             "unit": line["Unit"],
             "where": line["Where"],
             "verdict": judged,
-            "source": source(row, netlists),
+            "source": source(row, netlists, drawn),
             "run": f"signoff run, bench {bench}",
         })
     return report, found

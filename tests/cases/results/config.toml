@@ -4,6 +4,24 @@
 
 include = "tests/cases/results/limits.toml"
 
+[[cell]]
+name   = "tutrin_ring"
+layout = "build/gds/tutrin_ring.gds"
+
+[[bench]]
+name = "ring"
+deck = "tests/cases/results/ring.sp"
+
+[[bench]]
+name = "model"
+command = "python3 -m tutrin.modelbench"
+cell = ["tutrin_cp", "tutrin_ring"]
+
+[[bench]]
+name = "loop"
+command = "python3 -m tutrin.loopbench"
+cell = "tutrin_cp"
+
 [[spec]]
 name    = "logic_bench"
 figure  = "logic.failures"
