@@ -4,22 +4,58 @@
 
 import hashlib
 import json
+import os
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from test_model import synthetic_plant
-from tutrin.plant import Plant, PlantError, check_netlists, netlist_hash
+from tutrin import fingers
+from tutrin.plant import (MERGE_SOURCES, MERGED, Plant, PlantError, check_netlists,
+                          netlist_hash)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
+RING = b".subckt tutrin_ring vreg vss\n.ends\n"
+MERGED_RING = b"* merged\n.subckt tutrin_ring vreg vss\nC0 vreg vss 1f\n.ends\n"
 
-def tree(root, files):
+# two pull-up fingers and a pull-down, as Magic writes them
+MAGIC = """* cell, extracted by Magic
+.subckt cell vreg vss a y
+X0 y a vreg vreg sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
+X1 vreg a y vreg sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
+X2 y a vreg vreg sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
+X3 y a vss vss sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
+C0 y vss 1.5f
+.ends
+"""
+
+
+def age(path, seconds):
+    stamp = path.stat().st_mtime_ns - int(seconds * 1e9)
+    os.utime(path, ns=(stamp, stamp))
+
+
+def tree(root, files, merged=MERGED_RING):
+    """A project tree with spice files, the merge's sources and a merged netlist
+    written after them, as make build leaves it."""
     folder = root / "spice"
     folder.mkdir(parents=True)
     for name, data in files.items():
         (folder / name).write_bytes(data)
+    sources = {"spice/tutrin_ring.spice": RING, "layout/tutrin_ring.py": b"SIDE = 5.77\n",
+               "tutrin/fingers.py": b"GEOMETRY = ()\n"}
+    for name, data in sources.items():
+        path = root / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if not path.exists():
+            path.write_bytes(data)
+        age(path, 10)
+    (root / MERGED).parent.mkdir(parents=True, exist_ok=True)
+    if merged is not None:
+        (root / MERGED).write_bytes(merged)
     return root
 
 
@@ -33,6 +69,14 @@ def test_committed_plant_matches_the_netlists(corner):
     check_netlists(Plant.from_json(path), ROOT, path.name)
 
 
+def test_hashed_netlist_is_the_one_the_benches_simulate():
+    config = tomllib.loads((ROOT / "signoff" / "tutrin.toml").read_text())
+    ring = [cell for cell in config["cell"] if cell["name"] == "tutrin_ring"]
+    assert [cell["extracted"] for cell in ring] == [str(MERGED)]
+    for name in MERGE_SOURCES:
+        assert (ROOT / name).is_file()
+
+
 # ------------------------------------------------------------------------------
 # Hash
 # ------------------------------------------------------------------------------
@@ -41,20 +85,82 @@ def test_netlist_hash_known_answer(tmp_path):
     root = tree(tmp_path, {"b.spice": b".subckt b\n", "a.spice": b".subckt a x\n",
                            "notes.txt": b"not a netlist"})
     digest = hashlib.sha256()
-    for name, data in ((b"a.spice", b".subckt a x\n"), (b"b.spice", b".subckt b\n")):
+    for name, data in ((b"a.spice", b".subckt a x\n"), (b"b.spice", b".subckt b\n"),
+                       (b"tutrin_ring.spice", RING),
+                       (b"build/extracted/tutrin_ring_merged.spice", MERGED_RING)):
         digest.update(name + b"\0" + str(len(data)).encode() + b"\0" + data)
     assert netlist_hash(root) == digest.hexdigest()
+    assert netlist_hash(root) == \
+        "f13ae345663f801916bba2a73bcdcc7ab68e1b8b5f81b3cfba3e5aeaba92e3b2"
 
 
-def test_netlist_hash_follows_the_layout_script(tmp_path):
-    base = {"a.spice": b"R1 a b 1k\n"}
-    reference = netlist_hash(tree(tmp_path / "base", base))
-    drawn = tree(tmp_path / "drawn", base)
-    (drawn / "layout").mkdir()
-    (drawn / "layout" / "tutrin_ring.py").write_text("SIDE = 5.77\n")
-    first = netlist_hash(drawn)
-    (drawn / "layout" / "tutrin_ring.py").write_text("SIDE = 5.78\n")
-    assert len({reference, first, netlist_hash(drawn)}) == 3
+@pytest.mark.parametrize("position", [0, len(MERGED_RING) // 2, len(MERGED_RING) - 1])
+def test_netlist_hash_follows_every_byte_of_the_merged_netlist(tmp_path, position):
+    reference = netlist_hash(tree(tmp_path / "base", {}))
+    changed = bytearray(MERGED_RING)
+    changed[position] ^= 0x01
+    assert netlist_hash(tree(tmp_path / "changed", {}, bytes(changed))) != reference
+    assert netlist_hash(tree(tmp_path / "longer", {}, MERGED_RING + b"\n")) != reference
+
+
+def test_netlist_hash_tells_the_merged_netlist_from_a_schematic(tmp_path):
+    moved = netlist_hash(tree(tmp_path / "moved", {"a.spice": MERGED_RING}, b""))
+    assert moved != netlist_hash(tree(tmp_path / "base", {"a.spice": b""}))
+
+
+def test_changed_finger_merge_fails_the_check(tmp_path, monkeypatch):
+    root = tree(tmp_path / "tree", {}, merged=None)
+    magic = tmp_path / "magic.spice"
+    magic.write_text(MAGIC)
+    assert fingers.main(["fingers", str(magic), str(root / MERGED)]) == 0
+    first = (root / MERGED).read_text()
+    plant = synthetic_plant(netlist_sha256=netlist_hash(root))
+    check_netlists(plant, root)
+
+    # a merge that rounds the summed junction geometry to three digits
+    monkeypatch.setattr(fingers, "number", lambda value: f"{value:.3g}")
+    assert fingers.main(["fingers", str(magic), str(root / MERGED)]) == 0
+    assert "ad=0.3654" in first and (root / MERGED).read_text() != first
+    with pytest.raises(PlantError, match="other netlists"):
+        check_netlists(plant, root)
+
+
+@pytest.mark.parametrize("source", MERGE_SOURCES)
+def test_merge_sources_are_not_hashed_but_a_stale_merge_is_refused(tmp_path, source):
+    root = tree(tmp_path, {})
+    reference = netlist_hash(root)
+    (root / source).write_bytes((root / source).read_bytes() + b"# edited\n")
+    age(root / MERGED, 5)
+    with pytest.raises(PlantError, match=f"older than {source}"):
+        netlist_hash(root)
+    with pytest.raises(PlantError, match="older than"):
+        check_netlists(synthetic_plant(netlist_sha256=reference), root)
+
+    # rebuilt, and the merged netlist came out the same
+    (root / MERGED).write_bytes(MERGED_RING)
+    age(root / source, 10)
+    if source.startswith("spice/"):
+        assert netlist_hash(root) != reference
+    else:
+        assert netlist_hash(root) == reference
+
+
+def test_missing_merged_netlist_fails(tmp_path):
+    root = tree(tmp_path, {"a.spice": b"* a\n"})
+    plant = synthetic_plant(netlist_sha256=netlist_hash(root))
+    (root / MERGED).unlink()
+    with pytest.raises(PlantError, match="make build"):
+        netlist_hash(root)
+    with pytest.raises(PlantError, match="tutrin_ring_merged.spice is missing"):
+        check_netlists(plant, root)
+
+
+@pytest.mark.parametrize("source", MERGE_SOURCES)
+def test_missing_merge_source_fails(tmp_path, source):
+    root = tree(tmp_path, {"a.spice": b"* a\n"})
+    (root / source).unlink()
+    with pytest.raises(PlantError, match=f"{source} missing"):
+        netlist_hash(root)
 
 
 def test_netlist_hash_follows_every_byte_and_name(tmp_path):

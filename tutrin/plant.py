@@ -189,19 +189,43 @@ class Plant:
 # Netlists a plant was made from
 # ------------------------------------------------------------------------------
 
+# netlist of the drawn ring that every bench simulates (extracted in signoff/tutrin.toml)
+MERGED = Path("build/extracted/tutrin_ring_merged.spice")
+
+# files make builds the merged netlist from
+MERGE_SOURCES = ("layout/tutrin_ring.py", "spice/tutrin_ring.spice", "tutrin/fingers.py")
+
+
 def netlist_hash(root):
     """sha256 over the names and contents of root/spice/*.spice, in name order,
-    then of root/layout/tutrin_*.py, the scripts that draw the extracted cells."""
-    folder = Path(root) / "spice"
+    then of the merged netlist of the drawn ring."""
+    root = Path(root)
+    folder = root / "spice"
     if not folder.is_dir():
         raise PlantError(f"{folder} is not a folder")
     files = sorted(folder.glob("*.spice"), key=lambda path: path.name)
     if not files:
         raise PlantError(f"{folder} holds no .spice file")
-    drawn = sorted((Path(root) / "layout").glob("tutrin_*.py"), key=lambda path: path.name)
+
+    # The drawing script and the finger merge reach the benches only through
+    # the merged netlist, so they are not hashed themselves. Hashing them too
+    # would mark every plant stale after an edit that moves no simulated
+    # device or capacitor. A merged netlist older than any of them may not be
+    # their output, so it is refused instead.
+    merged = root / MERGED
+    if not merged.is_file():
+        raise PlantError(f"{merged} is missing. Make it with make build.")
+    missing = [name for name in MERGE_SOURCES if not (root / name).is_file()]
+    if missing:
+        raise PlantError(f"{', '.join(missing)} missing under {root}")
+    built = merged.stat().st_mtime_ns
+    stale = [name for name in MERGE_SOURCES if (root / name).stat().st_mtime_ns > built]
+    if stale:
+        raise PlantError(f"{merged} is older than {', '.join(stale)}. Make it again "
+                         f"with make build.")
+
     digest = hashlib.sha256()
-    for path, name in [(path, path.name) for path in files] + \
-                      [(path, f"layout/{path.name}") for path in drawn]:
+    for path, name in [(path, path.name) for path in files] + [(merged, str(MERGED))]:
         data = path.read_bytes()
         digest.update(name.encode() + b"\0" + str(len(data)).encode() + b"\0")
         digest.update(data)
@@ -209,12 +233,12 @@ def netlist_hash(root):
 
 
 def check_netlists(plant, root, name="the plant"):
-    """Raise unless the plant records the hash of root's spice/ files."""
+    """Raise unless the plant records the hash of root's netlists."""
     if not plant.netlist_sha256:
         raise PlantError(f"{name} records no netlist hash, so it predates the hash. "
                          f"Make it again with make plants.")
     tree = netlist_hash(root)
     if plant.netlist_sha256 != tree:
         raise PlantError(f"{name} was characterised from other netlists (recorded "
-                         f"{plant.netlist_sha256[:12]}, spice/ and layout/ now {tree[:12]}). Make it "
-                         f"again with make plants.")
+                         f"{plant.netlist_sha256[:12]}, spice/ and the merged ring now "
+                         f"{tree[:12]}). Make it again with make plants.")
