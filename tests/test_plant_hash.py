@@ -21,7 +21,7 @@ CASES = ROOT / "tests" / "cases"
 RING = b".subckt tutrin_ring vreg vss\n.ends\n"
 MERGED_RING = b"* merged\n.subckt tutrin_ring vreg vss\nC0 vreg vss 1f\n.ends\n"
 
-# two pull-up fingers and a pull-down, as Magic writes them
+# three pull-up fingers and a pull-down, as Magic writes them
 MAGIC = """* cell, extracted by Magic
 .subckt cell vreg vss a y
 X0 y a vreg vreg sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
