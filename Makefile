@@ -104,7 +104,7 @@ logic: venv
 
 test: build synth unit signoff pending
 
-unit: venv
+unit: venv build/extracted/tutrin_ring_merged.spice
 	$(PYTHON) -m pytest -q tests
 
 # Two simulations at a time, as on a two-core machine. On this eight-way

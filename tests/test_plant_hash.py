@@ -4,7 +4,6 @@
 
 import hashlib
 import json
-import os
 import tomllib
 from pathlib import Path
 
@@ -12,8 +11,7 @@ import pytest
 
 from test_model import synthetic_plant
 from tutrin import fingers
-from tutrin.plant import (MERGE_SOURCES, MERGED, Plant, PlantError, check_netlists,
-                          netlist_hash)
+from tutrin.plant import MERGED, Plant, PlantError, check_netlists, netlist_hash
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -33,26 +31,12 @@ C0 y vss 1.5f
 """
 
 
-def age(path, seconds):
-    stamp = path.stat().st_mtime_ns - int(seconds * 1e9)
-    os.utime(path, ns=(stamp, stamp))
-
-
 def tree(root, files, merged=MERGED_RING):
-    """A project tree with spice files, the merge's sources and a merged netlist
-    written after them, as make build leaves it."""
+    """A project tree with spice files and a merged netlist, as make build leaves it."""
     folder = root / "spice"
     folder.mkdir(parents=True)
-    for name, data in files.items():
+    for name, data in {"tutrin_ring.spice": RING, **files}.items():
         (folder / name).write_bytes(data)
-    sources = {"spice/tutrin_ring.spice": RING, "layout/tutrin_ring.py": b"SIDE = 5.77\n",
-               "tutrin/fingers.py": b"GEOMETRY = ()\n"}
-    for name, data in sources.items():
-        path = root / name
-        path.parent.mkdir(parents=True, exist_ok=True)
-        if not path.exists():
-            path.write_bytes(data)
-        age(path, 10)
     (root / MERGED).parent.mkdir(parents=True, exist_ok=True)
     if merged is not None:
         (root / MERGED).write_bytes(merged)
@@ -73,8 +57,6 @@ def test_hashed_netlist_is_the_one_the_benches_simulate():
     config = tomllib.loads((ROOT / "signoff" / "tutrin.toml").read_text())
     ring = [cell for cell in config["cell"] if cell["name"] == "tutrin_ring"]
     assert [cell["extracted"] for cell in ring] == [str(MERGED)]
-    for name in MERGE_SOURCES:
-        assert (ROOT / name).is_file()
 
 
 # ------------------------------------------------------------------------------
@@ -125,26 +107,6 @@ def test_changed_finger_merge_fails_the_check(tmp_path, monkeypatch):
         check_netlists(plant, root)
 
 
-@pytest.mark.parametrize("source", MERGE_SOURCES)
-def test_merge_sources_are_not_hashed_but_a_stale_merge_is_refused(tmp_path, source):
-    root = tree(tmp_path, {})
-    reference = netlist_hash(root)
-    (root / source).write_bytes((root / source).read_bytes() + b"# edited\n")
-    age(root / MERGED, 5)
-    with pytest.raises(PlantError, match=f"older than {source}"):
-        netlist_hash(root)
-    with pytest.raises(PlantError, match="older than"):
-        check_netlists(synthetic_plant(netlist_sha256=reference), root)
-
-    # rebuilt, and the merged netlist came out the same
-    (root / MERGED).write_bytes(MERGED_RING)
-    age(root / source, 10)
-    if source.startswith("spice/"):
-        assert netlist_hash(root) != reference
-    else:
-        assert netlist_hash(root) == reference
-
-
 def test_missing_merged_netlist_fails(tmp_path):
     root = tree(tmp_path, {"a.spice": b"* a\n"})
     plant = synthetic_plant(netlist_sha256=netlist_hash(root))
@@ -153,14 +115,6 @@ def test_missing_merged_netlist_fails(tmp_path):
         netlist_hash(root)
     with pytest.raises(PlantError, match="tutrin_ring_merged.spice is missing"):
         check_netlists(plant, root)
-
-
-@pytest.mark.parametrize("source", MERGE_SOURCES)
-def test_missing_merge_source_fails(tmp_path, source):
-    root = tree(tmp_path, {"a.spice": b"* a\n"})
-    (root / source).unlink()
-    with pytest.raises(PlantError, match=f"{source} missing"):
-        netlist_hash(root)
 
 
 def test_netlist_hash_follows_every_byte_and_name(tmp_path):

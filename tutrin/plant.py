@@ -192,10 +192,6 @@ class Plant:
 # netlist of the drawn ring that every bench simulates (extracted in signoff/tutrin.toml)
 MERGED = Path("build/extracted/tutrin_ring_merged.spice")
 
-# files make builds the merged netlist from
-MERGE_SOURCES = ("layout/tutrin_ring.py", "spice/tutrin_ring.spice", "tutrin/fingers.py")
-
-
 def netlist_hash(root):
     """sha256 over the names and contents of root/spice/*.spice, in name order,
     then of the merged netlist of the drawn ring."""
@@ -208,21 +204,12 @@ def netlist_hash(root):
         raise PlantError(f"{folder} holds no .spice file")
 
     # The drawing script and the finger merge reach the benches only through
-    # the merged netlist, so they are not hashed themselves. Hashing them too
-    # would mark every plant stale after an edit that moves no simulated
-    # device or capacitor. A merged netlist older than any of them may not be
-    # their output, so it is refused instead.
+    # the merged netlist, so they are not hashed themselves: an edit that moves
+    # no simulated device keeps every plant. make remakes the merged netlist
+    # from them before the tests and the model bench read it.
     merged = root / MERGED
     if not merged.is_file():
         raise PlantError(f"{merged} is missing. Make it with make build.")
-    missing = [name for name in MERGE_SOURCES if not (root / name).is_file()]
-    if missing:
-        raise PlantError(f"{', '.join(missing)} missing under {root}")
-    built = merged.stat().st_mtime_ns
-    stale = [name for name in MERGE_SOURCES if (root / name).stat().st_mtime_ns > built]
-    if stale:
-        raise PlantError(f"{merged} is older than {', '.join(stale)}. Make it again "
-                         f"with make build.")
 
     digest = hashlib.sha256()
     for path, name in [(path, path.name) for path in files] + [(merged, str(MERGED))]:
