@@ -5,22 +5,26 @@
 * ------------------------------------------------------------------------------
 * One delay stage: two inverters and a cross-coupling latch
 * ------------------------------------------------------------------------------
+* The forward inverters take their sources from vfp and vfn, which stage 0
+* draws through the hold header and footer and the other stages tie to the
+* rails. Bodies and the latch stay on vreg and vss.
+*
 * The p-channel devices stay at minimum length because pfet_01v8 at L = 0.3 um
 * is nearly off at a 1.0 V rail (|Vt| near 0.9 V cold). The n-channel devices
 * are low-Vt at 0.25 um for flicker noise and a smaller gain per volt.
 
-.subckt tutrin_ring_stage vreg vss inp inn outp outn
+.subckt tutrin_ring_stage vreg vss vfp vfn inp inn outp outn
 
 * Drawn fingers
 * nf gives ngspice the finger count, and ad, as, pd and ps give the drawn
 * diffusions for the whole device: 0.29 um strips, the drain strips inside and
 * shared, so pd and ps include each strip's gate edges as the kit's models expect.
 
-* forward inverters
-XMPP outp inp vreg vreg sky130_fd_pr__pfet_01v8     w=120 l=0.15 nf=20 ad=17.4  as=19.14 pd=125.8 ps=138.4 ; 20 x 6 um, ten times the pull-down, weak at a low rail
-XMNP outp inp vss  vss  sky130_fd_pr__nfet_01v8_lvt w=12  l=0.25 nf=2  ad=1.74  as=3.48  pd=12.58 ps=25.16 ; 2 x 6 um, sets the delay, 1.67x min L
-XMPN outn inn vreg vreg sky130_fd_pr__pfet_01v8     w=120 l=0.15 nf=20 ad=17.4  as=19.14 pd=125.8 ps=138.4 ; as XMPP
-XMNN outn inn vss  vss  sky130_fd_pr__nfet_01v8_lvt w=12  l=0.25 nf=2  ad=1.74  as=3.48  pd=12.58 ps=25.16 ; as XMNP
+* forward inverters, sources on vfp and vfn
+XMPP outp inp vfp  vreg sky130_fd_pr__pfet_01v8     w=120 l=0.15 nf=20 ad=17.4  as=19.14 pd=125.8 ps=138.4 ; 20 x 6 um, ten times the pull-down, weak at a low rail
+XMNP outp inp vfn  vss  sky130_fd_pr__nfet_01v8_lvt w=12  l=0.25 nf=2  ad=1.74  as=3.48  pd=12.58 ps=25.16 ; 2 x 6 um, sets the delay, 1.67x min L
+XMPN outn inn vfp  vreg sky130_fd_pr__pfet_01v8     w=120 l=0.15 nf=20 ad=17.4  as=19.14 pd=125.8 ps=138.4 ; as XMPP
+XMNN outn inn vfn  vss  sky130_fd_pr__nfet_01v8_lvt w=12  l=0.25 nf=2  ad=1.74  as=3.48  pd=12.58 ps=25.16 ; as XMNP
 
 * cross-coupling latch
 * At 0.5 of the forward pair the ring can rest at its symmetric operating
@@ -82,17 +86,31 @@ XMN y a vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ad=0.122 as=0.122 p
 .subckt tutrin_ring vreg vss hold b0 b1 b2 b3 b4 p0 n0 p1 n1 p2 n2 p3 n3
 
 * stages, crossed at the input of stage 0
-XS0 vreg vss n3 p3 p0 n0 tutrin_ring_stage
-XS1 vreg vss p0 n0 p1 n1 tutrin_ring_stage
-XS2 vreg vss p1 n1 p2 n2 tutrin_ring_stage
-XS3 vreg vss p2 n2 p3 n3 tutrin_ring_stage
+XS0 vreg vss vfp0 vfn0 n3 p3 p0 n0 tutrin_ring_stage
+XS1 vreg vss vreg vss  p0 n0 p1 n1 tutrin_ring_stage
+XS2 vreg vss vreg vss  p1 n1 p2 n2 tutrin_ring_stage
+XS3 vreg vss vreg vss  p2 n2 p3 n3 tutrin_ring_stage
 
 * hold
-* Both devices are n-channel with the 1.8 V hold on the gate, so they overpower
-* the forward inverters even at a cold 1.0 V rail. XMHN is a follower that lifts
-* n0 and the stage-0 latch finishes the swing.
-XMHP p0   hold vss vss sky130_fd_pr__nfet_01v8     w=40 l=0.15 nf=8  ad=5.8   as=7.25 pd=42.32 ps=52.9  ; 8 x 5 um, p0 inside, beats XMPP of stage 0 up to a 1.4 V rail
-XMHN vreg hold n0  vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=10.15 as=8.7  pd=74.06 ps=63.48 ; 12 x 5 um, n0 inside, beats XMNN of stage 0
+* Hold opens stage 0's forward inverters at their sources, so nothing drives
+* against the hold pair. The stage-0 latch agrees with the held state once it
+* has flipped. Header and footer serve both halves of stage 0, so p0 and n0 see
+* the same series devices, and neither touches a ring node.
+XMHH vfp0 hold  vreg vreg sky130_fd_pr__pfet_01v8     w=480 l=0.15 nf=80 ad=69.6  as=71.34 pd=503.2 ps=515.8 ; 80 x 6 um header, off while held, four pull-ups wide so band 31 loses about 1%
+XMHF vfn0 holdb vss  vss  sky130_fd_pr__nfet_01v8_lvt w=96  l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 ; 16 x 6 um footer, off while held, eight pull-downs wide and low-Vt as its gate reaches vreg only
+XIH  vreg vss hold holdb tutrin_ring_inv                                                                       ; footer gate, the select inverter's cell
+
+* The pair only flips the latch and keeps it against leakage. Both are the same
+* device with the ring node on a one-finger strip, so p0 and n0 carry equal
+* loads. XMHN follows hold from vreg and the latch finishes the swing of n0.
+XMHP p0   hold vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one 4 um finger, flips the latch from p0 high at every corner
+XMHN vreg hold n0  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as XMHP, n0 on its source
+
+* bleed, closed while held
+* The opened ring draws only leakage, so the bleed keeps the regulator at no
+* less than the 0.5 mA load it was run down to.
+XRBL vreg bleed vss sky130_fd_pr__res_high_po_1p41 l=4.6                                            ; 0.58 mA at ss, 125 C, 1.0 V
+XMBL bleed hold vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 2 x 4 um switch, open while running
 
 * band select, a capacitor is in while its bit is low
 XI0 vreg vss b0 s0 tutrin_ring_inv
