@@ -19,7 +19,9 @@ The table lists each file with its target, deck and conditions.
 | dr5_charge_pump.txt | dr5 | bench/cp.sp | tt, ss, ff |
 | loop_gain.txt | loopgain | bench/ring_gain.sp and bench/cp.sp, then tutrin.loopgain | tt, ss, ff at -40 and 125 C |
 | dr7_preset.txt | dr7 | bench/preset.sp | ss 1.71 V -40 C, ff 1.71 V 125 C |
-| dr9_ring_start.txt | dr9 | bench/ring_start.sp | ss 1.71 V -40 C, ff 1.71 V 125 C |
+| dr9_ring_start.txt | dr9 | bench/ring_start.sp, schematic ring | ss 1.71 V -40 C, ff 1.71 V 125 C |
+| ring_hold.txt | ring-hold | bench/ring_hold.sp, schematic ring: held and running current, hold state, band-31 and band-0 frequency and p0 - n0 high time on a fixed 1.4 and 1.0 V rail | tt, ss, ff at -40 and 125 C |
+| ring_start.txt | ring-start | bench/ring_start.sp, schematic ring | tt, ss, ff at -40 and 125 C |
 | ring_window.txt | ring-window | bench/ring_window.sp, band 0 at the window floor plus 20 mV and band 31 at its top less 20 mV | tt, ss, ff at -40 and 125 C |
 | pfd.txt | pfd | bench/pfd.sp | tt, ss, ff |
 | window.txt | window | bench/window.sp | tt, ss, ff |
