@@ -85,11 +85,23 @@ band 1.6% on the extracted ring (the plan review, R8-10). That saving is inside
 the 1.1%, so if the schematic saves as much, header and footer alone cost about
 2.7%.
 
+The hold pair was tried at 1, 2 and 4 um a device at ff, -40 C, where the
+latch's pull-up is strongest, starting from the wrong latch state. At 1 um
+hold left p0 at 1.342 V and n0 at 0.099 V on a 1.4 V rail, so the latch won.
+At 2 um and 4 um hold set p0 and n0 at both rails. 4 um was kept for a factor
+of two over the smallest width that flipped the latch.
+
 The first bleed, 8 um of res_high_po_1p41 behind a 2 um switch, drew 0.31 mA
 at ss, 125 C and 1.0 V. Behind an 8 um switch, 3 um of resistor drew 0.78 mA
 there and 4.6 um draws 0.58 mA, which was kept.
 
 ## 4. Results
+
+bench/ring_hold.sp measures a reference pulse (45% high, unequal edges,
+500 MHz) and a 1 mA check current with the same measures as the ring in every
+run, and fails the run when either reads off. Copies with the pulse at 55% and
+the check resistor at 2 kOhm failed as they should, reading 55% and 0.5 mA. A
+ring that makes too few periods fails the run as well.
 
 All figures in this section come from the schematic (run_deck with
 --schematic). The held and running currents come from `make ring-hold`
