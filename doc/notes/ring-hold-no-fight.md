@@ -68,7 +68,8 @@ the rail. At ss, 125 C the same deck read 12.4 mA held and 5.3 mA running at
 
 Every attempt ran a first form of bench/ring_hold.sp (12 periods from 35 ns)
 at ss, 1.71 V, 125 C on the schematic with a 1.4 V rail and band 31, where the
-previous schematic read 802.2 MHz. The hold pair was 4 um in each.
+previous schematic read 802.2 MHz, and the last row the present deck. The
+hold pair was 4 um in each.
 
 | Header | Footer | Band 31 | Against the previous schematic |
 |---|---|---|---|
@@ -77,13 +78,20 @@ previous schematic read 802.2 MHz. The hold pair was 4 um in each.
 | 480 um, 80 fingers | 24 um, 4 fingers | 771.4 MHz | -3.8% |
 | 240 um, 40 fingers | 48 um, 8 fingers | 774.1 MHz | -3.5% |
 | 480 um, 80 fingers | 96 um, 16 fingers | 793.6 MHz | -1.1% |
+| 480 um, 80 fingers | 192 um, 32 fingers | 797.5 MHz | -0.6% |
 
 The first attempt, with a header as wide as one pull-up, cost 8.1%. A footer
 four times wider recovered 3.1% of it and a header four times wider 4.7%, and
-the last row, with both, was kept. The previous pair's 20 fingers cost the top
-band 1.6% on the extracted ring (the plan review, R8-10). That saving is inside
-the 1.1%, so if the schematic saves as much, header and footer alone cost about
-2.7%.
+the row with both (480 and 96 um) was kept. Doubling the footer again
+recovered another 0.5%, but with it the start without hold at ss, 1.71 V,
+-40 C failed in `make ring-start`: 8 clock rises from 100 to 300 ns with the
+rail at 1.162 V, against 62 and 1.200 V with the 96 um footer. The start from
+hold still passed there (62 cycles), and every other corner passed, but the
+footer went back to 96 um. A header twice as wide again was not tried, since
+it would take another 480 um of p-channel device. The previous pair's 20
+fingers cost the top band 1.6% on the extracted ring (the plan review, R8-10).
+That saving is inside the 1.1%, so if the schematic saves as much, header and
+footer alone cost about 2.7%.
 
 The hold pair was tried at 1, 2 and 4 um a device at ff, -40 C, where the
 latch's pull-up is strongest, starting from the wrong latch state. At 1 um
@@ -144,6 +152,16 @@ copy of the deck that includes the previous schematic, 793.6 MHz after).
 Through the regulator, bench/ring_gain.sp reads 800.5 MHz before and
 791.3 MHz after at 1.40 V (-1.15%), and at ss, -40 C 940.7 MHz before and
 923.7 MHz after (-1.8%).
+
+The ring bench through signoff on the schematic (`signoff sim
+signoff/tutrin.toml ring --corner ss --schematic -j 1`) read range_high
+792.7 MHz at ss, 125 C and 926.7 MHz at -40 C (944.2 MHz before, -1.85%).
+Its band_step row missed on the schematic at ss, -40 C with 5.65% (4.5% is the
+limit), at band 30 on the 1.0 V rail, where band 31 runs at 125.5 MHz. The
+previous schematic missed the same row at that crossing with 5.37% (the same
+command with --at temp=-40 on a copy of the previous schematic), so the hold
+adds 0.29 points to a miss that was already there on the schematic. The row
+is judged on the extracted ring, which was not run.
 
 p0 - n0 is high for 49.995% of the period at ss, 125 C, 1.4 V and band 31
 (50.108% before), so the halves are 0.01% apart. With every time step halved
