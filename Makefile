@@ -20,7 +20,7 @@ RTL         := $(wildcard rtl/*.sv)
 .PHONY: all build venv gds layout-figure lock test unit signoff pending clean \
         tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias lvshift synth logic \
         regulator-stability regulator-noise crossings supply-cold loopgain crossings-io \
-        plants $(addprefix plant-,tt ss ff) loop-full loop-step loop-held ring-window
+        plants $(addprefix plant-,tt ss ff) loop-full loop-step loop-held ring-window ring-rc
 
 all: build
 
@@ -174,6 +174,22 @@ ring-window: build
 	    --out build/runs/ring_window/$${corner}_$$temp \
 	    || echo "bench/ring_window.sp failed at $$corner, $$temp C"; \
 	done; done; } | tee $(RECORD)/ring_window.txt
+
+# ring at the window's ends and on the bench rail, on both of Magic's extractions
+# The configurations are made from signoff/tutrin_ring.toml here, because CI runs
+# every configuration in signoff/. A resistive run takes about 9 CPU-minutes
+# for each 100 ns simulated.
+RING_RC_RECORD ?= $(RECORD)/ring_rc.txt
+RING_RC_JOBS   ?= 2
+
+build/ring_c.toml build/ring_rc.toml: build/ring_%.toml: signoff/tutrin_ring.toml tutrin/ringrc.py
+	mkdir -p build
+	$(PYTHON) -m tutrin.ringrc config $* $@
+	signoff validate $@
+
+ring-rc: build build/ring_c.toml build/ring_rc.toml
+	mkdir -p $(RECORD)
+	$(PYTHON) -m tutrin.ringrc run $(RING_RC_RECORD) --folder build/runs/ring_rc --jobs $(RING_RC_JOBS)
 
 # both crossings of the ranges: slow and cold, fast and hot at low supply
 dr7_deck := preset
