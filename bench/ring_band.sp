@@ -64,9 +64,10 @@ Cd3n  d3n  0 6f  ; wire load
 * ------------------------------------------------------------------------------
 * Frequency
 * ------------------------------------------------------------------------------
-* Two windows of 16 periods after 40 ns, as in ring_alone. A slow band needs a
-* later stop (band 0 near 250 MHz reads by 170 ns). The figure is printed only
-* when the ring runs and the two windows agree within 0.05%.
+* Two windows of 16 periods after 40 ns, as in ring_alone. A ring under about
+* 530 MHz needs a later stop than 100 ns (band 0 near 230 MHz reads by 180 ns).
+* The figure is printed only when the ring runs and the two windows agree
+* within 0.05%.
 
 .csparam tstop = {stop}
 .csparam band_now = {band}

@@ -54,14 +54,16 @@ class Point:
     stop: float                # s
 
 
-# Stops leave 16-period windows room for a resistive ring at 0.55 of the
-# capacitance-only one's frequency.
+# Each stop leaves the two 16-period windows room for a resistive ring at 0.65
+# of the capacitance-only ring's frequency. The bench rail point reads the same
+# capacitance-only figure as ring_alone, whose 100 ns stop is too short for the
+# resistive ring.
 POINTS = (
-    Point("top_hot",    "ss", 125, 31, "top",   150e-9),
-    Point("top_cold",   "ss", -40, 31, "top",   150e-9),
-    Point("floor_hot",  "ff", 125, 0,  "floor", 240e-9),
-    Point("floor_cold", "ff", -40, 0,  "floor", 240e-9),
-    Point("bench_rail", "ss", 125, 31, 1.4,     100e-9),
+    Point("bench_rail", "ss", 125, 31, 1.4,     120e-9),
+    Point("top_hot",    "ss", 125, 31, "top",   130e-9),
+    Point("top_cold",   "ss", -40, 31, "top",   130e-9),
+    Point("floor_hot",  "ff", 125, 0,  "floor", 200e-9),
+    Point("floor_cold", "ff", -40, 0,  "floor", 200e-9),
 )
 
 
@@ -309,9 +311,8 @@ def run(record, folder, jobs):
     supplies = corner_supplies()
     head = provenance()
 
-    # resistive runs first, longest first, so the two workers end together
-    order = sorted(POINTS, key=lambda point: -point.stop)
-    tasks = [(point, netlist) for netlist in ("rc", "c") for point in order]
+    # resistive runs first, the bench rail point leading
+    tasks = [(point, netlist) for netlist in ("rc", "c") for point in POINTS]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {(point.name, netlist): pool.submit(
                        simulate, point, netlist, round(rail_volts(point, supplies), 4),
