@@ -177,7 +177,7 @@ ring-window: build
 
 # ring at the window's ends and on the bench rail, on both of Magic's extractions
 # The configurations are made from signoff/tutrin_ring.toml here, because CI runs
-# every configuration in signoff/. A resistive run takes about 9 CPU-minutes
+# every configuration in signoff/. A resistive run takes about 8 CPU-minutes
 # for each 100 ns simulated.
 RING_RC_RECORD ?= $(RECORD)/ring_rc.txt
 RING_RC_JOBS   ?= 2
