@@ -85,7 +85,7 @@ A resistive run took about 5 CPU-seconds a simulated nanosecond, or about 8
 CPU-minutes for each 100 ns (ngspice's analysis time 581 s for 130 ns, 606 s
 for 120 ns, 1107 to 1189 s for 240 ns). The second `make ring-rc` took 3669
 CPU-seconds for its five resistive runs and 61 s for its five
-capacitance-only runs, 38 minutes of wall time with two runs at a time. The
+capacitance-only runs, 37 minutes of wall time with two runs at a time. The
 first run took 4400 s and 89 s. CPU times are user and
 system time of `signoff sim` and its children, measured while other
 simulations shared the machine.
