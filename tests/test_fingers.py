@@ -73,6 +73,13 @@ def test_three_fingers_and_passives():
     assert got["ad"] == pytest.approx(3) and got["as"] == pytest.approx(9)
 
 
+def test_poly_resistor_passes_unchanged():
+    line = "X40 vreg bleed vss sky130_fd_pr__res_high_po_1p41 l=4.6"
+    out = fingers.merge(netlist(line, f"X1 a b vss vss {NFET} ad=1 pd=2 as=3 ps=4 w=6 l=0.25"))
+    assert line in out
+    assert len(devices(out)) == 2
+
+
 def test_shorted_dummy_is_kept_as_written():
     line = f"X1 vss b vss vss {NFET} ad=1 pd=1 as=1 ps=1 w=3 l=0.25"
     assert line in fingers.merge(netlist(line))
@@ -88,6 +95,7 @@ def test_shorted_dummy_is_kept_as_written():
     f"X1 a b vss vss {NFET} ad=1 pd=1 as=1 ps=1 w=3 l",
     "X1 a b vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=1 as=1 ps=1 w=3 l=0.5",
     "R1 a b 1k",
+    "X40 vreg bleed vss sky130_fd_pr__res_generic_po l=4.6",
 ])
 def test_garbled_lines_fail(body):
     with pytest.raises(FingerError):

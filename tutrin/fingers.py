@@ -8,8 +8,8 @@ makes the extracted ring three times as many BSIM4 instances as its
 schematic and costs the benches about as much CPU time. Fingers that share
 gate, body, model, length and width, and join the same two nets, become one
 device with nf fingers, the summed width and the summed drain and source
-geometry, as the schematic writes them. Capacitors, MIM capacitors and every
-other line pass unchanged.
+geometry, as the schematic writes them. Capacitors, MIM capacitors, the kit's
+poly resistors and every other line pass unchanged.
 """
 
 import sys
@@ -18,6 +18,8 @@ from pathlib import Path
 MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
               "sky130_fd_pr__pfet_01v8")
 PASSIVE_MODELS = ("sky130_fd_pr__cap_mim_m3_1",)
+RESISTOR_MODELS = tuple(f"sky130_fd_pr__res_high_po_{width}"
+                        for width in ("0p35", "0p69", "1p41", "2p85", "5p73"))
 GEOMETRY = ("ad", "as", "pd", "ps")
 
 
@@ -70,6 +72,9 @@ def merge(text):
         if head != "X":
             raise FingerError(f"unknown element: {line!r}")
         if len(words) >= 4 and words[3] in PASSIVE_MODELS:
+            out.append(line)
+            continue
+        if len(words) >= 5 and words[4] in RESISTOR_MODELS:
             out.append(line)
             continue
         if len(words) < 6 or words[5] not in MOS_MODELS:
