@@ -148,7 +148,7 @@ def contact_column(cell, x1, y1, x2, y2, span=None):
     if span:
         low, high = max(low, span[0] + 0.06), min(high, span[1] - 0.06)
     top = cuts(cell, "mcon", box[0], low, box[2], high, CUT, MCON_SP)
-    return rect(cell, "m1", cx - 0.13, top[1] - 0.06, cx + 0.13, top[3] + 0.06)
+    return rect(cell, "m1", cx - 0.115, top[1] - 0.06, cx + 0.115, top[3] + 0.06)
 
 
 def gate_bar(cell, x1, x2, y, metal=True):
@@ -175,17 +175,21 @@ def mos(cell, x0, y0, spec, bar="bottom", bar_metal=True, draw_bar=True, spans=(
     if kind == "nlvt":
         rect(cell, "lvtn", x0 - LVTN, y0 - LVTN, x0 + width + LVTN, y0 + w + LVTN)
 
-    bar_y = y0 - BAR_GAP - BAR_H if bar == "bottom" else y0 + w + BAR_GAP
+    low_bar = y0 - BAR_GAP - BAR_H
+    high_bar = y0 + w + BAR_GAP
+    bar_y = {"bottom": low_bar, "top": high_bar, "both": (low_bar, high_bar)}[bar]
     for i in range(nf):
         gx = x0 + STRIP + i * (l + STRIP)
         if bar == "bottom":
-            rect(cell, "poly", gx, bar_y, gx + l, y0 + w + ENDCAP)
+            rect(cell, "poly", gx, low_bar, gx + l, y0 + w + ENDCAP)
+        elif bar == "top":
+            rect(cell, "poly", gx, y0 - ENDCAP, gx + l, high_bar + BAR_H)
         else:
-            rect(cell, "poly", gx, y0 - ENDCAP, gx + l, bar_y + BAR_H)
+            rect(cell, "poly", gx, low_bar, gx + l, high_bar + BAR_H)
     first = x0 + STRIP
     last = x0 + STRIP + (nf - 1) * (l + STRIP) + l
     extra = max(0.0, (0.5 - (last - first)) / 2)
-    if draw_bar:
+    if draw_bar and bar != "both":
         gate_bar(cell, first - extra, last + extra, bar_y, bar_metal)
 
     strips = []
@@ -202,13 +206,19 @@ def gate_end(x0, spec):
     return snap(x0 + STRIP + (nf - 1) * (l + STRIP) + l)
 
 
-def tap(cell, x1, y1, x2, y2, kind):
-    """Substrate (p) or well (n) tap, contacted to met1 along its length."""
+def tap(cell, x1, y1, x2, y2, kind, segments=None):
+    """Substrate (p) or well (n) tap, contacted to met1 along its length or
+    over segments (x ranges) of a horizontal tap."""
     rect(cell, "tap", x1, y1, x2, y2)
     rect(cell, "psdm" if kind == "p" else "nsdm", x1 - SDM, y1 - SDM, x2 + SDM, y2 + SDM)
     if x2 - x1 >= y2 - y1:
         box = cuts(cell, "licon", x1 + 0.12, (y1 + y2 - CUT) / 2, x2 - 0.12, (y1 + y2 + CUT) / 2, CUT, LICON_SP)
         li = rect(cell, "li", box[0] - 0.08, box[1], box[2] + 0.08, box[3])
+        if segments:
+            for low, high in segments:
+                top = cuts(cell, "mcon", low + 0.06, li[1], high - 0.06, li[3], CUT, MCON_SP)
+                rect(cell, "m1", low, y1 - 0.045, high, y2 + 0.045)
+            return None
         top = cuts(cell, "mcon", li[0] + 0.02, li[1], li[2] - 0.02, li[3], CUT, MCON_SP)
         return rect(cell, "m1", top[0] - 0.06, top[1] - 0.03, top[2] + 0.06, top[3] + 0.03)
     box = cuts(cell, "licon", (x1 + x2 - CUT) / 2, y1 + 0.12, (x1 + x2 + CUT) / 2, y2 - 0.12, CUT, LICON_SP)
@@ -233,8 +243,8 @@ def mim(cell, cx, cy, side):
 HALF     = 13.5             # half a stage, and one bank column
 TILE     = 2 * HALF
 CHANNEL  = 9.0              # between the two rows of stages
-CORE_TOP = 23.2
-BANK_Y   = 23.4
+CORE_TOP = 24.5
+BANK_Y   = 24.7
 SPINE_X  = 6.75             # ring node on met4, centre of a bank column
 SPINE_W  = 1.2
 T_IN     = 10.3             # met1 trunks of a half stage
@@ -242,12 +252,44 @@ T_OUT    = 11.3
 T_GATE   = 12.3
 LEFT     = -16.0            # edge columns
 RIGHT    = 59.6
-VSS_L    = (-16.0, -14.0)
+VSS_L    = (-16.0, -14.0)   # met4 straps
 VREG_L   = (-13.4, -11.4)
 VREG_R   = (55.0, 57.0)
 VSS_R    = (57.6, 59.6)
 SEL_X    = [-1.0 - 0.9 * bit for bit in range(5)]
 LEVEL    = {1: -0.9, 2: -1.7, 3: -2.5, 4: -3.3, 5: -4.1, 6: -4.9}
+
+# device origins in a half stage
+FWD_N_XY   = (0.7, 1.6)
+LATCH_N_XY = (8.3, 1.6)
+LATCH_P_XY = (0.7, 9.68)
+FWD_P_XY   = (0.7, 17.05)
+NWELL_Y    = 8.2
+P_TAP_X    = (2.6, 7.2)     # substrate tap columns beside the pull-downs
+N_STRAP_X  = {"forward_n": 0.25, "latch_n": 7.85}
+
+# rails of a half stage: layer, y range, x range
+RAILS = {
+    "vss":        ("m2", (0.1, 0.7),     (0.0, HALF)),
+    "vss_m3":     ("m3", (0.1, 1.2),     (0.0, HALF)),
+    "latch_gate": ("m2", (1.0, 1.4),     (7.84, T_GATE + 0.2)),
+    "out_n":      ("m2", (3.0, 3.8),     (1.2, T_OUT + 0.2)),
+    "vfn":        ("m2", (4.2, 5.6),     (0.2, 2.3)),
+    "vfn_m3":     ("m3", (4.2, 5.6),     (0.2, 2.3)),
+    "latch_low":  ("m2", (9.065, 9.465), (6.44, T_GATE + 0.2)),
+    "latch_out":  ("m2", (9.9, 11.3),    (0.7, T_OUT + 0.3)),
+    "vreg":       ("m2", (12.1, 15.5),   (0.0, HALF)),
+    "vreg_m3":    ("m3", (12.1, 15.5),   (0.0, HALF)),
+    "latch_high": ("m2", (15.895, 16.295), (6.44, T_GATE + 0.2)),
+    "fwd_out":    ("m2", (17.25, 18.65),  (0.7, T_OUT + 0.3)),
+    "vfp":        ("m2", (19.45, 22.85),  (0.2, HALF)),
+    "vfp_m3":     ("m3", (19.45, 22.85),  (0.2, HALF)),
+    "well":       ("m2", (23.75, 24.35),  (0.4, HALF)),
+    "well_m3":    ("m3", (23.75, 24.35),  (0.0, HALF)),
+}
+N_TAP_Y   = (8.45, 8.86)    # n-well taps along the inner and outer edges
+TOP_TAP_Y = (23.85, 24.26)
+DROP_Y    = 17.95
 
 
 def trunk(cell, x, y1, y2):
@@ -257,31 +299,65 @@ def trunk(cell, x, y1, y2):
 def extend(cell, strip, y):
     """Carry a strip's met1 up or down to y."""
     cx, box = strip
-    rect(cell, "m1", cx - 0.13, min(y, box[1]), cx + 0.13, max(y, box[3]))
+    rect(cell, "m1", cx - 0.115, min(y, box[1]), cx + 0.115, max(y, box[3]))
 
 
 def via_column(cell, x, y1, y2):
+    """Via1 every 0.4 um up a strip, on one met1 and met2 bar so that the
+    pads leave no notch in a narrower strip."""
     y = y1
     while y <= y2 + 1e-6:
         via1(cell, x, y)
+        last = y
         y += 0.4
+    for layer in ("m1", "m2"):
+        rect(cell, layer, x - 0.13, y1 - 0.16, x + 0.13, last + 0.16)
 
 
 def stack(cell, x, y, bottom):
-    """Vias from met1 or met2 up to met3."""
+    """Vias from met1 or met2 up to met4."""
     if bottom == "m1":
         via1(cell, x, y, wide=True)
     via2(cell, x, y)
+    via3(cell, x, y)
+
+
+def via_array(cell, layer, x1, y1, x2, y2):
+    """Cuts of one via layer filling a box, inside its metals' enclosures."""
+    size, space, inset = {"via": (0.15, 0.17, 0.085), "via2": (0.2, 0.2, 0.085),
+                          "via3": (0.2, 0.2, 0.09)}[layer]
+    return cuts(cell, layer, x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space)
+
+
+def core_rail(y1, y2):
+    """True where y1..y2 meets a met3 core rail of either row."""
+    for name in ("vss_m3", "vreg_m3", "vfp_m3", "well_m3"):
+        low, high = RAILS[name][1]
+        for row in (0, 1):
+            a, b = sorted((row_y(row, low), row_y(row, high)))
+            if y1 < b and y2 > a:
+                return True
+    return False
 
 
 def strap_tie(cell, strap, y1, y2, bottom):
-    """A rail's end on a met3 strap: via1 (from met1) and via2 arrays."""
+    """A rail's end on a met4 strap, with cut arrays from its own metal up.
+    A met1 rail that meets a met3 core rail stops on it, whose own via3
+    array is there already."""
     x1, x2 = strap[0] + 0.1, strap[1] - 0.1
-    if bottom == "m1":
-        rect(cell, "m1", x1, y1, x2, y2)
-        cuts(cell, "via", x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085, 0.15, 0.17)
-    rect(cell, "m2", x1, y1, x2, y2)
-    cuts(cell, "via2", x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085, 0.2, 0.2)
+    layers = ["m1", "m2", "m3", "m4"]
+    top = "m3" if bottom == "m1" and core_rail(y1, y2) else "m4"
+    for lower, upper, cut in (("m1", "m2", "via"), ("m2", "m3", "via2"), ("m3", "m4", "via3")):
+        if layers.index(lower) < layers.index(bottom) or layers.index(upper) > layers.index(top):
+            continue
+        rect(cell, lower, x1, y1, x2, y2)
+        rect(cell, upper, x1, y1, x2, y2)
+        via_array(cell, cut, x1, y1, x2, y2)
+
+
+def band(cell, name, x1=None, x2=None):
+    layer, (y1, y2), (a, b) = RAILS[name]
+    return rect(cell, layer, a if x1 is None else x1, y1, b if x2 is None else x2, y2)
 
 
 # ------------------------------------------------------------------------------
@@ -291,64 +367,116 @@ def strap_tie(cell, strap, y1, y2, bottom):
 def stage_half():
     cell = layout.create_cell("tutrin_ring_half")
 
-    # pull-downs and their substrate taps
-    # Strips carry met1 only where they meet their own met2, so drain and source
-    # met1 never run side by side; that coupling was half the ring node's wiring.
-    low = ((0.3, 2.8), (3.0, 3.8))
-    fwd_n, bar = mos(cell, 0.7, 1.6, STAGE["forward_n"], bar="top", bar_metal=False, spans=low)
-    rect(cell, "li", gate_end(0.7, STAGE["forward_n"]), bar, T_IN, bar + BAR_H)
-    mcon(cell, T_IN, bar + BAR_H / 2)
-    lat_n, bar = mos(cell, 8.3, 1.6, STAGE["latch_n"], bar="bottom", bar_metal=False, spans=low)
-    rect(cell, "li", gate_end(8.3, STAGE["latch_n"]), bar, T_GATE, bar + BAR_H)
-    mcon(cell, T_GATE, bar + BAR_H / 2)
-    for x1, x2 in ((0.7, 2.07), (8.3, 9.67)):
-        tap(cell, x1, 0.195, x2, 0.605, "p")
-        via1(cell, x1 + 0.3, 0.4, wide=True)
-        via1(cell, x2 - 0.3, 0.4, wide=True)
-    for strips in (fwd_n, lat_n):
-        extend(cell, strips[0], 0.3)
-        extend(cell, strips[2], 0.3)
-        via_column(cell, strips[1][0], 3.2, 3.6)
-    rect(cell, "m2", 1.2, 3.0, T_OUT + 0.2, 3.8)
-    via1(cell, T_OUT, 3.4)
+    # substrate taps: a strip along the row's edge and a column beside each pull-down
+    tap(cell, 0.4, 0.195, HALF, 0.605, "p", segments=[(0.4, T_IN - 0.35), (T_OUT + 0.35, HALF)])
+    for x in P_TAP_X:
+        column = tap(cell, x, 0.605, x + 0.41, 7.6, "p")
+        rect(cell, "li", x + 0.12, 0.315, x + 0.29, column[1] + 0.1)
+        rect(cell, "m1", column[0], 0.4, column[2], column[1] + 0.1)
+    band(cell, "vss")
+    band(cell, "vss_m3")
+    for low, high in ((0.4, T_IN - 0.35), (T_OUT + 0.35, HALF)):
+        via_array(cell, "via", low, 0.15, high, 0.65)
+    via_array(cell, "via2", 0.1, 0.1, HALF - 0.1, 0.7)
 
-    # pull-ups, drains on the lower band and sources on the upper one
-    rect(cell, "nwell", 0, 8.2, HALF, CORE_TOP)
-    lat_p, bar = mos(cell, 0.7, 9.1, STAGE["latch_p"], spans=((12.9, 14.7), (9.5, 11.1)))
-    rect(cell, "li", gate_end(0.7, STAGE["latch_p"]), bar, T_GATE, bar + BAR_H)
-    mcon(cell, T_GATE, bar + BAR_H / 2)
-    fwd_p, bar = mos(cell, 0.7, 16.1, STAGE["forward_p"], spans=((19.7, 22.05), (16.5, 18.5)))
-    rect(cell, "m1", gate_end(0.7, STAGE["forward_p"]) - 0.3, bar, T_IN + 0.2, bar + BAR_H)
-    for strips, drain, supply in ((lat_p, 9.7, 13.1), (fwd_p, 16.7, 19.9)):
+    # pull-downs, gates contacted at both ends
+    # Forward sources go to their own rail (vfn) so that stage 0's can be
+    # switched; latch sources go straight to the tap strip.
+    fwd_n, (low, high) = mos(cell, *FWD_N_XY, STAGE["forward_n"], bar="both")
+    lat_n, (low_l, high_l) = mos(cell, *LATCH_N_XY, STAGE["latch_n"], bar="both")
+    strap = N_STRAP_X["forward_n"]
+    gate_bar(cell, strap, gate_end(FWD_N_XY[0], STAGE["forward_n"]), low)
+    gate_bar(cell, strap, gate_end(FWD_N_XY[0], STAGE["forward_n"]), high)
+    rect(cell, "m1", strap, low, strap + 0.3, high + BAR_H)
+    rect(cell, "m1", strap, high, T_IN + 0.2, high + BAR_H)
+    strap = N_STRAP_X["latch_n"]
+    gate_bar(cell, strap, gate_end(LATCH_N_XY[0], STAGE["latch_n"]), low_l, metal=False)
+    gate_bar(cell, strap, gate_end(LATCH_N_XY[0], STAGE["latch_n"]), high_l)
+    mcon(cell, strap + 0.15, low_l + BAR_H / 2)
+    rect(cell, "m1", strap, low_l, strap + 0.3, high_l + BAR_H)
+    via1(cell, strap + 0.15, 1.2, wide=True)
+    band(cell, "latch_gate")
+    via1(cell, T_GATE, 1.2, wide=True)
+
+    for strip in lat_n[0::2]:
+        extend(cell, strip, 0.4)
+    for strips in (fwd_n, lat_n):
+        via_column(cell, strips[1][0], 3.2, 3.6)
+    band(cell, "out_n")
+    via1(cell, T_OUT, 3.4)
+    for strip in fwd_n[0::2]:
+        via_column(cell, strip[0], 4.4, 5.4)
+    band(cell, "vfn")
+    band(cell, "vfn_m3")
+    via_array(cell, "via2", 0.2, 4.2, 2.3, 5.6)
+
+    # n-well, taps along both edges
+    rect(cell, "nwell", 0, NWELL_Y, HALF, CORE_TOP)
+    tap(cell, 0.4, N_TAP_Y[0], HALF, N_TAP_Y[1], "n", segments=[(0.4, T_IN - 0.35)])
+    tap(cell, 0.4, TOP_TAP_Y[0], HALF, TOP_TAP_Y[1], "n", segments=[(0.4, HALF)])
+    band(cell, "well")
+    band(cell, "well_m3")
+    via_array(cell, "via", 0.5, TOP_TAP_Y[0] - 0.045, HALF - 0.1, TOP_TAP_Y[1] + 0.045)
+    via_array(cell, "via2", 0.5, 23.75, HALF - 0.1, 24.35)
+
+    # pull-ups, gates contacted at both ends
+    # The latch's sources reach the inner well tap over its lower gate bar,
+    # which is li1 only for that reason.
+    lat_p, (low, high) = mos(cell, *LATCH_P_XY, STAGE["latch_p"], bar="both")
+    end = gate_end(LATCH_P_XY[0], STAGE["latch_p"])
+    first = LATCH_P_XY[0] + STRIP
+    gate_bar(cell, first, end, low, metal=False)
+    rect(cell, "li", end, low, 6.8, low + BAR_H)
+    mcon(cell, 6.6, low + BAR_H / 2)
+    gate_bar(cell, first, end, high)
+    rect(cell, "m1", end, high, 6.76, high + BAR_H)
+    for y in (low + BAR_H / 2, high + BAR_H / 2):
+        via1(cell, 6.6, y, wide=True)
+        via1(cell, T_GATE, y, wide=True)
+    band(cell, "latch_low")
+    band(cell, "latch_high")
+    for strip in lat_p[0::2]:
+        extend(cell, strip, N_TAP_Y[0] + 0.15)
+
+    latch_high = high
+    fwd_p, (low, high) = mos(cell, *FWD_P_XY, STAGE["forward_p"], bar="both")
+    # npc of the two facing bars, merged (npc.2)
+    rect(cell, "npc", first, latch_high + 0.08 - NPC, end, low + 0.08 + CUT + NPC)
+    for y in (low, high):
+        gate_bar(cell, first, gate_end(FWD_P_XY[0], STAGE["forward_p"]), y)
+        rect(cell, "m1", first, y, T_IN + 0.2, y + BAR_H)
+
+    for strips, drain, source, rails in ((lat_p, 10.1, 12.3, ("latch_out", "vreg")),
+                                         (fwd_p, 17.45, 19.65, ("fwd_out", "vfp"))):
         for index, strip in enumerate(strips):
             if index % 2:
-                via_column(cell, strip[0], drain, drain + 1.2)
+                via_column(cell, strip[0], drain, drain + 1.0)
             else:
-                via_column(cell, strip[0], supply, supply + 1.2)
-        rect(cell, "m2", 0.7, drain - 0.2, T_OUT + 0.3, drain + 1.4)
-        rect(cell, "m2", 0, supply - 0.2, HALF, supply + 1.6)
-    for strip in fwd_p[0::2]:
-        extend(cell, strip, 22.6)
-    via1(cell, T_OUT, 10.3)
-    via1(cell, T_OUT, 16.9)
+                via_column(cell, strip[0], source, source + 3.0)
+        for rail in rails:
+            band(cell, rail)
+    band(cell, "vreg_m3")
+    band(cell, "vfp_m3")
+    via_array(cell, "via2", 0.1, 12.1, HALF - 0.1, 15.5)
+    via_array(cell, "via2", 0.3, 19.45, HALF - 0.1, 22.85)
+    via1(cell, T_OUT, 10.6)
 
-    # trunks, vss rail
-    trunk(cell, T_IN, 0, 15.85)
-    trunk(cell, T_OUT, 0, 18.5)
-    trunk(cell, T_GATE, 1.0, 8.9)
-    rect(cell, "m2", 0, 0.1, HALF, 0.7)
+    # trunks
+    trunk(cell, T_IN, 0, high + BAR_H)
+    trunk(cell, T_OUT, 0, 18.65)
+    trunk(cell, T_GATE, 1.0, 16.3)
 
     # fixed load over the pull-downs, bottom plate to vss
     mim(cell, SPINE_X, 4.2, FIXED_SIDE)
     rect(cell, "m3", SPINE_X - 0.9, 0.1, SPINE_X - 0.3, 4.2)
-    via2(cell, SPINE_X - 0.6, 0.4)
 
     # output on met4, dropped beside the pull-ups
     rect(cell, "m4", SPINE_X - SPINE_W / 2, 4.2, SPINE_X + SPINE_W / 2, BANK_Y)
-    rect(cell, "m4", SPINE_X - SPINE_W / 2, 17.9, T_OUT + 0.4, 18.9)
-    rect(cell, "m3", T_OUT - 0.4, 17.55, T_OUT + 0.4, 18.85)
-    via2(cell, T_OUT, 17.85)
-    via3(cell, T_OUT, 18.5)
+    rect(cell, "m4", SPINE_X - SPINE_W / 2, DROP_Y - 0.6, T_OUT + 0.4, DROP_Y + 0.6)
+    rect(cell, "m3", T_OUT - 0.4, DROP_Y - 0.6, T_OUT + 0.4, DROP_Y + 0.6)
+    via1(cell, T_OUT, DROP_Y)
+    via2(cell, T_OUT, DROP_Y)
+    via3(cell, T_OUT, DROP_Y)
     return cell
 
 
@@ -357,7 +485,6 @@ def stage():
     half = stage_half()
     cell.insert(db.DCellInstArray(half.cell_index(), db.DTrans(0, 0)))
     cell.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M90, TILE, 0)))
-    tap(cell, 0.4, 22.5, TILE - 0.4, 22.91, "n")
 
     # cross-coupling, one track each way
     for y, start, end in ((5.8, T_OUT, TILE - T_GATE), (6.6, TILE - T_OUT, T_GATE)):
@@ -516,7 +643,7 @@ RING_WIRES = {
     "n3": (3, [(T_OUT, False), (T_IN, True)]),
 }
 PHASES = [("p0", "n0"), ("p1", "n1"), ("p2", "n2"), ("p3", "n3")]
-INVERTER_Y = [1.35, 8.95, 16.55, -15.55, -23.15]
+INVERTER_Y = [1.35, 8.95, 16.55, -14.2, -21.9]
 INVERTER_X = -9.0
 
 
@@ -549,9 +676,9 @@ def ring():
 
     # supply straps
     for strap in (VSS_L, VREG_L, VREG_R, VSS_R):
-        rect(cell, "m3", strap[0], bottom, strap[1], top)
-    pin(cell, "m3", VREG_L[0], top - 2, VREG_L[1], top, "vreg")
-    pin(cell, "m3", VSS_L[0], top - 2, VSS_L[1], top, "vss")
+        rect(cell, "m4", strap[0], bottom, strap[1], top)
+    pin(cell, "m4", VREG_L[0], top - 2, VREG_L[1], top, "vreg")
+    pin(cell, "m4", VSS_L[0], top - 2, VSS_L[1], top, "vss")
 
     # bank rails and select lines, both rows
     for row in (0, 1):
@@ -568,23 +695,31 @@ def ring():
                            base + g["bar"] + BAR_H)
             stack(cell, SEL_X[bit], (y1 + y2) / 2, "m1")
 
-        # core rails to the right-hand straps
-        y1, y2 = hline(cell, "m2", 2 * TILE, VSS_R[1], row, 0.1, 0.7)
-        strap_tie(cell, VSS_R, y1, y2, "m2")
-        for supply in (12.9, 19.7):
-            y1, y2 = hline(cell, "m2", 2 * TILE, VREG_R[1], row, supply, supply + 1.8)
-            strap_tie(cell, VREG_R, y1, y2, "m2")
+        # core rails on met3 to the straps of both sides
+        for name, straps in (("vss_m3", (VSS_L, VSS_R)), ("vreg_m3", (VREG_L, VREG_R)),
+                             ("vfp_m3", (VREG_L, VREG_R)), ("well_m3", (VREG_L, VREG_R))):
+            _, (low, high), _ = RAILS[name]
+            y1, y2 = hline(cell, "m3", straps[0][0], straps[1][1], row, low, high)
+            for strap in straps:
+                strap_tie(cell, strap, y1, y2, "m3")
+
+    # forward pull-down sources (vfn) to vss
+    _, (low, high), (x1, x2) = RAILS["vfn_m3"]
+    for index in range(4):
+        for a, b in ((x1, x2), (TILE - x2, TILE - x1)):
+            box = db.DBox(a, RAILS["vss_m3"][1][1], b, low).transformed(tile_trans(index))
+            rect(cell, "m3", box.left, box.bottom, box.right, box.top)
 
     # select lines down the left edge, and their inverters
     inv, out_x, in_y = inverter()
     for bit, x in enumerate(SEL_X):
         g = geometry[bit]
         y = offsets[bit] + g["bar"] + BAR_H / 2
-        rect(cell, "m3", x - 0.25, row_y(1, y) - 0.3, x + 0.25, y + 0.3)
+        rect(cell, "m4", x - 0.25, row_y(1, y) - 0.3, x + 0.25, y + 0.3)
         y0 = INVERTER_Y[bit]
         cell.insert(db.DCellInstArray(inv.cell_index(), db.DTrans(INVERTER_X, y0)))
         rect(cell, "m2", INVERTER_X + out_x - 0.2, y0 + 1.8, x + 0.2, y0 + 2.2)
-        via2(cell, x, y0 + 2.0)
+        stack(cell, x, y0 + 2.0, "m2")
         y_in = y0 + in_y
         rect(cell, "m2", LEFT, y_in - 0.2, INVERTER_X - 0.5, y_in + 0.2)
         pin(cell, "m2", LEFT, y_in - 0.2, LEFT + 0.4, y_in + 0.2, f"b{bit}")
@@ -594,10 +729,10 @@ def ring():
         strap_tie(cell, VREG_L, y0 + 5.6, y0 + 6.11, "m1")
 
     # hold devices in the channel, hold on the left edge
+    # The hold devices' vreg bar is the rail of the inverter below it.
     hold_cell, lift_x, pull_x = hold()
     cell.insert(db.DCellInstArray(hold_cell.cell_index(), db.DTrans(0, 0)))
     pin(cell, "m2", LEFT, -7.8, LEFT + 0.4, -7.4, "hold")
-    strap_tie(cell, VREG_L, -8.6, -8.1, "m1")
 
     # ring wires across the channel
     ends = {"p0": pull_x, "n0": lift_x}
