@@ -2,7 +2,9 @@
 # tutrin_ring.py - ring, band bank and select inverters drawn in GDS
 # ==============================================================================
 
+import json
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -136,6 +138,42 @@ def pin(cell, metal, x1, y1, x2, y2, name):
 
 
 # ------------------------------------------------------------------------------
+# Places for the current ratings (tutrin/ratings.py)
+# ------------------------------------------------------------------------------
+# A place is a probe line across a wire, or a box around cuts, with the
+# simulated currents (bench/ring_currents.sp) that pass it. Half-stage places
+# name a device role, which becomes a device of each stage in ring().
+
+LEF_NAMES = {"m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4",
+             "mcon": "mcon", "via": "via", "via2": "via2", "via3": "via3"}
+ROLE_DEVICES = {"forward_p": ("xmpp", "xmpn"), "latch_p": ("xmlpp", "xmlpn"),
+                "forward_n": ("xmnp", "xmnn"), "latch_n": ("xmlnp", "xmlnn")}
+PLACES = []
+HALF_PLACES = []
+
+
+def place(element, layer, x1, y1, x2, y2, terms, scale=1.0):
+    kind = "cuts" if layer in ("mcon", "via", "via2", "via3") else "width"
+    PLACES.append({"element": element, "layer": LEF_NAMES[layer], "gds": list(LAYERS[layer]),
+                   "kind": kind, "probe": [snap(x1), snap(y1), snap(x2), snap(y2)],
+                   "terms": terms, "scale": scale})
+
+
+def half_place(element, layer, x1, y1, x2, y2, role, scale=1.0):
+    HALF_PLACES.append((element, layer, (x1, y1, x2, y2), role, scale))
+
+
+def strip_places(name, strip, y_probe, span, via_span, role, scale):
+    """Met1, mcons and (with a via span) via1 of one source strip."""
+    cx, box = strip
+    half_place(f"{name} source strip", "m1", cx - 0.2, y_probe, cx + 0.2, y_probe, role, scale)
+    half_place(f"{name} source strip", "mcon", cx - 0.15, span[0], cx + 0.15, span[1], role, scale)
+    if via_span:
+        half_place(f"{name} source strip", "via", cx - 0.15, via_span[0], cx + 0.15, via_span[1],
+                   role, scale)
+
+
+# ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
 
@@ -250,12 +288,11 @@ SPINE_W  = 1.2
 T_IN     = 10.3             # met1 trunks of a half stage
 T_OUT    = 11.3
 T_GATE   = 12.3
-LEFT     = -16.0            # edge columns
-RIGHT    = 59.6
-VSS_L    = (-16.0, -14.0)   # met4 straps
-VREG_L   = (-13.4, -11.4)
-VREG_R   = (55.0, 57.0)
-VSS_R    = (57.6, 59.6)
+LEFT     = -17.0            # edge column
+VSS_L    = (-17.0, -14.0)   # met4 straps
+VREG_L   = (-13.6, -10.6)
+VREG_R   = (55.0, 58.0)
+VSS_R    = (58.4, 61.4)
 SEL_X    = [-1.0 - 0.9 * bit for bit in range(5)]
 LEVEL    = {1: -0.9, 2: -1.7, 3: -2.5, 4: -3.3, 5: -4.1, 6: -4.9}
 
@@ -410,6 +447,13 @@ def stage_half():
     band(cell, "vfn_m3")
     via_array(cell, "via2", 0.2, 4.2, 2.3, 5.6)
 
+    y0 = FWD_N_XY[1]
+    strip_places("Forward pull-down", fwd_n[0], y0 + 0.9, (y0, y0 + 6.0), (4.2, 5.6), "forward_n", 0.5)
+    half_place("Forward pull-down sources to met3", "via2", 0.2, 4.2, 2.3, 5.6, "forward_n")
+    strip_places("Latch pull-down", lat_n[0], 1.2, (y0, y0 + 3.6), None, "latch_n", 0.5)
+    half_place("Latch pull-down tap to met2", "via", 0.4, 0.15, T_IN - 0.35, 0.65, "latch_n")
+    half_place("Latch pull-down sources to met3", "via2", 0.0, 0.1, HALF, 0.7, "latch_n")
+
     # n-well, taps along both edges
     rect(cell, "nwell", 0, NWELL_Y, HALF, CORE_TOP)
     tap(cell, 0.4, N_TAP_Y[0], HALF, N_TAP_Y[1], "n", segments=[(0.4, T_IN - 0.35)])
@@ -460,6 +504,14 @@ def stage_half():
     via_array(cell, "via2", 0.1, 12.1, HALF - 0.1, 15.5)
     via_array(cell, "via2", 0.3, 19.45, HALF - 0.1, 22.85)
     via1(cell, T_OUT, 10.6)
+
+    for name, strips, (x0, y0), role, rail in (
+            ("Latch pull-up", lat_p, LATCH_P_XY, "latch_p", "vreg"),
+            ("Forward pull-up", fwd_p, FWD_P_XY, "forward_p", "vfp")):
+        _, (bottom, top), (left, right) = RAILS[rail]
+        fingers = STAGE[role][3]
+        strip_places(name, strips[2], y0 + 0.9, (y0, y0 + 6.0), (bottom, top), role, 2 / fingers)
+        half_place(f"{name} sources to met3", "via2", left, bottom, right, top, role)
 
     # trunks
     trunk(cell, T_IN, 0, high + BAR_H)
@@ -645,6 +697,35 @@ RING_WIRES = {
 PHASES = [("p0", "n0"), ("p1", "n1"), ("p2", "n2"), ("p3", "n3")]
 INVERTER_Y = [1.35, 8.95, 16.55, -14.2, -21.9]
 INVERTER_X = -9.0
+PLACES_TOP = [0.0]
+
+
+def row_devices(row, roles):
+    stages = (0, 1) if row == 0 else (2, 3)
+    return [f"s{index}_{device}" for index in stages for role in roles
+            for device in ROLE_DEVICES[role]]
+
+
+def rail_places():
+    """Straps, core rails and their via3 arrays. Every strap and both ends of
+    every rail are rated for the whole current, as a pin may feed one side only."""
+    top = PLACES_TOP[0]
+    for name, strap, terms in (("vreg strap", VREG_L, ["vreg"]), ("vss strap", VSS_L, ["vss"]),
+                               ("vreg strap", VREG_R, ["vreg"]), ("vss strap", VSS_R, ["vss"])):
+        place(name.capitalize(), "m4", strap[0] - 0.1, top - 2.5, strap[1] + 0.1, top - 2.5, terms)
+    for row in (0, 1):
+        hold = ["xmhp"] if row == 1 else []
+        for element, rail, straps, terms in (
+                ("vss rail", "vss_m3", (VSS_L, VSS_R),
+                 row_devices(row, ("forward_n", "latch_n")) + hold),
+                ("vreg rail", "vreg_m3", (VREG_L, VREG_R), row_devices(row, ("latch_p",))),
+                ("vfp rail", "vfp_m3", (VREG_L, VREG_R), row_devices(row, ("forward_p",)))):
+            _, (low, high), _ = RAILS[rail]
+            y1, y2 = sorted((row_y(row, low), row_y(row, high)))
+            for x in (VREG_L[1] + 0.3, VREG_R[0] - 0.3):
+                place(f"Core {element}", "m3", x, y1 - 0.1, x, y2 + 0.1, terms)
+            for strap in straps:
+                place(f"Core {element} to its strap", "via3", strap[0], y1, strap[1], y2, terms)
 
 
 def ring():
@@ -657,6 +738,7 @@ def ring():
         offsets.append(snap(offsets[-1] + g["height"]))
     top = offsets[-1]
     bottom = -CHANNEL - top
+    PLACES_TOP[:] = [top]
 
     # stages and bank; bit 0 only on stages 0 and 2
     for index in range(4):
@@ -706,9 +788,13 @@ def ring():
     # forward pull-down sources (vfn) to vss
     _, (low, high), (x1, x2) = RAILS["vfn_m3"]
     for index in range(4):
-        for a, b in ((x1, x2), (TILE - x2, TILE - x1)):
+        for side, (a, b) in enumerate(((x1, x2), (TILE - x2, TILE - x1))):
             box = db.DBox(a, RAILS["vss_m3"][1][1], b, low).transformed(tile_trans(index))
             rect(cell, "m3", box.left, box.bottom, box.right, box.top)
+            y = (box.bottom + box.top) / 2
+            place("Forward pull-down tie to vss", "m3", box.left - 0.1, y, box.right + 0.1, y,
+                  [f"s{index}_{ROLE_DEVICES['forward_n'][side]}"])
+    rail_places()
 
     # select lines down the left edge, and their inverters
     inv, out_x, in_y = inverter()
@@ -734,6 +820,22 @@ def ring():
     cell.insert(db.DCellInstArray(hold_cell.cell_index(), db.DTrans(0, 0)))
     pin(cell, "m2", LEFT, -7.8, LEFT + 0.4, -7.4, "hold")
 
+    # hold currents: pull-down to vss, follower from vreg
+    place("Hold pull-down source bar", "m1", 4.5, -8.7, 4.5, -8.0, ["xmhp"])
+    place("Hold pull-down to vss", "via", 4.6, -8.7, 5.6, -8.0, ["xmhp"])
+    place("Hold pull-down to vss", "m2", 4.7, -8.9, 5.5, -8.9, ["xmhp"])
+    place("Hold follower vreg bar", "m1", -6.0, -8.7, -6.0, -8.0, ["xmhn"])
+
+    for index in range(4):
+        for side, half in enumerate((db.DTrans(0, 0), db.DTrans(db.DTrans.M90, TILE, 0))):
+            trans = tile_trans(index) * half
+            for element, layer, (x1, y1, x2, y2), role, scale in HALF_PLACES:
+                a = trans * db.DPoint(x1, y1)
+                b = trans * db.DPoint(x2, y2)
+                device = ROLE_DEVICES[role][side]
+                place(element, layer, min(a.x, b.x), min(a.y, b.y), max(a.x, b.x), max(a.y, b.y),
+                      [f"s{index}_{device}"], scale)
+
     # ring wires across the channel
     ends = {"p0": pull_x, "n0": lift_x}
     for name, (level, stubs) in RING_WIRES.items():
@@ -752,3 +854,5 @@ def ring():
 if __name__ == "__main__":
     ring()
     layout.write(sys.argv[1])
+    places = Path(sys.argv[1]).with_suffix(".places.json")
+    places.write_text(f'{{"generator": "layout/tutrin_ring.py", "places": {json.dumps(PLACES, indent=1)}}}\n')
