@@ -366,9 +366,10 @@ def via_array(cell, layer, x1, y1, x2, y2):
     return cuts(cell, layer, x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space)
 
 
-def core_rail(y1, y2):
-    """True where y1..y2 meets a met3 core rail of either row."""
-    for name in ("vss_m3", "vreg_m3", "vfp_m3", "well_m3"):
+def core_rail(strap, y1, y2):
+    """True where y1..y2 meets a met3 core rail of either row on this strap."""
+    names = ("vss_m3",) if strap in (VSS_L, VSS_R) else ("vreg_m3", "vfp_m3", "well_m3")
+    for name in names:
         low, high = RAILS[name][1]
         for row in (0, 1):
             a, b = sorted((row_y(row, low), row_y(row, high)))
@@ -383,7 +384,7 @@ def strap_tie(cell, strap, y1, y2, bottom):
     array is there already."""
     x1, x2 = strap[0] + 0.1, strap[1] - 0.1
     layers = ["m1", "m2", "m3", "m4"]
-    top = "m3" if bottom == "m1" and core_rail(y1, y2) else "m4"
+    top = "m3" if bottom == "m1" and core_rail(strap, y1, y2) else "m4"
     for lower, upper, cut in (("m1", "m2", "via"), ("m2", "m3", "via2"), ("m3", "m4", "via3")):
         if layers.index(lower) < layers.index(bottom) or layers.index(upper) > layers.index(top):
             continue
