@@ -406,6 +406,9 @@ def stage_half():
     cell = layout.create_cell("tutrin_ring_half")
 
     # substrate taps: a strip along the row's edge and a column beside each pull-down
+    # Latch-up rules LU.2 and LU.3 of Magic's sky130A tech allow 15 um from any
+    # diffusion to its tap. Here no n+ diffusion is more than 2.1 um from a p-tap
+    # and no p+ diffusion more than 6.8 um from an n-tap.
     tap(cell, 0.4, 0.195, HALF, 0.605, "p", segments=[(0.4, T_IN - 0.35), (T_OUT + 0.35, HALF)])
     for x in P_TAP_X:
         column = tap(cell, x, 0.605, x + 0.41, 7.6, "p")
