@@ -647,18 +647,13 @@ def hold():
     rect(cell, "m2", LEFT, -7.8, -3.2, -7.4)
 
     # n0 and p0 inside, on the channel tracks
-    for index, strip in enumerate(lift):
-        if index % 2:
-            extend(cell, strip, LEVEL[2] + 0.16)
-            via1(cell, strip[0], LEVEL[2])
-        else:
-            extend(cell, strip, -8.3)
-    for index, strip in enumerate(pull):
-        if index % 2:
-            extend(cell, strip, LEVEL[1] + 0.16)
-            via1(cell, strip[0], LEVEL[1])
-        else:
-            extend(cell, strip, -8.3)
+    for strips, level in ((lift, LEVEL[2]), (pull, LEVEL[1])):
+        for index, strip in enumerate(strips):
+            if index % 2:
+                extend(cell, strip, level + 0.16)
+                via1(cell, strip[0], level)
+            else:
+                extend(cell, strip, -8.3)
     rect(cell, "m1", VREG_L[0], -8.6, 2.57, -8.1)
     tap(cell, 3.2, -8.555, 7.01, -8.145, "p")
     rect(cell, "m1", 3.2, -8.6, 7.01, -8.1)
