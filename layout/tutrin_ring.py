@@ -758,8 +758,11 @@ def ring():
     # supply straps
     for strap in (VSS_L, VREG_L, VREG_R, VSS_R):
         rect(cell, "m4", strap[0], bottom, strap[1], top)
-    pin(cell, "m4", VREG_L[0], top - 2, VREG_L[1], top, "vreg")
-    pin(cell, "m4", VSS_L[0], top - 2, VSS_L[1], top, "vss")
+    # Supply pins halfway down the straps, level with the channel, so that the
+    # common path from a pin to either row of stages is as short as it can be.
+    middle = -CHANNEL / 2
+    pin(cell, "m4", VREG_L[0], middle - 1, VREG_L[1], middle + 1, "vreg")
+    pin(cell, "m4", VSS_L[0], middle - 1, VSS_L[1], middle + 1, "vss")
 
     # bank rails and select lines, both rows
     for row in (0, 1):
