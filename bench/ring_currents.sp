@@ -67,7 +67,8 @@ foreach stage 0 1 2 3
     save @m.xring.xs{$stage}.{$device}.msky130_fd_pr__nfet_01v8_lvt[id]
   end
 end
-save @m.xring.xmhp.msky130_fd_pr__nfet_01v8[id] @m.xring.xmhn.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xring.xmhp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xring.xmhn.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xring.xmhh.msky130_fd_pr__pfet_01v8[id] @m.xring.xmhf.msky130_fd_pr__nfet_01v8_lvt[id] @m.xring.xmbl.msky130_fd_pr__nfet_01v8[id]
 tran 5p 100n 0 20p
 
 meas tran t_start when v(p0)=v(n0) rise=1 td=30n
@@ -99,7 +100,10 @@ foreach mode run held
       meas tran {$mode}_s{$stage}_{$device} avg @m.xring.xs{$stage}.{$device}.msky130_fd_pr__nfet_01v8_lvt[id] from=$&from to=$&to
     end
   end
-  meas tran {$mode}_xmhp avg @m.xring.xmhp.msky130_fd_pr__nfet_01v8[id] from=$&from to=$&to
+  meas tran {$mode}_xmhp avg @m.xring.xmhp.msky130_fd_pr__nfet_01v8_lvt[id] from=$&from to=$&to
+  meas tran {$mode}_xmhh avg @m.xring.xmhh.msky130_fd_pr__pfet_01v8[id] from=$&from to=$&to
+  meas tran {$mode}_xmhf avg @m.xring.xmhf.msky130_fd_pr__nfet_01v8_lvt[id] from=$&from to=$&to
+  meas tran {$mode}_xmbl avg @m.xring.xmbl.msky130_fd_pr__nfet_01v8[id] from=$&from to=$&to
   meas tran {$mode}_xmhn avg @m.xring.xmhn.msky130_fd_pr__nfet_01v8_lvt[id] from=$&from to=$&to
 end
 .endc

@@ -34,8 +34,11 @@ PULLUP_W = 0.42
 # select inverter, hold devices
 INV_P    = ("p",    4.0,  0.15, 2)
 INV_N    = ("n",    0.42, 0.15, 1)
-HOLD_P   = ("n",    5.0,  0.15, 8)
-HOLD_N   = ("nlvt", 5.0,  0.15, 12)
+HOLD_P   = ("nlvt", 4.0,  0.15, 1)
+HOLD_N   = ("nlvt", 4.0,  0.15, 1)
+HEADER   = ("p",    6.0,  0.15, 80)
+FOOTER   = ("nlvt", 6.0,  0.15, 16)
+BLEED_SW = ("n",    4.0,  0.15, 2)
 
 # ------------------------------------------------------------------------------
 # Layers (GDS number, datatype)
@@ -46,7 +49,8 @@ LAYERS = {
     "licon": (66, 44), "li":   (67, 20), "mcon": (67, 44), "m1":  (68, 20),
     "via":   (68, 44), "m2":   (69, 20), "via2": (69, 44), "m3":  (70, 20),
     "via3":  (70, 44), "m4":   (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm":  (94, 20), "npc":  (95, 20), "lvtn": (125, 44),
+    "psdm":  (94, 20), "npc":  (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "polyres": (66, 13),
     "m1pin": (68, 16), "m2pin": (69, 16), "m3pin": (70, 16), "m4pin": (71, 16),
 }
 
@@ -254,7 +258,8 @@ def tap(cell, x1, y1, x2, y2, kind, segments=None):
         li = rect(cell, "li", box[0] - 0.08, box[1], box[2] + 0.08, box[3])
         if segments:
             for low, high in segments:
-                top = cuts(cell, "mcon", low + 0.06, li[1], high - 0.06, li[3], CUT, MCON_SP)
+                cuts(cell, "mcon", max(low + 0.06, li[0]), li[1], min(high - 0.06, li[2]), li[3],
+                     CUT, MCON_SP)
                 rect(cell, "m1", low, y1 - 0.045, high, y2 + 0.045)
             return None
         top = cuts(cell, "mcon", li[0] + 0.02, li[1], li[2] - 0.02, li[3], CUT, MCON_SP)
@@ -366,12 +371,20 @@ def via_array(cell, layer, x1, y1, x2, y2):
     return cuts(cell, layer, x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space)
 
 
+def rail_rows(name, strap):
+    """Rows whose met3 rail of this name meets the strap. The top row's vfp
+    rail is stage 0's on the left, which comes from the header."""
+    if name == "vfp_m3" and strap == VREG_L:
+        return (1,)
+    return (0, 1)
+
+
 def core_rail(strap, y1, y2):
     """True where y1..y2 meets a met3 core rail of either row on this strap."""
     names = ("vss_m3",) if strap in (VSS_L, VSS_R) else ("vreg_m3", "vfp_m3", "well_m3")
     for name in names:
         low, high = RAILS[name][1]
-        for row in (0, 1):
+        for row in rail_rows(name, strap):
             a, b = sorted((row_y(row, low), row_y(row, high)))
             if y1 < b and y2 > a:
                 return True
@@ -636,11 +649,11 @@ def inverter():
 
 def hold():
     cell = layout.create_cell("tutrin_ring_hold")
-    spans = ((-7.2, -5.0), (-4.6, -2.2))
+    spans = ((-7.2, -5.2), (-4.6, -2.2))
     lift, bar = mos(cell, -3.0, -7.2, HOLD_N, bar="bottom", bar_metal=False, spans=spans)
     pull, _ = mos(cell, 3.2, -7.2, HOLD_P, bar="bottom", bar_metal=False, spans=spans)
-    rect(cell, "li", 2.28, bar, 3.49, bar + BAR_H)
-    rect(cell, "li", -3.6, bar, -2.71, bar + BAR_H)
+    rect(cell, "li", gate_end(-3.0, HOLD_N), bar, 3.2 + STRIP, bar + BAR_H)
+    rect(cell, "li", -3.6, bar, -3.0 + STRIP, bar + BAR_H)
     mcon(cell, -3.5, bar + BAR_H / 2)
     rect(cell, "m1", -3.8, -7.9, -3.2, -7.3)
     via1(cell, -3.5, -7.6)
@@ -660,6 +673,122 @@ def hold():
     via1(cell, 5.1, -8.35)
     rect(cell, "m2", 4.9, -CHANNEL - 0.7, 5.3, -8.15)
     return cell, lift[1][0], pull[1][0]
+
+
+# ------------------------------------------------------------------------------
+# Hold switches above the top bank: footer, bleed and its switch, hold
+# inverter, header
+# ------------------------------------------------------------------------------
+
+# res_high_po_1p41 of 4.6 um, as the kit's generator draws it, centred:
+# layer, box (um)
+BLEED_RES = [
+    ("psdm", (-0.815, -4.49, 0.815, 4.49)), ("rpm", (-0.905, -4.58, 0.905, 4.58)),
+    ("poly", (-0.705, -4.38, 0.705, 4.38)), ("npc", (-0.8, -4.475, 0.8, 4.475)),
+    ("polyres", (-0.705, -2.3, 0.705, 2.3)),
+    ("li", (-0.705, 2.22, 0.705, 4.38)), ("li", (-0.705, -4.38, 0.705, -2.22)),
+    ("m1", (-0.655, 2.245, 0.655, 4.35)), ("m1", (-0.655, -4.35, 0.655, -2.245)),
+]
+BLEED_SLOTS = [(-0.45, -0.26), (0.26, 0.45)]   # licon slots, 2 um long
+HOLD_LINE   = (7.0, 7.5)                        # hold on met3 across the block
+SWITCH_BANDS = {"vss": (-0.05, 0.46), "vfn0": (1.8, 6.2), "well": (9.455, 9.955),
+                "vfp0": (10.85, 12.75), "vreg": (13.4, 16.6)}
+SWITCH_TOP = 18.2
+HOLD_X = -5.5                                   # met4 hold line
+VFP0_X = (-7.6, -6.1)                           # met4 from stage 0's vfp rail
+VFN0_X = (-9.6, -8.0)                           # met4 from stage 0's vfn pads
+VFN0_Y = (7.2, 8.0)                             # met3 joining those pads
+
+
+def bleed_resistor(cell, cx, cy):
+    for layer, (x1, y1, x2, y2) in BLEED_RES:
+        rect(cell, layer, cx + x1, cy + y1, cx + x2, cy + y2)
+    for x1, x2 in BLEED_SLOTS:
+        for y1, y2 in ((2.3, 4.3), (-4.3, -2.3)):
+            rect(cell, "licon", cx + x1, cy + y1, cx + x2, cy + y2)
+    for y1, y2 in ((2.31, 4.28), (-4.285, -2.315)):
+        cuts(cell, "mcon", cx - 0.625, cy + y1, cx + 0.625, cy + y2, CUT, MCON_SP)
+
+
+def hold_switches(inv, out_x, in_y):
+    """Block drawn with its origin at the bottom of its vss strip; its met3
+    bands end at the met4 lines down to stage 0, and ring() runs the supply
+    bands out to the straps."""
+    cell = layout.create_cell("tutrin_ring_switches")
+
+    # vss strip: substrate tap, met1 to met3
+    tap(cell, 0.5, 0.0, 12.0, 0.41, "p", segments=[(0.5, 12.0)])
+    rect(cell, "m2", 0.4, -0.05, 12.1, 0.46)
+    via_array(cell, "via", 0.5, -0.045, 12.0, 0.455)
+    via_array(cell, "via2", 0.4, -0.05, 12.1, 0.46)
+
+    # footer, vfn0 on its drains
+    footer, bar = mos(cell, 0.5, 1.0, FOOTER, bar="top")
+    for index, strip in enumerate(footer):
+        if index % 2:
+            via_column(cell, strip[0], 2.0, 6.0)
+        else:
+            extend(cell, strip, 0.2)
+    low, high = SWITCH_BANDS["vfn0"]
+    rect(cell, "m2", 0.5, low, 7.83, high)
+    rect(cell, "m3", VFN0_X[0], low, 7.83, high)
+    via_array(cell, "via2", 0.5, low, 7.83, high)
+
+    # bleed switch and resistor
+    switch, switch_bar = mos(cell, 9.0, 1.0, BLEED_SW, bar="top")
+    extend(cell, switch[0], 0.2)
+    extend(cell, switch[2], 0.2)
+    via_column(cell, switch[1][0], 1.3, 1.3)
+    rect(cell, "m2", 9.4, 1.1, 14.2, 1.5)
+    bleed_resistor(cell, 14.0, 4.58)
+    via1(cell, 14.0, 1.3)
+    rect(cell, "m1", 13.6, 8.9, 14.4, 9.6)
+
+    # hold inverter, holdb to the footer's gate
+    y0 = 1.05
+    cell.insert(db.DCellInstArray(inv.cell_index(), db.DTrans(18.0, y0)))
+    via1(cell, 18.0, y0 - 0.8, wide=True)
+    via2(cell, 18.0, y0 - 0.8)
+    rect(cell, "m1", 19.0, y0 + 5.6, 19.4, 9.6)
+    rect(cell, "m2", 18.0 + out_x - 0.2, y0 + 2.2, 18.0 + out_x + 0.2, 8.4)
+    rect(cell, "m2", 3.8, 8.0, 18.0 + out_x + 0.2, 8.4)
+    rect(cell, "m1", 3.8, bar, 4.2, 8.4)
+    via1(cell, 4.0, 8.2)
+
+    # hold on met3 to the switch, the inverter and the header
+    rect(cell, "m3", HOLD_X - 0.3, HOLD_LINE[0], 17.7, HOLD_LINE[1])
+    y = sum(HOLD_LINE) / 2
+    rect(cell, "m1", 9.4, switch_bar, 9.8, HOLD_LINE[1])
+    via1(cell, 9.6, y, wide=True)
+    via2(cell, 9.6, y)
+    rect(cell, "m2", 17.2, y0 + in_y, 17.6, HOLD_LINE[1])
+    via2(cell, 17.4, y)
+
+    # header, vfp0 on its drains, n-well taps along both edges
+    rect(cell, "nwell", -3.6, 9.2, 33.6, SWITCH_TOP)
+    tap(cell, -2.5, 9.5, 33.0, 9.91, "n", segments=[(-2.5, 33.0)])
+    low, high = SWITCH_BANDS["well"]
+    rect(cell, "m2", -2.5, low, 33.0, high)
+    via_array(cell, "via", -2.4, low, 32.9, high)
+    via_array(cell, "via2", -2.4, low, 32.9, high)
+    header, bar = mos(cell, -3.0, 10.78, HEADER, bar="bottom")
+    tap(cell, -2.5, 17.2, 33.0, 17.61, "n", segments=[(-2.5, 33.0)])
+    rect(cell, "m1", -3.5, bar, -2.71, bar + BAR_H)
+    rect(cell, "m1", -3.5, HOLD_LINE[0], -3.1, bar + BAR_H)
+    via1(cell, -3.3, y, wide=True)
+    via2(cell, -3.3, y)
+    for index, strip in enumerate(header):
+        if index % 2:
+            via_column(cell, strip[0], 11.05, 12.65)
+        else:
+            via_column(cell, strip[0], 13.6, 16.4)
+            extend(cell, strip, 17.3)
+    for name, left in (("vfp0", VFP0_X[0]), ("vreg", -3.0)):
+        low, high = SWITCH_BANDS[name]
+        rect(cell, "m2", -3.0, low, 32.49, high)
+        rect(cell, "m3", left, low, 32.49, high)
+        via_array(cell, "via2", -3.0, low, 32.49, high)
+    return cell
 
 
 # ------------------------------------------------------------------------------
@@ -721,10 +850,10 @@ def rail_places():
                 ("vfp rail", "vfp_m3", (VREG_L, VREG_R), row_devices(row, ("forward_p",)))):
             _, (low, high), _ = RAILS[rail]
             y1, y2 = sorted((row_y(row, low), row_y(row, high)))
-            for x in (VREG_L[1] + 0.3, VREG_R[0] - 0.3):
-                place(f"Core {element}", "m3", x, y1 - 0.1, x, y2 + 0.1, terms)
-            for strap in straps:
-                place(f"Core {element} to its strap", "via3", strap[0], y1, strap[1], y2, terms)
+            for x, strap in zip((VREG_L[1] + 0.3, VREG_R[0] - 0.3), straps):
+                if row in rail_rows(rail, strap):
+                    place(f"Core {element}", "m3", x, y1 - 0.1, x, y2 + 0.1, terms)
+                    place(f"Core {element} to its strap", "via3", strap[0], y1, strap[1], y2, terms)
 
 
 def ring():
@@ -738,6 +867,16 @@ def ring():
     top = offsets[-1]
     bottom = -CHANNEL - top
     PLACES_TOP[:] = [top]
+    switch_y = top + 1.0
+    inv, out_x, in_y = inverter()
+    switches = hold_switches(inv, out_x, in_y)
+    cell.insert(db.DCellInstArray(switches.cell_index(), db.DTrans(0, switch_y)))
+    for name, straps in (("vss", (VSS_L, VSS_R)), ("well", (VREG_L, VREG_R)),
+                         ("vreg", (VREG_L, VREG_R))):
+        low, high = SWITCH_BANDS[name]
+        rect(cell, "m3", straps[0][0], switch_y + low, straps[1][1], switch_y + high)
+        for strap in straps:
+            strap_tie(cell, strap, switch_y + low, switch_y + high, "m3")
 
     # stages and bank; bit 0 only on stages 0 and 2
     for index in range(4):
@@ -757,7 +896,7 @@ def ring():
 
     # supply straps
     for strap in (VSS_L, VREG_L, VREG_R, VSS_R):
-        rect(cell, "m4", strap[0], bottom, strap[1], top)
+        rect(cell, "m4", strap[0], bottom, strap[1], switch_y + SWITCH_TOP)
     # Supply pins halfway down the straps, level with the channel, so that the
     # common path from a pin to either row of stages is as short as it can be.
     middle = -CHANNEL / 2
@@ -780,18 +919,55 @@ def ring():
             stack(cell, SEL_X[bit], (y1 + y2) / 2, "m1")
 
         # core rails on met3 to the straps of both sides
+        # Stage 0's vfp rail stops short of stage 1's and runs left to the header.
         for name, straps in (("vss_m3", (VSS_L, VSS_R)), ("vreg_m3", (VREG_L, VREG_R)),
                              ("vfp_m3", (VREG_L, VREG_R)), ("well_m3", (VREG_L, VREG_R))):
             _, (low, high), _ = RAILS[name]
-            y1, y2 = hline(cell, "m3", straps[0][0], straps[1][1], row, low, high)
+            if name == "vfp_m3" and row == 0:
+                hline(cell, "m3", VFP0_X[0], 1.0, row, low, high)
+                y1, y2 = hline(cell, "m3", 2 * TILE - 1.0, VREG_R[1], row, low, high)
+            else:
+                y1, y2 = hline(cell, "m3", straps[0][0], straps[1][1], row, low, high)
             for strap in straps:
-                strap_tie(cell, strap, y1, y2, "m3")
+                if row in rail_rows(name, strap):
+                    strap_tie(cell, strap, y1, y2, "m3")
 
-    # forward pull-down sources (vfn) to vss
+    # stage 0's forward sources (vfp0, vfn0) to the header and footer
+    _, (low, high), _ = RAILS["vfp_m3"]
+    via_array(cell, "via3", VFP0_X[0], low, VFP0_X[1], high)
+    rect(cell, "m4", VFP0_X[0], low, VFP0_X[1], switch_y + SWITCH_BANDS["vfp0"][1])
+    via_array(cell, "via3", VFP0_X[0], switch_y + SWITCH_BANDS["vfp0"][0], VFP0_X[1],
+              switch_y + SWITCH_BANDS["vfp0"][1])
     _, (low, high), (x1, x2) = RAILS["vfn_m3"]
-    for index in range(4):
+    rect(cell, "m3", x1, high, x2, VFN0_Y[1])
+    rect(cell, "m3", TILE - x2, high, TILE - x1, VFN0_Y[1])
+    rect(cell, "m3", VFN0_X[0], VFN0_Y[0], TILE - x1, VFN0_Y[1])
+    via_array(cell, "via3", VFN0_X[0], VFN0_Y[0], VFN0_X[1], VFN0_Y[1])
+    rect(cell, "m4", VFN0_X[0], VFN0_Y[0], VFN0_X[1], switch_y + SWITCH_BANDS["vfn0"][1])
+    via_array(cell, "via3", VFN0_X[0], switch_y + SWITCH_BANDS["vfn0"][0], VFN0_X[1],
+              switch_y + SWITCH_BANDS["vfn0"][1])
+
+    for name, (x1, x2), device in (("vfp0", VFP0_X, "xmhh"), ("vfn0", VFN0_X, "xmhf")):
+        low, high = SWITCH_BANDS[name]
+        place(f"Stage 0 {name} line", "m4", x1 - 0.1, top, x2 + 0.1, top, [device])
+        place(f"Stage 0 {name} line to the switches", "via3", x1, switch_y + low, x2,
+              switch_y + high, [device])
+    place("Stage 0 vfp0 line to the core rail", "via3", *VFP0_X[:1], RAILS["vfp_m3"][1][0],
+          VFP0_X[1], RAILS["vfp_m3"][1][1], ["xmhh"])
+    place("Stage 0 vfn0 line to the core pads", "via3", VFN0_X[0], VFN0_Y[0], VFN0_X[1],
+          VFN0_Y[1], ["xmhf"])
+    place("Stage 0 vfn0 join", "m3", 13.5, VFN0_Y[0] - 0.1, 13.5, VFN0_Y[1] + 0.1, ["xmhf"])
+    x = VREG_L[1] + 0.3
+    for name, terms in (("vreg", ["xmhh"]), ("vss", ["xmhf", "xmbl"])):
+        low, high = SWITCH_BANDS[name]
+        place(f"Hold switch {name} rail", "m3", x, switch_y + low - 0.1, x, switch_y + high + 0.1,
+              terms)
+
+    # forward pull-down sources (vfn) of stages 1 to 3 to vss
+    _, (pad, _), (x1, x2) = RAILS["vfn_m3"]
+    for index in range(1, 4):
         for side, (a, b) in enumerate(((x1, x2), (TILE - x2, TILE - x1))):
-            box = db.DBox(a, RAILS["vss_m3"][1][1], b, low).transformed(tile_trans(index))
+            box = db.DBox(a, RAILS["vss_m3"][1][1], b, pad).transformed(tile_trans(index))
             rect(cell, "m3", box.left, box.bottom, box.right, box.top)
             y = (box.bottom + box.top) / 2
             place("Forward pull-down tie to vss", "m3", box.left - 0.1, y, box.right + 0.1, y,
@@ -799,7 +975,6 @@ def ring():
     rail_places()
 
     # select lines down the left edge, and their inverters
-    inv, out_x, in_y = inverter()
     for bit, x in enumerate(SEL_X):
         g = geometry[bit]
         y = offsets[bit] + g["bar"] + BAR_H / 2
@@ -821,6 +996,9 @@ def ring():
     hold_cell, lift_x, pull_x = hold()
     cell.insert(db.DCellInstArray(hold_cell.cell_index(), db.DTrans(0, 0)))
     pin(cell, "m2", LEFT, -7.8, LEFT + 0.4, -7.4, "hold")
+    stack(cell, HOLD_X, -7.6, "m2")
+    rect(cell, "m4", HOLD_X - 0.15, -7.6, HOLD_X + 0.15, switch_y + sum(HOLD_LINE) / 2)
+    via3(cell, HOLD_X, switch_y + sum(HOLD_LINE) / 2)
 
     # hold currents: pull-down to vss, follower from vreg
     place("Hold pull-down source bar", "m1", 4.5, -8.7, 4.5, -8.0, ["xmhp"])

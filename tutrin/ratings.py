@@ -299,7 +299,7 @@ def table(rows, command):
              "     - Width (um) or cuts", "     - Rating (mA)", "     - Margin"]
     for row in rows:
         size = f"{row['size']:.2f}" if row["kind"] == "width" else f"{row['size']:d}"
-        margin = "none drawn" if math.isinf(row["margin"]) else f"{row['margin']:.2f}"
+        margin = "over 1000" if row["margin"] > 1000 else f"{row['margin']:.2f}"
         lines += [f"   * - {row['element']}", f"     - {row['layer']}",
                   f"     - {MODE_NAMES[row['mode']]}", f"     - {row['current']:.3f}",
                   f"     - {size}", f"     - {row['rating']:.3f}", f"     - {margin}"]
