@@ -33,6 +33,8 @@ Wiring is the extracted capacitance on a ring node, from the merged netlist.
 |---|---|---|---|---|---|---|---|---|
 | 0 | first drawing (main at d34208c) | 79 to 92 | 650.8 | 481.5 | 0.740 | 746.9 | 502.9 | 0.673 |
 | 1 | supply, diffusion and gates as above | 125 to 138 | 595.1 | 521.0 | 0.875 | 677.9 | 564.7 | 0.833 |
+| 2 | 1, with the supply pins halfway down the left straps | as 1 | 595.1 | 527.7 | 0.887 | 677.9 | not run | |
+| 3 | 2, with the new hold drawn (header and footer) | 126 to 134 | 587.3 | H125 | HR125 | 664.6 | H40 | HR40 |
 
 All figures are in MHz at ss.
 
@@ -41,3 +43,39 @@ about 45 fF to each ring node, most of it to vreg. That slowed the capacitance-o
 ring by 8.6% and 9.2%. Two variants of attempt 1 were extracted with capacitance
 only: met1 over the drains' met2 band alone (118 to 121 fF, 614.4 MHz at 125 C), and
 that with the pull-ups' upper gate bars left out as well (111 to 114 fF, 623.0 MHz).
+
+Attempt 2 moved the vreg and vss pins from the top of the left straps to their middle.
+The capacitance-only netlist does not change with the pin, so its figure is that of
+attempt 1. Attempt 3 adds the hold of the schematic: stage 0's forward sources reach
+an 80-finger header and a 16-finger footer above the top bank through met4 lines. Its
+capacitance-only figures come from Magic's netlist merged by tutrin.fingers with the
+bleed resistor set aside and put back by hand, because the merge stops at that
+resistor (see the note on the hold's layout).
+
+## Where the rest goes
+
+The resistive netlist of attempt 1 (18,365 resistors) was run at ss, 125 C with one
+class of resistor set to 1 mOhm at a time, from the same run folder:
+
+| Shorted | Resistors | ring_alone, 125 C |
+|---|---|---|
+| none | | 521.0 |
+| every resistor touching a transistor's source or drain node | 5,299 | 568.4 |
+| every resistor of vreg and vss | 13,252 | 558.9 |
+| the vreg and vss resistors under 30 Ohm (metal and cuts) | 972 | 542.5 |
+| every resistor of the ring nodes | 4,203 | 550.2 |
+| the ring-node resistors under 30 Ohm | 393 | 523.1 |
+
+Magic joins each finger's source or drain to the strip's metal through two resistors
+of about 160 Ohm in parallel (p-diffusion), which is its licon and diffusion model and
+not a wire that can be widened. Adding only the licon resistances (585 Ohm or 185 Ohm
+over the licons of each terminal) to the capacitance-only netlist read 569.8 MHz at
+125 C, 4.3% under its 595.1. That part of the gap stays with 0.29 um strips, which
+take one licon column. The metal of vreg and vss still held 4% (the common path from
+the pin to the rows, which attempt 2 shortened), and the ring nodes' own metal 0.4%.
+Gate poly contacted at both ends is no longer a separate term of note.
+
+The ring therefore still runs 11 to 13% slower on the resistive extraction at ss, and
+the 5% aimed at was not reached. The next step is the contacts: source strips wide
+enough for two licon columns would halve the source side, at the cost of wider
+devices and new ad, as, pd and ps in the schematic.
