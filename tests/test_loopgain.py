@@ -65,7 +65,7 @@ def test_lock_points_pick_lowest_and_highest_rail():
     points = loopgain.lock_points(curves, 1.8)
     floor = [p for p in points if p["ratio"] == 16 and p["end"] == "floor"][0]
     top = [p for p in points if p["ratio"] == 16 and p["end"] == "top"][0]
-    assert 1.08 <= floor["vreg"] <= top["vreg"] <= 1.332
+    assert 1.08 <= floor["vreg"] <= top["vreg"] <= loopgain.WINDOW[1] * 1.8
     assert floor["band"] > top["band"]
     freq, _ = loopgain.band_frequency(curves, floor["band"], floor["vreg"])
     assert freq == pytest.approx(400e6, rel=1e-3)
@@ -76,7 +76,7 @@ def test_band_pins_at_31_above_the_window():
     curves = loopgain.ring_curves(loopgain.read_figures(ring_text(scale31=0.9e9, scale0=0.5e9)))
     point = [p for p in loopgain.lock_points(curves, 1.8) if p["ratio"] == 20][0]
     assert point["band"] == 31
-    assert point["vreg"] > 0.74 * 1.8
+    assert point["vreg"] > loopgain.WINDOW[1] * 1.8
 
 
 # ------------------------------------------------------------------------------

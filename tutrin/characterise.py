@@ -23,6 +23,7 @@ from pathlib import Path
 import numpy as np
 
 from tutrin import measure
+from tutrin.loopgain import WINDOW
 from tutrin.plant import Plant
 
 BOLTZMANN = 1.380649e-23
@@ -1148,7 +1149,7 @@ def window_schedule(vdd):
     and the (start, stop) of each slow ramp by comparator and direction."""
     span = WINDOW_SPAN * vdd
     slow = 2 * span / WINDOW_RATE
-    high, low = 0.74 * vdd, 0.60 * vdd
+    low, high = WINDOW[0] * vdd, WINDOW[1] * vdd
     points = [(0.0, 0.667 * vdd), (1e-6, high - span)]
     now = 1e-6
     ramps = {}
