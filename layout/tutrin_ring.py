@@ -19,7 +19,6 @@ STAGE = {
     "latch_p":   ("p",    6.0, 0.15, 12),
     "latch_n":   ("nlvt", 3.6, 0.25, 2),
 }
-FIXED_SIDE = 3.2
 
 # bank tap: MIM side, switch finger width, switch fingers, pull-up length
 TAPS = [
@@ -535,12 +534,8 @@ def stage_half():
     trunk(cell, T_OUT, 0, 18.65)
     trunk(cell, T_GATE, 1.0, 16.3)
 
-    # fixed load over the pull-downs, bottom plate to vss
-    mim(cell, SPINE_X, 4.2, FIXED_SIDE)
-    rect(cell, "m3", SPINE_X - 0.9, 0.1, SPINE_X - 0.3, 4.2)
-
     # output on met4, dropped beside the pull-ups
-    rect(cell, "m4", SPINE_X - SPINE_W / 2, 4.2, SPINE_X + SPINE_W / 2, BANK_Y)
+    rect(cell, "m4", SPINE_X - SPINE_W / 2, DROP_Y - 0.6, SPINE_X + SPINE_W / 2, BANK_Y)
     rect(cell, "m4", SPINE_X - SPINE_W / 2, DROP_Y - 0.6, T_OUT + 0.4, DROP_Y + 0.6)
     rect(cell, "m3", T_OUT - 0.4, DROP_Y - 0.6, T_OUT + 0.4, DROP_Y + 0.6)
     via1(cell, T_OUT, DROP_Y)

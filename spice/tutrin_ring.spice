@@ -34,10 +34,6 @@ XMLNP outp outn vss  vss  sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.25 nf=2  ad=1.04
 XMLPN outn outp vreg vreg sky130_fd_pr__pfet_01v8     w=72  l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 ; as XMLPP
 XMLNN outn outp vss  vss  sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.25 nf=2  ad=1.044 as=2.088 pd=7.78  ps=15.56 ; as XMLNP
 
-* node loads
-XCFP outp vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 ; 20 fF fixed, centres the drawn ring's bands in the window
-XCFN outn vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 ; as XCFP
-
 .ends tutrin_ring_stage
 
 * ------------------------------------------------------------------------------
