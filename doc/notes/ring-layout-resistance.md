@@ -34,7 +34,7 @@ Wiring is the extracted capacitance on a ring node, from the merged netlist.
 | 0 | first drawing (main at d34208c) | 79 to 92 | 650.8 | 481.5 | 0.740 | 746.9 | 502.9 | 0.673 |
 | 1 | supply, diffusion and gates as above | 125 to 138 | 595.1 | 521.0 | 0.875 | 677.9 | 564.7 | 0.833 |
 | 2 | 1, with the supply pins halfway down the left straps | as 1 | 595.1 | 527.7 | 0.887 | 677.9 | not run | |
-| 3 | 2, with the new hold drawn (header and footer) | 126 to 134 | 587.3 | H125 | HR125 | 664.6 | H40 | HR40 |
+| 3 | 2, with the new hold drawn (header and footer) | 126 to 134 | 587.3 | 515.9 | 0.878 | 664.6 | 556.8 | 0.838 |
 
 All figures are in MHz at ss.
 
@@ -50,7 +50,11 @@ attempt 1. Attempt 3 adds the hold of the schematic: stage 0's forward sources r
 an 80-finger header and a 16-finger footer above the top bank through met4 lines. Its
 capacitance-only figures come from Magic's netlist merged by tutrin.fingers with the
 bleed resistor set aside and put back by hand, because the merge stops at that
-resistor (see the note on the hold's layout).
+resistor (see the note on the hold's layout). The header, the footer and their met4
+lines cost the resistive ring 2.2% at 125 C against attempt 2, more than the 1% that
+the schematic gives the header alone. With them `signoff run signoff/tutrin_ring.toml`
+on that merged netlist ended SIGNOFF PASS, ring_fastest reading 587.3 MHz at its worst
+(ss, 125 C).
 
 ## Where the rest goes
 
