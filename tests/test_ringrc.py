@@ -149,6 +149,7 @@ def test_resistive_config_has_no_fault_and_magic_netlist():
     assert data["cell"][0]["parasitics"] == "rc"
     assert data["vars"]["extracted"] == ""
     assert [bench["name"] for bench in data["bench"]] == ["ring_alone", "ring_band"]
+    assert data["spice"]["options"] == "klu"
 
 
 def test_capacitance_config_keeps_merged_netlist():
@@ -158,6 +159,7 @@ def test_capacitance_config_keeps_merged_netlist():
     assert "parasitics" not in data["cell"][0]
     assert data["vars"]["extracted"] == original["vars"]["extracted"]
     assert data["library"] == original["library"]
+    assert data["spice"]["options"] == "klu"
 
 
 def test_garbled_or_wrong_source_fails():

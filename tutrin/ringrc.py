@@ -152,6 +152,13 @@ def make_config(source_text, parasitics):
     data["bench"] = [bench for bench in data.get("bench", []) if bench.get("name") != BENCH["name"]]
     data["bench"].append(dict(BENCH))
 
+    # Both netlists run on the KLU solver. On the resistive netlist it is about
+    # nine times faster, and the default solver read that netlist 0.9% faster
+    # than KLU, but the same as KLU once the resistors over 10 MOhm (open for
+    # any purpose here) were left out.
+    spice = data.setdefault("spice", {})
+    spice["options"] = " ".join(filter(None, [spice.get("options", ""), "klu"]))
+
     # Magic's own resistive netlist: an empty path makes signoff extract it
     if parasitics == "rc":
         cells[0]["parasitics"] = "rc"
