@@ -21,7 +21,7 @@ RTL         := $(wildcard rtl/*.sv)
         tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias lvshift synth logic \
         regulator-stability regulator-noise crossings supply-cold loopgain crossings-io \
         plants $(addprefix plant-,tt ss ff) loop-full loop-step loop-held ring-window \
-        ring-hold ring-start ring-rc
+        ring-hold ring-start ring-rc rc-loop
 
 all: build
 
@@ -205,6 +205,30 @@ build/ring_c.toml build/ring_rc.toml: build/ring_%.toml: signoff/tutrin_ring.tom
 ring-rc: build build/ring_c.toml build/ring_rc.toml
 	mkdir -p $(RECORD)
 	$(PYTHON) -m tutrin.ringrc run $(RING_RC_RECORD) --folder build/runs/ring_rc --jobs $(RING_RC_JOBS)
+
+# ring bench and lock window at ss and ff with the ring as Magic's resistive
+# extraction, on KLU; the model bench's own runs keep the default solver
+RC_CORNERS := ss ff
+
+build/tutrin_rc.toml: signoff/tutrin.toml tutrin/rcloop.py
+	mkdir -p build
+	$(PYTHON) -m tutrin.rcloop config $@
+	signoff validate $@
+
+rc-loop: build build/tutrin_rc.toml
+	mkdir -p $(RECORD) build/runs
+	for corner in $(RC_CORNERS); do for bench in ring rc_plant; do \
+	  signoff sim build/tutrin_rc.toml $$bench --corner $$corner -j 2 \
+	    --out build/runs/rc_$${bench}_$$corner > build/runs/rc_$${bench}_$$corner.log 2>&1 & \
+	done; done; wait
+	{ $(generated); echo "# ring as Magic's resistive extraction (build/tutrin_rc.toml), KLU solver"; \
+	  for corner in $(RC_CORNERS); do for bench in ring rc_plant; do \
+	    echo "# $$bench bench at $$corner"; \
+	    grep -hE "^(rcloop: (window|ring|divider)|info: |[a-z_0-9]+ = )" \
+	      build/runs/rc_$${bench}_$$corner/spec/$$bench/*/command.log 2>/dev/null; \
+	    grep -E "^(row|$$bench )" build/runs/rc_$${bench}_$$corner.log \
+	      || echo "$$bench bench at $$corner printed no figure"; \
+	  done; done; } | tee $(RECORD)/rc_loop.txt
 
 # both crossings of the ranges: slow and cold, fast and hot at low supply
 dr7_deck  := preset

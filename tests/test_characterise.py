@@ -570,3 +570,40 @@ def test_rail_current_table_garbled_input_fails(case):
         amps = -amps
     with pytest.raises(ch.CharacteriseError):
         ch.rail_current_table(volts, amps)
+
+
+# ------------------------------------------------------------------------------
+# Solver options of the ring runs
+# ------------------------------------------------------------------------------
+
+class Stopped(Exception):
+    pass
+
+
+def decks_of(monkeypatch, tmp_path, options):
+    bench = ch.Bench("ss", 1.71, 125.0, tmp_path / "header", tmp_path / "netlist", tmp_path,
+                     ring_options=options)
+    bodies = {}
+
+    def capture(self, name, temp, body, control):
+        bodies[name] = body
+        raise Stopped
+
+    monkeypatch.setattr(ch.Bench, "simulate", capture)
+    for run in (lambda: ch.run_ring(bench, 125.0), lambda: ch.run_divider(bench, 125.0, 1.2),
+                lambda: ch.run_filter(bench, 1.2)):
+        with pytest.raises(Stopped):
+            run()
+    return bodies
+
+
+def test_ring_options_reach_the_ring_runs_alone(monkeypatch, tmp_path):
+    bodies = decks_of(monkeypatch, tmp_path, "klu")
+    assert ".options klu" in bodies["ring_125"].splitlines()
+    assert ".options klu" in bodies["divider_125"].splitlines()
+    assert "klu" not in bodies["filter"]
+
+
+def test_no_ring_options_add_no_line(monkeypatch, tmp_path):
+    bodies = decks_of(monkeypatch, tmp_path, "")
+    assert not any(".options" in body for body in bodies.values())

@@ -542,6 +542,7 @@ class Bench:
     work:    Path
     log:     list = field(default_factory=list)
     runs:    list = field(default_factory=list)
+    ring_options: str = ""          # an .options line for the runs that hold the ring
 
     def deck(self, title, temp, body, control):
         return "\n".join([
@@ -750,6 +751,10 @@ def ring_schedule(plateau, lag_s=RAMP_LAG):
     return points, spans, now + 1e-9
 
 
+def ring_options(bench):
+    return f".options {bench.ring_options}" if bench.ring_options else ""
+
+
 def run_ring(bench, temp, fractions=None, lag_s=RAMP_LAG):
     plateau = fractions is None
     points, windows, stop = ring_schedule(plateau, lag_s)
@@ -761,6 +766,7 @@ def run_ring(bench, temp, fractions=None, lag_s=RAMP_LAG):
         rail_block(bench.vdd, pwl(points)),
         ring_block(bench.vdd, windows[0][2], release(bench.vdd),
                    band_sources(bench.vdd, times, codes)),
+        ring_options(bench),
     ])
     saved = "v(vreg) v(vctrl) v(p0) v(n0) i(vload)"
     control = "\n".join([
@@ -921,6 +927,7 @@ def run_divider(bench, temp, rail):
         f"Vrail vreg 0 {rail:.6f}",
         ring_block(bench.vdd, DIVIDER_CODES[0], release(bench.vdd),
                    band_sources(bench.vdd, times, DIVIDER_CODES), divider=True),
+        ring_options(bench),
     ])
     saved = "v(p0) v(n0) v(div)"
     stop = windows[-1][1]
@@ -1417,17 +1424,19 @@ def ring_devices(data):
 # Whole corner
 # ------------------------------------------------------------------------------
 
-def characterise(corner, vdd, temps, header, netlist, work, log=None, noise=True):
+def characterise(corner, vdd, temps, header, netlist, work, log=None, noise=True,
+                  ring_options=""):
     """Plant of one corner; temps must hold the corner's temperature first.
 
     With noise False the ISF and .noise runs are left out, and the plant
     holds no noise: what the closed loop's step response needs, not its jitter.
+    ring_options goes on an .options line of the ring and divider runs alone.
     """
     started = time.time()
     temps = [float(t) for t in temps]
     corner_temp = temps[0]
     bench = Bench(corner, float(vdd), corner_temp, Path(header).resolve(),
-                  Path(netlist).resolve(), Path(work).resolve())
+                  Path(netlist).resolve(), Path(work).resolve(), ring_options=ring_options)
     for path in (bench.header, bench.netlist):
         if not path.is_file():
             raise CharacteriseError(f"no file {path}")
