@@ -20,9 +20,9 @@ XDDCC ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * Slow ramps through each threshold, 4.5 mV/us, up then down
 Vreg vreg 0 pwl(
 + 0      {0.667*vdd}
-+ 2u     {0.728*vdd}
-+ 10u    {0.748*vdd}
-+ 18u    {0.728*vdd}
++ 2u     {0.768*vdd}
++ 10u    {0.788*vdd}
++ 18u    {0.768*vdd}
 + 20u    {0.612*vdd}
 + 28u    {0.592*vdd}
 + 36u    {0.612*vdd}
@@ -44,7 +44,7 @@ meas tran hi_rise_v  find v(vreg) when v(win_hi)=vh rise=1
 meas tran hi_fall_v  find v(vreg) when v(win_hi)=vh fall=1
 meas tran lo_rise_v  find v(vreg) when v(win_lo)=vh rise=1
 meas tran lo_fall_v  find v(vreg) when v(win_lo)=vh fall=1
-meas tran tap_hi     avg v(xw.t074) from=38u to=40u
+meas tran tap_hi     avg v(xw.t078) from=38u to=40u
 meas tran tap_mid    avg v(xw.t067) from=38u to=40u
 meas tran tap_lo     avg v(xw.t060) from=38u to=40u
 meas tran vmid_rest  avg v(vmid) from=38u to=40u
