@@ -21,7 +21,7 @@ RTL         := $(wildcard rtl/*.sv)
         tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias lvshift synth logic \
         regulator-stability regulator-noise crossings supply-cold loopgain crossings-io \
         plants $(addprefix plant-,tt ss ff) loop-full loop-step loop-held ring-window \
-        ring-hold ring-start ring-rc rc-loop
+        ring-hold ring-start ring-rc rc-loop ring-ratings
 
 all: build
 
@@ -205,6 +205,15 @@ build/ring_c.toml build/ring_rc.toml: build/ring_%.toml: signoff/tutrin_ring.tom
 ring-rc: build build/ring_c.toml build/ring_rc.toml
 	mkdir -p $(RECORD)
 	$(PYTHON) -m tutrin.ringrc run $(RING_RC_RECORD) --folder build/runs/ring_rc --jobs $(RING_RC_JOBS)
+
+# current of every rail, strap and cut of the drawn ring against the tech LEF,
+# running and held at ff, -40 C, 1.4 V, band 31, from the drawn GDS
+# The deck reads each device's current by its schematic instance, which the
+# flat extracted netlist does not keep, so it runs on the schematic.
+ring-ratings: build
+	$(RUN_DECK) bench/ring_currents.sp ff --schematic --out build/runs/ring_currents
+	$(PYTHON) -m tutrin.ratings build/runs/ring_currents/run.log build/gds/tutrin_ring.gds \
+	  build/gds/tutrin_ring.places.json doc/ring_ratings.rst
 
 # ring bench and lock window at ss and ff with the ring as Magic's resistive
 # extraction, on KLU; the model bench's own runs keep the default solver

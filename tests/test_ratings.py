@@ -183,7 +183,8 @@ def test_currents_read_and_summed_in_ma():
 
 
 @pytest.mark.parametrize("text", ["", LOG.replace("held_", "hold_"), LOG.replace("6.0e-03", "6.0e-0x"),
-                                  LOG + "Error: measure failed\n"])
+                                  LOG + "Error: measure failed\n",
+                                  LOG.replace("-2.0e-03", "0.000000e+00")])
 def test_missing_or_garbled_currents_fail(text):
     with pytest.raises(RatingError):
         ratings.read_currents(text)

@@ -46,6 +46,13 @@ def read_currents(text):
             raise RatingError(f"no {mode}_ figures in the currents log")
     if re.search(r"^(Error|ERROR)\b", text, re.M):
         raise RatingError("the currents log holds an error")
+
+    # Every device carries current in the running ring, and ngspice reads a
+    # probe of a device it does not hold (a flat extracted netlist) as zero.
+    silent = sorted(name for name, value in found["run"].items() if value == 0.0)
+    if silent:
+        raise RatingError(f"run_{silent[0]} and {len(silent) - 1} more read exactly zero, "
+                          f"so their devices are not in the netlist")
     return found
 
 
