@@ -82,16 +82,15 @@ dividers inside the top level.
 2.1 Ring and bank
 -----------------
 
-Every ring node carries a 20 fF fixed MIM capacitor, its drawn wiring
-(section 7) and its share of the five-bit bank. A bank tap is a MIM capacitor whose bottom plate is switched to
-vss by an n-channel device, and a capacitor is in while its bit is low. While
-the switch is off, a weak p-channel device pulls the bottom plate up to VREG.
-Without it the plate had no DC path and took microseconds to settle after a
-start or a band step, which made a band's frequency depend on how the band was
-reached. The wide devices are drawn as fingers of 3.6 to 6 um with shared inner
-drains, and the schematic gives their nf. The hold devices are 40 um (nfet) and
-60 um (low-threshold nfet) so that hold stops stage 0 up to a 1.4 V rail. The
-table below lists the bank.
+Every ring node carries its drawn wiring (section 7) and its share of the
+five-bit bank, with no fixed capacitor. A bank tap is a MIM capacitor whose
+bottom plate is switched to vss by an n-channel device, and a capacitor is in
+while its bit is low. While the switch is off, a weak p-channel device pulls
+the bottom plate up to VREG. Without it the plate had no DC path and took
+microseconds to settle after a start or a band step, which made a band's
+frequency depend on how the band was reached. The wide devices are drawn as
+fingers of 3.6 to 6 um with shared inner drains, and the schematic gives their
+nf. The table below lists the bank.
 
 .. list-table::
    :header-rows: 1
@@ -130,45 +129,111 @@ table below lists the bank.
 
 The bank is sized so that band 31 at the window's top less 20 mV and band 0
 at its floor plus 20 mV reach beyond 500 and 400 MHz by 3% or more at every
-corner and at both temperature ends. The table gives these end bands from
-``make ring-window`` (bench/ring_window.sp, extracted ring of commit cfa0087,
-recorded in doc/runs/ring_window.txt), each on a settled rail set through the
-filter's preset.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20 20
-
-   * - Corner and vdd
-     - Band 0, -40 C (MHz)
-     - Band 31, -40 C (MHz)
-     - Band 0, 125 C (MHz)
-     - Band 31, 125 C (MHz)
-   * - tt, 1.8 V
-     - 191.4
-     - 764.0
-     - 256.0
-     - 680.9
-   * - ss, 1.71 V
-     - 79.3
-     - 537.7
-     - 175.4
-     - 534.0
-   * - ff, 1.89 V
-     - 340.3
-     - 1006.2
-     - 362.2
-     - 851.3
+corner and at both temperature ends. ``make ring-window`` (bench/ring_window.sp)
+measures these end bands on the extracted ring, each on a settled rail set
+through the filter's preset, and writes doc/runs/ring_window.txt. That record
+is still the run on the first drawing (extracted ring of commit cfa0087, with
+a 20 fF fixed MIM on each node and the window's top at 0.74 of vdd), so its
+figures do not describe the present ring and are not repeated here.
 
 The wider span makes the band step larger, because a binary bank of 31 equal
 steps gives a step near (span - 1)/31 at the fast end. The ring bench reads
 each band from 3.5 band-0 periods into a window of 7.2 band-0 periods, since
-the pull-ups move the rail for longer after a band change. On the extracted
-ring its largest step is 4.13% at ss, -40 C (band 30 to 31 at 1.0 V), and
-3.4 to 3.9% at the other corners and temperature ends (``signoff sim`` of
-the ring bench, commit cfa0087). This is above the 3% of the plan and within
-the specification's 4.5%. The schematic ring with 70 fF of fixed MIM and
-estimated wiring read 3.74% at ss, -40 C (clean-clone run of commit 45f7e05).
+the pull-ups move the rail for longer after a band change. On the first
+drawing's extracted ring its largest step was 4.13% at ss, -40 C (band 30 to
+31 at 1.0 V), and 3.4 to 3.9% at the other corners and temperature ends
+(``signoff sim`` of the ring bench, commit cfa0087), within the
+specification's 4.5%. The ring bench has not been run on the redrawn ring.
+On the schematic with the present hold it reads 5.65% at the same crossing,
+against 5.37% on the schematic before the hold was changed
+(doc/notes/ring-hold-no-fight.md), see section 8.
+
+2.2 Hold
+--------
+
+Hold opens stage 0 instead of overpowering it. The forward inverters of every
+stage take their sources from rails of their own (vfp for the pull-ups, vfn
+for the pull-downs). Stages 1 to 3 tie them to vreg and vss. Stage 0 reaches
+vreg through a p-channel header and vss through a low-threshold n-channel
+footer, and both are off while hold is asserted, so nothing in stage 0 drives
+against the hold pair. The pair is two equal one-finger devices. XMHP pulls p0
+to vss, and XMHN follows hold from vreg and lifts n0 until the latch completes
+the swing. A res_high_po bleed behind a switch closed by hold keeps the
+regulator loaded while the ring is open. Hold swings from 0 V to vdd, and no
+terminal pair of a hold device sees more than vdd.
+
+The table lists the hold devices of spice/tutrin_ring.spice. Nets are given
+as drain, gate, source and body.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 22 12 10 14
+
+   * - Device
+     - Nets
+     - Model
+     - W (um)
+     - L (um)
+     - nf
+   * - XMHH
+     - vfp0 hold vreg vreg
+     - pfet_01v8
+     - 480
+     - 0.15
+     - 80
+   * - XMHF
+     - vfn0 holdb vss vss
+     - nfet_01v8_lvt
+     - 96
+     - 0.15
+     - 16
+   * - XIH
+     - hold to holdb on vreg (select inverter cell)
+     - pfet_01v8, nfet_01v8
+     - 8, 0.42
+     - 0.15
+     - 2, 1
+   * - XMHP
+     - p0 hold vss vss
+     - nfet_01v8_lvt
+     - 4
+     - 0.15
+     - 1
+   * - XMHN
+     - vreg hold n0 vss
+     - nfet_01v8_lvt
+     - 4
+     - 0.15
+     - 1
+   * - XMBL
+     - bleed hold vss vss
+     - nfet_01v8
+     - 8
+     - 0.15
+     - 2
+   * - XRBL
+     - vreg to bleed, body vss
+     - res_high_po_1p41
+     - 1.41
+     - 4.6
+     -
+
+The header and footer sizes were chosen on the schematic. A footer twice as
+wide recovered another 0.5% of band 31 but failed the free start at ss,
+1.71 V, -40 C, and the pair's 4 um is twice the smallest width that flipped
+the latch at ff, -40 C (doc/notes/ring-hold-no-fight.md).
+
+``make ring-hold`` (doc/runs/ring_hold.txt, schematic) holds the ring on a
+fixed rail of 1.4 V and 1.0 V at band 31 and band 0, with the level shifters
+as loads. Hold set p0 below 0.1 and n0 above 0.9 of the rail in every run,
+from the wrong latch state and again after running. The held ring draws 0.58
+to 1.22 mA, below its running current everywhere except at ss, -40 C on the
+1.0 V rail (section 8). The header and footer cost band 31 1.08% at ss,
+125 C and 1.4 V on the schematic. ``make ring-start``
+(doc/runs/ring_start.txt, schematic) starts the ring from hold at band 15 with
+vctrl at 1.2 V, and counts 61 to 112 clock rises from 100 to 300 ns over tt,
+ss and ff at -40 and 125 C, against the 20 needed. The free and kicked starts
+pass at every one of those corners too.
 
 3. Control logic
 ================
@@ -340,10 +405,14 @@ The model bench (signoff bench model, ``tutrin/modelbench.py``) measures every
 block at its corner through the corner's models and netlists, at the corner's
 own temperature and at -40 and 125 C, and then runs the model. The measured
 parameters form a plant (``tutrin/plant.py``). Each plant in tests/cases
-records the sha256 of the netlists in ``spice/`` it was made from, and a unit
-test fails when that differs from the tree. The plants committed in this cut
-predate the wider bank and record no hash, so that test fails until they are
-made again by ``make plants``. Every deck takes its bias from
+records a sha256 over the names and contents of ``spice/*.spice`` and of the
+merged netlist of the drawn ring (build/extracted/tutrin_ring_merged.spice),
+which is what the benches simulate, and a unit test fails when that differs
+from the tree. The drawing script and the finger merge reach the benches only
+through the merged netlist, so they are not hashed themselves, and make
+remakes that netlist before the tests read it. The committed plants
+predate the redrawn ring, the present hold and the raised window top, so the
+hash test fails until they are made again by ``make plants``. Every deck takes its bias from
 tutrin_bias, drives vctrl through the loop filter and uses the trapezoidal
 method on one thread without device bypass. The method is described in
 doc/blocks/characterisation.md. The table below lists what is measured.
@@ -506,7 +575,7 @@ an estimate from .noise and the impulse sensitivity function.
 
 These figures are of the first bank. The plants were made again by ``make
 plants`` on commit 0053267 (model, on characterisation of the schematic blocks
-and the extracted ring with its 20 fF fixed MIM), and
+and the first drawing's extracted ring with its 20 fF fixed MIM), and
 doc/runs/characterisation.txt holds that run. The table gives the window
 margin and the loop figures from it.
 
@@ -572,8 +641,9 @@ cycle 40 it tests the drift of the divided phase error and of vctrl over the
 last 20 cycles, and it stops once they are under 0.5 ps and 2 uV a cycle. The
 bench fails if the test is not met by cycle 300. lock_pp_ps and freq_err_ppm
 come from the last 20 cycles of this run. Halving every time step at tt moved
-them from 8.24 to 8.96 ps and from 11.6 to 12.2 ppm (``make loop-step``,
-doc/runs/loop_step.txt, first bank, schematic).
+them from 9.48 to 3.63 ps and from 13.2 to 5.17 ppm, and the drift test was
+met at cycle 100 instead of 80 (``make loop-step``, doc/runs/loop_step.txt,
+schematic).
 
 6.2 Transistor run
 ------------------
@@ -635,8 +705,8 @@ CPU time at tt from 900 to 1595 s.
 -----------
 
 The table gives each corner's figures from the clean-clone CI run of commit
-ab0b3f0 (loop bench, schematic blocks with the extracted ring, the transistor
-run at reltol 1e-4). The static phase error is a stretch row.
+ab0b3f0 (loop bench, schematic blocks with the first drawing's extracted
+ring, the transistor run at reltol 1e-4). The static phase error is a stretch row.
 
 .. list-table::
    :header-rows: 1
@@ -753,10 +823,10 @@ The ring and its bank are the one drawn block. layout/tutrin_ring.py draws
 them with klayout.db from the kit's layers (``make gds`` writes
 build/gds/tutrin_ring.gds), and signoff/tutrin_ring.toml signs the cell off on
 its own with Magic's full DRC rules, the kit's KLayout deck, netgen LVS and the
-ring_alone bench. Every bench of signoff/tutrin.toml simulates the extracted
-ring in place of its schematic. The cell is 75.6 um wide and 149.4 um tall
-(11,295 um2). doc/figures/layout.png shows it, drawn from the GDS with
-``make layout-figure``.
+ring_alone bench. That run reports the cell's area as tutrin_ring.area_um2.
+Every bench of signoff/tutrin.toml simulates the extracted ring in place of
+its schematic. doc/figures/layout.png shows the first drawing (commit
+cfa0087), and ``make layout-figure`` draws it again from the GDS.
 
 7.1 Floorplan
 -------------
@@ -764,101 +834,304 @@ ring in place of its schematic. The cell is 75.6 um wide and 149.4 um tall
 Stages 0 and 1 sit on the upper row, left to right, and stages 2 and 3 on the
 lower row as the same tile turned by 180 degrees, so the crossed return from
 stage 3 to stage 0 runs straight down the middle. A stage is one half-stage
-cell placed plain and mirrored: the low-threshold pull-downs at the inner edge
-with the fixed MIM over them, then the latch and forward pull-ups. Each ring
-node runs on a met4 spine that joins the top plates of its bank capacitors and
-ends at the cell's outer edge, where p0 to n3 are labelled. A bank tap is one
-cell a bit, its MIM over its own switch and pull-up, and the taps of a bit
-are placed alike on every phase. Bit 0 exists on stages 0 and 2 only, and its
-place stays empty on stages 1 and 3. The select inverters, hold, b0 to b4,
-vreg and vss are on the left edge, and vreg and vss run as met3 straps down
-both sides.
+cell placed plain and mirrored, with the low-threshold pull-downs at the
+inner edge, then the latch and forward pull-ups. Each ring node runs on a met4
+spine that joins the top plates of its bank capacitors and ends at the cell's
+outer edge, where p0 to n3 are labelled. A bank tap is one cell a bit, its MIM
+over its own switch and pull-up, and the taps of a bit are placed alike on
+every phase. Bit 0 exists on stages 0 and 2 only, and its place stays empty on
+stages 1 and 3. The hold's switches form a row above the top bank (section
+7.4), and the hold pair sits in the channel between the rows. The select
+inverters, hold and b0 to b4 are on the left edge. vreg and vss run as 3 um
+met4 straps down both sides and up to the switch row, and their pins are
+placed halfway down the left straps, level with the channel, so that the
+common path from a pin to either row is short.
 
-7.2 Extraction
---------------
+7.2 Drawing for low resistance
+------------------------------
 
-Magic extracts capacitance only, and writes each finger as a device of its
-own. The benches simulate that netlist with the fingers of each transistor
-merged into one device with nf fingers (``python3 -m tutrin.fingers``), which
-keeps every parasitic capacitor and returns the schematic's 160 devices. On
-ring_alone the merged netlist read within 0.23% of Magic's at all six
-points and took a fifth of the time (doc/notes/ring-extracted-fingers.md).
-The table gives the wiring capacitance on each ring node, summed from the
-merged netlist of commit cfa0087.
+The first drawing ran about a quarter slower on Magic's resistive extraction
+than on the capacitance-only one. Magic's sky130A tech counts 585 Ohm for each
+p-diffusion licon, 185 Ohm for each n-diffusion licon and 152 Ohm for each
+poly licon, and poly at about 48 Ohm a square, so the stage was drawn again as
+follows:
+
+- Each row has met3 rails over its source bands (vss, vreg for the latch, vfp
+  for the forward pull-ups) that run the full width of the ring to the met4
+  straps on both sides, with via2 arrays down to the met2 bands and via3
+  arrays at the straps.
+- Every stage has its own forward source rails (vfp on met3 over the forward
+  pull-ups, vfn on a met3 pad at each forward pull-down). The vfn pads of
+  stages 1 to 3 reach the vss rail through a met3 tie at each half stage, and
+  those of stage 0 go to the footer.
+- Every source and drain strip carries met1 (0.23 um) over its whole length
+  with an mcon every 0.36 um, so no current runs along li1.
+- Every gate finger of the four stage devices is contacted at both ends. The
+  two facing bars of the pull-ups share one npc region (npc.2).
+
+7.3 Taps
+--------
+
+Magic's sky130A tech checks LU.2 (n+ diffusion to a p-tap in the substrate)
+and LU.3 (p+ diffusion to an n-tap) at 15 um in its full DRC style. Every
+stage is tapped well inside that:
+
+- a p-tap strip along the row's edge under both halves, contacted by li1 and
+  met1 and tied to the vss rail by via1 and via2 arrays,
+- a p-tap column beside each pull-down, joined to that strip,
+- an n-tap strip along the n-well's inner edge, between the pull-downs and
+  the latch pull-ups, tied to vreg through the latch's source strips,
+- an n-tap strip along the n-well's outer edge, on its own met3 rail to the
+  vreg straps.
+
+No n+ diffusion of a stage is more than 2.1 um from a p-tap, and no p+
+diffusion more than 6.8 um from an n-tap. The path of the parasitic thyristor
+from the latch pull-up to the pull-down crosses both an n-tap strip and a
+p-tap strip (doc/notes/ring-layout-taps.md).
+
+7.4 Hold
+--------
+
+Stage 0's part of the top row's vfp rail stops short of stage 1 and becomes
+vfp0, which runs on a 1.5 um met4 line left of the ring up to the header's
+drain band. vfn0 joins stage 0's two vfn pads on a met3 line above the
+pull-downs and runs up a 1.6 um met4 line to the footer's drain band. hold
+runs up a met4 line from its pin to a met3 line across the switches. The
+table gives how each hold device is drawn.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 20 80
 
-   * - Node
-     - Wiring (fF)
-     - Node
-     - Wiring (fF)
-   * - p0
-     - 89.0
-     - n0
-     - 92.3
-   * - p1
-     - 80.1
-     - n1
-     - 80.0
-   * - p2
-     - 83.6
-     - n2
-     - 84.3
-   * - p3
-     - 79.4
-     - n3
-     - 79.5
+   * - Device
+     - Drawn as
+   * - XMHH header
+     - 80 fingers of 6 um in one row, gate bar below, n-well taps above and
+       below
+   * - XMHF footer
+     - 16 fingers of 6 um, gate bar above, sources to a substrate tap strip
+   * - XMBL bleed switch
+     - 2 fingers of 4 um beside the footer
+   * - XRBL bleed resistor
+     - res_high_po_1p41 of 4.6 um, as the kit's generator draws it
+   * - XIH hold inverter
+     - the select inverter's cell
+   * - XMHP, XMHN
+     - one 4 um finger each, in the channel
 
-Stage 0 carries 9 to 12 fF more than the others, for the hold devices and
-their longer wires, and stage 2 about 4 fF more, for its bit-0 taps. About
-22 fF of each node is Magic's overlap of the met4 top-plate connection over
-the met3 bottom plate of the bank capacitors, which the capm plate between them
-would screen. It is left in the netlist, and adds about 4% to the bank.
-The halves of a period differ by about 0.6% at band 31 (ss, 125 C), and the
-characterisation reads whole periods for that reason
+7.5 Current ratings
+-------------------
+
+Every rail, strap and cut of the drawing is rated against the tech LEF for
+the larger of the running and held currents at ff, -40 C, 1.4 V and band 31.
+``make ring-ratings`` runs bench/ring_currents.sp at that point and reads the
+widths and cuts from the GDS through ``python3 -m tutrin.ratings``. The deck
+reads each device's current by its schematic instance, which the flat
+extracted netlist does not keep, so the currents are the schematic's. Each
+supply strap carries 6.627 mA running, and the held ring draws 1.21 mA
+(doc/notes/ring-layout-hold.md). The least margin is 1.91, on the met1 of a
+forward pull-down's source strip. The table below is generated by that target
+(doc/ring_ratings.rst).
+
+.. include:: ring_ratings.rst
+
+7.6 Extraction
+--------------
+
+Magic extracts capacitance only for the benches, and writes each finger as a
+device of its own. The benches simulate that netlist with the fingers of each
+transistor merged into one device with nf fingers (``python3 -m
+tutrin.fingers``), which keeps every parasitic capacitor and returns the
+schematic's devices. The kit's MIM capacitors and poly resistors pass the
+merge unchanged. On the first drawing's ring_alone the merged netlist read
+within 0.23% of Magic's at all six points and took a fifth of the time
+(doc/notes/ring-extracted-fingers.md).
+
+The first drawing carried 79 to 92 fF of wiring on each ring node. The met1
+along every strip and the full-width rails raised that to 125 to 138 fF, most
+of the rise coupling to vreg, and the redrawn ring with the hold drawn carries
+126 to 134 fF (doc/notes/ring-layout-resistance.md, from the merged netlist).
+
+The halves of a period are not equal on the first drawing. Its p0 - n0 is
+high for 50.124% of the period at ss, 125 C and band 31, so the halves are
+0.25% apart. This comes from the first hold pair, 12 low-threshold fingers on
+n0 and 8 on p0 (the plan review, R8-10). The present hold pair loads p0 and n0
+alike, and the schematic reads 49.995% at the same point
+(doc/notes/ring-hold-no-fight.md). The characterisation reads whole periods,
+so it does not depend on the halves being equal
 (doc/notes/charac-unequal-half-periods.md).
 
-7.3 Re-centring
+7.7 Resistive extraction
+------------------------
+
+``make ring-rc`` runs the ring alone (bench/ring_band.sp, ring_alone with the
+band, the rail and the stop time as parameters) on Magic's capacitance-only
+netlist with merged fingers and on its resistive netlist, one ngspice thread
+a run, and writes doc/runs/ring_rc.txt. Both netlists run on the KLU solver.
+The points are listed in the following table. The window rails are the
+window's fractions of vdd (tutrin.loopgain.WINDOW) times the corner's supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 18 10 24 14
+
+   * - Point
+     - Corner
+     - Temperature
+     - Band
+     - Rail
+     - Stop
+   * - bench_rail
+     - ss
+     - 125 C
+     - 31
+     - 1.4 V
+     - 120 ns
+   * - top_hot
+     - ss
+     - 125 C
+     - 31
+     - window top
+     - 130 ns
+   * - top_cold
+     - ss
+     - -40 C
+     - 31
+     - window top
+     - 130 ns
+   * - floor_hot
+     - ff
+     - 125 C
+     - 0
+     - window floor
+     - 200 ns
+   * - floor_cold
+     - ff
+     - -40 C
+     - 0
+     - window floor
+     - 200 ns
+
+doc/runs/ring_rc.txt still holds the runs of the first drawing, made with
+ngspice's default solver and the window's top at 0.74 of vdd, and
+doc/runs/ring_rc_first_drawing.txt keeps the same runs as the baseline. The
+table gives their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Point
+     - Capacitance only (MHz)
+     - Resistive (MHz)
+     - Ratio
+   * - bench_rail
+     - 650.85
+     - 481.56
+     - 0.7399
+   * - top_hot
+     - 544.05
+     - 412.41
+     - 0.7580
+   * - top_cold
+     - 559.66
+     - 394.57
+     - 0.7050
+   * - floor_hot
+     - 345.70
+     - 269.66
+     - 0.7800
+   * - floor_cold
+     - 313.78
+     - 231.75
+     - 0.7386
+
+The redrawn ring was checked at each step on the bench rail at ss and band 31,
+by ring_alone from its first 16-period window after 40 ns, on both
+extractions (doc/notes/ring-layout-resistance.md). The table gives the first
+drawing and the two redrawn steps that were run at both temperatures. Both
+redrawn steps still carry the 20 fF fixed MIM.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 10 12 12 14
+
+   * - Drawing
+     - C, 125 C (MHz)
+     - RC, 125 C (MHz)
+     - RC/C
+     - C, -40 C (MHz)
+     - RC, -40 C (MHz)
+     - RC/C
+   * - First drawing
+     - 650.8
+     - 481.5
+     - 0.740
+     - 746.9
+     - 502.9
+     - 0.673
+   * - Supply, diffusion and gates redrawn
+     - 595.1
+     - 521.0
+     - 0.875
+     - 677.9
+     - 564.7
+     - 0.833
+   * - With the hold drawn
+     - 587.3
+     - 515.9
+     - 0.878
+     - 664.6
+     - 556.8
+     - 0.838
+
+The redrawn ring therefore still runs 11 to 13% slower on the resistive
+extraction at ss, against the 5% aimed at. On the first redrawn step, the
+licon resistances alone added to the capacitance-only netlist cost 4.3% at
+125 C, and they stay with 0.29 um strips of one licon column. Shorting one
+class of resistors at a time left about 4% in the metal of vreg and vss and
+0.4% in the ring nodes' own metal.
+
+``make rc-loop`` runs the ring bench and a lock-window plant (rc_plant, the
+characterisation without its noise runs and the window margin of the searched
+lock points) at ss and ff with the ring as Magic's resistive extraction, on
+KLU for the ring runs, and writes doc/runs/rc_loop.txt. That record has not
+been made yet.
+
+7.8 Re-centring
 ---------------
 
-The extracted wiring of 80 to 92 fF a node replaced a 10 fF estimate, and the
-ring with the schematic's 70 fF fixed MIM ran about 8% slow. lock_window then
-read -7.4 mV at ss. The fixed MIM was cut to 20 fF (3.2 um a side) in the
-schematic and the layout together, after a run without it. The attempts are
-recorded in doc/notes/ring-layout-recentring.md, and the rows of the kept one
-are in the README's table.
+On the first drawing the extracted wiring replaced a 10 fF estimate, and the
+ring with the schematic's 70 fF fixed MIM ran about 8% slow, and lock_window
+read -7.4 mV at ss. The fixed MIM was cut to 20 fF there
+(doc/notes/ring-layout-recentring.md). The redrawn ring carries about 45 fF
+more wiring on each node, which slowed the capacitance-only ring by 8.6% and
+9.2% at ss, and on the first drawing's resistive extraction band 31 read only
+395 to 412 MHz at the window's top at ss. The fixed MIM was therefore removed
+from the schematic and the drawing together, and the window's top tap was
+raised from 0.74 to 0.78 of vdd (release at 0.772 instead of 0.732) in
+spice/tutrin_window.spice, to let the bank's span fit the window at ss on both
+extractions. tutrin.loopgain.WINDOW holds the fractions (0.60 and 0.78) for
+the characterisation and the ring records. The lock window on this ring comes
+from ``make plants`` (doc/runs/characterisation.txt) on the capacitance-only
+netlist and from ``make rc-loop`` on the resistive one, and neither has been
+run on it yet.
 
-7.4 Drawn ring alone
+7.9 Drawn ring alone
 --------------------
 
 ring_alone holds the extracted ring on a 1.4 V bench rail behind 2 Ohm and
 1 nH with 200 pF of decoupling, at band 31, each phase pair driving its level
-shifter. The table gives f_high_mhz from ``signoff run
-signoff/tutrin_ring.toml`` in the clean-clone CI run of commit ab0b3f0
-(extracted), against the specification's 500 MHz.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 33 33
-
-   * - Corner
-     - -40 C (MHz)
-     - 125 C (MHz)
-   * - tt, 1.8 V
-     - 869.8
-     - 745.1
-   * - ss, 1.71 V
-     - 746.9
-     - 650.8
-   * - ff, 1.89 V
-     - 1015.8
-     - 857.4
-
-The same run reports zero DRC errors in Magic and in the KLayout deck, an LVS
-match, and the planted layout fault (bit 3's taps drawn at bit 2's MIM size)
-caught by LVS.
+shifter, and judges f_high_mhz (the row ring_fastest) against the
+specification's 500 MHz. On the first drawing it read 650.8 MHz at ss, 125 C
+and 746.9 MHz at ss, -40 C. With the hold drawn and the 20 fF fixed MIM
+still in place, ``signoff run signoff/tutrin_ring.toml`` on a merged netlist
+with the bleed resistor put back by hand ended SIGNOFF PASS, with ring_fastest at 587.3 MHz at its worst (ss, 125 C), clean in Magic's DRC
+and the KLayout deck, matched in LVS and with the planted layout fault (bit
+3's taps drawn at bit 2's MIM size) caught (doc/notes/ring-layout-resistance.md,
+doc/notes/ring-layout-hold.md). The same run on the final drawing, without
+the fixed MIM, gives the cell's present figures, which are not recorded in a
+file yet.
 
 8. Known limitations
 ====================
@@ -869,12 +1142,27 @@ listed in ``signoff/pending``, which ``make test`` prints.
 - The duty-cycle corrector and the OpenROAD flow of the logic are not built,
   so the duty rows, the flow's slack and routing rows and the power row with
   the corrector included are open.
-- lock_window is met at tt, ss and ff in the ``make plants`` run of section
-  5.4, with 42.6 mV at ss, the least margin.
-- The band step reaches 4.13% on the extracted ring (ss, -40 C, band 30 to
-  31 at 1.0 V), above the plan's 3% and within the specification's 4.5%.
-- The supply figure reads 0.091% at ss against 0.1% in the clean-clone run of
-  commit ab0b3f0 (extracted ring), against 0.059% on the schematic ring.
+- The figures of sections 5 and 6 and of the README's table predate the
+  redrawn ring, the present hold and the window's top at 0.78 of vdd. Those
+  on the extracted ring come from the first drawing with its 20 fF fixed MIM.
+  The plants, the ring bench, ``make ring-window``,
+  ``make ring-rc`` and ``make rc-loop`` have not been run on the redrawn ring,
+  and the plants' hash test fails until ``make plants`` is run again.
+- lock_window was met at tt, ss and ff in the ``make plants`` run of section
+  5.4 on the first drawing, with 42.6 mV at ss, the least margin.
+- The band step reached 4.13% on the first drawing's extracted ring (ss,
+  -40 C, band 30 to 31 at 1.0 V), within the specification's 4.5%. On the
+  schematic with the present hold the ring bench reads 5.65% at that
+  crossing, where band 31 runs at 125.5 MHz, against 5.37% before the hold was
+  changed. The row is judged on the extracted ring, and the ring bench has not
+  been run on the redrawn one.
+- Every bench simulates the capacitance-only extraction. The redrawn ring
+  still runs 11 to 13% slower on the resistive extraction at ss (section 7.7),
+  against the 5% aimed at. Source strips wide enough for two licon columns
+  would halve the source side's contact resistance, at the cost of wider
+  devices, and are not drawn.
+- The supply figure read 0.091% at ss against 0.1% in the clean-clone run of
+  commit ab0b3f0 (first drawing), against 0.059% on the schematic ring.
 - The bank's pull-ups settle in about 180 ns after a band step at ss, 125 C
   (scratch copies of bench/ring_window.sp, schematic). Their resistance is
   estimated from an operating point to be 9 to 18 times higher at -40 C,
@@ -883,6 +1171,11 @@ listed in ``signoff/pending``, which ``make test`` prints.
 - At the ss, 1.71 V, -40 C crossing the supply figure reaches 0.168% at band 0
   and 1.0 V, and the rail passes about -32 dB of the 10 MHz ripple at the
   window floor against the -34 dB needed. The lock points meet the row.
+- At ss, -40 C on a 1.0 V rail the held ring (0.64 mA) draws more than the
+  running ring at band 31 (0.47 mA), and band 0 makes too few periods for
+  ``make ring-hold`` to read. That rail is below the window's floor at ss.
+- The hold input drives the header's 480 um gate, and that load on the
+  control logic's output was not measured.
 - The window's vmid buffer slews, so with the 110 pF filter the preset leaves
   vctrl about 20 mV below vmid when the first search bit is counted at the
   ss, -40 C crossing.
@@ -892,9 +1185,10 @@ listed in ``signoff/pending``, which ``make test`` prints.
 - The temperature ramp makes no band step on the characterised plants, because
   a band's locked VREG moves 40 mV or less over -40 to 125 C. The band-step
   response is covered by the model's own tests.
-- The clean-clone run of commit ab0b3f0 took 116 CPU-minutes of its 150
-  CPU-minute budget. The run of commit a3777ec, with the same decks but one
-  printed line, summed 168 CPU-minutes over its benches earlier the same day,
-  when the ring bench of an older commit ran 1.75 times slower than in its
-  own CI run, so a slow run on this machine can pass the budget
-  (doc/notes/ring-extracted-cpu.md).
+- The clean-clone run of commit ab0b3f0 (first drawing) took 116 CPU-minutes
+  of its 150 CPU-minute budget. The run of commit a3777ec, with the same decks
+  but one printed line, summed 168 CPU-minutes over its benches earlier the
+  same day, when the ring bench of an older commit ran 1.75 times slower than
+  in its own CI run, so a slow run on this machine can pass the budget
+  (doc/notes/ring-extracted-cpu.md). No CI run has been made on the redrawn
+  ring, whose nodes carry more wiring.
