@@ -7,7 +7,7 @@ against 0.2%. The same failure came at tt and ff, 125 C (0.22%).
 Cause: the characterisation read the ring's frequency from every half period
 of p0 - n0, on the assumption that both halves are equal. In the extracted
 ring they differ at band 31, so the half-period frequencies alternated about
-the fit. At ss, 125 C, band 31 p0 - n0 is high for 50.124% of the period, so
+the fit. At ss, 125 C, band 31 p0 - n0 was high for 50.124% of the period, so
 the halves are 0.25% apart, and the difference comes from the hold pair of
 that ring, 12 low-threshold fingers on n0 against 8 on p0 (the plan review,
 R8-10). This note first gave about 0.6%. The schematic's band 31 residuals of

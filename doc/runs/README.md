@@ -4,9 +4,15 @@ The files in this folder hold what the decks in bench/ printed in runs made
 outside CI, failures included. Each file is written by the make target named in
 its first line, and `make runs` remakes the whole set. bench/run_deck.py runs a
 deck at one corner with signoff's corner header, start-up settings and one
-ngspice thread, and the dr3 target runs the loop bench through `signoff sim`. Every figure comes from
-the schematics with junction areas and estimated wire loads. No layout is
-extracted yet.
+ngspice thread, and the dr3 target runs the loop bench through `signoff sim`. Figures
+come from the schematics with junction areas and estimated wire loads, except
+where the ring is extracted from its drawing. characterisation.txt,
+noise_ss.txt and ring_window.txt use the capacitance-only extraction of the
+first drawing (commit cfa0087, with its 20 fF fixed MIM on each ring node).
+ring_rc.txt and ring_rc_first_drawing.txt hold the ring alone on both the
+capacitance-only and the resistive extraction, and rc_loop.txt uses the
+resistive one. ring_hold.txt, ring_start.txt and dr9_ring_start.txt run the
+schematic ring with the present hold.
 
 The table lists each file with its target, deck and conditions.
 
@@ -22,6 +28,9 @@ The table lists each file with its target, deck and conditions.
 | dr9_ring_start.txt | dr9 | bench/ring_start.sp, schematic ring | ss 1.71 V -40 C, ff 1.71 V 125 C |
 | ring_hold.txt | ring-hold | bench/ring_hold.sp, schematic ring: held and running current, hold state, band-31 and band-0 frequency and p0 - n0 high time on a fixed 1.4 and 1.0 V rail | tt, ss, ff at -40 and 125 C |
 | ring_start.txt | ring-start | bench/ring_start.sp, schematic ring | tt, ss, ff at -40 and 125 C |
+| ring_rc.txt | ring-rc | bench/ring_band.sp through `signoff sim` on the capacitance-only and the resistive extraction, KLU solver | bench rail of 1.4 V at ss 125 C, band 31; window top at ss -40 and 125 C, band 31; window floor at ff -40 and 125 C, band 0 |
+| ring_rc_first_drawing.txt | ring-rc | as ring_rc.txt, on the first drawing with ngspice's default solver and the window top at 0.74 of vdd, kept as the baseline | as ring_rc.txt |
+| rc_loop.txt | rc-loop | ring bench and the lock-window plant (rc_plant) through `signoff sim` with the ring as Magic's resistive extraction, KLU on the ring runs; not recorded yet | ss, ff |
 | ring_window.txt | ring-window | bench/ring_window.sp, band 0 at the window floor plus 20 mV and band 31 at its top less 20 mV | tt, ss, ff at -40 and 125 C |
 | pfd.txt | pfd | bench/pfd.sp | tt, ss, ff |
 | window.txt | window | bench/window.sp | tt, ss, ff |
@@ -42,11 +51,13 @@ its two runs were not repeated with the other files, and its record keeps the
 figures of the earlier run. It was made with the first cut's whole
 transistor loop bench, before the two-run form.
 
-The halved time step moved the settling run's lock figures at tt from
-5.54 to 5.90 ps pk-pk and from 7.64 to 7.88 ppm (6.5% and 3.1%), against the
-loop bench at tt with its own steps (40 ps in the scan, settling and
-transistor runs). Both runs settled at cycle 100. The half-step transistor
-run was not completed, so power_mw and static_phase_ps were not compared.
+In loop_step.txt the halved time step moved the settling run's lock figures
+at tt from 9.48 to 3.63 ps pk-pk and from 13.2 to 5.17 ppm, against the loop
+bench at tt with its own steps (40 ps in the scan, settling and transistor
+runs), and the settling run met its drift test at cycle 100 instead of 80.
+The transistor run moved static_phase_ps from -12.3 to -15.7 ps and
+model_err_pct from 1.761 to 1.722%, with its drift test met at cycle 25 in
+both, and power_mw stayed at 11.92 mW.
 
 The whole transistor loop at tt (make loop-full with LOOP_CORNERS=tt) reached
 cycle 40 of its closed loop, with the phase error still drifting by 10 ps a
