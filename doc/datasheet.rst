@@ -146,7 +146,7 @@ drawing's extracted ring its largest step was 4.13% at ss, -40 C (band 30 to
 specification's 4.5%. The ring bench has not been run on the redrawn ring.
 On the schematic with the present hold it reads 5.65% at the same crossing,
 against 5.37% on the schematic before the hold was changed
-(doc/notes/ring-hold-no-fight.md), see section 8.
+(doc/notes/ring-hold-no-fight.md).
 
 2.2 Hold
 --------
