@@ -823,7 +823,8 @@ The ring and its bank are the one drawn block. layout/tutrin_ring.py draws
 them with klayout.db from the kit's layers (``make gds`` writes
 build/gds/tutrin_ring.gds), and signoff/tutrin_ring.toml signs the cell off on
 its own with Magic's full DRC rules, the kit's KLayout deck, netgen LVS and the
-ring_alone bench. ``signoff run`` on it reports the cell's area (tutrin_ring.area_um2).
+ring_alone bench, and ``signoff run`` on it reports the cell's area
+(tutrin_ring.area_um2).
 Every bench of signoff/tutrin.toml simulates the extracted ring in place of
 its schematic. doc/figures/layout.png shows the first drawing (commit
 cfa0087), and ``make layout-figure`` draws it again from the GDS.
