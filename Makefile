@@ -207,7 +207,7 @@ ring-rc: build build/ring_c.toml build/ring_rc.toml
 	$(PYTHON) -m tutrin.ringrc run $(RING_RC_RECORD) --folder build/runs/ring_rc --jobs $(RING_RC_JOBS)
 
 # current of every rail, strap and cut of the drawn ring against the tech LEF,
-# running and held at ff, -40 C, 1.4 V, band 31, from the drawn GDS
+# running and held at ff, -40 C, 1.48 V, band 31, from the drawn GDS
 # The deck reads each device's current by its schematic instance, which the
 # flat extracted netlist does not keep, so it runs on the schematic.
 ring-ratings: build
