@@ -176,16 +176,13 @@ ring-window: build
 	    || echo "bench/ring_window.sp failed at $$corner, $$temp C"; \
 	done; done; } | tee $(RECORD)/ring_window.txt
 
-# ring hold and start, both temperature ends of every corner
-# The drawn ring predates the hold header and footer, and its extraction stops
-# on the mismatch, so the hold records run the schematic and need no build
-# until the ring is drawn again.
-ring-hold ring-start: venv
+# ring hold and start on the extracted ring, both temperature ends of every corner
+ring-hold ring-start: build
 	mkdir -p $(RECORD)
 	deck=bench/$(subst -,_,$@).sp; \
 	{ $(generated); for corner in tt ss ff; do for temp in -40 125; do \
-	  echo "# $$deck at $$corner, $$temp C, schematic"; \
-	  $(RUN_DECK) $$deck $$corner --temp $$temp --schematic \
+	  echo "# $$deck at $$corner, $$temp C, extracted ring"; \
+	  $(RUN_DECK) $$deck $$corner --temp $$temp \
 	    --out build/runs/$(subst -,_,$@)/$${corner}_$$temp \
 	    || echo "$$deck failed at $$corner, $$temp C"; \
 	done; done; } | tee $(RECORD)/$(subst -,_,$@).txt
@@ -244,18 +241,14 @@ dr7_deck  := preset
 dr9_deck  := ring_start
 dr7_name  := dr7_preset
 dr9_name  := dr9_ring_start
-dr9_flags := --schematic
-dr9_label := , schematic
 
-dr7: build
-dr9: venv
-dr7 dr9:
+dr7 dr9: build
 	mkdir -p $(RECORD)
 	deck=bench/$($@_deck).sp; \
-	{ $(generated); echo "# $$deck, ss 1.71 V -40 C$($@_label)"; \
-	  $(RUN_DECK) $$deck ss --temp -40 --vdd 1.71 $($@_flags) || echo "$$deck failed"; \
-	  echo "# $$deck, ff 1.71 V 125 C$($@_label)"; \
-	  $(RUN_DECK) $$deck ff --temp 125 --vdd 1.71 $($@_flags) || echo "$$deck failed"; } \
+	{ $(generated); echo "# $$deck, ss 1.71 V -40 C"; \
+	  $(RUN_DECK) $$deck ss --temp -40 --vdd 1.71 || echo "$$deck failed"; \
+	  echo "# $$deck, ff 1.71 V 125 C"; \
+	  $(RUN_DECK) $$deck ff --temp 125 --vdd 1.71 || echo "$$deck failed"; } \
 	  | tee $(RECORD)/$($@_name).txt
 
 pfd window buffer bias lvshift: build
