@@ -29,6 +29,8 @@ def test_config_takes_the_resistive_ring_on_klu():
     [model] = [bench for bench in original["bench"] if bench["name"] == "model"]
     [plant] = [bench for bench in data["bench"] if bench["name"] == "rc_plant"]
     assert plant["cell"] == model["cell"]
+    [ring] = [bench for bench in data["bench"] if bench["name"] == "ring"]
+    assert ring["minutes"] == rcloop.RING_MINUTES
     assert [bench["name"] for bench in data["bench"]][:-1] == \
         [bench["name"] for bench in original["bench"]]
 
