@@ -83,3 +83,68 @@ The ring therefore still runs 11 to 13% slower on the resistive extraction at ss
 the 5% aimed at was not reached. The next step is the contacts: source strips wide
 enough for two licon columns would halve the source side, at the cost of wider
 devices and new ad, as, pd and ps in the schematic.
+
+## Attempts at the window's top
+
+With the fixed MIM on each ring node removed, the window's top is 0.78 of vdd (1.334 V
+at ss, 1.71 V), and the resistive ring must reach about 520 MHz there at ss, 125 C,
+band 31 so that its lock point sits 20 mV inside the window. The check for these
+attempts is bench/ring_band.sp with the KLU solver, from
+`signoff sim CONFIG ring_band --corner ss -j 1 --at band=31 --at rail=1.334 --at stop=1.3e-07`
+(with `--at temp=-40` for the cold column), on the two configurations that
+`python3 -m tutrin.ringrc config c` and `config rc` write. C is the capacitance-only
+extraction with fingers merged, RC the resistive one. Wiring is the extracted
+capacitance on a ring node, summed from the merged netlist of `make build`.
+
+The present drawing's figures at -40 C are those read with the same check before these
+attempts. Its 125 C pair was run again and agreed within 0.03%.
+
+| Attempt | Drawing | Wiring (fF) | C, 125 C | RC, 125 C | RC/C | C, -40 C | RC, -40 C | RC/C |
+|---|---|---|---|---|---|---|---|---|
+| 4 | present drawing | 121.7 to 129.4 | 571.05 | 503.35 | 0.881 | 621.1 | 524.6 | 0.845 |
+| 5 | 4, with met4 over every vss and vreg core rail and via3 along it | 122.3 to 130.2 | 570.35 | 502.78 | 0.882 | not run | not run | |
+| 6 | 4, with the vfn0 line 2.4 um wide and both hold lines doubled on met3 | as 4 | 571.05 | 503.82 | 0.882 | 621.37 | 525.42 | 0.846 |
+| 7 | 6, with the header's source strips 0.63 um wide (two licon columns) | as 4 | 571.05 | 503.76 | 0.882 | not run | not run | |
+
+All figures are in MHz at ss and 1.334 V.
+
+Attempt 5 covered each core vss and vreg rail on met4, over its own footprint only,
+from the select lines to the right-hand straps, with via3 along the whole rail. The
+resistive ring did not get faster (0.1% slower) and each ring node gained about 0.7 fF,
+most of it to vreg, so it was dropped. The rails along the rows therefore hold little
+of the gap, and the 4% that shorting the vreg and vss metal gave must lie elsewhere on
+that path, most likely in the stage's own strips, via columns and met2 bands.
+
+Attempt 6 widened stage 0's met4 vfn0 line from 1.6 um to 2.4 um, into the space
+beside the left vreg strap, and put met3 with via3 arrays under the vfn0 and vfp0
+lines wherever their columns are free (about 47 of their 65 to 70 um). It left the
+capacitance-only netlist's ring nodes unchanged and raised the resistive ring by
+0.09% at 125 C and 0.16% at -40 C. `signoff run signoff/tutrin_ring.toml` on it ended
+SIGNOFF PASS with ring_fastest at 620.6 MHz (capacitance-only) and the layout fault
+caught. A gain of 0.1% was not worth making every resistive and loop run again, so
+attempt 4 stays the drawing and attempt 6 was not taken into it. The cell is
+78.4 um by 171.2 um (13,422 um2) in both. The wiring on each ring node of attempt 4,
+from the capacitance-only merged netlist of `make build`, is given in the table below.
+
+| Node | p0 | n0 | p1 | n1 | p2 | n2 | p3 | n3 |
+|---|---|---|---|---|---|---|---|---|
+| Wiring (fF) | 128.3 | 129.4 | 122.3 | 122.4 | 125.9 | 126.4 | 121.9 | 121.7 |
+
+Attempt 7 tried the contact lever where there was room for it. The header's 41 source
+strips (on vreg) were drawn 0.63 um wide with two licon columns each, which moves its
+right end from 32.5 um to 46.4 um inside the switch block and leaves the cell's size
+as it was. It passed DRC and LVS but did not move either ring (503.76 MHz against
+503.82 MHz), so it was not kept. In the resistive netlist each 0.29 um strip joins its
+finger through about 10 Ohm and two 156 Ohm resistors in parallel, while a 0.63 um
+strip becomes an irregular network of 25 to 530 Ohm resistors. Magic's resistance
+for a strip therefore does not simply halve with a second licon column.
+
+None of these levers closed the 3.3% that the resistive ring still needs at ss,
+125 C and 1.334 V (about 520 MHz), and the best reading stays at 503.8 MHz. What
+remains is in the stage devices' own contacts and strips. Source strips with two
+licon columns in the stage would need the forward pull-up (20 fingers) to grow by
+3.7 um, which no longer fits the 13.5 um half stage beside its trunks, so the half
+stage, the bank column and every ring node's drain bands and channel wires would
+grow. Attempt 7 gives no sign that Magic's model would repay that, so the stage's
+contact resistance should first be measured on a single drawn finger pair with both
+strip widths before the half stage is widened.
