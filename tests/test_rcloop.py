@@ -75,3 +75,25 @@ def test_bench_without_its_environment_fails(monkeypatch):
     for name in rcloop.ENVIRONMENT:
         monkeypatch.delenv(name, raising=False)
     assert rcloop.main(["plant"]) == 2
+
+
+# ------------------------------------------------------------------------------
+# Divider delay of the capacitance-only plant
+# ------------------------------------------------------------------------------
+
+def test_delay_comes_from_the_corner_plant(tmp_path):
+    from test_model import synthetic_plant
+
+    synthetic_plant(div_delay_s=321e-12).to_json(tmp_path / "plant_ss.json", generator="test")
+    synthetic_plant(div_delay_s=654e-12).to_json(tmp_path / "plant_ff.json", generator="test")
+    delay, source = rcloop.capacitance_only_delay("ss", tmp_path)
+    assert delay == pytest.approx(321e-12) and "plant_ss.json" in source
+    assert rcloop.capacitance_only_delay("ff", tmp_path)[0] == pytest.approx(654e-12)
+
+
+def test_missing_or_garbled_plant_fails(tmp_path):
+    with pytest.raises(RingRcError):
+        rcloop.capacitance_only_delay("ss", tmp_path)
+    (tmp_path / "plant_ss.json").write_text("{ not json")
+    with pytest.raises(RingRcError):
+        rcloop.capacitance_only_delay("ss", tmp_path)

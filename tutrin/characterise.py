@@ -1425,12 +1425,13 @@ def ring_devices(data):
 # ------------------------------------------------------------------------------
 
 def characterise(corner, vdd, temps, header, netlist, work, log=None, noise=True,
-                  ring_options=""):
+                  ring_options="", divider_delay=None):
     """Plant of one corner; temps must hold the corner's temperature first.
 
     With noise False the ISF and .noise runs are left out, and the plant
     holds no noise: what the closed loop's step response needs, not its jitter.
     ring_options goes on an .options line of the ring and divider runs alone.
+    divider_delay, a (seconds, source) pair, takes the place of the divider run.
     """
     started = time.time()
     temps = [float(t) for t in temps]
@@ -1470,7 +1471,11 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None, noise=True
         densities, ring_pn = noise_runs(bench, floor, here, resistor_noise, corner_temp, say)
 
     reset = run_pfd(bench, vmid, currents[corner_temp])
-    delay = run_divider(bench, corner_temp, vmid)
+    if divider_delay is None:
+        delay = run_divider(bench, corner_temp, vmid)
+    else:
+        delay = float(divider_delay[0])
+        bench.note(f"divider delay {delay * 1e12:.0f} ps taken from {divider_delay[1]}")
     say(f"PFD reset {reset * 1e12:.0f} ps, divider delay {delay * 1e12:.0f} ps")
 
     temps_axis = np.array(ordered)
@@ -1488,7 +1493,7 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None, noise=True
         r_ohm=resistance, c_f=capacitance, c2_f=shunt,
         window_v=window_v, window_hyst_v=hysteresis,
         noise_f_hz=NOISE_F, noise=densities, ring_pn=ring_pn,
-        source=sources(bench, ordered, rings, noise),
+        source=sources(bench, ordered, rings, noise, divider_delay),
         ring_a=np.array([rail_current_table(*rings[t]["current"]) for t in ordered]),
     )
     cpu = sum(seconds for _, seconds in bench.runs)
@@ -1521,7 +1526,7 @@ def noise_runs(bench, floor, ring, resistor_noise, temp, say):
                        "f_hz": 1 / isf["period"], "temp_c": temp}
 
 
-def sources(bench, temps, rings=None, noise=True):
+def sources(bench, temps, rings=None, noise=True, divider_delay=None):
     where = "transistor netlist of this run ($SIGNOFF_NETLIST)"
     listed = ", ".join(f"{t:g}" for t in temps)
     return {
@@ -1539,7 +1544,8 @@ def sources(bench, temps, rings=None, noise=True):
         "pfd_reset_s": f"pfd transient, aligned inputs, pump as load; {where}",
         "div_delay_s": f"divider_T run at {bench.temp:g} C, ring on a rail held at vmid, "
                        f"ring edge to div edge in bands "
-                       f"{', '.join(str(code) for code in DIVIDER_CODES)}, N = 16; {where}",
+                       f"{', '.join(str(code) for code in DIVIDER_CODES)}, N = 16; {where}"
+                       if divider_delay is None else f"taken from {divider_delay[1]}",
         "filter": f"filter AC run at {bench.temp:g} C; {where}",
         "window": f"window transient, rail ramped through each tap at "
                   f"{WINDOW_RATE / 1e3:g} mV/us both ways, at {bench.temp:g} C; {where}",

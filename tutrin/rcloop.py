@@ -65,6 +65,18 @@ def make_config(source_text):
 # Bench
 # ------------------------------------------------------------------------------
 
+def capacitance_only_delay(corner, folder=Path("tests/cases")):
+    """Divider delay of the committed capacitance-only plant, and where it came from."""
+    from tutrin.plant import Plant, PlantError
+
+    path = Path(folder) / f"plant_{corner}.json"
+    try:
+        plant = Plant.from_json(path)
+    except (OSError, ValueError, KeyError, PlantError) as error:
+        raise RingRcError(f"no divider delay in {path}: {error}") from None
+    return plant.div_delay_s, f"{path} (capacitance-only ring)"
+
+
 def header_without_klu(text):
     """The corner header with KLU taken off its .option lines, and whether it had it."""
     found = False
@@ -92,10 +104,18 @@ def plant_bench():
     started = time.process_time()
 
     # KLU breaks .noise, which the filter run holds, so it goes to the runs of
-    # the ring alone; the margin needs no ring noise.
+    # the ring alone; the margin needs no ring noise. The divider run could not
+    # tell whole periods apart on the resistive ring at ss, and the lock point
+    # does not depend on the divider's delay, so the capacitance-only plant's
+    # delay stands in for it.
     header, klu = header_without_klu(Path(os.environ["SIGNOFF_HEADER"]).read_text())
     if not klu:
         sys.stderr.write("rcloop: the corner header sets no KLU solver\n")
+        return 1
+    try:
+        delay = capacitance_only_delay(corner)
+    except RingRcError as error:
+        sys.stderr.write(f"rcloop: {error}\n")
         return 1
     work.mkdir(parents=True, exist_ok=True)
     (work / "header_default_solver.spice").write_text(header)
@@ -105,7 +125,7 @@ def plant_bench():
             characterise.corner_temps(float(os.environ["SIGNOFF_TEMP"])),
             work / "header_default_solver.spice", os.environ["SIGNOFF_NETLIST"],
             work / "charac", log=lambda text: print(f"rcloop: {text}", flush=True),
-            noise=False, ring_options="klu")
+            noise=False, ring_options="klu", divider_delay=delay)
     except (characterise.CharacteriseError, measure.MeasureError, ValueError) as error:
         sys.stderr.write(f"rcloop: characterisation failed: {error}\n")
         return 1
