@@ -866,9 +866,15 @@ the run that will cover the case.
        contacts. It is re-centred and recorded at the window's ends on both
        extractions. The loop benches keep the capacitance-only netlist once the
        two agree within a stated bound.
-     - ``make ring-rc`` (doc/runs/ring_rc.txt), the ring at the window's ends
-       on both extractions, and the drawing for low resistance
-       (doc/notes/ring-layout-resistance.md). Not in this tree yet.
+     - ``make ring-rc`` (doc/runs/ring_rc.txt, KLU): the redrawn ring reads
+       0.845 to 0.908 of its capacitance-only frequency at the window's ends,
+       against 0.705 to 0.780 on the first drawing
+       (doc/runs/ring_rc_first_drawing.txt, default solver). Seven recorded
+       attempts (doc/notes/ring-layout-resistance.md) leave about 4% in the
+       stage devices' own contacts and strips, so the 5% aimed at is not met
+       (ring_rc_gap on signoff/pending). The loop benches keep the
+       capacitance-only netlist, and ``make rc-loop`` records the ring bench
+       and the lock window on the resistive one.
    * - R8-2
      - At ff, -40 C, 1.4 V, band 31 the ring draws 6.9 mA running and 13.9 mA
        held, 9.8 mA of it through the hold pull-down fighting stage 0's 120 um
@@ -881,10 +887,13 @@ the run that will cover the case.
        is at most the running current (R8-16), with the hold pair balanced
        (R8-10). Rails and cuts are sized to the tech LEF's ratings for the
        larger of the running and held currents at ff, -40 C, 1.4 V.
-     - The hold that breaks stage 0 with a header and a footer
-       (doc/notes/ring-hold-no-fight.md, bench/ring_start.sp, ``make dr9`` into
-       doc/runs/dr9_ring_start.txt) and the current-rating table
-       (doc/ring_ratings.rst). Not in this tree yet.
+     - The hold opens stage 0 through a header and a footer
+       (doc/notes/ring-hold-no-fight.md). Held at ff, -40 C, 1.4 V, band 31 the
+       extracted ring draws 1.22 mA against 6.86 mA running (``make
+       ring-hold``, doc/runs/ring_hold.txt). ``make ring-ratings`` rates every
+       rail, strap and cut at 1.48 V, the top of the characterised span (7.95
+       mA running, 1.27 mA held, schematic currents), and the least margin in
+       doc/ring_ratings.rst is 1.63.
    * - R8-3
      - model_err_pct divides the rms difference over 10 cycles by the largest
        transistor value, which is the 1 ns step at element 0 that both series
@@ -990,8 +999,10 @@ the run that will cover the case.
      - Minor
      - The datasheet's text is corrected, and the hold pair is balanced
        together with the repair of R8-2.
-     - The balanced hold pair (doc/notes/ring-hold-no-fight.md). Not in this
-       tree yet, and the datasheet, section 7.2, still gives 0.6%.
+     - The hold pair is two matched 4 um devices (doc/notes/ring-hold-no-fight.md).
+       The redrawn extracted ring's p0 is high for 50.010% of the period at
+       ss, 125 C, band 31, 1.4 V (``make ring-hold``), and the datasheet gives
+       the corrected 0.25% for the first drawing.
    * - R8-11
      - Each stage's n-well has one tap row at its far edge, 13.4 um from the
        latch pull-up, which sits 1.5 um from the pull-down's n+. There is no
@@ -999,7 +1010,10 @@ the run that will cover the case.
      - Minor
      - Tap strips along the well's inner edge and along the pull-downs, to the
        kit's latch-up rules.
-     - The tap strips in layout/tutrin_ring.py. Not in this tree yet.
+     - Tap strips along each n-well's edges and a p-tap strip and columns by the
+       pull-downs in layout/tutrin_ring.py, to Magic's LU.2 and LU.3 rules
+       (doc/notes/ring-layout-taps.md). DRC of both decks passes in
+       ``signoff run signoff/tutrin_ring.toml``.
    * - R8-12
      - CI runs two simulations at a time to keep within 150 CPU-minutes under
        contention, and takes about 70 minutes of wall time against the 30 aimed
@@ -1061,10 +1075,14 @@ the run that will cover the case.
        pump's replica counted, or the rail taken down while held with a bleed
        that keeps the regulator at a tested load. ring_start is repeated at ss,
        1.71 V, -40 C.
-     - The hold that breaks stage 0 with a header and a footer
-       (doc/notes/ring-hold-no-fight.md, bench/ring_start.sp, ``make dr9`` into
-       doc/runs/dr9_ring_start.txt) and the current-rating table
-       (doc/ring_ratings.rst). Not in this tree yet.
+     - A 480 um header and a 96 um footer open stage 0 while held, and a bleed
+       holds 0.58 mA or more (doc/notes/ring-hold-no-fight.md, ``make
+       ring-hold``). They cost band 31 1.08% on the schematic at ss, 125 C, and
+       the ring's Kvco/f rises by up to 2.5% at a fixed rail, the pump being
+       unchanged. The extracted ring starts from hold at tt, ss and ff at both
+       temperature ends (53 to 93 cycles, ``make ring-start``) and at both
+       crossings (``make dr9``). The start with no hold and no kick fails at
+       ss, 1.71 V, -40 C (ring_free_start_ss_cold on signoff/pending).
    * - R8-17
      - The plan's 3 ns for a 1.2% band step scales to 10.3 ns at the measured
        4.13%, over the 10 ns limit, where the model measured 6.78 ns. The
