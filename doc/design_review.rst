@@ -1092,3 +1092,104 @@ the run that will cover the case.
      - Not built yet: it comes with the plan's corrected figures. The 4.13%
        step is the band_step row of the clean-clone run of commit ab0b3f0
        (README table, capacitance-only extracted ring).
+
+9. Review of the changed plan for the redrawn ring
+==================================================
+
+The plan changed with the redrawn ring: stage 0 opened by a header and a footer
+while held, a small hold pair and a bleed, no fixed capacitor on the ring
+nodes, the window's top raised from 0.74 to 0.78 of vdd, and the ring drawn
+for low resistance and recorded on both of Magic's extractions. One fresh
+reviewer read the specification and the changed plan and worked cases by
+arithmetic alone. The table gives each finding with its disposition in this
+tree. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9-1
+     - At 1.89 V the window's top sits at 0.78 x 1.89 = 1.474 V, 6 mV inside
+       the 0.92 to 1.48 V span over which the ring, pump and regulator are
+       characterised, so a loop held just under the trip point is modelled
+       at the edge of its tables.
+     - Serious
+     - Characterise the ring, pump and regulator to 1.52 V at 1.89 V.
+     - Not built yet. The trip point is the 0.78 tap itself (the hysteresis
+       lies below it), and bench/window.sp puts win_hi's rise at 1.4038 V at
+       tt, 1.8 V (0.780 of vdd). The ring's ramp already reaches 1.52 V; the
+       rail and pump grids end at 1.48 V. Listed as window_top_span_ff on
+       signoff/pending.
+   * - R9-2
+     - Designed to 3% above 500 MHz on the capacitance-only ring, band 31 at
+       the ss top (1.334 V, 125 C) falls under 500 MHz on a resistive ring
+       5% slower, and lock_window and f_high are judged in CI on the
+       capacitance-only ring alone.
+     - Serious
+     - Record the ratio of the two extractions at the window's ends, and the
+       range rows and the lock window on the resistive ring.
+     - ``make ring-rc`` (doc/runs/ring_rc.txt): band 31 at the ss top reads
+       570.9 MHz capacitance-only and 503.3 MHz resistive at 125 C, 621.1 and
+       524.6 MHz at -40 C. ``make rc-loop`` (doc/runs/rc_loop.txt) runs the
+       ring bench and the lock window on the resistive ring at ss and ff. No
+       limit row was added for the ratio, since the rows are the
+       specification's; the ratio is recorded with each drawing.
+   * - R9-3
+     - The rails were sized at ff, -40 C and 1.4 V, the old window top, while
+       the ring may now run at up to 1.474 V at 1.89 V, where it draws about a
+       fifth more.
+     - Moderate
+     - Size at the new top.
+     - bench/ring_currents.sp now runs at 1.48 V: 7.95 mA running and
+       1.27 mA held at ff, -40 C, band 31 (schematic currents), and every
+       rail, strap and cut of doc/ring_ratings.rst is within its rating, the
+       least margin 1.63 (``make ring-ratings``). The tech LEF's ratings are
+       taken as given, with no derating for 125 C; the bleed resistor's own
+       current rating is not checked.
+   * - R9-4
+     - Taking out the fixed capacitor enlarges every band step by the same
+       factor as band 31 speeds up. The largest step was 4.13% (ss, -40 C)
+       and crosses 4.5% once more than 8.2% of the node capacitance goes.
+     - Moderate
+     - Measure the largest step at ss, -40 C on both extractions, and keep
+       capacitance if it passes about 4.3%.
+     - The ring bench through ``signoff sim`` on the redrawn
+       capacitance-only extracted ring reads 4.43% at ss, -40 C, within the
+       4.5% limit and listed against the plan's 3% (band_step_plan on
+       signoff/pending). ``make rc-loop`` gives the resistive ring's.
+   * - R9-5
+     - The hold net drives about 1 pF of gates (the 480 um header, the
+       footer's inverter, the hold pair and the bleed switch), which the
+       logic's output sees, and at ss, -40 C the header's overdrive is 0.09 to
+       0.17 V, so ground bounce on hold moves its conductance.
+     - Moderate
+     - Drive the header and footer from a local driver inside tutrin_ring on
+       vreg and the ring's own vss, and give the flow the pin's load.
+     - Not built yet: it comes with the OpenROAD flow of the logic, whose
+       hold port needs the load. Listed as hold_gate_load on
+       signoff/pending.
+   * - R9-6
+     - Held, the ring is the regulator's lightest load, and no stability run
+       covers it. The held current of about 1.2 mA did not add up from the
+       bleed alone.
+     - Moderate
+     - Break the held current down, and run the regulator's stability at
+       the held load.
+     - bench/ring_currents.sp gives 1.27 mA held at ff, -40 C, 1.48 V, of
+       which 1.17 mA runs through the bleed switch (res_high_po at its low
+       corner). The regulator's stability run at the held load is not built
+       yet (held_load_stability on signoff/pending).
+   * - R9-7
+     - At ss, 125 C the search ends at band 31 with VREG at vmid (1.14 V) and
+       the lock point near the new top, a climb of about 0.19 V that takes 3
+       to 4 us, so a lock timeout set from the old case could flag a
+       reachable reference.
+     - Minor
+     - Set the lock timeout from this case and run it in the logic bench.
+     - Not built yet: it comes with the logic bench's range-end cases.
+       Listed as lock_timeout_top on signoff/pending.
