@@ -574,10 +574,10 @@ an estimate from .noise and the impulse sensitivity function.
      -
 
 These figures are of the first bank. The plants were made again by ``make
-plants`` on commit 0053267 (model, on characterisation of the schematic blocks
-and the first drawing's extracted ring with its 20 fF fixed MIM), and
-doc/runs/characterisation.txt holds that run. The table gives the window
-margin and the loop figures from it.
+plants`` on commit 4885302 (model, on characterisation of the schematic blocks
+and the redrawn extracted ring without a fixed MIM, window top at 0.78 of
+vdd), and doc/runs/characterisation.txt holds that run. The table gives the
+window margin and the loop figures from it.
 
 .. list-table::
    :header-rows: 1
@@ -589,14 +589,14 @@ margin and the loop figures from it.
      - ff
      - Limit
    * - Window margin of the searched lock point (mV)
-     - 117.3
-     - 42.6
-     - 81.7
+     - 115.9
+     - 89.8
+     - 107.3
      - 20 or more
    * - Bandwidth, lowest to highest (MHz)
-     - 1.19 to 1.39
-     - 1.22 to 1.41
-     - 1.24 to 1.44
+     - 1.20 to 1.43
+     - 1.22 to 1.42
+     - 1.25 to 1.45
      - 0.8 to 2.5
    * - Peaking (dB)
      - 1.09
@@ -605,13 +605,18 @@ margin and the loop figures from it.
      - 2
    * - Jitter, estimate (ps rms)
      - 10.1
-     - 9.7
-     - 8.9
+     - 9.2
+     - 9.0
      - 15 at ss
+   * - of which ring, rail, resistor, pump (ps)
+     - 2.2, 5.9, 7.5, 2.3
+     - 2.8, 5.1, 6.7, 2.4
+     - 1.6, 5.4, 6.7, 1.9
+     -
    * - Cold start (us)
      - 9.24
-     - 7.64
-     - 7.96
+     - 8.28
+     - 8.92
      - 10 (stretch)
 
 6. Closed loop on transistors
