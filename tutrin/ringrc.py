@@ -12,7 +12,6 @@ every point on both netlists and writes the record, failures included.
 import argparse
 import hashlib
 import json
-import math
 import os
 import re
 import subprocess
@@ -22,7 +21,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from tutrin.loopgain import WINDOW
+from tutrin.loopgain import WINDOW, LoopGainError, read_figures
 
 SOURCE = Path("signoff/tutrin_ring.toml")
 CONFIGS = {"c": Path("build/ring_c.toml"), "rc": Path("build/ring_rc.toml")}
@@ -31,7 +30,6 @@ BENCH = {"name": "ring_band", "deck": "bench/ring_band.sp", "minutes": 60}
 CELL = "tutrin_ring"
 DRAWING = ("layout", "build/gds/tutrin_ring.gds")
 
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ", re.M)
 RAIL_TOLERANCE = 1e-4          # V, set rail against the deck's echo
 
@@ -175,20 +173,13 @@ def make_config(source_text, parasitics):
 
 def parse_log(text, point, rail):
     """Ring frequency (MHz) and mean rail (V) of one ring_band run log."""
-    figures = {}
     for line in text.splitlines():
         if line.startswith("ERROR:"):
             raise RingRcError(line.strip())
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise RingRcError(f"unreadable figure line: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise RingRcError(f"figure {match.group(1)} is not a number")
-        figures[match.group(1)] = value
+    try:
+        figures = read_figures(text)
+    except LoopGainError as error:
+        raise RingRcError(str(error)) from None
 
     if not ANALYSIS.search(text):
         raise RingRcError("no analysis-time line, so the deck did not run to its end")
