@@ -1128,10 +1128,35 @@ from the schematic and the drawing together, and the window's top tap was
 raised from 0.74 to 0.78 of vdd (release at 0.772 instead of 0.732) in
 spice/tutrin_window.spice, to let the bank's span fit the window at ss on both
 extractions. tutrin.loopgain.WINDOW holds the fractions (0.60 and 0.78) for
-the characterisation and the ring records. The lock window on this ring comes
-from ``make plants`` (doc/runs/characterisation.txt) on the capacitance-only
-netlist and from ``make rc-loop`` on the resistive one, and neither has been
-run on it yet.
+the characterisation and the ring records. The table gives the lock window, the least
+distance of the searched lock point inside the window's thresholds over
+N = 16 to 20 and both temperature ends, from ``make plants``
+(doc/runs/characterisation.txt, capacitance-only) and from ``make rc-loop``
+(rc_plant, resistive, with KLU on the ring runs and the capacitance-only
+plant's divider delay).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - Capacitance only (mV)
+     - Resistive (mV)
+   * - tt
+     - 115.9
+     - not run
+   * - ss
+     - 89.8
+     - 11.5
+   * - ff
+     - 107.3
+     - 114.9
+
+On the resistive ring at ss, band 31 locks N = 20 at 1.3225 V at 125 C, 11.5
+mV under the 1.334 V top, so the row's 20 mV is not met there
+(doc/notes/ring-rc-recentring.md). The top cannot rise further while the
+window's top at 1.89 V must stay inside the 0.92 to 1.48 V span that the
+ring, pump and regulator are characterised over.
 
 7.9 Drawn ring alone
 --------------------

@@ -1059,11 +1059,12 @@ the run that will cover the case.
        that point. The window's top at 0.74 of vdd sits about 200 mV under the
        1.48 V that the regulator holds at 1.71 V, so raising it can widen the
        usable span at ss.
-     - ``make ring-rc`` (doc/runs/ring_rc.txt) at the window's ends on both
-       extractions, with the drawing for low resistance
-       (doc/notes/ring-layout-resistance.md). Not in this tree yet. The 534.0
-       MHz is in doc/runs/ring_window.txt (recorded by commit a3777ec,
-       capacitance-only extracted ring).
+     - The fixed MIM is removed and the window's top raised to 0.78 of vdd
+       (doc/notes/ring-rc-recentring.md). lock_window reads 89.8 mV at ss and
+       107.3 mV at ff on the capacitance-only ring (``make plants``) and 114.9
+       mV at ff on the resistive ring (``make rc-loop``), but only 11.5 mV at
+       ss on the resistive ring, 8.5 mV short (lock_window_rc_ss on
+       signoff/pending). The largest band step reads 4.43% at ss, -40 C.
    * - R8-16
      - At ff, -40 C, 1.4 V the fight current is set by stage 0's 120 um
        pull-up, 9.8 mA whatever the hold's strength. Without a fight the held
@@ -1136,7 +1137,9 @@ tree. No limit was eased.
      - ``make ring-rc`` (doc/runs/ring_rc.txt): band 31 at the ss top reads
        570.9 MHz capacitance-only and 503.3 MHz resistive at 125 C, 621.1 and
        524.6 MHz at -40 C. ``make rc-loop`` (doc/runs/rc_loop.txt) runs the
-       ring bench and the lock window on the resistive ring at ss and ff. No
+       ring bench and the lock window on the resistive ring at ss and ff: the
+       lock window reads 11.5 mV at ss and 114.9 mV at ff there, so ss is
+       short (lock_window_rc_ss on signoff/pending). No
        limit row was added for the ratio, since the rows are the
        specification's; the ratio is recorded with each drawing.
    * - R9-3
