@@ -1189,19 +1189,21 @@ listed in ``signoff/pending``, which ``make test`` prints.
   The plants, the ring bench, ``make ring-window``,
   ``make ring-rc`` and ``make rc-loop`` have not been run on the redrawn ring,
   and the plants' hash test fails until ``make plants`` is run again.
-- lock_window was met at tt, ss and ff in the ``make plants`` run of section
-  5.4 on the first drawing, with 42.6 mV at ss, the least margin.
-- The band step reached 4.13% on the first drawing's extracted ring (ss,
-  -40 C, band 30 to 31 at 1.0 V), within the specification's 4.5%. On the
-  schematic with the present hold the ring bench reads 5.65% at that
-  crossing, where band 31 runs at 125.5 MHz, against 5.37% before the hold was
-  changed. The row is judged on the extracted ring, and the ring bench has not
-  been run on the redrawn one.
+- lock_window is met at tt, ss and ff on the capacitance-only ring (89.8 mV
+  at ss, the least margin, section 5.4) and at ff on the resistive ring
+  (114.9 mV), but the resistive ring at ss reads 11.5 mV against 20 mV
+  (section 7.8).
+- The largest band step reads 4.43% on the redrawn extracted ring (ss,
+  -40 C, ring bench through ``signoff sim``), within the specification's 4.5%
+  and above the plan's 3%. On the schematic, which has no wiring, the ring
+  bench reads 5.65% at that crossing; the row is judged on the extracted ring.
 - Every bench simulates the capacitance-only extraction. The redrawn ring
-  still runs 11 to 13% slower on the resistive extraction at ss (section 7.7),
-  against the 5% aimed at. Source strips wide enough for two licon columns
-  would halve the source side's contact resistance, at the cost of wider
-  devices, and are not drawn.
+  still runs 9 to 15% slower on the resistive extraction at the window's ends
+  (section 7.7), against the 5% aimed at, after seven recorded attempts.
+- The ring started from its operating point with neither hold nor a kick
+  makes 9 cycles at the ss, 1.71 V, -40 C crossing on the redrawn ring (``make
+  dr9``), where the first drawing made 58. The start from hold, which the
+  logic always uses, makes 53 cycles there and 53 to 93 at every corner.
 - The supply figure read 0.091% at ss against 0.1% in the clean-clone run of
   commit ab0b3f0 (first drawing), against 0.059% on the schematic ring.
 - The bank's pull-ups settle in about 180 ns after a band step at ss, 125 C
