@@ -1164,7 +1164,8 @@ tree. No limit was eased.
      - The ring bench through ``signoff sim`` on the redrawn
        capacitance-only extracted ring reads 4.43% at ss, -40 C, within the
        4.5% limit and listed against the plan's 3% (band_step_plan on
-       signoff/pending). ``make rc-loop`` gives the resistive ring's.
+       signoff/pending). On the resistive ring ``make rc-loop`` reads 4.30% at
+       ss, -40 C and 3.21% at ff, -40 C (doc/runs/rc_loop.txt).
    * - R9-5
      - The hold net drives about 1 pF of gates (the 480 um header, the
        footer's inverter, the hold pair and the bleed switch), which the
