@@ -1111,8 +1111,36 @@ strips.
 ``make rc-loop`` runs the ring bench and a lock-window plant (rc_plant, the
 characterisation without its noise runs and the window margin of the searched
 lock points) at ss and ff with the ring as Magic's resistive extraction, on
-KLU for the ring runs, and writes doc/runs/rc_loop.txt. That record has not
-been made yet.
+KLU for the ring runs, and writes doc/runs/rc_loop.txt. The table gives the
+range rows from its ring bench, each the worst of both temperature ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Row
+     - ss
+     - ff
+     - Limit
+   * - range_low, slowest band at 1.0 V (MHz)
+     - 136.9
+     - 233.7
+     - 400 or less
+   * - range_high, fastest band at 1.4 V (MHz)
+     - 546.8
+     - 704.5
+     - 500 or more
+   * - band_overlap (%)
+     - 93.3
+     - 71.7
+     - 1 or more
+   * - band_step (%)
+     - 4.30
+     - 3.21
+     - 4.5 or less
+
+ring_fastest on the resistive ring, band 31 on the 1.4 V bench rail at ss,
+125 C, reads 544.25 MHz in doc/runs/ring_rc.txt.
 
 7.8 Re-centring
 ---------------
