@@ -38,21 +38,18 @@ The design is described in the datasheet (doc/datasheet.rst).
 The table lists every row of the specification with its limit, the worst value
 over the corners where it was measured, the corner, the verdict and the run
 that made it: the whole `signoff run signoff/tutrin.toml` of a clean-clone
-.ci/run of commit ab0b3f0. That run ended SIGNOFF OPEN, with 565 pytest
+.ci/run of commit d952c06, on the redrawn ring with its present hold and the
+window's top at 0.78 of vdd. That run ended SIGNOFF OPEN, with 621 pytest
 tests passed and all four planted faults caught, and signoff/tutrin_ring.toml
-ended SIGNOFF PASS with its layout fault caught. It took 116 CPU-minutes by
-its closing times line (115.1 user, 0.8 system) and about 69 minutes
-of wall time with two simulations at a time. The same decks, one deck's
-printed line apart, summed 168 CPU-minutes over the benches in the clean-clone
-run of commit a3777ec on the same machine earlier that day
-(doc/notes/ring-extracted-cpu.md), so a slow run can pass the 150-minute
-budget. The reasons shown for open rows are
-those of the pending list at the time of the table. Figures from transistors
-come from the schematics with junction areas and estimated wire loads, and
-from the extracted ring in place of its schematic wherever a bench simulates
-the ring; the From column names it. That run predates the redrawn ring, its
-hold and the window's top at 0.78 of vdd, so its extracted ring is the first
-drawing, with a 20 fF fixed MIM on each ring node. The drawn ring's own row,
+ended SIGNOFF PASS with its layout fault caught. It took 147 CPU-minutes by
+its closing times line (145.3 user, 1.3 system), 144 of them in the benches,
+and 87 minutes of wall time with two simulations at a time, while recorded
+runs of the resistive ring shared the machine. That is over the 45 minutes
+that CI must keep to. The reasons shown for open rows are those of the
+pending list at the time of the table. Figures from transistors come from the
+schematics with junction areas and estimated wire loads, and from the
+capacitance-only extracted ring in place of its schematic wherever a bench
+simulates the ring; the From column names it. The drawn ring's own row,
 ring_fastest, is in the datasheet, section 7.9. Model figures come from the edge model fed
 by block characterisation, with the extracted ring, at the same corner, and
 jitter among them is an estimate from .noise and the impulse sensitivity
@@ -67,34 +64,34 @@ Verdict of the run: SIGNOFF OPEN (signoff 1.6c).
 
 | Row | Limit | Worst | Unit | Corner | Verdict | From | Run |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 400 | 267.58 | MHz | ff temp=125 | met | schematic, extracted ring | signoff run, bench ring |
-| range_high | at least 500 | 659.95 | MHz | ss temp=125 | met | schematic, extracted ring | signoff run, bench ring |
-| band_overlap | at least 1 | 78.193 | % | ff temp=125 | met | schematic, extracted ring | signoff run, bench ring |
-| band_step | at most 4.5 | 4.1346 | % | ss temp=-40 | met | schematic, extracted ring | signoff run, bench ring |
-| rail_low | at most 1 | 0.92052 | V | ss vdd=1.71 | met | schematic, extracted ring | signoff run, bench regulator |
-| rail_high | at least 1.4 | 1.4799 | V | ss vdd=1.71 | met | schematic, extracted ring | signoff run, bench regulator |
-| supply_rejection | at most 0.1 | 0.09083 | % | ss | met | schematic, extracted ring | signoff run, bench supply |
+| range_low | at most 400 | 254.25 | MHz | ff temp=125 | met | schematic, extracted ring | signoff run, bench ring |
+| range_high | at least 500 | 627.9 | MHz | ss temp=125 | met | schematic, extracted ring | signoff run, bench ring |
+| band_overlap | at least 1 | 79.233 | % | ff temp=125 | met | schematic, extracted ring | signoff run, bench ring |
+| band_step | at most 4.5 | 4.4331 | % | ss temp=-40 | met | schematic, extracted ring | signoff run, bench ring |
+| rail_low | at most 1 | 0.92049 | V | ss vdd=1.71 | met | schematic, extracted ring | signoff run, bench regulator |
+| rail_high | at least 1.4 | 1.4797 | V | ss vdd=1.71 | met | schematic, extracted ring | signoff run, bench regulator |
+| supply_rejection | at most 0.1 | 0.060437 | % | ff | met | schematic, extracted ring | signoff run, bench supply |
 | divider_ratio | at most 0 | 0 | count | tt | met | schematic | signoff run, bench divider |
 | duty_low | at least 48.5 |  | % |  | open (not measured): tutrin_dcc is not built yet; the output buffer's trims are held at half supply, so no dcc bench exists |  | signoff run, bench dcc |
 | duty_high | at most 51.5 |  | % |  | open (not measured): tutrin_dcc is not built yet; no dcc bench exists |  | signoff run, bench dcc |
 | duty_low_mismatch | at least 48.5 |  | % |  | open (not measured): tutrin_dcc is not built yet; no dcc bench exists |  | signoff run, bench dcc |
 | duty_high_mismatch | at most 51.5 |  | % |  | open (not measured): tutrin_dcc is not built yet; no dcc bench exists |  | signoff run, bench dcc |
-| bandwidth_low | at least 0.8 | 1.1892 | MHz | tt | met | model, extracted ring | signoff run, bench model |
-| bandwidth_high | at most 2.5 | 1.439 | MHz | ff | met | model, extracted ring | signoff run, bench model |
-| peaking | at most 2 | 1.3443 | dB | ff | met | model, extracted ring | signoff run, bench model |
-| jitter | at most 15 | 9.7182 | ps | ss | met | model, extracted ring | signoff run, bench model |
-| ramp_phase | at most 10 | 0.048845 | ns | ss | met | model, extracted ring | signoff run, bench model |
+| bandwidth_low | at least 0.8 | 1.1975 | MHz | tt | met | model, extracted ring | signoff run, bench model |
+| bandwidth_high | at most 2.5 | 1.4511 | MHz | ff | met | model, extracted ring | signoff run, bench model |
+| peaking | at most 2 | 1.3376 | dB | ff | met | model, extracted ring | signoff run, bench model |
+| jitter | at most 15 | 9.2007 | ps | ss | met | model, extracted ring | signoff run, bench model |
+| ramp_phase | at most 10 | 0.042369 | ns | ss | met | model, extracted ring | signoff run, bench model |
 | ramp_slips | at most 0 | 0 | count | ss | met | model, extracted ring | signoff run, bench model |
 | cold_start (stretch) | at most 10 | 9.24 | us | tt | stretch, met | model, extracted ring | signoff run, bench model |
-| lock_window | at least 20 | 42.614 | mV | ss | met | model, extracted ring | signoff run, bench model |
-| lock_typical | at most 100 | 8.6263 | ps | tt | met | schematic, extracted ring | signoff run, bench loop |
-| lock_corners | at most 100 | 9.2747 | ps | ss | met | schematic, extracted ring | signoff run, bench loop |
-| count_typical | at most 100 | 11.851 | ppm | tt | met | schematic, extracted ring | signoff run, bench loop |
-| count_corners | at most 100 | 12.334 | ppm | ss | met | schematic, extracted ring | signoff run, bench loop |
-| model_agreement | at most 20 | 2.3974 | % | ss | met | schematic, extracted ring | signoff run, bench loop |
-| reference_spur | at most -35 | -73.023 | dBc | ss | met | schematic, extracted ring | signoff run, bench loop |
-| power | at most 30 | 11.973 | mW | tt | open (met): the row holds power with the corrector included, and the corrector is not built; the loop bench's transistor run reads 12.0 mW at tt without it (schematic blocks, extracted ring) | schematic, extracted ring | signoff run, bench loop |
-| static_phase (stretch) | at most 100 | 1.2058 | ps | ff | stretch, met | schematic, extracted ring | signoff run, bench loop |
+| lock_window | at least 20 | 89.803 | mV | ss | met | model, extracted ring | signoff run, bench model |
+| lock_typical | at most 100 | 7.9784 | ps | tt | met | schematic, extracted ring | signoff run, bench loop |
+| lock_corners | at most 100 | 8.866 | ps | ss | met | schematic, extracted ring | signoff run, bench loop |
+| count_typical | at most 100 | 11.419 | ppm | tt | met | schematic, extracted ring | signoff run, bench loop |
+| count_corners | at most 100 | 12.042 | ppm | ss | met | schematic, extracted ring | signoff run, bench loop |
+| model_agreement | at most 20 | 2.4444 | % | ss | met | schematic, extracted ring | signoff run, bench loop |
+| reference_spur | at most -35 | -75.239 | dBc | tt | met | schematic, extracted ring | signoff run, bench loop |
+| power | at most 30 | 11.582 | mW | tt | open (met): the row holds power with the corrector included, and the corrector is not built; the loop bench's transistor run reads 11.6 mW at tt without it (schematic blocks, capacitance-only extracted ring, clean-clone run of commit d952c06) | schematic, extracted ring | signoff run, bench loop |
+| static_phase (stretch) | at most 100 | 1.1698 | ps | ff | stretch, met | schematic, extracted ring | signoff run, bench loop |
 | logic_bench | at most 0 | 0 | count | tt | met | RTL | signoff run, bench logic |
 | logic_cases | at least 6 | 40 | count | tt | met | RTL | signoff run, bench logic |
 | logic_reset | at most 0 | 0 | count | tt | met | RTL | signoff run, bench logic |
@@ -110,10 +107,11 @@ with every other block on transistors. model_agreement, power and static_phase
 are read from the transistor run, in which every block is on transistors and
 which starts in lock from the settling run's end. static_phase_ps keeps its
 sign, and the row's worst is its largest signed value: the run read
--12.5, -44.5 and +1.2 ps at tt, ss and ff, all within 100 ps in
-size. The transistor run's ring is the first drawing's extraction. doc/figures/lock_tt.png
+-11.5, -51.2 and +1.2 ps at tt, ss and ff, all within 100 ps in
+size. The transistor run's ring is the redrawn ring's capacitance-only
+extraction. doc/figures/lock_tt.png
 still shows both runs at tt from the schematic ring of the run of commit
-5a4ac1c, and doc/figures/tuning_tt.png the first cut's ring bench. The drawn
+5a4ac1c, and doc/figures/tuning_tt.png the first cut's ring bench. The redrawn
 ring is shown in doc/figures/layout.png. The datasheet, section 6, gives the
 loop figures of the schematic ring at every corner.
 
