@@ -1256,10 +1256,7 @@ listed in ``signoff/pending``, which ``make test`` prints.
 - The temperature ramp makes no band step on the characterised plants, because
   a band's locked VREG moves 40 mV or less over -40 to 125 C. The band-step
   response is covered by the model's own tests.
-- The clean-clone run of commit ab0b3f0 (first drawing) took 116 CPU-minutes
-  of its 150 CPU-minute budget. The run of commit a3777ec, with the same decks
-  but one printed line, summed 168 CPU-minutes over its benches earlier the
-  same day, when the ring bench of an older commit ran 1.75 times slower than
-  in its own CI run, so a slow run on this machine can pass the budget
-  (doc/notes/ring-extracted-cpu.md). No CI run has been made on the redrawn
-  ring, whose nodes carry more wiring.
+- The clean-clone run of commit d952c06 on the redrawn ring took 147
+  CPU-minutes and 87 minutes of wall time with two simulations at a time,
+  while recorded resistive-ring runs shared the machine, against the 45
+  minutes CI must keep to. The loop bench took 4782 CPU-seconds of it.
