@@ -1211,12 +1211,9 @@ listed in ``signoff/pending``, which ``make test`` prints.
 - The duty-cycle corrector and the OpenROAD flow of the logic are not built,
   so the duty rows, the flow's slack and routing rows and the power row with
   the corrector included are open.
-- The figures of sections 5 and 6 and of the README's table predate the
-  redrawn ring, the present hold and the window's top at 0.78 of vdd. Those
-  on the extracted ring come from the first drawing with its 20 fF fixed MIM.
-  The plants, the ring bench, ``make ring-window``,
-  ``make ring-rc`` and ``make rc-loop`` have not been run on the redrawn ring,
-  and the plants' hash test fails until ``make plants`` is run again.
+- The loop figures of section 6.3 come from runs on the first drawing. The
+  README's table gives the loop rows of the clean-clone run of commit d952c06
+  on the redrawn ring, all met.
 - lock_window is met at tt, ss and ff on the capacitance-only ring (89.8 mV
   at ss, the least margin, section 5.4) and at ff on the resistive ring
   (114.9 mV), but the resistive ring at ss reads 11.5 mV against 20 mV
