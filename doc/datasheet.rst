@@ -410,9 +410,8 @@ merged netlist of the drawn ring (build/extracted/tutrin_ring_merged.spice),
 which is what the benches simulate, and a unit test fails when that differs
 from the tree. The drawing script and the finger merge reach the benches only
 through the merged netlist, so they are not hashed themselves, and make
-remakes that netlist before the tests read it. The committed plants
-predate the redrawn ring, the present hold and the raised window top, so the
-hash test fails until they are made again by ``make plants``. Every deck takes its bias from
+remakes that netlist before the tests read it. The committed plants were
+made by ``make plants`` on the redrawn ring. Every deck takes its bias from
 tutrin_bias, drives vctrl through the loop filter and uses the trapezoidal
 method on one thread without device bypass. The method is described in
 doc/blocks/characterisation.md. The table below lists what is measured.
