@@ -131,22 +131,43 @@ The bank is sized so that band 31 at the window's top less 20 mV and band 0
 at its floor plus 20 mV reach beyond 500 and 400 MHz by 3% or more at every
 corner and at both temperature ends. ``make ring-window`` (bench/ring_window.sp)
 measures these end bands on the extracted ring, each on a settled rail set
-through the filter's preset, and writes doc/runs/ring_window.txt. That record
-is still the run on the first drawing (extracted ring of commit cfa0087, with
-a 20 fF fixed MIM on each node and the window's top at 0.74 of vdd), so its
-figures do not describe the present ring and are not repeated here.
+through the filter's preset, and writes doc/runs/ring_window.txt. The table
+gives them on the redrawn capacitance-only extracted ring with the window's top
+at 0.78 of vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner and vdd
+     - Band 0, -40 C (MHz)
+     - Band 31, -40 C (MHz)
+     - Band 0, 125 C (MHz)
+     - Band 31, 125 C (MHz)
+   * - tt, 1.8 V
+     - 178.1
+     - 810.9
+     - 244.5
+     - 702.9
+   * - ss, 1.71 V
+     - 72.9
+     - 604.1
+     - 167.8
+     - 562.4
+   * - ff, 1.89 V
+     - 318.9
+     - 1033.0
+     - 344.8
+     - 863.7
 
 The wider span makes the band step larger, because a binary bank of 31 equal
 steps gives a step near (span - 1)/31 at the fast end. The ring bench reads
 each band from 3.5 band-0 periods into a window of 7.2 band-0 periods, since
-the pull-ups move the rail for longer after a band change. On the first
-drawing's extracted ring its largest step was 4.13% at ss, -40 C (band 30 to
-31 at 1.0 V), and 3.4 to 3.9% at the other corners and temperature ends
-(``signoff sim`` of the ring bench, commit cfa0087), within the
-specification's 4.5%. The ring bench has not been run on the redrawn ring.
-On the schematic with the present hold it reads 5.65% at the same crossing,
-against 5.37% on the schematic before the hold was changed
-(doc/notes/ring-hold-no-fight.md).
+the pull-ups move the rail for longer after a band change. On the redrawn
+extracted ring its largest step is 4.43% at ss, -40 C and 3.2 to 3.7% at the
+other corners and temperature ends (clean-clone run of commit d952c06), within
+the specification's 4.5% and above the plan's 3%. On the schematic, which has
+no wiring, it reads 5.65% at ss, -40 C (doc/notes/ring-hold-no-fight.md).
 
 2.2 Hold
 --------
