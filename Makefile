@@ -189,8 +189,8 @@ ring-hold ring-start: build
 
 # ring at the window's ends and on the bench rail, on both of Magic's extractions
 # The configurations are made from signoff/tutrin_ring.toml here, because CI runs
-# every configuration in signoff/. A resistive run takes about 8 CPU-minutes
-# for each 100 ns simulated.
+# every configuration in signoff/. On KLU a resistive run takes about 2.5
+# CPU-minutes for each 100 ns simulated.
 RING_RC_RECORD ?= $(RECORD)/ring_rc.txt
 RING_RC_JOBS   ?= 2
 
@@ -213,7 +213,8 @@ ring-ratings: build
 	  build/gds/tutrin_ring.places.json doc/ring_ratings.rst
 
 # ring bench and lock window at ss and ff with the ring as Magic's resistive
-# extraction, on KLU; the model bench's own runs keep the default solver
+# extraction, on KLU; the characterisation's runs without the ring keep the
+# default solver, because KLU breaks .noise
 RC_CORNERS := ss ff
 
 build/tutrin_rc.toml: signoff/tutrin.toml tutrin/rcloop.py
