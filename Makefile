@@ -204,7 +204,7 @@ ring-rc: build build/ring_c.toml build/ring_rc.toml
 	$(PYTHON) -m tutrin.ringrc run $(RING_RC_RECORD) --folder build/runs/ring_rc --jobs $(RING_RC_JOBS)
 
 # current of every rail, strap and cut of the drawn ring against the tech LEF,
-# running and held at ff, -40 C, 1.48 V, band 31, from the drawn GDS
+# running and held at ff, -40 C, 1.52 V, band 31, from the drawn GDS
 # The deck reads each device's current by its schematic instance, which the
 # flat extracted netlist does not keep, so it runs on the schematic.
 ring-ratings: build
@@ -216,6 +216,7 @@ ring-ratings: build
 # extraction, on KLU; the characterisation's runs without the ring keep the
 # default solver, because KLU breaks .noise
 RC_CORNERS := ss ff
+RC_BENCHES ?= ring rc_plant
 
 build/tutrin_rc.toml: signoff/tutrin.toml tutrin/rcloop.py
 	mkdir -p build
@@ -224,13 +225,14 @@ build/tutrin_rc.toml: signoff/tutrin.toml tutrin/rcloop.py
 
 rc-loop: build build/tutrin_rc.toml
 	mkdir -p $(RECORD) build/runs
-	for corner in $(RC_CORNERS); do for bench in ring rc_plant; do \
+	for corner in $(RC_CORNERS); do for bench in $(RC_BENCHES); do \
+	  git describe --always --dirty > build/runs/rc_$${bench}_$$corner.commit; \
 	  signoff sim build/tutrin_rc.toml $$bench --corner $$corner -j 2 \
 	    --out build/runs/rc_$${bench}_$$corner > build/runs/rc_$${bench}_$$corner.log 2>&1 & \
 	done; done; wait
 	{ $(generated); echo "# ring as Magic's resistive extraction (build/tutrin_rc.toml), KLU solver"; \
 	  for corner in $(RC_CORNERS); do for bench in ring rc_plant; do \
-	    echo "# $$bench bench at $$corner"; \
+	    echo "# $$bench bench at $$corner, run on commit $$(cat build/runs/rc_$${bench}_$$corner.commit 2>/dev/null || echo unknown)"; \
 	    grep -hE "^(rcloop: (window|ring|divider)|info: |[a-z_0-9]+ = )" \
 	      build/runs/rc_$${bench}_$$corner/spec/$$bench/*/command.log 2>/dev/null; \
 	    grep -E "^(row|$$bench )" build/runs/rc_$${bench}_$$corner.log \

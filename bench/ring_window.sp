@@ -84,7 +84,7 @@ save v(clk) v(vreg)
 * ------------------------------------------------------------------------------
 * Band 0 at the floor plus 20 mV, band 31 at the top less 20 mV
 * ------------------------------------------------------------------------------
-* The thresholds are 0.60 and 0.78 of vdd. Each run starts from its own
+* The thresholds are 0.60 and 0.80 of vdd. Each run starts from its own
 * operating point with the ring held, so the rail sits at the set point, and
 * the period is read after the 250 ns that the rail needs after hold.
 
@@ -99,7 +99,7 @@ while case[0] < 2
   let vt = 0.60*vdd_now + 0.02
   let bit = 0
   if case[0] = 1
-    let vt = 0.78*vdd_now - 0.02
+    let vt = 0.80*vdd_now - 0.02
     let bit = vdd_now
   end
   alter vset dc = $&vt

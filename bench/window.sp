@@ -44,7 +44,7 @@ meas tran hi_rise_v  find v(vreg) when v(win_hi)=vh rise=1
 meas tran hi_fall_v  find v(vreg) when v(win_hi)=vh fall=1
 meas tran lo_rise_v  find v(vreg) when v(win_lo)=vh rise=1
 meas tran lo_fall_v  find v(vreg) when v(win_lo)=vh fall=1
-meas tran tap_hi     avg v(xw.t078) from=38u to=40u
+meas tran tap_hi     avg v(xw.t080) from=38u to=40u
 meas tran tap_mid    avg v(xw.t067) from=38u to=40u
 meas tran tap_lo     avg v(xw.t060) from=38u to=40u
 meas tran vmid_rest  avg v(vmid) from=38u to=40u

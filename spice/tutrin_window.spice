@@ -17,29 +17,30 @@ XMNK ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * ------------------------------------------------------------------------------
 * Ladder
 * ------------------------------------------------------------------------------
-* Taps as fractions of vdd: t060 0.600, t061 0.608, t067 0.667, t077 0.772,
-* t078 0.780. About 471 ohm per um plus 525 ohm of ends for each 0.69 um piece.
-* The top sits 146 mV under the 1.48 V the regulator holds from 1.71 V, so the
-* bank's span at ss fits the window on both of Magic's extractions.
-XRLF vdd  t078 vss sky130_fd_pr__res_high_po_0p69 l=54.94 ; 0.220 of 120 kOhm
-XRLE t078 t077 vss sky130_fd_pr__res_high_po_0p69 l=0.85  ; 0.0077, the hysteresis step
-XRLD t077 t067 vss sky130_fd_pr__res_high_po_0p69 l=25.80 ; 0.105
+* Taps as fractions of vdd: t060 0.600, t061 0.608, t067 0.667, t079 0.792,
+* t080 0.800. About 471 ohm per um plus 525 ohm of ends for each 0.69 um piece.
+* The top is 1.368 V at 1.71 V, so band 31 of the resistive ring at ss, 125 C
+* locks N = 20 inside it; at 1.89 V it is 1.512 V, inside the 0.92 to 1.52 V
+* span over which the ring, pump and regulator are characterised.
+XRLF vdd  t080 vss sky130_fd_pr__res_high_po_0p69 l=49.84 ; 0.200 of 120 kOhm
+XRLE t080 t079 vss sky130_fd_pr__res_high_po_0p69 l=0.85  ; 0.0077, the hysteresis step
+XRLD t079 t067 vss sky130_fd_pr__res_high_po_0p69 l=30.73 ; 0.125
 XRLC t067 t061 vss sky130_fd_pr__res_high_po_0p69 l=13.91 ; 0.059
 XRLB t061 t060 vss sky130_fd_pr__res_high_po_0p69 l=0.85  ; 0.0077, the hysteresis step
 XRLA t060 lbot vss sky130_fd_pr__res_high_po_0p69 l=151.5 ; 0.600, shortened for the switch
 XMLS lbot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 100 ohm, 0.1% of the ladder
 Cw_t067 t067 vss 5f ; wire load
 Cw_t060 t060 vss 3f ; wire load
-Cw_t078 t078 vss 3f ; wire load
+Cw_t080 t080 vss 3f ; wire load
 
 * ------------------------------------------------------------------------------
-* High comparator (win_hi while vreg is above t078, releases below t077)
+* High comparator (win_hi while vreg is above t080, releases below t079)
 * ------------------------------------------------------------------------------
 * Both tap switches are driven by full-swing complements of win_hi. With the
 * second switch on hix, refhi floated while hix crossed the NOR threshold, and
 * the rising win_hi kicked it up through XMHR1, against the hysteresis.
-XMHR1 refhi win_hi t078 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives a gate only
-XMHR2 refhi hib    t077 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matches XMHR1, so their gate kicks cancel
+XMHR1 refhi win_hi t080 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives a gate only
+XMHR2 refhi hib    t079 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matches XMHR1, so their gate kicks cancel
 XMHI1 hib   win_hi vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum logic
 XMHI2 hib   win_hi vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic
 Cw_hib hib  vss 2f ; wire load

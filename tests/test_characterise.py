@@ -232,20 +232,20 @@ def comparator_run(high_set, high_clear, low_set, low_clear, vdd=1.8):
 
 
 def test_window_levels_known_answer():
-    time, rail, high, low, ramps = comparator_run(1.4040, 1.3896, 1.0803, 1.0963)
+    time, rail, high, low, ramps = comparator_run(1.4400, 1.4256, 1.0803, 1.0963)
     levels, hysteresis = ch.window_levels(time, rail, high, low, 1.2, ramps, 1.8)
-    assert levels == pytest.approx([1.0803, 1.2, 1.4040], abs=0.1e-3)
+    assert levels == pytest.approx([1.0803, 1.2, 1.4400], abs=0.1e-3)
     assert hysteresis == pytest.approx(0.0152, abs=0.2e-3)
 
 
 def test_window_levels_swapped_outputs_fail():
-    time, rail, high, low, ramps = comparator_run(1.4040, 1.3896, 1.0803, 1.0963)
+    time, rail, high, low, ramps = comparator_run(1.4400, 1.4256, 1.0803, 1.0963)
     with pytest.raises(FAILS):
         ch.window_levels(time, rail, low, high, 1.2, ramps, 1.8)
 
 
 def test_window_levels_chatter_fails():
-    time, rail, high, low, ramps = comparator_run(1.4040, 1.3896, 1.0803, 1.0963)
+    time, rail, high, low, ramps = comparator_run(1.4400, 1.4256, 1.0803, 1.0963)
     start, stop = ramps["high_set"]
     chatter = (time > (start + stop) / 2) & (time < (start + stop) / 2 + 50e-9)
     high[chatter] = 1.8 - high[chatter]

@@ -73,7 +73,8 @@ def test_lock_points_pick_lowest_and_highest_rail():
 
 def test_band_pins_at_31_above_the_window():
     # a slow ring: 500 MHz only above the window top at band 31
-    curves = loopgain.ring_curves(loopgain.read_figures(ring_text(scale31=0.9e9, scale0=0.5e9)))
+    # (487 MHz at the 1.44 V top, 500 MHz at 1.453 V)
+    curves = loopgain.ring_curves(loopgain.read_figures(ring_text(scale31=0.87e9, scale0=0.5e9)))
     point = [p for p in loopgain.lock_points(curves, 1.8) if p["ratio"] == 20][0]
     assert point["band"] == 31
     assert point["vreg"] > loopgain.WINDOW[1] * 1.8

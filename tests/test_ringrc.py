@@ -35,7 +35,7 @@ def log_text(mhz="345.702", band="0", rail="1.134", end=True, extra=()):
 
 def test_window_rails_follow_the_corner_supply():
     top = Point("top_hot", "ss", 125, 31, "top", 150e-9)
-    assert ringrc.rail_volts(top, SUPPLIES) == pytest.approx(0.78 * 1.71)
+    assert ringrc.rail_volts(top, SUPPLIES) == pytest.approx(0.80 * 1.71)
     assert ringrc.rail_volts(FLOOR, SUPPLIES) == pytest.approx(1.134)
     assert ringrc.rail_volts(BENCH, SUPPLIES) == 1.4
 

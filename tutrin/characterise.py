@@ -32,8 +32,8 @@ BOLTZMANN = 1.380649e-23
 # Grids and bench settings
 # ------------------------------------------------------------------------------
 
-RAILS       = np.round(np.arange(0.92, 1.4801, 0.02), 3)   # 0.92 to 1.48 V
-PUMP_V      = np.round(np.arange(0.92, 1.4801, 0.04), 3)
+RAILS       = np.round(np.arange(0.92, 1.5201, 0.02), 3)   # 0.92 to 1.52 V, past the top at 1.89 V
+PUMP_V      = np.round(np.arange(0.92, 1.5201, 0.04), 3)
 NOISE_F     = np.logspace(3, 9, 25)
 BANDS       = np.arange(32)
 WEIGHT_CODES = (31, 30, 29, 27, 23, 15, 0)

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 F_REF = 25e6
-WINDOW = (0.60, 0.78)              # window floor and top, fractions of vdd
+WINDOW = (0.60, 0.80)              # window floor and top, fractions of vdd
 RATIOS = (16, 20)
 SUPPLY = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 SCAN_STEPS = 9

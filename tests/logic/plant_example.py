@@ -48,7 +48,7 @@ def example_plant():
         reg_pole_hz=np.full(3, 50e6), reg_offset_v=np.zeros(3),
         rail_min_v=0.92, rail_max_v=1.48, pfd_reset_s=300e-12, div_delay_s=500e-12,
         r_ohm=10e3, c_f=120e-12, c2_f=3e-12,
-        window_v=VDD * np.array([0.60, 0.667, 0.78]), window_hyst_v=0.015,
+        window_v=VDD * np.array([0.60, 0.667, 0.80]), window_hyst_v=0.015,
         noise_f_hz=noise_f,
         source={"all": "tests/logic/plant_example.py, made-up figures"})
 
