@@ -204,7 +204,7 @@ ring-rc: build build/ring_c.toml build/ring_rc.toml
 	$(PYTHON) -m tutrin.ringrc run $(RING_RC_RECORD) --folder build/runs/ring_rc --jobs $(RING_RC_JOBS)
 
 # current of every rail, strap and cut of the drawn ring against the tech LEF,
-# running and held at ff, -40 C, 1.52 V, band 31, from the drawn GDS
+# running and held at ff, -40 C, 1.56 V, band 31, from the drawn GDS
 # The deck reads each device's current by its schematic instance, which the
 # flat extracted netlist does not keep, so it runs on the schematic.
 ring-ratings: build
@@ -234,7 +234,7 @@ rc-loop: build build/tutrin_rc.toml
 	  for corner in $(RC_CORNERS); do for bench in ring rc_plant; do \
 	    echo "# $$bench bench at $$corner, run on commit $$(cat build/runs/rc_$${bench}_$$corner.commit 2>/dev/null || echo unknown)"; \
 	    grep -hE "^(rcloop: (window|ring|divider)|info: |[a-z_0-9]+ = )" \
-	      build/runs/rc_$${bench}_$$corner/spec/$$bench/*/command.log 2>/dev/null; \
+	      build/runs/rc_$${bench}_$$corner/spec/$$bench/*/command.log 2>/dev/null || true; \
 	    grep -E "^(row|$$bench )" build/runs/rc_$${bench}_$$corner.log \
 	      || echo "$$bench bench at $$corner printed no figure"; \
 	  done; done; } | tee $(RECORD)/rc_loop.txt

@@ -1,4 +1,4 @@
-Tutrin ring currents: band 31 on a 1.52 V bench rail, running and then held
+Tutrin ring currents: band 31 on a 1.56 V bench rail, running and then held
 * ==============================================================================
 * ring_currents.sp - supply current of every ring device, running and held
 * ==============================================================================
@@ -9,10 +9,10 @@ Tutrin ring currents: band 31 on a 1.52 V bench rail, running and then held
 * ------------------------------------------------------------------------------
 * Bench rail, as in ring_alone
 * ------------------------------------------------------------------------------
-* 1.52 V, the top of the span the loop is characterised over: the window's top
+* 1.56 V, the top of the span the loop is characterised over: the window's top
 * at 1.89 V is 1.512 V, so the ring runs above the 1.4 V of the range rows.
 
-Vrail rail_s 0 1.52
+Vrail rail_s 0 1.56
 Rrail rail_s rail_r 2
 Lrail rail_r vreg 1n
 Cdec  vreg dec_r 200p

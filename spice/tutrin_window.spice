@@ -20,7 +20,7 @@ XMNK ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * Taps as fractions of vdd: t060 0.600, t061 0.608, t067 0.667, t079 0.792,
 * t080 0.800. About 471 ohm per um plus 525 ohm of ends for each 0.69 um piece.
 * The top is 1.368 V at 1.71 V, so band 31 of the resistive ring at ss, 125 C
-* locks N = 20 inside it; at 1.89 V it is 1.512 V, inside the 0.92 to 1.52 V
+* locks N = 20 inside it; at 1.89 V it is 1.512 V, inside the 0.92 to 1.56 V
 * span over which the ring, pump and regulator are characterised.
 XRLF vdd  t080 vss sky130_fd_pr__res_high_po_0p69 l=49.84 ; 0.200 of 120 kOhm
 XRLE t080 t079 vss sky130_fd_pr__res_high_po_0p69 l=0.85  ; 0.0077, the hysteresis step

@@ -32,8 +32,8 @@ BOLTZMANN = 1.380649e-23
 # Grids and bench settings
 # ------------------------------------------------------------------------------
 
-RAILS       = np.round(np.arange(0.92, 1.5201, 0.02), 3)   # 0.92 to 1.52 V, past the top at 1.89 V
-PUMP_V      = np.round(np.arange(0.92, 1.5201, 0.04), 3)
+RAILS       = np.round(np.arange(0.92, 1.5601, 0.02), 3)   # 0.92 to 1.56 V, 50 mV past the top at 1.89 V
+PUMP_V      = np.round(np.arange(0.92, 1.5601, 0.04), 3)
 NOISE_F     = np.logspace(3, 9, 25)
 BANDS       = np.arange(32)
 WEIGHT_CODES = (31, 30, 29, 27, 23, 15, 0)
@@ -44,7 +44,7 @@ T_START     = 60e-9                 # ring start and rail recovery before any wi
 T_BAND      = 20e-9                 # one band window
 T_BAND_SETTLE = 6e-9                # switch gates settle inside a window
 RAMP_FROM   = 0.86                  # vmid source at the operating point
-RAMP_TOP    = 1.52                  # rail at the turn of the ramp
+RAMP_TOP    = 1.60                  # rail at the turn of the ramp
 RAMP_RATE   = 2.0e6                 # V/s of the vmid source
 RAMP_LAG    = 80e-9                 # the filter's lag of vctrl behind the source, with
 LAG_CAP     = 72.9e-12              # this much filter capacitance (C + C2, tt, first cut)

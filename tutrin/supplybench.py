@@ -23,7 +23,7 @@ RIPPLE_HZ = 10e6
 VMID = 0.667            # search rail, share of vdd
 FLOOR = 0.60            # window floor, share of vdd
 RAIL_MIN = 0.92         # regulator's own limits
-RAIL_MAX = 1.52
+RAIL_MAX = 1.56
 
 T_RELEASE = 40e-9       # hold released
 T_SWEEP_START = 200e-9  # first band window of the sweep
