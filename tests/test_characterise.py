@@ -52,7 +52,7 @@ def ring_curve(volts):
 
 def test_fit_rails_follows_a_near_threshold_curve():
     rng = np.random.default_rng(1)
-    volts = np.sort(rng.uniform(0.90, 1.50, 300))
+    volts = np.sort(rng.uniform(0.90, ch.RAILS[-1], 300))
     freqs = ring_curve(volts)
     table, residual, slope, reached = ch.fit_rails(volts, freqs, ch.RAILS)
     assert table == pytest.approx(ring_curve(ch.RAILS), rel=2e-3)
@@ -470,7 +470,7 @@ def test_log_values_garbled_fails():
 # ------------------------------------------------------------------------------
 
 def sweep(current, follow=0.0):
-    volts = np.linspace(0.88, 1.52, 33)
+    volts = np.linspace(0.88, 1.60, 37)
     return {"v(vctrl)": volts, "v(vreg)": volts + follow, "i(vvmid)": current(volts)}
 
 
