@@ -18,7 +18,7 @@ RECORD      := doc/runs
 RTL         := $(wildcard rtl/*.sv)
 
 .PHONY: all build venv gds layout-figure lock test unit signoff pending clean \
-        tuning runs dr3 dr5 dr7 dr9 pfd window buffer bias lvshift synth logic \
+        tuning runs dr3 dr5 dr7 dr9 pfd window window-crossings buffer bias lvshift synth logic \
         regulator-stability regulator-noise crossings supply-cold loopgain crossings-io \
         plants $(addprefix plant-,tt ss ff) loop-full loop-step loop-held ring-window \
         ring-hold ring-start ring-rc rc-loop ring-ratings
@@ -130,7 +130,7 @@ pending:
 # Recorded runs outside CI
 # ------------------------------------------------------------------------------
 
-runs: dr3 dr5 dr7 dr9 pfd window buffer bias lvshift regulator-stability regulator-noise loopgain \
+runs: dr3 dr5 dr7 dr9 pfd window window-crossings buffer bias lvshift regulator-stability regulator-noise loopgain \
       ring-window ring-hold ring-start
 
 # first line of every record
@@ -261,6 +261,17 @@ pfd window buffer bias lvshift: build
 	{ $(generated); for corner in tt ss ff; do echo "# $$deck at $$corner"; \
 	  $(RUN_DECK) $$deck $$corner || echo "$$deck failed at $$corner"; done; } \
 	  | tee $(RECORD)/$@.txt
+
+# window thresholds at the crossings where each tap sits furthest from its
+# typical place: ff, 125 C on the low supply and ss, -40 C on the high one
+window-crossings: build
+	mkdir -p $(RECORD)
+	{ $(generated); for at in "ff 125 1.71" "ss -40 1.89"; do set -- $$at; \
+	  echo "# bench/window.sp at $$1, $$2 C, $$3 V"; \
+	  $(RUN_DECK) bench/window.sp $$1 --temp $$2 --vdd $$3 \
+	    --out build/runs/window_crossings/$${1}_$$2 \
+	    || echo "bench/window.sp failed at $$1, $$2 C, $$3 V"; \
+	done; } | tee $(RECORD)/window_crossings.txt
 
 # shortest benches of the bias, regulator, ring, window and PFD at the crossings
 CROSS_DECKS := bias_start ring_start window pfd

@@ -20,9 +20,9 @@ XDDCC ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * Slow ramps through each threshold, 4.5 mV/us, up then down
 Vreg vreg 0 pwl(
 + 0      {0.667*vdd}
-+ 2u     {0.768*vdd}
-+ 10u    {0.788*vdd}
-+ 18u    {0.768*vdd}
++ 2u     {0.788*vdd}
++ 10u    {0.808*vdd}
++ 18u    {0.788*vdd}
 + 20u    {0.612*vdd}
 + 28u    {0.592*vdd}
 + 36u    {0.612*vdd}

@@ -867,7 +867,7 @@ the run that will cover the case.
        extractions. The loop benches keep the capacitance-only netlist once the
        two agree within a stated bound.
      - ``make ring-rc`` (doc/runs/ring_rc.txt, KLU): the redrawn ring reads
-       0.845 to 0.908 of its capacitance-only frequency at the window's ends,
+       0.839 to 0.908 of its capacitance-only frequency at the window's ends,
        against 0.705 to 0.780 on the first drawing
        (doc/runs/ring_rc_first_drawing.txt, default solver). Seven recorded
        attempts (doc/notes/ring-layout-resistance.md) leave about 4% in the
@@ -1059,12 +1059,12 @@ the run that will cover the case.
        that point. The window's top at 0.74 of vdd sits about 200 mV under the
        1.48 V that the regulator holds at 1.71 V, so raising it can widen the
        usable span at ss.
-     - The fixed MIM is removed and the window's top raised to 0.78 of vdd
-       (doc/notes/ring-rc-recentring.md). lock_window reads 89.8 mV at ss and
-       107.3 mV at ff on the capacitance-only ring (``make plants``) and 114.9
-       mV at ff on the resistive ring (``make rc-loop``), but only 11.5 mV at
-       ss on the resistive ring, 8.5 mV short (lock_window_rc_ss on
-       signoff/pending). The largest band step reads 4.43% at ss, -40 C.
+     - The fixed MIM is removed and the window's top raised, first to 0.78
+       and then to 0.80 of vdd, with the characterisation's grids taken to
+       1.56 V (doc/notes/ring-rc-recentring.md). lock_window reads 116.1 mV
+       at ss and 106.6 mV at ff on the capacitance-only ring (``make
+       plants``), and 45.4 mV at ss and 118.2 mV at ff on the resistive ring
+       (``make rc-loop``). The largest band step reads 4.43% at ss, -40 C.
    * - R8-16
      - At ff, -40 C, 1.4 V the fight current is set by stage 0's 120 um
        pull-up, 9.8 mA whatever the hold's strength. Without a fight the held
@@ -1121,11 +1121,10 @@ tree. No limit was eased.
        at the edge of its tables.
      - Serious
      - Characterise the ring, pump and regulator to 1.52 V at 1.89 V.
-     - Not built yet. The trip point is the 0.78 tap itself (the hysteresis
-       lies below it), and bench/window.sp puts win_hi's rise at 1.4038 V at
-       tt, 1.8 V (0.780 of vdd). The ring's ramp already reaches 1.52 V; the
-       rail and pump grids end at 1.48 V. Listed as window_top_span_ff on
-       signoff/pending.
+     - Superseded by section 10: the top tap moved on to 0.80 of vdd
+       (1.512 V at 1.89 V), and the ring, pump and regulator grids now run
+       to 1.56 V, 48 mV past it (R10-1). The trip point is the tap itself
+       (the hysteresis lies below it).
    * - R9-2
      - Designed to 3% above 500 MHz on the capacitance-only ring, band 31 at
        the ss top (1.334 V, 125 C) falls under 500 MHz on a resistive ring
@@ -1134,24 +1133,26 @@ tree. No limit was eased.
      - Serious
      - Record the ratio of the two extractions at the window's ends, and the
        range rows and the lock window on the resistive ring.
-     - ``make ring-rc`` (doc/runs/ring_rc.txt): band 31 at the ss top reads
-       570.9 MHz capacitance-only and 503.3 MHz resistive at 125 C, 621.1 and
-       524.6 MHz at -40 C. ``make rc-loop`` (doc/runs/rc_loop.txt) runs the
-       ring bench and the lock window on the resistive ring at ss and ff: the
-       lock window reads 11.5 mV at ss and 114.9 mV at ff there, so ss is
-       short (lock_window_rc_ss on signoff/pending). No
-       limit row was added for the ratio, since the rows are the
-       specification's; the ratio is recorded with each drawing.
+     - ``make ring-rc`` (doc/runs/ring_rc.txt): with the top at 0.80 of vdd
+       (1.368 V at ss), band 31 reads 596.8 MHz capacitance-only and
+       524.7 MHz resistive at 125 C, 665.8 and 558.9 MHz at -40 C. ``make
+       rc-loop`` (doc/runs/rc_loop.txt) runs the ring bench and the lock
+       window on the resistive ring at ss and ff: the lock window reads
+       45.4 mV at ss and 118.2 mV at ff there. At the 0.78 top the ss figure
+       was 11.5 mV (section 10). No limit row was added for the ratio, since
+       the rows are the specification's; the ratio is recorded with each
+       drawing.
    * - R9-3
      - The rails were sized at ff, -40 C and 1.4 V, the old window top, while
        the ring may now run at up to 1.474 V at 1.89 V, where it draws about a
        fifth more.
      - Moderate
      - Size at the new top.
-     - bench/ring_currents.sp now runs at 1.48 V: 7.95 mA running and
-       1.27 mA held at ff, -40 C, band 31 (schematic currents), and every
-       rail, strap and cut of doc/ring_ratings.rst is within its rating, the
-       least margin 1.63 (``make ring-ratings``). The tech LEF's ratings are
+     - bench/ring_currents.sp now runs at 1.56 V, past the raised top
+       (section 10): 9.33 mA running and 1.33 mA held at ff, -40 C, band 31
+       (schematic currents), and every rail, strap and cut of
+       doc/ring_ratings.rst is within its rating, the least margin 1.39
+       (``make ring-ratings``). The tech LEF's ratings are
        taken as given, with no derating for 125 C; the bleed resistor's own
        current rating is not checked.
    * - R9-4
@@ -1197,3 +1198,124 @@ tree. No limit was eased.
      - Set the lock timeout from this case and run it in the logic bench.
      - Not built yet: it comes with the logic bench's range-end cases.
        Listed as lock_timeout_top on signoff/pending.
+
+10. Review of the raised window top
+===================================
+
+The plan changed again when the resistive ring at ss read 11.5 mV of lock
+window against 20 mV: the window's top tap moved from 0.78 to 0.80 of vdd
+(release at 0.792), and the ring, pump, regulator and rail grids of the
+characterisation were extended to 1.56 V so that the top at 1.89 V (1.512 V)
+stays inside them. A fresh reviewer read the specification and the changed
+plan only, and worked cases by arithmetic; nothing was simulated in the
+review. The table gives each finding in this tree's words with its
+disposition. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10-1
+     - The plan named 1.52 V as the ceiling of the characterised span, and
+       the top at 1.89 V is 1.512 V, 8 mV under it: a loop held near the
+       trip point is modelled at the edge of its tables, and a tap a few
+       millivolts high leaves them.
+     - Serious
+     - Characterise past the top by more than the tap's spread.
+     - The characterisation's rail, pump and ramp grids run to 1.56 V
+       (commit ab3c858), and ``make plants`` at commit 4cb3fe6 sampled the
+       rings to 1.56 V at every corner but ss, -40 C, where the ramp ends at
+       1.529 V because the regulator trails it; there the table continues
+       ln f along its slope (charac_ss_cold_ramp on signoff/pending).
+   * - R10-2
+     - One fixed ceiling was stated for both supplies, while what the
+       regulator can hold depends on vdd, corner and temperature; at 1.71 V
+       its output device has less headroom than at 1.89 V.
+     - Moderate
+     - Take the held span from each corner's regulator sweep, not from one
+       number.
+     - The plants print the regulator's held span at each corner and
+       temperature (0.86 to 1.67 to 1.72 V, the ends of the sweep, in
+       doc/runs/characterisation.txt and doc/runs/rc_loop.txt), above the
+       top of the window at every corner; bench/ring_currents.sp and the
+       current ratings run at 1.56 V (least margin 1.39).
+   * - R10-3
+     - At ff, 1.89 V the lock points near the top sit at 1.4 to 1.512 V; the
+       pump's up source and the regulator's input pair then have the least
+       headroom, and the pump's current there was never measured against
+       vctrl in a transistor run at 1.89 V.
+     - Moderate
+     - Run the pump and the regulator at the lock points near the top at
+       ff, 1.89 V.
+     - Not run: listed as pump_regulator_top on signoff/pending. The
+       characterisation's pump sweep at each corner reaches 1.56 V at the
+       corner's typical supply.
+   * - R10-4
+     - The supply gain needed at the ss, -40 C window floor (about -34 dB for
+       the 0.1% row) is tighter than the budget the plan gives the
+       regulator (about -26 dB at the floor), so supply rejection at the
+       ss, 1.71 V, -40 C crossing is short.
+     - Moderate
+     - Run the supply bench at that crossing and list it.
+     - The supply bench at that crossing reads 0.168% at band 0, 1.0 V, the
+       rail passing about -32 dB of the ripple, already listed as
+       supply_floor_ss_cold on signoff/pending. The raised top does not
+       change the floor.
+   * - R10-5
+     - With the top raised, band 31 at ff, -40 C can run past 1 GHz if vctrl
+       rails, and the prescaler was sized for the old top; a prescaler that
+       drops edges would make the loop run away instead of pulling back.
+     - Moderate
+     - Run the prescaler at the ring's fastest point at ff, -40 C, and a
+       logic case with vctrl railed on band 31.
+     - Not run: listed as prescaler_top_speed on signoff/pending. The
+       window's flag ends the search or the tracker steps down before vctrl
+       reaches the rail, so the case needs a fault elsewhere as well.
+   * - R10-6
+     - The window's trip and release were measured at each corner's typical
+       supply; the tap's fraction moves most at ff, 125 C on 1.71 V and at
+       ss, -40 C on 1.89 V.
+     - Minor
+     - Run bench/window.sp at both crossings.
+     - ``make window-crossings`` (doc/runs/window_crossings.txt, schematic):
+       win_hi rises at 1.3674 V against its 1.3681 V tap at ff, 125 C,
+       1.71 V, and at 1.5097 V against 1.5119 V at ss, -40 C, 1.89 V, with
+       13.2 and 14.8 mV of hysteresis at the top and 13.7 and 20.0 mV at the
+       floor; the corners at their typical supply read 13.2 to 14.1 mV at
+       the top (doc/runs/window.txt).
+   * - R10-7
+     - Near the top band 31's Kvco/f falls to about 1.1 per volt at ss,
+       125 C, so a 4.4% band step moves the lock point by about 40 mV; if that
+       were less than the hysteresis, a step could land the loop on the
+       other side of the release and hunt.
+     - Minor
+     - Compare the step's move with the hysteresis at the top, and show the
+       staircase in the logic bench.
+     - Not closed. By arithmetic a step moves the lock point by about 9 to
+       40 mV (steps of 1.5 to 4.4%, Kvco/f of 1.1 to 1.7 per volt near the
+       top, doc/runs/rc_loop.txt), against 13 to 15 mV of hysteresis at the
+       top (doc/runs/window.txt, doc/runs/window_crossings.txt). A small step can therefore leave win_hi set,
+       and the tracker then takes a second step the same way after its
+       128-cycle wait; it cannot step back, which needs win_lo. A ramp in
+       which the tracker steps is not run yet (ramp_no_band_step on
+       signoff/pending).
+   * - R10-8
+     - Kvco/f falls towards the top, so a loop locked near it has about 3%
+       less bandwidth than one at the middle of the window.
+     - Minor
+     - Keep bandwidth_low judged at the searched lock points, which include
+       the top at ss.
+     - The model bench judges bandwidth at the searched lock points of every
+       N and temperature end; bandwidth_low reads 1.1975 MHz at its worst
+       against 0.8 MHz (README table).
+   * - R10-9
+     - No case was found in which a row of the specification fails because
+       of the raised top itself.
+     - None
+     - None.
+     - Nothing to cover.

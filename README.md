@@ -139,7 +139,7 @@ doc/runs/, whose README names the target of each file.
 | `make tuning` | Tuning curves |
 | `make gds` | Draws the ring (build/gds/tutrin_ring.gds), extracts it with Magic and merges its fingers into build/extracted/tutrin_ring_merged.spice; `make build` does this too |
 | `make layout-figure` | Draws doc/figures/layout.png from the GDS |
-| `make ring-ratings` | Rates every rail, strap and cut of the drawn ring against the tech LEF, with the schematic's currents at ff, -40 C, 1.4 V, band 31, and writes doc/ring_ratings.rst |
+| `make ring-ratings` | Rates every rail, strap and cut of the drawn ring against the tech LEF, with the schematic's currents at ff, -40 C, 1.56 V, band 31, and writes doc/ring_ratings.rst |
 | `make ring-rc` | The ring alone at the window's ends and on the bench rail, on Magic's capacitance-only and resistive extractions (doc/runs/ring_rc.txt) |
 | `make rc-loop` | The ring bench and a lock-window plant at ss and ff with the ring as its resistive extraction (doc/runs/rc_loop.txt) |
 | `make ring-hold` | Held and running current, hold state and band 31 and band 0 of the schematic ring on fixed rails of 1.4 and 1.0 V (doc/runs/ring_hold.txt) |

@@ -3,7 +3,8 @@
 The redrawn ring carries 121.7 to 129.4 fF of wiring on each node, about
 40 fF more than the first drawing, and reads 0.845 to 0.908 of its
 capacitance-only frequency on Magic's resistive extraction at the window's
-ends (doc/runs/ring_rc.txt). lock_window must hold on both extractions at ss
+ends with the top at 0.78 of vdd, and 0.839 to 0.908 with it at 0.80
+(doc/runs/ring_rc.txt, commit d759225). lock_window must hold on both extractions at ss
 and ff. CI judges it on the capacitance-only ring; the resistive ring is
 judged once, by `make rc-loop`, whose rc_plant bench characterises the corner
 with the ring as Magic's resistive netlist (KLU on the ring runs, no noise
@@ -32,14 +33,33 @@ about 12% slower than the capacitance-only one there, and band 31's Kvco/f
 near the top is only about 1.3 per volt, so the lock point moves up by about
 0.08 V. lock_window on the resistive ring at ss is therefore 8.5 mV short.
 
+## Attempt 2: window top at 0.80 of vdd, grids to 1.56 V
+
+The top tap moved to 0.80 of vdd (release 0.792) in
+spice/tutrin_window.spice (commit ad91c94): 1.368 V at ss, 1.71 V and
+1.512 V at ff, 1.89 V. So that the top at 1.89 V stays inside the tables, the
+characterisation's rail, pump and ramp grids, the supply bench's rail and the
+ring's current-rating point went to 1.56 V (commit ab3c858). The plants were
+made again (`make plants`, commit 4cb3fe6), the resistive plant at ss and ff
+by `make rc-loop RC_BENCHES=rc_plant` (doc/runs/rc_loop.txt; both corners
+on commit ab3c858 with uncommitted changes in the tree; the ring bench rows
+there are an earlier run), and the ring's ratings at 1.56 V by `make ring-ratings`.
+
+| Corner | Capacitance-only (make plants) | Resistive (make rc-loop) |
+|---|---|---|
+| tt | 119.7 mV | not run |
+| ss | 116.1 mV | 45.4 mV |
+| ff | 106.6 mV | 118.2 mV |
+
+The resistive margin at ss is again set by N = 20 at 125 C: band 31 locks at
+1.3226 V, 45.4 mV under the 1.368 V top (62.8 mV at -40 C). lock_window is
+therefore 20 mV or more on both extractions at ss and ff. The ring's rails,
+straps and cuts at 1.56 V, ff, -40 C draw 9.33 mA running and 1.33 mA held,
+and the least margin against the tech LEF's ratings is 1.39 (the core vss
+rail to its strap).
+
 ## What is left
 
-About 2% more speed on the resistive ring at ss, 125 C, or a top about
-10 mV higher, closes it. The top cannot rise further without the window's
-top at 1.89 V leaving the characterised span (0.785 of 1.89 V is 1.484 V),
-so the next attempt either characterises the ring, pump and regulator to
-1.52 V at 1.89 V (the ring's ramp already reaches 1.52 V) and raises the top
-to 0.79 or 0.80 of vdd, or takes the contact resistance of the stage's own
-strips down (doc/notes/ring-layout-resistance.md). Taking out node
-capacitance is not open, because the largest band step already reads 4.43% at
-ss, -40 C against the 4.5% limit.
+Nothing for lock_window. The ring's resistive extraction still reads 0.839 to
+0.908 of its capacitance-only frequency at the window's ends
+(doc/runs/ring_rc.txt), which is listed on its own as ring_rc_gap.

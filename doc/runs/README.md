@@ -30,10 +30,11 @@ The table lists each file with its target, deck and conditions.
 | ring_start.txt | ring-start | bench/ring_start.sp, schematic ring | tt, ss, ff at -40 and 125 C |
 | ring_rc.txt | ring-rc | bench/ring_band.sp through `signoff sim` on the capacitance-only and the resistive extraction, KLU solver | bench rail of 1.4 V at ss 125 C, band 31; window top at ss -40 and 125 C, band 31; window floor at ff -40 and 125 C, band 0 |
 | ring_rc_first_drawing.txt | ring-rc | as ring_rc.txt, on the first drawing with ngspice's default solver and the window top at 0.74 of vdd, kept as the baseline | as ring_rc.txt |
-| rc_loop.txt | rc-loop | ring bench and the lock-window plant (rc_plant) through `signoff sim` with the ring as Magic's resistive extraction, KLU on the ring runs; not recorded yet | ss, ff |
+| rc_loop.txt | rc-loop | ring bench and the lock-window plant (rc_plant) through `signoff sim` with the ring as Magic's resistive extraction, KLU on the ring runs; each bench's run names its commit | ss, ff |
 | ring_window.txt | ring-window | bench/ring_window.sp, band 0 at the window floor plus 20 mV and band 31 at its top less 20 mV | tt, ss, ff at -40 and 125 C |
 | pfd.txt | pfd | bench/pfd.sp | tt, ss, ff |
 | window.txt | window | bench/window.sp | tt, ss, ff |
+| window_crossings.txt | window-crossings | bench/window.sp with the window's top at 0.80 of vdd; crossings.txt holds the window at an earlier top | ff 1.71 V 125 C, ss 1.89 V -40 C |
 | buffer.txt | buffer | bench/buffer.sp | tt, ss, ff |
 | bias.txt | bias | bench/bias_start.sp | tt, ss, ff |
 | lvshift.txt | lvshift | bench/lvshift_static.sp | tt, ss, ff |
