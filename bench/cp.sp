@@ -191,7 +191,7 @@ echo "r_filter_ohm = $&rf_ohm"
 * The last two of seven cycles are compared to show that the pump, filter and
 * regulator have settled after the preset release.
 
-tran 10p 290n 40n
+tran 10p 290n 40n 10p
 meas tran qa10 integ i(Vml10) from=204n to=244n
 meas tran qa12 integ i(Vml12) from=204n to=244n
 meas tran qa14 integ i(Vml14) from=204n to=244n

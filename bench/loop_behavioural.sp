@@ -64,7 +64,7 @@ C2 vctrl 0 2.8p
 .ic v(vctrl)={v_lock} v(node)={v_lock} v(phase)=0
 
 .options method=trap
-.tran 40p 6u uic
+.tran 40p 6u 0 40p uic
 .control
 set num_threads=1
 set wr_singlescale

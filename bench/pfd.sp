@@ -76,7 +76,7 @@ Cdrs  dnrs  0 6f
 .control
 set num_threads=1
 option method=trap
-tran 10p 370n
+tran 10p 370n 0 10p
 
 let half = v(vdd)[0]/2
 

@@ -5,6 +5,9 @@
 import math
 import os
 import stat
+import threading
+import time
+from functools import partial
 
 import numpy as np
 import pytest
@@ -607,3 +610,247 @@ def test_ring_options_reach_the_ring_runs_alone(monkeypatch, tmp_path):
 def test_no_ring_options_add_no_line(monkeypatch, tmp_path):
     bodies = decks_of(monkeypatch, tmp_path, "")
     assert not any(".options" in body for body in bodies.values())
+
+
+# ------------------------------------------------------------------------------
+# Runs side by side
+# ------------------------------------------------------------------------------
+
+SLEEPER = """temp=$(sed -n 's/^\\.temp //p' run.sp)
+echo "Doing analysis at TEMP = $temp"
+grep -q '^\\* fail' run.sp && exit 1
+exec sleep $(sed -n 's/^\\* sleep //p' run.sp)
+"""
+
+
+@pytest.fixture
+def sleeper(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake_ngspice(tools, SLEEPER)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.delenv("TUTRIN_CHARAC_JOBS", raising=False)
+
+
+def run_in(bench, name, temp, seconds, fail=False):
+    bench.simulate(name, temp, f"* sleep {seconds}" + ("\n* fail" if fail else ""), "op")
+
+
+def test_charac_jobs_from_the_environment(monkeypatch):
+    monkeypatch.delenv("TUTRIN_CHARAC_JOBS", raising=False)
+    assert 1 <= ch.charac_jobs() <= ch.JOBS_MOST
+    monkeypatch.setenv("TUTRIN_CHARAC_JOBS", "2")
+    assert ch.charac_jobs() == 2
+    for garbled in ("0", "-1", "two", "1.5"):
+        monkeypatch.setenv("TUTRIN_CHARAC_JOBS", garbled)
+        with pytest.raises(ch.CharacteriseError):
+            ch.charac_jobs()
+
+
+def test_slots_go_to_the_lowest_rank_waiting(tmp_path, sleeper):
+    slots = ch.Slots(1)
+    started = []
+
+    def run(rank, seconds):
+        folder = tmp_path / f"run{rank}"
+        folder.mkdir()
+        (folder / "run.sp").write_text(f".temp 27\n* sleep {seconds}\n")
+        with open(folder / "run.log", "w") as log:
+            slots.run(rank, ["ngspice"], folder, log, dict(os.environ))
+        started.append(rank)
+
+    first = threading.Thread(target=run, args=(0, 0.5))
+    first.start()
+    while slots.busy == 0:
+        time.sleep(0.01)
+    others = [threading.Thread(target=run, args=(rank, 0.05)) for rank in (3, 1, 2)]
+    for thread in others:
+        thread.start()
+    while len(slots.waiting) < 3:
+        time.sleep(0.01)
+    for thread in [first] + others:
+        thread.join()
+    assert started == [0, 1, 2, 3]
+    assert slots.most == 1
+
+
+def test_plan_keeps_notes_in_rank_order(tmp_path, sleeper):
+    bench = bench_in(tmp_path)
+    plan = ch.Plan(bench, 3)
+    reports = []
+
+    def step(own, *needs, name, seconds):
+        run_in(own, name, 27.0, seconds)
+        own.note(name)
+        return [name] + [item for need in needs for item in need]
+
+    slow = plan.add(partial(step, name="slow", seconds=0.6), report=reports.append)
+    quick = plan.add(partial(step, name="quick", seconds=0.1), report=reports.append)
+    both = plan.add(partial(step, name="both", seconds=0.1), quick, slow, report=reports.append)
+    plan.run()
+    assert bench.log == ["slow", "quick", "both"]
+    assert [name for name, _ in bench.runs] == ["slow", "quick", "both"]
+    assert reports == [["slow"], ["quick"], ["both", "quick", "slow"]]
+    assert both.result == ["both", "quick", "slow"]
+    assert plan.slots.most == 2
+
+
+@pytest.mark.parametrize("failing", [("early",), ("late",), ("early", "late")])
+def test_plan_raises_the_first_failure_in_rank_order(tmp_path, sleeper, failing):
+    bench = bench_in(tmp_path)
+    plan = ch.Plan(bench, 2)
+    ran = []
+
+    def step(own, *needs, name, seconds):
+        run_in(own, name, 27.0, 0.01)
+        time.sleep(seconds)
+        if name in failing:
+            raise ch.CharacteriseError(name)
+        ran.append(name)
+
+    # The late step fails first in time, the early one first in rank. Both
+    # fail after their runs, so the stop does not end the early one.
+    plan.add(partial(step, name="early", seconds=0.5))
+    late = plan.add(partial(step, name="late", seconds=0.05))
+    plan.add(partial(step, name="after", seconds=0.05), late)
+    with pytest.raises(ch.CharacteriseError, match=f"^{failing[0]}$"):
+        plan.run()
+    if "late" in failing:
+        assert "after" not in ran
+
+
+def test_plan_failure_ends_the_runs_under_way(tmp_path, sleeper):
+    bench = bench_in(tmp_path)
+    plan = ch.Plan(bench, 2)
+    plan.add(lambda own: run_in(own, "long", 27.0, 60))
+    plan.add(lambda own: run_in(own, "broken", 27.0, 0.2, fail=True))
+    plan.add(lambda own: run_in(own, "queued", 27.0, 60))
+    started = time.time()
+    with pytest.raises(ch.CharacteriseError, match="ngspice failed"):
+        plan.run()
+    assert time.time() - started < 20
+    assert (tmp_path / "work" / "queued" / "run.log").read_text() == ""
+
+
+# ------------------------------------------------------------------------------
+# Whole corner with stand-in runs
+# ------------------------------------------------------------------------------
+
+def stand_ins(monkeypatch, calls, failing=()):
+    """Stand-in runs that sleep in a fake ngspice and return fixed results."""
+    def run(bench, name, temp, seconds):
+        run_in(bench, name, temp, seconds, fail=name in failing)
+        calls.append(name)
+
+    def window(bench):
+        run(bench, "window", bench.temp, 0.1)
+        return np.array([1.03, 1.14, 1.37]), 0.014
+
+    def loop_filter(bench, vmid):
+        assert vmid == 1.14
+        run(bench, "filter", bench.temp, 0.3)
+        return 11.4e3, 122.9e-12, 3.14e-12, np.full(ch.NOISE_F.size, 1e-16)
+
+    def wave(bench, temp, plateau, lag_s):
+        assert lag_s == pytest.approx(ch.RAMP_LAG * 126.04e-12 / ch.LAG_CAP)
+        run(bench, f"ring_{temp:g}", temp, 0.8 if plateau else 0.2)
+        return ("windows", temp, plateau), None, None
+
+    def analyse(bench, temp, windows, time_, columns, fractions=None):
+        assert windows == ("windows", temp, fractions is None)
+        if fractions is None:
+            fractions = np.linspace(1, 0, 32)
+            bench.note(f"ring {temp:g} C: bank")
+        else:
+            assert fractions == pytest.approx(np.linspace(1, 0, 32))
+        bench.note(f"ring {temp:g} C: band 31")
+        bench.note(f"ring {temp:g} C: band 0")
+        scale = 1 + temp / 1000
+        return {"ring_hz": 4e8 * scale * (1 + 0.5 * fractions[:, None]) *
+                ch.RAILS[None, :] / ch.RAILS[-1],
+                "fractions": fractions,
+                "current": (np.linspace(0.9, 1.6, 20), np.linspace(1e-3, 3e-3, 20) * scale),
+                "covered": (0.92, 1.5), "top": 1.5}
+
+    def rail(bench, temp, vctrl, current):
+        expected = np.interp(1.14, np.linspace(0.9, 1.6, 20), np.linspace(1e-3, 3e-3, 20))
+        assert (vctrl, current) == pytest.approx((1.14, expected * (1 + temp / 1000)))
+        run(bench, f"rail_{temp:g}", temp, 0.1)
+        bench.note(f"regulator {temp:g} C")
+        pump = np.full(ch.PUMP_V.size, 1e-5 * (1 + temp / 1000))
+        return {"offset": 1e-4, "pole": 6e7, "held": (0.86, 1.6 + temp / 1e4), "pump": (pump, pump)}
+
+    def isf(bench, floor, band, period, step):
+        run(bench, "isf", bench.temp, 0.3)
+        bench.note("ISF: one kick replaced")
+        phases = (np.arange(ch.ISF_KICKS) + 0.5) / ch.ISF_KICKS
+        return {"phases": phases, "gains": 1e12 * np.sin(2 * np.pi * phases),
+                "snapshots": [{"vreg": floor}] * ch.SNAPSHOTS, "period": period,
+                "current": 1.7e-3, "charges": np.zeros(ch.ISF_KICKS)}
+
+    def noise(bench, floor, band, current):
+        assert (floor, current) == (1.03, 1.7e-3)
+        run(bench, "noise", bench.temp, 0.1)
+        bench.note("noise at the floor")
+        return {name: np.full(ch.NOISE_F.size, 1e-20) for name in ("pump", "bias", "rail")}
+
+    def ring_noise(bench, band, snapshots):
+        run(bench, "ring_noise", bench.temp, 0.2)
+        return np.full(ch.SNAPSHOTS, 1e-24), np.full((2, ch.SNAPSHOTS), 1e-20)
+
+    def pfd(bench, vmid, current):
+        run(bench, "pfd", bench.temp, 0.1)
+        return 3.7e-10
+
+    def divider(bench, temp, vmid):
+        run(bench, f"divider_{temp:g}", temp, 1.0)
+        bench.note("divider")
+        return 8.3e-10
+
+    for name, stand_in in (("run_window", window), ("run_filter", loop_filter),
+                           ("simulate_ring", wave), ("analyse_ring", analyse),
+                           ("run_rail", rail), ("run_isf", isf), ("run_noise", noise),
+                           ("run_ring_noise", ring_noise), ("run_pfd", pfd),
+                           ("run_divider", divider)):
+        monkeypatch.setattr(ch, name, stand_in)
+
+
+def characterised(tmp_path, monkeypatch, jobs, noise=True, failing=()):
+    calls, lines = [], []
+    stand_ins(monkeypatch, calls, failing)
+    bench = bench_in(tmp_path)
+    plant = ch.characterise("ss", 1.71, [125.0, -40.0] if noise else [125.0], bench.header,
+                            bench.header, tmp_path / f"work_{jobs}", log=lines.append,
+                            noise=noise, jobs=jobs)
+    plant.source.pop("cpu_s")
+    return plant, lines, calls
+
+
+@pytest.mark.parametrize("noise", [True, False])
+def test_characterise_side_by_side_equals_one_at_a_time(tmp_path, sleeper, monkeypatch, noise):
+    one, one_lines, one_calls = characterised(tmp_path, monkeypatch, 1, noise)
+    three, three_lines, _ = characterised(tmp_path, monkeypatch, 3, noise)
+    assert one_lines[:-1] == three_lines[:-1]
+    one.to_json(tmp_path / "one.json")
+    three.to_json(tmp_path / "three.json")
+    assert (tmp_path / "one.json").read_text() == (tmp_path / "three.json").read_text()
+    runs = ["window", "filter", "ring_125", "rail_125", "ring_-40", "rail_-40", "isf", "noise",
+            "ring_noise", "pfd", "divider_125"]
+    if not noise:
+        runs = [name for name in runs if "40" not in name and "noise" not in name
+                and name != "isf"]
+    for lines, most in ((one_lines, 1), (three_lines, 3 if noise else 2)):
+        summary = lines[-1]
+        assert f"up to {most} at a time: " in summary
+        assert [part.split()[0] for part in summary.split(": ", 1)[1].split(", ")] == runs
+    assert one_lines[2].split(" / ") == ["ring 125 C: bank", "ring 125 C: band 31",
+                                         "ring 125 C: band 0", "regulator 125 C"]
+    if noise:
+        assert one_lines[4].endswith("; ISF: one kick replaced")
+        assert one_lines[5] == "noise at the floor"
+
+
+@pytest.mark.parametrize("failing", [("rail_-40",), ("pfd",), ("ring_-40", "pfd")])
+def test_characterise_fails_with_a_failed_run(tmp_path, sleeper, monkeypatch, failing):
+    with pytest.raises(ch.CharacteriseError, match=f"{failing[0]}; see run.log"):
+        characterised(tmp_path, monkeypatch, 3, failing=failing)

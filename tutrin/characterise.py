@@ -8,16 +8,24 @@ $SIGNOFF_NETLIST and returns a Plant.
 
 runs outside signoff with the header and netlist that signoff left in
 build/signoff (or $SIGNOFF_HEADER and $SIGNOFF_NETLIST when set).
+
+Runs that do not need each other's results go side by side, one ngspice
+thread and one folder each, at most $TUTRIN_CHARAC_JOBS at a time (by
+default half the cores, at most 3). Notes, logs and results come out in the
+same order and with the same values as with one run at a time.
 """
 
 import argparse
 import math
 import os
 import re
+import signal
 import subprocess
 import sys
+import threading
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -543,6 +551,8 @@ class Bench:
     log:     list = field(default_factory=list)
     runs:    list = field(default_factory=list)
     ring_options: str = ""          # an .options line for the runs that hold the ring
+    slots:   "Slots" = None
+    rank:    int = 0
 
     def deck(self, title, temp, body, control):
         return "\n".join([
@@ -574,17 +584,14 @@ class Bench:
             if old.is_file():
                 old.unlink()
         (folder / "run.sp").write_text(self.deck(name, temp, body, control))
-        started = os.times()
         environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+        slots = self.slots or Slots(1)
         try:
             with open(folder / "run.log", "w") as log:
-                status = subprocess.call(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                         stderr=subprocess.STDOUT, env=environment)
+                status, cpu = slots.run(self.rank, ["ngspice", "-b", "run.sp"], folder, log,
+                                        environment)
         except OSError as error:
             raise CharacteriseError(f"cannot run ngspice: {error}") from None
-        ended = os.times()
-        cpu = (ended.children_user - started.children_user) + \
-              (ended.children_system - started.children_system)
         self.runs.append((name, cpu))
         text = (folder / "run.log").read_text(errors="replace")
         if status != 0 or re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|"
@@ -600,6 +607,163 @@ class Bench:
 
     def note(self, text):
         self.log.append(text)
+
+
+# ------------------------------------------------------------------------------
+# Runs side by side
+# ------------------------------------------------------------------------------
+
+JOBS_MOST   = 3                     # default cap; the widest point of the plan is four runs
+
+
+def charac_jobs():
+    """ngspice runs at a time, from $TUTRIN_CHARAC_JOBS or half the cores up to JOBS_MOST."""
+    text = os.environ.get("TUTRIN_CHARAC_JOBS", "").strip()
+    if not text:
+        return max(1, min(JOBS_MOST, (os.cpu_count() or 2) // 2))
+    if not text.isdigit() or int(text) < 1:
+        raise CharacteriseError(f"TUTRIN_CHARAC_JOBS must be a whole number of 1 or more, "
+                                f"not '{text}'")
+    return int(text)
+
+
+class Stopped(Exception):
+    """A step left out, or a run ended, because another step failed."""
+
+
+class Slots:
+    """At most jobs ngspice runs at a time, each free slot going to the lowest rank waiting."""
+
+    def __init__(self, jobs):
+        if jobs < 1:
+            raise CharacteriseError(f"{jobs} runs at a time; 1 or more needed")
+        self.jobs = jobs
+        self.condition = threading.Condition()
+        self.busy = 0
+        self.most = 0
+        self.waiting = set()
+        self.processes = set()
+        self.stopped = False
+
+    def run(self, rank, command, folder, output, environment):
+        """Exit status and CPU seconds of command, run in folder once a slot is free."""
+        with self.condition:
+            self.waiting.add(rank)
+            try:
+                while not self.stopped and (self.busy >= self.jobs or min(self.waiting) != rank):
+                    self.condition.wait()
+            finally:
+                self.waiting.discard(rank)
+                self.condition.notify_all()
+            if self.stopped:
+                raise Stopped
+            process = subprocess.Popen(command, cwd=folder, stdout=output,
+                                       stderr=subprocess.STDOUT, env=environment)
+            self.busy += 1
+            self.most = max(self.most, self.busy)
+            self.processes.add(process)
+
+        # Wait for the exit without reaping, so that stop() never signals a
+        # process id that the system may already have given to another process.
+        try:
+            os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOWAIT)
+            with self.condition:
+                self.processes.discard(process)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        finally:
+            with self.condition:
+                self.busy -= 1
+                self.condition.notify_all()
+        if self.stopped:
+            raise Stopped
+        return process.returncode, usage.ru_utime + usage.ru_stime
+
+    def stop(self):
+        """Ends the runs under way and refuses new ones."""
+        with self.condition:
+            self.stopped = True
+            for process in self.processes:
+                os.kill(process.pid, signal.SIGTERM)
+            self.condition.notify_all()
+
+
+@dataclass
+class Step:
+    work:   object
+    needs:  tuple
+    report: object
+    bench:  Bench
+    done:   threading.Event = field(default_factory=threading.Event)
+    result: object = None
+    error:  BaseException = None
+    stopped: bool = False
+
+
+class Plan:
+    """Steps of a characterisation, each on a thread of its own.
+
+    A step starts once the steps it needs have finished, and is called with
+    its own copy of the bench followed by their results. Steps are ranked in
+    the order they are added, which is the order of the runs one at a time:
+    a free slot goes to the lowest rank waiting, and run() merges each step's
+    notes and runs into the bench and calls its report in that order.
+    """
+
+    def __init__(self, bench, jobs):
+        self.bench = bench
+        self.slots = Slots(jobs)
+        self.steps = []
+
+    def add(self, work, *needs, report=None):
+        step = Step(work, needs, report,
+                    replace(self.bench, log=[], runs=[], slots=self.slots, rank=len(self.steps)))
+        self.steps.append(step)
+        return step
+
+    def perform(self, step):
+        try:
+            for need in step.needs:
+                need.done.wait()
+            if self.slots.stopped or any(need.error is not None or need.stopped for need in step.needs):
+                step.stopped = True
+            else:
+                step.result = step.work(step.bench, *(need.result for need in step.needs))
+        except Stopped:
+            step.stopped = True
+        except BaseException as error:
+            step.error = error
+            self.slots.stop()
+        finally:
+            step.done.set()
+
+    def run(self):
+        """Runs every step; the first failure in rank order is raised."""
+        threads = [threading.Thread(target=self.perform, args=(step,), daemon=True)
+                   for step in self.steps]
+        for thread in threads:
+            thread.start()
+        try:
+            for step in self.steps:
+                step.done.wait()
+                if step.error is not None or step.stopped:
+                    break
+                self.bench.log += step.bench.log
+                self.bench.runs += step.bench.runs
+                if step.report is not None:
+                    step.report(step.result)
+        except BaseException:
+            self.slots.stop()
+            for thread in threads:
+                thread.join()
+            raise
+        for thread in threads:
+            thread.join()
+        for step in self.steps:
+            if step.error is not None:
+                raise step.error
+        if any(step.stopped for step in self.steps):
+            raise CharacteriseError("steps were stopped with no failure among them")
 
 
 def pin(name, level, ohms="1k"):
@@ -756,7 +920,12 @@ def ring_options(bench):
 
 
 def run_ring(bench, temp, fractions=None, lag_s=RAMP_LAG):
-    plateau = fractions is None
+    return analyse_ring(bench, temp, *simulate_ring(bench, temp, fractions is None, lag_s),
+                        fractions)
+
+
+def simulate_ring(bench, temp, plateau, lag_s=RAMP_LAG):
+    """Windows and waveform of a ring run; only the bank run pauses its ramp."""
     points, windows, stop = ring_schedule(plateau, lag_s)
     times = [0.0] + [start for start, _, _, _ in windows]
     codes = [windows[0][2]] + [code for _, _, code, _ in windows]
@@ -775,7 +944,7 @@ def run_ring(bench, temp, fractions=None, lag_s=RAMP_LAG):
     ])
     folder, _ = bench.simulate(f"ring_{temp:g}", temp, body, control)
     time, columns = measure.read_wrdata(folder / "wave.txt", saved.split())
-    return analyse_ring(bench, temp, windows, time, columns, fractions)
+    return windows, time, columns
 
 
 def analyse_ring(bench, temp, windows, time, columns, fractions=None):
@@ -1425,13 +1594,14 @@ def ring_devices(data):
 # ------------------------------------------------------------------------------
 
 def characterise(corner, vdd, temps, header, netlist, work, log=None, noise=True,
-                  ring_options="", divider_delay=None):
+                  ring_options="", divider_delay=None, jobs=None):
     """Plant of one corner; temps must hold the corner's temperature first.
 
     With noise False the ISF and .noise runs are left out, and the plant
     holds no noise: what the closed loop's step response needs, not its jitter.
     ring_options goes on an .options line of the ring and divider runs alone.
     divider_delay, a (seconds, source) pair, takes the place of the divider run.
+    jobs, the ngspice runs at a time, defaults to charac_jobs().
     """
     started = time.time()
     temps = [float(t) for t in temps]
@@ -1443,40 +1613,58 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None, noise=True
             raise CharacteriseError(f"no file {path}")
     bench.work.mkdir(parents=True, exist_ok=True)
     say = log or (lambda text: None)
+    jobs = charac_jobs() if jobs is None else jobs
+    plan = Plan(bench, jobs)
 
-    window_v, hysteresis = run_window(bench)
-    floor, vmid = float(window_v[0]), float(window_v[1])
-    say(f"window {window_v[0]:.4f} / {window_v[1]:.4f} / {window_v[2]:.4f} V, "
-        f"hysteresis {hysteresis * 1e3:.1f} mV")
+    # window and filter
+    window = plan.add(run_window, report=lambda found: say(
+        f"window {found[0][0]:.4f} / {found[0][1]:.4f} / {found[0][2]:.4f} V, "
+        f"hysteresis {found[1] * 1e3:.1f} mV"))
+    loop_filter = plan.add(lambda own, found: run_filter(own, vmid_of(found)), window,
+                           report=lambda found: say(
+        f"filter R {found[0] / 1e3:.2f} kOhm, C {found[1] * 1e12:.2f} pF, "
+        f"C2 {found[2] * 1e12:.3f} pF"))
 
-    resistance, capacitance, shunt, resistor_noise = run_filter(bench, vmid)
-    say(f"filter R {resistance / 1e3:.2f} kOhm, C {capacitance * 1e12:.2f} pF, "
-        f"C2 {shunt * 1e12:.3f} pF")
-
-    # the corner's own temperature first: its bank run serves the others
+    # Every ring run starts once the filter is known. Only the analysis of
+    # the other temperatures waits for the bank fractions of the corner's own.
     ordered = sorted(set(temps))
-    rings, rails, currents = {}, {}, {}
+    rings, rails = {}, {}
     for temp in [corner_temp] + [t for t in ordered if t != corner_temp]:
-        fractions = None if temp == corner_temp else rings[corner_temp]["fractions"]
-        rings[temp] = run_ring(bench, temp, fractions,
-                               lag_s=RAMP_LAG * (capacitance + shunt) / LAG_CAP)
-        volts, amps = rings[temp]["current"]
-        currents[temp] = float(np.interp(vmid, volts, amps))
-        rails[temp] = run_rail(bench, temp, vmid, currents[temp])
-        say(" / ".join(bench.log[-4:]))
+        wave = plan.add(partial(ring_wave, temp=temp, plateau=temp == corner_temp), loop_filter)
+        banks = () if temp == corner_temp else (rings[corner_temp],)
+        rings[temp] = plan.add(partial(ring_analysis, temp=temp), wave, *banks)
+        rails[temp] = plan.add(partial(rail_at, temp=temp), rings[temp], window,
+                               report=lambda _: say(" / ".join(bench.log[-4:])))
 
-    here = rings[corner_temp]
-    densities, ring_pn = {}, {}
+    # noise at the window floor
     if noise:
-        densities, ring_pn = noise_runs(bench, floor, here, resistor_noise, corner_temp, say)
+        isf = plan.add(isf_at_floor, window, rings[corner_temp], report=lambda found: say(
+            f"ISF at band {found['band']}, {1 / found['period'] / 1e6:.1f} MHz, "
+            f"{found['floor']:.3f} V: peak {np.max(np.abs(found['gains'])):.3g} rad/C over "
+            f"{found['gains'].size} kicks"
+            + "".join(f"; {line}" for line in bench.log if line.startswith("ISF:"))))
+        densities = plan.add(noise_at_floor, isf, loop_filter,
+                             report=lambda _: say(bench.log[-1]))
+        ring_pn = plan.add(ring_noise_at_floor, isf, report=lambda found: say(
+            f"ring phase noise white {found['white']:.3g} rad^2 Hz, flicker "
+            f"{found['flicker']:.3g} rad^2 Hz^2 ("
+            f"{10 * math.log10((found['white'] / 1e12 + found['flicker'] / 1e18) / 2):.1f} "
+            f"dBc/Hz at 1 MHz)"))
 
-    reset = run_pfd(bench, vmid, currents[corner_temp])
+    # PFD and divider
+    pfd = plan.add(pfd_at_vmid, window, rings[corner_temp])
     if divider_delay is None:
-        delay = run_divider(bench, corner_temp, vmid)
+        divider = plan.add(partial(divider_at_vmid, temp=corner_temp), window)
     else:
-        delay = float(divider_delay[0])
-        bench.note(f"divider delay {delay * 1e12:.0f} ps taken from {divider_delay[1]}")
-    say(f"PFD reset {reset * 1e12:.0f} ps, divider delay {delay * 1e12:.0f} ps")
+        divider = plan.add(partial(divider_given, given=divider_delay))
+    divider.report = lambda delay: say(f"PFD reset {pfd.result * 1e12:.0f} ps, divider delay "
+                                       f"{delay * 1e12:.0f} ps")
+
+    plan.run()
+    window_v, hysteresis = window.result
+    resistance, capacitance, shunt, _ = loop_filter.result
+    rings = {temp: step.result for temp, step in rings.items()}
+    rails = {temp: step.result for temp, step in rails.items()}
 
     temps_axis = np.array(ordered)
     plant = Plant(
@@ -1489,41 +1677,88 @@ def characterise(corner, vdd, temps, header, netlist, work, log=None, noise=True
         reg_offset_v=np.array([rails[t]["offset"] for t in ordered]),
         rail_min_v=max([RAILS[0]] + [rails[t]["held"][0] for t in ordered]),
         rail_max_v=min([RAILS[-1]] + [rails[t]["held"][1] for t in ordered]),
-        pfd_reset_s=reset, div_delay_s=delay,
+        pfd_reset_s=pfd.result, div_delay_s=divider.result,
         r_ohm=resistance, c_f=capacitance, c2_f=shunt,
         window_v=window_v, window_hyst_v=hysteresis,
-        noise_f_hz=NOISE_F, noise=densities, ring_pn=ring_pn,
+        noise_f_hz=NOISE_F, noise=densities.result if noise else {},
+        ring_pn=ring_pn.result if noise else {},
         source=sources(bench, ordered, rings, noise, divider_delay),
         ring_a=np.array([rail_current_table(*rings[t]["current"]) for t in ordered]),
     )
     cpu = sum(seconds for _, seconds in bench.runs)
-    say(f"{len(bench.runs)} ngspice runs, {cpu:.0f} CPU s, {time.time() - started:.0f} s wall: " +
+    say(f"{len(bench.runs)} ngspice runs, {cpu:.0f} CPU s, {time.time() - started:.0f} s wall, "
+        f"up to {plan.slots.most} at a time: " +
         ", ".join(f"{name} {seconds:.0f}" for name, seconds in bench.runs))
     plant.source["cpu_s"] = f"{cpu:.0f}"
     return plant
 
 
-def noise_runs(bench, floor, ring, resistor_noise, temp, say):
-    """Device noise densities and the free ring's phase noise at the window floor."""
+# ------------------------------------------------------------------------------
+# Steps of the plan
+# ------------------------------------------------------------------------------
+
+def vmid_of(window):
+    return float(window[0][1])
+
+
+def current_at(ring, vmid):
+    """The running ring's mean rail current at vmid."""
+    volts, amps = ring["current"]
+    return float(np.interp(vmid, volts, amps))
+
+
+def ring_wave(bench, loop_filter, temp, plateau):
+    _, capacitance, shunt, _ = loop_filter
+    return simulate_ring(bench, temp, plateau, lag_s=RAMP_LAG * (capacitance + shunt) / LAG_CAP)
+
+
+def ring_analysis(bench, wave, bank=None, temp=None):
+    return analyse_ring(bench, temp, *wave, None if bank is None else bank["fractions"])
+
+
+def rail_at(bench, ring, window, temp):
+    vmid = vmid_of(window)
+    return run_rail(bench, temp, vmid, current_at(ring, vmid))
+
+
+def pfd_at_vmid(bench, window, ring):
+    vmid = vmid_of(window)
+    return run_pfd(bench, vmid, current_at(ring, vmid))
+
+
+def divider_at_vmid(bench, window, temp):
+    return run_divider(bench, temp, vmid_of(window))
+
+
+def divider_given(bench, given):
+    delay = float(given[0])
+    bench.note(f"divider delay {delay * 1e12:.0f} ps taken from {given[1]}")
+    return delay
+
+
+def isf_at_floor(bench, window, ring):
+    """ISF of the band nearest ISF_TARGET with the rail at the window floor."""
+    floor = float(window[0][0])
     at_floor = np.array([np.interp(floor, RAILS, ring["ring_hz"][b]) for b in BANDS])
     band = int(np.argmin(np.abs(at_floor - ISF_TARGET)))
     isf = run_isf(bench, floor, band, 1 / at_floor[band], STEP_ISF)
-    say(f"ISF at band {band}, {1 / isf['period'] / 1e6:.1f} MHz, {floor:.3f} V: "
-        f"peak {np.max(np.abs(isf['gains'])):.3g} rad/C over {isf['gains'].size} kicks"
-        + "".join(f"; {line}" for line in bench.log if line.startswith("ISF:")))
+    return dict(isf, band=band, floor=floor)
 
-    densities = run_noise(bench, floor, band, isf["current"])
-    densities["resistor"] = resistor_noise
-    say(bench.log[-1])
 
-    white_a, flicker_a = run_ring_noise(bench, band, isf["snapshots"])
+def noise_at_floor(bench, isf, loop_filter):
+    densities = run_noise(bench, isf["floor"], isf["band"], isf["current"])
+    densities["resistor"] = loop_filter[3]
+    return densities
+
+
+def ring_noise_at_floor(bench, isf):
+    """The free ring's phase noise from its ISF and device noise."""
+    white_a, flicker_a = run_ring_noise(bench, isf["band"], isf["snapshots"])
     grid = np.arange(SNAPSHOTS) / SNAPSHOTS
     sensitivity = periodic_interp(isf["phases"], isf["gains"], grid)
     white, flicker = ring_phase_noise(sensitivity, white_a, flicker_a)
-    say(f"ring phase noise white {white:.3g} rad^2 Hz, flicker {flicker:.3g} rad^2 Hz^2 "
-        f"({10 * math.log10((white / 1e12 + flicker / 1e18) / 2):.1f} dBc/Hz at 1 MHz)")
-    return densities, {"white": white, "flicker": flicker, "band": band, "vreg_v": floor,
-                       "f_hz": 1 / isf["period"], "temp_c": temp}
+    return {"white": white, "flicker": flicker, "band": isf["band"], "vreg_v": isf["floor"],
+            "f_hz": 1 / isf["period"], "temp_c": bench.temp}
 
 
 def sources(bench, temps, rings=None, noise=True, divider_delay=None):
