@@ -725,7 +725,8 @@ class Plan:
         try:
             for need in step.needs:
                 need.done.wait()
-            if self.slots.stopped or any(need.error is not None or need.stopped for need in step.needs):
+            failed = any(need.error is not None or need.stopped for need in step.needs)
+            if failed or self.slots.stopped:
                 step.stopped = True
             else:
                 step.result = step.work(step.bench, *(need.result for need in step.needs))
