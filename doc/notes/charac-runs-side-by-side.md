@@ -51,7 +51,7 @@ The measured times are given in the following table.
 
 The parallel wall times match the longest chains of the runs. For the loop bench's call this
 is window, filter, ring and rail (about 92 s of runs), and the divider and PFD runs leave the
-chain, which saves 13 to 38% of the characterisation. For the model bench's call the chain is
+chain, which saves 12 to 38% of the characterisation. For the model bench's call the chain is
 window, filter, ring at 125 C, ISF and ring noise (about 118 s), about half the sum of the runs.
 The ring run at the corner's temperature alone is 65 to 93 s of every chain. At ss the loop
 bench's characterisation is 2 to 3 minutes of its corner, so the corner's chain shortens by
