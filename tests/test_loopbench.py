@@ -144,7 +144,8 @@ def test_drift_of_a_known_line_and_too_few_points():
 
 
 def test_settling_limits_are_stated():
-    assert loopbench.SETTLE_PHASE == 0.5e-12
+    assert loopbench.SETTLE_PHASE == 0.05e-12
+    assert loopbench.TRANSISTOR_PHASE == 0.5e-12
     assert loopbench.SETTLE_VCTRL == 2e-6
     assert loopbench.WINDOW == 20
     assert loopbench.SETTLE_MAX * loopbench.T_REF <= 12e-6

@@ -61,9 +61,10 @@ PUMP_DELAY = 2e-9           # pump enabled after the first reference edge
 SETTLE_FIRST = 40           # cycles before the settling test is first applied
 SETTLE_CHUNK = 20           # cycles between tests
 SETTLE_MAX = 300            # the settling run fails past this
-SETTLE_PHASE = 0.5e-12      # phase error drift, s a cycle
+SETTLE_PHASE = 0.05e-12     # phase error drift, s a cycle
 SETTLE_VCTRL = 2e-6         # vctrl drift, V a cycle
 WINDOW = 20                 # cycles of the lock figures
+TAIL_FROM = 30              # settling run: first cycle of the fit of its slowest time constant
 
 HOLD_RESISTANCE = 1.0       # transistor run: bench hold on each filter node, Ohm
 OPEN_RESISTANCE = 1e12      # the hold let go
@@ -77,12 +78,16 @@ RELTOL_CONVERGED = 1e-4     # held ring within 0.05% of its 10 ps value (make lo
 RELTOL_TRANSISTOR = RELTOL_CONVERGED  # of the transistor runs; None is ngspice's default
 HELD_PERIODS = 7            # held ring alone: reference periods after the release
 
-RUN_IN_CYCLES = 5           # transistor run: cycles after the let-go before any count
+LET_GO_CYCLES = 5           # transistor run: cycles after the let-go left out of every fit
+RUN_IN_CYCLES = 15          # transistor run: cycles after the let-go before any count
+FASTEST_TAIL = 0.5          # transistor run: shortest time constant of the let-go's transient, cycles
 LOCKED_CYCLES = WINDOW      # transistor run: counted cycles, drift-tested, before the step
+SPUR_CYCLES = LOCKED_CYCLES // 2  # transistor run: each of two spur windows in the counted cycles
 TRANSISTOR_CHUNK = 5        # cycles between drift tests of the transistor run
 TRANSISTOR_MAX = 60         # the transistor run fails past this many cycles after the let-go
+TRANSISTOR_PHASE = 0.5e-12  # transistor run: phase error drift, s a cycle
 PHASE_STEP = 1e-9           # reference delayed by this
-STEP_CYCLES = 10            # cycles compared after the step
+STEP_CYCLES = model.COMPARED_CYCLES + 1  # cycles after the step, the step's own included
 
 STEP_OWN = {"scan": 40e-12, "settling": 40e-12, "transistor": 40e-12}
 STEP = dict(STEP_OWN)       # of this run: STEP_OWN times the step scale
@@ -229,7 +234,10 @@ def swallow_levels(ratio, vdd):
 
 
 def tail(stop, step, options=""):
-    return ["", f".options method=trap{options}", f".tran {step:.4g} {stop:.6g}", ".end"]
+    # The largest step is given, because ngspice's own default for it can
+    # follow the stop time, which moved the held ring by 0.4%.
+    return ["", f".options method=trap{options}", f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+            ".end"]
 
 
 # ------------------------------------------------------------------------------
@@ -602,7 +610,8 @@ def settled(wave, vdd, pump_on, cycles=WINDOW):
     return drift(errors), drift(vctrl)
 
 
-def run_until_settled(session, vdd, edge, since, first, chunk, last, window, label, log):
+def run_until_settled(session, vdd, edge, since, first, chunk, last, window, phase_limit,
+                      label, log):
     """Advance cycle by cycle chunk until the drift test passes or last is reached.
 
     edge(cycles) is the reference edge that ends the counted cycles; the run
@@ -615,7 +624,7 @@ def run_until_settled(session, vdd, edge, since, first, chunk, last, window, lab
         phase_drift, vctrl_drift = settled(wave, vdd, since, window)
         log(f"{label} run, cycle {cycles}: phase drift {phase_drift * 1e12:.3f} ps "
             f"a cycle, vctrl drift {vctrl_drift * 1e6:.3f} uV a cycle")
-        done = abs(phase_drift) < SETTLE_PHASE and abs(vctrl_drift) < SETTLE_VCTRL
+        done = abs(phase_drift) < phase_limit and abs(vctrl_drift) < SETTLE_VCTRL
         if done or cycles >= last:
             return wave, cycles, done, phase_drift, vctrl_drift
         cycles += chunk
@@ -676,12 +685,27 @@ def settling_run(work, corner, vdd, ratio, ring, log, offset=0.0, deck=None,
                       alter_pulse("ven_cp", vdd, pump_on, period=4.0))
         wave, cycles, done, phase_drift, vctrl_drift = run_until_settled(
             session, vdd, lambda count: ref_first + count * T_REF, pump_on, SETTLE_FIRST,
-            SETTLE_CHUNK, SETTLE_MAX, WINDOW, folder, log)
+            SETTLE_CHUNK, SETTLE_MAX, WINDOW, SETTLE_PHASE, folder, log)
     finally:
         session.close()
     return {"wave": wave, "pump_on": pump_on, "ref_first": ref_first, "cycles": cycles,
             "settled": done, "phase_drift": phase_drift, "vctrl_drift": vctrl_drift,
             "preset": preset, "vreg": vreg}
+
+
+def settling_tail(wave, vdd, pump_on, first=TAIL_FROM):
+    """Slowest time constant of the settling run in cycles, and the tail fitted with it.
+
+    The phase error of every cycle from first to the run's end is fitted
+    with a + b exp(-k / tau), tau free. By cycle first the loop's faster
+    modes have died away.
+    """
+    time_axis, columns = wave
+    ref = measure.crossings(time_axis, columns["v(ref)"], vdd / 2, "rise")
+    div = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
+    errors = measure.phase_errors(ref[ref > pump_on], div, T_REF)[first:]
+    tau = measure.time_constant(errors)
+    return tau, measure.exponential_fit(errors, (tau,), first)
 
 
 def lock_figures(wave, vdd, pump_on, out="v(div)", multiple=1, f_ref=F_REF):
@@ -825,13 +849,22 @@ def hold_rail(session, vdd, target, since, log, chunk=T_REF):
                      f"in {chunk * 1e9:.0f} ns after {HOLD_CHUNKS} chunks")
 
 
-def held_ring(work, corner, vdd, ratio, band, start, log, periods=HELD_PERIODS):
+def transistor_stop(corrections=HOLD_CORRECTIONS):
+    """Stop time of the transistor run's deck."""
+    periods = (corrections + 1) * HOLD_CHUNKS + TRANSISTOR_MAX + STEP_CYCLES + 4
+    return T_RELEASE + periods * T_REF
+
+
+def held_ring(work, corner, vdd, ratio, band, start, log, periods=HELD_PERIODS, stop=None):
     """Frequency of the held transistor ring in each reference period after the release.
 
-    The transistor run's deck with the filter held and the reference idle,
-    for showing its simulator settings converged (make loop-held).
+    The transistor run's deck, with its own stop time unless another is
+    given, the filter held and the reference idle, for showing its simulator
+    settings converged (make loop-held).
     """
-    stop = T_RELEASE + (periods + 1) * T_REF
+    stop = transistor_stop() if stop is None else stop
+    if not stop > T_RELEASE + periods * T_REF:
+        raise BenchError(f"stop time {stop:.4g} s is before the held ring's last period")
     text = top_deck(corner, vdd, ratio, band, start["vctrl"], start["rc"], start["vreg"],
                     stop, pump_first=True, held=True, reltol=RELTOL_TRANSISTOR)
     session = Session(work / "held", text, VECTORS_TOP)
@@ -841,7 +874,8 @@ def held_ring(work, corner, vdd, ratio, band, start, log, periods=HELD_PERIODS):
         session.close()
     freqs = [held_frequency(wave, vdd, T_RELEASE + index * T_REF,
                             T_RELEASE + (index + 1) * T_REF) for index in range(periods)]
-    log("held ring " + ", ".join(f"{freq / 1e6:.3f}" for freq in freqs) + " MHz")
+    log("held ring " + ", ".join(f"{freq / 1e6:.3f}" for freq in freqs)
+        + f" MHz, deck stopping at {stop * 1e6:.3f} us")
     return freqs
 
 
@@ -861,8 +895,7 @@ def transistor_run(work, corner, vdd, ratio, ring, start, static_phase, log,
     vreg, _ = ring.locked(target)
     kvco = ring.slope(vreg)
     held = {"vctrl": start["vctrl"], "rc": start["rc"]}
-    periods = (corrections + 1) * HOLD_CHUNKS + TRANSISTOR_MAX + STEP_CYCLES + 4
-    stop = T_RELEASE + periods * T_REF
+    stop = transistor_stop(corrections)
     text = top_deck(corner, vdd, ratio, ring.band, start["vctrl"], start["rc"], start["vreg"],
                     stop, pump_first=True, held=True, reltol=RELTOL_TRANSISTOR)
     session = Session(work / "transistor", text, VECTORS_TOP)
@@ -920,7 +953,7 @@ def transistor_run(work, corner, vdd, ratio, ring, start, static_phase, log,
         wave, cycles, done, phase_drift, vctrl_drift = run_until_settled(
             session, vdd, lambda count: closing_edge + count * T_REF, closed_at,
             RUN_IN_CYCLES + LOCKED_CYCLES, TRANSISTOR_CHUNK, TRANSISTOR_MAX, LOCKED_CYCLES,
-            "transistor", log)
+            TRANSISTOR_PHASE, "transistor", log)
         last_edge = closing_edge + cycles * T_REF
 
         # phase step after the counted cycles
@@ -958,10 +991,13 @@ def count_error(out_edges, ref_edges, ratio, cycles=LOCKED_CYCLES):
     return float(elapsed - ratio * cycles)
 
 
-def step_response(ref_edges, div_edges, step_at, step, cycles=STEP_CYCLES, before=5):
+def step_response(ref_edges, div_edges, step_at, step, cycles=STEP_CYCLES, before=5,
+                  base=None):
     """Divided phase error after a reference step, less its value before, over -step.
 
-    1 at the step, falling towards 0 as the loop corrects it.
+    1 at the step, falling towards 0 as the loop corrects it. The value
+    before is the mean of the last before cycles, or base (one value a cycle
+    after the step) where the loop is still settling.
     """
     if step == 0:
         raise measure.MeasureError("the phase step is zero")
@@ -971,32 +1007,59 @@ def step_response(ref_edges, div_edges, step_at, step, cycles=STEP_CYCLES, befor
     if early.size < before or late.size < cycles:
         raise measure.MeasureError(f"{early.size} edges before and {late.size} after the "
                                    f"step, {before} and {cycles} needed")
-    base = measure.phase_errors(early[-before:], div_edges, T_REF).mean()
+    if base is None:
+        base = measure.phase_errors(early[-before:], div_edges, T_REF).mean()
+    elif np.shape(base) != (cycles,):
+        raise measure.MeasureError(f"{np.size(base)} base values for {cycles} cycles")
     after = measure.phase_errors(late[:cycles], div_edges, T_REF)
     return (after - base) / -step
 
 
-def transistor_figures(run, vdd, ratio, f_ref=F_REF):
-    """Figures over the drift-tested cycles before the step, and the step response."""
+def transistor_figures(run, vdd, ratio, tau_cycles, f_ref=F_REF):
+    """Figures over the drift-tested cycles before the step, and the step response.
+
+    The loop is still settling with its slowest time constant, tau_cycles,
+    towards a static phase that the counted cycles cannot reach, and the
+    let-go's phase offset adds a faster transient. Every cycle from
+    LET_GO_CYCLES to the step is fitted with a + b exp(-k / tau) + c exp(-k / fast),
+    fast free, and a is the static phase. The fitted tail is taken from the
+    step response, and the slow one from both spur windows.
+    """
     time_axis, columns = run["wave"]
     ref = measure.crossings(time_axis, columns["v(ref)"], vdd / 2, "rise")
     div = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
     out = measure.crossings(time_axis, columns["v(clk_p)"], vdd / 2, "rise")
     ref = ref[ref > run["closed_at"]]
-    locked = ref[ref < run["step_at"]][-(LOCKED_CYCLES + 1):]
-    if locked.size < LOCKED_CYCLES + 1:
-        raise measure.MeasureError(f"{locked.size} reference edges before the step, "
-                                   f"{LOCKED_CYCLES + 1} needed")
+    before = ref[ref < run["step_at"]]
+    locked = before[-(LOCKED_CYCLES + 1):]
+    if locked.size < LOCKED_CYCLES + 1 or before.size < RUN_IN_CYCLES + LOCKED_CYCLES:
+        raise measure.MeasureError(f"{before.size} reference edges before the step, "
+                                   f"{RUN_IN_CYCLES + LOCKED_CYCLES} needed")
     count = count_error(out, locked, ratio)
-    errors = measure.phase_errors(locked[1:], div, 1 / f_ref)
     power = measure.mean_power(time_axis, -columns["i(vdd)"], vdd, locked[0], locked[-1])
     rail = columns["v(vreg)"] - columns["v(vss)"]
-    response = step_response(ref, div, run["step_at"], PHASE_STEP)
+
+    # tail of the settling loop, cycle k at before[k]
+    errors = measure.phase_errors(before, div, 1 / f_ref)
+    fitted = errors[LET_GO_CYCLES:]
+    fast = measure.time_constant(fitted, FASTEST_TAIL, tau_cycles / 2, others=(tau_cycles,),
+                                 clamp=True)
+    fit = measure.exponential_fit(fitted, (tau_cycles, fast), LET_GO_CYCLES)
+    base = measure.tail_value(fit, before.size + np.arange(STEP_CYCLES))
+    response = step_response(ref, div, run["step_at"], PHASE_STEP, STEP_CYCLES, base=base)
+
+    spurs = [measure.reference_spur_dbc(out, first, f_ref, SPUR_CYCLES, (tau_cycles / f_ref,))
+             for first in (locked[0], locked[SPUR_CYCLES])]
     return {
         "count_error": count,
         "power_mw": power * 1e3,
-        "static_phase_ps": float(errors.mean()) * 1e12,
-        "spur_dbc": measure.reference_spur_dbc(out, locked[0], f_ref, LOCKED_CYCLES),
+        "static_phase_ps": fit["end"] * 1e12,
+        "static_phase_residual_ps": fit["residual"] * 1e12,
+        "static_phase_fast_cycles": fast,
+        "static_phase_counted_ps": float(errors[-LOCKED_CYCLES:].mean()) * 1e12,
+        "spur_dbc": max(spurs),
+        "spur_first_dbc": spurs[0],
+        "spur_second_dbc": spurs[1],
         "spur_ripple_dbc": measure.ripple_spur_dbc(time_axis, rail, run["kvco"], f_ref,
                                                    locked[0], LOCKED_CYCLES),
         "step_first": float(response[0]),
@@ -1068,6 +1131,10 @@ def main(argv=None):
     parser.add_argument("--held-start", default=os.environ.get("TUTRIN_HELD_START", ""),
                         help="band,vctrl,rc,vreg of the held ring alone "
                              "(default $TUTRIN_HELD_START)")
+    parser.add_argument("--held-stop", type=float,
+                        default=float(os.environ.get("TUTRIN_HELD_STOP", "0")),
+                        help="stop time in s of the held ring's deck, 0 for the transistor "
+                             "run's own (default $TUTRIN_HELD_STOP, else 0)")
     parser.add_argument("--step-scale", type=float,
                         default=float(os.environ.get("TUTRIN_STEP_SCALE", "1")),
                         help="scale every time step (default $TUTRIN_STEP_SCALE, else 1)")
@@ -1132,7 +1199,8 @@ def main(argv=None):
                                  "band,vctrl,rc,vreg\n")
                 return 2
             freqs = held_ring(work, corner, vdd, ratio, band,
-                              {"vctrl": vctrl, "rc": rc, "vreg": vreg}, log)
+                              {"vctrl": vctrl, "rc": rc, "vreg": vreg}, log,
+                              stop=args.held_stop or None)
             show({"held_ring_mhz": freqs[-1] / 1e6, "cpu_s": cpu()})
             return 0
         plant, ring = characterised(corner, vdd, temp, ratio, work, log)
@@ -1163,10 +1231,22 @@ def main(argv=None):
             time_axis, columns = settling["wave"]
             ends = {name: float(np.interp(time_axis[-1], time_axis, columns[f"v({name})"]))
                     for name in ("vctrl", "xlpf.rc", "vreg")}
+            tau, tail_fit = settling_tail(settling["wave"], vdd, settling["pump_on"])
+            if plant is not None:
+                point = model.operating_point(plant, ratio, temp, band)
+                predicted = model.step_response(plant, ratio, temp, band, point.vctrl,
+                                                PHASE_STEP, TAIL_FROM + 4 * SETTLE_CHUNK)
+                log(f"slowest time constant of the edge model's step response "
+                    f"{measure.time_constant(predicted[TAIL_FROM:]):.1f} cycles, of the "
+                    f"settling run {tau:.1f} cycles")
             show({"lock_pp_ps": figures["lock_pp_ps"], "freq_err_ppm": figures["freq_err_ppm"],
                   "settle_cycles": settling["cycles"],
                   "settle_phase_drift_ps": settling["phase_drift"] * 1e12,
                   "settle_vctrl_drift_uv": settling["vctrl_drift"] * 1e6,
+                  "settle_phase_ps": figures["phase_mean_s"] * 1e12,
+                  "settle_end_phase_ps": tail_fit["end"] * 1e12,
+                  "settle_tau_cycles": tau,
+                  "settle_tail_residual_ps": tail_fit["residual"] * 1e12,
                   "vctrl_preset_v": settling["preset"], "vctrl_lock_v": ends["vctrl"],
                   "cpu_settled_s": cpu()})
             if not settling["settled"]:
@@ -1175,12 +1255,17 @@ def main(argv=None):
             start = {"vctrl": ends["vctrl"], "rc": ends["xlpf.rc"], "vreg": ends["vreg"]}
             run = transistor_run(work, corner, vdd, ratio, ring, start,
                                  figures["phase_mean_s"], log)
-            result = transistor_figures(run, vdd, ratio)
-            log("transistor step response "
+            result = transistor_figures(run, vdd, ratio, tau)
+            log("transistor step response, settling tail removed "
                 + " ".join(f"{value * 1e12:.0f}" for value in result["series"]) + " ps")
             figures = {"count_error": result["count_error"], "power_mw": result["power_mw"],
                        "static_phase_ps": result["static_phase_ps"],
+                       "static_phase_residual_ps": result["static_phase_residual_ps"],
+                       "static_phase_counted_ps": result["static_phase_counted_ps"],
+                       "static_phase_fast_cycles": result["static_phase_fast_cycles"],
                        "spur_dbc": result["spur_dbc"],
+                       "spur_first_dbc": result["spur_first_dbc"],
+                       "spur_second_dbc": result["spur_second_dbc"],
                        "spur_ripple_dbc": result["spur_ripple_dbc"],
                        "held_error_ppm": (run["held_mhz"][-1] * 1e6 / (ratio * F_REF) - 1) * 1e6,
                        "transistor_cycles": run["cycles"],
@@ -1191,11 +1276,14 @@ def main(argv=None):
             if not run["settled"]:
                 failures.append(f"drift test of the transistor run not met within "
                                 f"{TRANSISTOR_MAX} cycles")
+            log(f"transistor run: static phase from a + b exp(-k / {tau:.1f}) + c exp(-k / "
+                f"{result['static_phase_fast_cycles']:.2f}) over cycles {LET_GO_CYCLES + 1} to "
+                f"{run['cycles']}; spur windows of {SPUR_CYCLES} cycles from cycle "
+                f"{run['cycles'] - LOCKED_CYCLES + 1}, the slow tail taken out")
             if plant is None:
                 log("model_err_pct is not printed: the characterisation failed, so the edge "
                     "model has no plant")
             else:
-                point = model.operating_point(plant, ratio, temp, band)
                 predicted = model.step_response(plant, ratio, temp, band, point.vctrl,
                                                 PHASE_STEP, STEP_CYCLES)
                 log("model step response "

@@ -140,6 +140,70 @@ def lock_figures(ref_edges, div_edges, period, cycles=20):
 
 
 # ------------------------------------------------------------------------------
+# Exponential tail of a settling series
+# ------------------------------------------------------------------------------
+
+def _check_series(values, least):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < least:
+        raise MeasureError(f"a series of {least} values or more is needed, not {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("series holds values that are not numbers")
+    return values
+
+
+def exponential_fit(values, taus, first=0):
+    """End value, amplitudes and rms residual of a + sum b_i exp(-k / tau_i) fitted to values.
+
+    values[j] belongs to sample k = first + j and the taus are in samples,
+    so the amplitudes are referred to sample 0 of a longer series.
+    """
+    values = _check_series(values, len(taus) + 3)
+    taus = [float(tau) for tau in taus]
+    if not all(math.isfinite(tau) and tau > 0 for tau in taus):
+        raise MeasureError(f"time constants must be positive, not {taus!r}")
+    offsets = np.arange(values.size)
+    basis = np.column_stack([np.ones(values.size)] + [np.exp(-offsets / tau) for tau in taus])
+    fit = np.linalg.lstsq(basis, values, rcond=None)[0]
+    residual = values - basis @ fit
+    return {"end": float(fit[0]), "taus": taus,
+            "amplitudes": [float(amplitude * math.exp(first / tau))
+                           for amplitude, tau in zip(fit[1:], taus)],
+            "residual": math.sqrt(float(np.mean(residual ** 2)))}
+
+
+def tail_value(fit, samples):
+    """The tail of exponential_fit at the given samples."""
+    samples = np.asarray(samples, dtype=float)
+    return fit["end"] + sum(amplitude * np.exp(-samples / tau)
+                            for amplitude, tau in zip(fit["amplitudes"], fit["taus"]))
+
+
+def time_constant(values, shortest=2.0, longest=500.0, points=600, others=(), clamp=False):
+    """Time constant in samples of the exponential that, with others, fits values best.
+
+    tau is searched on a log grid from shortest to longest, then refined about
+    the best point. A best fit at either end of the grid (a line, or no tail
+    left) is refused, or with clamp taken as it is.
+    """
+    values = _check_series(values, len(others) + 8)
+    if not 0 < shortest < longest:
+        raise MeasureError(f"time constant range {shortest!r} to {longest!r} is empty")
+    others = tuple(others)
+    grid = np.geomspace(shortest, longest, points)
+    errors = [exponential_fit(values, (tau,) + others)["residual"] for tau in grid]
+    best = int(np.argmin(errors))
+    if best in (0, points - 1):
+        if clamp:
+            return float(grid[best])
+        raise MeasureError(f"the best time constant lies at the end of {shortest:g} to "
+                           f"{longest:g} samples")
+    fine = np.geomspace(grid[best - 1], grid[best + 1], 41)
+    errors = [exponential_fit(values, (tau,) + others)["residual"] for tau in fine]
+    return float(fine[int(np.argmin(errors))])
+
+
+# ------------------------------------------------------------------------------
 # Output frequency
 # ------------------------------------------------------------------------------
 
@@ -216,7 +280,7 @@ def _sideband_dbc(index):
     return max(20 * math.log10(index / 2), SPUR_FLOOR_DBC)
 
 
-def reference_spur_dbc(edges, start, f_ref, cycles):
+def reference_spur_dbc(edges, start, f_ref, cycles, tails_s=()):
     """Sideband at f_ref offset of a clock, in dBc, from its rising-edge times.
 
     The edges in [start, start + cycles / f_ref) are numbered k = 0..K-1 and fitted by
@@ -224,9 +288,13 @@ def reference_spur_dbc(edges, start, f_ref, cycles):
     and the sinusoid are fitted together, because a line removed first leaks into the f_ref
     term. The phase modulation index is 2 pi hypot(c, d) / b, and each sideband is half of
     it for a small index. A figure below -300 dBc, an exactly clean clock included, reads
-    -300 dBc.
+    -300 dBc. For each time constant tau of tails_s a term exp(-(t_k - start) / tau)
+    joins the fit, so that a loop still settling with it does not leak into the f_ref term.
     """
     stop = _check_spur_window(start, f_ref, cycles)
+    for tau in tails_s:
+        if not (math.isfinite(tau) and tau > 0):
+            raise MeasureError(f"tail time constant must be positive, not {tau!r}")
     edges = _check_edges(edges, "clock")
     inside = edges[(edges >= start) & (edges < stop)]
     if inside.size < 4 * cycles:
@@ -245,8 +313,9 @@ def reference_spur_dbc(edges, start, f_ref, cycles):
     # joint fit in units of the mean period, so the columns are alike in size
     count = np.arange(inside.size)
     angle = 2 * np.pi * f_ref * inside
-    basis = np.column_stack([np.ones(inside.size), count / inside.size,
-                             np.cos(angle), np.sin(angle)])
+    columns = [np.ones(inside.size), count / inside.size, np.cos(angle), np.sin(angle)]
+    columns += [np.exp(-(inside - start) / tau) for tau in tails_s]
+    basis = np.column_stack(columns)
     fit = np.linalg.lstsq(basis, (inside - inside[0]) / period, rcond=None)[0]
     slope = fit[1] / inside.size
     if not slope > 0:

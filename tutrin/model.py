@@ -670,14 +670,19 @@ def step_response(plant, divn, temp_c, band, vctrl, step_s, cycles, settle=400):
     return _paired_errors(loop, controls, int(cycles), step_s) - before
 
 
+COMPARED_CYCLES = 20    # reference cycles of the step responses compared, past the step's own
+
+
 def model_err_pct(model_series, transistor_series, cycles=None):
     """Disagreement of two step responses, in percent.
 
-    The rms difference over the first cycles reference cycles after the
-    step (all that both series hold, when not given), as a percentage of the
-    transistor series' largest magnitude. Both series are divided phase
-    error less its value before the step, element 0 at the first delayed
-    reference edge.
+    Both series are divided phase error less its value before the step,
+    element 0 at the first delayed reference edge. Element 0 is the step
+    itself, which both hold by construction, so it is left out: the rms
+    difference over elements 1 to cycles (all that both series hold, when
+    not given) is taken as a percentage of the transistor series' own rms
+    over the same elements. At least COMPARED_CYCLES are compared, so the
+    overshoot is included.
     """
     series = []
     for name, values in (("model", model_series), ("transistor", transistor_series)):
@@ -687,15 +692,17 @@ def model_err_pct(model_series, transistor_series, cycles=None):
         if not np.all(np.isfinite(values)):
             raise ModelError(f"{name} series holds values that are not finite")
         series.append(values)
-    length = min(series[0].size, series[1].size) if cycles is None else int(cycles)
-    if length < 8 or series[0].size < length or series[1].size < length:
+    shorter = min(series[0].size, series[1].size) - 1
+    length = shorter if cycles is None else int(cycles)
+    if length < COMPARED_CYCLES or length > shorter:
         raise ModelError(f"step responses of {series[0].size} and {series[1].size} cycles "
-                         f"cannot be compared over {length}")
-    model, transistor = (values[:length] for values in series)
-    peak = float(np.max(np.abs(transistor)))
-    if peak == 0:
-        raise ModelError("transistor series holds no response")
-    return 100 * math.sqrt(float(np.mean((model - transistor) ** 2))) / peak
+                         f"cannot be compared over cycles 1 to {length}, "
+                         f"{COMPARED_CYCLES} or more")
+    model, transistor = (values[1:length + 1] for values in series)
+    scale = math.sqrt(float(np.mean(transistor ** 2)))
+    if scale == 0:
+        raise ModelError("transistor series holds no response after the step")
+    return 100 * math.sqrt(float(np.mean((model - transistor) ** 2))) / scale
 
 
 def model_response(plant, point, step_s=5e-12, cycles=512, settle=200, freqs_hz=None):
