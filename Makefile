@@ -396,28 +396,30 @@ loop-step: build
 	      || echo "no figures"; \
 	  done; } | tee $(RECORD)/loop_step.txt
 
-# held transistor ring of the loop bench's transistor run at three time steps and
-# two tolerances, HELD_JOBS runs at a time, from the filter voltages of a settling
-# run at typical
-HELD_START  ?= 24,1.20042,1.20042,1.2004
-HELD_SCALES := 1 0.5 0.25
+# held transistor ring of the loop bench's transistor run at two time steps, two
+# tolerances and two deck stop times, HELD_JOBS runs at a time, from the filter
+# voltages of a settling run at typical
+HELD_START  ?= 26,1.20712,1.20710,1.20717
+HELD_SCALES := 1 0.5
+HELD_STOPS  := 5.325e-6 6.325e-6
 HELD_JOBS   ?= 3
 
 loop-held: build
 	mkdir -p $(RECORD) build/runs
-	for reltol in default 1e-4; do for scale in $(HELD_SCALES); do \
+	for stop in $(HELD_STOPS); do for reltol in default 1e-4; do for scale in $(HELD_SCALES); do \
 	  TUTRIN_LOOP=held TUTRIN_HELD_START=$(HELD_START) TUTRIN_STEP_SCALE=$$scale \
-	  TUTRIN_RELTOL=$$reltol signoff sim signoff/tutrin.toml loop --corner tt -j 1 \
-	    --out build/runs/loop_held_$${reltol}_$$scale \
-	    > build/runs/loop_held_$${reltol}_$$scale.log 2>&1 & \
+	  TUTRIN_RELTOL=$$reltol TUTRIN_HELD_STOP=$$stop \
+	  signoff sim signoff/tutrin.toml loop --corner tt -j 1 \
+	    --out build/runs/loop_held_$${stop}_$${reltol}_$$scale \
+	    > build/runs/loop_held_$${stop}_$${reltol}_$$scale.log 2>&1 & \
 	  while [ $$(jobs -r | wc -l) -ge $(HELD_JOBS) ]; do sleep 5; done; \
-	done; done; wait
-	{ $(generated); echo "# held ring at tt, band and filter voltages $(HELD_START)"; \
-	  for reltol in default 1e-4; do for scale in $(HELD_SCALES); do \
-	    echo "# reltol $$reltol, step scale $$scale"; \
+	done; done; done; wait
+	{ $(generated); echo "# held ring at tt, band and filter voltages $(HELD_START), commit $$(git rev-parse --short HEAD)"; \
+	  for stop in $(HELD_STOPS); do for reltol in default 1e-4; do for scale in $(HELD_SCALES); do \
+	    echo "# deck stop $$stop s, reltol $$reltol, step scale $$scale"; \
 	    grep -hE "^loopbench: (time steps|held ring)|^(held_ring_mhz|cpu_s) = " \
-	      build/runs/loop_held_$${reltol}_$$scale/spec/loop/tt/command.log || echo "no figures"; \
-	  done; done; } | tee $(RECORD)/loop_held.txt
+	      build/runs/loop_held_$${stop}_$${reltol}_$$scale/spec/loop/tt/command.log || echo "no figures"; \
+	  done; done; done; } | tee $(RECORD)/loop_held.txt
 
 clean:
 	rm -rf build

@@ -156,34 +156,40 @@ def test_settling_limits_are_stated():
 # ------------------------------------------------------------------------------
 
 COUNTED = loopbench.LOCKED_CYCLES
+RUN_IN = loopbench.RUN_IN_CYCLES
+AFTER = loopbench.STEP_CYCLES
+TAU = 20.0
 
 
 def transistor_wave(ratio=20, current=-10e-3, response=None, static=40e-12, extra_edge=False,
-                    jitter=None, ripple=0.0, vss_ripple=0.0):
-    """Six run-in cycles 300 ps off, the counted cycles in lock, a 1 ns reference
-    delay, then the response.
+                    jitter=None, ripple=0.0, vss_ripple=0.0, tail=None):
+    """Let-go cycles 300 ps off, the run-in and counted cycles in lock, a 1 ns
+    reference delay, then the response.
 
-    jitter moves every output edge by jitter(t); ripple and vss_ripple are the
-    25 MHz amplitudes on vreg and vss.
+    tail(k) adds to the phase error of reference edge k, before and after the
+    step; jitter moves every output edge by jitter(t); ripple and vss_ripple
+    are the 25 MHz amplitudes on vreg and vss.
     """
     first = 150e-9
-    total = 6 + COUNTED + 13
-    step_at = first + (6 + COUNTED + 0.75) * PERIOD
+    before = RUN_IN + COUNTED + 1
+    total = before + AFTER + 2
+    step_at = first + (before - 1 + 0.75) * PERIOD
     ref = reference(total, first=first, step_at=step_at, step=1e-9)
     if response is None:
-        response = np.exp(-np.arange(12) / 3.0)
-    div = first + PERIOD * np.arange(total) + static
-    div[:6] += 300e-12
+        response = np.exp(-np.arange(AFTER + 2) / 3.0)
+    settling = static + (np.zeros(total) if tail is None else tail(np.arange(total)))
+    div = first + PERIOD * np.arange(total) + settling
+    div[:loopbench.LET_GO_CYCLES] += 300e-12
     after = np.nonzero(ref > step_at)[0]
-    div[after] = ref[after] + static - 1e-9 * response[:after.size]
+    div[after] = ref[after] + settling[after] - 1e-9 * response[:after.size]
     out = output_rises(ref, ratio)
     if extra_edge:
-        out = np.sort(np.append(out, first + 11.5 * PERIOD + 1.3e-9))
+        out = np.sort(np.append(out, first + (RUN_IN + 6.5) * PERIOD + 1.3e-9))
     if jitter is not None:
         out = out + jitter(out)
     signals = {"v(ref)": clock_points(ref, PERIOD / 2), "v(div)": clock_points(div, 10e-9),
                "v(clk_p)": clock_points(out, PERIOD / ratio / 4)}
-    extra = {"i(vdd)": lambda t: np.where(t < first + 6 * PERIOD, 3 * current, current),
+    extra = {"i(vdd)": lambda t: np.where(t < first + RUN_IN * PERIOD, 3 * current, current),
              "v(vreg)": lambda t: 1.2 + ripple * np.sin(2 * np.pi * t / PERIOD),
              "v(vss)": lambda t: vss_ripple * np.sin(2 * np.pi * t / PERIOD)}
     data = wave(signals, ref[-1] + PERIOD / 2, extra)
@@ -191,40 +197,77 @@ def transistor_wave(ratio=20, current=-10e-3, response=None, static=40e-12, extr
             "kvco": 1e9}
 
 
+def figures(run, ratio=20, tau=TAU):
+    return loopbench.transistor_figures(run, VDD, ratio, tau)
+
+
 def test_transistor_figures_known_answers():
-    result = loopbench.transistor_figures(transistor_wave(), VDD, 20)
+    result = figures(transistor_wave())
     assert result["count_error"] == pytest.approx(0, abs=1e-6)
     assert result["power_mw"] == pytest.approx(18.0, rel=1e-3)
     assert result["static_phase_ps"] == pytest.approx(40, abs=0.5)
+    assert result["static_phase_counted_ps"] == pytest.approx(40, abs=0.5)
+    assert result["static_phase_residual_ps"] == pytest.approx(0, abs=0.5)
     assert result["step_first"] == pytest.approx(1.0, abs=0.01)
-    expected = (1 - np.exp(-9 / 3.0)) * 100
+    expected = (1 - np.exp(-(AFTER - 1) / 3.0)) * 100
     assert result["step_correction_pct"] == pytest.approx(expected, abs=1)
 
 
 def test_transistor_figures_power_sign_and_scale():
-    result = loopbench.transistor_figures(transistor_wave(current=-5e-3), VDD, 20)
+    result = figures(transistor_wave(current=-5e-3))
     assert result["power_mw"] == pytest.approx(9.0, rel=1e-3)
 
 
 def test_count_error_catches_a_wrong_ratio_and_an_extra_edge():
-    figures = loopbench.transistor_figures
-    assert figures(transistor_wave(ratio=16), VDD, 16)["count_error"] == pytest.approx(0)
-    wrong = figures(transistor_wave(ratio=16), VDD, 20)["count_error"]
+    assert figures(transistor_wave(ratio=16), 16)["count_error"] == pytest.approx(0)
+    wrong = figures(transistor_wave(ratio=16), 20)["count_error"]
     assert wrong == pytest.approx(-4 * COUNTED)
-    assert figures(transistor_wave(extra_edge=True), VDD, 20)["count_error"] == pytest.approx(
+    assert figures(transistor_wave(extra_edge=True))["count_error"] == pytest.approx(
         1, abs=0.3)
 
 
 def test_static_phase_is_signed_and_counts_the_rising_edge_of_div():
-    result = loopbench.transistor_figures(transistor_wave(static=-70e-12), VDD, 20)
+    result = figures(transistor_wave(static=-70e-12))
     assert result["static_phase_ps"] == pytest.approx(-70, abs=0.5)
+
+
+def slow_and_fast(slow=15e-12, fast=-40e-12, fast_tau=3.0):
+    return lambda k: slow * np.exp(-k / TAU) + fast * np.exp(-k / fast_tau)
+
+
+@pytest.mark.parametrize("slow, fast", [(15e-12, -40e-12), (-15e-12, 40e-12)])
+def test_static_phase_is_the_end_of_the_settling_tail(slow, fast):
+    result = figures(transistor_wave(static=-50e-12, tail=slow_and_fast(slow, fast)))
+    assert result["static_phase_ps"] == pytest.approx(-50, abs=0.2)
+    assert result["static_phase_residual_ps"] < 0.2
+    assert result["static_phase_fast_cycles"] == pytest.approx(3.0, rel=0.1)
+    counted = np.arange(RUN_IN + 1, RUN_IN + COUNTED + 1)
+    expected = -50 + 1e12 * slow_and_fast(slow, fast)(counted).mean()
+    assert result["static_phase_counted_ps"] == pytest.approx(expected, abs=0.2)
+    assert abs(result["static_phase_counted_ps"] + 50) > 1
+
+
+def test_a_wrong_time_constant_misses_the_end_and_shows_a_residual():
+    run = transistor_wave(static=-50e-12, tail=slow_and_fast())
+    wrong = figures(run, tau=3 * TAU)
+    assert abs(wrong["static_phase_ps"] + 50) > 1
+    assert wrong["static_phase_residual_ps"] > figures(run)["static_phase_residual_ps"]
+
+
+def test_step_response_has_the_settling_tail_taken_out():
+    plain = figures(transistor_wave())["series"]
+    settling = figures(transistor_wave(tail=slow_and_fast()))["series"]
+    assert settling == pytest.approx(plain, abs=0.5e-12)
+    large = figures(transistor_wave(tail=slow_and_fast(slow=200e-12, fast=0.0)))["series"]
+    assert large == pytest.approx(plain, abs=0.5e-12)
+    assert plain == pytest.approx(-1e-9 * np.exp(-np.arange(AFTER) / 3.0), abs=10e-12)
 
 
 def test_counted_cycles_come_after_the_let_go():
     run = transistor_wave()
     run["closed_at"] = run["step_at"] - 5 * PERIOD
     with pytest.raises(measure.MeasureError):
-        loopbench.transistor_figures(run, VDD, 20)
+        figures(run)
 
 
 def in_window(start, stop, amplitude):
@@ -235,34 +278,49 @@ def in_window(start, stop, amplitude):
     return jitter
 
 
+def spur_of(amplitude):
+    return 20 * np.log10(2 * np.pi * amplitude / (PERIOD / 20) / 2)
+
+
 def test_spur_is_read_over_the_counted_cycles():
-    # counted cycles: reference edges 6 to 6 + COUNTED of transistor_wave
+    # counted cycles: reference edges RUN_IN to RUN_IN + COUNTED of transistor_wave
     first = 150e-9
-    counted = in_window(first + 6 * PERIOD, first + (6 + COUNTED) * PERIOD, 10e-12)
-    result = loopbench.transistor_figures(transistor_wave(jitter=counted), VDD, 20)
-    index = 2 * np.pi * 10e-12 / (PERIOD / 20)
-    assert result["spur_dbc"] == pytest.approx(20 * np.log10(index / 2), abs=0.3)
-    run_in = in_window(first, first + 5.5 * PERIOD, 10e-12)
-    clean = loopbench.transistor_figures(transistor_wave(jitter=run_in), VDD, 20)
+    counted = in_window(first + RUN_IN * PERIOD, first + (RUN_IN + COUNTED) * PERIOD, 10e-12)
+    result = figures(transistor_wave(jitter=counted))
+    for name in ("spur_dbc", "spur_first_dbc", "spur_second_dbc"):
+        assert result[name] == pytest.approx(spur_of(10e-12), abs=0.3)
+    run_in = in_window(first, first + (RUN_IN - 0.5) * PERIOD, 10e-12)
+    clean = figures(transistor_wave(jitter=run_in))
     assert clean["spur_dbc"] < -80
 
 
+@pytest.mark.parametrize("amplitudes", [(10e-12, 2e-12), (2e-12, 10e-12)])
+def test_spur_is_the_worse_of_two_windows_in_either_order(amplitudes):
+    first = 150e-9 + RUN_IN * PERIOD
+    half = loopbench.SPUR_CYCLES * PERIOD
+    one = in_window(first, first + half, amplitudes[0])
+    two = in_window(first + half, first + 2 * half, amplitudes[1])
+    result = figures(transistor_wave(jitter=lambda t: one(t) + two(t)))
+    assert result["spur_first_dbc"] == pytest.approx(spur_of(amplitudes[0]), abs=0.3)
+    assert result["spur_second_dbc"] == pytest.approx(spur_of(amplitudes[1]), abs=0.3)
+    assert result["spur_dbc"] == pytest.approx(spur_of(10e-12), abs=0.3)
+
+
 def test_ripple_spur_uses_the_rail_against_the_chip_ground():
-    result = loopbench.transistor_figures(transistor_wave(ripple=1e-3), VDD, 20)
+    result = figures(transistor_wave(ripple=1e-3))
     assert result["spur_ripple_dbc"] == pytest.approx(20 * np.log10(0.04 / 2), abs=0.1)
-    common = loopbench.transistor_figures(transistor_wave(ripple=1e-3, vss_ripple=1e-3),
-                                          VDD, 20)
+    common = figures(transistor_wave(ripple=1e-3, vss_ripple=1e-3))
     assert common["spur_ripple_dbc"] < -80
     run = transistor_wave(ripple=1e-3)
     run["kvco"] = 2e9
-    doubled = loopbench.transistor_figures(run, VDD, 20)
+    doubled = figures(run)
     assert doubled["spur_ripple_dbc"] == pytest.approx(result["spur_ripple_dbc"] + 6.02,
                                                        abs=0.1)
 
 
 def test_a_correction_of_the_wrong_sense_is_negative():
-    wrong = np.linspace(1.0, 1.6, 12)
-    result = loopbench.transistor_figures(transistor_wave(response=wrong), VDD, 20)
+    wrong = np.linspace(1.0, 1.6, AFTER + 2)
+    result = figures(transistor_wave(response=wrong))
     assert result["step_correction_pct"] < -40
 
 
@@ -272,9 +330,14 @@ def test_step_response_is_one_at_the_step_and_falls():
     ref = measure.crossings(time_axis, columns["v(ref)"], VDD / 2)
     div = measure.crossings(time_axis, columns["v(div)"], VDD / 2)
     response = loopbench.step_response(ref, div, run["step_at"], 1e-9)
-    assert response == pytest.approx(np.exp(-np.arange(10) / 3.0), abs=0.01)
+    assert response == pytest.approx(np.exp(-np.arange(AFTER) / 3.0), abs=0.01)
     swapped = loopbench.step_response(div, ref, run["step_at"], 1e-9)
     assert swapped[0] < 0
+    based = loopbench.step_response(ref, div, run["step_at"], 1e-9,
+                                    base=np.full(AFTER, 140e-12))
+    assert based == pytest.approx(response + 0.1, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        loopbench.step_response(ref, div, run["step_at"], 1e-9, base=np.zeros(AFTER - 1))
     with pytest.raises(measure.MeasureError):
         loopbench.step_response(ref, div, run["step_at"], 0.0)
     with pytest.raises(measure.MeasureError):
@@ -302,17 +365,34 @@ def test_count_error_ignores_an_edge_wandering_across_the_reference():
 
 
 def test_transistor_series_against_a_known_model_response():
-    run = transistor_wave()
-    result = loopbench.transistor_figures(run, VDD, 20)
-    series = result["series"]
-    assert series == pytest.approx(-1e-9 * np.exp(-np.arange(10) / 3.0), abs=10e-12)
+    series = figures(transistor_wave())["series"]
+    assert series == pytest.approx(-1e-9 * np.exp(-np.arange(AFTER) / 3.0), abs=10e-12)
     assert model.model_err_pct(series, series) == pytest.approx(0, abs=1e-9)
+    rms = np.sqrt(np.mean(series[1:] ** 2))
     shifted = series.copy()
     shifted[2] += 0.2e-9
-    expected = 100 * np.sqrt(0.04 / 10)
+    expected = 100 * np.sqrt(0.04e-18 / (AFTER - 1)) / rms
     assert model.model_err_pct(shifted, series) == pytest.approx(expected, rel=0.02)
-    assert model.model_err_pct(-series, series) == pytest.approx(
-        200 * np.sqrt(np.mean(series ** 2)) / np.max(np.abs(series)), rel=0.02)
+    assert model.model_err_pct(-series, series) == pytest.approx(200, rel=0.02)
+    with pytest.raises(model.ModelError):
+        model.model_err_pct(series[:AFTER - 1], series[:AFTER - 1])
+
+
+def test_settling_tail_of_a_known_settling_run():
+    ref = reference(120)
+    errors = 5e-12 + 30e-12 * np.exp(-np.arange(1, 120) / 25.0)
+    errors = np.append(0.0, errors)
+    (time_axis, columns), _ = settling_wave(errors, cycles=120)
+    tau, fit = loopbench.settling_tail((time_axis, columns), VDD, ref[0] + 2e-9)
+    assert tau == pytest.approx(25.0, rel=0.02)
+    assert fit["end"] == pytest.approx(5e-12, abs=0.05e-12)
+
+
+def test_settling_tail_of_a_settled_run_fails():
+    ref = reference(120)
+    (time_axis, columns), _ = settling_wave(np.full(120, 5e-12), cycles=120)
+    with pytest.raises(measure.MeasureError):
+        loopbench.settling_tail((time_axis, columns), VDD, ref[0] + 2e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -708,8 +788,8 @@ def test_run_until_settled_stops_at_the_first_passing_test(monkeypatch):
     drifts(monkeypatch, [(2e-12, 0.0), (0.1e-12, 5e-6), (0.1e-12, 1e-6), (0.0, 0.0)])
     session = StopSession()
     wave, cycles, done, phase, vctrl = loopbench.run_until_settled(
-        session, 1.8, lambda count: count * loopbench.T_REF, 0.0, 15, 5, 60, 10, "test",
-        lambda text: None)
+        session, 1.8, lambda count: count * loopbench.T_REF, 0.0, 15, 5, 60, 10, 0.5e-12,
+        "test", lambda text: None)
     assert done and cycles == 25
     assert (phase, vctrl) == (0.1e-12, 1e-6)
     assert session.stops == pytest.approx([(count + 0.5) * loopbench.T_REF
@@ -721,8 +801,16 @@ def test_run_until_settled_gives_up_at_the_last_cycle(monkeypatch):
     drifts(monkeypatch, [(-1e-12, 0.0)] * 3 + [(0.0, -3e-6)])
     wave, cycles, done, phase, vctrl = loopbench.run_until_settled(
         StopSession(), 1.8, lambda count: count * loopbench.T_REF, 0.0, 40, 20, 100, 20,
-        "test", lambda text: None)
+        0.5e-12, "test", lambda text: None)
     assert not done and cycles == 100 and vctrl == -3e-6
+
+
+def test_run_until_settled_applies_its_own_phase_limit(monkeypatch):
+    drifts(monkeypatch, [(0.1e-12, 0.0), (0.1e-12, 0.0), (0.04e-12, 0.0)])
+    wave, cycles, done, phase, vctrl = loopbench.run_until_settled(
+        StopSession(), 1.8, lambda count: count * loopbench.T_REF, 0.0, 40, 20, 300, 20,
+        loopbench.SETTLE_PHASE, "test", lambda text: None)
+    assert done and cycles == 80 and phase == 0.04e-12
 
 
 def test_transistor_reltol_defaults_to_the_converged_value_on_every_call(monkeypatch):

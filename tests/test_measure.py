@@ -371,6 +371,75 @@ def test_power_fails_on_a_garbled_current():
 
 
 # ------------------------------------------------------------------------------
+# Exponential tail
+# ------------------------------------------------------------------------------
+
+def settling(count, end=-50.0, slow=30.0, amplitude=20.0, fast=3.0, kick=40.0, first=0):
+    samples = first + np.arange(count)
+    return end + amplitude * np.exp(-samples / slow) + kick * np.exp(-samples / fast)
+
+
+@pytest.mark.parametrize("end, amplitude", [(-50.0, 20.0), (12.0, -8.0)])
+def test_exponential_fit_reads_end_and_amplitude(end, amplitude):
+    values = settling(40, end=end, amplitude=amplitude, kick=0.0)
+    fit = measure.exponential_fit(values, (30.0,))
+    assert fit["end"] == pytest.approx(end, abs=1e-9)
+    assert fit["amplitudes"] == pytest.approx([amplitude], abs=1e-9)
+    assert fit["residual"] == pytest.approx(0, abs=1e-9)
+
+
+def test_exponential_fit_refers_amplitudes_to_sample_zero():
+    values = settling(60, first=10)
+    fit = measure.exponential_fit(values, (30.0, 3.0), first=10)
+    assert fit["end"] == pytest.approx(-50.0, abs=1e-6)
+    assert fit["amplitudes"] == pytest.approx([20.0, 40.0], rel=1e-6)
+    later = np.arange(80, 90)
+    assert measure.tail_value(fit, later) == pytest.approx(settling(90)[80:], abs=1e-6)
+
+
+def test_exponential_fit_with_a_wrong_time_constant_leaves_a_residual():
+    values = settling(40, kick=0.0)
+    assert measure.exponential_fit(values, (15.0,))["residual"] > 0.1
+    assert measure.exponential_fit(values, (60.0,))["end"] < -55
+
+
+@pytest.mark.parametrize("tau", [5.0, 30.0, 120.0])
+def test_time_constant_of_a_known_tail(tau):
+    values = settling(150, slow=tau, kick=0.0)
+    assert measure.time_constant(values) == pytest.approx(tau, rel=0.01)
+
+
+def test_time_constant_beside_a_known_one():
+    values = settling(40)
+    fast = measure.time_constant(values, 0.5, 15.0, others=(30.0,))
+    assert fast == pytest.approx(3.0, rel=0.01)
+    slow = measure.time_constant(values, 5.0, 200.0, others=(3.0,))
+    assert slow == pytest.approx(30.0, rel=0.01)
+
+
+def test_time_constant_refuses_a_line_unless_clamped():
+    line = 1.0 + 0.5 * np.arange(40)
+    with pytest.raises(MeasureError):
+        measure.time_constant(line, 2.0, 50.0)
+    assert measure.time_constant(line, 2.0, 50.0, clamp=True) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("values", [settling(5), np.array([[1.0, 2.0], [3.0, 4.0]]),
+                                    np.append(settling(20), math.nan)])
+def test_tail_fits_refuse_short_or_garbled_series(values):
+    with pytest.raises(MeasureError):
+        measure.time_constant(values)
+    with pytest.raises(MeasureError):
+        measure.exponential_fit(values[:3] if values.ndim == 1 else values, (30.0, 3.0))
+
+
+@pytest.mark.parametrize("tau", [0.0, -3.0, math.nan])
+def test_exponential_fit_refuses_a_bad_time_constant(tau):
+    with pytest.raises(MeasureError):
+        measure.exponential_fit(settling(40), (30.0, tau))
+
+
+# ------------------------------------------------------------------------------
 # Reference spur
 # ------------------------------------------------------------------------------
 
@@ -403,6 +472,34 @@ def test_reference_spur_reads_a_known_index_and_its_double():
     double = measure.reference_spur_dbc(modulated_edges(500e6, 0.04, F_REF), 100e-9, F_REF, 20)
     assert single == pytest.approx(-40.0, abs=0.1)
     assert double - single == pytest.approx(6.02, abs=0.01)
+
+
+def drifting(edges, start, tau, amplitude=20e-12):
+    """Edges that lag by amplitude exp(-(t - start) / tau), a loop still settling."""
+    return edges + amplitude * np.exp(-(edges - start) / tau)
+
+
+def test_reference_spur_takes_a_settling_tail_out():
+    edges = modulated_edges(500e6, 2e-4, F_REF)
+    tau = 5 / F_REF
+    clean = measure.reference_spur_dbc(edges, 100e-9, F_REF, 10)
+    assert clean == pytest.approx(-80.0, abs=0.1)
+    settling = drifting(edges, 100e-9, tau)
+    assert measure.reference_spur_dbc(settling, 100e-9, F_REF, 10, (tau,)) == pytest.approx(
+        -80.0, abs=0.1)
+    assert measure.reference_spur_dbc(settling, 100e-9, F_REF, 10) > -77
+    plain = drifting(modulated_edges(500e6, 0.0, F_REF), 100e-9, tau)
+    assert measure.reference_spur_dbc(plain, 100e-9, F_REF, 10, (tau,)) < -140
+    assert measure.reference_spur_dbc(plain, 100e-9, F_REF, 10) > -90
+    other = measure.reference_spur_dbc(settling, 100e-9, F_REF, 10, (20 / F_REF, tau))
+    assert other == pytest.approx(-80.0, abs=0.1)
+
+
+@pytest.mark.parametrize("tau", [0.0, -1e-6, math.nan])
+def test_reference_spur_refuses_a_bad_tail(tau):
+    with pytest.raises(MeasureError):
+        measure.reference_spur_dbc(modulated_edges(500e6, 0.02, F_REF), 100e-9, F_REF, 10,
+                                   (tau,))
 
 
 def test_reference_spur_of_a_clean_clock_is_far_down_and_finite():

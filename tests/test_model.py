@@ -251,31 +251,83 @@ def test_step_response_refuses_bad_input():
 
 
 def test_model_err_pct_known_answers():
-    transistor = -np.exp(-np.arange(40) / 8.0)
+    transistor = -np.exp(-np.arange(41) / 8.0)
+    rms = math.sqrt(np.mean(transistor[1:] ** 2))
     assert model.model_err_pct(transistor, transistor) == 0
-    assert model.model_err_pct(transistor + 0.1, transistor) == pytest.approx(10.0)
-    rms = math.sqrt(np.mean(transistor ** 2))
-    assert model.model_err_pct(1.2 * transistor, transistor) == pytest.approx(20 * rms)
-    assert model.model_err_pct(-transistor, transistor) == pytest.approx(200 * rms)
-    assert model.model_err_pct(transistor[:30], transistor) == pytest.approx(0.0)
+    assert model.model_err_pct(transistor + 0.1, transistor) == pytest.approx(10 / rms)
+    assert model.model_err_pct(1.2 * transistor, transistor) == pytest.approx(20.0)
+    assert model.model_err_pct(-transistor, transistor) == pytest.approx(200.0)
+    assert model.model_err_pct(transistor[:21], transistor) == pytest.approx(0.0)
     half = model.model_err_pct(transistor + 0.1, 2 * transistor)
-    assert half == pytest.approx(100 * math.sqrt(np.mean((transistor - 0.1) ** 2)) / 2)
+    assert half == pytest.approx(100 * math.sqrt(np.mean((transistor[1:] - 0.1) ** 2))
+                                 / (2 * rms))
+
+
+def test_model_err_pct_leaves_the_step_itself_out():
+    transistor = -np.exp(-np.arange(21) / 8.0)
+    moved = transistor.copy()
+    moved[0] = 5.0
+    assert model.model_err_pct(moved, transistor) == 0
+    moved[20] += 0.1
+    assert model.model_err_pct(moved, transistor) > 0
+    assert model.model_err_pct(moved, transistor, cycles=20) > 0
 
 
 def test_model_err_pct_refuses_bad_input():
     series = -np.exp(-np.arange(40) / 8.0)
     with pytest.raises(model.ModelError):
-        model.model_err_pct(series, np.zeros(40))
+        model.model_err_pct(series, np.append(-1.0, np.zeros(39)))
     with pytest.raises(model.ModelError):
         model.model_err_pct(series[:5], series)
     with pytest.raises(model.ModelError):
-        model.model_err_pct(series, series, cycles=50)
+        model.model_err_pct(series[:20], series[:20])
+    with pytest.raises(model.ModelError):
+        model.model_err_pct(series, series, cycles=19)
+    with pytest.raises(model.ModelError):
+        model.model_err_pct(series, series, cycles=40)
     garbled = series.copy()
     garbled[3] = math.nan
     with pytest.raises(model.ModelError):
         model.model_err_pct(series, garbled)
     with pytest.raises(model.ModelError):
         model.model_err_pct(series.reshape(4, 10), series.reshape(4, 10))
+
+
+# loop bench at ss: filter, pump, Kvco and regulator pole of its characterisation, N = 20
+BENCH_SS = dict(r_ohm=11.36e3, c_f=122.85e-12, c2_f=3.143e-12, pole=62.9e6)
+BENCH_SS_ICP = 13.47e-6
+BENCH_SS_KVCO = 0.801e9
+
+
+def bench_ss_series(gain=1.0, capacitance=1.0, cycles=21):
+    changes = dict(BENCH_SS, c_f=BENCH_SS["c_f"] * capacitance)
+    plant = synthetic_plant(kvco=BENCH_SS_KVCO, icp=gain * BENCH_SS_ICP, **changes)
+    return model.step_response(plant, 20, 27, 18, lock_vctrl(20, 18, kvco=BENCH_SS_KVCO),
+                               1e-9, cycles)
+
+
+@pytest.mark.parametrize("gain", [1.5, 0.67])
+def test_model_err_pct_fails_a_loop_gain_off_by_half(gain):
+    same = bench_ss_series()
+    other = bench_ss_series(gain)
+    assert model.model_err_pct(same, same) == 0
+    assert model.model_err_pct(other, same) > 25
+    assert model.model_err_pct(same, other) > 25
+
+
+def test_model_err_pct_reads_a_few_percent_for_a_near_gain():
+    same = bench_ss_series()
+    near = bench_ss_series(1.02)
+    for error in (model.model_err_pct(near, same), model.model_err_pct(same, near)):
+        assert 0.5 < error < 5
+
+
+@pytest.mark.parametrize("capacitance", [0.5, 2.0])
+def test_model_err_pct_sees_the_capacitor_off_by_two(capacitance):
+    same = bench_ss_series()
+    other = bench_ss_series(capacitance=capacitance)
+    assert model.model_err_pct(other, same) > 8
+    assert model.model_err_pct(same, other) > 8
 
 
 def test_bandwidth_peaking_of_a_known_second_order_response():
