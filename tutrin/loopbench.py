@@ -234,8 +234,8 @@ def swallow_levels(ratio, vdd):
 
 
 def tail(stop, step, options=""):
-    # The largest step is given, because ngspice's own default for it can
-    # follow the stop time, which moved the held ring by 0.4%.
+    # The largest step is given, because ngspice's default for it is the step
+    # or the stop time over 50, depending on its version and options.
     return ["", f".options method=trap{options}", f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
             ".end"]
 
