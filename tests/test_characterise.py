@@ -722,14 +722,14 @@ def test_plan_raises_the_first_failure_in_rank_order(tmp_path, sleeper, failing)
 def test_plan_failure_ends_the_runs_under_way(tmp_path, sleeper):
     bench = bench_in(tmp_path)
     plan = ch.Plan(bench, 2)
-    plan.add(lambda own: run_in(own, "long", 27.0, 60))
+    long = plan.add(lambda own: run_in(own, "long", 27.0, 60))
     plan.add(lambda own: run_in(own, "broken", 27.0, 0.2, fail=True))
-    plan.add(lambda own: run_in(own, "queued", 27.0, 60))
+    plan.add(lambda own, _: run_in(own, "queued", 27.0, 60), long)
     started = time.time()
     with pytest.raises(ch.CharacteriseError, match="ngspice failed"):
         plan.run()
     assert time.time() - started < 20
-    assert (tmp_path / "work" / "queued" / "run.log").read_text() == ""
+    assert not (tmp_path / "work" / "queued").exists()
 
 
 # ------------------------------------------------------------------------------

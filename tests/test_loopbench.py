@@ -163,25 +163,26 @@ TAU = 20.0
 
 def transistor_wave(ratio=20, current=-10e-3, response=None, static=40e-12, extra_edge=False,
                     jitter=None, ripple=0.0, vss_ripple=0.0, tail=None):
-    """Let-go cycles 300 ps off, the run-in and counted cycles in lock, a 1 ns
-    reference delay, then the response.
+    """The lock run and the step run of one start: let-go cycles 300 ps off, the
+    run-in and counted cycles in lock, and in the step run a 1 ns reference
+    delay after LET_GO_CYCLES cycles, then the response.
 
-    tail(k) adds to the phase error of reference edge k, before and after the
-    step; jitter moves every output edge by jitter(t); ripple and vss_ripple
-    are the 25 MHz amplitudes on vreg and vss.
+    tail(k) adds to the phase error of reference edge k in both runs; jitter
+    moves every output edge of the lock run by jitter(t); ripple and
+    vss_ripple are the 25 MHz amplitudes on its vreg and vss.
     """
     first = 150e-9
-    before = RUN_IN + COUNTED + 1
-    total = before + AFTER + 2
-    step_at = first + (before - 1 + 0.75) * PERIOD
-    ref = reference(total, first=first, step_at=step_at, step=1e-9)
+    total = RUN_IN + COUNTED + 3
+    end_at = first + (RUN_IN + COUNTED + 0.75) * PERIOD
+    step_at = first + (loopbench.LET_GO_CYCLES - 1 + 0.75) * PERIOD
     if response is None:
         response = np.exp(-np.arange(AFTER + 2) / 3.0)
     settling = static + (np.zeros(total) if tail is None else tail(np.arange(total)))
-    div = first + PERIOD * np.arange(total) + settling
-    div[:loopbench.LET_GO_CYCLES] += 300e-12
-    after = np.nonzero(ref > step_at)[0]
-    div[after] = ref[after] + settling[after] - 1e-9 * response[:after.size]
+    settling[:loopbench.LET_GO_CYCLES] += 300e-12
+
+    # lock run
+    ref = reference(total, first=first)
+    div = ref + settling
     out = output_rises(ref, ratio)
     if extra_edge:
         out = np.sort(np.append(out, first + (RUN_IN + 6.5) * PERIOD + 1.3e-9))
@@ -192,13 +193,23 @@ def transistor_wave(ratio=20, current=-10e-3, response=None, static=40e-12, extr
     extra = {"i(vdd)": lambda t: np.where(t < first + RUN_IN * PERIOD, 3 * current, current),
              "v(vreg)": lambda t: 1.2 + ripple * np.sin(2 * np.pi * t / PERIOD),
              "v(vss)": lambda t: vss_ripple * np.sin(2 * np.pi * t / PERIOD)}
-    data = wave(signals, ref[-1] + PERIOD / 2, extra)
-    return {"wave": data, "ref_first": first, "closed_at": first - 3e-9, "step_at": step_at,
-            "kvco": 1e9}
+    lock = {"wave": wave(signals, ref[-1] + PERIOD / 2, extra), "ref_first": first,
+            "closed_at": first - 3e-9, "end_at": end_at, "kvco": 1e9}
+
+    # step run, ending its response AFTER + 2 cycles after the step
+    count = loopbench.LET_GO_CYCLES + AFTER + 2
+    stepped = reference(count, first=first, step_at=step_at, step=1e-9)
+    div = stepped + settling[:count]
+    after = np.nonzero(stepped > step_at)[0]
+    div[after] -= 1e-9 * response[:after.size]
+    signals = {"v(ref)": clock_points(stepped, PERIOD / 2), "v(div)": clock_points(div, 10e-9)}
+    step = {"wave": wave(signals, stepped[-1] + PERIOD / 2), "closed_at": first - 3e-9,
+            "step_at": step_at}
+    return {"lock": lock, "step": step}
 
 
-def figures(run, ratio=20, tau=TAU):
-    return loopbench.transistor_figures(run, VDD, ratio, tau)
+def figures(runs, ratio=20, tau=TAU):
+    return loopbench.transistor_figures(runs["lock"], runs["step"], VDD, ratio, tau)
 
 
 def test_transistor_figures_known_answers():
@@ -265,7 +276,7 @@ def test_step_response_has_the_settling_tail_taken_out():
 
 def test_counted_cycles_come_after_the_let_go():
     run = transistor_wave()
-    run["closed_at"] = run["step_at"] - 5 * PERIOD
+    run["lock"]["closed_at"] = run["lock"]["end_at"] - 5 * PERIOD
     with pytest.raises(measure.MeasureError):
         figures(run)
 
@@ -312,7 +323,7 @@ def test_ripple_spur_uses_the_rail_against_the_chip_ground():
     common = figures(transistor_wave(ripple=1e-3, vss_ripple=1e-3))
     assert common["spur_ripple_dbc"] < -80
     run = transistor_wave(ripple=1e-3)
-    run["kvco"] = 2e9
+    run["lock"]["kvco"] = 2e9
     doubled = figures(run)
     assert doubled["spur_ripple_dbc"] == pytest.approx(result["spur_ripple_dbc"] + 6.02,
                                                        abs=0.1)
@@ -324,24 +335,47 @@ def test_a_correction_of_the_wrong_sense_is_negative():
     assert result["step_correction_pct"] < -40
 
 
+def difference(runs, **changes):
+    step_at = changes.pop("step_at") if "step_at" in changes else runs["step"]["step_at"]
+    step = changes.pop("step", 1e-9)
+    return loopbench.step_difference(runs["lock"]["wave"], runs["step"]["wave"], step_at,
+                                     step, VDD, **changes)
+
+
 def test_step_response_is_one_at_the_step_and_falls():
-    run = transistor_wave()
-    time_axis, columns = run["wave"]
-    ref = measure.crossings(time_axis, columns["v(ref)"], VDD / 2)
-    div = measure.crossings(time_axis, columns["v(div)"], VDD / 2)
-    response = loopbench.step_response(ref, div, run["step_at"], 1e-9)
+    response = difference(transistor_wave())
     assert response == pytest.approx(np.exp(-np.arange(AFTER) / 3.0), abs=0.01)
-    swapped = loopbench.step_response(div, ref, run["step_at"], 1e-9)
-    assert swapped[0] < 0
-    based = loopbench.step_response(ref, div, run["step_at"], 1e-9,
-                                    base=np.full(AFTER, 140e-12))
-    assert based == pytest.approx(response + 0.1, abs=0.01)
+    doubled = np.exp(-np.arange(AFTER + 2) / 6.0)
+    slower = difference(transistor_wave(response=doubled))
+    assert slower == pytest.approx(doubled[:AFTER], abs=0.01)
+
+
+def test_step_response_of_swapped_runs_fails():
+    runs = transistor_wave()
     with pytest.raises(measure.MeasureError):
-        loopbench.step_response(ref, div, run["step_at"], 1e-9, base=np.zeros(AFTER - 1))
+        difference({"lock": runs["step"], "step": runs["lock"]},
+                   step_at=runs["step"]["step_at"])
+
+
+def test_step_run_that_left_the_lock_run_before_the_step_fails():
+    runs = transistor_wave()
+    time_axis, columns = runs["step"]["wave"]
+    early = time_axis < runs["step"]["step_at"] - 2 * PERIOD
+    moved = np.interp(time_axis + 2e-12, time_axis, columns["v(div)"])
+    columns = dict(columns, **{"v(div)": np.where(early, moved, columns["v(div)"])})
+    runs["step"]["wave"] = (time_axis, columns)
+    with pytest.raises(measure.MeasureError, match="before the step"):
+        difference(runs)
+
+
+def test_step_response_needs_both_runs_long_enough():
+    runs = transistor_wave()
     with pytest.raises(measure.MeasureError):
-        loopbench.step_response(ref, div, run["step_at"], 0.0)
+        difference(runs, cycles=AFTER + 5)
     with pytest.raises(measure.MeasureError):
-        loopbench.step_response(ref, div, ref[-3], 1e-9)
+        difference(runs, step=0.0)
+    with pytest.raises(measure.MeasureError):
+        difference(runs, step_at=runs["step"]["step_at"] - 3 * PERIOD)
 
 
 def test_count_error_over_the_counted_cycles():

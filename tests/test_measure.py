@@ -393,8 +393,6 @@ def test_exponential_fit_refers_amplitudes_to_sample_zero():
     fit = measure.exponential_fit(values, (30.0, 3.0), first=10)
     assert fit["end"] == pytest.approx(-50.0, abs=1e-6)
     assert fit["amplitudes"] == pytest.approx([20.0, 40.0], rel=1e-6)
-    later = np.arange(80, 90)
-    assert measure.tail_value(fit, later) == pytest.approx(settling(90)[80:], abs=1e-6)
 
 
 def test_exponential_fit_with_a_wrong_time_constant_leaves_a_residual():

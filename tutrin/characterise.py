@@ -671,11 +671,16 @@ class Slots:
                 self.processes.discard(process)
             _, status, usage = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)
+
+            # A failed run stops the rest before its slot is given up, so that no
+            # queued run starts in it.
+            if process.returncode != 0:
+                self.stop()
         finally:
             with self.condition:
                 self.busy -= 1
                 self.condition.notify_all()
-        if self.stopped:
+        if self.stopped and process.returncode == 0:
             raise Stopped
         return process.returncode, usage.ru_utime + usage.ru_stime
 

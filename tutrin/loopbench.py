@@ -22,6 +22,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -79,6 +80,8 @@ RELTOL_TRANSISTOR = RELTOL_CONVERGED  # of the transistor runs; None is ngspice'
 HELD_PERIODS = 7            # held ring alone: reference periods after the release
 
 LET_GO_CYCLES = 5           # transistor run: cycles after the let-go left out of every fit
+STEP_RUN_CYCLES = LET_GO_CYCLES  # step run: cycles after the let-go before its step
+PREFIX_TOLERANCE = 0.1e-12  # step run against the lock run before the step, s
 RUN_IN_CYCLES = 15          # transistor run: cycles after the let-go before any count
 FASTEST_TAIL = 0.5          # transistor run: shortest time constant of the let-go's transient, cycles
 LOCKED_CYCLES = WINDOW      # transistor run: counted cycles, drift-tested, before the step
@@ -880,7 +883,7 @@ def held_ring(work, corner, vdd, ratio, band, start, log, periods=HELD_PERIODS, 
 
 
 def transistor_run(work, corner, vdd, ratio, ring, start, static_phase, log,
-                   corrections=HOLD_CORRECTIONS):
+                   corrections=HOLD_CORRECTIONS, step_cycle=None, folder="transistor"):
     """Every block on transistors, started in lock behind a held filter.
 
     The ring's hold is released with the filter still held, so the rail
@@ -888,9 +891,15 @@ def transistor_run(work, corner, vdd, ratio, ring, start, static_phase, log,
     its frequency is brought to N f_ref by moving the held voltages by the
     error over Kvco. The reference is then put on the divider's edges, less
     the settling run's static phase, and the filter let go just after one of
-    its edges. The run goes on until the drift test passes over the counted
-    cycles; the phase step follows them.
+    its edges. Without step_cycle (the lock run) the run goes on until the
+    drift test passes over the counted cycles. With it (the step run) the
+    reference is delayed by PHASE_STEP step_cycle cycles after the let-go,
+    and the run follows the step for STEP_CYCLES cycles. Up to the step the
+    two runs are the same simulation.
     """
+    def log_run(text):
+        log(f"{folder}: {text}")
+
     target = ratio * F_REF
     vreg, _ = ring.locked(target)
     kvco = ring.slope(vreg)
@@ -898,7 +907,7 @@ def transistor_run(work, corner, vdd, ratio, ring, start, static_phase, log,
     stop = transistor_stop(corrections)
     text = top_deck(corner, vdd, ratio, ring.band, start["vctrl"], start["rc"], start["vreg"],
                     stop, pump_first=True, held=True, reltol=RELTOL_TRANSISTOR)
-    session = Session(work / "transistor", text, VECTORS_TOP)
+    session = Session(work / folder, text, VECTORS_TOP)
     record = {"held_mhz": [], "moved_mv": []}
     try:
         # first div edge, then a reference on the divider's period
@@ -917,7 +926,7 @@ def transistor_run(work, corner, vdd, ratio, ring, start, static_phase, log,
         session.alter(alter_pulse("vref", vdd, ref_first))
 
         # rail recovery and frequency correction, filter held
-        until, wave, freq = hold_rail(session, vdd, target, until, log)
+        until, wave, freq = hold_rail(session, vdd, target, until, log_run)
         record["held_mhz"].append(freq / 1e6)
         for _ in range(corrections):
             if abs(freq / target - 1) < HOLD_TOLERANCE:
@@ -927,8 +936,8 @@ def transistor_run(work, corner, vdd, ratio, ring, start, static_phase, log,
             session.alter(f"alter vfilter_vctrl dc = {held['vctrl']:.7f}",
                           f"alter vfilter_rc dc = {held['rc']:.7f}")
             record["moved_mv"].append(move * 1e3)
-            log(f"held filter moved by {move * 1e3:+.3f} mV (Kvco {kvco / 1e9:.3f} GHz/V)")
-            until, wave, freq = hold_rail(session, vdd, target, until, log)
+            log_run(f"held filter moved by {move * 1e3:+.3f} mV (Kvco {kvco / 1e9:.3f} GHz/V)")
+            until, wave, freq = hold_rail(session, vdd, target, until, log_run)
             record["held_mhz"].append(freq / 1e6)
         else:
             if abs(freq / target - 1) >= HOLD_TOLERANCE:
@@ -949,27 +958,47 @@ def transistor_run(work, corner, vdd, ratio, ring, start, static_phase, log,
         session.alter(f"alter rfilter_vctrl = {OPEN_RESISTANCE:g}",
                       f"alter rfilter_rc = {OPEN_RESISTANCE:g}")
 
-        # counted cycles until the drift test passes
-        wave, cycles, done, phase_drift, vctrl_drift = run_until_settled(
-            session, vdd, lambda count: closing_edge + count * T_REF, closed_at,
-            RUN_IN_CYCLES + LOCKED_CYCLES, TRANSISTOR_CHUNK, TRANSISTOR_MAX, LOCKED_CYCLES,
-            TRANSISTOR_PHASE, "transistor", log)
-        last_edge = closing_edge + cycles * T_REF
-
-        # phase step after the counted cycles
-        step_at = last_edge + 0.75 * T_REF
-        session.advance(step_at, collect=False)
-        session.alter(alter_pulse("vref", vdd, ref_first + PHASE_STEP))
-        wave = session.advance(step_at + (STEP_CYCLES + 0.75) * T_REF)
+        if step_cycle is None:
+            # counted cycles until the drift test passes
+            wave, cycles, done, phase_drift, vctrl_drift = run_until_settled(
+                session, vdd, lambda count: closing_edge + count * T_REF, closed_at,
+                RUN_IN_CYCLES + LOCKED_CYCLES, TRANSISTOR_CHUNK, TRANSISTOR_MAX,
+                LOCKED_CYCLES, TRANSISTOR_PHASE, "transistor", log_run)
+            record.update({"end_at": float(closing_edge + (cycles + 0.75) * T_REF),
+                           "cycles": cycles, "settled": done, "phase_drift": phase_drift,
+                           "vctrl_drift": vctrl_drift})
+        else:
+            # phase step early in the run, then the response
+            step_at = float(closing_edge + (step_cycle + 0.75) * T_REF)
+            session.advance(step_at, collect=False)
+            session.alter(alter_pulse("vref", vdd, ref_first + PHASE_STEP))
+            wave = session.advance(step_at + (STEP_CYCLES + 0.75) * T_REF)
+            record["step_at"] = step_at
     finally:
         session.close()
-    log(f"transistor run: filter let go at {closed_at * 1e9:.2f} ns, reference every "
-        f"{T_REF * 1e9:.0f} ns from {ref_first * 1e9:.2f} ns, step of "
-        f"{PHASE_STEP * 1e12:.0f} ps at {step_at * 1e9:.2f} ns")
+    log_run(f"filter let go at {closed_at * 1e9:.2f} ns, reference every "
+            f"{T_REF * 1e9:.0f} ns from {ref_first * 1e9:.2f} ns"
+            + (f", step of {PHASE_STEP * 1e12:.0f} ps at {record['step_at'] * 1e9:.2f} ns"
+               if step_cycle is not None else ""))
     record.update({"wave": wave, "ref_first": ref_first, "closed_at": closed_at,
-                   "step_at": step_at, "cycles": cycles, "settled": done,
-                   "phase_drift": phase_drift, "vctrl_drift": vctrl_drift, "kvco": kvco})
+                   "kvco": kvco})
     return record
+
+
+def transistor_runs(work, corner, vdd, ratio, ring, start, static_phase, log):
+    """The lock run and the step run side by side, one ngspice thread each.
+
+    The step run repeats the lock run up to its step, so the lock run is the
+    step response's baseline cycle by cycle, and neither run waits for the
+    other.
+    """
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        lock = pool.submit(transistor_run, work, corner, vdd, ratio, ring, start,
+                           static_phase, log)
+        step = pool.submit(transistor_run, work, corner, vdd, ratio, ring, start,
+                           static_phase, log, step_cycle=STEP_RUN_CYCLES,
+                           folder="transistor_step")
+        return lock.result(), step.result()
 
 
 def count_error(out_edges, ref_edges, ratio, cycles=LOCKED_CYCLES):
@@ -991,49 +1020,61 @@ def count_error(out_edges, ref_edges, ratio, cycles=LOCKED_CYCLES):
     return float(elapsed - ratio * cycles)
 
 
-def step_response(ref_edges, div_edges, step_at, step, cycles=STEP_CYCLES, before=5,
-                  base=None):
-    """Divided phase error after a reference step, less its value before, over -step.
+def step_difference(lock_wave, step_wave, step_at, step, vdd, cycles=STEP_CYCLES, before=5):
+    """Step run's divided phase error less the lock run's, cycle by cycle, over -step.
 
-    1 at the step, falling towards 0 as the loop corrects it. The value
-    before is the mean of the last before cycles, or base (one value a cycle
-    after the step) where the loop is still settling.
+    1 at the step, falling towards 0 as the loop corrects it. Both runs are
+    the same simulation up to step_at, so the lock run carries every part of
+    the error that the step did not cause; the last before cycles ahead of
+    the step must agree within PREFIX_TOLERANCE.
     """
     if step == 0:
         raise measure.MeasureError("the phase step is zero")
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    early = ref_edges[ref_edges < step_at]
-    late = ref_edges[ref_edges > step_at]
-    if early.size < before or late.size < cycles:
-        raise measure.MeasureError(f"{early.size} edges before and {late.size} after the "
-                                   f"step, {before} and {cycles} needed")
-    if base is None:
-        base = measure.phase_errors(early[-before:], div_edges, T_REF).mean()
-    elif np.shape(base) != (cycles,):
-        raise measure.MeasureError(f"{np.size(base)} base values for {cycles} cycles")
-    after = measure.phase_errors(late[:cycles], div_edges, T_REF)
-    return (after - base) / -step
+    edges = {}
+    for name, (time_axis, columns) in (("lock", lock_wave), ("step", step_wave)):
+        ref = measure.crossings(time_axis, columns["v(ref)"], vdd / 2, "rise")
+        div = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
+        early, late = ref[ref < step_at], ref[ref > step_at]
+        if early.size < before or late.size < cycles:
+            raise measure.MeasureError(f"{name} run: {early.size} edges before and "
+                                       f"{late.size} after the step, {before} and "
+                                       f"{cycles} needed")
+        edges[name] = (early[-before:], late[:cycles], div)
+    lock_early, lock_late, lock_div = edges["lock"]
+    step_early, step_late, step_div = edges["step"]
+    if np.max(np.abs(step_early - lock_early)) > PREFIX_TOLERANCE or \
+            np.max(np.abs(step_late - lock_late - step)) > PREFIX_TOLERANCE:
+        raise measure.MeasureError("the two runs' references are not the same cycles")
+    apart = np.max(np.abs(measure.phase_errors(step_early, step_div, T_REF)
+                          - measure.phase_errors(lock_early, lock_div, T_REF)))
+    if apart > PREFIX_TOLERANCE:
+        raise measure.MeasureError(f"the step run differs from the lock run by "
+                                   f"{apart * 1e12:.3f} ps before the step")
+    after = (measure.phase_errors(step_late, step_div, T_REF)
+             - measure.phase_errors(lock_late, lock_div, T_REF))
+    return after / -step
 
 
-def transistor_figures(run, vdd, ratio, tau_cycles, f_ref=F_REF):
-    """Figures over the drift-tested cycles before the step, and the step response.
+def transistor_figures(run, step_run, vdd, ratio, tau_cycles, f_ref=F_REF):
+    """Figures over the lock run's drift-tested cycles, and the step response.
 
     The loop is still settling with its slowest time constant, tau_cycles,
     towards a static phase that the counted cycles cannot reach, and the
     let-go's phase offset adds a faster transient. Every cycle from
-    LET_GO_CYCLES to the step is fitted with a + b exp(-k / tau) + c exp(-k / fast),
-    fast free, and a is the static phase. The fitted tail is taken from the
-    step response, and the slow one from both spur windows.
+    LET_GO_CYCLES to the run's end is fitted with
+    a + b exp(-k / tau) + c exp(-k / fast), fast free, and a is the static
+    phase. The slow tail is taken out of both spur windows. The step
+    response is the step run less the lock run, which takes out every tail.
     """
     time_axis, columns = run["wave"]
     ref = measure.crossings(time_axis, columns["v(ref)"], vdd / 2, "rise")
     div = measure.crossings(time_axis, columns["v(div)"], vdd / 2, "rise")
     out = measure.crossings(time_axis, columns["v(clk_p)"], vdd / 2, "rise")
     ref = ref[ref > run["closed_at"]]
-    before = ref[ref < run["step_at"]]
+    before = ref[ref < run["end_at"]]
     locked = before[-(LOCKED_CYCLES + 1):]
     if locked.size < LOCKED_CYCLES + 1 or before.size < RUN_IN_CYCLES + LOCKED_CYCLES:
-        raise measure.MeasureError(f"{before.size} reference edges before the step, "
+        raise measure.MeasureError(f"{before.size} reference edges in the lock run, "
                                    f"{RUN_IN_CYCLES + LOCKED_CYCLES} needed")
     count = count_error(out, locked, ratio)
     power = measure.mean_power(time_axis, -columns["i(vdd)"], vdd, locked[0], locked[-1])
@@ -1045,8 +1086,8 @@ def transistor_figures(run, vdd, ratio, tau_cycles, f_ref=F_REF):
     fast = measure.time_constant(fitted, FASTEST_TAIL, tau_cycles / 2, others=(tau_cycles,),
                                  clamp=True)
     fit = measure.exponential_fit(fitted, (tau_cycles, fast), LET_GO_CYCLES)
-    base = measure.tail_value(fit, before.size + np.arange(STEP_CYCLES))
-    response = step_response(ref, div, run["step_at"], PHASE_STEP, STEP_CYCLES, base=base)
+    response = step_difference(run["wave"], step_run["wave"], step_run["step_at"],
+                               PHASE_STEP, vdd)
 
     spurs = [measure.reference_spur_dbc(out, first, f_ref, SPUR_CYCLES, (tau_cycles / f_ref,))
              for first in (locked[0], locked[SPUR_CYCLES])]
@@ -1253,10 +1294,10 @@ def main(argv=None):
                 failures.append(f"settling test not met within {SETTLE_MAX} cycles")
 
             start = {"vctrl": ends["vctrl"], "rc": ends["xlpf.rc"], "vreg": ends["vreg"]}
-            run = transistor_run(work, corner, vdd, ratio, ring, start,
-                                 figures["phase_mean_s"], log)
-            result = transistor_figures(run, vdd, ratio, tau)
-            log("transistor step response, settling tail removed "
+            run, step_run = transistor_runs(work, corner, vdd, ratio, ring, start,
+                                            figures["phase_mean_s"], log)
+            result = transistor_figures(run, step_run, vdd, ratio, tau)
+            log("transistor step response, the lock run taken out "
                 + " ".join(f"{value * 1e12:.0f}" for value in result["series"]) + " ps")
             figures = {"count_error": result["count_error"], "power_mw": result["power_mw"],
                        "static_phase_ps": result["static_phase_ps"],

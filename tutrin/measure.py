@@ -172,13 +172,6 @@ def exponential_fit(values, taus, first=0):
             "residual": math.sqrt(float(np.mean(residual ** 2)))}
 
 
-def tail_value(fit, samples):
-    """The tail of exponential_fit at the given samples."""
-    samples = np.asarray(samples, dtype=float)
-    return fit["end"] + sum(amplitude * np.exp(-samples / tau)
-                            for amplitude, tau in zip(fit["amplitudes"], fit["taus"]))
-
-
 def time_constant(values, shortest=2.0, longest=500.0, points=600, others=(), clamp=False):
     """Time constant in samples of the exponential that, with others, fits values best.
 
