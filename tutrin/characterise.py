@@ -643,6 +643,7 @@ class Slots:
         self.most = 0
         self.waiting = set()
         self.processes = set()
+        self.ended = set()
         self.stopped = False
 
     def run(self, rank, command, folder, output, environment):
@@ -674,13 +675,15 @@ class Slots:
 
             # A failed run stops the rest before its slot is given up, so that no
             # queued run starts in it.
-            if process.returncode != 0:
+            with self.condition:
+                ended = process.pid in self.ended
+            if process.returncode != 0 and not ended:
                 self.stop()
         finally:
             with self.condition:
                 self.busy -= 1
                 self.condition.notify_all()
-        if self.stopped and process.returncode == 0:
+        if self.stopped and (process.returncode == 0 or ended):
             raise Stopped
         return process.returncode, usage.ru_utime + usage.ru_stime
 
@@ -689,6 +692,7 @@ class Slots:
         with self.condition:
             self.stopped = True
             for process in self.processes:
+                self.ended.add(process.pid)
                 os.kill(process.pid, signal.SIGTERM)
             self.condition.notify_all()
 
