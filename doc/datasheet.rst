@@ -518,10 +518,14 @@ The divider delay is read at bands 31, 15 and 0. Bands 31 and 0 alone run near
 a 2:1 ratio at ss with the wider bank, and the whole-period count between their
 windows could not then be resolved.
 
-model_err_pct compares the model with the transistor run's response to a 1 ns
-reference phase step. Both series are the divided phase error less its value
-before the step, over the ten cycles after it. The figure is the rms difference
-as a percentage of the transistor response's largest magnitude.
+model_err_pct compares the model with the transistors' response to a 1 ns
+reference phase step. Both series are the divided phase error that the step
+causes, element 0 at the first delayed reference edge. Element 0, the step
+itself, which both hold by construction, is left out, and the figure is the
+rms difference over cycles 1 to 20 as a percentage of the transistor series'
+own rms over the same cycles. On the edge model with the loop bench's ss
+plant, a loop with 1.5 or 0.67 times the gain reads 32.6 to 46.8% against
+the nominal one and a loop with 1.02 times reads 1.9% (tests/test_model.py).
 
 5.4 Results
 -----------
@@ -665,12 +669,12 @@ transistors. A run with the pump off first reads the regulator's offset on a
 settled rail, so the preset lands on the lock point. The settling run then
 starts from the preset with the reference 1 ns late. Every 20 cycles from
 cycle 40 it tests the drift of the divided phase error and of vctrl over the
-last 20 cycles, and it stops once they are under 0.5 ps and 2 uV a cycle. The
-bench fails if the test is not met by cycle 300. lock_pp_ps and freq_err_ppm
-come from the last 20 cycles of this run. Halving every time step at tt moved
-them from 9.48 to 3.63 ps and from 13.2 to 5.17 ppm, and the drift test was
-met at cycle 100 instead of 80 (``make loop-step``, doc/runs/loop_step.txt,
-schematic).
+last 20 cycles, and it stops once they are under 0.05 ps and 2 uV a cycle.
+The bench fails if the test is not met by cycle 300. lock_pp_ps and
+freq_err_ppm come from the last 20 cycles of this run. The loop's slowest time
+constant is fitted on the run's phase error from cycle 30 to its end, and the
+edge model's own is logged beside it (19.6 against 21.1 cycles at tt, 30.0
+against 30.4 at ss, 14.2 against 14.2 at ff, doc/runs/loop_measures.txt).
 
 6.2 Transistor run
 ------------------
@@ -697,23 +701,36 @@ the ring is within 100 ppm of N fref (three moves at most). The reference is
 then placed on the divider's edges less the settling run's static phase, and
 the filter is let go 3 ns after the next reference edge.
 
-The settling run's drift test (0.5 ps and 2 uV a cycle over 20 cycles) is
-applied to the last 20 cycles, first at cycle 25 after the let-go and then
-every 5 cycles. The bench fails if it is not met by cycle 60. The count, whose
-error must be within half an output cycle of 20 N, the power, the spur and the
-step's baseline come from those 20 cycles. Over 10 cycles the test read the
-transistor run's cycle-to-cycle scatter of a few ps as drift at tt and ff
-(slopes alternating between -1.6 and +2.1 ps and between -7 and +9 uV a cycle
-to cycle 60), while 20-cycle windows of the same waves met it from about
-cycle 30. The reference is then delayed by 1 ns and the correction is followed
-for 10 cycles, whose sign must be right. static_phase_ps keeps its sign.
-spur_dbc is the 25 MHz sideband of clk_p from its edge times over the 20
-counted cycles (measure.reference_spur_dbc). spur_ripple_dbc estimates the same
-sideband from the 25 MHz ripple of VREG times Kvco (measure.ripple_spur_dbc).
-model_err_pct compares the step response with the edge model's (section 5.3).
+The transistor stage is two simulations of the same deck, run side by side
+with one ngspice thread each. The lock run goes on after the let-go, and the
+settling run's drift test (0.5 ps and 2 uV a cycle over 20 cycles) is applied
+to its last 20 cycles, first at cycle 35 and then every 5 cycles. The bench
+fails if it is not met by cycle 60. The first 15 cycles after the let-go are a
+run-in. The count, whose error must be within half an output cycle of 20 N,
+and the power come from the 20 counted cycles. The step run is the same
+simulation up to 5 cycles after the let-go, where the reference is delayed by
+1 ns, and it follows the correction for 21 cycles, whose sign must be right.
+The step response is the step run's divided phase error less the lock run's,
+cycle by cycle, so the let-go's transient and the loop's slow tail, which both
+runs share, leave it. Over the 5 cycles before the step the two runs must
+agree within 0.1 ps, or the bench fails. The chain of simulations is then the
+lock run alone, not the run-in, the counted cycles and the step in one run.
 
-Every run uses the trapezoidal method with a 40 ps step limit, one thread and
-no device bypass. The transistor run uses reltol 1e-4; the characterisation
+The lock run is still settling with the slowest time constant of the settling
+run, towards a static phase that 20 cycles cannot reach, and the let-go adds
+a faster transient. static_phase_ps is therefore the end value a of
+a + b exp(-k/tau) + c exp(-k/fast), fitted over every cycle from the sixth
+after the let-go, with tau from the settling run and fast free; the fit's
+residual, the fast time constant and the plain mean of the counted cycles are
+printed beside it. spur_dbc is the 25 MHz sideband of clk_p from its edge
+times (measure.reference_spur_dbc), read in two 10-cycle windows of the
+counted cycles with the slow tail in the fit, and it is the worse of the two.
+spur_ripple_dbc estimates the same sideband from the 25 MHz ripple of VREG
+times Kvco (measure.ripple_spur_dbc). model_err_pct compares the step response
+with the edge model's (section 5.3) over cycles 1 to 20 after the step.
+
+Every run uses the trapezoidal method with a 40 ps step limit, stated as the
+largest step of each transient, one thread and no device bypass. The transistor run uses reltol 1e-4; the characterisation
 keeps ngspice's default. At tt, band 24, the held ring reads 504.07 MHz at
 40 ps and 504.24 MHz at 10 ps with reltol 1e-4 (0.033% apart), and 503.30 MHz
 at 40 ps with the default reltol (0.18% from its 10 ps ring) (``make

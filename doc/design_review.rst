@@ -1319,3 +1319,104 @@ disposition. No limit was eased.
      - None
      - None.
      - Nothing to cover.
+
+11. Review of the split transistor stage
+========================================
+
+The plan changed again with the loop bench's measures: the transistor stage
+became a lock run and a step run side by side, whose difference is the step
+response, the settling run runs to 0.05 ps a cycle, model_err_pct compares
+cycles 1 to 20 against the transistor series' own rms, and the
+characterisation runs its independent simulations side by side. A fresh
+reviewer read the specification and the changed plan only and worked cases by
+arithmetic; nothing was simulated in the review. Its reading of the plan's
+text assumed the lock run lets go with the filter at vmid, which the plan's
+wording allowed; the bench lets go from the settling run's end voltages,
+moved while held until the ring is within 100 ppm of N fref. The table gives
+each finding with its disposition in this tree. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11-1
+     - A ring let go 0.5 to 1.5% off N fref leaves a phase tail of up to
+       1.5 ns in the counted cycles, whose pump pulses make a 25 MHz spur of
+       their own (-29 to -39 dBc), so the spur row could fail or pass
+       falsely.
+     - Serious
+     - Let go near the lock voltage, and fail the bench when the tail at
+       cycle 15 is large.
+     - The held correction already brings the ring within 100 ppm (0.01%)
+       before the let-go: held errors of -19 to +50 ppm at the corners
+       (doc/runs/loop_measures.txt), two orders below the review's case. The
+       failing test on the tail's size is not built (loop_tail_guard on
+       signoff/pending).
+   * - R11-2
+     - The same tail would stretch the lock run to 72 to 122 periods under a
+       tight settling test, longer than the single run it replaced.
+     - Serious
+     - Start as in R11-1, cap the lock run, record its length.
+     - The lock run is capped at 60 cycles after the let-go and fails past
+       it; its drift test was met at cycle 35 at every corner in the runs of
+       doc/runs/loop_measures.txt.
+   * - R11-3
+     - static_phase_ps is extrapolated with the settling run's time constant;
+       a 3 to 8% error in it moves a 1.5 ns tail's end value by 27 to 72 ps.
+     - Moderate
+     - Start as in R11-1; fit the time constant on the lock run as well.
+     - With the held start the fitted tail is a few ps (fitted end value and
+       counted mean differ by 0.4 to 2.8 ps, doc/runs/loop_measures.txt), so a
+       5% error in tau moves it by well under 1 ps. A second fit on the lock
+       run is not built.
+   * - R11-4
+     - A settling run to 0.05 ps a cycle takes 110 to 193 cycles and could
+       become the chain if its cycles cost more than 23% of a transistor
+       cycle.
+     - Moderate
+     - Record the settling run's CPU time beside the lock run's.
+     - The settling run has a behavioural ring and divider: 193 to 218 CPU-s
+       at 120 to 140 cycles (doc/runs/loop_measures.txt), against about 1800
+       CPU-s for the transistor stage at ss, both runs together
+       (doc/notes/loop-step-run-beside-lock-run.md).
+   * - R11-5
+     - Cycles 1 to 20 are less than one slow time constant, so a model with
+       twice the filter capacitor reads 12.5 to 14.2% and passes, hiding
+       about 0.5 dB of peaking.
+     - Moderate
+     - Compare the slow time constant fitted on the settling run with the
+       model's, within 20%.
+     - The two time constants are printed side by side at every corner
+       (19.6 and 21.1 cycles at tt, 30.0 and 30.4 at ss, 14.2 and 14.2 at
+       ff), but are not judged; the known-answer tests read 20.5% for half the
+       capacitor and 12.5% for twice. Listed as model_err_integral on
+       signoff/pending.
+   * - R11-6
+     - Nothing caps the ngspice runs across benches; 14 runs on 8 cores
+       would slow the chain 3.2 times.
+     - Moderate
+     - One pool of slots across benches, the chain's runs first, and the
+       peak count recorded.
+     - SIGNOFF_JOBS and TUTRIN_CHARAC_JOBS both default to half the cores, so
+       at most about eight runs go at once on this machine; a shared pool and
+       the recorded peak are not built (ci_wall_time on signoff/pending).
+   * - R11-7
+     - With the ring let go far off, the step run's error never crosses zero,
+       so the transistor response uses one pump branch and the model both.
+     - Minor
+     - Start near lock as in R11-1.
+     - Covered by the held start of R11-1.
+   * - R11-8
+     - The reviewer found no fault in the gain test (1.5 and 0.67 times read
+       29.6 to 42%), the 0.1 ps agreement before the step, the absence of a
+       dead zone, element 0's alignment, a step 5 cycles after the let-go, the
+       lock run covering the step run's cycles, two 10-cycle spur windows, or
+       runs side by side changing a figure.
+     - None
+     - None.
+     - Nothing to cover.

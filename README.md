@@ -122,7 +122,7 @@ Two commands set up and check the design on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make lock` | The main job: the loop bench's two runs at tt, N = 20. The settling run has the ring and divider behavioural, fitted to the characterisation at tt, and every other block on transistors. The transistor run has every block on transistors and starts in lock from the settling run's end. Prints the figures of both runs and writes doc/figures/lock_tt.png |
-| `make test` | Builds everything, synthesises the logic in Yosys, runs the pytest tests, runs `signoff run` on every configuration in `signoff/` with two simulations at a time (SIGNOFF_JOBS) and prints the CPU time of each bench, then prints `signoff/pending` |
+| `make test` | Builds everything, synthesises the logic in Yosys, runs the pytest tests, runs `signoff run` on every configuration in `signoff/` with half the cores' count of benches at a time (SIGNOFF_JOBS) and prints the CPU time of each bench, then prints `signoff/pending` |
 
 `.ci/run` installs the Python packages into `.venv` in the clone and runs
 `make test`. Further targets are listed below. Their records are in
