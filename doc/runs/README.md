@@ -21,7 +21,8 @@ The table lists each file with its target, deck and conditions.
 | dr3_preset_offset.txt | dr3 | loop bench with both presets moved by +5 and -5 mV | ss |
 | loop_full_tt.txt, loop_full_ss.txt, loop_full_ff.txt | loop-full | loop bench, whole transistor loop from the preset | tt, ss, ff |
 | loop_step.txt | loop-step | loop bench with its own time steps and with every step halved, side by side; the spur from the output's edges (spur_dbc) beside the one from the rail's ripple and Kvco (spur_ripple_dbc) | tt |
-| loop_held.txt | loop-held | loop bench's transistor deck alone, filter held, reference idle: held ring frequency in each reference period at 40, 20 and 10 ps steps, default reltol and 1e-4 | tt |
+| loop_held.txt | loop-held | loop bench's transistor deck alone, filter held, reference idle: held ring frequency in each reference period at 40, 20 and 10 ps steps, default reltol and 1e-4, and two deck stop times | tt |
+| loop_measures.txt | loop-measures | loop bench through `signoff sim` at every corner: settling, tail-fit and step lines and every figure; the present file was put together from the logs of the single transistor run (commit fb355d2) and of the run before it (2f87a53), and `make loop-measures` makes it again | tt, ss, ff |
 | dr5_charge_pump.txt | dr5 | bench/cp.sp | tt, ss, ff |
 | loop_gain.txt | loopgain | bench/ring_gain.sp and bench/cp.sp, then tutrin.loopgain | tt, ss, ff at -40 and 125 C |
 | dr7_preset.txt | dr7 | bench/preset.sp | ss 1.71 V -40 C, ff 1.71 V 125 C |
