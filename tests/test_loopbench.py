@@ -357,6 +357,15 @@ def test_step_response_of_swapped_runs_fails():
                    step_at=runs["step"]["step_at"])
 
 
+def test_step_response_allows_rounded_times_after_the_step():
+    runs = transistor_wave()
+    time_axis, columns = runs["step"]["wave"]
+    late = time_axis > runs["step"]["step_at"]
+    shifted = np.where(late, time_axis + 0.3e-12, time_axis)
+    runs["step"]["wave"] = (shifted, columns)
+    assert difference(runs) == pytest.approx(np.exp(-np.arange(AFTER) / 3.0), abs=0.01)
+
+
 def test_step_run_that_left_the_lock_run_before_the_step_fails():
     runs = transistor_wave()
     time_axis, columns = runs["step"]["wave"]

@@ -1042,8 +1042,10 @@ def step_difference(lock_wave, step_wave, step_at, step, vdd, cycles=STEP_CYCLES
         edges[name] = (early[-before:], late[:cycles], div)
     lock_early, lock_late, lock_div = edges["lock"]
     step_early, step_late, step_div = edges["step"]
+    # The runs' time axes part after the step, and their printed times are
+    # rounded, so a later reference edge is matched to a tenth of the step.
     if np.max(np.abs(step_early - lock_early)) > PREFIX_TOLERANCE or \
-            np.max(np.abs(step_late - lock_late - step)) > PREFIX_TOLERANCE:
+            np.max(np.abs(step_late - lock_late - step)) > abs(step) / 10:
         raise measure.MeasureError("the two runs' references are not the same cycles")
     apart = np.max(np.abs(measure.phase_errors(step_early, step_div, T_REF)
                           - measure.phase_errors(lock_early, lock_div, T_REF)))
