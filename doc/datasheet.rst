@@ -323,9 +323,10 @@ count 128 +/- 1.
 After lock the count of every reference cycle, less 4, is accumulated without
 being cleared at window boundaries. A total of 3 either way sets the sticky lol
 flag and restarts from the preset (hold and preset for 35 cycles, then a new
-search). A lasting frequency error of 1% sets lol about 77 cycles after it
-starts and an error of 2% about 41 cycles after, and a slip whose counts fall
-into two windows sets it too.
+search). A lasting frequency error of 1% sets lol within about 77 cycles of
+its start, and an error of 2% within about 41, sooner where the accumulated
+count already stands near its limit. A slip whose counts fall into two windows
+sets it too.
 
 3.3 Tracking and errors
 -----------------------
@@ -335,8 +336,9 @@ for 4 cycles raises the band by one and win_lo held for 4 cycles lowers it. The
 tracker then waits 128 cycles. At band 31 with win_hi, or band 0 with win_lo,
 the band is held and lock is kept while the count holds.
 
-A lock timeout of 512 cycles (20.5 us) from the release of the ring runs in
-every mode. Without lock by then, err_range is set, the pump is turned off and
+A lock timeout of 512 cycles (20.5 us) from the enabling of the pump (the end
+of the search, or the ring's release in manual mode) runs in every mode.
+Without lock by then, err_range is set, the pump is turned off and
 the preset and hold are asserted with the band kept. This lasts until a valid N
 is written, a band is written in manual mode, enable is raised again, manual
 is changed or reset is applied. A reference lost after lock sets lol first, and err_range at the timeout of the
