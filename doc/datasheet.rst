@@ -133,9 +133,7 @@ corner and at both temperature ends. ``make ring-window`` (bench/ring_window.sp)
 measures these end bands on the extracted ring, each on a settled rail set
 through the filter's preset, and writes doc/runs/ring_window.txt. The table
 gives them on the redrawn capacitance-only extracted ring with the window's top
-at 0.80 of vdd (``make ring-window`` with the tree at commit d759225 and
-uncommitted changes only to documents and bench/window.sp, which it does not
-use).
+at 0.80 of vdd (``make ring-window`` on commit f61f70e).
 
 .. list-table::
    :header-rows: 1
@@ -1154,7 +1152,8 @@ strips.
 characterisation without its noise runs and the window margin of the searched
 lock points) at ss and ff with the ring as Magic's resistive extraction, on
 KLU for the ring runs, and writes doc/runs/rc_loop.txt. The table gives the
-range rows from its ring bench, each the worst of both temperature ends.
+range rows from its ring bench, run on commit 50bc98c, each the worst of both
+temperature ends.
 
 .. list-table::
    :header-rows: 1
@@ -1165,20 +1164,20 @@ range rows from its ring bench, each the worst of both temperature ends.
      - ff
      - Limit
    * - range_low, slowest band at 1.0 V (MHz)
-     - 136.9
-     - 233.7
+     - 136.8
+     - 233.6
      - 400 or less
    * - range_high, fastest band at 1.4 V (MHz)
-     - 546.8
-     - 704.5
+     - 547.4
+     - 704.2
      - 500 or more
    * - band_overlap (%)
-     - 93.3
+     - 92.8
      - 71.7
      - 1 or more
    * - band_step (%)
-     - 4.30
-     - 3.21
+     - 4.28
+     - 3.53
      - 4.5 or less
 
 ring_fastest on the resistive ring, band 31 on the 1.4 V bench rail at ss,
@@ -1207,8 +1206,8 @@ least distance of the searched lock point inside the window's thresholds over
 N = 16 to 20 and both temperature ends, from ``make plants`` on commit
 4cb3fe6 (doc/runs/characterisation.txt, capacitance-only) and from ``make
 rc-loop`` (doc/runs/rc_loop.txt: rc_plant, resistive, with KLU on the ring
-runs and the capacitance-only plant's divider delay, run on commit ab3c858
-with uncommitted changes in the tree).
+runs and the capacitance-only plant's divider delay, run on commit
+50bc98c).
 
 .. list-table::
    :header-rows: 1
@@ -1222,13 +1221,13 @@ with uncommitted changes in the tree).
      - not run
    * - ss
      - 116.1
-     - 45.4
+     - 45.2
    * - ff
      - 106.6
      - 118.2
 
-On the resistive ring at ss, band 31 locks N = 20 at 1.3226 V at 125 C,
-45.4 mV under the 1.368 V top, so lock_window is 20 mV or more on both
+On the resistive ring at ss, band 31 locks N = 20 at 1.3228 V at 125 C,
+45.2 mV under the 1.368 V top, so lock_window is 20 mV or more on both
 extractions at ss and ff (doc/notes/ring-rc-recentring.md). The window's trip
 points at the crossings where its taps move most are recorded by ``make
 window-crossings`` (doc/runs/window_crossings.txt).
@@ -1263,7 +1262,7 @@ listed in ``signoff/pending``, which ``make test`` prints.
   on the redrawn ring, all met.
 - lock_window is met at tt, ss and ff on the capacitance-only ring (106.6 mV
   at ff, the least margin, section 5.4) and at ss and ff on the resistive
-  ring (45.4 and 118.2 mV, section 7.8).
+  ring (45.2 and 118.2 mV, section 7.8).
 - The largest band step reads 4.43% on the redrawn extracted ring (ss,
   -40 C, ring bench through ``signoff sim``), within the specification's 4.5%
   and above the plan's 3%. On the schematic, which has no wiring, the ring

@@ -1063,8 +1063,9 @@ the run that will cover the case.
        and then to 0.80 of vdd, with the characterisation's grids taken to
        1.56 V (doc/notes/ring-rc-recentring.md). lock_window reads 116.1 mV
        at ss and 106.6 mV at ff on the capacitance-only ring (``make
-       plants``), and 45.4 mV at ss and 118.2 mV at ff on the resistive ring
-       (``make rc-loop``). The largest band step reads 4.43% at ss, -40 C.
+       plants``), and 45.2 mV at ss and 118.2 mV at ff on the resistive ring
+       (``make rc-loop``, commit 50bc98c). The largest band step reads 4.43%
+       at ss, -40 C.
    * - R8-16
      - At ff, -40 C, 1.4 V the fight current is set by stage 0's 120 um
        pull-up, 9.8 mA whatever the hold's strength. Without a fight the held
@@ -1138,8 +1139,8 @@ tree. No limit was eased.
        524.7 MHz resistive at 125 C, 665.8 and 558.9 MHz at -40 C. ``make
        rc-loop`` (doc/runs/rc_loop.txt) runs the ring bench and the lock
        window on the resistive ring at ss and ff: the lock window reads
-       45.4 mV at ss and 118.2 mV at ff there. At the 0.78 top the ss figure
-       was 11.5 mV (section 10). No limit row was added for the ratio, since
+       45.2 mV at ss and 118.2 mV at ff there (commit 50bc98c). At the 0.78
+       top the ss figure was 11.5 mV (section 10). No limit row was added for the ratio, since
        the rows are the specification's; the ratio is recorded with each
        drawing.
    * - R9-3
@@ -1165,8 +1166,9 @@ tree. No limit was eased.
      - The ring bench through ``signoff sim`` on the redrawn
        capacitance-only extracted ring reads 4.43% at ss, -40 C, within the
        4.5% limit and listed against the plan's 3% (band_step_plan on
-       signoff/pending). On the resistive ring ``make rc-loop`` reads 4.30% at
-       ss, -40 C and 3.21% at ff, -40 C (doc/runs/rc_loop.txt).
+       signoff/pending). On the resistive ring ``make rc-loop`` reads 4.28% at
+       ss, -40 C and 3.53% at ff, -40 C (doc/runs/rc_loop.txt, commit
+       50bc98c).
    * - R9-5
      - The hold net drives about 1 pF of gates (the 480 um header, the
        footer's inverter, the hold pair and the bleed switch), which the

@@ -41,22 +41,31 @@ spice/tutrin_window.spice (commit ad91c94): 1.368 V at ss, 1.71 V and
 characterisation's rail, pump and ramp grids, the supply bench's rail and the
 ring's current-rating point went to 1.56 V (commit ab3c858). The plants were
 made again (`make plants`, commit 4cb3fe6), the resistive plant at ss and ff
-by `make rc-loop RC_BENCHES=rc_plant` (doc/runs/rc_loop.txt; both corners
-on commit ab3c858 with uncommitted changes in the tree; the ring bench rows
-there are an earlier run), and the ring's ratings at 1.56 V by `make ring-ratings`.
+by `make rc-loop` (doc/runs/rc_loop.txt, ring bench and plant at both
+corners on commit 50bc98c, a clean clone; a first run on commit ab3c858 with
+uncommitted changes in the tree read 45.4 mV at ss and is no record), and the
+ring's ratings at 1.56 V by `make ring-ratings`.
 
 | Corner | Capacitance-only (make plants) | Resistive (make rc-loop) |
 |---|---|---|
 | tt | 119.7 mV | not run |
-| ss | 116.1 mV | 45.4 mV |
+| ss | 116.1 mV | 45.2 mV |
 | ff | 106.6 mV | 118.2 mV |
 
 The resistive margin at ss is again set by N = 20 at 125 C: band 31 locks at
-1.3226 V, 45.4 mV under the 1.368 V top (62.8 mV at -40 C). lock_window is
+1.3228 V, 45.2 mV under the 1.368 V top (62.6 mV at -40 C). lock_window is
 therefore 20 mV or more on both extractions at ss and ff. The ring's rails,
 straps and cuts at 1.56 V, ff, -40 C draw 9.33 mA running and 1.33 mA held,
 and the least margin against the tech LEF's ratings is 1.39 (the core vss
 rail to its strap).
+
+The ring bench rows on the resistive ring were made on commit fb77b5f and
+again on commit 50bc98c. The ring's netlist, drawing and bench did not change
+between the two, and the range rows agree within 0.2%, but the band steps, each a
+difference of two close periods, moved by up to 0.3 points: band_step at ff,
+-40 C went from 3.21% to 3.53%, and at ss, -40 C from 4.30% to 4.28%. The cause
+was not found; the bench reads each band before its taps' bottom plates have
+settled (ring_bench_window_start on signoff/pending).
 
 ## What is left
 
